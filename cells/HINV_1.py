@@ -1,0 +1,33 @@
+"""HINV_1: dual-rail hardened inverter (four devices)."""
+
+from wolmark.schematic import Cell, Device
+
+# Provisional sizes until the strong/weak ratio study picks the ratio.
+STRONG_WIDTH = 1.0
+STRONG_LENGTH = 0.45
+WEAK_WIDTH = 0.30
+WEAK_LENGTH = 0.70
+
+CELL = Cell(
+    name="HINV_1",
+    ports=[
+        ("PIN", "input"),
+        ("NIN", "input"),
+        ("POUT", "output"),
+        ("NOUT", "output"),
+        ("VDD", "power"),
+        ("VSS", "ground"),
+    ],
+    devices=[
+        Device("M1", "pmos", drain="POUT", gate="PIN", source="VDD", body="VDD",
+               width=STRONG_WIDTH, length=STRONG_LENGTH, role="strong"),
+        Device("M2", "pmos", drain="VSS", gate="NOUT", source="POUT", body="VDD",
+               width=WEAK_WIDTH, length=WEAK_LENGTH, role="weak"),
+        Device("M3", "nmos", drain="VDD", gate="POUT", source="NOUT", body="VSS",
+               width=WEAK_WIDTH, length=WEAK_LENGTH, role="weak"),
+        Device("M4", "nmos", drain="NOUT", gate="NIN", source="VSS", body="VSS",
+               width=STRONG_WIDTH, length=STRONG_LENGTH, role="strong"),
+    ],
+    functions={"POUT": "!(PIN & NIN)", "NOUT": "!(PIN | NIN)"},
+    note="sizes are provisional until the strong/weak ratio study",
+)

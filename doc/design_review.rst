@@ -1,0 +1,225 @@
+Design review
+=============
+
+The plan (Wolmark architecture) was reviewed before any design work, by
+reviewers who had only the requirements and the plan. Every fault they could
+show with a concrete case is listed below, together with the fix that is now
+in the architecture and the check or run that covers it.
+
+Findings
+--------
+
+The figures in this table are from the plan's review, which ran ngspice on
+schematic chains of the first HINV_1 sizing and the kit's DRC deck on small
+layout pieces. The fixes are in the Hardening, Template, Characterisation,
+Ratio study and Sign-off and CI sections of the Wolmark architecture. A check
+marked "planned, not yet run" belongs to a later build stage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The strike source has no clamp. Above about 2 mA the kit's hv junction
+       model is linear, so a 10 mA strike holds an unclamped n+ drain near
+       -14 V (-14.7 V on a single off sg13_hv_nmos). M2 then gets 17 V of
+       gate drive, and at ss the third gate flips at 0.3 to 1 pC.
+     - Blocks the hardening acceptance.
+     - An ideal diode without capacitance on every struck node, to VSS for
+       n+ and to VDD for p+, as in the first paper (An SEU Immune Logic
+       Family), Section 4.
+     - Every seu\_ bench, and a bench test with and without the diode
+       (planned, not yet run).
+   * - 2
+     - Recovery to within 10 % of the earlier level fails healthy cells and
+       passes the planted fault. The weak devices restore reduced levels in
+       subthreshold. At ss, 20 ns after a 1 fC strike POUT is at 1.18 V
+       against 1.03 V before it (+14 %), and it takes 405 ns to come back
+       within 10 %. A chain with M2 deleted stays within 8.8 % of its own
+       levels.
+     - Breaks the acceptance and the fault rule.
+     - Every node is judged against the band of its logic state (below VIL
+       or above VIH of the receiving input at that corner), just before the
+       strike and from 20 ns after it ends.
+     - Spec row hinv_1_recovery and fault weak_feedback_deleted (planned,
+       not yet run).
+   * - 3
+     - ThickGateOx is short over ring segments centred on the cell edge. A
+       0.36 um segment reaches 0.18 um past the edge, so ThickGateOx grown
+       0.27 um past it leaves 0.09 um against TGO.a (0.27 um). The kit's deck
+       flags this, and HTAP_1 would carry it to every row end.
+     - Blocks the design.
+     - ThickGateOx grown 0.45 um past the boundary on every side, FILL and
+       HTAP_1 included, set in the template module.
+     - Signoff drc and abutment, run in CI on HINV_1 and HTAP_1. The routed
+       check on the decode block (planned, not yet run).
+   * - 4
+     - A 0.30 um ring gap across the gate ends breaks pSD.j1, so the planted
+       ring fault is not DRC clean either. With the 0.03 um pSD overhang the
+       ring implant sits 0.27 um from the NFET gate end, against 0.40 um. The
+       kit's deck flags gaps of 0.30 and 0.24 um and passes 0.43 um.
+     - Blocks the first stage and the fault.
+     - Ring gaps of 0.50 um across gate ends and 0.30 um along source and
+       drain, set in the template module. The fault moves a side segment to
+       0.24 um, where pSD.d (0.18 um) still holds.
+     - Signoff drc and abutment, run in CI on HINV_1 and HTAP_1. Fault
+       guard_ring_pulled_in passing the kit's deck and failing the hardening
+       QA (planned, not yet run).
+   * - 5
+     - The 8.82 um row cannot hold the series stacks. Rails, rings,
+       gate-contact rows and gaps leave 4.60 um of Activ height for both
+       networks, while HNOR2_1 needs 5.0 um and HOAI21_1, HAOI21_1 and HINV_2
+       need 6.0 um.
+     - Blocks four cells.
+     - A 10.50 um row (25 tracks), which leaves 6.14 um of Activ height.
+     - Signoff drc and abutment, run in CI on HINV_1 and HTAP_1, and the
+       height budget in doc/template.rst. Drc of every other core cell drawn
+       without folding (planned, not yet run).
+   * - 6
+     - lclayout cannot draw a weak gate longer than 0.71 um. Gates sit on a
+       0.96 um column pitch, so a shared drain is 0.96 - 0.225 - L/2 wide,
+       and its contact needs 0.38 um. The weak lengths of 1 and 2 um in the
+       first sizing do not fit.
+     - Breaks the lclayout requirement.
+     - Weak devices at least 0.30 um wide and at most 0.70 um long, set in
+       the template module. Ratios are made by widening the strong devices,
+       and the ratio study keeps to the same bounds.
+     - Signoff drc and lvs, run in CI on HINV_1 and HTAP_1. The ratio study
+       table and the generator named in each datasheet (planned, not yet
+       run).
+   * - 7
+     - Liberty written per rail understates chain delay by a factor of five.
+       POUT falls only after NOUT has fallen, and NOUT rises only after POUT
+       has risen. A four-stage chain timed 0.45 ns in STA against 2.41 ns in
+       simulation.
+     - Breaks the timing views.
+     - ``POUT = F(P) | F(N)`` and ``NOUT = F(P) & F(N)``, which equal F on
+       every legal state.
+     - STA of a four-stage HINV_1 chain within 10 % of its simulation
+       (planned, not yet run).
+   * - 8
+     - Slews depend on the stated low level. Because of the subthreshold
+       tail, POUT's 20/80 fall slew is 6.4 ns, and it moves by 22 % when the
+       low level is taken as 1.08 V instead of 1.034 V. The arcs check allows
+       5 %.
+     - Breaks the arcs check.
+     - One level table in the template module feeds both the characteriser
+       and the levels entries of the signoff configuration.
+     - Signoff arcs check, and a test that the signoff levels equal the
+       template table (planned, not yet run).
+   * - 9
+     - HSPLIT_1 cannot form a chain of three identical gates. Fed from a POUT
+       (1.03 V low), its NOUT high collapses to 1.11 V at tt. Fed from a NOUT
+       (2.58 V high), its POUT low rises to 1.79 V.
+     - Voids the hardening result of HSPLIT_1.
+     - The chain is HSPLIT_1, HINV_1, HINV_1, with a full-swing driver on A.
+     - Bench seu_hsplit_1 (planned, not yet run).
+   * - 10
+     - The output Y of HMERGE_1 is never struck, although it carries a p+
+       and an n+ drain. With 10 fF on Y at ss, 66 fC pulls it from 3.3 V to
+       1.12 V and 123 fC to -0.38 V. Its critical charge is therefore about
+       0.1 pC, as soft as a plain gate.
+     - Breaks the rule that every node is struck.
+     - Y and the inner nodes are struck. The critical charge of Y is a spec
+       row with the 10 pC bar and stays a listed miss until the output is
+       hardened.
+     - Spec row hmerge_1_y_critical_charge (planned, not yet run).
+   * - 11
+     - Static current is quoted at its best corners. Per HINV_1 it is
+       2.05 uA at tt, 1.55 uA at ss, 3.6 uA at mos_ff 3.3 V -40 C and
+       4.95 uA at mos_ff 3.6 V -40 C, so the CI corners understate it by a
+       factor of 2.4.
+     - Costs quiescent-current margin.
+     - Datasheets and the ratio study give static current at one extra
+       operating point, mos_ff, 3.6 V, -40 C.
+     - The static-current column of the datasheets and a hand-calculation
+       test (planned, not yet run).
+   * - 12
+     - CI does not finish on a 2-core runner. Twelve charges, a flat pulse
+       and 12 bisection steps on every case make 5,624 hardening runs
+       (191 CPU minutes), and characterisation takes 4,200 runs (70 CPU
+       minutes). That is 53 min on 8 cores and 174 min on 2.
+     - Breaks the 60-minute limit.
+     - Four charges and the flat pulse per case, bisection only after an
+       upset, and one ngspice process per case. Characterisation is batched
+       per arc and stops each transient at its last threshold. The planned
+       total is 51 min on 2 cores (but see case 3 of the second review).
+     - CI wall time and the budget table in doc/template.rst (planned, not
+       yet run).
+
+Cases from a second review
+--------------------------
+
+A second reading of the plan and the specification found three more cases.
+Nothing was simulated for them. The 10 ns recovery figure is scaled from the
+plan's own 1.9 ns POUT fall at 50 fF, and the strike count and CPU time follow
+from the plan's strike set and its measured 0.85 to 2.8 s a transient.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 18 34 16
+
+   * - Case
+     - Where it bites
+     - Rule adopted
+     - Status
+   * - The hardening rows of HSPLIT_1 can pass without HSPLIT_1 being
+       struck. Its chain is HSPLIT_1, HINV_1, HINV_1, and the bench strikes
+       the middle gate, which is an HINV_1.
+     - Spec rows hsplit_1_recovery, hsplit_1_propagation and
+       hsplit_1_strikes.
+     - In the HSPLIT_1 chain the struck gate is HSPLIT_1 itself, the first
+       gate, and propagation is judged at the last HINV_1. The bench prints
+       the struck instance and nodes.
+     - not built yet; the rows it touches stay pending
+   * - Strikes are tested only at minimum load. A struck output recovers
+       through a weak device at a rate set by its load, about 10 ns at
+       250 fF when scaled from the 1.9 ns POUT fall at 50 fF.
+     - Recovery and propagation rows of every hardened cell, and
+       max_capacitance in Liberty.
+     - The double-exponential strikes are repeated with the largest load
+       that Liberty allows on the struck gate's outputs and minimum load on
+       the next gate. Liberty max_capacitance is set no higher than the load
+       that passes.
+     - not built yet; the rows it touches stay pending
+   * - The CI budget for hardening counts 20 strikes per cell. Nodes times
+       legal states times 5 strikes gives 520 per corner (20 for each
+       HINV-type cell, 60 each for HNAND2_1 and HNOR2_1, 160 each for
+       HOAI21_1 and HAOI21_1, and 20 for the driver of HMERGE_1). At 0.85 to
+       2.8 s a transient that is 15 to 49 CPU minutes, against the 15
+       budgeted.
+     - The hardening line of the CI budget and the 60-minute limit on a
+       2-core runner.
+     - The budget is redone from the full strike count, with chain times
+       measured on the extracted HOAI21_1. Time is saved by ending each run
+       once it has settled and by loading the models once for all cases of a
+       cell, not by dropping strikes.
+     - not built yet; the rows it touches stay pending
+
+Thin margin
+-----------
+
+One margin was thin without being a fault. With the diode and a 10 pC strike,
+the glitch at the next stage peaked 9 mV below the noise margin of the typical
+corner, because the next gate's M3 keeps conducting after its M4 has turned
+off. The ratio study must report where each candidate ratio stands against
+this margin (spec row ratio_glitch_margin, planned, not yet run).
+
+What held up
+------------
+
+The same cases found no fault in the following (figures from the plan's
+review):
+
+- the DC levels of the first sizing, reproduced within 20 mV,
+- start-up into every legal state,
+- HMERGE_1 under strikes on its driver and on its inner nodes,
+- the smallest DC noise margin at ss, 0.40 V,
+- about 3 um between opposite-rail drains across abutted and flipped rows,
+- the area of HINV_1, about 34 um2 against about 120 um2 for three INV_1 and
+  a MAJ3_1 in the same template (both estimated at the 8.82 um row height).

@@ -1,0 +1,84 @@
+"""Draw one cell with LibreCell lclayout on the Wolmark sg13_hv tech file."""
+
+import argparse
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from wolmark import schematic  # noqa: E402
+
+TECH = ROOT / "tech" / "lclayout_sg13_hv.py"
+
+
+def spice(cell):
+    # lclayout reads the channel type from the first letter of the model name, and its
+    # LVS compares device class names, so the plain nmos/pmos names go in here.
+    lines = [f".subckt {cell.name} {' '.join(cell.port_names)}"]
+    for device in cell.devices:
+        lines.append(
+            f"{device.name} {device.drain} {device.gate} {device.source} {device.body} "
+            f"{device.kind} W={device.width:g}u L={device.length:g}u"
+        )
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("cell")
+    parser.add_argument("--venv", required=True, help="virtualenv holding lclayout and klayout")
+    parser.add_argument("--out", required=True, help="folder for the netlist, GDS and log")
+    parser.add_argument("--placer", default="meta")
+    parser.add_argument("--signal-router", default="dijkstra")
+    args = parser.parse_args()
+
+    cell = schematic.load(args.cell)
+    out = Path(args.out).resolve()
+    out.mkdir(parents=True, exist_ok=True)
+    netlist = out / f"{cell.name}.sp"
+    netlist.write_text(spice(cell))
+    log = out / f"{cell.name}.log"
+    gds = out / f"{cell.name}.gds"
+    gds.unlink(missing_ok=True)
+
+    # lclayout loads the tech file by path, so wolmark has to be on its module path.
+    environment = dict(os.environ)
+    environment["PYTHONPATH"] = os.pathsep.join(filter(None, [str(ROOT), environment.get("PYTHONPATH")]))
+    environment["WOLMARK_ACTIVE_WIDTH"] = f"{max(device.width for device in cell.devices):g}"
+
+    command = [
+        str(Path(args.venv).resolve() / "bin" / "lclayout"),
+        "--cell", cell.name,
+        "--netlist", str(netlist),
+        "--tech", str(TECH),
+        "--output-dir", str(out),
+        "--placer", args.placer,
+        "--signal-router", args.signal_router,
+        "--placement-file", str(out / f"{cell.name}.placement.json"),
+        "--log", str(log),
+        "-v",
+    ]
+    (out / f"{cell.name}.placement.json").unlink(missing_ok=True)
+
+    start = time.monotonic()
+    result = subprocess.run(command, env=environment, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    seconds = time.monotonic() - start
+    with open(log, "a") as handle:
+        handle.write(result.stdout)
+        handle.write(f"wall seconds {seconds:.1f}, exit code {result.returncode}\n")
+
+    # lclayout exits 0 on some failures, so we also insist on the GDS.
+    if result.returncode != 0 or not gds.is_file():
+        print(f"{cell.name}: lclayout failed after {seconds:.1f} s, see {log}", file=sys.stderr)
+        return 1
+    print(f"{cell.name}: {gds} in {seconds:.1f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,1 @@
+"""Wolmark upset-immune cells for SG13G2 thick-oxide rows."""

@@ -1,0 +1,92 @@
+"""Cell schematics: device lists with roles and sizes."""
+
+import importlib.util
+from dataclasses import dataclass, field
+from pathlib import Path
+
+MODELS = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
+DIRECTIONS = ("input", "output", "inout", "power", "ground")
+ROLES = ("strong", "weak", "plain")
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    kind: str
+    drain: str
+    gate: str
+    source: str
+    body: str
+    width: float
+    length: float
+    role: str = "plain"
+
+    def __post_init__(self):
+        if self.kind not in MODELS:
+            raise ValueError(f"{self.name}: device kind {self.kind!r} is not nmos or pmos")
+        if self.role not in ROLES:
+            raise ValueError(f"{self.name}: role {self.role!r} is not one of {ROLES}")
+        if self.width <= 0 or self.length <= 0:
+            raise ValueError(f"{self.name}: width and length must be positive")
+
+    @property
+    def model(self):
+        return MODELS[self.kind]
+
+
+@dataclass
+class Cell:
+    name: str
+    ports: list
+    devices: list = field(default_factory=list)
+    functions: dict = field(default_factory=dict)
+    note: str = ""
+    generator: str = "fallback"
+
+    def __post_init__(self):
+        names = [name for name, _ in self.ports]
+        if len(set(names)) != len(names):
+            raise ValueError(f"{self.name}: repeated port")
+        for name, direction in self.ports:
+            if direction not in DIRECTIONS:
+                raise ValueError(f"{self.name}: port {name} has direction {direction!r}")
+        for output in self.functions:
+            if self.direction(output) != "output":
+                raise ValueError(f"{self.name}: function given for {output}, which is not an output")
+        devices = [device.name for device in self.devices]
+        if len(set(devices)) != len(devices):
+            raise ValueError(f"{self.name}: repeated device name")
+
+    @property
+    def port_names(self):
+        return [name for name, _ in self.ports]
+
+    def direction(self, port):
+        for name, direction in self.ports:
+            if name == port:
+                return direction
+        raise KeyError(f"{self.name} has no port {port}")
+
+    def nets(self):
+        found = list(self.port_names)
+        for device in self.devices:
+            for net in (device.drain, device.gate, device.source, device.body):
+                if net not in found:
+                    found.append(net)
+        return found
+
+
+CELL_DIR = Path(__file__).resolve().parent.parent / "cells"
+
+
+def load(name, folder=CELL_DIR):
+    path = Path(folder) / f"{name}.py"
+    if not path.is_file():
+        raise FileNotFoundError(f"no schematic for cell {name} at {path}")
+    spec = importlib.util.spec_from_file_location(f"cells_{name}", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    cell = getattr(module, "CELL", None)
+    if not isinstance(cell, Cell) or cell.name != name:
+        raise ValueError(f"{path} does not define CELL for {name}")
+    return cell

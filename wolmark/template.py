@@ -1,0 +1,158 @@
+"""Wolmark thick-oxide row template for SG13G2, in um."""
+
+from dataclasses import dataclass
+
+GRID = 0.005
+DBU = 0.001
+
+# Layers as the kit's layer map names them
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "nSD": (7, 0),
+    "Metal1": (8, 0),
+    "Metal1.pin": (8, 2),
+    "Metal1.text": (8, 25),
+    "Metal2": (10, 0),
+    "Metal2.pin": (10, 2),
+    "pSD": (14, 0),
+    "Via1": (19, 0),
+    "NWell": (31, 0),
+    "ThickGateOx": (44, 0),
+    "prBoundary": (189, 4),
+}
+
+# Tracks
+METAL1_PITCH = 0.42
+METAL1_OFFSET = 0.21
+METAL2_PITCH = 0.48
+METAL2_OFFSET = 0.24
+
+# Row and site
+ROW_TRACKS = 25
+ROW_HEIGHT = 10.50
+SITE_NAME = "WolmarkHV"
+SITE_WIDTH = 0.48
+RAIL_WIDTH = 0.44
+
+# Guard rings and their gaps
+RING_WIDTH = 0.36
+RING_GATE_END_GAP = 0.50
+RING_SIDE_GAP = 0.30
+RING_TO_RING = 1.40
+SENSITIVE_SPACING = 2.0
+
+# Implants and wells
+THICK_OXIDE_BEYOND = 0.45
+PSD_OVER_TAP = 0.03
+PSD_OVER_PACTIV = 0.18
+PSD_OVER_PGATE = 0.40
+NWELL_OVER_TAP = 0.62
+
+# Devices
+STRONG_LENGTH = 0.45
+WEAK_WIDTH_MIN = 0.30
+WEAK_LENGTH_MAX = 0.70
+DEVICE_WIDTH_MIN = 0.30
+
+# Front-end rules the generators build on (kit values)
+CONT_SIZE = 0.16
+CONT_SPACE = 0.18
+ACTIV_OVER_CONT = 0.07
+POLY_OVER_CONT = 0.07
+CONT_TO_GATE = 0.11
+GATE_CONT_TO_ACTIV = 0.14
+POLY_ENDCAP = 0.18
+POLY_TO_ACTIV = 0.07
+METAL1_WIDTH = 0.16
+METAL1_SPACE = 0.18
+METAL1_ENDCAP = 0.05
+
+
+def on_grid(value):
+    return round(value / GRID) * GRID
+
+
+def check_height(height, pitch=METAL1_PITCH):
+    tracks = height / pitch
+    if abs(tracks - round(tracks)) > 1e-6 or round(tracks) < 1:
+        raise ValueError(f"row height {height} um is not a whole number of {pitch} um Metal1 tracks")
+    return round(tracks)
+
+
+@dataclass(frozen=True)
+class Rows:
+    """Fixed heights of the row, from the bottom (VSS) edge up."""
+
+    height: float
+
+    def __post_init__(self):
+        check_height(self.height)
+
+    # n-network: ptap ring from the VSS edge to its inner segment
+    @property
+    def n_active_bottom(self):
+        return RING_WIDTH / 2 + RING_GATE_END_GAP
+
+    @property
+    def ptap_inner_bottom(self):
+        return self.ptap_inner_top - RING_WIDTH
+
+    @property
+    def n_active_top(self):
+        return self.ptap_inner_bottom - RING_GATE_END_GAP
+
+    @property
+    def ptap_inner_top(self):
+        return self.ntap_inner_bottom - RING_TO_RING
+
+    # p-network: ntap ring from its inner segment to the VDD edge
+    @property
+    def p_active_top(self):
+        return self.height - RING_WIDTH / 2 - RING_GATE_END_GAP
+
+    @property
+    def ntap_inner_bottom(self):
+        return self.ntap_inner_top - RING_WIDTH
+
+    @property
+    def ntap_inner_top(self):
+        return self.p_active_bottom - RING_GATE_END_GAP
+
+    @property
+    def p_active_bottom(self):
+        return on_grid(self.p_active_top - self.active_height)
+
+    @property
+    def active_height(self):
+        # the Activ height left after rings and gaps, shared equally by the two networks
+        fixed = RING_WIDTH + 2 * RING_WIDTH + RING_TO_RING + 4 * RING_GATE_END_GAP
+        return on_grid((self.height - fixed) / 2)
+
+    @property
+    def nwell_bottom(self):
+        # midway between NW.e1 (enclose the ntap by 0.62) and NW.f1 (0.62 from the ptap)
+        return on_grid((self.ntap_inner_bottom - NWELL_OVER_TAP + self.ptap_inner_top + NWELL_OVER_TAP) / 2)
+
+    @property
+    def n_gate_contact_y(self):
+        return self.n_active_top + GATE_CONT_TO_ACTIV + CONT_SIZE / 2
+
+    @property
+    def p_gate_contact_y(self):
+        return self.p_active_bottom - GATE_CONT_TO_ACTIV - CONT_SIZE / 2
+
+
+ROWS = Rows(ROW_HEIGHT)
+
+
+def site_centre(index):
+    return METAL2_OFFSET + index * METAL2_PITCH
+
+
+def check_width(width):
+    sites = width / SITE_WIDTH
+    if abs(sites - round(sites)) > 1e-6 or round(sites) < 1:
+        raise ValueError(f"cell width {width} um is not a whole number of {SITE_WIDTH} um sites")
+    return round(sites)
