@@ -76,7 +76,9 @@ marked "planned, not yet run" belongs to a later build stage.
        networks, while HNOR2_1 needs 5.0 um and HOAI21_1, HAOI21_1 and HINV_2
        need 6.0 um.
      - Blocks four cells.
-     - A 10.50 um row (25 tracks), which leaves 6.14 um of Activ height.
+     - A 10.50 um row (25 tracks). The plan counted 6.14 um of Activ
+       height. The template as drawn leaves 6.02 um (3.01 um a network),
+       because it counts both inner ring segments and four 0.50 um gaps.
      - Signoff drc and abutment, run in CI on HINV_1 and HTAP_1, and the
        height budget in doc/template.rst. Drc of every other core cell drawn
        without folding (planned, not yet run).

@@ -1,0 +1,159 @@
+Row template
+============
+
+Every Wolmark cell sits in one thick-oxide row template, so that any two cells
+abut in any flip and the guard rings of neighbours merge. The numbers below are
+the ones in ``wolmark/template.py``, which every generator imports. The kit's
+KLayout DRC deck, run by ``signoff run`` on HINV_1, HTAP_1 and their abutment
+array, accepted them as proposed, so no number had to change.
+
+The cell is split into two networks. The n-network (n-devices, strong and weak)
+sits in the lower part inside a p+ ring (ptap, VSS). The p-network sits in the
+upper part inside an n+ ring (ntap, VDD) in NWell. The outer segment of each
+ring lies under its rail and the side segments are centred on the cell edge,
+so abutted and flipped cells share them. The inner segments face each other
+across a 1.40 um gap and carry no Metal1 of their own. Signal wires between the
+networks cross them on Metal1.
+
+Numbers
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 26 46
+
+   * - Item
+     - Value
+     - Reason
+   * - Row height
+     - 10.50 um (25 Metal1 tracks)
+     - Rings, gaps and gate-contact rows take 4.48 um and leave 6.02 um of
+       Activ height, 3.01 um per network, for the series stacks and the
+       doubled devices. sg13g2_stdcell is 3.78 um tall.
+   * - SITE
+     - ``WolmarkHV``, 0.48 x 10.50 um, symmetry Y
+     - Metal2 pitch of the kit's technology LEF.
+   * - Rails
+     - VDD and VSS on Metal1, 0.44 um wide, centred on the top and bottom
+       edges
+     - Shared by abutted and flipped rows.
+   * - Metal1 tracks
+     - Horizontal, pitch 0.42 um, first at 0.21 um
+     - The kit's technology LEF.
+   * - Metal2 tracks
+     - Vertical, pitch 0.48 um, first at 0.24 um (the site centres)
+     - Pins are reached by a Via1 on a Metal2 track.
+   * - Signal pins
+     - Metal1, 0.26 um wide where they cross a site centre
+     - A 0.19 um Via1 lands with 0.035 um of Metal1 on each side (V1.c).
+   * - ThickGateOx
+     - The whole cell grown by 0.45 um on every side
+     - A ring segment reaches 0.18 um past the edge and needs 0.27 um of
+       ThickGateOx beyond it (TGO.a). Abutted cells merge (TGO.e).
+   * - NWell
+     - From y = 5.25 um up to 0.80 um past the top edge, and 0.80 um past
+       both sides
+     - Encloses the whole ntap ring by 0.62 um (NW.e1) and stays 0.70 um from
+       the ptap ring (NW.f1, 0.62 um). Flipped rows merge.
+   * - pSD
+     - Over the ptap ring grown by 0.03 um, and over the inside of the ntap
+       ring less 0.03 um (y 6.34 to 10.29 um, x 0.21 um from each side) in
+       cells with p-devices
+     - pSD.c1 on the ring, pSD.d1 (0.03 um) to the ntap ring, and at least
+       0.47 um round every PFET gate (pSD.i1, 0.40 um).
+   * - Guard rings
+     - Activ 0.36 um wide, closed round each network, contacts under the
+       rails at every site centre
+     - A ring per cell, not tap cells.
+   * - Ring gap across gate ends
+     - 0.50 um from device Activ (top and bottom segments of each network)
+     - The kit needs 0.43 um (pSD.j1 0.40 um with the 0.03 um overhang).
+   * - Ring gap along source and drain
+     - 0.30 um from device Activ (side segments)
+     - The kit needs 0.21 um (pSD.d 0.18 um with the overhang).
+   * - n-ring to p-ring
+     - 1.40 um
+     - Holds the NWell edge with 0.62 um to each ring.
+   * - Sensitive drains
+     - At least 2.0 um between a p+ drain on a POUT-type net and an n+ drain
+       on a NOUT-type net, in a cell and across abutted or flipped cells
+     - One particle track must not reach both rails of a signal.
+   * - Devices
+     - L 0.45 um for strong devices; weak devices at least 0.30 um wide and
+       at most 0.70 um long
+     - The ratio is made by widening the strong devices.
+
+Heights
+-------
+
+Heights are measured from the bottom (VSS) edge of a cell in its R0
+orientation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Band
+     - From (um)
+     - To (um)
+   * - ptap ring, outer segment
+     - -0.18
+     - 0.18
+   * - n-device Activ
+     - 0.68
+     - 3.69
+   * - n gate contacts (centre 3.91 um)
+     - 3.83
+     - 3.99
+   * - ptap ring, inner segment
+     - 4.19
+     - 4.55
+   * - NWell edge
+     - 5.25
+     -
+   * - ntap ring, inner segment
+     - 5.95
+     - 6.31
+   * - p gate contacts (centre 6.59 um)
+     - 6.51
+     - 6.67
+   * - p-device Activ
+     - 6.81
+     - 9.82
+   * - ntap ring, outer segment
+     - 10.32
+     - 10.68
+
+Devices are drawn with their inner edge on the band edge that faces the other
+network (3.69 um and 6.81 um), so gate contacts always sit in the two rows
+between the networks and a narrow weak device leaves the outer part of its
+band empty. Where a weak and a strong device share a drain, the diffusion
+steps 0.07 um past the gate of the narrow one (Gat.d) and the contacts stay in
+the wide part.
+
+Generators
+----------
+
+``tech/fallback.py`` draws a cell's transistors and Metal1 from its schematic,
+and ``tech/postpass.py`` adds the rings, rails, rail contacts, NWell, pSD,
+ThickGateOx, boundary and pin labels, then snaps to the 5 nm grid. The post-pass
+refuses a core whose device Activ comes closer to a ring than the gaps above,
+or whose GatPoly reaches a ring, because the ring could not then close. The
+lclayout technology file is ``tech/lclayout_sg13_hv.py``.
+
+Budget
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Step
+     - Planned (2 cores)
+     - Measured
+   * - Layout and views, HINV_1 and HTAP_1
+     - 5 min for 26 cells
+     - 3.1 s wall (``make all`` from an empty build folder)
+   * - ``signoff run`` with two cells, no Liberty yet
+     - 15 min with the rest
+     - 14 s wall on 8 cores
