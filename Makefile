@@ -13,13 +13,22 @@ LEF := $(CELLS:%=build/lef/%.lef) build/lef/wolmark_site.lef
 VERILOG := $(CELLS:%=build/verilog/%.v)
 TEMPLATE := wolmark/template.py wolmark/schematic.py
 
-.PHONY: all views test pytest signoff clean
-all: $(GDS) $(CDL) $(LEF) $(VERILOG)
+TRIAL := HINV_1
+
+.PHONY: all views trial test pytest signoff clean study-load-strike
+all: $(GDS) $(CDL) $(LEF) $(VERILOG) trial
 
 # lclayout wants the older klayout, so it gets a venv of its own
 $(LCLAYOUT_VENV)/bin/lclayout:
 	$(PYTHON) -m venv $(LCLAYOUT_VENV)
 	$(LCLAYOUT_VENV)/bin/pip install --quiet lclayout==0.0.18 klayout==0.29.12
+
+# lclayout draws the trial cells through the same post-pass, so its tech file stays in use
+trial: $(TRIAL:%=build/trial/%.gds)
+
+build/trial/%.gds: cells/%.py tech/lclayout_sg13_hv.py tech/run_lclayout.py tech/postpass.py $(TEMPLATE) $(LCLAYOUT_VENV)/bin/lclayout
+	$(PYTHON) tech/run_lclayout.py $* --venv $(LCLAYOUT_VENV) --out build/lclayout
+	$(PYTHON) tech/postpass.py $* --core build/lclayout/$*.gds --out build/trial
 
 build/gds/%.gds: cells/%.py tech/fallback.py tech/postpass.py $(TEMPLATE)
 	@mkdir -p build/gds build/log
@@ -51,3 +60,10 @@ test: pytest all signoff
 
 clean:
 	rm -rf build
+
+build/extracted/%.spice: build/gds/%.gds build/cdl/%.cdl
+	signoff extract $(CONFIG) $*
+
+# second review, case 2: strikes on a loaded HINV_1 output
+study-load-strike: build/extracted/HINV_1.spice
+	benches/studies/load_strike.sh

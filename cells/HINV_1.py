@@ -30,4 +30,7 @@ CELL = Cell(
     ],
     functions={"POUT": "!(PIN & NIN)", "NOUT": "!(PIN | NIN)"},
     note="sizes are provisional until the strong/weak ratio study",
+    # lclayout's HINV_1 passes the kit's DRC and LVS after the post-pass, but it is nine
+    # sites wide against eight and puts the PIN and NIN pads between the Metal2 tracks.
+    generator="fallback",
 )

@@ -188,7 +188,8 @@ from the plan's strike set and its measured 0.85 to 2.8 s a transient.
        that Liberty allows on the struck gate's outputs and minimum load on
        the next gate. Liberty max_capacitance is set no higher than the load
        that passes.
-     - not built yet; the rows it touches stay pending
+     - does not hold at the provisional sizing (see below); the rule is
+       kept for the strike benches, which are not built yet
    * - The CI budget for hardening counts 20 strikes per cell. Nodes times
        legal states times 5 strikes gives 520 per corner (20 for each
        HINV-type cell, 60 each for HNAND2_1 and HNOR2_1, 160 each for
@@ -201,7 +202,70 @@ from the plan's strike set and its measured 0.85 to 2.8 s a transient.
        measured on the extracted HOAI21_1. Time is saved by ending each run
        once it has settled and by loading the models once for all cases of a
        cell, not by dropping strikes.
-     - not built yet; the rows it touches stay pending
+     - holds for the count; the time per transient is set mostly by the
+       step limit (see below); not built yet
+
+Load study
+~~~~~~~~~~
+
+We ran case 2 on the extracted HINV_1 at its provisional sizing with
+``make study-load-strike`` (decks in ``benches/studies``). A driver feeds the
+struck gate, which carries 0 or 250 fF on both outputs, and the next gate
+drives one more HINV_1. A 10 pC double-exponential strike (5 ps rise, 200 ps
+fall) hits the struck gate at 10 ns, with the ideal clamp on the struck node.
+The band edges in the last column are the plan's values for this sizing; we
+have not measured them ourselves yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 10 22 24 18
+
+   * - Strike
+     - Corner
+     - Struck node back past the band edge, 0 fF / 250 fF
+     - Next gate's output, worst value, 0 fF / 250 fF
+     - Band edge
+   * - NOUT pulled low (gate holds 1)
+     - tt
+     - 1.7 / 9.0 ns (1.45 V)
+     - NOUT 0.421 / 0.424 V
+     - VIL_N 0.54 V
+   * - NOUT pulled low (gate holds 1)
+     - ss
+     - 2.1 / 18.6 ns (1.45 V)
+     - NOUT 0.414 / 0.440 V
+     - VIL_N 0.53 V
+   * - POUT pulled high (gate holds 0)
+     - tt
+     - 2.4 / 34.8 ns (1.84 V)
+     - POUT 3.25 / 3.22 V
+     - VIH_P 2.77 V
+   * - POUT pulled high (gate holds 0)
+     - ss
+     - 2.6 / 40.0 ns (1.84 V)
+     - POUT 2.95 / 2.88 V
+     - VIH_P 2.53 V
+
+The struck node does stay out of its band much longer under load, as the case
+says, but the next gate's output does not follow it. While its strong device
+is off, the next gate's output is pulled only by its weak device, whose gate
+sits on the other output's reduced level (POUT low near 1.0 V), so the glitch
+stops about one threshold from that level whatever the load. The margin left
+at ss is 0.09 V on NOUT, so the strike benches keep the rule of the case, and
+the ratio study must recheck it for the chosen sizing.
+
+For case 3 we timed one 200 ns transient of the same deck (NOUT strike, ss,
+250 fF) on one thread. It took 8.5 s with a 10 ps step limit and 1.0 s with a
+100 ps limit, which moved the glitch peak by 1 mV. At 0 fF the faster glitch
+read 29 mV low with the 100 ps limit, so the step limit of the strike benches
+must be set per case, not cut across the board.
+
+The study also showed a trap for every strike bench. An ideal clamp written
+as a diode with n = 0.02 takes the simulation temperature, and at 125 C its
+saturation current grows by a factor of about e^500, so the clamp shorts the
+struck node. At ss the chain then started in an illegal state before any
+strike. The decks hold the clamp at 27 C with the instance parameter
+``temp``.
 
 Thin margin
 -----------

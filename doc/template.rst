@@ -138,8 +138,20 @@ Generators
 and ``tech/postpass.py`` adds the rings, rails, rail contacts, NWell, pSD,
 ThickGateOx, boundary and pin labels, then snaps to the 5 nm grid. The post-pass
 refuses a core whose device Activ comes closer to a ring than the gaps above,
-or whose GatPoly reaches a ring, because the ring could not then close. The
-lclayout technology file is ``tech/lclayout_sg13_hv.py``.
+or whose GatPoly reaches a ring, because the ring could not then close.
+
+The lclayout technology file is ``tech/lclayout_sg13_hv.py``. lclayout puts
+gate k at a multiple of its unit cell width, and every diffusion is at least
+that wide, so three sites (1.44 um) is the smallest gate pitch that keeps
+Activ 0.48 um from the cell side. Its HINV_1 is therefore nine sites wide
+(4.32 um against 3.84 um from the fallback), its PIN and NIN pads sit on the
+0.48 um gate grid between the Metal2 tracks, and the weak devices' gate
+contacts miss the contact rows. After the post-pass it passed the kit's DRC
+and LVS in a ``signoff run --only drawn`` on a scratch copy, but we draw
+HINV_1 with the fallback for its area and pin access. ``make`` still builds
+lclayout's HINV_1 through the post-pass into ``build/trial`` (5.9 s on one
+core, plus about 40 s to make the venv the first time), so the technology
+file stays in use.
 
 Budget
 ------

@@ -17,8 +17,8 @@ db_unit = 1e-9
 transistor_channel_width_sizing = 1.0
 
 # Output layers
-# lclayout's own wells, implants and abutment box are left out; the cell post-pass draws
-# NWell, pSD, ThickGateOx, the rings and prBoundary from the template.
+# lclayout's own wells and implants are left out, since the cell post-pass draws NWell,
+# pSD, ThickGateOx and the rings from the template. The abutment box goes out as prBoundary.
 output_map = {
     l_ndiffusion: LAYERS["Activ"],
     l_pdiffusion: LAYERS["Activ"],
@@ -49,11 +49,13 @@ connectable_layers = {l_nwell, l_pwell}
 # unit_cell_width + Cont + 2 * enclosure wide, so the first Activ starts at
 # (unit_cell_width - Cont) / 2 - enclosure from the cell side. Three sites is the
 # smallest pitch that keeps Activ clear of the side ring and the cell a whole number of sites.
+# At two sites the strong device's Activ also runs under the weak gate next to it, and
+# lclayout's own LVS then fails on the weak device's W and L.
 unit_cell_width = 3 * nm(template.SITE_WIDTH)
 
 # Routing grid
-# Gates sit at multiples of the site width, so the x grid starts at 0; Metal2 site
-# centres (0.24 + k * 0.48) fall between grid lines and stay unused.
+# Gates sit at multiples of the site width, so the x grid starts at 0 and any Metal2
+# lclayout draws would sit between our site-centre tracks (0.24 + k * 0.48).
 routing_grid_pitch_x = nm(template.SITE_WIDTH)
 grid_offset_x = 0
 routing_grid_pitch_y = nm(template.METAL1_PITCH)
@@ -72,8 +74,8 @@ else:
 n_gate_contact_y = nm(ROWS.n_gate_contact_y)
 p_gate_contact_y = nm(ROWS.p_gate_contact_y)
 
-# The gate stripe ends on the contact centre; the contact enclosure box drawn by the
-# router supplies the last 0.07 of poly.
+# The widest gate ends on the contact centre; the contact enclosure box drawn by the
+# router supplies the last 0.07 of poly. Narrower gates end lower and take the nearest row.
 gate_extension = nm(template.GATE_CONT_TO_ACTIV + template.CONT_SIZE / 2)
 
 # Horizontal tracks
@@ -87,6 +89,9 @@ minimum_gate_width_pfet = nm(template.DEVICE_WIDTH_MIN)
 minimum_pin_width = nm(template.METAL1_WIDTH)
 
 # Routing layers
+# Poly is contactable but not routable. With poly routes allowed, the router steps the gate
+# contact one row off the gate end to dodge lclayout's penalty for a contact that the gate
+# stripe does not already enclose.
 routing_layers = {
     l_ndiffusion: "",
     l_pdiffusion: "",
@@ -149,7 +154,7 @@ minimum_enclosure = {
     (l_poly, l_poly_contact): nm(template.POLY_OVER_CONT),
     (l_metal1, l_ndiff_contact): nm(template.METAL1_ENDCAP),
     (l_metal1, l_pdiff_contact): nm(template.METAL1_ENDCAP),
-    (l_metal1, l_poly_contact): nm(0.07),
+    (l_metal1, l_poly_contact): nm(0.07),  # an input pin may be this pad alone: 0.30 square meets the area rule
     (l_metal1, l_via1): nm(0.05),
     (l_metal2, l_via1): nm(0.05),
 

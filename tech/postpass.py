@@ -112,17 +112,17 @@ def draw_wells(cell, layout, width, ptap, has_p_devices, rows=tp.ROWS):
                                     width - half, rows.height - half))
 
 
-def draw_labels(cell, layout, pins):
+def draw_labels(cell, layout, pins, points=None):
     pin = layer(layout, "Metal1.pin")
     text = layer(layout, "Metal1.text")
     for name, shapes in sorted(pins.items()):
         for shape in shapes:
             cell.shapes(pin).insert(shape)
-        first = shapes[0]
-        cell.shapes(text).insert(kdb.Text(name, kdb.Trans(first.center())))
+        point = (points or {}).get(name, shapes[0].bbox().center())
+        cell.shapes(text).insert(kdb.Text(name, kdb.Trans(point)))
 
 
-def finish(cell, layout, width, pins, rows=tp.ROWS):
+def finish(cell, layout, width, pins, rows=tp.ROWS, points=None):
     """Add rings, rails, wells, implants, boundary and labels to a core."""
     check_core(cell, layout, width, rows)
     has_p_devices = not (region(cell, layout, "Activ") & kdb.Region(
@@ -133,7 +133,7 @@ def finish(cell, layout, width, pins, rows=tp.ROWS):
     all_pins.update(draw_rails(cell, layout, width, rows))
     draw_wells(cell, layout, width, ptap, has_p_devices, rows)
     cell.shapes(layer(layout, "prBoundary")).insert(box(0, 0, width, rows.height))
-    draw_labels(cell, layout, all_pins)
+    draw_labels(cell, layout, all_pins, points)
 
     missing = [name for name in all_pins if not all_pins[name]]
     if missing:
@@ -162,3 +162,73 @@ def snap(layout):
                     shapes.replace(shape, fixed)
                     moved += 1
     return moved
+
+
+REDRAWN = ("prBoundary", "Metal1.pin", "Metal1.text")
+
+
+def take_core(path, name):
+    """Read a generator's core, keep its pins and drop what finish() redraws."""
+    layout = kdb.Layout()
+    layout.read(str(path))
+    cell = layout.cell(name)
+    if cell is None:
+        raise ValueError(f"{path} has no cell {name}")
+    cell.flatten(True)
+
+    boundary = region(cell, layout, "prBoundary").merged()
+    boundary.flatten()
+    if boundary.count() != 1 or not boundary[0].is_box():
+        raise ValueError(f"{name}: the core has no single prBoundary box")
+    width = boundary.bbox().width() * tp.DBU
+    if boundary.bbox().left != 0 or boundary.bbox().bottom != 0:
+        raise ValueError(f"{name}: the core's prBoundary does not start at 0 0")
+
+    metal = region(cell, layout, "Metal1").merged()
+    pins = {}
+    points = {}
+    for shape in cell.shapes(layer(layout, "Metal1.text")).each():
+        text = shape.text
+        point = kdb.Box(text.trans.disp, text.trans.disp).enlarged(1, 1)
+        under = metal.interacting(kdb.Region(point))
+        if under.is_empty():
+            raise ValueError(f"{name}: label {text.string} is not on Metal1")
+        pins.setdefault(text.string, []).extend(under.each())
+        points.setdefault(text.string, text.trans.disp)
+
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if (info.layer, info.datatype) in [tp.LAYERS[item] for item in REDRAWN]:
+            cell.shapes(index).clear()
+            continue
+        for shape in list(cell.shapes(index).each()):
+            if shape.is_text():
+                cell.shapes(index).erase(shape)
+    return layout, cell, width, pins, points
+
+
+def main(argv=None):
+    import argparse
+    from pathlib import Path
+
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("cell")
+    parser.add_argument("--core", required=True, help="GDS of the transistor core")
+    parser.add_argument("--out", default="build/gds")
+    args = parser.parse_args(argv)
+
+    layout, cell, width, pins, points = take_core(args.core, args.cell)
+    # rails are redrawn here, so lclayout's own rail pins are dropped
+    for rail in ("VDD", "VSS"):
+        pins.pop(rail, None)
+        points.pop(rail, None)
+    finish(cell, layout, width, pins, points=points)
+    snap(layout)
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    layout.write(str(out / f"{args.cell}.gds"))
+    print(f"{args.cell}: {out / (args.cell + '.gds')}")
+
+
+if __name__ == "__main__":
+    main()

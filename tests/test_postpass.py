@@ -95,3 +95,45 @@ def test_hardened_inverter_pins_are_on_site_centres():
 def test_unknown_cell_is_refused():
     with pytest.raises(FileNotFoundError):
         fallback.build("nokit_cell")
+
+
+def write_core(path, width=WIDTH, labels=(("A", 1.2, 5.0),), boundary=True):
+    cell, layout = core(activ=[side_gap_activ(tp.RING_SIDE_GAP)])
+    cell.name = "CORE"
+    cell.shapes(postpass.layer(layout, "Metal1")).insert(postpass.box(1.07, 4.5, 1.33, 5.5))
+    for name, x, y in labels:
+        position = kdb.Trans(postpass.dbu(x), postpass.dbu(y))
+        cell.shapes(postpass.layer(layout, "Metal1.text")).insert(kdb.Text(name, position))
+    if boundary:
+        cell.shapes(postpass.layer(layout, "prBoundary")).insert(postpass.box(0, 0, width, tp.ROW_HEIGHT))
+    layout.write(str(path))
+    return path
+
+
+def test_core_pins_come_from_its_labels(tmp_path):
+    layout, cell, width, pins, points = postpass.take_core(write_core(tmp_path / "core.gds"), "CORE")
+    assert width == pytest.approx(WIDTH)
+    assert list(pins) == ["A"]
+    postpass.finish(cell, layout, width, pins, points=points)
+
+
+def test_core_label_off_metal_is_refused(tmp_path):
+    with pytest.raises(ValueError, match="not on Metal1"):
+        postpass.take_core(write_core(tmp_path / "core.gds", labels=[("A", 2.0, 5.0)]), "CORE")
+
+
+def test_core_without_boundary_is_refused(tmp_path):
+    with pytest.raises(ValueError, match="prBoundary"):
+        postpass.take_core(write_core(tmp_path / "core.gds", boundary=False), "CORE")
+
+
+def test_core_of_another_name_is_refused(tmp_path):
+    with pytest.raises(ValueError, match="no cell"):
+        postpass.take_core(write_core(tmp_path / "core.gds"), "nokit_inv")
+
+
+def test_garbled_core_is_refused(tmp_path):
+    path = tmp_path / "core.gds"
+    path.write_bytes(bytes(range(256)) * 8)
+    with pytest.raises(RuntimeError):
+        postpass.take_core(path, "CORE")

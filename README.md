@@ -31,11 +31,15 @@ target, because ngspice and the kit's scripts read it.
     make        # build every listed cell's GDS, CDL, LEF and Verilog under build/
     make test   # pytest on our code, then the build, then signoff run signoff/wolmark.toml
 
+`make study-load-strike` runs the load study of the design review on the
+extracted HINV_1 at both CI corners.
+
 `make views` copies the freshly built LEF and Verilog over the committed files
 in `lef/` and `verilog/`, which sign-off holds equal to a rebuild. The lclayout
 venv (`build/lclayout-venv`, lclayout 0.0.18 with klayout 0.29.12) is created
 on first use, because lclayout stops with the newer klayout that the kit's DRC
-needs.
+needs. `make` also draws HINV_1 with lclayout through the same post-pass into
+`build/trial`, as a standing trial of our lclayout technology file.
 
 ## Sign-off
 
