@@ -166,6 +166,12 @@ Budget
    * - Layout and views, HINV_1 and HTAP_1
      - 5 min for 26 cells
      - 3.1 s wall (``make all`` from an empty build folder)
+   * - lclayout trial of HINV_1 with its venv
+     - part of the 5 min above
+     - 48 s wall (``make trial`` with no venv), 5.9 s of it lclayout
    * - ``signoff run`` with two cells, no Liberty yet
      - 15 min with the rest
      - 14 s wall on 8 cores
+   * - ``make test`` in ``.ci/run`` on a clean clone
+     - 51 min in all
+     - 75 s wall on 8 cores
