@@ -155,9 +155,9 @@ def hardened_inverter(cell, layout, devices, rows=tp.ROWS):
 
     pins = {
         "PIN": [vertical(track_in, pin_low, p_gate_y + PAD_HALF, PIN_WIDTH)],
-        "POUT": [vertical(track_pout, pout_jog - half_wire, p_gate_y - 0.19, PIN_WIDTH)],
+        "POUT": [vertical(track_pout, pout_jog - half_wire, p_gate_y + PAD_HALF, PIN_WIDTH)],
         "NOUT": [vertical(track_nout, nout_jog - half_wire, p_gate_y + PAD_HALF, PIN_WIDTH)],
-        "NIN": [vertical(track_nin, nin_jog - half_wire, nout_jog + 1.07, PIN_WIDTH)],
+        "NIN": [vertical(track_nin, nin_jog - half_wire, metal1_track(13) + PIN_WIDTH / 2, PIN_WIDTH)],
     }
     wires = [
         # POUT: p drain down, across, to the gate of M3

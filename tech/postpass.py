@@ -133,11 +133,11 @@ def finish(cell, layout, width, pins, rows=tp.ROWS, points=None):
     all_pins.update(draw_rails(cell, layout, width, rows))
     draw_wells(cell, layout, width, ptap, has_p_devices, rows)
     cell.shapes(layer(layout, "prBoundary")).insert(box(0, 0, width, rows.height))
-    draw_labels(cell, layout, all_pins, points)
 
     missing = [name for name in all_pins if not all_pins[name]]
     if missing:
         raise ValueError(f"{cell.name}: pins without shapes: {missing}")
+    draw_labels(cell, layout, all_pins, points)
 
 
 def snap(layout):

@@ -137,3 +137,9 @@ def test_garbled_core_is_refused(tmp_path):
     path.write_bytes(bytes(range(256)) * 8)
     with pytest.raises(RuntimeError):
         postpass.take_core(path, "CORE")
+
+
+def test_pin_without_shapes_is_refused():
+    cell, layout = core()
+    with pytest.raises(ValueError, match="without shapes"):
+        postpass.finish(cell, layout, WIDTH, {"A": []})
