@@ -1,5 +1,8 @@
 """klayout.db pass that turns a transistor core into a Wolmark row cell."""
 
+import argparse
+from pathlib import Path
+
 import klayout.db as kdb
 
 from wolmark import template as tp
@@ -208,9 +211,6 @@ def take_core(path, name):
 
 
 def main(argv=None):
-    import argparse
-    from pathlib import Path
-
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("cell")
     parser.add_argument("--core", required=True, help="GDS of the transistor core")

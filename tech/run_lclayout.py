@@ -11,21 +11,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from wolmark import schematic  # noqa: E402
+from wolmark.views.cdl import write_lclayout_netlist  # noqa: E402
 
 TECH = ROOT / "tech" / "lclayout_sg13_hv.py"
-
-
-def spice(cell):
-    # lclayout reads the channel type from the first letter of the model name, and its
-    # LVS compares device class names, so the plain nmos/pmos names go in here.
-    lines = [f".subckt {cell.name} {' '.join(cell.port_names)}"]
-    for device in cell.devices:
-        lines.append(
-            f"{device.name} {device.drain} {device.gate} {device.source} {device.body} "
-            f"{device.kind} W={device.width:g}u L={device.length:g}u"
-        )
-    lines.append(".ends")
-    return "\n".join(lines) + "\n"
 
 
 def main():
@@ -47,7 +35,7 @@ def main():
     out = Path(args.out).resolve()
     out.mkdir(parents=True, exist_ok=True)
     netlist = out / f"{cell.name}.sp"
-    netlist.write_text(spice(cell))
+    netlist.write_text(write_lclayout_netlist(cell))
     log = out / f"{cell.name}.log"
     gds = out / f"{cell.name}.gds"
     placement = out / f"{cell.name}.placement.json"
