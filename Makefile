@@ -5,18 +5,25 @@ export PYTHONPATH := $(CURDIR)
 PYTHON ?= python3
 LCLAYOUT_VENV ?= build/lclayout-venv
 CELLS := HINV_1 HTAP_1
+CORNERS := typ_3p30V_25C slow_3p00V_125C
 CONFIG := signoff/wolmark.toml
+JOBS ?= $(shell nproc)
 
 GDS := $(CELLS:%=build/gds/%.gds)
 CDL := $(CELLS:%=build/cdl/%.cdl)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/wolmark_site.lef
 VERILOG := $(CELLS:%=build/verilog/%.v)
+LIB := $(CORNERS:%=build/lib/wolmark_%.lib)
+TYPICAL_LIB := build/lib/wolmark_typ_3p30V_25C.lib
 TEMPLATE := wolmark/template.py wolmark/schematic.py
+CHARACTERISER := wolmark/characterise.py wolmark/corners.py wolmark/views/verilog.py $(TEMPLATE)
 
 TRIAL := HINV_1
 
-.PHONY: all views trial test pytest signoff clean study-load-strike
-all: $(GDS) $(CDL) $(LEF) $(VERILOG) trial
+.PHONY: all views config trial test pytest signoff clean study-load-strike
+# keep extracted netlists and characterisation results, which make would take for intermediates
+.SECONDARY:
+all: $(GDS) $(CDL) $(LEF) $(LIB) $(VERILOG) trial
 
 # lclayout wants the older klayout, so it gets a venv of its own
 $(LCLAYOUT_VENV)/bin/lclayout:
@@ -42,13 +49,38 @@ build/lef/%.lef: build/gds/%.gds cells/%.py wolmark/views/lef.py $(TEMPLATE)
 
 build/lef/wolmark_site.lef: build/lef/HTAP_1.lef
 
-build/verilog/%.v: cells/%.py wolmark/views/verilog.py $(TEMPLATE)
-	$(PYTHON) -m wolmark.views.verilog $* --out build/verilog
+build/verilog/%.v: cells/%.py wolmark/views/verilog.py wolmark/views/liberty.py $(TYPICAL_LIB) $(TEMPLATE)
+	$(PYTHON) -m wolmark.views.verilog $* --out build/verilog --liberty $(TYPICAL_LIB)
+
+# one extraction for every cell, since signoff extract shares its work folder
+build/extracted/.done: $(GDS) $(CDL) $(CONFIG)
+	@mkdir -p build/extracted
+	signoff extract $(CONFIG) $(CELLS)
+	touch $@
+
+build/extracted/%.spice: build/extracted/.done
+	@test -f $@ || signoff extract $(CONFIG) $*
+
+# characterisation: one process a cell and corner, each in its own run folder
+define corner_rules
+build/char/$(1)/%.json: build/extracted/%.spice cells/%.py $(CHARACTERISER)
+	@mkdir -p build/log
+	$(PYTHON) -m wolmark.characterise $$* --corner $(1) --out build/char > build/log/$$*.$(1).char.log 2>&1 \
+		|| (cat build/log/$$*.$(1).char.log; exit 1)
+
+build/lib/wolmark_$(1).lib: $(CELLS:%=build/char/$(1)/%.json) $(CELLS:%=build/lef/%.lef) wolmark/views/liberty.py
+	$(PYTHON) -m wolmark.views.liberty $(CELLS) --corner $(1) --out build/lib
+endef
+$(foreach corner,$(CORNERS),$(eval $(call corner_rules,$(corner))))
 
 # copy freshly built views over the committed ones
 views: all
 	cp build/lef/*.lef lef/
 	cp build/verilog/*.v verilog/
+	mkdir -p lib && cp build/lib/*.lib lib/
+
+config:
+	$(PYTHON) -m wolmark.views.config --out $(CONFIG)
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -56,13 +88,14 @@ pytest:
 signoff:
 	signoff run $(CONFIG)
 
-test: pytest all signoff
+# the tests of the characterisation need the extracted cells, so the build comes first
+test:
+	$(MAKE) -j$(JOBS) all
+	$(MAKE) pytest
+	$(MAKE) signoff
 
 clean:
 	rm -rf build
-
-build/extracted/%.spice: build/gds/%.gds build/cdl/%.cdl
-	signoff extract $(CONFIG) $*
 
 # second review, case 2: strikes on a loaded HINV_1 output
 study-load-strike: build/extracted/HINV_1.spice

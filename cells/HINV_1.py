@@ -29,6 +29,8 @@ CELL = Cell(
                width=STRONG_WIDTH, length=STRONG_LENGTH, role="strong"),
     ],
     functions={"POUT": "!(PIN & NIN)", "NOUT": "!(PIN | NIN)"},
+    rails={"PIN": "P", "NIN": "N", "POUT": "P", "NOUT": "N"},
+    pairs=[("PIN", "NIN")],
     note="sizes are provisional until the strong/weak ratio study",
     # lclayout's HINV_1 passes the kit's DRC and LVS after the post-pass, but it is nine
     # sites wide against eight and puts the PIN and NIN pads between the Metal2 tracks.

@@ -7,6 +7,7 @@ from pathlib import Path
 MODELS = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
 DIRECTIONS = ("input", "output", "inout", "power", "ground")
 ROLES = ("strong", "weak", "plain")
+RAILS = ("P", "N")
 
 
 @dataclass(frozen=True)
@@ -42,6 +43,8 @@ class Cell:
     functions: dict = field(default_factory=dict)
     note: str = ""
     generator: str = "fallback"
+    rails: dict = field(default_factory=dict)
+    pairs: list = field(default_factory=list)
 
     def __post_init__(self):
         names = [name for name, _ in self.ports]
@@ -57,9 +60,45 @@ class Cell:
         if len(set(devices)) != len(devices):
             raise ValueError(f"{self.name}: repeated device name")
 
+        # dual-rail pins and input pairs
+        for port, rail in self.rails.items():
+            if rail not in RAILS:
+                raise ValueError(f"{self.name}: rail {rail!r} of {port} is not P or N")
+            if self.direction(port) not in ("input", "output"):
+                raise ValueError(f"{self.name}: {port} has a rail but is not a signal")
+        paired = [port for pair in self.pairs for port in pair]
+        if len(set(paired)) != len(paired):
+            raise ValueError(f"{self.name}: an input is in two pairs")
+        for pair in self.pairs:
+            if len(pair) != 2 or [self.rails.get(port) for port in pair] != list(RAILS):
+                raise ValueError(f"{self.name}: pair {pair} is not a P-rail input and an N-rail input")
+            if any(self.direction(port) != "input" for port in pair):
+                raise ValueError(f"{self.name}: pair {pair} holds a pin that is not an input")
+
     @property
     def port_names(self):
         return [name for name, _ in self.ports]
+
+    @property
+    def inputs(self):
+        return [name for name, direction in self.ports if direction == "input"]
+
+    @property
+    def outputs(self):
+        return [name for name, direction in self.ports if direction == "output"]
+
+    def groups(self):
+        """Inputs that switch together: each pair, and every other input alone."""
+        paired = {port for pair in self.pairs for port in pair}
+        found = [tuple(pair) for pair in self.pairs]
+        found += [(port,) for port in self.inputs if port not in paired]
+        return found
+
+    def legal(self):
+        """The legal input states as a Liberty expression, or None where every state is legal."""
+        if not self.pairs:
+            return None
+        return " & ".join(f"!({p} ^ {n})" for p, n in self.pairs)
 
     def direction(self, port):
         for name, direction in self.ports:

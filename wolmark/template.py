@@ -69,6 +69,18 @@ METAL1_WIDTH = 0.16
 METAL1_SPACE = 0.18
 METAL1_ENDCAP = 0.05
 
+# Dual-rail levels, in volts or as arithmetic on vdd. Inputs give the drive levels of a
+# pin of that rail; outputs give the highest 0 and the lowest 1 that count as settled.
+LEVELS = {
+    "P": {"input": ("0.99", "vdd"), "output": ("1.6", "vdd - 0.3")},
+    "N": {"input": ("0", "vdd - 0.69"), "output": ("0.3", "vdd - 1.2")},
+}
+
+# Settle window after every edge, in ns. The weak devices restore the last part of a
+# reduced-swing level in subthreshold over microseconds, so a swing is taken as what the
+# output makes within this window, and sign-off holds each vector for the same time.
+SETTLE_NS = 200
+
 
 def on_grid(value):
     return round(value / GRID) * GRID
@@ -149,6 +161,28 @@ ROWS = Rows(ROW_HEIGHT)
 
 def site_centre(index):
     return METAL2_OFFSET + index * METAL2_PITCH
+
+
+def volts(expression, vdd):
+    """A level of the table at one supply."""
+    text = str(expression).replace(" ", "")
+    if text == "vdd":
+        return float(vdd)
+    if text.startswith("vdd-"):
+        return float(vdd) - float(text[4:])
+    try:
+        return float(text)
+    except ValueError:
+        raise ValueError(f"level {expression!r} is neither a number nor vdd less a number") from None
+
+
+def level_pair(rail, direction, vdd):
+    if rail not in LEVELS:
+        raise KeyError(f"no rail {rail!r} in the level table")
+    low, high = (volts(value, vdd) for value in LEVELS[rail][direction])
+    if low >= high:
+        raise ValueError(f"rail {rail} {direction} levels {low} and {high} V are not rising")
+    return low, high
 
 
 def check_width(width):

@@ -1,0 +1,495 @@
+"""Delay, slew, pin capacitance and static power of the cells, from ngspice."""
+
+import argparse
+import itertools
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from wolmark import corners, schematic, template
+from wolmark.views.verilog import Expression
+
+MODULE = "wolmark.characterise"
+SLEWS_NS = (0.05, 0.25, 1.0, 4.0, 16.0)
+LOADS_FF = (2.0, 5.0, 10.0, 20.0, 40.0)
+LOWER, MIDDLE, UPPER = 0.2, 0.5, 0.8
+MAX_STEP_NS = 0.5
+NGSPICE_MINUTES = 20
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class CharacterisationError(RuntimeError):
+    pass
+
+
+# Levels and logic
+
+def pin_levels(cell, pin, vdd):
+    """(low, high) drive of an input; (highest 0, lowest 1) of an output."""
+    direction = cell.direction(pin)
+    rail = cell.rails.get(pin)
+    if rail:
+        return template.level_pair(rail, direction, vdd)
+    if direction == "input":
+        return 0.0, float(vdd)
+    return 0.1 * vdd, 0.9 * vdd
+
+
+def evaluate(cell, text, state):
+    """A Liberty function at one input state (a dict of 0 and 1)."""
+    verilog = Expression(text, set(cell.inputs)).translate().replace("1'b", "")
+    return eval(verilog, {"__builtins__": {}}, dict(state)) & 1
+
+
+def legal_states(cell):
+    """Every legal input state, as bits over the cell's input groups."""
+    return list(itertools.product((0, 1), repeat=len(cell.groups())))
+
+
+def as_pins(cell, bits):
+    return {pin: bit for group, bit in zip(cell.groups(), bits) for pin in group}
+
+
+def outputs_at(cell, bits):
+    state = as_pins(cell, bits)
+    return {pin: evaluate(cell, cell.functions[pin], state) for pin in cell.outputs}
+
+
+def walk(cell, bits):
+    """States from the start (every input low) to bits, one group at a time."""
+    states = [tuple(0 for _ in bits)]
+    for index, bit in enumerate(bits):
+        if bit:
+            states.append(states[-1][:index] + (1,) + states[-1][index + 1:])
+    return states
+
+
+def sense(cell, output, group):
+    """Liberty timing_sense of output against one input group."""
+    moves = set()
+    for bits in legal_states(cell):
+        index = cell.groups().index(group)
+        if bits[index]:
+            continue
+        low = outputs_at(cell, bits)[output]
+        high = outputs_at(cell, bits[:index] + (1,) + bits[index + 1:])[output]
+        if low != high:
+            moves.add(high - low)
+    if moves == {1}:
+        return "positive_unate"
+    if moves == {-1}:
+        return "negative_unate"
+    return "non_unate"
+
+
+@dataclass(frozen=True)
+class Arc:
+    """One group of inputs moving in one direction from one side state."""
+
+    group: tuple
+    edge: int
+    before: tuple
+    after: tuple
+
+    def name(self):
+        direction = "rise" if self.edge else "fall"
+        return f"{'_'.join(self.group)}_{direction}_{''.join(map(str, self.before))}"
+
+
+def arcs(cell):
+    found = []
+    groups = cell.groups()
+    for index, group in enumerate(groups):
+        for edge in (1, 0):
+            for before in legal_states(cell):
+                if before[index] != 1 - edge:
+                    continue
+                after = before[:index] + (edge,) + before[index + 1:]
+                if outputs_at(cell, before) != outputs_at(cell, after):
+                    found.append(Arc(group, edge, before, after))
+    return found
+
+
+def slowest(results):
+    """Per grid point, the delay and slew of the side state with the longest delay."""
+    if not results:
+        raise CharacterisationError("no side state to pick from")
+    shapes = {(len(result["delay"]), len(result["delay"][0])) for result in results}
+    if len(shapes) != 1:
+        raise CharacterisationError("side states were measured on different grids")
+    rows, columns = shapes.pop()
+    delay = [[0.0] * columns for _ in range(rows)]
+    slew = [[0.0] * columns for _ in range(rows)]
+    for row, column in itertools.product(range(rows), range(columns)):
+        worst = max(results, key=lambda result: result["delay"][row][column])
+        delay[row][column] = worst["delay"][row][column]
+        slew[row][column] = worst["slew"][row][column]
+    return {"delay": delay, "slew": slew}
+
+
+# Stimulus
+
+def ramp_ns(slew_ns):
+    """How long a straight edge lasts whose 20 to 80 % takes slew_ns."""
+    return slew_ns / (UPPER - LOWER)
+
+
+@dataclass(frozen=True)
+class Timing:
+    """When the edges of one run happen, in ns. The last edge is the one measured."""
+
+    edges: tuple
+    ramps: tuple
+    settle: float
+
+    @property
+    def measured(self):
+        return self.edges[-1]
+
+    @property
+    def start(self):
+        return self.edges[-1] - self.ramps[-1] / 2
+
+    @property
+    def end(self):
+        return self.edges[-1] + self.ramps[-1] + self.settle
+
+
+def timing(transitions, slew_ns, settle_ns=template.SETTLE_NS):
+    """Earlier edges one settle window apart, then the measured edge after one more window."""
+    quick = ramp_ns(max(0.05, settle_ns / 200))
+    earlier = [settle_ns * (at + 1) for at in range(transitions - 1)]
+    watch = settle_ns * transitions if transitions > 1 else 0.02 * settle_ns
+    ramp = ramp_ns(slew_ns)
+    return Timing(tuple(earlier) + (watch + ramp,), (quick,) * len(earlier) + (ramp,), settle_ns)
+
+
+def pwl(cell, pin, states, when, vdd):
+    low, high = pin_levels(cell, pin, vdd)
+    level = {0: low, 1: high}
+    index = next(at for at, group in enumerate(cell.groups()) if pin in group)
+    points = [(0.0, level[states[0][index]])]
+    for at, (edge, ramp) in enumerate(zip(when.edges, when.ramps)):
+        old, new = states[at][index], states[at + 1][index]
+        if old != new:
+            points += [(edge - ramp / 2, level[old]), (edge + ramp / 2, level[new])]
+    return points
+
+
+def pwl_text(points):
+    return " ".join(f"{at * 1e-9:.6g} {volts:.6g}" for at, volts in points)
+
+
+# ngspice
+
+def node(port):
+    return port.lower()
+
+
+def check_netlist(cell, netlist):
+    path = Path(netlist)
+    if not path.is_file():
+        raise CharacterisationError(f"{path}: no netlist for {cell.name}; run signoff extract first")
+    text = path.read_text(errors="replace")
+    match = re.search(rf"(?im)^\.subckt\s+{re.escape(cell.name)}\s+(.*)$", text)
+    if not match:
+        raise CharacterisationError(f"{path}: no subcircuit {cell.name}")
+    ports = match.group(1).split()
+    if ports != cell.port_names:
+        raise CharacterisationError(f"{path}: {cell.name} has ports {' '.join(ports)}, "
+                                    f"the schematic {' '.join(cell.port_names)}")
+    return path.resolve()
+
+
+def circuit(cell, netlist, corner):
+    lines = corners.model_lines(corner) + [
+        f'.include "{netlist}"',
+        ".option method=gear reltol=1e-4",
+        f"vvdd vdd 0 {corner.vdd:g}",
+        "vvss vss 0 0",
+        f"xdut {' '.join(node(port) for port in cell.port_names)} {cell.name}",
+    ]
+    return lines
+
+
+def ngspice(deck, folder, stem):
+    """Run one deck in its folder, with one thread and the kit's start-up file."""
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(corners.spiceinit(), folder / ".spiceinit")
+    (folder / f"{stem}.sp").write_text(deck)
+    if not shutil.which("ngspice"):
+        raise CharacterisationError("ngspice is not on PATH")
+    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    started = time.process_time()
+    try:
+        done = subprocess.run(["ngspice", "-b", f"{stem}.sp"], cwd=folder, env=environment, capture_output=True,
+                              text=True, timeout=NGSPICE_MINUTES * 60)
+    except subprocess.TimeoutExpired:
+        raise CharacterisationError(f"{folder / stem}.sp: ngspice ran past {NGSPICE_MINUTES} minutes") from None
+    log = done.stdout + done.stderr
+    (folder / f"{stem}.log").write_text(log)
+    failures = [line for line in log.splitlines()
+                if re.search(r"(?i)^\s*error|simulation interrupted|timestep too small|no such command", line)]
+    if done.returncode != 0 or failures:
+        first = failures[0].strip() if failures else f"exit code {done.returncode}"
+        raise CharacterisationError(f"{folder / stem}.log: ngspice failed ({first})")
+    return log
+
+
+def read_waves(path, names, end_ns):
+    """Columns of a wrdata file, checked against the vectors asked for."""
+    if not path.is_file():
+        raise CharacterisationError(f"{path}: ngspice wrote no data")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines or lines[0] != ["time", *names]:
+        raise CharacterisationError(f"{path}: header is not time {' '.join(names)}")
+    columns = [[] for _ in range(len(names) + 1)]
+    for number, words in enumerate(lines[1:], start=2):
+        if len(words) != len(columns) or not all(re.fullmatch(NUMBER, word) for word in words):
+            raise CharacterisationError(f"{path}: line {number} is garbled: {' '.join(words)[:80]}")
+        for column, word in zip(columns, words):
+            column.append(float(word))
+    times = columns[0]
+    if len(times) < 2 or any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise CharacterisationError(f"{path}: time does not rise")
+    if times[-1] < end_ns * 1e-9 * 0.9999:
+        raise CharacterisationError(f"{path}: the run stops at {times[-1] * 1e9:.4g} ns, before {end_ns:.4g} ns")
+    return [value * 1e9 for value in times], dict(zip(names, columns[1:]))
+
+
+def at_time(times, values, when):
+    if when <= times[0]:
+        return values[0]
+    for index in range(1, len(times)):
+        if times[index] >= when:
+            share = (when - times[index - 1]) / (times[index] - times[index - 1])
+            return values[index - 1] + share * (values[index] - values[index - 1])
+    return values[-1]
+
+
+def crossing(times, values, volts, rising, after):
+    """First time past after at which values cross volts in the given direction."""
+    sign = 1 if rising else -1
+    for index in range(1, len(times)):
+        if times[index] < after:
+            continue
+        below, above = sign * (values[index - 1] - volts), sign * (values[index] - volts)
+        if below < 0 <= above:
+            return times[index - 1] + (times[index] - times[index - 1]) * below / (below - above)
+    return None
+
+
+def measure(times, values, when, rising, bounds, what):
+    """Delay and slew of one output edge, on the swing it makes within the window."""
+    start = at_time(times, values, when.start)
+    end = values[-1]
+    highest_zero, lowest_one = bounds
+    low, high = (start, end) if rising else (end, start)
+    if low > highest_zero or high < lowest_one:
+        raise CharacterisationError(f"{what}: runs from {start:.4g} V to {end:.4g} V, which does not pass "
+                                    f"{highest_zero:.4g} V and {lowest_one:.4g} V within {when.settle:g} ns")
+    marks = {}
+    for name, share in (("lower", LOWER), ("middle", MIDDLE), ("upper", UPPER)):
+        fraction = share if rising else 1 - share
+        found = crossing(times, values, low + fraction * (high - low), rising, when.start)
+        if found is None:
+            raise CharacterisationError(f"{what}: never crosses its {share:.0%} level "
+                                        f"{low + fraction * (high - low):.4g} V")
+        marks[name] = found
+    return {"delay": marks["middle"] - when.measured, "slew": abs(marks["upper"] - marks["lower"]), "swing": (start, end)}
+
+
+def charge(times, amperes, start):
+    """Charge that a source delivered after start, less its standing current, in coulombs."""
+    standing = amperes[-1]
+    total = 0.0
+    for index in range(1, len(times)):
+        if times[index] <= start:
+            continue
+        left = max(times[index - 1], start)
+        share = (left - times[index - 1]) / (times[index] - times[index - 1])
+        current = amperes[index - 1] + share * (amperes[index] - amperes[index - 1])
+        total += ((current + amperes[index]) / 2 - standing) * (times[index] - left) * 1e-9
+    return total
+
+
+# Delay and slew
+
+def run_arc(cell, netlist, corner, arc, folder, slews=SLEWS_NS, loads=LOADS_FF):
+    """One ngspice process over the slew and load grid of one arc."""
+    states = walk(cell, arc.before) + [arc.after]
+    moving = outputs_at(cell, arc.before), outputs_at(cell, arc.after)
+    switching = [pin for pin in cell.outputs if moving[0][pin] != moving[1][pin]]
+    vectors = [f"v({node(pin)})" for pin in cell.outputs] + [f"i(v{node(pin)})" for pin in cell.inputs]
+
+    first = timing(len(states) - 1, slews[0])
+    deck = [f"* {cell.name} {arc.name()} at {corner.name}"] + circuit(cell, netlist, corner)
+    deck += [f"v{node(pin)} {node(pin)} 0 pwl({pwl_text(pwl(cell, pin, states, first, corner.vdd))})" for pin in cell.inputs]
+    deck += [f"c{node(pin)} {node(pin)} 0 {loads[0]:g}f" for pin in cell.outputs]
+    deck += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    points = list(itertools.product(range(len(slews)), range(len(loads))))
+    windows = {}
+    for row, column in points:
+        when = timing(len(states) - 1, slews[row])
+        windows[row, column] = when
+        deck += [f"alter @v{node(pin)}[pwl] = [ {pwl_text(pwl(cell, pin, states, when, corner.vdd))} ]" for pin in cell.inputs]
+        deck += [f"alter c{node(pin)} = {loads[column] * 1e-15:.6g}" for pin in cell.outputs]
+        begin = max(0.0, when.start - when.ramps[-1])
+        deck += [f"tran {MAX_STEP_NS / 50:g}n {when.end:.6g}n {begin:.6g}n {MAX_STEP_NS:g}n",
+                 f"wrdata point_{row}_{column}.txt {' '.join(vectors)}", "destroy all"]
+    deck += ["quit", ".endc", ".end"]
+    ngspice("\n".join(deck) + "\n", folder, "arc")
+
+    figures = {pin: {"delay": [[0.0] * len(loads) for _ in slews], "slew": [[0.0] * len(loads) for _ in slews]}
+               for pin in switching}
+    charges = {}
+    for row, column in points:
+        when = windows[row, column]
+        times, waves = read_waves(folder / f"point_{row}_{column}.txt", vectors, when.end)
+        for pin in switching:
+            what = f"{cell.name} {pin} for {arc.name()} at {corner.name}, slew {slews[row]:g} ns, load {loads[column]:g} fF"
+            found = measure(times, waves[f"v({node(pin)})"], when, bool(moving[1][pin]), pin_levels(cell, pin, corner.vdd), what)
+            figures[pin]["delay"][row][column] = found["delay"]
+            figures[pin]["slew"][row][column] = found["slew"]
+        if (row, column) == (0, 0):
+            for pin in arc.group:
+                low, high = pin_levels(cell, pin, corner.vdd)
+                charges[pin] = abs(charge(times, waves[f"i(v{node(pin)})"], when.start)) / (high - low)
+    return figures, charges
+
+
+# Static power
+
+def run_static(cell, netlist, corner, folder):
+    """DC power from every source in each legal state, driven at the table's levels."""
+    deck = [f"* {cell.name} static power at {corner.name}"] + circuit(cell, netlist, corner)
+    states = legal_states(cell) if cell.inputs else [()]
+    start = as_pins(cell, states[0])
+    for pin in cell.inputs:
+        deck.append(f"v{node(pin)} {node(pin)} 0 {pin_levels(cell, pin, corner.vdd)[start[pin]]:.6g}")
+    sources = ["vvdd", "vvss"] + [f"v{node(pin)}" for pin in cell.inputs]
+    deck += [".control", "set num_threads=1"]
+    for at, bits in enumerate(states):
+        pins = as_pins(cell, bits)
+        deck += [f"alter v{node(pin)} = {pin_levels(cell, pin, corner.vdd)[pins[pin]]:.6g}" for pin in cell.inputs]
+        deck += ["op", f"echo state {at}"]
+        deck += [f"print i({source})" for source in sources] + [f"print v({node(pin)})" for pin in cell.outputs]
+    deck += ["quit", ".endc", ".end"]
+    log = ngspice("\n".join(deck) + "\n", folder, "static")
+
+    blocks = re.split(r"(?m)^state (\d+)\s*$", log)
+    if len(blocks) != 2 * len(states) + 1:
+        raise CharacterisationError(f"{folder / 'static.log'}: found {len(blocks) // 2} of {len(states)} states")
+    results = []
+    for at, bits in enumerate(states):
+        if int(blocks[2 * at + 1]) != at:
+            raise CharacterisationError(f"{folder / 'static.log'}: states out of order")
+        values = dict(re.findall(rf"(?m)^\s*(\S+)\s*=\s*({NUMBER})\s*$", blocks[2 * at + 2]))
+        needed = [f"i({source})" for source in sources] + [f"v({node(pin)})" for pin in cell.outputs]
+        if missing := [name for name in needed if name not in values]:
+            raise CharacterisationError(f"{folder / 'static.log'}: state {at} has no value for {', '.join(missing)}")
+        pins = as_pins(cell, bits)
+        levels = {"vvdd": corner.vdd, "vvss": 0.0}
+        levels |= {f"v{node(pin)}": pin_levels(cell, pin, corner.vdd)[pins[pin]] for pin in cell.inputs}
+        power = -sum(levels[source] * float(values[f"i({source})"]) for source in sources)
+        expected = outputs_at(cell, bits) if cell.inputs else {}
+        for pin, level in expected.items():
+            volts = float(values[f"v({node(pin)})"])
+            highest_zero, lowest_one = pin_levels(cell, pin, corner.vdd)
+            if (level and volts < lowest_one) or (not level and volts > highest_zero):
+                raise CharacterisationError(f"{cell.name} at {corner.name}: {pin} sits at {volts:.4g} V in state "
+                                            f"{liberty_when(cell, bits)}, not at logic {level}")
+        results.append({"when": liberty_when(cell, bits) if cell.inputs else "", "power_w": power,
+                        "supply_a": -float(values["i(vvdd)"])})
+    return results
+
+
+def liberty_when(cell, bits):
+    pins = as_pins(cell, bits)
+    return " & ".join(pin if pins[pin] else f"!{pin}" for pin in cell.inputs)
+
+
+# Cell
+
+def characterise(cell, netlist, corner, folder):
+    netlist = check_netlist(cell, netlist)
+    folder = Path(folder)
+    started = time.time()
+    tables, capacitance = {}, {}
+    for arc in arcs(cell) if cell.functions else []:
+        figures, charges = run_arc(cell, netlist, corner, arc, folder / arc.name())
+        for pin, found in figures.items():
+            edge = "rise" if outputs_at(cell, arc.after)[pin] else "fall"
+            tables.setdefault((pin, arc.group, edge), []).append(found)
+        direction = "rise" if arc.edge else "fall"
+        for pin, farads in charges.items():
+            capacitance.setdefault(pin, {}).setdefault(direction, []).append(farads)
+
+    timings = []
+    for (pin, group, edge), results in sorted(tables.items()):
+        picked = slowest(results)
+        for related in group:
+            timings.append({"pin": pin, "related": related, "edge": edge, "sense": sense(cell, pin, group),
+                            "delay_ns": picked["delay"], "slew_ns": picked["slew"]})
+
+    pins = {}
+    for pin in cell.inputs:
+        if pin not in capacitance:
+            raise CharacterisationError(f"{cell.name}: input {pin} moved in no arc")
+        values = {direction: sum(found) / len(found) for direction, found in capacitance[pin].items()}
+        pins[pin] = {"rise_pf": values["rise"] * 1e12, "fall_pf": values["fall"] * 1e12}
+
+    static = run_static(cell, netlist, corner, folder / "static")
+    return {
+        "generator": MODULE,
+        "cell": cell.name,
+        "corner": corner.name,
+        "vdd": corner.vdd,
+        "temp": corner.temp,
+        "netlist": str(netlist),
+        "settle_ns": template.SETTLE_NS,
+        "slews_ns": list(SLEWS_NS),
+        "loads_pf": [load / 1000 for load in LOADS_FF],
+        "timing": timings,
+        "capacitance": pins,
+        "static": static,
+        "seconds": round(time.time() - started, 1),
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=f"python3 -m {MODULE}")
+    parser.add_argument("cell")
+    parser.add_argument("--corner", required=True, choices=sorted(corners.CORNERS))
+    parser.add_argument("--netlist", type=Path, help="default: build/extracted/CELL.spice")
+    parser.add_argument("--out", type=Path, default=Path("build/char"))
+    parser.add_argument("--cells", dest="folder", default=schematic.CELL_DIR, type=Path, help="folder of the schematics")
+    args = parser.parse_args(argv)
+
+    corner = corners.CORNERS[args.corner]
+    netlist = args.netlist or Path("build/extracted") / f"{args.cell}.spice"
+    work = args.out / "run" / args.corner / args.cell
+    try:
+        cell = schematic.load(args.cell, args.folder)
+        if work.exists():
+            shutil.rmtree(work)
+        result = characterise(cell, netlist, corner, work)
+    except (CharacterisationError, RuntimeError, ValueError, OSError) as error:
+        print(f"{MODULE}: {error}", file=sys.stderr)
+        return 1
+
+    target = args.out / args.corner / f"{args.cell}.json"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(json.dumps(result, indent=1) + "\n")
+    print(f"{args.cell} at {args.corner}: {len(result['timing'])} arcs in {result['seconds']} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

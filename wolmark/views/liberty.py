@@ -1,0 +1,297 @@
+"""Liberty libraries from the characterisation results, and a reader for them."""
+
+import argparse
+import json
+import re
+import sys
+from pathlib import Path
+
+from wolmark import corners, schematic
+
+MODULE = "wolmark.views.liberty"
+TEMPLATE = "delay_{rows}x{columns}"
+PG_TYPES = {"power": "primary_power", "ground": "primary_ground"}
+
+
+class LibertyError(ValueError):
+    pass
+
+
+def number(value):
+    text = f"{value:.5g}"
+    return "0" if text == "-0" else text
+
+
+def values_lines(table, indent):
+    rows = [", ".join(number(value) for value in row) for row in table]
+    body = f", \\\n{indent}  ".join(f'"{row}"' for row in rows)
+    return f"{indent}values ({body}) ;"
+
+
+def lef_area(path, cell):
+    path = Path(path)
+    if not path.is_file():
+        raise LibertyError(f"{path}: no LEF for {cell}")
+    match = re.search(r"(?m)^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", path.read_text())
+    if not match:
+        raise LibertyError(f"{path}: no SIZE in the macro of {cell}")
+    return float(match.group(1)) * float(match.group(2))
+
+
+def check_result(result, cell, corner):
+    for key in ("cell", "corner", "vdd", "temp", "slews_ns", "loads_pf", "timing", "capacitance", "static"):
+        if key not in result:
+            raise LibertyError(f"characterisation of {cell} at {corner.name} has no {key}")
+    if result["cell"] != cell.name or result["corner"] != corner.name:
+        raise LibertyError(f"characterisation file for {cell.name} at {corner.name} holds "
+                           f"{result['cell']} at {result['corner']}")
+    if abs(result["vdd"] - corner.vdd) > 1e-9 or abs(result["temp"] - corner.temp) > 1e-9:
+        raise LibertyError(f"{cell.name}: characterised at {result['vdd']} V {result['temp']} C, "
+                           f"not at the corner's {corner.vdd} V {corner.temp} C")
+
+
+def cell_lines(cell, result, area, grid):
+    lines = [f"  cell ({cell.name}) {{", f"    area : {number(area)} ;"]
+    if not cell.inputs:
+        lines.append("    dont_touch : true ;")
+        lines.append("    dont_use : true ;")
+
+    # supplies
+    for name, direction in cell.ports:
+        if direction in PG_TYPES:
+            lines += [f"    pg_pin ({name}) {{", f"      voltage_name : {name} ;",
+                      f"      pg_type : {PG_TYPES[direction]} ;", "    }"]
+
+    # static power
+    if cell.inputs:
+        powers = [state["power_w"] for state in result["static"]]
+        lines.append(f"    cell_leakage_power : {number(sum(powers) / len(powers) * 1e9)} ;")
+        for state in result["static"]:
+            lines += ["    leakage_power () {", f'      when : "{state["when"]}" ;',
+                      f"      value : {number(state['power_w'] * 1e9)} ;", "    }"]
+
+    # pins
+    timings = {}
+    for arc in result["timing"]:
+        timings.setdefault(arc["pin"], {}).setdefault(arc["related"], {})[arc["edge"]] = arc
+    for name, direction in cell.ports:
+        if direction not in ("input", "output"):
+            continue
+        lines += [f"    pin ({name}) {{", f"      direction : {direction} ;",
+                  "      related_power_pin : VDD ;", "      related_ground_pin : VSS ;"]
+        if direction == "input":
+            found = result["capacitance"].get(name)
+            if not found:
+                raise LibertyError(f"{cell.name}: no capacitance for input {name}")
+            lines += [f"      capacitance : {number((found['rise_pf'] + found['fall_pf']) / 2)} ;",
+                      f"      rise_capacitance : {number(found['rise_pf'])} ;",
+                      f"      fall_capacitance : {number(found['fall_pf'])} ;"]
+        else:
+            lines += [f'      function : "{cell.functions[name]}" ;',
+                      f"      max_capacitance : {number(max(result['loads_pf']))} ;"]
+            for related in cell.inputs:
+                edges = timings.get(name, {}).get(related)
+                if not edges:
+                    continue
+                if set(edges) != {"rise", "fall"}:
+                    raise LibertyError(f"{cell.name}: arc {related} to {name} has only a {' '.join(edges)} edge")
+                lines += ["      timing () {", f'        related_pin : "{related}" ;',
+                          f"        timing_sense : {edges['rise']['sense']} ;", "        timing_type : combinational ;"]
+                for edge in ("rise", "fall"):
+                    for kind, key in ((f"cell_{edge}", "delay_ns"), (f"{edge}_transition", "slew_ns")):
+                        lines += [f"        {kind} ({grid}) {{", values_lines(edges[edge][key], "          "), "        }"]
+                lines.append("      }")
+        lines.append("    }")
+    lines.append("  }")
+    return lines
+
+
+def write_liberty(corner, cells, results, areas):
+    """One library for one corner. results and areas are keyed by cell name."""
+    grids = {(tuple(results[cell.name]["slews_ns"]), tuple(results[cell.name]["loads_pf"])) for cell in cells}
+    if len(grids) != 1:
+        raise LibertyError(f"{corner.name}: the cells were characterised on different grids")
+    slews, loads = grids.pop()
+    grid = TEMPLATE.format(rows=len(slews), columns=len(loads))
+    library = f"wolmark_{corner.name}"
+    lines = [
+        f"/* Generated by {MODULE} from the wolmark.characterise results; do not edit */",
+        f"library ({library}) {{",
+        "  delay_model : table_lookup ;",
+        "  in_place_swap_mode : match_footprint ;",
+        '  time_unit : "1ns" ;',
+        '  voltage_unit : "1V" ;',
+        '  current_unit : "1uA" ;',
+        '  pulling_resistance_unit : "1kohm" ;',
+        '  leakage_power_unit : "1nW" ;',
+        "  capacitive_load_unit (1, pf) ;",
+        "  slew_derate_from_library : 1 ;",
+    ]
+    for edge in ("rise", "fall"):
+        lines += [f"  input_threshold_pct_{edge} : 50 ;", f"  output_threshold_pct_{edge} : 50 ;",
+                  f"  slew_lower_threshold_pct_{edge} : 20 ;", f"  slew_upper_threshold_pct_{edge} : 80 ;"]
+    lines += [
+        "  nom_process : 1 ;",
+        f"  nom_temperature : {number(corner.temp)} ;",
+        f"  nom_voltage : {number(corner.vdd)} ;",
+        f"  voltage_map (VDD, {number(corner.vdd)}) ;",
+        "  voltage_map (VSS, 0) ;",
+        f"  operating_conditions ({corner.name}) {{",
+        "    process : 1 ;",
+        f"    temperature : {number(corner.temp)} ;",
+        f"    voltage : {number(corner.vdd)} ;",
+        "  }",
+        f"  default_operating_conditions : {corner.name} ;",
+        f"  default_max_transition : {number(max(slews))} ;",
+        "  default_fanout_load : 1 ;",
+        "  default_input_pin_cap : 0 ;",
+        "  default_output_pin_cap : 0 ;",
+        "  default_inout_pin_cap : 0 ;",
+        "  default_cell_leakage_power : 0 ;",
+        "  default_leakage_power_density : 0 ;",
+        f"  lu_table_template ({grid}) {{",
+        "    variable_1 : input_net_transition ;",
+        "    variable_2 : total_output_net_capacitance ;",
+        f'    index_1 ("{", ".join(number(value) for value in slews)}") ;',
+        f'    index_2 ("{", ".join(number(value) for value in loads)}") ;',
+        "  }",
+    ]
+    for cell in cells:
+        check_result(results[cell.name], cell, corner)
+        lines += cell_lines(cell, results[cell.name], areas[cell.name], grid)
+    lines.append("}")
+    return "\n".join(lines) + "\n"
+
+
+# Reader
+
+TOKEN = re.compile(r'\s*(?:(/\*.*?\*/)|("(?:[^"\\]|\\.)*")|([{}();:,])|(\\\n)|([^\s{}();:,"]+))', re.S)
+
+
+class Group:
+    def __init__(self, kind, arguments):
+        self.kind = kind
+        self.arguments = arguments
+        self.attributes = {}
+        self.groups = []
+
+    def all(self, kind):
+        return [group for group in self.groups if group.kind == kind]
+
+    def one(self, kind, name):
+        for group in self.all(kind):
+            if group.arguments and group.arguments[0] == name:
+                return group
+        raise LibertyError(f"{self.kind} {' '.join(self.arguments)} has no {kind} {name}")
+
+
+def tokens(text):
+    found = []
+    position = 0
+    while position < len(text):
+        match = TOKEN.match(text, position)
+        if not match:
+            if text[position:].strip():
+                raise LibertyError(f"cannot read Liberty at {text[position:position + 40]!r}")
+            break
+        position = match.end()
+        if match.group(1) or match.group(4):
+            continue
+        token = match.group(2) or match.group(3) or match.group(5)
+        if token:
+            found.append(token)
+    return found
+
+
+def read_liberty(text):
+    words = tokens(text)
+    position = 0
+
+    def take(expected=None):
+        nonlocal position
+        if position >= len(words):
+            raise LibertyError("Liberty ends early")
+        word = words[position]
+        if expected and word != expected:
+            raise LibertyError(f"Liberty has {word!r} where {expected!r} belongs")
+        position += 1
+        return word
+
+    def arguments():
+        found = []
+        take("(")
+        while words[position] != ")":
+            word = take()
+            if word != ",":
+                found.append(word.strip('"'))
+        take(")")
+        return found
+
+    def group(kind, found_arguments):
+        made = Group(kind, found_arguments)
+        take("{")
+        while words[position] != "}":
+            name = take()
+            if words[position] == ":":
+                take(":")
+                made.attributes[name] = take().strip('"')
+                take(";")
+            elif words[position] == "(":
+                found = arguments()
+                if position < len(words) and words[position] == "{":
+                    made.groups.append(group(name, found))
+                else:
+                    made.attributes[name] = found
+                    take(";")
+            else:
+                raise LibertyError(f"Liberty has {words[position]!r} after {name!r}")
+        take("}")
+        return made
+
+    kind = take()
+    top = group(kind, arguments())
+    if kind != "library":
+        raise LibertyError(f"Liberty starts with {kind}, not library")
+    return top
+
+
+def table(group):
+    rows = [[float(value) for value in row.split(",")] for row in group.attributes["values"]]
+    return rows
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=f"python3 -m {MODULE}")
+    parser.add_argument("cells", nargs="+", metavar="CELL")
+    parser.add_argument("--corner", required=True, choices=sorted(corners.CORNERS))
+    parser.add_argument("--results", type=Path, default=Path("build/char"))
+    parser.add_argument("--lef", type=Path, default=Path("build/lef"))
+    parser.add_argument("--out", type=Path, default=Path("build/lib"))
+    parser.add_argument("--cells", dest="folder", default=schematic.CELL_DIR, type=Path, help="folder of the schematics")
+    args = parser.parse_args(argv)
+
+    corner = corners.CORNERS[args.corner]
+    try:
+        cells = [schematic.load(name, args.folder) for name in args.cells]
+        results, areas = {}, {}
+        for cell in cells:
+            path = args.results / corner.name / f"{cell.name}.json"
+            if not path.is_file():
+                raise LibertyError(f"{path}: {cell.name} is not characterised at {corner.name}")
+            try:
+                results[cell.name] = json.loads(path.read_text())
+            except json.JSONDecodeError as error:
+                raise LibertyError(f"{path}: unreadable ({error})") from None
+            areas[cell.name] = lef_area(args.lef / f"{cell.name}.lef", cell.name)
+        text = write_liberty(corner, cells, results, areas)
+    except Exception as error:
+        print(f"{MODULE}: {error}", file=sys.stderr)
+        return 1
+
+    args.out.mkdir(parents=True, exist_ok=True)
+    (args.out / f"wolmark_{corner.name}.lib").write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
