@@ -15,15 +15,17 @@ LEF := $(CELLS:%=build/lef/%.lef) build/lef/wolmark_site.lef
 VERILOG := $(CELLS:%=build/verilog/%.v)
 LIB := $(CORNERS:%=build/lib/wolmark_%.lib)
 TYPICAL_LIB := build/lib/wolmark_typ_3p30V_25C.lib
+DATASHEET_CELLS := HINV_1
+STATIC := $(DATASHEET_CELLS:%=build/char/static/%.json)
 TEMPLATE := wolmark/template.py wolmark/schematic.py
 CHARACTERISER := wolmark/characterise.py wolmark/corners.py wolmark/views/verilog.py $(TEMPLATE)
 
 TRIAL := HINV_1
 
-.PHONY: all views config trial test pytest signoff clean study-load-strike
+.PHONY: all views config datasheets trial test pytest signoff clean study-load-strike study-levels
 # keep extracted netlists and characterisation results, which make would take for intermediates
 .SECONDARY:
-all: $(GDS) $(CDL) $(LEF) $(LIB) $(VERILOG) trial
+all: $(GDS) $(CDL) $(LEF) $(LIB) $(VERILOG) $(STATIC) trial
 
 # lclayout wants the older klayout, so it gets a venv of its own
 $(LCLAYOUT_VENV)/bin/lclayout:
@@ -73,6 +75,15 @@ build/lib/wolmark_$(1).lib: $(CELLS:%=build/char/$(1)/%.json) $(CELLS:%=build/le
 endef
 $(foreach corner,$(CORNERS),$(eval $(call corner_rules,$(corner))))
 
+# static current at the CI corners and at mos_ff 3.6 V -40 C, each input pair driven by an HINV_1
+build/char/static/%.json: build/extracted/%.spice build/extracted/HINV_1.spice cells/%.py $(CHARACTERISER)
+	@mkdir -p build/log
+	$(PYTHON) -m wolmark.characterise $* --static --out build/char > build/log/$*.static.log 2>&1 \
+		|| (cat build/log/$*.static.log; exit 1)
+
+datasheets: $(STATIC) $(LIB)
+	$(PYTHON) -m wolmark.views.datasheet $(DATASHEET_CELLS) --lef build/lef --liberty $(TYPICAL_LIB)
+
 # copy freshly built views over the committed ones
 views: all
 	cp build/lef/*.lef lef/
@@ -100,3 +111,7 @@ clean:
 # second review, case 2: strikes on a loaded HINV_1 output
 study-load-strike: build/extracted/HINV_1.spice
 	benches/studies/load_strike.sh
+
+# output levels behind the level table of wolmark/template.py
+study-levels: build/extracted/HINV_1.spice
+	benches/studies/levels.sh

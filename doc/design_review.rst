@@ -102,8 +102,9 @@ marked "planned, not yet run" belongs to a later build stage.
      - Breaks the timing views.
      - ``POUT = F(P) | F(N)`` and ``NOUT = F(P) & F(N)``, which equal F on
        every legal state.
-     - STA of a four-stage HINV_1 chain within 10 % of its simulation
-       (planned, not yet run).
+     - The liberty and arcs checks of ``signoff run`` in CI, and
+       ``tests/test_sta_chain.py`` (STA of a four-stage HINV_1 chain
+       within 10 % of its simulation).
    * - 8
      - Slews depend on the stated low level. Because of the subthreshold
        tail, POUT's 20/80 fall slew is 6.4 ns, and it moves by 22 % when the
@@ -112,8 +113,12 @@ marked "planned, not yet run" belongs to a later build stage.
      - Breaks the arcs check.
      - One level table in the template module feeds both the characteriser
        and the levels entries of the signoff configuration.
-     - Signoff arcs check, and a test that the signoff levels equal the
-       template table (planned, not yet run).
+     - The arcs check of ``signoff run`` in CI at both corners, and
+       ``tests/test_views_config.py`` (the levels of the sign-off
+       configuration equal the template's table). The stated levels alone
+       did not settle the slews, so each output is measured against the
+       swing it makes within a 200 ns settle window, which sign-off also
+       holds each vector for (Levels in doc/template.rst).
    * - 9
      - HSPLIT_1 cannot form a chain of three identical gates. Fed from a POUT
        (1.03 V low), its NOUT high collapses to 1.11 V at tt. Fed from a NOUT
@@ -139,8 +144,10 @@ marked "planned, not yet run" belongs to a later build stage.
      - Costs quiescent-current margin.
      - Datasheets and the ratio study give static current at one extra
        operating point, mos_ff, 3.6 V, -40 C.
-     - The static-current column of the datasheets and a hand-calculation
-       test (planned, not yet run).
+     - The static-current table of doc/datasheets/HINV_1.rst (tt, ss and
+       mos_ff 3.6 V -40 C, from ``make datasheets``), and
+       ``tests/test_static_current.py``, which holds each state's current to
+       the drain current of the one weak device that carries it.
    * - 12
      - CI does not finish on a 2-core runner. Twelve charges, a flat pulse
        and 12 bisection steps on every case make 5,624 hardening runs

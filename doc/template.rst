@@ -131,6 +131,67 @@ band empty. Where a weak and a strong device share a drain, the diffusion
 steps 0.07 um past the gate of the narrow one (Gat.d) and the contacts stay in
 the wide part.
 
+Levels
+------
+
+The dual-rail outputs never reach the far rail. POUT's low level sits near
+|Vtp| of sg13_hv_pmos and NOUT's high level one n-threshold below VDD, and the
+weak devices restore the last part of each in subthreshold, over microseconds.
+The level table in ``wolmark/template.py`` gives, for each rail, the drive
+levels of an input and the highest 0 and lowest 1 of an output. The
+characteriser and the ``levels`` entries of ``signoff/wolmark.toml`` are both
+generated from it (``make config``), so the two can never differ.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 52
+
+   * - Pins
+     - Levels
+     - Reason
+   * - P-rail inputs (PIN)
+     - 0.99 V and VDD
+     - POUT's DC low level in a chain of the extracted HINV_1: 0.990 V at
+       typical and 0.994 V at slow.
+   * - N-rail inputs (NIN)
+     - 0 V and VDD - 0.69 V
+     - NOUT's DC high level: 2.601 V (VDD - 0.699) at typical and 2.314 V
+       (VDD - 0.686) at slow.
+   * - P-rail outputs (POUT)
+     - highest 0 at 1.6 V, lowest 1 at VDD - 0.3 V
+     - 200 ns after a fall POUT is at 1.23 to 1.32 V (typical) and 1.13 to
+       1.25 V (slow) over 2 to 50 fF, so 1.6 V leaves at least 0.28 V. It is
+       below the receiving gate's VIL_P (1.84 V and 1.69 V). POUT's high
+       level is within 2 mV of VDD.
+   * - N-rail outputs (NOUT)
+     - highest 0 at 0.3 V, lowest 1 at VDD - 1.2 V
+     - 200 ns after a rise NOUT is at 2.31 to 2.38 V (typical) and 2.06 to
+       2.16 V (slow), at least 0.21 V above VDD - 1.2 V, which is itself
+       above VIH_N (1.45 V and 1.40 V). NOUT's DC low level is 8 mV
+       (typical) and 10 mV (slow).
+
+The figures come from ``make study-levels`` (decks in ``benches/studies``) on
+the extracted HINV_1 at its provisional sizing, driven at the table's levels.
+The VIL and VIH figures are the plan's, which we have not measured ourselves
+yet.
+
+Every edge is given a settle window of 200 ns (``SETTLE_NS``), which is also
+the ``step_ns`` of every dual-rail cell in the sign-off configuration. A
+reduced-swing output is measured against the swing it makes within the
+window: its 0 % level is its value just before the input edge starts and its
+100 % level its value one window after the edge. Delays run from the input's
+50 % point to that 50 % point, and slews are 20 to 80 % of the same swing.
+A fixed DC level would not do, because the output is still moving by tens of
+millivolts a decade after the window and POUT's 20 % point lies on that tail
+(a 46 mV change of the stated low level moved a slew by 22 % in the plan's
+review). The earlier edge that brings the cell into its starting state comes
+one window before the measured one, so the output starts from where a real
+chain would leave it. The window must exceed four delays and five slews of
+the slowest arc at the heaviest load (so that sign-off does not stretch its
+own vector time past ours). The characteriser refuses a table that breaks
+this. At 40 fF and the fastest input slew HINV_1 needs 47 ns at typical and
+79 ns at slow.
+
 Generators
 ----------
 
@@ -175,3 +236,10 @@ Budget
    * - ``make test`` in ``.ci/run`` on a clean clone
      - 51 min in all
      - 75 s wall on 8 cores
+   * - Characterisation of HINV_1, 5 x 5 grid, two corners
+     - 35 CPU minutes for the library
+     - 12.0 CPU seconds (5.8 s typical, 6.3 s slow, one ngspice process for
+       each input edge), plus 0.6 s for the static-current points. Scaled by
+       arc count (about 72 input edges a corner for the whole library,
+       against 2 for HINV_1) and by 1.5 for the larger cells, the library
+       needs about 11 CPU minutes, 6 minutes on 2 cores.

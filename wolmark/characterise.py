@@ -22,6 +22,7 @@ LOWER, MIDDLE, UPPER = 0.2, 0.5, 0.8
 MAX_STEP_NS = 0.5
 NGSPICE_MINUTES = 20
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+DRIVER = "HINV_1"
 
 
 class CharacterisationError(RuntimeError):
@@ -131,6 +132,20 @@ def slowest(results):
         delay[row][column] = worst["delay"][row][column]
         slew[row][column] = worst["slew"][row][column]
     return {"delay": delay, "slew": slew}
+
+
+def check_window(timings, settle_ns):
+    """Four delays and five slews of every arc, at the fastest input slew, must fit in the settle window.
+
+    Sign-off holds each vector for that long or for step_ns, whichever is more, so a longer
+    arc would be re-simulated with a later end level than ours."""
+    for arc in timings:
+        for column, (delay, slew) in enumerate(zip(arc["delay_ns"][0], arc["slew_ns"][0])):
+            needed = 4 * delay + 5 * slew
+            if needed >= settle_ns:
+                raise CharacterisationError(
+                    f"{arc['related']} to {arc['pin']} {arc['edge']} at load index {column} needs {needed:.4g} ns, "
+                    f"more than the {settle_ns:g} ns settle window")
 
 
 # Stimulus
@@ -410,6 +425,75 @@ def run_static(cell, netlist, corner, folder):
     return results
 
 
+def run_static_driven(cell, netlist, driver_netlist, point, folder):
+    """Supply current of the cell alone in each legal state, each input pair driven by an HINV_1."""
+    deck = [f"* {cell.name} static current at {point.name}"] + corners.model_lines(point) + [
+        f'.include "{netlist}"',
+        ".option method=gear reltol=1e-4",
+        f"vvdd vdd 0 {point.vdd:g}",
+        f"vdut vdd_dut 0 {point.vdd:g}",
+        "vvss vss 0 0",
+    ]
+    if driver_netlist != netlist:
+        deck.append(f'.include "{driver_netlist}"')
+    nodes = {port: node(port) for port in cell.port_names}
+    nodes["VDD"] = "vdd_dut"
+    deck.append(f"xdut {' '.join(nodes[port] for port in cell.port_names)} {cell.name}")
+    states = legal_states(cell) if cell.inputs else [()]
+    sources = []
+    for index, group in enumerate(cell.groups()):
+        source = f"vdrive{index}"
+        sources.append(source)
+        if len(group) == 2:
+            # the driver inverts, so its own input takes the opposite level
+            deck.append(f"xdrive{index} d{index} d{index} {node(group[0])} {node(group[1])} vdd vss {DRIVER}")
+            deck.append(f"{source} d{index} 0 0")
+        else:
+            deck.append(f"{source} {node(group[0])} 0 0")
+    deck += [".control", "set num_threads=1"]
+    for at, bits in enumerate(states):
+        for index, group in enumerate(cell.groups()):
+            level = 1 - bits[index] if len(group) == 2 else bits[index]
+            deck.append(f"alter {sources[index]} = {point.vdd * level:g}")
+        deck += ["op", f"echo state {at}", "print i(vdut)"]
+        deck += [f"print v({node(pin)})" for pin in cell.inputs + cell.outputs]
+    deck += ["quit", ".endc", ".end"]
+    log = ngspice("\n".join(deck) + "\n", folder, "static_driven")
+
+    blocks = re.split(r"(?m)^state (\d+)\s*$", log)
+    if len(blocks) != 2 * len(states) + 1:
+        raise CharacterisationError(f"{folder / 'static_driven.log'}: found {len(blocks) // 2} of {len(states)} states")
+    results = []
+    for at, bits in enumerate(states):
+        values = dict(re.findall(rf"(?m)^\s*(\S+)\s*=\s*({NUMBER})\s*$", blocks[2 * at + 2]))
+        needed = ["i(vdut)"] + [f"v({node(pin)})" for pin in cell.inputs + cell.outputs]
+        if missing := [name for name in needed if name not in values]:
+            raise CharacterisationError(f"{folder / 'static_driven.log'}: state {at} has no value for {', '.join(missing)}")
+        for pin, level in (outputs_at(cell, bits) if cell.inputs else {}).items():
+            volts = float(values[f"v({node(pin)})"])
+            highest_zero, lowest_one = pin_levels(cell, pin, point.vdd)
+            if (level and volts < lowest_one) or (not level and volts > highest_zero):
+                raise CharacterisationError(f"{cell.name} at {point.name}: {pin} sits at {volts:.4g} V in state "
+                                            f"{liberty_when(cell, bits)}, not at logic {level}")
+        results.append({"when": liberty_when(cell, bits) if cell.inputs else "", "supply_a": -float(values["i(vdut)"]),
+                        "inputs_v": {pin: float(values[f"v({node(pin)})"]) for pin in cell.inputs},
+                        "outputs_v": {pin: float(values[f"v({node(pin)})"]) for pin in cell.outputs}})
+    return results
+
+
+def static_points(cell, netlist, driver_netlist, folder):
+    netlist = check_netlist(cell, netlist)
+    driver_netlist = check_netlist(schematic.load(DRIVER), driver_netlist)
+    return {
+        "generator": MODULE,
+        "cell": cell.name,
+        "driver": DRIVER,
+        "points": [{"name": point.name, "models": point.section, "vdd": point.vdd, "temp": point.temp,
+                    "states": run_static_driven(cell, netlist, driver_netlist, point, Path(folder) / point.name)}
+                   for point in corners.POINTS.values()],
+    }
+
+
 def liberty_when(cell, bits):
     pins = as_pins(cell, bits)
     return " & ".join(pin if pins[pin] else f"!{pin}" for pin in cell.inputs)
@@ -437,6 +521,8 @@ def characterise(cell, netlist, corner, folder):
         for related in group:
             timings.append({"pin": pin, "related": related, "edge": edge, "sense": sense(cell, pin, group),
                             "delay_ns": picked["delay"], "slew_ns": picked["slew"]})
+
+    check_window(timings, template.SETTLE_NS)
 
     pins = {}
     for pin in cell.inputs:
@@ -466,28 +552,38 @@ def characterise(cell, netlist, corner, folder):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=f"python3 -m {MODULE}")
     parser.add_argument("cell")
-    parser.add_argument("--corner", required=True, choices=sorted(corners.CORNERS))
+    parser.add_argument("--corner", choices=sorted(corners.CORNERS))
+    parser.add_argument("--static", action="store_true",
+                        help="instead, supply current in each legal state at every point, driven by HINV_1")
     parser.add_argument("--netlist", type=Path, help="default: build/extracted/CELL.spice")
     parser.add_argument("--out", type=Path, default=Path("build/char"))
     parser.add_argument("--cells", dest="folder", default=schematic.CELL_DIR, type=Path, help="folder of the schematics")
     args = parser.parse_args(argv)
 
-    corner = corners.CORNERS[args.corner]
+    if bool(args.corner) == args.static:
+        parser.error("give either --corner or --static")
     netlist = args.netlist or Path("build/extracted") / f"{args.cell}.spice"
-    work = args.out / "run" / args.corner / args.cell
+    folder = "static" if args.static else args.corner
+    work = args.out / "run" / folder / args.cell
     try:
         cell = schematic.load(args.cell, args.folder)
         if work.exists():
             shutil.rmtree(work)
-        result = characterise(cell, netlist, corner, work)
+        if args.static:
+            result = static_points(cell, netlist, Path("build/extracted") / f"{DRIVER}.spice", work)
+        else:
+            result = characterise(cell, netlist, corners.CORNERS[args.corner], work)
     except (CharacterisationError, RuntimeError, ValueError, OSError) as error:
         print(f"{MODULE}: {error}", file=sys.stderr)
         return 1
 
-    target = args.out / args.corner / f"{args.cell}.json"
+    target = args.out / folder / f"{args.cell}.json"
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(json.dumps(result, indent=1) + "\n")
-    print(f"{args.cell} at {args.corner}: {len(result['timing'])} arcs in {result['seconds']} s")
+    if args.static:
+        print(f"{args.cell}: static current at {len(result['points'])} points")
+    else:
+        print(f"{args.cell} at {args.corner}: {len(result['timing'])} arcs in {result['seconds']} s")
     return 0
 
 

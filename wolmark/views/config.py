@@ -38,6 +38,9 @@ def cell_table(cell):
         lines.append(f"levels = {found}")
         lines.append(f"step_ns = {template.SETTLE_NS}")
     if not lines:
+        if not cell.inputs and not cell.outputs:
+            return [f"# {cell.name} has no signal pin, so logic and arcs have nothing to simulate. Its Liberty",
+                    "# cell gives area and supplies only, and is marked dont_use.", ""]
         return []
     return ["[[cell]]", f'name = "{cell.name}"'] + lines + [""]
 

@@ -217,10 +217,15 @@ def read_liberty(text):
         position += 1
         return word
 
+    def peek():
+        if position >= len(words):
+            raise LibertyError("Liberty ends early")
+        return words[position]
+
     def arguments():
         found = []
         take("(")
-        while words[position] != ")":
+        while peek() != ")":
             word = take()
             if word != ",":
                 found.append(word.strip('"'))
@@ -230,13 +235,13 @@ def read_liberty(text):
     def group(kind, found_arguments):
         made = Group(kind, found_arguments)
         take("{")
-        while words[position] != "}":
+        while peek() != "}":
             name = take()
-            if words[position] == ":":
+            if peek() == ":":
                 take(":")
                 made.attributes[name] = take().strip('"')
                 take(";")
-            elif words[position] == "(":
+            elif peek() == "(":
                 found = arguments()
                 if position < len(words) and words[position] == "{":
                     made.groups.append(group(name, found))
@@ -244,7 +249,7 @@ def read_liberty(text):
                     made.attributes[name] = found
                     take(";")
             else:
-                raise LibertyError(f"Liberty has {words[position]!r} after {name!r}")
+                raise LibertyError(f"Liberty has {peek()!r} after {name!r}")
         take("}")
         return made
 
@@ -252,6 +257,8 @@ def read_liberty(text):
     top = group(kind, arguments())
     if kind != "library":
         raise LibertyError(f"Liberty starts with {kind}, not library")
+    if position != len(words):
+        raise LibertyError(f"Liberty goes on after the library: {words[position]!r}")
     return top
 
 

@@ -1,0 +1,292 @@
+import pytest
+
+from wolmark import characterise as ch
+from wolmark import corners, schematic, template
+from wolmark.schematic import Cell
+
+TYPICAL = corners.CORNERS["typ_3p30V_25C"]
+
+
+def hnand2():
+    ports = [("PA", "input"), ("NA", "input"), ("PB", "input"), ("NB", "input"),
+             ("POUT", "output"), ("NOUT", "output"), ("VDD", "power"), ("VSS", "ground")]
+    return Cell(name="TNAND", ports=ports,
+                functions={"POUT": "!(PA & PB) | !(NA & NB)", "NOUT": "!(PA & PB) & !(NA & NB)"},
+                rails={"PA": "P", "NA": "N", "PB": "P", "NB": "N", "POUT": "P", "NOUT": "N"},
+                pairs=[("PA", "NA"), ("PB", "NB")])
+
+
+def falling(times, start, end, corner=1.0, tau=1.0):
+    return [start if at < corner else end + (start - end) * 2.718281828 ** (-(at - corner) / tau) for at in times]
+
+
+# levels
+
+def test_levels_of_hinv():
+    cell = schematic.load("HINV_1")
+    assert ch.pin_levels(cell, "PIN", 3.3) == (0.99, 3.3)
+    assert ch.pin_levels(cell, "NIN", 3.0) == pytest.approx((0.0, 2.31))
+    assert ch.pin_levels(cell, "POUT", 3.3) == pytest.approx((1.6, 3.0))
+    assert ch.pin_levels(cell, "NOUT", 3.0) == pytest.approx((0.3, 1.8))
+
+
+@pytest.mark.parametrize("text", ["vdd + 1", "vd - 0.3", "", "1.2.3"])
+def test_garbled_level_is_refused(text):
+    with pytest.raises(ValueError):
+        template.volts(text, 3.3)
+
+
+def test_levels_must_rise(monkeypatch):
+    monkeypatch.setitem(template.LEVELS, "P", {"input": ("vdd", "0.99"), "output": ("1.6", "vdd - 0.3")})
+    with pytest.raises(ValueError, match="not rising"):
+        template.level_pair("P", "input", 3.3)
+
+
+# logic
+
+def test_hinv_has_one_arc_each_way():
+    found = ch.arcs(schematic.load("HINV_1"))
+    assert [(arc.group, arc.edge) for arc in found] == [(("PIN", "NIN"), 1), (("PIN", "NIN"), 0)]
+
+
+def test_nand_arcs_take_the_side_state_that_lets_the_pair_through():
+    cell = hnand2()
+    found = ch.arcs(cell)
+    assert {(arc.group, arc.edge, arc.before) for arc in found} == {
+        (("PA", "NA"), 1, (0, 1)), (("PA", "NA"), 0, (1, 1)),
+        (("PB", "NB"), 1, (1, 0)), (("PB", "NB"), 0, (1, 1))}
+    assert ch.sense(cell, "POUT", ("PA", "NA")) == "negative_unate"
+
+
+def test_walk_goes_one_group_at_a_time():
+    assert ch.walk(hnand2(), (1, 1)) == [(0, 0), (1, 0), (1, 1)]
+    assert ch.walk(hnand2(), (0, 0)) == [(0, 0)]
+
+
+def test_legal_states_keep_pairs_together():
+    states = [ch.as_pins(hnand2(), bits) for bits in ch.legal_states(hnand2())]
+    assert len(states) == 4
+    assert all(state["PA"] == state["NA"] and state["PB"] == state["NB"] for state in states)
+
+
+# slowest side state
+
+def grid(delay, slew):
+    return {"delay": [[delay, delay]], "slew": [[slew, slew]]}
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_slowest_picks_the_longer_delay_in_either_order(order):
+    results = [grid(1.0, 5.0), grid(1.2, 3.0)]
+    if order:
+        results.reverse()
+    picked = ch.slowest(results)
+    assert picked["delay"] == [[1.2, 1.2]]
+    assert picked["slew"] == [[3.0, 3.0]]
+
+
+def test_slowest_decides_each_grid_point_alone():
+    first = {"delay": [[1.0, 2.0]], "slew": [[10.0, 20.0]]}
+    second = {"delay": [[1.5, 1.9]], "slew": [[15.0, 19.0]]}
+    assert ch.slowest([first, second]) == {"delay": [[1.5, 2.0]], "slew": [[15.0, 20.0]]}
+    assert ch.slowest([second, first]) == {"delay": [[1.5, 2.0]], "slew": [[15.0, 20.0]]}
+
+
+def test_slowest_refuses_mixed_grids_and_nothing():
+    with pytest.raises(ch.CharacterisationError):
+        ch.slowest([])
+    with pytest.raises(ch.CharacterisationError):
+        ch.slowest([grid(1.0, 1.0), {"delay": [[1.0]], "slew": [[1.0]]}])
+
+
+@pytest.mark.parametrize("slew, fails", [(19.99, False), (20.01, True)])
+def test_window_must_hold_four_delays_and_five_slews(slew, fails):
+    arc = {"pin": "POUT", "related": "PIN", "edge": "fall", "delay_ns": [[0.1, 25.0]], "slew_ns": [[1.0, slew]]}
+    if fails:
+        with pytest.raises(ch.CharacterisationError, match="settle window"):
+            ch.check_window([arc], 200)
+    else:
+        ch.check_window([arc], 200)
+
+
+# stimulus
+
+def test_first_edge_comes_from_the_operating_point():
+    when = ch.timing(1, 0.6, settle_ns=100)
+    assert when.edges == (pytest.approx(2.0 + 1.0),)
+    assert when.start == pytest.approx(2.5)
+    assert when.end == pytest.approx(3.0 + 1.0 + 100)
+
+
+def test_later_edge_waits_one_window_after_the_earlier():
+    when = ch.timing(2, 0.6, settle_ns=100)
+    assert when.edges == (100, pytest.approx(201.0))
+    assert when.ramps[0] == pytest.approx(0.5 / 0.6)
+
+
+def test_pair_ramps_between_its_own_levels():
+    cell = schematic.load("HINV_1")
+    when = ch.timing(1, 0.6, settle_ns=100)
+    states = [(0,), (1,)]
+    assert ch.pwl(cell, "PIN", states, when, 3.3) == [(0.0, 0.99), (2.5, 0.99), (3.5, 3.3)]
+    assert ch.pwl(cell, "NIN", states, when, 3.3) == [(0.0, 0.0), (2.5, 0.0), pytest.approx((3.5, 2.61))]
+
+
+# measurement
+
+def test_edge_delay_and_slew_of_a_straight_ramp():
+    when = ch.Timing(edges=(10.0,), ramps=(1.0,), settle=20)
+    times = [0, 9.5, 10.5, 12.5, 31]
+    volts = [3.3, 3.3, 3.3, 1.3, 1.3]
+    found = ch.measure(times, volts, when, False, (1.6, 3.0), "test")
+    assert found["delay"] == pytest.approx(1.5)
+    assert found["slew"] == pytest.approx(1.2)
+
+
+@pytest.mark.parametrize("end, fails", [(1.599, False), (1.601, True)])
+def test_output_that_stops_short_of_its_zero_fails(end, fails):
+    when = ch.Timing(edges=(1.0,), ramps=(0.1,), settle=20)
+    times = [at / 10 for at in range(0, 220)]
+    volts = falling(times, 3.3, end)
+    if fails:
+        with pytest.raises(ch.CharacterisationError, match="does not pass"):
+            ch.measure(times, volts, when, False, (1.6, 3.0), "test")
+    else:
+        assert ch.measure(times, volts, when, False, (1.6, 3.0), "test")["slew"] > 0
+
+
+def test_output_moving_the_wrong_way_fails():
+    when = ch.Timing(edges=(1.0,), ramps=(0.1,), settle=20)
+    times = [at / 10 for at in range(0, 220)]
+    with pytest.raises(ch.CharacterisationError):
+        ch.measure(times, falling(times, 3.3, 0.5), when, True, (1.6, 3.0), "test")
+
+
+def test_crossing_is_interpolated_and_direction_matters():
+    assert ch.crossing([0, 1, 2], [0, 1, 2], 1.5, True, 0) == pytest.approx(1.5)
+    assert ch.crossing([0, 1, 2], [0, 1, 2], 1.5, False, 0) is None
+    assert ch.crossing([0, 1, 2, 3], [0, 2, 0, 2], 1.0, True, 1.5) == pytest.approx(2.5)
+
+
+def test_charge_of_a_current_pulse():
+    times = [0, 1, 1.001, 3, 3.001, 10]
+    amperes = [0, 0, 1e-3, 1e-3, 0, 0]
+    assert ch.charge(times, amperes, 0.5) == pytest.approx(2e-12, rel=1e-3)
+
+
+# ngspice output
+
+def write_waves(path, lines):
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_waves_are_read(tmp_path):
+    path = write_waves(tmp_path / "w.txt", [" time v(pout)", " 0 3.3", " 1e-9 1.0"])
+    times, waves = ch.read_waves(path, ["v(pout)"], 1.0)
+    assert times == [0, 1.0]
+    assert waves["v(pout)"] == [3.3, 1.0]
+
+
+@pytest.mark.parametrize("lines, reason", [
+    ([" time v(nout)", " 0 3.3", " 1e-9 1.0"], "header"),
+    ([" time v(pout)", " 0 3.3", " 1e-9 1.0 2.0"], "garbled"),
+    ([" time v(pout)", " 0 3.3", " 1e-9 nan"], "garbled"),
+    ([" time v(pout)", " 0 3.3", " 1e-9 1.0x"], "garbled"),
+    ([" time v(pout)", " 0 3.3", " 0 1.0"], "does not rise"),
+    ([" time v(pout)", " 0 3.3", " 0.5e-9 1.0"], "stops"),
+    ([], "header"),
+])
+def test_garbled_waves_fail(tmp_path, lines, reason):
+    path = write_waves(tmp_path / "w.txt", lines)
+    with pytest.raises(ch.CharacterisationError, match=reason):
+        ch.read_waves(path, ["v(pout)"], 1.0)
+
+
+def test_missing_waves_fail(tmp_path):
+    with pytest.raises(ch.CharacterisationError, match="wrote no data"):
+        ch.read_waves(tmp_path / "none.txt", ["v(pout)"], 1.0)
+
+
+# netlists
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(ch.CharacterisationError, match="run signoff extract"):
+        ch.check_netlist(schematic.load("HINV_1"), tmp_path / "HINV_1.spice")
+
+
+def test_netlist_with_other_ports_fails(tmp_path):
+    path = tmp_path / "HINV_1.spice"
+    path.write_text(".subckt HINV_1 NIN PIN POUT NOUT VDD VSS\n.ends\n")
+    with pytest.raises(ch.CharacterisationError, match="has ports"):
+        ch.check_netlist(schematic.load("HINV_1"), path)
+    path.write_text(".subckt HTAP_1 VDD VSS\n.ends\n")
+    with pytest.raises(ch.CharacterisationError, match="no subcircuit"):
+        ch.check_netlist(schematic.load("HINV_1"), path)
+
+
+def test_cli_fails_on_missing_netlist(tmp_path, capsys):
+    code = ch.main(["HINV_1", "--corner", "typ_3p30V_25C", "--netlist", str(tmp_path / "none.spice"),
+                    "--out", str(tmp_path)])
+    assert code == 1
+    assert "no netlist" in capsys.readouterr().err
+
+
+# runs in ngspice
+
+STUCK = """\
+* an HINV_1 whose outputs never move
+.subckt HINV_1 PIN NIN POUT NOUT VDD VSS
+rp POUT VDD 1k
+rn NOUT VSS 1k
+rpin PIN VSS 1meg
+rnin NIN VSS 1meg
+.ends
+"""
+
+BROKEN = """\
+.subckt HINV_1 PIN NIN POUT NOUT VDD VSS
+X0 POUT PIN VDD VDD sg13_hv_nowhere w=1u l=0.45u
+.ends
+"""
+
+
+def test_output_that_never_switches_is_a_failed_measure(tmp_path):
+    netlist = tmp_path / "HINV_1.spice"
+    netlist.write_text(STUCK)
+    cell = schematic.load("HINV_1")
+    arc = ch.arcs(cell)[0]
+    with pytest.raises(ch.CharacterisationError, match="does not pass"):
+        ch.run_arc(cell, netlist, TYPICAL, arc, tmp_path / "run", slews=(0.05,), loads=(2.0,))
+
+
+def test_ngspice_error_fails(tmp_path):
+    netlist = tmp_path / "HINV_1.spice"
+    netlist.write_text(BROKEN)
+    cell = schematic.load("HINV_1")
+    with pytest.raises(ch.CharacterisationError, match="ngspice failed"):
+        ch.run_arc(cell, netlist, TYPICAL, ch.arcs(cell)[0], tmp_path / "run", slews=(0.05,), loads=(2.0,))
+
+
+def test_static_state_off_its_level_fails(tmp_path):
+    netlist = tmp_path / "HINV_1.spice"
+    netlist.write_text(STUCK)
+    with pytest.raises(ch.CharacterisationError, match="not at logic"):
+        ch.run_static(schematic.load("HINV_1"), netlist, TYPICAL, tmp_path / "run")
+
+
+def test_pin_capacitance_of_a_known_load(tmp_path):
+    # a 3 fF capacitor on each input stands in for the gates
+    netlist = tmp_path / "HINV_1.spice"
+    netlist.write_text(""".subckt HINV_1 PIN NIN POUT NOUT VDD VSS
+cp PIN VSS 3f
+cn NIN VSS 3f
+bp POUT VSS v=3.3-(v(PIN)-0.99)*3.3/2.31
+bn NOUT VSS v=3.3-v(NIN)*3.3/2.61
+.ends
+""")
+    cell = schematic.load("HINV_1")
+    _, charges = ch.run_arc(cell, netlist, TYPICAL, ch.arcs(cell)[0], tmp_path / "run", slews=(0.05,), loads=(2.0,))
+    assert charges["PIN"] == pytest.approx(3e-15, rel=0.01)
+    assert charges["NIN"] == pytest.approx(3e-15, rel=0.01)
+

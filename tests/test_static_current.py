@@ -1,0 +1,91 @@
+import json
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from wolmark import corners, schematic
+from wolmark.views import liberty
+
+ROOT = Path(__file__).resolve().parent.parent
+STATIC = ROOT / "build" / "char" / "static" / "HINV_1.json"
+
+
+def built(path):
+    assert path.is_file(), f"{path} is missing: run make all first"
+    return path
+
+
+def point(name):
+    found = json.loads(built(STATIC).read_text())
+    return next(entry for entry in found["points"] if entry["name"] == name)
+
+
+def device_current(tmp_path, corner, device, drain, gate, source, body):
+    """Drain current of one transistor of HINV_1, alone, at the given node voltages."""
+    model = device.model
+    deck = "\n".join(corners.model_lines(corner) + [
+        f"* {device.name} alone",
+        f"vd d 0 {drain}", f"vg g 0 {gate}", f"vs s 0 {source}", f"vb b 0 {body}",
+        f"x1 d g s b {model} w={device.width}u l={device.length}u ng=1",
+        ".control", "set num_threads=1", "op", "print i(vd)", "quit", ".endc", ".end"])
+    (tmp_path / "device.sp").write_text(deck + "\n")
+    shutil.copy(corners.spiceinit(), tmp_path / ".spiceinit")
+    done = subprocess.run(["ngspice", "-b", "device.sp"], cwd=tmp_path, capture_output=True, text=True,
+                          env={**os.environ, "PDK": "ihp-sg13g2"}, timeout=120)
+    match = re.search(r"(?m)^i\(vd\)\s*=\s*(\S+)", done.stdout)
+    assert match, f"no drain current in ngspice's output:\n{done.stdout[-2000:]}"
+    return abs(float(match.group(1)))
+
+
+@pytest.mark.parametrize("corner", sorted(corners.CORNERS))
+def test_high_state_current_is_the_weak_pull_up(tmp_path, corner):
+    # With the inputs high, M1 is off and the weak M3 holds NOUT up against the strong M4,
+    # so the supply current is M3's drain current at the cell's own node voltages.
+    cell = schematic.load("HINV_1")
+    m3 = next(device for device in cell.devices if device.name == "M3")
+    found = point(corner)
+    state = next(state for state in found["states"] if state["when"] == "PIN & NIN")
+    outputs = state["outputs_v"]
+    hand = device_current(tmp_path, corners.CORNERS[corner], m3, found["vdd"], outputs["POUT"], outputs["NOUT"], 0)
+    assert state["supply_a"] == pytest.approx(hand, rel=0.05)
+
+
+def test_low_state_current_is_the_weak_pull_down(tmp_path):
+    # With the inputs low, M1 holds POUT up and the weak M2 bleeds it towards VSS.
+    cell = schematic.load("HINV_1")
+    m2 = next(device for device in cell.devices if device.name == "M2")
+    found = point("typ_3p30V_25C")
+    state = next(state for state in found["states"] if state["when"] == "!PIN & !NIN")
+    outputs = state["outputs_v"]
+    hand = device_current(tmp_path, corners.CORNERS["typ_3p30V_25C"], m2, 0, outputs["NOUT"], outputs["POUT"], found["vdd"])
+    assert state["supply_a"] == pytest.approx(hand, rel=0.10)
+
+
+LOW_STATE_MISS = pytest.mark.xfail(strict=True, reason=(
+    "listed miss: 0.1285 uA from Liberty against 0.1355 uA driven (5.1 %), because the driver "
+    "leaves NIN at 7 mV where the level table says 0 V, and M4's subthreshold current follows it"))
+
+
+@pytest.mark.parametrize("corner, when", [
+    pytest.param("typ_3p30V_25C", "!PIN & !NIN", marks=LOW_STATE_MISS),
+    ("typ_3p30V_25C", "PIN & NIN"),
+    ("slow_3p00V_125C", "!PIN & !NIN"),
+    ("slow_3p00V_125C", "PIN & NIN"),
+])
+def test_liberty_leakage_agrees_with_the_driven_cell(corner, when):
+    # Liberty takes the inputs at the level table, the static run from a real HINV_1 driver.
+    path = built(ROOT / "build" / "lib" / f"wolmark_{corner}.lib")
+    cell = liberty.read_liberty(path.read_text()).one("cell", "HINV_1")
+    watts = {group.attributes["when"]: float(group.attributes["value"]) * 1e-9 for group in cell.all("leakage_power")}
+    found = point(corner)
+    state = next(state for state in found["states"] if state["when"] == when)
+    assert watts[when] / found["vdd"] == pytest.approx(state["supply_a"], rel=0.05)
+
+
+def test_fast_cold_point_draws_the_most():
+    means = {name: sum(state["supply_a"] for state in point(name)["states"]) for name in corners.POINTS}
+    assert max(means, key=means.get) == corners.STATIC_WORST.name

@@ -1,0 +1,149 @@
+import copy
+import json
+from pathlib import Path
+
+import pytest
+
+from wolmark import corners, schematic
+from wolmark.views import datasheet, liberty, verilog
+
+TYPICAL = corners.CORNERS["typ_3p30V_25C"]
+
+
+def result(delay=0.5):
+    table = [[delay, delay * 2], [delay * 3, delay * 4]]
+    timing = []
+    for pin, edge in (("POUT", "rise"), ("POUT", "fall"), ("NOUT", "rise"), ("NOUT", "fall")):
+        for related in ("PIN", "NIN"):
+            timing.append({"pin": pin, "related": related, "edge": edge, "sense": "negative_unate",
+                           "delay_ns": table, "slew_ns": table})
+    return {
+        "cell": "HINV_1", "corner": TYPICAL.name, "vdd": TYPICAL.vdd, "temp": TYPICAL.temp,
+        "slews_ns": [0.1, 1.0], "loads_pf": [0.002, 0.01], "timing": timing,
+        "capacitance": {"PIN": {"rise_pf": 0.002, "fall_pf": 0.0022}, "NIN": {"rise_pf": 0.003, "fall_pf": 0.003}},
+        "static": [{"when": "!PIN & !NIN", "power_w": 4e-7}, {"when": "PIN & NIN", "power_w": 1.6e-5}],
+    }
+
+
+def library(found=None):
+    cell = schematic.load("HINV_1")
+    return liberty.write_liberty(TYPICAL, [cell], {"HINV_1": found or result()}, {"HINV_1": 40.32})
+
+
+def test_written_library_reads_back():
+    top = liberty.read_liberty(library())
+    cell = top.one("cell", "HINV_1")
+    assert cell.attributes["area"] == "40.32"
+    assert float(cell.attributes["cell_leakage_power"]) == pytest.approx(8200)
+    pin = cell.one("pin", "PIN")
+    assert float(pin.attributes["capacitance"]) == pytest.approx(0.0021)
+    arcs = cell.one("pin", "POUT").all("timing")
+    assert [arc.attributes["related_pin"] for arc in arcs] == ["PIN", "NIN"]
+    assert liberty.table(arcs[0].all("cell_fall")[0]) == [[0.5, 1.0], [1.5, 2.0]]
+    assert cell.one("pin", "NOUT").attributes["function"] == "!(PIN | NIN)"
+
+
+def test_leakage_states_are_written_in_nanowatts():
+    cell = liberty.read_liberty(library()).one("cell", "HINV_1")
+    values = {group.attributes["when"]: float(group.attributes["value"]) for group in cell.all("leakage_power")}
+    assert values == {"!PIN & !NIN": pytest.approx(400), "PIN & NIN": pytest.approx(16000)}
+
+
+def test_missing_capacitance_fails():
+    found = result()
+    del found["capacitance"]["NIN"]
+    with pytest.raises(liberty.LibertyError, match="no capacitance for input NIN"):
+        library(found)
+
+
+def test_result_of_another_corner_fails():
+    found = result()
+    found["corner"] = "slow_3p00V_125C"
+    with pytest.raises(liberty.LibertyError, match="holds"):
+        library(found)
+    found = result()
+    found["vdd"] = 3.0
+    with pytest.raises(liberty.LibertyError, match="characterised at"):
+        library(found)
+
+
+def test_arc_with_one_edge_fails():
+    found = result()
+    found["timing"] = [arc for arc in found["timing"] if not (arc["pin"] == "NOUT" and arc["edge"] == "rise")]
+    with pytest.raises(liberty.LibertyError, match="only a fall edge"):
+        library(found)
+
+
+@pytest.mark.parametrize("text", ["library (x) { cell (A) { area : 1 ; }", "cell (A) { }", "library (x) { a b ; }"])
+def test_garbled_liberty_fails(text):
+    with pytest.raises(liberty.LibertyError):
+        liberty.read_liberty(text)
+
+
+def test_missing_lef_fails(tmp_path):
+    with pytest.raises(liberty.LibertyError, match="no LEF"):
+        liberty.lef_area(tmp_path / "HINV_1.lef", "HINV_1")
+
+
+def test_cli_fails_on_missing_results(tmp_path, capsys):
+    assert liberty.main(["HINV_1", "--corner", TYPICAL.name, "--results", str(tmp_path), "--out", str(tmp_path)]) == 1
+    assert "not characterised" in capsys.readouterr().err
+
+
+# specify delays
+
+def bigger_result(delay):
+    found = result(delay)
+    table = [[delay * (row + 1) + column for column in range(5)] for row in range(5)]
+    for arc in found["timing"]:
+        arc["delay_ns"] = arc["slew_ns"] = table
+    found["slews_ns"] = [0.05, 0.25, 1, 4, 16]
+    found["loads_pf"] = [0.002, 0.005, 0.01, 0.02, 0.04]
+    return found
+
+
+def test_specify_takes_the_middle_entry():
+    top = liberty.read_liberty(library(bigger_result(0.1)))
+    text = verilog.write_verilog(schematic.load("HINV_1"), top)
+    assert "    (PIN => POUT) = (2.3, 2.3);" in text
+    assert text.count("=>") == 4
+
+
+def test_negative_specify_delay_fails():
+    top = liberty.read_liberty(library(bigger_result(-1.0)))
+    with pytest.raises(ValueError, match="delay of"):
+        verilog.write_verilog(schematic.load("HINV_1"), top)
+
+
+def test_small_table_fails_for_specify():
+    with pytest.raises(ValueError, match="smaller than"):
+        verilog.write_verilog(schematic.load("HINV_1"), liberty.read_liberty(library()))
+
+
+# datasheet
+
+def static_result(names):
+    return {"cell": "HINV_1", "driver": "HINV_1",
+            "points": [{"name": name, "states": [{"when": "!PIN & !NIN", "supply_a": 1e-7},
+                                                 {"when": "PIN & NIN", "supply_a": 5e-6}]} for name in names]}
+
+
+def test_datasheet_gives_static_current_at_every_point():
+    text = datasheet.write_datasheet(schematic.load("HINV_1"), {"width": 3.84, "height": 10.5},
+                                     static_result(corners.POINTS), None)
+    assert "mos_ff, 3.6 V, -40 C" in text
+    assert "5.000" in text and "2.550" in text
+    assert "40.32 um2" in text
+
+
+def test_datasheet_without_the_fast_point_fails():
+    with pytest.raises(datasheet.DatasheetError, match="not at every point"):
+        datasheet.write_datasheet(schematic.load("HINV_1"), {"width": 3.84, "height": 10.5},
+                                  static_result(corners.CORNERS), None)
+
+
+def test_datasheet_with_garbled_results_fails(tmp_path):
+    path = tmp_path / "HINV_1.json"
+    path.write_text("{ not json")
+    with pytest.raises(datasheet.DatasheetError, match="unreadable"):
+        datasheet.read_json(path, "static-current results")
