@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from wolmark import characterise as ch
@@ -290,3 +292,35 @@ bn NOUT VSS v=3.3-v(NIN)*3.3/2.61
     assert charges["PIN"] == pytest.approx(3e-15, rel=0.01)
     assert charges["NIN"] == pytest.approx(3e-15, rel=0.01)
 
+
+
+# three-state outputs
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def tristate(condition="!EN"):
+    return Cell(name="TTRI", ports=[("A", "input"), ("EN", "input"), ("Y", "output"), ("VDD", "power"), ("VSS", "ground")],
+                functions={"Y": "!A"}, three_state={"Y": condition})
+
+
+def test_driver_off_capacitance_sees_a_known_capacitor(tmp_path):
+    plain = (CASES / "tristate_inverter.spice").read_text()
+    loaded = tmp_path / "loaded.spice"
+    loaded.write_text(plain.replace(".ends", "cextra Y VSS 5f\n.ends"))
+    bare = ch.run_off_capacitance(tristate(), CASES / "tristate_inverter.spice", TYPICAL, "Y", tmp_path / "bare")
+    more = ch.run_off_capacitance(tristate(), loaded, TYPICAL, "Y", tmp_path / "more")
+    assert bare["state"] == "!A & !EN"
+    assert 0 < bare["rise_pf"] < 0.01 and 0 < bare["fall_pf"] < 0.01
+    assert more["rise_pf"] - bare["rise_pf"] == pytest.approx(0.005, rel=0.02)
+    assert more["fall_pf"] - bare["fall_pf"] == pytest.approx(0.005, rel=0.02)
+
+
+def test_output_that_is_never_off_fails(tmp_path):
+    with pytest.raises(ch.CharacterisationError, match="no legal state turns Y off"):
+        ch.run_off_capacitance(tristate("A & !A"), CASES / "tristate_inverter.spice", TYPICAL, "Y", tmp_path)
+
+
+def test_three_state_needs_a_function():
+    with pytest.raises(ValueError, match="has no function"):
+        Cell(name="TTRI", ports=[("A", "input"), ("Y", "output")], three_state={"Y": "A"})

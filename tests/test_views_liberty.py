@@ -147,3 +147,35 @@ def test_datasheet_with_garbled_results_fails(tmp_path):
     path.write_text("{ not json")
     with pytest.raises(datasheet.DatasheetError, match="unreadable"):
         datasheet.read_json(path, "static-current results")
+
+
+# three-state outputs
+
+def tristate_result(off=True):
+    table = [[0.1, 0.2], [0.3, 0.4]]
+    timing = [{"pin": "Y", "related": "A", "edge": edge, "sense": "negative_unate", "delay_ns": table, "slew_ns": table}
+              for edge in ("rise", "fall")]
+    found = {"cell": "TTRI", "corner": TYPICAL.name, "vdd": TYPICAL.vdd, "temp": TYPICAL.temp,
+             "slews_ns": [0.1, 1.0], "loads_pf": [0.002, 0.01], "timing": timing,
+             "capacitance": {"A": {"rise_pf": 0.002, "fall_pf": 0.002}, "EN": {"rise_pf": 0.001, "fall_pf": 0.001}},
+             "static": [{"when": "!A & !EN", "power_w": 1e-12}]}
+    if off:
+        found["off_capacitance"] = {"Y": {"rise_pf": 0.001, "fall_pf": 0.0012, "state": "!A & !EN"}}
+    return found
+
+
+def tristate_cell():
+    return schematic.Cell(name="TTRI", ports=[("A", "input"), ("EN", "input"), ("Y", "output"), ("VDD", "power"),
+                                              ("VSS", "ground")], functions={"Y": "!A"}, three_state={"Y": "!EN"})
+
+
+def test_three_state_output_has_its_off_capacitance():
+    text = liberty.write_liberty(TYPICAL, [tristate_cell()], {"TTRI": tristate_result()}, {"TTRI": 10.0})
+    pin = liberty.read_liberty(text).one("cell", "TTRI").one("pin", "Y")
+    assert pin.attributes["three_state"] == "!EN"
+    assert float(pin.attributes["capacitance"]) == pytest.approx(0.0011)
+
+
+def test_three_state_output_without_off_capacitance_fails():
+    with pytest.raises(liberty.LibertyError, match="driver off"):
+        liberty.write_liberty(TYPICAL, [tristate_cell()], {"TTRI": tristate_result(off=False)}, {"TTRI": 10.0})

@@ -379,6 +379,37 @@ def run_arc(cell, netlist, corner, arc, folder, slews=SLEWS_NS, loads=LOADS_FF):
     return figures, charges
 
 
+# Three-state outputs
+
+def run_off_capacitance(cell, netlist, corner, pin, folder, slew_ns=SLEWS_NS[0]):
+    """Capacitance of a three-state output with its driver off: charge over swing of a source on it."""
+    states = [bits for bits in legal_states(cell) if evaluate(cell, cell.three_state[pin], as_pins(cell, bits))]
+    if not states:
+        raise CharacterisationError(f"{cell.name}: no legal state turns {pin} off")
+    pins = as_pins(cell, states[0])
+    low, high = 0.0, corner.vdd
+    ramp = ramp_ns(slew_ns)
+    settle = template.SETTLE_NS
+    rise, fall = settle / 4, settle / 2
+    end = fall + ramp + settle / 4
+    deck = [f"* {cell.name} {pin} with its driver off at {corner.name}"] + circuit(cell, netlist, corner)
+    deck += [f"v{node(name)} {node(name)} 0 {pin_levels(cell, name, corner.vdd)[pins[name]]:.6g}" for name in cell.inputs]
+    points = [(0.0, low), (rise - ramp / 2, low), (rise + ramp / 2, high), (fall - ramp / 2, high), (fall + ramp / 2, low)]
+    deck.append(f"v{node(pin)} {node(pin)} 0 pwl({pwl_text(points)})")
+    deck += [f"c{node(other)} {node(other)} 0 {LOADS_FF[0]:g}f" for other in cell.outputs if other != pin]
+    vector = f"i(v{node(pin)})"
+    deck += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             f"tran {MAX_STEP_NS / 50:g}n {end:.6g}n 0 {MAX_STEP_NS:g}n", f"wrdata off.txt {vector}", "quit", ".endc", ".end"]
+    ngspice("\n".join(deck) + "\n", folder, "off")
+    times, waves = read_waves(folder / "off.txt", [vector], end)
+    amperes = waves[vector]
+    middle = [at for at, when in enumerate(times) if when <= (rise + fall) / 2]
+    charged = abs(charge(times[:middle[-1] + 1], amperes[:middle[-1] + 1], rise - ramp))
+    discharged = abs(charge(times, amperes, fall - ramp))
+    return {"rise_pf": charged / (high - low) * 1e12, "fall_pf": discharged / (high - low) * 1e12,
+            "state": liberty_when(cell, states[0])}
+
+
 # Static power
 
 def run_static(cell, netlist, corner, folder):
@@ -524,6 +555,8 @@ def characterise(cell, netlist, corner, folder):
 
     check_window(timings, template.SETTLE_NS)
 
+    off = {pin: run_off_capacitance(cell, netlist, corner, pin, folder / f"off_{pin}") for pin in cell.three_state}
+
     pins = {}
     for pin in cell.inputs:
         if pin not in capacitance:
@@ -544,6 +577,7 @@ def characterise(cell, netlist, corner, folder):
         "loads_pf": [load / 1000 for load in LOADS_FF],
         "timing": timings,
         "capacitance": pins,
+        "off_capacitance": off,
         "static": static,
         "seconds": round(time.time() - started, 1),
     }

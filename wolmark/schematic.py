@@ -45,6 +45,7 @@ class Cell:
     generator: str = "fallback"
     rails: dict = field(default_factory=dict)
     pairs: list = field(default_factory=list)
+    three_state: dict = field(default_factory=dict)
 
     def __post_init__(self):
         names = [name for name, _ in self.ports]
@@ -59,6 +60,10 @@ class Cell:
         devices = [device.name for device in self.devices]
         if len(set(devices)) != len(devices):
             raise ValueError(f"{self.name}: repeated device name")
+
+        for output in self.three_state:
+            if output not in self.functions:
+                raise ValueError(f"{self.name}: three-state condition given for {output}, which has no function")
 
         # dual-rail pins and input pairs
         for port, rail in self.rails.items():

@@ -89,6 +89,14 @@ def cell_lines(cell, result, area, grid):
         else:
             lines += [f'      function : "{cell.functions[name]}" ;',
                       f"      max_capacitance : {number(max(result['loads_pf']))} ;"]
+            if name in cell.three_state:
+                found = result.get("off_capacitance", {}).get(name)
+                if not found:
+                    raise LibertyError(f"{cell.name}: three-state output {name} has no capacitance with its driver off")
+                lines += [f'      three_state : "{cell.three_state[name]}" ;',
+                          f"      capacitance : {number((found['rise_pf'] + found['fall_pf']) / 2)} ;",
+                          f"      rise_capacitance : {number(found['rise_pf'])} ;",
+                          f"      fall_capacitance : {number(found['fall_pf'])} ;"]
             for related in cell.inputs:
                 edges = timings.get(name, {}).get(related)
                 if not edges:
