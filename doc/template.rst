@@ -184,9 +184,19 @@ window: its 0 % level is its value just before the input edge starts and its
 A fixed DC level would not do, because the output is still moving by tens of
 millivolts a decade after the window and POUT's 20 % point lies on that tail
 (a 46 mV change of the stated low level moved a slew by 22 % in the plan's
-review). The earlier edge that brings the cell into its starting state comes
-one window before the measured one, so the output starts from where a real
-chain would leave it. The window must exceed four delays and five slews of
+review). The cell starts from the DC operating point with every input low,
+and reaches any other starting state by earlier edges one window apart, so
+the output starts from where a real chain would leave it.
+
+The starting history still matters by a few percent. Sign-off re-simulates
+its first grid point along the same path, but at the sharpest bend of a table
+it may start from the DC operating point of the old state instead. For POUT's
+rise at 1 ns and 40 fF the two give 770 ps and 806 ps (typical). Sign-off's
+worst arc item is at 4.96 % against its 5 % bar (slow corner, POUT's rise
+slew at 50 ps and 20 fF, 623 ps in our table against 655 ps). Tables taken as the mean of
+both histories brought that to 4.18 % but made STA of a four-stage chain 10.1 %
+slow at 1 ns, past the 10 % bar of the design review, so we keep the single
+path. The window must exceed four delays and five slews of
 the slowest arc at the heaviest load (so that sign-off does not stretch its
 own vector time past ours). The characteriser refuses a table that breaks
 this. At 40 fF and the fastest input slew HINV_1 needs 47 ns at typical and
@@ -238,7 +248,7 @@ Budget
      - 75 s wall on 8 cores
    * - Characterisation of HINV_1, 5 x 5 grid, two corners
      - 35 CPU minutes for the library
-     - 12.0 CPU seconds (5.8 s typical, 6.3 s slow, one ngspice process for
+     - 12.1 CPU seconds (5.9 s typical, 6.2 s slow, one ngspice process for
        each input edge), plus 0.6 s for the static-current points. Scaled by
        arc count (about 72 input edges a corner for the whole library,
        against 2 for HINV_1) and by 1.5 for the larger cells, the library

@@ -11,10 +11,10 @@ module HINV_1 (PIN, NIN, POUT, NOUT);
   assign NOUT = ~(PIN | NIN);
 
   specify
-    (PIN => POUT) = (0.41811, 0.77224);
-    (NIN => POUT) = (0.41811, 0.77224);
-    (PIN => NOUT) = (0.68902, 0.075024);
-    (NIN => NOUT) = (0.68902, 0.075024);
+    (PIN => POUT) = (0.42477, 0.77086);
+    (NIN => POUT) = (0.42477, 0.77086);
+    (PIN => NOUT) = (0.68558, 0.07583);
+    (NIN => NOUT) = (0.68558, 0.07583);
   endspecify
 endmodule
 `endcelldefine

@@ -1,0 +1,190 @@
+"""Static timing of a four-stage HINV_1 chain against its ngspice run."""
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from wolmark import characterise, corners, template
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+NETLIST = ROOT / "build" / "extracted" / "HINV_1.spice"
+LIBERTY = ROOT / "build" / "lib" / "wolmark_typ_3p30V_25C.lib"
+CORNER = corners.CORNERS["typ_3p30V_25C"]
+
+EDGES = ("rise", "fall")
+OUTPUTS = {"POUT": "P", "NOUT": "N"}
+EDGE_NS = 10.0
+MAX_STEP_NS = 0.02
+TOLERANCE = 0.10
+NUMBER = characterise.NUMBER
+
+# The fourth stage switches about 1.5 ns after the input, so the run goes this far past
+# the input's settle window and the last value is taken as each output's end level.
+CHAIN_NS = 10.0
+
+
+def built(path):
+    if not path.is_file():
+        pytest.fail(f"{path} is missing; run make all first", pytrace=False)
+    return path
+
+
+# OpenSTA
+
+def sta_arrivals(folder, slew_ns):
+    """Worst arrival at each chain output for each input edge, in ns."""
+    liberty = built(LIBERTY)
+    if not shutil.which("sta"):
+        pytest.fail("OpenSTA (sta) is not on PATH", pytrace=False)
+
+    script = [f"read_liberty {liberty}", f"read_verilog {CASES / 'hinv_1_chain4.v'}", "link_design hinv_1_chain4",
+              f"set_input_transition {slew_ns:g} [get_ports {{PIN NIN}}]", "report_units"]
+    for edge in EDGES:
+        for output in OUTPUTS:
+            script.append(f"report_checks -unconstrained -{edge}_from [get_ports {{PIN NIN}}] "
+                          f"-to [get_ports {output}] -digits 4 > {edge}_{output}.rpt")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "chain.tcl").write_text("\n".join(script) + "\n")
+
+    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "chain.tcl"], cwd=folder,
+                          capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / "sta.log").write_text(log)
+    if done.returncode != 0 or re.search(r"(?im)^\s*error", log):
+        pytest.fail(f"{folder / 'sta.log'}: sta failed with exit code {done.returncode}\n{log[-2000:]}", pytrace=False)
+
+    if not re.search(r"(?m)^\s*time 1ns\s*$", log):
+        pytest.fail(f"{folder / 'sta.log'}: sta does not report time in ns", pytrace=False)
+    return {(edge, output): arrival(folder / f"{edge}_{output}.rpt", edge, output)
+            for edge in EDGES for output in OUTPUTS}
+
+
+def report(path):
+    if not path.is_file():
+        pytest.fail(f"{path}: sta wrote no report", pytrace=False)
+    return path.read_text()
+
+
+def arrival(path, edge, output):
+    """Data arrival time of the one path in a report_checks file, checked against its edges."""
+    text = report(path)
+    starts = re.findall(rf"(?m)^\s*{NUMBER}\s+{NUMBER}\s+([v^])\s+(?:PIN|NIN) \(in\)\s*$", text)
+    ends = re.findall(rf"(?m)^\s*{NUMBER}\s+({NUMBER})\s+([v^])\s+{output} \(out\)\s*$", text)
+    totals = re.findall(rf"(?m)^\s*({NUMBER})\s+data arrival time\s*$", text)
+    if len(starts) != 1 or len(ends) != 1 or len(totals) != 1:
+        pytest.fail(f"{path}: no single path from PIN or NIN to {output} could be read", pytrace=False)
+
+    # four inverting stages, so the output moves with the input
+    mark = "^" if edge == "rise" else "v"
+    if starts[0] != mark or ends[0][1] != mark:
+        pytest.fail(f"{path}: the path runs from {starts[0]} to {ends[0][1]}, not {mark} to {mark}", pytrace=False)
+    if float(ends[0][0]) != float(totals[0]):
+        pytest.fail(f"{path}: {output} arrives at {ends[0][0]} but the data arrival time is {totals[0]}",
+                    pytrace=False)
+    return float(totals[0])
+
+
+# ngspice
+
+def simulate(folder, edge, slew_ns, history):
+    """Delay of each chain output on the extracted HINV_1, in ns.
+
+    With history the chain is first brought into its old state by an edge one settle window
+    earlier, so the stages start from the levels that window leaves rather than from DC."""
+    netlist = built(NETLIST)
+    rising = edge == "rise"
+    ramp = characterise.ramp_ns(slew_ns)
+    measured = EDGE_NS + template.SETTLE_NS if history else EDGE_NS
+    start = measured - ramp / 2
+    end = measured + ramp / 2 + template.SETTLE_NS + CHAIN_NS
+
+    deck = [f"* four HINV_1 in a chain, inputs {'rising' if rising else 'falling'} at {CORNER.name}"]
+    deck += corners.model_lines(CORNER)
+    deck += [f'.include "{netlist}"', f'.include "{CASES / "hinv_1_chain4.sp"}"',
+             ".option method=gear reltol=1e-4", f"vvdd vdd 0 {CORNER.vdd:g}", "vvss vss 0 0",
+             "xchain pin nin pout nout vdd vss hinv_1_chain4"]
+
+    # Both runs start from the DC operating point of the old state. That is the fully
+    # restored level, a little wider than the one left a settle window after an edge.
+    for pin, rail in (("pin", "P"), ("nin", "N")):
+        low, high = template.level_pair(rail, "input", CORNER.vdd)
+        old, new = (low, high) if rising else (high, low)
+        points = f"{start:.6g}n {old:g} {start + ramp:.6g}n {new:g}"
+        if history:
+            points = f"{EDGE_NS - 0.5:g}n {new:g} {EDGE_NS + 0.5:g}n {old:g} " + points
+            deck.append(f"v{pin} {pin} 0 pwl(0 {new:g} {points})")
+        else:
+            deck.append(f"v{pin} {pin} 0 pwl(0 {old:g} {points})")
+
+    vectors = [f"v({output.lower()})" for output in OUTPUTS]
+    deck += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             f"tran {MAX_STEP_NS / 10:g}n {end:.6g}n 0 {MAX_STEP_NS:g}n",
+             f"wrdata chain.txt {' '.join(vectors)}", "quit", ".endc", ".end"]
+    characterise.ngspice("\n".join(deck) + "\n", folder, "chain")
+
+    times, waves = characterise.read_waves(folder / "chain.txt", vectors, end)
+    return {output: delay(times, waves[vector], start, measured, rising, output)
+            for output, vector in zip(OUTPUTS, vectors)}
+
+
+def delay(times, values, start, measured, rising, output):
+    """Input 50 % to the output's 50 % of the swing it makes."""
+    before = [value for time, value in zip(times, values) if time <= start][-1]
+    after = values[-1]
+    highest_zero, lowest_one = template.level_pair(OUTPUTS[output], "output", CORNER.vdd)
+    low, high = (before, after) if rising else (after, before)
+    if low > highest_zero or high < lowest_one:
+        pytest.fail(f"{output} runs from {before:.4g} V to {after:.4g} V, which does not pass "
+                    f"{highest_zero:.4g} V and {lowest_one:.4g} V", pytrace=False)
+
+    middle = (before + after) / 2
+    sign = 1 if rising else -1
+    for index in range(1, len(times)):
+        if times[index] <= start:
+            continue
+        below, above = sign * (values[index - 1] - middle), sign * (values[index] - middle)
+        if below < 0 <= above:
+            crossed = times[index - 1] + (times[index] - times[index - 1]) * below / (below - above)
+            return crossed - measured
+    pytest.fail(f"{output} never crosses its 50 % level {middle:.4g} V", pytrace=False)
+
+
+# Chain
+
+# STA reads slow on these, because the pair arrives skewed at the later stages while every
+# arc was characterised with both pins moving together, and because a chain one settle window
+# after its last edge swings less than the DC drive levels of the tables.
+SLOW_SLEW_MISS = pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+    "listed miss: inputs falling at 4 ns slew, STA 1.976 ns against 1.735 ns simulated at stage 4's POUT (+13.9 %)"))
+HISTORY_MISS = pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+    "listed miss: after an earlier edge one settle window before, STA is 12.7 % (rise, NOUT) and "
+    "15.3 % (fall, POUT) slower than the simulation"))
+
+
+@pytest.mark.parametrize("edge, slew_ns, history", [
+    ("rise", 0.25, False),
+    ("fall", 0.25, False),
+    ("rise", 1.0, False),
+    ("fall", 1.0, False),
+    ("rise", 4.0, False),
+    pytest.param("fall", 4.0, False, marks=SLOW_SLEW_MISS),
+    pytest.param("rise", 1.0, True, marks=HISTORY_MISS),
+    pytest.param("fall", 1.0, True, marks=HISTORY_MISS),
+])
+def test_chain_delay_matches_simulation(edge, slew_ns, history, tmp_path):
+    timed = sta_arrivals(tmp_path / "sta", slew_ns)
+    simulated = simulate(tmp_path / "ngspice", edge, slew_ns, history)
+
+    misses = []
+    for output in OUTPUTS:
+        error = timed[edge, output] / simulated[output] - 1
+        line = (f"input {edge} at {slew_ns:g} ns{' after an earlier edge' if history else ''}, stage4 {output}: STA {timed[edge, output]:.4f} ns, "
+                f"ngspice {simulated[output]:.4f} ns ({error:+.1%})")
+        print(line)
+        if abs(error) > TOLERANCE:
+            misses.append(line)
+    assert not misses, f"STA is more than {TOLERANCE:.0%} off the simulation:\n" + "\n".join(misses)

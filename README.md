@@ -76,6 +76,11 @@ fail on them.
 | test | what misses | why |
 |---|---|---|
 | `tests/test_static_current.py`, Liberty leakage against the driven cell, typ_3p30V_25C, inputs low | 0.1285 uA from Liberty against 0.1355 uA with an HINV_1 driver (5.1 %, bar 5 %) | the driver leaves NIN at 7 mV where the level table says 0 V, and M4's subthreshold current follows it |
+| `tests/test_sta_chain.py`, inputs falling at 4 ns slew | STA 1.976 ns against 1.735 ns simulated at the fourth stage's POUT (+13.9 %, bar 10 %) | every arc is characterised with both pins of a pair moving together, but further down the chain the pair arrives skewed, and the later pin finds the other strong device already off |
+| `tests/test_sta_chain.py`, a chain whose last edge came one settle window earlier, both edges | STA 12.7 % (rise, NOUT) and 15.3 % (fall, POUT) slower than the simulation | the chain starts from the levels that 200 ns leaves (POUT low near 1.24 V), which swing less than the DC drive levels of the tables |
+
+In every listed STA miss STA is slower than the circuit, so timing signed off
+with the Liberty errs on the safe side.
 
 ## Layout
 
