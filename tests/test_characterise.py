@@ -324,3 +324,20 @@ def test_output_that_is_never_off_fails(tmp_path):
 def test_three_state_needs_a_function():
     with pytest.raises(ValueError, match="has no function"):
         Cell(name="TTRI", ports=[("A", "input"), ("Y", "output")], three_state={"Y": "A"})
+
+
+# operating points
+
+def test_operating_points_in_order():
+    log = "state 0\ni(vvdd) = -1.0e-06\nstate 1\ni(vvdd) = -2.0e-06\n"
+    assert ch.operating_points(log, "static.log", 2, ["i(vvdd)"]) == [{"i(vvdd)": -1e-6}, {"i(vvdd)": -2e-6}]
+
+
+@pytest.mark.parametrize("log, reason", [
+    ("state 0\ni(vvdd) = -1.0e-06\n", "found 1 of 2"),
+    ("state 1\ni(vvdd) = -1.0e-06\nstate 0\ni(vvdd) = -2.0e-06\n", "out of order"),
+    ("state 0\ni(vvdd) = -1.0e-06\nstate 1\ni(vvdd) = garbled\n", "no value"),
+])
+def test_garbled_operating_points_fail(log, reason):
+    with pytest.raises(ch.CharacterisationError, match=reason):
+        ch.operating_points(log, "static.log", 2, ["i(vvdd)"])

@@ -410,6 +410,22 @@ def run_off_capacitance(cell, netlist, corner, pin, folder, slew_ns=SLEWS_NS[0])
 
 # Static power
 
+def operating_points(log, path, count, needed):
+    """The printed values of each state, in order, from a log of echo state N and print lines."""
+    blocks = re.split(r"(?m)^state (\d+)\s*$", log)
+    if len(blocks) != 2 * count + 1:
+        raise CharacterisationError(f"{path}: found {len(blocks) // 2} of {count} states")
+    found = []
+    for at in range(count):
+        if int(blocks[2 * at + 1]) != at:
+            raise CharacterisationError(f"{path}: states out of order")
+        values = dict(re.findall(rf"(?m)^\s*(\S+)\s*=\s*({NUMBER})\s*$", blocks[2 * at + 2]))
+        if missing := [name for name in needed if name not in values]:
+            raise CharacterisationError(f"{path}: state {at} has no value for {', '.join(missing)}")
+        found.append({name: float(values[name]) for name in needed})
+    return found
+
+
 def run_static(cell, netlist, corner, folder):
     """DC power from every source in each legal state, driven at the table's levels."""
     deck = [f"* {cell.name} static power at {corner.name}"] + circuit(cell, netlist, corner)
@@ -426,31 +442,24 @@ def run_static(cell, netlist, corner, folder):
         deck += [f"print i({source})" for source in sources] + [f"print v({node(pin)})" for pin in cell.outputs]
     deck += ["quit", ".endc", ".end"]
     log = ngspice("\n".join(deck) + "\n", folder, "static")
+    needed = [f"i({source})" for source in sources] + [f"v({node(pin)})" for pin in cell.outputs]
+    points = operating_points(log, folder / "static.log", len(states), needed)
 
-    blocks = re.split(r"(?m)^state (\d+)\s*$", log)
-    if len(blocks) != 2 * len(states) + 1:
-        raise CharacterisationError(f"{folder / 'static.log'}: found {len(blocks) // 2} of {len(states)} states")
     results = []
-    for at, bits in enumerate(states):
-        if int(blocks[2 * at + 1]) != at:
-            raise CharacterisationError(f"{folder / 'static.log'}: states out of order")
-        values = dict(re.findall(rf"(?m)^\s*(\S+)\s*=\s*({NUMBER})\s*$", blocks[2 * at + 2]))
-        needed = [f"i({source})" for source in sources] + [f"v({node(pin)})" for pin in cell.outputs]
-        if missing := [name for name in needed if name not in values]:
-            raise CharacterisationError(f"{folder / 'static.log'}: state {at} has no value for {', '.join(missing)}")
+    for bits, values in zip(states, points):
         pins = as_pins(cell, bits)
         levels = {"vvdd": corner.vdd, "vvss": 0.0}
         levels |= {f"v{node(pin)}": pin_levels(cell, pin, corner.vdd)[pins[pin]] for pin in cell.inputs}
-        power = -sum(levels[source] * float(values[f"i({source})"]) for source in sources)
+        power = -sum(levels[source] * values[f"i({source})"] for source in sources)
         expected = outputs_at(cell, bits) if cell.inputs else {}
         for pin, level in expected.items():
-            volts = float(values[f"v({node(pin)})"])
+            volts = values[f"v({node(pin)})"]
             highest_zero, lowest_one = pin_levels(cell, pin, corner.vdd)
             if (level and volts < lowest_one) or (not level and volts > highest_zero):
                 raise CharacterisationError(f"{cell.name} at {corner.name}: {pin} sits at {volts:.4g} V in state "
                                             f"{liberty_when(cell, bits)}, not at logic {level}")
         results.append({"when": liberty_when(cell, bits) if cell.inputs else "", "power_w": power,
-                        "supply_a": -float(values["i(vvdd)"])})
+                        "supply_a": -values["i(vvdd)"]})
     return results
 
 
@@ -488,25 +497,20 @@ def run_static_driven(cell, netlist, driver_netlist, point, folder):
         deck += [f"print v({node(pin)})" for pin in cell.inputs + cell.outputs]
     deck += ["quit", ".endc", ".end"]
     log = ngspice("\n".join(deck) + "\n", folder, "static_driven")
+    needed = ["i(vdut)"] + [f"v({node(pin)})" for pin in cell.inputs + cell.outputs]
+    points = operating_points(log, folder / "static_driven.log", len(states), needed)
 
-    blocks = re.split(r"(?m)^state (\d+)\s*$", log)
-    if len(blocks) != 2 * len(states) + 1:
-        raise CharacterisationError(f"{folder / 'static_driven.log'}: found {len(blocks) // 2} of {len(states)} states")
     results = []
-    for at, bits in enumerate(states):
-        values = dict(re.findall(rf"(?m)^\s*(\S+)\s*=\s*({NUMBER})\s*$", blocks[2 * at + 2]))
-        needed = ["i(vdut)"] + [f"v({node(pin)})" for pin in cell.inputs + cell.outputs]
-        if missing := [name for name in needed if name not in values]:
-            raise CharacterisationError(f"{folder / 'static_driven.log'}: state {at} has no value for {', '.join(missing)}")
+    for bits, values in zip(states, points):
         for pin, level in (outputs_at(cell, bits) if cell.inputs else {}).items():
-            volts = float(values[f"v({node(pin)})"])
+            volts = values[f"v({node(pin)})"]
             highest_zero, lowest_one = pin_levels(cell, pin, point.vdd)
             if (level and volts < lowest_one) or (not level and volts > highest_zero):
                 raise CharacterisationError(f"{cell.name} at {point.name}: {pin} sits at {volts:.4g} V in state "
                                             f"{liberty_when(cell, bits)}, not at logic {level}")
-        results.append({"when": liberty_when(cell, bits) if cell.inputs else "", "supply_a": -float(values["i(vdut)"]),
-                        "inputs_v": {pin: float(values[f"v({node(pin)})"]) for pin in cell.inputs},
-                        "outputs_v": {pin: float(values[f"v({node(pin)})"]) for pin in cell.outputs}})
+        results.append({"when": liberty_when(cell, bits) if cell.inputs else "", "supply_a": -values["i(vdut)"],
+                        "inputs_v": {pin: values[f"v({node(pin)})"] for pin in cell.inputs},
+                        "outputs_v": {pin: values[f"v({node(pin)})"] for pin in cell.outputs}})
     return results
 
 
