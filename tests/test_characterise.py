@@ -341,3 +341,26 @@ def test_operating_points_in_order():
 def test_garbled_operating_points_fail(log, reason):
     with pytest.raises(ch.CharacterisationError, match=reason):
         ch.operating_points(log, "static.log", 2, ["i(vvdd)"])
+
+
+# schematic rails and pairs
+
+PAIR_PORTS = [("PA", "input"), ("NA", "input"), ("POUT", "output"), ("VDD", "power")]
+
+
+@pytest.mark.parametrize("rails, pairs, reason", [
+    ({"PA": "Q", "NA": "N"}, [("PA", "NA")], "is not P or N"),
+    ({"PA": "P", "NA": "N", "VDD": "P"}, [("PA", "NA")], "not a signal"),
+    ({"PA": "N", "NA": "P"}, [("PA", "NA")], "not a P-rail input and an N-rail input"),
+    ({"PA": "P", "NA": "N", "POUT": "P"}, [("PA", "POUT")], "not a P-rail input and an N-rail input"),
+    ({"PA": "P", "NA": "N"}, [("PA", "NA"), ("PA", "NA")], "in two pairs"),
+])
+def test_bad_rails_and_pairs_are_refused(rails, pairs, reason):
+    with pytest.raises(ValueError, match=reason):
+        Cell(name="TPAIR", ports=PAIR_PORTS, rails=rails, pairs=pairs)
+
+
+def test_pairs_give_the_legal_expression():
+    assert hnand2().legal() == "!(PA ^ NA) & !(PB ^ NB)"
+    assert hnand2().groups() == [("PA", "NA"), ("PB", "NB")]
+    assert tristate().legal() is None
