@@ -317,7 +317,7 @@ def test_driver_off_capacitance_sees_a_known_capacitor(tmp_path):
 
 
 def test_output_that_is_never_off_fails(tmp_path):
-    with pytest.raises(ch.CharacterisationError, match="no legal state turns Y off"):
+    with pytest.raises(ch.CharacterisationError, match="no input state turns Y off"):
         ch.run_off_capacitance(tristate("A & !A"), CASES / "tristate_inverter.spice", TYPICAL, "Y", tmp_path)
 
 
@@ -364,3 +364,10 @@ def test_pairs_give_the_legal_expression():
     assert hnand2().legal() == "!(PA ^ NA) & !(PB ^ NB)"
     assert hnand2().groups() == [("PA", "NA"), ("PB", "NB")]
     assert tristate().legal() is None
+
+
+def test_off_state_of_a_dual_rail_output_is_a_split_pair():
+    merge = Cell(name="TMERGE", ports=[("PIN", "input"), ("NIN", "input"), ("Y", "output")],
+                 functions={"Y": "!PIN"}, three_state={"Y": "PIN & !NIN"},
+                 rails={"PIN": "P", "NIN": "N"}, pairs=[("PIN", "NIN")])
+    assert ch.off_state(merge, "Y") == {"PIN": 1, "NIN": 0}

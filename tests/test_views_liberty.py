@@ -179,3 +179,19 @@ def test_three_state_output_has_its_off_capacitance():
 def test_three_state_output_without_off_capacitance_fails():
     with pytest.raises(liberty.LibertyError, match="driver off"):
         liberty.write_liberty(TYPICAL, [tristate_cell()], {"TTRI": tristate_result(off=False)}, {"TTRI": 10.0})
+
+
+def test_tie_cell_stays_usable_and_tap_does_not():
+    tie = schematic.Cell(name="TTIE", ports=[("Y", "output"), ("VDD", "power"), ("VSS", "ground")], functions={"Y": "1"})
+    tap = schematic.load("HTAP_1")
+    found = {"TTIE": {"cell": "TTIE", "corner": TYPICAL.name, "vdd": TYPICAL.vdd, "temp": TYPICAL.temp,
+                      "slews_ns": [0.1, 1.0], "loads_pf": [0.002, 0.01], "timing": [], "capacitance": {},
+                      "static": [{"when": "", "power_w": 2e-12}]},
+             "HTAP_1": {"cell": "HTAP_1", "corner": TYPICAL.name, "vdd": TYPICAL.vdd, "temp": TYPICAL.temp,
+                        "slews_ns": [0.1, 1.0], "loads_pf": [0.002, 0.01], "timing": [], "capacitance": {},
+                        "static": [{"when": "", "power_w": 0.0}]}}
+    top = liberty.read_liberty(liberty.write_liberty(TYPICAL, [tie, tap], found, {"TTIE": 5.0, "HTAP_1": 10.08}))
+    assert "dont_use" not in top.one("cell", "TTIE").attributes
+    assert float(top.one("cell", "TTIE").attributes["cell_leakage_power"]) == pytest.approx(0.002)
+    assert not top.one("cell", "TTIE").all("leakage_power")
+    assert top.one("cell", "HTAP_1").attributes["dont_use"] == "true"

@@ -315,7 +315,7 @@ def measure(times, values, when, rising, bounds, what):
             raise CharacterisationError(f"{what}: never crosses its {share:.0%} level "
                                         f"{low + fraction * (high - low):.4g} V")
         marks[name] = found
-    return {"delay": marks["middle"] - when.measured, "slew": abs(marks["upper"] - marks["lower"]), "swing": (start, end)}
+    return {"delay": marks["middle"] - when.measured, "slew": abs(marks["upper"] - marks["lower"])}
 
 
 def charge(times, amperes, start):
@@ -379,12 +379,21 @@ def run_arc(cell, netlist, corner, arc, folder, slews=SLEWS_NS, loads=LOADS_FF):
 
 # Three-state outputs
 
+def off_state(cell, pin):
+    """The first input state that turns a three-state output off.
+
+    Every input is searched alone, not pair by pair, because a dual-rail cell such as
+    HMERGE_1 is off only while a strike holds its pair apart."""
+    for bits in itertools.product((0, 1), repeat=len(cell.inputs)):
+        state = dict(zip(cell.inputs, bits))
+        if evaluate(cell, cell.three_state[pin], state):
+            return state
+    raise CharacterisationError(f"{cell.name}: no input state turns {pin} off")
+
+
 def run_off_capacitance(cell, netlist, corner, pin, folder, slew_ns=SLEWS_NS[0]):
     """Capacitance of a three-state output with its driver off: charge over swing of a source on it."""
-    states = [bits for bits in legal_states(cell) if evaluate(cell, cell.three_state[pin], as_pins(cell, bits))]
-    if not states:
-        raise CharacterisationError(f"{cell.name}: no legal state turns {pin} off")
-    pins = as_pins(cell, states[0])
+    pins = off_state(cell, pin)
     low, high = 0.0, corner.vdd
     ramp = ramp_ns(slew_ns)
     settle = template.SETTLE_NS
@@ -405,7 +414,7 @@ def run_off_capacitance(cell, netlist, corner, pin, folder, slew_ns=SLEWS_NS[0])
     charged = abs(charge(times[:middle[-1] + 1], amperes[:middle[-1] + 1], rise - ramp))
     discharged = abs(charge(times, amperes, fall - ramp))
     return {"rise_pf": charged / (high - low) * 1e12, "fall_pf": discharged / (high - low) * 1e12,
-            "state": liberty_when(cell, states[0])}
+            "state": " & ".join(name if pins[name] else f"!{name}" for name in cell.inputs)}
 
 
 # Static power
@@ -424,6 +433,16 @@ def operating_points(log, path, count, needed):
             raise CharacterisationError(f"{path}: state {at} has no value for {', '.join(missing)}")
         found.append({name: float(values[name]) for name in needed})
     return found
+
+
+def check_levels(cell, bits, values, vdd, where):
+    """Each output of an operating point sits at the logic level its function gives."""
+    for pin, level in (outputs_at(cell, bits) if cell.inputs else {}).items():
+        volts = values[f"v({node(pin)})"]
+        highest_zero, lowest_one = pin_levels(cell, pin, vdd)
+        if (level and volts < lowest_one) or (not level and volts > highest_zero):
+            raise CharacterisationError(f"{cell.name} at {where}: {pin} sits at {volts:.4g} V in state "
+                                        f"{liberty_when(cell, bits)}, not at logic {level}")
 
 
 def run_static(cell, netlist, corner, folder):
@@ -451,13 +470,7 @@ def run_static(cell, netlist, corner, folder):
         levels = {"vvdd": corner.vdd, "vvss": 0.0}
         levels |= {f"v{node(pin)}": pin_levels(cell, pin, corner.vdd)[pins[pin]] for pin in cell.inputs}
         power = -sum(levels[source] * values[f"i({source})"] for source in sources)
-        expected = outputs_at(cell, bits) if cell.inputs else {}
-        for pin, level in expected.items():
-            volts = values[f"v({node(pin)})"]
-            highest_zero, lowest_one = pin_levels(cell, pin, corner.vdd)
-            if (level and volts < lowest_one) or (not level and volts > highest_zero):
-                raise CharacterisationError(f"{cell.name} at {corner.name}: {pin} sits at {volts:.4g} V in state "
-                                            f"{liberty_when(cell, bits)}, not at logic {level}")
+        check_levels(cell, bits, values, corner.vdd, corner.name)
         results.append({"when": liberty_when(cell, bits) if cell.inputs else "", "power_w": power,
                         "supply_a": -values["i(vvdd)"]})
     return results
@@ -502,12 +515,7 @@ def run_static_driven(cell, netlist, driver_netlist, point, folder):
 
     results = []
     for bits, values in zip(states, points):
-        for pin, level in (outputs_at(cell, bits) if cell.inputs else {}).items():
-            volts = values[f"v({node(pin)})"]
-            highest_zero, lowest_one = pin_levels(cell, pin, point.vdd)
-            if (level and volts < lowest_one) or (not level and volts > highest_zero):
-                raise CharacterisationError(f"{cell.name} at {point.name}: {pin} sits at {volts:.4g} V in state "
-                                            f"{liberty_when(cell, bits)}, not at logic {level}")
+        check_levels(cell, bits, values, point.vdd, point.name)
         results.append({"when": liberty_when(cell, bits) if cell.inputs else "", "supply_a": -values["i(vdut)"],
                         "inputs_v": {pin: values[f"v({node(pin)})"] for pin in cell.inputs},
                         "outputs_v": {pin: values[f"v({node(pin)})"] for pin in cell.outputs}})

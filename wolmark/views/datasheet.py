@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from wolmark import corners, schematic
-from wolmark.views import liberty
+from wolmark.views import liberty, verilog
 
 MODULE = "wolmark.views.datasheet"
 GENERATORS = {"fallback": "the klayout.db fallback generator (tech/fallback.py)",
@@ -79,9 +79,13 @@ def write_datasheet(cell, area, static, typical):
     # delays
     if typical:
         group = typical.one("cell", cell.name)
-        index_1 = [float(value) for value in typical.one("lu_table_template", "delay_5x5").attributes["index_1"][0].split(",")]
-        index_2 = [float(value) for value in typical.one("lu_table_template", "delay_5x5").attributes["index_2"][0].split(",")]
-        row, column = 2, 2
+        row, column = verilog.SPECIFY_POINT
+        arcs = [arc for pin in group.all("pin") for arc in pin.all("timing")]
+        if not arcs:
+            raise DatasheetError(f"{cell.name}: the typical Liberty has no timing arc")
+        grid = typical.one("lu_table_template", arcs[0].all("cell_rise")[0].arguments[0]).attributes
+        index_1 = [float(value) for value in grid["index_1"][0].split(",")]
+        index_2 = [float(value) for value in grid["index_2"][0].split(",")]
         rows = []
         for pin in group.all("pin"):
             for arc in pin.all("timing"):
@@ -99,11 +103,7 @@ def write_datasheet(cell, area, static, typical):
 
 
 def lef_size(path, name):
-    area = liberty.lef_area(path, name)
-    text = Path(path).read_text()
-    width, height = (float(value) for value in text.split("SIZE", 1)[1].split(";", 1)[0].split("BY"))
-    if abs(width * height - area) > 1e-6:
-        raise DatasheetError(f"{path}: SIZE of {name} is unreadable")
+    width, height = liberty.lef_size(path, name)
     return {"width": width, "height": height}
 
 

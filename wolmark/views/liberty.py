@@ -28,14 +28,20 @@ def values_lines(table, indent):
     return f"{indent}values ({body}) ;"
 
 
-def lef_area(path, cell):
+def lef_size(path, cell):
+    """(width, height) of a macro, in um."""
     path = Path(path)
     if not path.is_file():
         raise LibertyError(f"{path}: no LEF for {cell}")
     match = re.search(r"(?m)^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", path.read_text())
     if not match:
         raise LibertyError(f"{path}: no SIZE in the macro of {cell}")
-    return float(match.group(1)) * float(match.group(2))
+    return float(match.group(1)), float(match.group(2))
+
+
+def lef_area(path, cell):
+    width, height = lef_size(path, cell)
+    return width * height
 
 
 def check_result(result, cell, corner):
@@ -52,7 +58,8 @@ def check_result(result, cell, corner):
 
 def cell_lines(cell, result, area, grid):
     lines = [f"  cell ({cell.name}) {{", f"    area : {number(area)} ;"]
-    if not cell.inputs:
+    signals = cell.inputs + cell.outputs
+    if not signals:
         lines.append("    dont_touch : true ;")
         lines.append("    dont_use : true ;")
 
@@ -63,9 +70,10 @@ def cell_lines(cell, result, area, grid):
                       f"      pg_type : {PG_TYPES[direction]} ;", "    }"]
 
     # static power
-    if cell.inputs:
+    if signals:
         powers = [state["power_w"] for state in result["static"]]
         lines.append(f"    cell_leakage_power : {number(sum(powers) / len(powers) * 1e9)} ;")
+    if cell.inputs:
         for state in result["static"]:
             lines += ["    leakage_power () {", f'      when : "{state["when"]}" ;',
                       f"      value : {number(state['power_w'] * 1e9)} ;", "    }"]
