@@ -191,12 +191,14 @@ the output starts from where a real chain would leave it.
 The starting history still matters by a few percent. Sign-off re-simulates
 its first grid point along the same path, but at the sharpest bend of a table
 it may start from the DC operating point of the old state instead. For POUT's
-rise at 1 ns and 40 fF the two give 770 ps and 806 ps (typical). Sign-off's
-worst arc item is at 4.96 % against its 5 % bar (slow corner, POUT's rise
-slew at 50 ps and 20 fF, 623 ps in our table against 655 ps). Tables taken as the mean of
-both histories brought that to 4.18 % but made STA of a four-stage chain 10.1 %
-slow at 1 ns, past the 10 % bar of the design review, so we keep the single
-path. The window must exceed four delays and five slews of
+rise at 1 ns and 40 fF the two give 770 ps (our typical table) and 806 ps
+(sign-off's arcs item at that bend). In ``signoff run`` on the committed
+tables the worst arc item is at 4.96 % against its 5 % bar (slow corner,
+POUT's rise slew at 50 ps and 20 fF, 623 ps in our table against 655 ps).
+We tried tables taken as the mean of both histories. In a ``signoff run``
+they brought the worst item to 4.18 %, but ``tests/test_sta_chain.py`` then
+gave STA 10.1 % slow at 1 ns, past the 10 % bar of the design review, so we
+keep the single path. The window must exceed four delays and five slews of
 the slowest arc at the heaviest load (so that sign-off does not stretch its
 own vector time past ours). The characteriser refuses a table that breaks
 this. At 40 fF and the fastest input slew HINV_1 needs 47 ns at typical and
@@ -240,16 +242,19 @@ Budget
    * - lclayout trial of HINV_1 with its venv
      - part of the 5 min above
      - 48 s wall (``make trial`` with no venv), 5.9 s of it lclayout
-   * - ``signoff run`` with two cells, no Liberty yet
+   * - ``signoff run`` with two cells and their Liberty
      - 15 min with the rest
-     - 14 s wall on 8 cores
-   * - ``make test`` in ``.ci/run`` on a clean clone
+     - 17 s wall on 8 cores (``time signoff run signoff/wolmark.toml``)
+   * - ``.ci/run`` on a clean clone, characterisation and reference tests
+       included
      - 51 min in all
-     - 75 s wall on 8 cores
+     - 128 s wall on 8 cores (the wall time that ``.ci/run`` prints)
    * - Characterisation of HINV_1, 5 x 5 grid, two corners
      - 35 CPU minutes for the library
      - 12.1 CPU seconds (5.9 s typical, 6.2 s slow, one ngspice process for
-       each input edge), plus 0.6 s for the static-current points. Scaled by
+       each input edge), plus 0.6 s for the static-current points, from
+       ``/usr/bin/time python3 -m wolmark.characterise HINV_1`` with
+       ``--corner`` and with ``--static``, one at a time. Scaled by
        arc count (about 72 input edges a corner for the whole library,
        against 2 for HINV_1) and by 1.5 for the larger cells, the library
        needs about 11 CPU minutes, 6 minutes on 2 cores.
