@@ -4,7 +4,7 @@ export PYTHONPATH := $(CURDIR)
 
 PYTHON ?= python3
 LCLAYOUT_VENV ?= build/lclayout-venv
-CELLS := HINV_1 HTAP_1
+CELLS := HINV_1 HNAND2_1 HNOR2_1 HTAP_1
 CORNERS := typ_3p30V_25C slow_3p00V_125C
 CONFIG := signoff/wolmark.toml
 JOBS ?= $(shell nproc)
@@ -20,7 +20,7 @@ STATIC := $(DATASHEET_CELLS:%=build/char/static/%.json)
 TEMPLATE := wolmark/template.py wolmark/schematic.py
 CHARACTERISER := wolmark/characterise.py wolmark/corners.py wolmark/views/verilog.py $(TEMPLATE)
 
-TRIAL := HINV_1
+TRIAL := HINV_1 HNAND2_1 HNOR2_1
 
 .PHONY: all views config datasheets trial test pytest signoff clean study-load-strike study-levels
 # keep extracted netlists and characterisation results, which make would take for intermediates

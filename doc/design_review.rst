@@ -56,8 +56,8 @@ marked "planned, not yet run" belongs to a later build stage.
      - Blocks the design.
      - ThickGateOx grown 0.45 um past the boundary on every side, FILL and
        HTAP_1 included, set in the template module.
-     - Signoff drc and abutment, run in CI on HINV_1 and HTAP_1. The routed
-       check on the decode block (planned, not yet run).
+     - Signoff drc and abutment, run in CI on HINV_1, HNAND2_1, HNOR2_1 and
+       HTAP_1. The routed check on the decode block (planned, not yet run).
    * - 4
      - A 0.30 um ring gap across the gate ends breaks pSD.j1, so the planted
        ring fault is not DRC clean either. With the 0.03 um pSD overhang the
@@ -67,8 +67,8 @@ marked "planned, not yet run" belongs to a later build stage.
      - Ring gaps of 0.50 um across gate ends and 0.30 um along source and
        drain, set in the template module. The fault moves a side segment to
        0.24 um, where pSD.d (0.18 um) still holds.
-     - Signoff drc and abutment, run in CI on HINV_1 and HTAP_1. Fault
-       guard_ring_pulled_in passing the kit's deck and failing the hardening
+     - Signoff drc and abutment, run in CI on HINV_1, HNAND2_1, HNOR2_1 and
+       HTAP_1. Fault guard_ring_pulled_in passing the kit's deck and failing the hardening
        QA (planned, not yet run).
    * - 5
      - The 8.82 um row cannot hold the series stacks. Rails, rings,
@@ -79,9 +79,11 @@ marked "planned, not yet run" belongs to a later build stage.
      - A 10.50 um row (25 tracks). The plan counted 6.14 um of Activ
        height. The template as drawn leaves 6.02 um (3.01 um a network),
        because it counts both inner ring segments and four 0.50 um gaps.
-     - Signoff drc and abutment, run in CI on HINV_1 and HTAP_1, and the
-       height budget in doc/template.rst. Drc of every other core cell drawn
-       without folding (planned, not yet run).
+     - Signoff drc and abutment, run in CI on HINV_1, HNAND2_1, HNOR2_1 and
+       HTAP_1, and the height budget in doc/template.rst. HNOR2_1's and
+       HNAND2_1's 2.0 um stacks are drawn unfolded, which
+       ``tests/test_fallback_gates.py`` checks gate by gate. HOAI21_1,
+       HAOI21_1 and HINV_2 are not drawn yet.
    * - 6
      - lclayout cannot draw a weak gate longer than 0.71 um. Gates sit on a
        0.96 um column pitch, so a shared drain is 0.96 - 0.225 - L/2 wide,
@@ -91,7 +93,8 @@ marked "planned, not yet run" belongs to a later build stage.
      - Weak devices at least 0.30 um wide and at most 0.70 um long, set in
        the template module. Ratios are made by widening the strong devices,
        and the ratio study keeps to the same bounds.
-     - Signoff drc and lvs, run in CI on HINV_1 and HTAP_1. The ratio study
+     - Signoff drc and lvs, run in CI on HINV_1, HNAND2_1, HNOR2_1 and
+       HTAP_1. The ratio study
        table and the generator named in each datasheet (planned, not yet
        run).
    * - 7

@@ -213,6 +213,31 @@ ThickGateOx, boundary and pin labels, then snaps to the 5 nm grid. The post-pass
 refuses a core whose device Activ comes closer to a ring than the gaps above,
 or whose GatPoly reaches a ring, because the ring could not then close.
 
+The two-input gates are drawn from a short plan in ``tech/fallback.py``: the
+device order of the p-strip and the n-strip, the site under one input gate,
+the offset of the n-strip, and a channel track for each output. The strips
+share diffusion where neighbouring devices share a net, and each diffusion
+column is wired by its net:
+
+* a column on its own network's rail (VDD in the p-strip, VSS in the
+  n-strip) runs straight to that rail;
+* the weak devices' rail columns (VSS in the p-strip, VDD in the n-strip)
+  run straight across the whole row to the far rail, past the end of the
+  other strip, which the 0.35 um offset between the strips leaves free;
+* POUT and NOUT columns and gates drop into the channel between the two
+  gate-contact rows, where POUT runs on Metal1 track 13 (5.67 um) and NOUT on
+  track 11 (4.83 um), 0.26 um wide so that Via1 lands on them;
+* a series node between two gates (NMID in HNAND2_1, PMID in HNOR2_1) is
+  contacted and labelled without a pin, so the extracted netlist keeps its
+  name for the strike benches;
+* an input pin runs from its gate contact into the channel and ends on a
+  0.26 um piece that reaches the nearest site centre with 0.18 um to spare.
+
+Because the weak devices' rail columns pass the ends of the strips, both
+gates are ten sites wide (4.80 um), one more than their strips alone need.
+Every device is a single unfolded gate, since the stacks of 2.0 um fit the
+3.01 um of Activ height of each network.
+
 The lclayout technology file is ``tech/lclayout_sg13_hv.py``. lclayout puts
 gate k at a multiple of its unit cell width, and every diffusion is at least
 that wide, so three sites (1.44 um) is the smallest gate pitch that keeps
@@ -221,10 +246,15 @@ Activ 0.48 um from the cell side. Its HINV_1 is therefore nine sites wide
 0.48 um gate grid between the Metal2 tracks, and the weak devices' gate
 contacts miss the contact rows. After the post-pass it passed the kit's DRC
 and LVS in a ``signoff run --only drawn`` on a scratch copy, but we draw
-HINV_1 with the fallback for its area and pin access. ``make`` still builds
-lclayout's HINV_1 through the post-pass into ``build/trial`` (5.9 s on one
-core, plus about 40 s to make the venv the first time), so the technology
-file stays in use.
+HINV_1 with the fallback for its area and pin access. lclayout's HNAND2_1
+and HNOR2_1 are twelve sites wide (5.76 um) against ten from the fallback.
+After the post-pass their LVS and LEF passed in a ``signoff run`` on a scratch
+copy, but the kit's DRC failed LU.d and LU.d1 in each: at that width the
+middle of an inner ring segment lies too far from the ring contacts, which
+sit only under the rails. ``make`` still builds lclayout's HINV_1, HNAND2_1
+and HNOR2_1 through the post-pass into ``build/trial`` (7.8 s, 20.0 s and
+17.5 s of lclayout on one core each, plus about 40 s to make the venv the
+first time), so the technology file stays in use.
 
 Budget
 ------

@@ -1,7 +1,8 @@
-"""klayout.db fallback generator for cells that lclayout cannot draw clean."""
+"""klayout.db fallback generator, for cells whose lclayout layout fails a check or is wider."""
 
 import argparse
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as kdb
@@ -183,8 +184,143 @@ def hardened_inverter(cell, layout, devices, rows=tp.ROWS):
     return pins
 
 
+# Channel between the gate-contact rows: each output net runs on one Metal1 track, and
+# input pins end on a short piece just inside the row they come from.
+INPUT_PIECE_GAP = 0.20
+
+
+@dataclass(frozen=True)
+class GatePlan:
+    p_order: tuple
+    n_order: tuple
+    anchor: str
+    anchor_site: int
+    n_shift: float
+    tracks: tuple
+
+
+def column_nets(devices):
+    """Net of each diffusion column of a strip, left to right."""
+    found = []
+    for first in (devices[0].drain, devices[0].source):
+        nets = [first]
+        for device in devices:
+            ends = [device.drain, device.source]
+            if nets[-1] not in ends:
+                break
+            ends.remove(nets[-1])
+            nets.append(ends[0])
+        else:
+            found.append(nets)
+    if len(found) != 1:
+        names = " ".join(device.name for device in devices)
+        raise ValueError(f"strip {names} does not chain its diffusion in exactly one way")
+    return found[0]
+
+
+def dual_rail_gate(cell, layout, devices, rows, plan, ports, width):
+    """Gates with one p-strip and one n-strip, wired across the channel between them."""
+    p_devices = [devices[name] for name in plan.p_order]
+    n_devices = [devices[name] for name in plan.n_order]
+    probe = Strip(p_devices, 0.0, rows.p_active_bottom, +1)
+    anchor = plan.p_order.index(plan.anchor)
+    first = tp.site_centre(plan.anchor_site) - probe.gates[anchor]
+    p = Strip(p_devices, first, rows.p_active_bottom, +1)
+    n = Strip(n_devices, first + plan.n_shift, rows.n_active_top, -1)
+    p.draw(cell, layout)
+    n.draw(cell, layout)
+
+    tracks = dict(plan.tracks)
+    half_pin = PIN_WIDTH / 2
+    stripe = tp.METAL1_WIDTH
+    wires = []
+    pins = {}
+    points = {}
+    internal = {}
+    reached = {net: [] for net in tracks}
+    inputs = []
+
+    for strip, side in ((p, +1), (n, -1)):
+        own, other = ("VDD", "VSS") if side > 0 else ("VSS", "VDD")
+        rail_y, other_y = (rows.height, 0.0) if side > 0 else (0.0, rows.height)
+        for index, (x, net) in enumerate(zip(strip.columns, column_nets(strip.devices))):
+            low, high = strip.contact_span(index)
+            inner, outer = (low, high) if side > 0 else (high, low)
+            if net == own:
+                wires.append(vertical(x, inner, rail_y, stripe))
+            elif net == other:
+                wires.append(vertical(x, outer, other_y, stripe))
+            elif net in tracks:
+                y = metal1_track(tracks[net]) - side * PIN_WIDTH / 2
+                wires.append(vertical(x, inner, y, stripe))
+                reached[net].append(x)
+            elif net not in ports:
+                internal[net] = (x, (low + high) / 2)
+            else:
+                raise ValueError(f"{cell.name}: column net {net} is a port with no track")
+
+        gate_y = strip.gate_contact_y()
+        # the piece keeps clear of the neighbouring gate pads
+        piece_y = gate_y - side * (PAD_HALF + INPUT_PIECE_GAP + half_pin)
+        for device, x in zip(strip.devices, strip.gates):
+            net = device.gate
+            if net in tracks:
+                y = metal1_track(tracks[net]) - side * PIN_WIDTH / 2
+                wires.append(vertical(x, gate_y, y, stripe))
+                reached[net].append(x)
+            elif net in ports:
+                inputs.append((net, x, gate_y, piece_y))
+            else:
+                raise ValueError(f"{cell.name}: gate net {net} is neither a port nor routed")
+
+    for net, xs in reached.items():
+        y = metal1_track(tracks[net])
+        jog = horizontal(min(xs) - stripe / 2, max(xs) + stripe / 2, y, PIN_WIDTH)
+        pins[net] = [jog]
+        site = nearest_site((min(xs) + max(xs)) / 2)
+        points[net] = (site, y)
+
+    metal = layer(layout, "Metal1")
+    for shape in wires + [shape for shapes in pins.values() for shape in shapes]:
+        cell.shapes(metal).insert(shape)
+
+    # each input pin reaches the nearest site centre that its piece can reach with room to spare
+    for net, x, gate_y, piece_y in inputs:
+        bar = vertical(x, gate_y, piece_y, PIN_WIDTH)
+        others = postpass.region(cell, layout, "Metal1").merged().not_interacting(kdb.Region(bar))
+        for site in sorted((tp.site_centre(index) for index in range(tp.check_width(width))),
+                           key=lambda centre: abs(centre - x)):
+            piece = horizontal(min(x, site) - half_pin, max(x, site) + half_pin, piece_y, PIN_WIDTH)
+            reach = kdb.Region(piece).sized(postpass.dbu(tp.METAL1_SPACE) - 1)
+            if others.interacting(reach).is_empty():
+                break
+        else:
+            raise ValueError(f"{cell.name}: no site centre within reach of input {net}")
+        pins[net] = [bar, piece]
+        points[net] = (site, piece_y)
+        cell.shapes(metal).insert(bar)
+        cell.shapes(metal).insert(piece)
+    return pins, points, internal
+
+
+def nearest_site(x):
+    index = round((x - tp.METAL2_OFFSET) / tp.METAL2_PITCH)
+    return tp.site_centre(index)
+
+
+GATE_PLANS = {
+    # p: VSS M3 POUT M1 VDD M2 POUT, n: VSS M6 NMID M5 NOUT M4 VDD
+    "HNAND2_1": GatePlan(("M3", "M1", "M2"), ("M6", "M5", "M4"), "M1", 4, 0.35,
+                         (("NOUT", 11), ("POUT", 13))),
+    # p: VDD M1 PMID M2 POUT M3 VSS, n: VDD M4 NOUT M5 VSS M6 NOUT
+    "HNOR2_1": GatePlan(("M1", "M2", "M3"), ("M4", "M5", "M6"), "M2", 5, -0.35,
+                        (("NOUT", 11), ("POUT", 13))),
+}
+
 FLOORPLANS = {
     "HINV_1": (8, hardened_inverter),
+    "HNAND2_1": (10, "HNAND2_1"),
+    "HNOR2_1": (10, "HNOR2_1"),
     "HTAP_1": (2, None),
 }
 
@@ -199,12 +335,15 @@ def build(name, rows=tp.ROWS):
     layout = kdb.Layout()
     layout.dbu = tp.DBU
     cell = layout.create_cell(name)
-    pins = {}
-    if floorplan is not None:
-        devices = {device.name: device for device in cell_schematic.devices}
+    pins, points, internal = {}, None, {}
+    devices = {device.name: device for device in cell_schematic.devices}
+    if floorplan in GATE_PLANS:
+        pins, points, internal = dual_rail_gate(cell, layout, devices, rows, GATE_PLANS[floorplan],
+                                                cell_schematic.port_names, width)
+    elif floorplan is not None:
         pins = floorplan(cell, layout, devices, rows)
 
-    postpass.finish(cell, layout, width, pins, rows)
+    postpass.finish(cell, layout, width, pins, rows, points, internal)
     postpass.snap(layout)
     return layout
 

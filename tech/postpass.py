@@ -115,17 +115,23 @@ def draw_wells(cell, layout, width, ptap, has_p_devices, rows=tp.ROWS):
                                     width - half, rows.height - half))
 
 
-def draw_labels(cell, layout, pins, points=None):
+def draw_labels(cell, layout, pins, points=None, internal=None):
     pin = layer(layout, "Metal1.pin")
     text = layer(layout, "Metal1.text")
     for name, shapes in sorted(pins.items()):
         for shape in shapes:
             cell.shapes(pin).insert(shape)
         point = (points or {}).get(name, shapes[0].bbox().center())
+        if isinstance(point, tuple):
+            point = kdb.Point(dbu(point[0]), dbu(point[1]))
         cell.shapes(text).insert(kdb.Text(name, kdb.Trans(point)))
 
+    # internal nets get a label and no pin, so the extracted netlist keeps their names
+    for name, (x, y) in sorted((internal or {}).items()):
+        cell.shapes(text).insert(kdb.Text(name, kdb.Trans(kdb.Point(dbu(x), dbu(y)))))
 
-def finish(cell, layout, width, pins, rows=tp.ROWS, points=None):
+
+def finish(cell, layout, width, pins, rows=tp.ROWS, points=None, internal=None):
     """Add rings, rails, wells, implants, boundary and labels to a core."""
     check_core(cell, layout, width, rows)
     has_p_devices = not (region(cell, layout, "Activ") & kdb.Region(
@@ -140,7 +146,7 @@ def finish(cell, layout, width, pins, rows=tp.ROWS, points=None):
     missing = [name for name in all_pins if not all_pins[name]]
     if missing:
         raise ValueError(f"{cell.name}: pins without shapes: {missing}")
-    draw_labels(cell, layout, all_pins, points)
+    draw_labels(cell, layout, all_pins, points, internal)
 
 
 def snap(layout):

@@ -67,7 +67,7 @@ def test_width_off_the_site_grid_is_refused():
         postpass.finish(cell, layout, WIDTH + 0.01, {})
 
 
-@pytest.mark.parametrize("name", ["HINV_1", "HTAP_1"])
+@pytest.mark.parametrize("name", ["HINV_1", "HNAND2_1", "HNOR2_1", "HTAP_1"])
 def test_rings_close_round_each_network(name):
     layout = fallback.build(name)
     cell = layout.cell(name)

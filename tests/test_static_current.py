@@ -89,3 +89,21 @@ def test_liberty_leakage_agrees_with_the_driven_cell(corner, when):
 def test_fast_cold_point_draws_the_most():
     means = {name: sum(state["supply_a"] for state in point(name)["states"]) for name in corners.POINTS}
     assert max(means, key=means.get) == corners.STATIC_WORST.name
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: at mos_ff -40 C two of HNAND2_1's states keep levels "
+                   "of the state run before them (see README, Listed misses)")
+def test_static_current_does_not_depend_on_the_state_before(tmp_path):
+    # Each op starts from the last solution. A reduced-swing low level sits where currents of a
+    # few fA balance, far below ngspice's abstol, so it can stay wherever the last state left it.
+    from wolmark import characterise
+
+    cell = schematic.load("HNAND2_1")
+    netlist = built(ROOT / "build" / "extracted" / "HNAND2_1.spice")
+    driver = built(ROOT / "build" / "extracted" / "HINV_1.spice")
+    cold = corners.POINTS["fast_3p60V_m40C"]
+    states = characterise.legal_states(cell)
+    forward = characterise.run_static_driven(cell, netlist, driver, cold, tmp_path / "forward")
+    backward = characterise.run_static_driven(cell, netlist, driver, cold, tmp_path / "backward", states=states[::-1])
+    for ahead, behind in zip(forward, backward[::-1]):
+        assert ahead["supply_a"] == pytest.approx(behind["supply_a"], rel=0.05), ahead["when"]

@@ -4,7 +4,7 @@ import klayout.db as db
 import pytest
 
 from wolmark import template
-from wolmark.schematic import Cell
+from wolmark.schematic import Cell, Device
 from wolmark.views import lef
 
 CELL = Cell(
@@ -184,3 +184,21 @@ def test_cli_fails_in_one_line(tmp_path, capsys):
     error = capsys.readouterr().err
     assert error.count("\n") == 1 and "no such GDS file" in error
     assert not (tmp_path / "lef").exists()
+
+
+def test_internal_net_label_goes_to_obstructions(tmp_path):
+    cell = Cell(name="TBUF", ports=CELL.ports, devices=[
+        Device("M1", "nmos", drain="Y", gate="A", source="MID", body="VSS", width=1.0, length=0.45),
+        Device("M2", "nmos", drain="MID", gate="A", source="VSS", body="VSS", width=1.0, length=0.45)])
+    layers = shapes()
+    layers["Metal1.text"] = layers["Metal1.text"] + [("MID", 680, 3200)]
+    text = lef.write_lef(cell, write_gds(tmp_path / "TBUF.gds", layers))
+    assert "PIN MID" not in text
+    assert "      RECT 0.6 3 0.76 3.4 ;" in text.split("  OBS\n")[1]
+
+
+def test_label_of_no_net_fails(tmp_path):
+    layers = shapes()
+    layers["Metal1.text"] = layers["Metal1.text"] + [("MID", 680, 3200)]
+    with pytest.raises(lef.LefError, match="names no port or net"):
+        lef.write_lef(CELL, write_gds(tmp_path / "TBUF.gds", layers))

@@ -102,10 +102,10 @@ def bigger_result(delay):
     return found
 
 
-def test_specify_takes_the_middle_entry():
+def test_specify_takes_the_entry_at_a_quarter_nanosecond_and_ten_femtofarads():
     top = liberty.read_liberty(library(bigger_result(0.1)))
     text = verilog.write_verilog(schematic.load("HINV_1"), top)
-    assert "    (PIN => POUT) = (2.3, 2.3);" in text
+    assert "    (PIN => POUT) = (2.2, 2.2);" in text
     assert text.count("=>") == 4
 
 

@@ -11,10 +11,10 @@ module HINV_1 (PIN, NIN, POUT, NOUT);
   assign NOUT = ~(PIN | NIN);
 
   specify
-    (PIN => POUT) = (0.42477, 0.77086);
-    (NIN => POUT) = (0.42477, 0.77086);
-    (PIN => NOUT) = (0.68558, 0.07583);
-    (NIN => NOUT) = (0.68558, 0.07583);
+    (PIN => POUT) = (0.24475, 0.70223);
+    (NIN => POUT) = (0.24475, 0.70223);
+    (PIN => NOUT) = (0.48063, 0.10909);
+    (NIN => NOUT) = (0.48063, 0.10909);
   endspecify
 endmodule
 `endcelldefine

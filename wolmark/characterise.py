@@ -476,7 +476,7 @@ def run_static(cell, netlist, corner, folder):
     return results
 
 
-def run_static_driven(cell, netlist, driver_netlist, point, folder):
+def run_static_driven(cell, netlist, driver_netlist, point, folder, states=None):
     """Supply current of the cell alone in each legal state, each input pair driven by an HINV_1."""
     deck = [f"* {cell.name} static current at {point.name}"] + corners.model_lines(point) + [
         f'.include "{netlist}"',
@@ -490,7 +490,8 @@ def run_static_driven(cell, netlist, driver_netlist, point, folder):
     nodes = {port: node(port) for port in cell.port_names}
     nodes["VDD"] = "vdd_dut"
     deck.append(f"xdut {' '.join(nodes[port] for port in cell.port_names)} {cell.name}")
-    states = legal_states(cell) if cell.inputs else [()]
+    if states is None:
+        states = legal_states(cell) if cell.inputs else [()]
     sources = []
     for index, group in enumerate(cell.groups()):
         source = f"vdrive{index}"

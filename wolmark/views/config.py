@@ -7,7 +7,7 @@ from pathlib import Path
 from wolmark import corners, schematic, template
 
 MODULE = "wolmark.views.config"
-CELLS = ("HINV_1", "HTAP_1")
+CELLS = ("HINV_1", "HNAND2_1", "HNOR2_1", "HTAP_1")
 TAP = "HTAP_1"
 
 

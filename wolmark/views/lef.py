@@ -153,8 +153,8 @@ def pin_polygons(cell, geometry):
         hits = [index for index, polygon in enumerate(metal) if polygon.inside(point)]
         if not hits:
             raise LefError(f"{cell.name}: label {text.string} at {where} is not on Metal1")
-        if text.string not in cell.port_names:
-            raise LefError(f"{cell.name}: label {text.string} at {where} names no port")
+        if text.string not in cell.nets():
+            raise LefError(f"{cell.name}: label {text.string} at {where} names no port or net")
         for index in hits:
             nets.setdefault(index, set()).add(text.string)
 
@@ -162,7 +162,9 @@ def pin_polygons(cell, geometry):
         if len(names) > 1:
             raise LefError(f"{cell.name}: labels {' and '.join(sorted(names))} on one Metal1 shape "
                            f"at {geometry.where(metal[index])}")
+    # labelled internal nets (a series node, say) keep their name in extraction but are no pins
     owner = {index: names.pop() for index, names in nets.items()}
+    owner = {index: name for index, name in owner.items() if name in cell.port_names}
 
     for port in cell.port_names:
         if port not in owner.values():

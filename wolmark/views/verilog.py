@@ -9,8 +9,10 @@ from wolmark import schematic
 from wolmark.views import liberty
 
 MODULE = "wolmark.views.verilog"
-# Specify delays are the Liberty tables' entry at this slew and load index (1 ns, 10 fF).
-SPECIFY_POINT = (2, 2)
+# Specify delays are the Liberty tables' entry at this slew and load index (0.25 ns, 10 fF).
+# At 1 ns the strong edge of a gate with a wide stack comes out slightly negative, because
+# the reduced-swing input has turned the stack on well before its own 50 % point.
+SPECIFY_POINT = (1, 2)
 SIGNAL_DIRECTIONS = ("input", "output", "inout")
 TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|([!&|^()]))")
 

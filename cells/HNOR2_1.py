@@ -1,0 +1,43 @@
+"""HNOR2_1: dual-rail hardened two-input NOR (six devices)."""
+
+from wolmark.schematic import Cell, Device
+
+# Provisional sizes until the strong/weak ratio study picks the ratio. The p-stack is
+# twice as wide as a single strong device, so the stack pulls up as HINV_1's M1 does.
+STRONG_WIDTH = 1.0
+STACK_WIDTH = 2.0
+STRONG_LENGTH = 0.45
+WEAK_WIDTH = 0.30
+WEAK_LENGTH = 0.70
+
+CELL = Cell(
+    name="HNOR2_1",
+    ports=[
+        ("PA", "input"),
+        ("NA", "input"),
+        ("PB", "input"),
+        ("NB", "input"),
+        ("POUT", "output"),
+        ("NOUT", "output"),
+        ("VDD", "power"),
+        ("VSS", "ground"),
+    ],
+    devices=[
+        Device("M1", "pmos", drain="PMID", gate="PB", source="VDD", body="VDD",
+               width=STACK_WIDTH, length=STRONG_LENGTH, role="strong"),
+        Device("M2", "pmos", drain="POUT", gate="PA", source="PMID", body="VDD",
+               width=STACK_WIDTH, length=STRONG_LENGTH, role="strong"),
+        Device("M3", "pmos", drain="VSS", gate="NOUT", source="POUT", body="VDD",
+               width=WEAK_WIDTH, length=WEAK_LENGTH, role="weak"),
+        Device("M4", "nmos", drain="VDD", gate="POUT", source="NOUT", body="VSS",
+               width=WEAK_WIDTH, length=WEAK_LENGTH, role="weak"),
+        Device("M5", "nmos", drain="NOUT", gate="NA", source="VSS", body="VSS",
+               width=STRONG_WIDTH, length=STRONG_LENGTH, role="strong"),
+        Device("M6", "nmos", drain="NOUT", gate="NB", source="VSS", body="VSS",
+               width=STRONG_WIDTH, length=STRONG_LENGTH, role="strong"),
+    ],
+    functions={"POUT": "!(PA | PB) | !(NA | NB)", "NOUT": "!(PA | PB) & !(NA | NB)"},
+    rails={"PA": "P", "NA": "N", "PB": "P", "NB": "N", "POUT": "P", "NOUT": "N"},
+    pairs=[("PA", "NA"), ("PB", "NB")],
+    note="sizes are provisional until the strong/weak ratio study",
+)
