@@ -266,25 +266,29 @@ Budget
    * - Step
      - Planned (2 cores)
      - Measured
-   * - Layout and views, HINV_1 and HTAP_1
+   * - Layout and views, HINV_1, HNAND2_1, HNOR2_1 and HTAP_1
      - 5 min for 26 cells
-     - 3.1 s wall (``make all`` from an empty build folder)
-   * - lclayout trial of HINV_1 with its venv
+     - 6.4 s wall (``make -j1`` of every GDS, CDL and LEF from an empty
+       build folder)
+   * - lclayout trials of HINV_1, HNAND2_1 and HNOR2_1 with the venv
      - part of the 5 min above
-     - 48 s wall (``make trial`` with no venv), 5.9 s of it lclayout
-   * - ``signoff run`` with two cells and their Liberty
+     - 45 s of lclayout on one core (7.8 s, 20.0 s and 17.5 s, from the
+       logs in ``build/lclayout``), plus about 40 s for the venv
+   * - ``signoff run`` with four cells and their Liberty
      - 15 min with the rest
-     - 17 s wall on 8 cores (``time signoff run signoff/wolmark.toml``)
+     - 16 s wall on 8 cores (``time signoff run signoff/wolmark.toml``)
    * - ``.ci/run`` on a clean clone, characterisation and reference tests
        included
      - 51 min in all
-     - 128 s wall on 8 cores (the wall time that ``.ci/run`` prints)
-   * - Characterisation of HINV_1, 5 x 5 grid, two corners
+     - 178 s wall on 8 cores (the wall time that ``.ci/run`` prints)
+   * - Characterisation, 5 x 5 grid, two corners
      - 35 CPU minutes for the library
-     - 12.1 CPU seconds (5.9 s typical, 6.2 s slow, one ngspice process for
-       each input edge), plus 0.6 s for the static-current points, from
-       ``/usr/bin/time python3 -m wolmark.characterise HINV_1`` with
-       ``--corner`` and with ``--static``, one at a time. Scaled by
-       arc count (about 72 input edges a corner for the whole library,
-       against 2 for HINV_1) and by 1.5 for the larger cells, the library
-       needs about 11 CPU minutes, 6 minutes on 2 cores.
+     - HINV_1 12.1 CPU seconds (5.9 s typical, 6.2 s slow), HNAND2_1 62.2 s
+       (32.7 s and 29.5 s) and HNOR2_1 41.1 s (20.7 s and 20.4 s), from
+       ``/usr/bin/time python3 -m wolmark.characterise CELL --corner C``, one
+       at a time. The static-current points take 0.6 s (HINV_1) and 1.2 s
+       (HNAND2_1) with ``--static``. A two-input gate takes about 8 s an
+       input edge, against 3 s for HINV_1, because its falling edges start
+       after two earlier edges one window apart. At 8 s an edge, the
+       library's 72 input edges a corner need about 19 CPU minutes, 10
+       minutes on 2 cores.

@@ -60,6 +60,21 @@ def test_nand_arcs_take_the_side_state_that_lets_the_pair_through():
     assert ch.sense(cell, "POUT", ("PA", "NA")) == "negative_unate"
 
 
+def test_nor_arcs_take_the_other_pair_low():
+    cell = schematic.load("HNOR2_1")
+    found = ch.arcs(cell)
+    assert {(arc.group, arc.edge, arc.before) for arc in found} == {
+        (("PA", "NA"), 1, (0, 0)), (("PA", "NA"), 0, (1, 0)),
+        (("PB", "NB"), 1, (0, 0)), (("PB", "NB"), 0, (0, 1))}
+    assert ch.sense(cell, "NOUT", ("PB", "NB")) == "negative_unate"
+
+
+def test_schematic_nand_agrees_with_the_stand_in():
+    cell = schematic.load("HNAND2_1")
+    assert cell.functions == hnand2().functions
+    assert cell.pairs == hnand2().pairs
+
+
 def test_walk_goes_one_group_at_a_time():
     assert ch.walk(hnand2(), (1, 1)) == [(0, 0), (1, 0), (1, 1)]
     assert ch.walk(hnand2(), (0, 0)) == [(0, 0)]

@@ -85,3 +85,12 @@ def test_every_device_is_one_unfolded_gate(name):
     wanted = sorted((item.length, item.width) for item in schematic.load(name).devices)
     assert drawn == wanted
 
+
+
+@pytest.mark.parametrize("name", sorted(SERIES_NODES))
+def test_extracted_netlist_keeps_the_series_node(name):
+    path = Path(__file__).resolve().parent.parent / "build" / "extracted" / f"{name}.spice"
+    assert path.is_file(), f"{path} is missing: run make all first"
+    node = SERIES_NODES[name].lower()
+    devices = [line.split() for line in path.read_text().lower().splitlines() if line.startswith("x")]
+    assert sum(node in fields[1:5] for fields in devices) == 2
