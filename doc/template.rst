@@ -280,7 +280,8 @@ Budget
    * - ``.ci/run`` on a clean clone, characterisation and reference tests
        included
      - 51 min in all
-     - 178 s wall on 8 cores (the wall time that ``.ci/run`` prints)
+     - 178 s wall on 8 cores and 250 s on 2 (``taskset -c 0,1``), the wall
+       time that ``.ci/run`` prints
    * - Characterisation, 5 x 5 grid, two corners
      - 35 CPU minutes for the library
      - HINV_1 12.1 CPU seconds (5.9 s typical, 6.2 s slow), HNAND2_1 62.2 s
