@@ -231,6 +231,11 @@ def dual_rail_gate(cell, layout, devices, rows, plan, ports, width):
     n.draw(cell, layout)
 
     tracks = dict(plan.tracks)
+
+    def channel_end(net, side):
+        # far edge of the net's channel track, seen from the strip on that side
+        return metal1_track(tracks[net]) - side * PIN_WIDTH / 2
+
     half_pin = PIN_WIDTH / 2
     stripe = tp.METAL1_WIDTH
     wires = []
@@ -251,11 +256,10 @@ def dual_rail_gate(cell, layout, devices, rows, plan, ports, width):
             elif net == other:
                 wires.append(vertical(x, outer, other_y, stripe))
             elif net in tracks:
-                y = metal1_track(tracks[net]) - side * PIN_WIDTH / 2
-                wires.append(vertical(x, inner, y, stripe))
+                wires.append(vertical(x, inner, channel_end(net, side), stripe))
                 reached[net].append(x)
             elif net not in ports:
-                internal[net] = (x, (low + high) / 2)
+                internal[net] = point(x, (low + high) / 2)
             else:
                 raise ValueError(f"{cell.name}: column net {net} is a port with no track")
 
@@ -265,8 +269,7 @@ def dual_rail_gate(cell, layout, devices, rows, plan, ports, width):
         for device, x in zip(strip.devices, strip.gates):
             net = device.gate
             if net in tracks:
-                y = metal1_track(tracks[net]) - side * PIN_WIDTH / 2
-                wires.append(vertical(x, gate_y, y, stripe))
+                wires.append(vertical(x, gate_y, channel_end(net, side), stripe))
                 reached[net].append(x)
             elif net in ports:
                 inputs.append((net, x, gate_y, piece_y))
@@ -277,8 +280,7 @@ def dual_rail_gate(cell, layout, devices, rows, plan, ports, width):
         y = metal1_track(tracks[net])
         jog = horizontal(min(xs) - stripe / 2, max(xs) + stripe / 2, y, PIN_WIDTH)
         pins[net] = [jog]
-        site = nearest_site((min(xs) + max(xs)) / 2)
-        points[net] = (site, y)
+        points[net] = point(nearest_site((min(xs) + max(xs)) / 2), y)
 
     metal = layer(layout, "Metal1")
     for shape in wires + [shape for shapes in pins.values() for shape in shapes]:
@@ -297,10 +299,14 @@ def dual_rail_gate(cell, layout, devices, rows, plan, ports, width):
         else:
             raise ValueError(f"{cell.name}: no site centre within reach of input {net}")
         pins[net] = [bar, piece]
-        points[net] = (site, piece_y)
+        points[net] = point(site, piece_y)
         cell.shapes(metal).insert(bar)
         cell.shapes(metal).insert(piece)
     return pins, points, internal
+
+
+def point(x, y):
+    return kdb.Point(postpass.dbu(x), postpass.dbu(y))
 
 
 def nearest_site(x):
@@ -319,8 +325,8 @@ GATE_PLANS = {
 
 FLOORPLANS = {
     "HINV_1": (8, hardened_inverter),
-    "HNAND2_1": (10, "HNAND2_1"),
-    "HNOR2_1": (10, "HNOR2_1"),
+    "HNAND2_1": (10, GATE_PLANS["HNAND2_1"]),
+    "HNOR2_1": (10, GATE_PLANS["HNOR2_1"]),
     "HTAP_1": (2, None),
 }
 
@@ -337,8 +343,8 @@ def build(name, rows=tp.ROWS):
     cell = layout.create_cell(name)
     pins, points, internal = {}, None, {}
     devices = {device.name: device for device in cell_schematic.devices}
-    if floorplan in GATE_PLANS:
-        pins, points, internal = dual_rail_gate(cell, layout, devices, rows, GATE_PLANS[floorplan],
+    if isinstance(floorplan, GatePlan):
+        pins, points, internal = dual_rail_gate(cell, layout, devices, rows, floorplan,
                                                 cell_schematic.port_names, width)
     elif floorplan is not None:
         pins = floorplan(cell, layout, devices, rows)

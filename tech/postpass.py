@@ -122,13 +122,11 @@ def draw_labels(cell, layout, pins, points=None, internal=None):
         for shape in shapes:
             cell.shapes(pin).insert(shape)
         point = (points or {}).get(name, shapes[0].bbox().center())
-        if isinstance(point, tuple):
-            point = kdb.Point(dbu(point[0]), dbu(point[1]))
         cell.shapes(text).insert(kdb.Text(name, kdb.Trans(point)))
 
     # internal nets get a label and no pin, so the extracted netlist keeps their names
-    for name, (x, y) in sorted((internal or {}).items()):
-        cell.shapes(text).insert(kdb.Text(name, kdb.Trans(kdb.Point(dbu(x), dbu(y)))))
+    for name, point in sorted((internal or {}).items()):
+        cell.shapes(text).insert(kdb.Text(name, kdb.Trans(point)))
 
 
 def finish(cell, layout, width, pins, rows=tp.ROWS, points=None, internal=None):

@@ -163,8 +163,7 @@ def pin_polygons(cell, geometry):
             raise LefError(f"{cell.name}: labels {' and '.join(sorted(names))} on one Metal1 shape "
                            f"at {geometry.where(metal[index])}")
     # labelled internal nets (a series node, say) keep their name in extraction but are no pins
-    owner = {index: names.pop() for index, names in nets.items()}
-    owner = {index: name for index, name in owner.items() if name in cell.port_names}
+    owner = {index: name for index, names in nets.items() if (name := names.pop()) in cell.port_names}
 
     for port in cell.port_names:
         if port not in owner.values():
