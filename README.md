@@ -21,7 +21,7 @@ their specify delays from the typical Liberty. Nothing generated from layout
 | cell | ports | function | devices | layout | why this generator |
 |---|---|---|---|---|---|
 | HINV_1 | PIN NIN POUT NOUT | POUT = NOUT = !A on legal inputs (PIN = NIN = A) | 4 | klayout.db fallback generator | lclayout's cell passes DRC and LVS after the post-pass, but it is nine sites wide against eight and puts the PIN and NIN pads between the Metal2 tracks |
-| HNAND2_1 | PA NA PB NB POUT NOUT | POUT = NOUT = !(A & B) on legal inputs (PA = NA = A, PB = NB = B) | 6 | klayout.db fallback generator | lclayout's cell is twelve sites wide against ten, and after the post-pass it fails the kit's LU.d and LU.d1 (ring tie Activ too far from a contact); its LVS and LEF pass |
+| HNAND2_1 | PA NA PB NB POUT NOUT | POUT = NOUT = !(A & B) on legal inputs (PA = NA = A, PB = NB = B) | 6 | klayout.db fallback generator | lclayout's cell (`make trial`) is twelve sites wide against ten, and after the post-pass it failed the kit's LU.d and LU.d1 (ring tie Activ too far from a contact) in a `signoff run --only drc,lvs,lef,abutment` on a scratch copy, where its LVS and LEF passed |
 | HNOR2_1 | PA NA PB NB POUT NOUT | POUT = NOUT = !(A \| B) on legal inputs | 6 | klayout.db fallback generator | as HNAND2_1: twelve sites against ten, and LU.d and LU.d1 fail after the post-pass |
 | HTAP_1 | VDD VSS | ntap and ptap rings only | 0 | klayout.db fallback generator | no devices, so the post-pass draws all of it |
 
@@ -84,7 +84,7 @@ fail on them.
 | `tests/test_static_current.py`, Liberty leakage against the driven cell, typ_3p30V_25C, inputs low | 0.1285 uA from Liberty against 0.1355 uA with an HINV_1 driver (5.1 %, bar 5 %) | the driver leaves NIN at 7 mV where the level table says 0 V, and M4's subthreshold current follows it |
 | `tests/test_sta_chain.py`, inputs falling at 4 ns slew | STA 1.976 ns against 1.735 ns simulated at the fourth stage's POUT (+13.9 %, bar 10 %) | every arc is characterised with both pins of a pair moving together, but further down the chain the pair arrives skewed, and the later pin finds the other strong device already off |
 | `tests/test_sta_chain.py`, a chain whose last edge came one settle window earlier, both edges | STA 12.7 % (rise, NOUT) and 15.3 % (fall, POUT) slower than the simulation | the chain starts from the levels that 200 ns leaves (POUT low near 1.24 V), which swing less than the DC drive levels of the tables |
-| `tests/test_static_current.py`, static current of HNAND2_1 at mos_ff 3.6 V -40 C with the states run in the opposite order | inputs all low 0.880 against 0.826 uA (6.6 %, bar 5 %), inputs all high 4.5e-5 against 16.3 uA | each op starts from the last solution, and a reduced-swing low level sits where currents of a few fA balance, far below ngspice's abstol of 1 pA, so it can stay where the state before left it; a 10 ms transient at abstol 1e-17 settles POUT at 1.105 V and 12.4 uA. The HNAND2_1 and HNOR2_1 datasheets wait for a static run that does not depend on the order; HINV_1's figures come out the same in both orders |
+| `tests/test_static_current.py`, static current of HNAND2_1 at mos_ff 3.6 V -40 C with the states run in the opposite order | inputs all low 0.880 against 0.826 uA (6.6 %, bar 5 %), inputs all high 4.5e-5 against 16.3 uA | each op starts from the last solution, and a reduced-swing low level sits where currents of a few fA balance, far below ngspice's abstol of 1 pA, so it can stay where the state before left it. The HNAND2_1 and HNOR2_1 datasheets wait for a static run that does not depend on the order |
 
 In every listed STA miss STA is slower than the circuit, so timing signed off
 with the Liberty errs on the safe side.
