@@ -21,11 +21,22 @@ TEMPLATE := wolmark/template.py wolmark/schematic.py
 CHARACTERISER := wolmark/characterise.py wolmark/corners.py wolmark/views/verilog.py $(TEMPLATE)
 
 TRIAL := HINV_1 HNAND2_1 HNOR2_1
+REQUIREMENTS := build/requirements.done
+BLOCK_CELLS := HINV_1 HNAND2_1 HNOR2_1
+BLOCK_MODELS := $(BLOCK_CELLS:%=verilog/%.v)
+BLOCK_LEF := build/lef/wolmark_site.lef $(CELLS:%=build/lef/%.lef)
+TRACKS := build/lef/wolmark_tracks.info
 
-.PHONY: all views config datasheets trial test pytest signoff clean study-load-strike study-levels
+.PHONY: all views config datasheets trial test pytest signoff decode-check block clean study-load-strike study-levels
 # keep extracted netlists and characterisation results, which make would take for intermediates
 .SECONDARY:
-all: $(GDS) $(CDL) $(LEF) $(LIB) $(VERILOG) $(STATIC) trial
+all: $(GDS) $(CDL) $(LEF) $(LIB) $(VERILOG) $(STATIC) trial block
+
+# a fresh machine gets our Python packages on the first build
+$(REQUIREMENTS): requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # lclayout wants the older klayout, so it gets a venv of its own
 $(LCLAYOUT_VENV)/bin/lclayout:
@@ -35,21 +46,33 @@ $(LCLAYOUT_VENV)/bin/lclayout:
 # lclayout draws the trial cells through the same post-pass, so its tech file stays in use
 trial: $(TRIAL:%=build/trial/%.gds)
 
-build/trial/%.gds: cells/%.py tech/lclayout_sg13_hv.py tech/run_lclayout.py tech/postpass.py $(TEMPLATE) $(LCLAYOUT_VENV)/bin/lclayout
+build/trial/%.gds: cells/%.py tech/lclayout_sg13_hv.py tech/run_lclayout.py tech/postpass.py $(TEMPLATE) $(LCLAYOUT_VENV)/bin/lclayout | $(REQUIREMENTS)
 	$(PYTHON) tech/run_lclayout.py $* --venv $(LCLAYOUT_VENV) --out build/lclayout
 	$(PYTHON) tech/postpass.py $* --core build/lclayout/$*.gds --out build/trial
 
-build/gds/%.gds: cells/%.py tech/fallback.py tech/postpass.py $(TEMPLATE)
+build/gds/%.gds: cells/%.py tech/fallback.py tech/postpass.py $(TEMPLATE) | $(REQUIREMENTS)
 	@mkdir -p build/gds build/log
 	$(PYTHON) tech/fallback.py $* --out build/gds > build/log/$*.layout.log 2>&1 || (cat build/log/$*.layout.log; exit 1)
 
-build/cdl/%.cdl: cells/%.py wolmark/views/cdl.py $(TEMPLATE)
+build/cdl/%.cdl: cells/%.py wolmark/views/cdl.py $(TEMPLATE) | $(REQUIREMENTS)
 	$(PYTHON) -m wolmark.views.cdl $* --out build/cdl
 
 build/lef/%.lef: build/gds/%.gds cells/%.py wolmark/views/lef.py $(TEMPLATE)
 	$(PYTHON) -m wolmark.views.lef $* --gds build/gds --out build/lef
 
-build/lef/wolmark_site.lef: build/lef/HTAP_1.lef
+build/lef/wolmark_site.lef $(TRACKS): build/lef/HTAP_1.lef
+
+# decode block, placed and routed for the routed check of signoff
+block: build/block/decode.gds
+
+build/block/decode.odb build/block/decode.def &: block/decode/decode.tcl block/decode/decode.v $(BLOCK_LEF) $(TRACKS)
+	@mkdir -p build/block build/log
+	TRACKS=$(TRACKS) CELL_LEFS="$(BLOCK_LEF)" openroad -exit -no_init block/decode/decode.tcl \
+		> build/log/decode.openroad.log 2>&1 || (tail -20 build/log/decode.openroad.log; exit 1)
+	@grep '^decode:' build/log/decode.openroad.log
+
+build/block/decode.gds: build/block/decode.def block/decode/merge.py $(GDS) | $(REQUIREMENTS)
+	$(PYTHON) block/decode/merge.py $< --lef $(BLOCK_LEF) --gds $(GDS) --out $@
 
 build/verilog/%.v: cells/%.py wolmark/views/verilog.py wolmark/views/liberty.py $(TYPICAL_LIB) $(TEMPLATE)
 	$(PYTHON) -m wolmark.views.verilog $* --out build/verilog --liberty $(TYPICAL_LIB)
@@ -86,22 +109,33 @@ datasheets: $(STATIC) $(LIB)
 
 # copy freshly built views over the committed ones
 views: all
-	cp build/lef/*.lef lef/
+	cp build/lef/*.lef build/lef/*.info lef/
 	cp build/verilog/*.v verilog/
 	mkdir -p lib && cp build/lib/*.lib lib/
 
 config:
 	$(PYTHON) -m wolmark.views.config --out $(CONFIG)
 
-pytest:
+pytest: | $(REQUIREMENTS)
 	$(PYTHON) -m pytest -q tests
 
 signoff:
 	signoff run $(CONFIG)
 
+# rails of the decode netlist, then its testbench on legal, split and struck vectors
+decode-check: | $(REQUIREMENTS)
+	@mkdir -p build/block/sim
+	$(PYTHON) -m wolmark.block check block/decode/decode.v --top decode --models $(BLOCK_MODELS)
+	$(PYTHON) -m wolmark.block strikes block/decode/decode.v --top decode --models $(BLOCK_MODELS) \
+		--out build/block/sim/decode_strikes.vh
+	iverilog -g2012 -I build/block/sim -o build/block/sim/decode_tb block/decode/decode_tb.v \
+		block/decode/decode.v block/decode/decode_ref.v $(BLOCK_MODELS)
+	vvp -n build/block/sim/decode_tb
+
 # the tests of the characterisation need the extracted cells, so the build comes first
 test:
 	$(MAKE) -j$(JOBS) all
+	$(MAKE) decode-check
 	$(MAKE) pytest
 	$(MAKE) signoff
 

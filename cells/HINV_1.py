@@ -29,6 +29,9 @@ CELL = Cell(
                width=STRONG_WIDTH, length=STRONG_LENGTH, role="strong"),
     ],
     functions={"POUT": "!(PIN & NIN)", "NOUT": "!(PIN | NIN)"},
+    # The Verilog model keeps what the weak devices do: an output whose strong network is off
+    # holds, so a split input pair is held there as it is in the transistors.
+    held={"POUT": "!PIN | (NOUT & POUT)", "NOUT": "!NIN & (POUT | NOUT)"},
     rails={"PIN": "P", "NIN": "N", "POUT": "P", "NOUT": "N"},
     pairs=[("PIN", "NIN")],
     note="sizes are provisional until the strong/weak ratio study",

@@ -37,6 +37,9 @@ CELL = Cell(
                width=STACK_WIDTH, length=STRONG_LENGTH, role="strong"),
     ],
     functions={"POUT": "!(PA & PB) | !(NA & NB)", "NOUT": "!(PA & PB) & !(NA & NB)"},
+    # The Verilog model keeps what the weak devices do: an output whose strong network is off
+    # holds, so a split input pair is held there as it is in the transistors.
+    held={"POUT": "!(PA & PB) | (NOUT & POUT)", "NOUT": "!(NA & NB) & (POUT | NOUT)"},
     rails={"PA": "P", "NA": "N", "PB": "P", "NB": "N", "POUT": "P", "NOUT": "N"},
     pairs=[("PA", "NA"), ("PB", "NB")],
     note="sizes are provisional until the strong/weak ratio study",

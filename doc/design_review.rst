@@ -56,8 +56,9 @@ marked "planned, not yet run" belongs to a later build stage.
      - Blocks the design.
      - ThickGateOx grown 0.45 um past the boundary on every side, FILL and
        HTAP_1 included, set in the template module.
-     - Signoff drc and abutment, run in CI on HINV_1, HNAND2_1, HNOR2_1 and
-       HTAP_1. The routed check on the decode block (planned, not yet run).
+     - Signoff drc, abutment and routed, run in CI on HINV_1, HNAND2_1,
+       HNOR2_1 and HTAP_1, and on the decode block that uses HTAP_1 as
+       filler.
    * - 4
      - A 0.30 um ring gap across the gate ends breaks pSD.j1, so the planted
        ring fault is not DRC clean either. With the 0.03 um pSD overhang the
@@ -276,6 +277,43 @@ saturation current grows by a factor of about e^500, so the clamp shorts the
 struck node. At ss the chain then started in an illegal state before any
 strike. The decks hold the clamp at 27 C with the instance parameter
 ``temp``.
+
+Block, strike, QA and ratio review
+----------------------------------
+
+The plan was reviewed again before the block, strike, QA and ratio work. The
+findings below are the ones whose work has been built. The figures in the
+failing case are the review's, at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - The block's logic test cannot see a crossed P/N pair. POUT equals
+       NOUT in every legal state, so u1.POUT wired to u2's NIN-type input
+       simulates the same on every legal vector. Electrically u2.NOUT then
+       sits at 1.17 V instead of 2.60 V (below VIH_N, 1.45 V), a 1 pC strike
+       lifting u1.POUT drops u2.NOUT to 0.14 V, and LVS compares against the
+       same wrong netlist.
+     - Silently loses upset immunity in the block.
+     - The decode testbench adds split vectors (each input pair made to
+       disagree, in both senses) and a strike on every gate's outputs, against
+       a reference that predicts each rail. The cells' Verilog models hold an
+       output whose strong network is off, as the weak devices do, because
+       the earlier models gave the same outputs for a pair and its swap. A
+       rail check holds every P-type output to P-type inputs and every
+       N-type output to N-type inputs, and each pair to the two rails of one
+       signal.
+     - ``make decode-check`` in CI, and ``tests/test_decode_block.py``,
+       where both fail on the planted crossed pair at an output gate. A
+       crossed pair one gate before the outputs is caught by the rail check
+       only, a listed miss of the testbench (README).
 
 Thin margin
 -----------

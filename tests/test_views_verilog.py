@@ -17,8 +17,8 @@ module HINV_1 (PIN, NIN, POUT, NOUT);
   output POUT;
   output NOUT;
 
-  assign POUT = ~(PIN & NIN);
-  assign NOUT = ~(PIN | NIN);
+  assign POUT = ~PIN | (NOUT & POUT);
+  assign NOUT = ~NIN & (POUT | NOUT);
 endmodule
 `endcelldefine
 """
@@ -69,3 +69,35 @@ def test_cli_fails_on_bad_schematic(tmp_path, capsys, source):
         (tmp_path / "HBAD_1.py").write_text(source)
     assert verilog.main(["HBAD_1", "--cells", str(tmp_path), "--out", str(tmp_path / "v")]) == 1
     assert capsys.readouterr().err.count("\n") == 1
+
+
+def held_inverter(held):
+    return Cell(name="TINV", ports=[("PIN", "input"), ("NIN", "input"), ("POUT", "output"), ("NOUT", "output")],
+                functions={"POUT": "!(PIN & NIN)", "NOUT": "!(PIN | NIN)"}, held=held,
+                rails={"PIN": "P", "NIN": "N", "POUT": "P", "NOUT": "N"}, pairs=[("PIN", "NIN")])
+
+
+def test_held_model_keeps_a_split_input():
+    text = verilog.write_verilog(schematic.load("HNAND2_1"))
+    assert "  assign POUT = ~(PA & PB) | (NOUT & POUT);\n" in text
+    assert "  assign NOUT = ~(NA & NB) & (POUT | NOUT);\n" in text
+
+
+@pytest.mark.parametrize("held", [
+    {"POUT": "!PIN | (NOUT & POUT)", "NOUT": "!NIN | POUT"},      # stays high from 1 with both inputs high
+    {"POUT": "!PIN | !NOUT", "NOUT": "!NIN & (POUT | NOUT)"},     # settles to POUT = 1 with both inputs high
+    {"POUT": "!POUT", "NOUT": "!NIN & (POUT | NOUT)"},            # never settles
+])
+def test_held_model_that_misses_the_function(held):
+    with pytest.raises(ValueError, match="held model settles"):
+        verilog.write_verilog(held_inverter(held))
+
+
+def test_held_model_names_a_missing_pin():
+    with pytest.raises(ValueError, match="not an input"):
+        verilog.write_verilog(held_inverter({"POUT": "!PIN | (NOUT & Q)", "NOUT": "!NIN & (POUT | NOUT)"}))
+
+
+def test_held_function_needs_a_function():
+    with pytest.raises(ValueError, match="held function given for Y"):
+        Cell(name="TGATE", ports=[("A", "input"), ("Y", "output")], held={"Y": "A"})

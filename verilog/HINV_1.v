@@ -7,8 +7,8 @@ module HINV_1 (PIN, NIN, POUT, NOUT);
   output POUT;
   output NOUT;
 
-  assign POUT = ~(PIN & NIN);
-  assign NOUT = ~(PIN | NIN);
+  assign POUT = ~PIN | (NOUT & POUT);
+  assign NOUT = ~NIN & (POUT | NOUT);
 
   specify
     (PIN => POUT) = (0.24475, 0.70223);

@@ -9,8 +9,8 @@ module HNOR2_1 (PA, NA, PB, NB, POUT, NOUT);
   output POUT;
   output NOUT;
 
-  assign POUT = ~(PA | PB) | ~(NA | NB);
-  assign NOUT = ~(PA | PB) & ~(NA | NB);
+  assign POUT = ~(PA | PB) | (NOUT & POUT);
+  assign NOUT = ~(NA | NB) & (POUT | NOUT);
 
   specify
     (PA => POUT) = (0.24207, 0.75761);

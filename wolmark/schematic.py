@@ -46,6 +46,7 @@ class Cell:
     rails: dict = field(default_factory=dict)
     pairs: list = field(default_factory=list)
     three_state: dict = field(default_factory=dict)
+    held: dict = field(default_factory=dict)
 
     def __post_init__(self):
         names = [name for name, _ in self.ports]
@@ -60,6 +61,10 @@ class Cell:
         devices = [device.name for device in self.devices]
         if len(set(devices)) != len(devices):
             raise ValueError(f"{self.name}: repeated device name")
+
+        for output in self.held:
+            if output not in self.functions:
+                raise ValueError(f"{self.name}: held function given for {output}, which has no function")
 
         for output in self.three_state:
             if output not in self.functions:

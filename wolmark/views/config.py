@@ -9,6 +9,7 @@ from wolmark import corners, schematic, template
 MODULE = "wolmark.views.config"
 CELLS = ("HINV_1", "HNAND2_1", "HNOR2_1", "HTAP_1")
 TAP = "HTAP_1"
+BLOCK = "build/block/decode"
 
 
 def toml_value(value):
@@ -59,13 +60,17 @@ def write_config(cells):
         'verilog = "verilog/{cell}.v"',
         f'tap = "{TAP}"',
         "",
+        "[routed]",
+        f'odb = "{BLOCK}.odb"',
+        f'gds = "{BLOCK}.gds"',
+        "",
     ]
     for cell in cells:
         lines += cell_table(cell)
     for name in corners.CORNERS:
         lines += ["[[corner]]", f'name = "{name}"', f'lib = ["lib/wolmark_{name}.lib"]', ""]
-    for committed, built in (("lef/*.lef", "build/lef/*.lef"), ("verilog/*.v", "build/verilog/*.v"),
-                             ("lib/*.lib", "build/lib/*.lib")):
+    for committed, built in (("lef/*.lef", "build/lef/*.lef"), ("lef/*.info", "build/lef/*.info"),
+                             ("verilog/*.v", "build/verilog/*.v"), ("lib/*.lib", "build/lib/*.lib")):
         lines += ["[[rebuilt]]", f'committed = "{committed}"', f'built = "{built}"', ""]
     return "\n".join(lines).rstrip("\n") + "\n"
 

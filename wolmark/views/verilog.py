@@ -1,6 +1,7 @@
 """Functional Verilog models of the cells."""
 
 import argparse
+import itertools
 import re
 import sys
 from pathlib import Path
@@ -94,14 +95,49 @@ def signal_ports(cell):
 
 def function_lines(cell):
     inputs = {name for name, direction in cell.ports if direction in ("input", "inout")}
+    check_held(cell)
     lines = []
     for name, direction in signal_ports(cell):
         if direction != "output":
             continue
         if name not in cell.functions:
             raise ValueError(f"{cell.name}: output {name} has no function")
-        lines.append(f"  assign {name} = {Expression(cell.functions[name], inputs).translate()};")
+        if name in cell.held:
+            text = Expression(cell.held[name], inputs | set(cell.outputs)).translate()
+        else:
+            text = Expression(cell.functions[name], inputs).translate()
+        lines.append(f"  assign {name} = {text};")
     return lines
+
+
+def value(text, operands, state):
+    python = Expression(text, operands).translate().replace("1'b", "")
+    return eval(python, {"__builtins__": {}}, dict(state)) & 1
+
+
+def step(cell, operands, state, present, expected):
+    return {name: value(cell.held[name], operands, {**state, **present}) if name in cell.held else expected[name]
+            for name in present}
+
+
+def check_held(cell):
+    """A held model must settle to the cell's function on every legal input, from any output state."""
+    if not cell.held:
+        return
+    inputs = set(cell.inputs)
+    outputs = list(cell.outputs)
+    operands = inputs | set(outputs)
+    groups = cell.groups()
+    for bits in itertools.product((0, 1), repeat=len(groups)):
+        state = {pin: bit for group, bit in zip(groups, bits) for pin in group}
+        expected = {name: value(cell.functions[name], inputs, state) for name in outputs}
+        for start in itertools.product((0, 1), repeat=len(outputs)):
+            present = dict(zip(outputs, start))
+            for _ in range(len(outputs) + 2):
+                present = step(cell, operands, state, present, expected)
+            if present != expected or step(cell, operands, state, present, expected) != present:
+                raise ValueError(f"{cell.name}: held model settles to {present} at {state} from "
+                                 f"{dict(zip(outputs, start))}, not to the function's {expected}")
 
 
 def specify_lines(cell, library):

@@ -1,0 +1,53 @@
+// Enable decode with fault shutdown: ON[i] = EN & !FAULT & (SEL == i), on dual-rail pairs.
+// Every signal X is the pair X_P (PIN-type, driven by POUTs) and X_N (NIN-type, driven by NOUTs).
+// Each output is two gates from every input, so a split on one input pair is held before it
+// reaches ON.
+module decode (
+  EN_P, EN_N, FAULT_P, FAULT_N, SEL_P, SEL_N, ON_P, ON_N
+);
+  input EN_P, EN_N;
+  input FAULT_P, FAULT_N;
+  input [2:0] SEL_P, SEL_N;
+  output [7:0] ON_P, ON_N;
+
+  wire en_b_p, en_b_n;
+  wire [2:0] sel_b_p, sel_b_n;
+  wire go_p, go_n;
+  wire [3:0] high_b_p, high_b_n;
+  wire [1:0] low_b_p, low_b_n;
+
+  // complements
+  HINV_1 u_en_b (.PIN(EN_P), .NIN(EN_N), .POUT(en_b_p), .NOUT(en_b_n));
+  HINV_1 u_sel_b0 (.PIN(SEL_P[0]), .NIN(SEL_N[0]), .POUT(sel_b_p[0]), .NOUT(sel_b_n[0]));
+  HINV_1 u_sel_b1 (.PIN(SEL_P[1]), .NIN(SEL_N[1]), .POUT(sel_b_p[1]), .NOUT(sel_b_n[1]));
+  HINV_1 u_sel_b2 (.PIN(SEL_P[2]), .NIN(SEL_N[2]), .POUT(sel_b_p[2]), .NOUT(sel_b_n[2]));
+
+  // go = EN & !FAULT
+  HNOR2_1 u_go (.PA(en_b_p), .NA(en_b_n), .PB(FAULT_P), .NB(FAULT_N), .POUT(go_p), .NOUT(go_n));
+
+  // high_b[j] = !(SEL[2:1] == j)
+  HNAND2_1 u_high_b0 (.PA(sel_b_p[2]), .NA(sel_b_n[2]), .PB(sel_b_p[1]), .NB(sel_b_n[1]),
+                      .POUT(high_b_p[0]), .NOUT(high_b_n[0]));
+  HNAND2_1 u_high_b1 (.PA(sel_b_p[2]), .NA(sel_b_n[2]), .PB(SEL_P[1]), .NB(SEL_N[1]),
+                      .POUT(high_b_p[1]), .NOUT(high_b_n[1]));
+  HNAND2_1 u_high_b2 (.PA(SEL_P[2]), .NA(SEL_N[2]), .PB(sel_b_p[1]), .NB(sel_b_n[1]),
+                      .POUT(high_b_p[2]), .NOUT(high_b_n[2]));
+  HNAND2_1 u_high_b3 (.PA(SEL_P[2]), .NA(SEL_N[2]), .PB(SEL_P[1]), .NB(SEL_N[1]),
+                      .POUT(high_b_p[3]), .NOUT(high_b_n[3]));
+
+  // low_b[k] = !(go & SEL[0] == k)
+  HNAND2_1 u_low_b0 (.PA(go_p), .NA(go_n), .PB(sel_b_p[0]), .NB(sel_b_n[0]),
+                     .POUT(low_b_p[0]), .NOUT(low_b_n[0]));
+  HNAND2_1 u_low_b1 (.PA(go_p), .NA(go_n), .PB(SEL_P[0]), .NB(SEL_N[0]),
+                     .POUT(low_b_p[1]), .NOUT(low_b_n[1]));
+
+  // outputs
+  HNOR2_1 u_on0 (.PA(high_b_p[0]), .NA(high_b_n[0]), .PB(low_b_p[0]), .NB(low_b_n[0]), .POUT(ON_P[0]), .NOUT(ON_N[0]));
+  HNOR2_1 u_on1 (.PA(high_b_p[0]), .NA(high_b_n[0]), .PB(low_b_p[1]), .NB(low_b_n[1]), .POUT(ON_P[1]), .NOUT(ON_N[1]));
+  HNOR2_1 u_on2 (.PA(high_b_p[1]), .NA(high_b_n[1]), .PB(low_b_p[0]), .NB(low_b_n[0]), .POUT(ON_P[2]), .NOUT(ON_N[2]));
+  HNOR2_1 u_on3 (.PA(high_b_p[1]), .NA(high_b_n[1]), .PB(low_b_p[1]), .NB(low_b_n[1]), .POUT(ON_P[3]), .NOUT(ON_N[3]));
+  HNOR2_1 u_on4 (.PA(high_b_p[2]), .NA(high_b_n[2]), .PB(low_b_p[0]), .NB(low_b_n[0]), .POUT(ON_P[4]), .NOUT(ON_N[4]));
+  HNOR2_1 u_on5 (.PA(high_b_p[2]), .NA(high_b_n[2]), .PB(low_b_p[1]), .NB(low_b_n[1]), .POUT(ON_P[5]), .NOUT(ON_N[5]));
+  HNOR2_1 u_on6 (.PA(high_b_p[3]), .NA(high_b_n[3]), .PB(low_b_p[0]), .NB(low_b_n[0]), .POUT(ON_P[6]), .NOUT(ON_N[6]));
+  HNOR2_1 u_on7 (.PA(high_b_p[3]), .NA(high_b_n[3]), .PB(low_b_p[1]), .NB(low_b_n[1]), .POUT(ON_P[7]), .NOUT(ON_N[7]));
+endmodule

@@ -1,0 +1,161 @@
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from wolmark import block
+
+ROOT = Path(__file__).resolve().parent.parent
+DECODE = ROOT / "block" / "decode"
+MODELS = [ROOT / "verilog" / f"{name}.v" for name in ("HINV_1", "HNAND2_1", "HNOR2_1")]
+CASES = ROOT / "tests" / "cases"
+FAULTS = ROOT / "tests" / "faults"
+
+
+def patched(tmp_path, fault):
+    """A copy of the decode netlist with one planted bug."""
+    (tmp_path / "block" / "decode").mkdir(parents=True)
+    shutil.copy(DECODE / "decode.v", tmp_path / "block" / "decode" / "decode.v")
+    result = subprocess.run(["git", "apply", str(FAULTS / f"{fault}.patch")], cwd=tmp_path,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    return tmp_path / "block" / "decode" / "decode.v"
+
+
+def simulate(netlist, folder):
+    """Run the decode testbench on a netlist; (passed, printed lines)."""
+    assert shutil.which("iverilog") and shutil.which("vvp"), "iverilog is needed for the decode testbench"
+    include = folder / "decode_strikes.vh"
+    assert block.main(["strikes", str(netlist), "--top", "decode", "--out", str(include),
+                       "--models", *map(str, MODELS)]) == 0
+    compiled = subprocess.run(["iverilog", "-g2012", "-I", str(folder), "-o", str(folder / "decode_tb"),
+                               str(DECODE / "decode_tb.v"), str(netlist), str(DECODE / "decode_ref.v"),
+                               *map(str, MODELS)], capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stderr
+    run = subprocess.run(["vvp", "-n", str(folder / "decode_tb")], capture_output=True, text=True, timeout=120)
+    lines = run.stdout.splitlines()
+    summary = [line for line in lines if line.startswith("decode: ")]
+    assert len(summary) == 1, run.stdout + run.stderr
+    return run.returncode == 0 and summary[0].endswith(" 0 misses"), lines
+
+
+def check(netlist, top="decode", models=MODELS):
+    return block.main(["check", str(netlist), "--top", top, "--models", *map(str, models)])
+
+
+# the block as built
+
+def test_decode_matches_reference(tmp_path):
+    passed, lines = simulate(DECODE / "decode.v", tmp_path)
+    assert passed, "\n".join(lines[:20])
+    assert "decode: 1888 checks, 0 misses" in lines
+
+
+def test_decode_rails(capsys):
+    assert check(DECODE / "decode.v") == 0
+    assert "0 violations in 19 instances" in capsys.readouterr().out
+
+
+# planted bugs
+
+def test_crossed_pair_fails_both(tmp_path, capsys):
+    netlist = patched(tmp_path, "decode_crossed_pair")
+    passed, lines = simulate(netlist, tmp_path)
+    assert not passed
+    assert any(line.startswith("MISS u_high_b3") for line in lines)
+    assert check(netlist) == 1
+    out = capsys.readouterr().out
+    assert "u_high_b3.POUT (P) drives u_on6.NA (N)" in out
+    assert "u_high_b3.NOUT (N) drives u_on6.PA (P)" in out
+
+
+def test_swapped_select_fails_testbench(tmp_path):
+    passed, lines = simulate(patched(tmp_path, "decode_select_swap"), tmp_path)
+    assert not passed
+    assert any(line.startswith("MISS legal") for line in lines)
+
+
+def test_inner_crossed_pair_fails_rail_check(tmp_path, capsys):
+    assert check(patched(tmp_path, "decode_crossed_pair_inner")) == 1
+    assert "u_sel_b2.POUT (P) drives u_high_b0.NA (N)" in capsys.readouterr().out
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: a split held one gate before the outputs never reaches them, "
+                                       "so the testbench cannot see a crossed pair there; the rail check does")
+def test_inner_crossed_pair_fails_testbench(tmp_path):
+    passed, _ = simulate(patched(tmp_path, "decode_crossed_pair_inner"), tmp_path)
+    assert not passed
+
+
+# rail check on small cases
+
+@pytest.mark.parametrize("top, found", [
+    ("chain_ok", []),
+    ("one_wrong_load", ["b_p: u1.POUT (P) drives u2.NIN (N)"]),
+    ("mixed_pair", ["u3: pair PIN/NIN is fed by u1.POUT (P) and u2.NOUT (N)"]),
+    ("crossed_output", ["Y_N: u1.POUT (P) drives port Y_N (N)", "Y_P: u1.NOUT (N) drives port Y_P (P)"]),
+    ("undriven", ["floating: u1.NIN (N) has no driver"]),
+])
+def test_rail_cases(top, found):
+    assert block.read(CASES / "rails.v", MODELS[:1], top).violations() == found
+
+
+@pytest.mark.parametrize("top, message", [
+    ("tied", "tied to the constant 0"),
+    ("unknown_rail", "port A does not end in _P or _N"),
+])
+def test_rail_check_refuses(top, message):
+    with pytest.raises(block.NetlistError, match=message):
+        block.read(CASES / "rails.v", MODELS[:1], top)
+
+
+@pytest.mark.parametrize("netlist, top", [
+    ("rails_garbled.v", "garbled"),
+    ("missing.v", "decode"),
+    ("rails.v", "no_such_module"),
+])
+def test_rail_check_fails_on_bad_input(netlist, top, capsys):
+    assert check(CASES / netlist, top, MODELS[:1]) == 2
+    assert capsys.readouterr().err.startswith("wolmark.block: ")
+
+
+def test_unknown_cell(tmp_path, capsys):
+    netlist = tmp_path / "other.v"
+    netlist.write_text("module other (A_P, Y_P);\n  input A_P;\n  output Y_P;\n"
+                       "  HBUF_9 u1 (.A(A_P), .Y(Y_P));\nendmodule\n")
+    model = tmp_path / "HBUF_9.v"
+    model.write_text("module HBUF_9 (A, Y);\n  input A;\n  output Y;\n  assign Y = A;\nendmodule\n")
+    assert check(netlist, "other", [model]) == 2
+    assert "no schematic for cell HBUF_9" in capsys.readouterr().err
+
+
+# GDS merge of the routed block
+
+def merge(tmp_path, cells, definition=ROOT / "build" / "block" / "decode.def"):
+    lefs = [ROOT / "build" / "lef" / "wolmark_site.lef"] + [ROOT / "build" / "lef" / f"{name}.lef"
+                                                            for name in ("HINV_1", "HNAND2_1", "HNOR2_1", "HTAP_1")]
+    return subprocess.run([sys.executable, str(DECODE / "merge.py"), str(definition), "--lef", *map(str, lefs),
+                           "--gds", *(str(ROOT / "build" / "gds" / f"{name}.gds") for name in cells),
+                           "--out", str(tmp_path / "decode.gds")], capture_output=True, text=True)
+
+
+def test_merge_places_our_cells(tmp_path):
+    import klayout.db as db
+    result = merge(tmp_path, ("HINV_1", "HNAND2_1", "HNOR2_1", "HTAP_1"))
+    assert result.returncode == 0, result.stderr
+    layout = db.Layout()
+    layout.read(str(tmp_path / "decode.gds"))
+    counts = {}
+    for instance in layout.top_cell().each_inst():
+        counts[instance.cell.name] = counts.get(instance.cell.name, 0) + 1
+    assert (counts["HINV_1"], counts["HNAND2_1"], counts["HNOR2_1"]) == (4, 6, 9)
+    assert counts["HTAP_1"] > 0
+
+
+def test_merge_fails_without_a_cell_gds(tmp_path):
+    result = merge(tmp_path, ("HINV_1", "HNAND2_1", "HNOR2_1"))
+    assert result.returncode != 0
+    assert "no GDS for HTAP_1" in result.stderr
+    assert not (tmp_path / "decode.gds").exists()

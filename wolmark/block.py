@@ -1,0 +1,253 @@
+"""Rail check and strike list of a structural block on dual-rail cells."""
+
+import argparse
+import json
+import subprocess
+import sys
+import tempfile
+from dataclasses import dataclass
+from pathlib import Path
+
+from wolmark import schematic
+
+MODULE = "wolmark.block"
+PORT_RAILS = {"_P": "P", "_N": "N"}
+
+
+class NetlistError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Pin:
+    """One end of a net: a cell pin (instance, pin) or a block port (None, port[index])."""
+
+    instance: str | None
+    name: str
+    rail: str
+
+    def __str__(self):
+        where = f"{self.instance}.{self.name}" if self.instance else f"port {self.name}"
+        return f"{where} ({self.rail})"
+
+
+class Block:
+    def __init__(self, design, top, cells):
+        modules = design.get("modules", {})
+        if top not in modules:
+            raise NetlistError(f"no module {top} in the netlist")
+        module = modules[top]
+        self.top = top
+        self.names = {}
+        for name, net in sorted(module.get("netnames", {}).items(), key=lambda item: item[1].get("hide_name", 0)):
+            bits = net["bits"]
+            for index, bit in enumerate(bits):
+                self.names.setdefault(bit, name if len(bits) == 1 else f"{name}[{index}]")
+        self.drivers = {}
+        self.loads = {}
+        self.instances = {}
+
+        for name, port in module.get("ports", {}).items():
+            rail = port_rail(name)
+            bits = port["bits"]
+            for index, bit in enumerate(bits):
+                label = name if len(bits) == 1 else f"{name}[{index}]"
+                pin = Pin(None, label, rail)
+                if port["direction"] == "input":
+                    self.drive(bit, pin)
+                elif port["direction"] == "output":
+                    self.load(bit, pin)
+                else:
+                    raise NetlistError(f"port {label} is {port['direction']}, not an input or an output")
+
+        for instance, body in module.get("cells", {}).items():
+            kind = body["type"]
+            if kind not in cells:
+                raise NetlistError(f"{instance}: no schematic for cell {kind}")
+            cell = cells[kind]
+            self.instances[instance] = (cell, body["connections"])
+            for pin, bits in body["connections"].items():
+                direction = cell.direction(pin)
+                if direction in ("power", "ground"):
+                    continue
+                if pin not in cell.rails:
+                    raise NetlistError(f"{instance}.{pin} of {kind} has no rail")
+                if len(bits) != 1:
+                    raise NetlistError(f"{instance}.{pin} is connected to {len(bits)} bits")
+                end = Pin(instance, pin, cell.rails[pin])
+                if direction == "output":
+                    self.drive(bits[0], end)
+                else:
+                    self.load(bits[0], end)
+
+    def net(self, bit):
+        if isinstance(bit, str):
+            raise NetlistError(f"a pin is tied to the constant {bit}, which has no rails")
+        return self.names.get(bit, f"net {bit}")
+
+    def drive(self, bit, pin):
+        if bit in self.drivers:
+            raise NetlistError(f"{self.net(bit)} is driven by {self.drivers[bit]} and {pin}")
+        self.net(bit)
+        self.drivers[bit] = pin
+
+    def load(self, bit, pin):
+        self.net(bit)
+        self.loads.setdefault(bit, []).append(pin)
+
+    def source(self, instance, pin):
+        bit = self.instances[instance][1][pin][0]
+        return self.drivers.get(bit)
+
+    def violations(self):
+        """Every load on the other rail from its driver, every undriven load and every broken pair."""
+        found = []
+        for bit, loads in sorted(self.loads.items(), key=lambda item: self.net(item[0])):
+            driver = self.drivers.get(bit)
+            for pin in loads:
+                if driver is None:
+                    found.append(f"{self.net(bit)}: {pin} has no driver")
+                elif driver.rail != pin.rail:
+                    found.append(f"{self.net(bit)}: {driver} drives {pin}")
+
+        for instance, (cell, _) in sorted(self.instances.items()):
+            for p_pin, n_pin in cell.pairs:
+                pair = (self.source(instance, p_pin), self.source(instance, n_pin))
+                if None not in pair and not same_pair(*pair):
+                    found.append(f"{instance}: pair {p_pin}/{n_pin} is fed by {pair[0]} and {pair[1]}")
+
+        outputs = {}
+        for bit, loads in self.loads.items():
+            for pin in loads:
+                if pin.instance is None:
+                    outputs[pin.name] = self.drivers.get(bit)
+        for name, driver in sorted(outputs.items()):
+            partner = partner_port(name)
+            if partner and partner in outputs and name < partner:
+                pair = (driver, outputs[partner])
+                if None not in pair and not same_pair(*pair):
+                    found.append(f"ports {name}/{partner} are fed by {pair[0]} and {pair[1]}")
+        return found
+
+    def strike_sites(self):
+        """Each instance with both rail outputs, and the block output index that it drives, if any."""
+        sites = []
+        for instance, (cell, connections) in sorted(self.instances.items()):
+            outputs = {cell.rails[pin]: pin for pin in cell.outputs if pin in cell.rails}
+            if set(outputs) != {"P", "N"}:
+                continue
+            bit = connections[outputs["P"]][0]
+            ports = [pin.name for pin in self.loads.get(bit, []) if pin.instance is None]
+            sites.append((instance, outputs["P"], outputs["N"], ports[0] if ports else None))
+        return sites
+
+
+def port_rail(name):
+    for suffix, rail in PORT_RAILS.items():
+        if name.endswith(suffix):
+            return rail
+    raise NetlistError(f"port {name} does not end in _P or _N, so its rail is unknown")
+
+
+def partner_port(name):
+    base, _, index = name.partition("[")
+    for suffix, other in (("_P", "_N"), ("_N", "_P")):
+        if base.endswith(suffix):
+            return base[: -len(suffix)] + other + ("[" + index if index else "")
+    return None
+
+
+def same_pair(p_source, n_source):
+    """A P-rail source and an N-rail source that are the two rails of one signal."""
+    if p_source.instance is not None or n_source.instance is not None:
+        return p_source.instance == n_source.instance
+    return partner_port(p_source.name) == n_source.name
+
+
+def read(netlist, models, top):
+    """The block as yosys reads it, with the cells' models as black boxes."""
+    for path in [netlist, *models]:
+        if not Path(path).is_file():
+            raise NetlistError(f"{path}: no such file")
+    with tempfile.TemporaryDirectory() as folder:
+        output = Path(folder) / "netlist.json"
+        script = (f"read_verilog -lib {' '.join(str(path) for path in models)}; read_verilog {netlist}; "
+                  f"hierarchy -check -top {top}; write_json {output}")
+        result = subprocess.run(["yosys", "-q", "-p", script], capture_output=True, text=True)
+        if result.returncode != 0 or not output.is_file():
+            message = (result.stderr or result.stdout).strip().splitlines()
+            raise NetlistError(f"yosys cannot read {netlist}: {message[-1] if message else 'no output'}")
+        design = json.loads(output.read_text())
+    kinds = {body["type"] for body in design["modules"].get(top, {}).get("cells", {}).values()}
+    cells = {}
+    for kind in sorted(kinds):
+        try:
+            cells[kind] = schematic.load(kind)
+        except FileNotFoundError as error:
+            raise NetlistError(str(error)) from None
+    return Block(design, top, cells)
+
+
+def strike_include(block, source):
+    """Verilog tasks that strike each gate's outputs as a particle would and release them."""
+    sites = block.strike_sites()
+    lines = [f"// Generated by {MODULE} from {source}; do not edit",
+             f"localparam STRIKES = {len(sites)};",
+             "",
+             "// a strike lifts a POUT that holds 0, or pulls down a NOUT that holds 1",
+             "task strike(input integer site, input apply);",
+             "  case (site)"]
+    for index, (instance, p_pin, n_pin, _) in enumerate(sites):
+        p_node, n_node = f"dut.{instance}.{p_pin}", f"dut.{instance}.{n_pin}"
+        lines += [f"    {index}: if (apply) begin",
+                  f"      if ({p_node} === 1'b0) force {p_node} = 1'b1; else force {n_node} = 1'b0;",
+                  f"    end else begin",
+                  f"      release {p_node}; release {n_node};",
+                  f"    end"]
+    lines += ["  endcase", "endtask", "",
+              "function integer struck_output(input integer site);",
+              "  case (site)"]
+    for index, (_, _, _, port) in enumerate(sites):
+        if port is not None:
+            lines.append(f"    {index}: struck_output = {port.partition('[')[2].rstrip(']') or 0};")
+    lines += ["    default: struck_output = -1;", "  endcase", "endfunction", "",
+              f"function [8*32:1] strike_name(input integer site);",
+              "  case (site)"]
+    for index, (instance, _, _, _) in enumerate(sites):
+        lines.append(f'    {index}: strike_name = "{instance}";')
+    lines += ['    default: strike_name = "?";', "  endcase", "endfunction"]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=f"python3 -m {MODULE}")
+    parser.add_argument("command", choices=("check", "strikes"))
+    parser.add_argument("netlist", type=Path)
+    parser.add_argument("--top", required=True)
+    parser.add_argument("--models", nargs="+", type=Path, required=True, help="the cells' Verilog models")
+    parser.add_argument("--out", type=Path, help="include file of the strike tasks")
+    args = parser.parse_args(argv)
+
+    try:
+        block = read(args.netlist, args.models, args.top)
+        if args.command == "strikes":
+            if not args.out:
+                raise NetlistError("strikes needs --out")
+            text = strike_include(block, args.netlist)
+            args.out.parent.mkdir(parents=True, exist_ok=True)
+            args.out.write_text(text)
+            return 0
+        found = block.violations()
+    except (NetlistError, OSError, ValueError, KeyError) as error:
+        print(f"{MODULE}: {error}", file=sys.stderr)
+        return 2
+
+    for line in found:
+        print(line)
+    print(f"rail check of {args.top}: {len(found)} violation{'' if len(found) == 1 else 's'} "
+          f"in {len(block.instances)} instances and {len(block.loads)} loaded nets")
+    return 1 if found else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -29,21 +29,28 @@ The sizes of the hardened cells are provisional until the strong/weak ratio
 study. HNAND2_1's n-stack and HNOR2_1's p-stack are 2.0 um wide, twice a
 single strong device, and their series nodes (NMID and PMID) are labelled in
 the layout, so the extracted netlists keep the names. In Liberty
-and Verilog a dual-rail gate with CMOS function F has POUT = F(P inputs) |
-F(N inputs) and NOUT = F(P inputs) & F(N inputs), which equal F on every legal
-state and make static timing follow the later rail. The input and output
+a dual-rail gate with CMOS function F has POUT = F(P inputs) | F(N inputs) and
+NOUT = F(P inputs) & F(N inputs), which equal F on every legal state and make
+static timing follow the later rail. The Verilog models do what the
+transistors do when an input pair disagrees: POUT = F(P inputs) | (NOUT &
+POUT) and NOUT = F(N inputs) & (POUT | NOUT), so an output whose strong
+network is off holds its value through the weak devices. Both forms agree on
+every legal state, which the Verilog writer checks from every starting state
+and signoff's logic check simulates. The input and output
 levels of the reduced-swing pins are given in `doc/template.rst` (Levels), and
 each datasheet in `doc/datasheets/` gives a cell's area, static current and
 typical delays.
 
 ## Set-up
 
-The build needs the IHP SG13G2 kit under `$PDK_ROOT` and Python 3.11 with the
-packages in `requirements.txt`. The Makefile sets `PDK=ihp-sg13g2` for every
-target, because ngspice and the kit's scripts read it.
+The build needs the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11, ngspice,
+OpenROAD, Yosys and Icarus Verilog. The first `make` installs the packages in
+`requirements.txt` with pip and creates the lclayout venv, so the two commands
+below do all the set-up. The Makefile sets `PDK=ihp-sg13g2` for every target,
+because ngspice and the kit's scripts read it.
 
-    make        # build every listed cell's GDS, CDL, LEF, Liberty and Verilog under build/
-    make test   # the build, then pytest on our code, then signoff run signoff/wolmark.toml
+    make        # every listed cell's GDS, CDL, LEF, Liberty and Verilog, and the routed decode block, under build/
+    make test   # the build, the decode block's rail check and testbench, pytest, then signoff run signoff/wolmark.toml
 
 The build runs first in `make test` because the characterisation tests compare
 against the extracted netlists and the built Liberty. `make study-load-strike`
@@ -60,6 +67,28 @@ on first use, because lclayout stops with the newer klayout that the kit's DRC
 needs. `make` also draws HINV_1, HNAND2_1 and HNOR2_1 with lclayout through
 the same post-pass into `build/trial`, as a standing trial of our lclayout
 technology file.
+
+## Decode block
+
+`block/decode/decode.v` is the first decode block of the sequencer's enable
+path: ON[i] = EN & !FAULT & (SEL == i), on dual-rail pairs, in 19 gates
+(4 HINV_1, 6 HNAND2_1 and 9 HNOR2_1). Every output is two gates from every
+input. `make block` places and routes it with OpenROAD
+(`block/decode/decode.tcl`), fills the rows with HTAP_1 and merges our cell
+GDS into `build/block/decode.gds` (`block/decode/merge.py`), which signoff's
+routed check judges. `doc/placement.rst` gives the floorplan rules, the tracks
+file `lef/wolmark_tracks.info` and the filler procedure for other blocks.
+
+`make decode-check` runs the rail check (`python3 -m wolmark.block check`),
+which holds every POUT to PIN-type inputs and every NOUT to NIN-type inputs,
+and the testbench `block/decode/decode_tb.v` against the behavioural
+`block/decode/decode_ref.v`. The testbench drives all 32 legal vectors and,
+from each, every input pair split in both senses and a strike on each gate's
+outputs, and compares both rails of every output with the reference. A split
+or a struck gate must leave every output as it was, except a struck output
+gate, which shows its POUT high and its NOUT low. `tests/test_decode_block.py`
+plants a crossed pair and a swapped select bit (`tests/faults/`) in copies of
+the netlist and expects both checks to fail on them.
 
 ## Sign-off
 
@@ -84,6 +113,7 @@ fail on them.
 | `tests/test_static_current.py`, Liberty leakage against the driven cell, typ_3p30V_25C, inputs low | 0.1285 uA from Liberty against 0.1355 uA with an HINV_1 driver (5.1 %, bar 5 %) | the driver leaves NIN at 7 mV where the level table says 0 V, and M4's subthreshold current follows it |
 | `tests/test_sta_chain.py`, inputs falling at 4 ns slew | STA 1.976 ns against 1.735 ns simulated at the fourth stage's POUT (+13.9 %, bar 10 %) | every arc is characterised with both pins of a pair moving together, but further down the chain the pair arrives skewed, and the later pin finds the other strong device already off |
 | `tests/test_sta_chain.py`, a chain whose last edge came one settle window earlier, both edges | STA 12.7 % (rise, NOUT) and 15.3 % (fall, POUT) slower than the simulation | the chain starts from the levels that 200 ns leaves (POUT low near 1.24 V), which swing less than the DC drive levels of the tables |
+| `tests/test_decode_block.py`, decode testbench on a pair crossed between u_sel_b2 and u_high_b0 | no output differs on any legal, split or struck vector | a split is held by the next gate, so a crossing one gate before the outputs never reaches them; the rail check fails on the same copy |
 | `tests/test_static_current.py`, static current of HNAND2_1 at mos_ff 3.6 V -40 C with the states run in the opposite order | inputs all low 0.880 against 0.826 uA (6.6 %, bar 5 %), inputs all high 4.5e-5 against 16.3 uA | each op starts from the last solution, and a reduced-swing low level sits where currents of a few fA balance, far below ngspice's abstol of 1 pA, so it can stay where the state before left it. The HNAND2_1 and HNOR2_1 datasheets wait for a static run that does not depend on the order |
 
 In every listed STA miss STA is slower than the circuit, so timing signed off
@@ -97,7 +127,8 @@ with the Liberty errs on the safe side.
 | cells/ | one schematic module per cell |
 | tech/ | lclayout technology file, post-pass, fallback generator |
 | lef/, lib/, verilog/ | committed generated views |
+| block/decode/ | decode block: netlist, reference, testbench, OpenROAD script, GDS merge |
 | benches/studies/ | study decks (load strike, output levels) |
 | signoff/ | sign-off configuration, locked limits and pending list |
-| doc/ | template, design review, datasheets |
+| doc/ | template, placement, design review, datasheets |
 | tests/ | pytest; tests/cases/ our own inputs, tests/fixtures/ files from elsewhere, tests/faults/ planted-fault patches |
