@@ -120,7 +120,8 @@ pytest: | $(REQUIREMENTS)
 	$(PYTHON) -m pytest -q tests
 
 signoff:
-	signoff run $(CONFIG)
+	@start=$$(date +%s); status=0; signoff run $(CONFIG) || status=$$?; \
+		echo "signoff run: $$(( $$(date +%s) - start )) s wall"; exit $$status
 
 # rails of the decode netlist, then its testbench on legal, split and struck vectors
 decode-check: | $(REQUIREMENTS)

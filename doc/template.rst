@@ -274,14 +274,19 @@ Budget
      - part of the 5 min above
      - 45 s of lclayout on one core (7.8 s, 20.0 s and 17.5 s, from the
        logs in ``build/lclayout``), plus about 40 s for the venv
-   * - ``signoff run`` with four cells and their Liberty
+   * - Decode block, OpenROAD and GDS merge
+     - 5 min
+     - 4.3 s of OpenROAD (the ``decode:`` line of the build log) in the
+       two-core ``.ci/run`` below, and 48 s for signoff's routed check in
+       the same run
+   * - ``signoff run`` with four cells, their Liberty and the decode block
      - 15 min with the rest
-     - 16 s wall on 8 cores (``time signoff run signoff/wolmark.toml``)
-   * - ``.ci/run`` on a clean clone, characterisation and reference tests
-       included
+     - 22 s wall on 8 cores (``make signoff``, which prints it)
+   * - ``.ci/run`` on a clean clone, characterisation, reference tests and
+       the decode block included
      - 51 min in all
-     - 178 s wall on 8 cores and 250 s on 2 (``taskset -c 0,1``), the wall
-       time that ``.ci/run`` prints
+     - 238 s wall on 2 cores (``taskset -c 0,1``), the wall time that
+       ``.ci/run`` prints
    * - Characterisation, 5 x 5 grid, two corners
      - 35 CPU minutes for the library
      - HINV_1 12.1 CPU seconds (5.9 s typical, 6.2 s slow), HNAND2_1 62.2 s
