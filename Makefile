@@ -125,13 +125,9 @@ signoff:
 
 # rails of the decode netlist, then its testbench on legal, split and struck vectors
 decode-check: | $(REQUIREMENTS)
-	@mkdir -p build/block/sim
 	$(PYTHON) -m wolmark.block check block/decode/decode.v --top decode --models $(BLOCK_MODELS)
-	$(PYTHON) -m wolmark.block strikes block/decode/decode.v --top decode --models $(BLOCK_MODELS) \
-		--out build/block/sim/decode_strikes.vh
-	iverilog -g2012 -I build/block/sim -o build/block/sim/decode_tb block/decode/decode_tb.v \
-		block/decode/decode.v block/decode/decode_ref.v $(BLOCK_MODELS)
-	vvp -n build/block/sim/decode_tb
+	$(PYTHON) -m wolmark.block simulate block/decode/decode.v --top decode --models $(BLOCK_MODELS) \
+		--bench block/decode/decode_tb.v block/decode/decode_ref.v --out build/block/sim
 
 # the tests of the characterisation need the extracted cells, so the build comes first
 test:

@@ -26,19 +26,8 @@ def patched(tmp_path, fault):
 
 def simulate(netlist, folder):
     """Run the decode testbench on a netlist; (passed, printed lines)."""
-    assert shutil.which("iverilog") and shutil.which("vvp"), "iverilog is needed for the decode testbench"
-    include = folder / "decode_strikes.vh"
-    assert block.main(["strikes", str(netlist), "--top", "decode", "--out", str(include),
-                       "--models", *map(str, MODELS)]) == 0
-    compiled = subprocess.run(["iverilog", "-g2012", "-I", str(folder), "-o", str(folder / "decode_tb"),
-                               str(DECODE / "decode_tb.v"), str(netlist), str(DECODE / "decode_ref.v"),
-                               *map(str, MODELS)], capture_output=True, text=True)
-    assert compiled.returncode == 0, compiled.stderr
-    run = subprocess.run(["vvp", "-n", str(folder / "decode_tb")], capture_output=True, text=True, timeout=120)
-    lines = run.stdout.splitlines()
-    summary = [line for line in lines if line.startswith("decode: ")]
-    assert len(summary) == 1, run.stdout + run.stderr
-    return run.returncode == 0 and summary[0].endswith(" 0 misses"), lines
+    found = block.read(netlist, MODELS, "decode")
+    return block.simulate(found, netlist, MODELS, [DECODE / "decode_tb.v", DECODE / "decode_ref.v"], folder)
 
 
 def check(netlist, top="decode", models=MODELS):
@@ -159,3 +148,28 @@ def test_merge_fails_without_a_cell_gds(tmp_path):
     assert result.returncode != 0
     assert "no GDS for HTAP_1" in result.stderr
     assert not (tmp_path / "decode.gds").exists()
+
+
+# the testbench runner
+
+def bench(tmp_path, body):
+    path = tmp_path / "bench.v"
+    path.write_text(f"module bench;\n  initial begin\n{body}\n    $finish;\n  end\nendmodule\n")
+    return path
+
+
+@pytest.mark.parametrize("body, passed", [
+    ('    $display("decode: 4 checks, 0 misses");', True),
+    ('    $display("decode: 4 checks, 1 misses");', False),
+])
+def test_runner_reads_the_summary(tmp_path, body, passed):
+    found = block.read(CASES / "rails.v", MODELS[:1], "chain_ok")
+    assert block.simulate(found, CASES / "rails.v", MODELS[:1], [bench(tmp_path, body)], tmp_path)[0] is passed
+
+
+@pytest.mark.parametrize("body", ['    $display("done");', '    $display("a: 1 checks, 0 misses");\n'
+                                                        '    $display("b: 1 checks, 0 misses");'])
+def test_runner_fails_without_one_summary(tmp_path, body):
+    found = block.read(CASES / "rails.v", MODELS[:1], "chain_ok")
+    with pytest.raises(block.NetlistError, match="summary lines"):
+        block.simulate(found, CASES / "rails.v", MODELS[:1], [bench(tmp_path, body)], tmp_path)

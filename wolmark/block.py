@@ -2,6 +2,8 @@
 
 import argparse
 import json
+import re
+import shutil
 import subprocess
 import sys
 import tempfile
@@ -12,6 +14,8 @@ from wolmark import schematic
 
 MODULE = "wolmark.block"
 PORT_RAILS = {"_P": "P", "_N": "N"}
+# the testbench's last word, as in "decode: 1888 checks, 0 misses"
+SUMMARY = re.compile(r"^\w+: \d+ checks, (\d+) misses$")
 
 
 class NetlistError(RuntimeError):
@@ -219,26 +223,46 @@ def strike_include(block, source):
     return "\n".join(lines) + "\n"
 
 
+def simulate(block, netlist, models, bench, folder):
+    """Compile and run a testbench on the netlist with the strike tasks; (passed, printed lines)."""
+    for tool in ("iverilog", "vvp"):
+        if not shutil.which(tool):
+            raise NetlistError(f"{tool} is not installed")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{block.top}_strikes.vh").write_text(strike_include(block, netlist))
+    program = folder / f"{block.top}_tb"
+    compiled = subprocess.run(["iverilog", "-g2012", "-I", str(folder), "-o", str(program),
+                               *map(str, bench), str(netlist), *map(str, models)], capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise NetlistError(f"iverilog: {compiled.stderr.strip()}")
+    run = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True, timeout=600)
+    lines = (run.stdout + run.stderr).splitlines()
+    summaries = [line for line in lines if SUMMARY.match(line)]
+    if len(summaries) != 1:
+        raise NetlistError(f"the testbench printed {len(summaries)} summary lines, not one")
+    return run.returncode == 0 and SUMMARY.match(summaries[0]).group(1) == "0", lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=f"python3 -m {MODULE}")
-    parser.add_argument("command", choices=("check", "strikes"))
+    parser.add_argument("command", choices=("check", "simulate"))
     parser.add_argument("netlist", type=Path)
     parser.add_argument("--top", required=True)
     parser.add_argument("--models", nargs="+", type=Path, required=True, help="the cells' Verilog models")
-    parser.add_argument("--out", type=Path, help="include file of the strike tasks")
+    parser.add_argument("--bench", nargs="+", type=Path, help="testbench and reference files (simulate)")
+    parser.add_argument("--out", type=Path, help="run folder (simulate)")
     args = parser.parse_args(argv)
 
     try:
         block = read(args.netlist, args.models, args.top)
-        if args.command == "strikes":
-            if not args.out:
-                raise NetlistError("strikes needs --out")
-            text = strike_include(block, args.netlist)
-            args.out.parent.mkdir(parents=True, exist_ok=True)
-            args.out.write_text(text)
-            return 0
+        if args.command == "simulate":
+            if not args.bench or not args.out:
+                raise NetlistError("simulate needs --bench and --out")
+            passed, lines = simulate(block, args.netlist, args.models, args.bench, args.out)
+            print("\n".join(lines))
+            return 0 if passed else 1
         found = block.violations()
-    except (NetlistError, OSError, ValueError, KeyError) as error:
+    except (NetlistError, OSError, ValueError, KeyError, subprocess.TimeoutExpired) as error:
         print(f"{MODULE}: {error}", file=sys.stderr)
         return 2
 

@@ -13,7 +13,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from wolmark import corners, schematic, template
-from wolmark.views.verilog import Expression
+from wolmark.views import verilog
 
 MODULE = "wolmark.characterise"
 SLEWS_NS = (0.05, 0.25, 1.0, 4.0, 16.0)
@@ -47,8 +47,7 @@ def pin_levels(cell, pin, vdd):
 
 def evaluate(cell, text, state):
     """A Liberty function at one input state (a dict of 0 and 1)."""
-    verilog = Expression(text, set(cell.inputs)).translate().replace("1'b", "")
-    return eval(verilog, {"__builtins__": {}}, dict(state)) & 1
+    return verilog.value(text, set(cell.inputs), state)
 
 
 def legal_states(cell):

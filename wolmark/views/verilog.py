@@ -111,6 +111,7 @@ def function_lines(cell):
 
 
 def value(text, operands, state):
+    """A function's value (0 or 1) with its operands set from state."""
     python = Expression(text, operands).translate().replace("1'b", "")
     return eval(python, {"__builtins__": {}}, dict(state)) & 1
 

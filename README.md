@@ -82,7 +82,8 @@ file `lef/wolmark_tracks.info` and the filler procedure for other blocks.
 `make decode-check` runs the rail check (`python3 -m wolmark.block check`),
 which holds every POUT to PIN-type inputs and every NOUT to NIN-type inputs,
 and the testbench `block/decode/decode_tb.v` against the behavioural
-`block/decode/decode_ref.v`. The testbench drives all 32 legal vectors and,
+`block/decode/decode_ref.v` (`python3 -m wolmark.block simulate`, which writes
+the strike tasks from the netlist into the run folder). The testbench drives all 32 legal vectors and,
 from each, every input pair split in both senses and a strike on each gate's
 outputs, and compares both rails of every output with the reference. A split
 or a struck gate must leave every output as it was, except a struck output
