@@ -277,16 +277,16 @@ Budget
    * - Decode block, OpenROAD and GDS merge
      - 5 min
      - 4.3 s of OpenROAD (the ``decode:`` line of the build log) in the
-       two-core ``.ci/run`` below, and 48 s for signoff's routed check in
-       the same run
+       two-core ``.ci/run`` below at cbca0a1, and 48 s for signoff's routed
+       check in the same run
    * - ``signoff run`` with four cells, their Liberty and the decode block
      - 15 min with the rest
-     - 22 s wall on 8 cores (``make signoff``, which prints it)
+     - 22 s wall on 8 cores (``make signoff``, which prints it, at 8bdb239)
    * - ``.ci/run`` on a clean clone, characterisation, reference tests and
        the decode block included
      - 51 min in all
-     - 238 s wall on 2 cores (``taskset -c 0,1``), the wall time that
-       ``.ci/run`` prints
+     - 238 s wall on 2 cores (``taskset -c 0,1``) at cbca0a1, the wall
+       time that ``.ci/run`` prints
    * - Characterisation, 5 x 5 grid, two corners
      - 35 CPU minutes for the library
      - HINV_1 12.1 CPU seconds (5.9 s typical, 6.2 s slow), HNAND2_1 62.2 s
