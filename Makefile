@@ -27,7 +27,7 @@ BLOCK_MODELS := $(BLOCK_CELLS:%=verilog/%.v)
 BLOCK_LEF := build/lef/wolmark_site.lef $(CELLS:%=build/lef/%.lef)
 TRACKS := build/lef/wolmark_tracks.info
 
-.PHONY: all views config datasheets trial test pytest signoff decode-check block clean study-load-strike study-levels
+.PHONY: all views config datasheets trial test pytest signoff decode-check block clean study-load-strike study-levels study-strike-steps
 # keep extracted netlists and characterisation results, which make would take for intermediates
 .SECONDARY:
 all: $(GDS) $(CDL) $(LEF) $(LIB) $(VERILOG) $(STATIC) trial block
@@ -146,3 +146,10 @@ study-load-strike: build/extracted/HINV_1.spice
 # output levels behind the level table of wolmark/template.py
 study-levels: build/extracted/HINV_1.spice
 	benches/studies/levels.sh
+
+# second review, case 3: the strike bench's step limits against a run of every case at 2 ps
+study-strike-steps: build/extracted/HINV_1.spice build/extracted/HNAND2_1.spice build/extracted/HNOR2_1.spice
+	$(PYTHON) benches/studies/strike_steps.py HINV_1 --corner slow_3p00V_125C
+	$(PYTHON) benches/studies/strike_steps.py HNAND2_1 --corner slow_3p00V_125C
+	$(PYTHON) benches/studies/strike_steps.py HNOR2_1 --corner slow_3p00V_125C
+	$(PYTHON) benches/studies/strike_steps.py HNOR2_1 --corner typ_3p30V_25C

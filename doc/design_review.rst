@@ -33,8 +33,9 @@ marked "planned, not yet run" belongs to a later build stage.
      - An ideal diode without capacitance on every struck node, to VSS for
        n+ and to VDD for p+, as in the first paper (An SEU Immune Logic
        Family), Section 4.
-     - Every seu\_ bench, and a bench test with and without the diode
-       (planned, not yet run).
+     - Every seu\_ bench (``wolmark/seu.py`` puts the diode on every struck
+       node), and ``tests/test_seu.py``, whose 10 mA case on HINV_1's NOUT
+       at ss reads -0.015 V with the diode and -13.5 V without it.
    * - 2
      - Recovery to within 10 % of the earlier level fails healthy cells and
        passes the planted fault. The weak devices restore reduced levels in
@@ -46,8 +47,11 @@ marked "planned, not yet run" belongs to a later build stage.
      - Every node is judged against the band of its logic state (below VIL
        or above VIH of the receiving input at that corner), just before the
        strike and from 20 ns after it ends.
-     - Spec row hinv_1_recovery and fault weak_feedback_deleted (planned,
-       not yet run).
+     - Spec row hinv_1_recovery (bench seu_hinv_1), which judges every node
+       against the band of its state, and fault weak_feedback_deleted, which
+       signoff's faults check catches through the same row: every one of the
+       20 strikes is unrecovered at both corners, because POUT stays at VDD
+       before any strike.
    * - 3
      - ThickGateOx is short over ring segments centred on the cell edge. A
        0.36 um segment reaches 0.18 um past the edge, so ThickGateOx grown
@@ -213,8 +217,11 @@ from the plan's strike set and its measured 0.85 to 2.8 s a transient.
        measured on the extracted HOAI21_1. Time is saved by ending each run
        once it has settled and by loading the models once for all cases of a
        cell, not by dropping strikes.
-     - holds for the count; the time per transient is set mostly by the
-       step limit (see below); not built yet
+     - holds for the count; built in the strike benches, which load the
+       models once a cell and corner, end every run 10 ns past the 20 ns
+       window and set the step limit per case (see below and the budget in
+       doc/template.rst); HOAI21_1 is not drawn yet, so the times are
+       measured on HNAND2_1 and HNOR2_1
 
 Load study
 ~~~~~~~~~~
@@ -271,6 +278,47 @@ For case 3 we timed one 200 ns transient of the same deck (NOUT strike, ss,
 read 29 mV low with the 100 ps limit, so the step limit of the strike benches
 must be set per case, not cut across the board.
 
+The strike benches set the limit per case. A strike that pushes its node
+away from its level runs at 0.1 ns (double exponential) or 0.3 ns (flat), and
+one that pushes it further into its rail at 1 ns, with ``trtol=1`` for all.
+``make study-strike-steps`` (``benches/studies/strike_steps.py``) runs every
+case of a chain once so and once at 2 ps, and gives the largest difference in
+any judged window:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 28
+
+   * - Chain
+     - Per case
+     - At 2 ps
+     - Largest difference
+     - Where
+   * - HINV_1, ss
+     - 3.0 s
+     - 146 s
+     - 10.3 mV
+     - third gate's NOUT, 100 fC on NOUT
+   * - HNAND2_1, ss
+     - 20.6 s
+     - 1034 s
+     - 7.5 mV
+     - third gate's NOUT, 100 fC on NOUT
+   * - HNOR2_1, ss
+     - 21.5 s
+     - 1025 s
+     - 4.8 mV
+     - third gate's NOUT, 1 pC on NOUT
+   * - HNOR2_1, tt
+     - 24.9 s
+     - 1016 s
+     - 14.3 mV
+     - PMID 20 ns after 10 fC on POUT, with 105 mV of margin
+
+The least recovery margin of HNOR2_1 at tt, 7.0 mV on PMID after 10 fC on
+PMID, reads 6.9 mV at 2 ps. Both the per-case times and those at 2 ps were
+taken with four runs at once on an 8-core machine.
+
 The study also showed a trap for every strike bench. An ideal clamp written
 as a diode with n = 0.02 takes the simulation temperature, and at 125 C its
 saturation current grows by a factor of about e^500, so the clamp shorts the
@@ -314,6 +362,32 @@ failing case are the review's, at tt.
        where both fail on the planted crossed pair at an output gate. A
        crossed pair one gate before the outputs is caught by the rail check
        only, a listed miss of the testbench (README).
+   * - 14
+     - Strike bands taken from the Liberty level table fail healthy cells.
+       The table holds the swing for slews, one for both corners. At ss the
+       third gate's NOUT peaks at 0.41 V for 10 pC and a struck NOUT is at
+       2.06 V 21 ns after 10 fC, and VIL_P is 1.84 V at tt but 1.69 V at ss.
+       The load study judged its ss rows with the tt VIL_P.
+     - Healthy cells fail the spec rows.
+     - Each bench reads the bands of each rail at its own corner from the
+       slope -1 points of the extracted receiving gate's transfer, apart from
+       the level table.
+     - The seu\_ benches, which print the bands they use (HINV_1 at ss:
+       VIL_P 1.692 V, VIH_P 2.526 V, VIL_N 0.530 V, VIH_N 1.401 V).
+       ``tests/test_seu.py`` checks the slope -1 points against a transfer
+       worked by hand and against ngspice's own ``deriv`` and ``meas`` on the
+       extracted HINV_1 (within 5 mV). The load study's ss rows are not rerun
+       yet; they go with the loaded strikes.
+   * - 15
+     - The hardening budget leaves out strikes the work asks for: 520 base
+       strikes a corner, 416 loaded repeats, 40 on HMERGE_1 and about 72
+       bisection steps, about 1,050 a corner. At 1.6 s a strike that is 28
+       minutes on 2 cores against the 8 budgeted.
+     - Breaks the 60-minute limit.
+     - Count every strike. One ngspice process a cell and corner, a fixed end
+       time past the 20 ns window, and a step limit per case.
+     - The strike row of the budget in doc/template.rst, measured on the
+       HNAND2_1 and HNOR2_1 chains, and the CI wall time.
 
 Thin margin
 -----------

@@ -287,6 +287,16 @@ Budget
      - 51 min in all
      - 238 s wall on 2 cores (``taskset -c 0,1``) at cbca0a1, the wall
        time that ``.ci/run`` prints
+   * - Strike benches, HINV_1, HNAND2_1 and HNOR2_1, both corners
+     - 14 min for about 1,050 strikes a corner over eight hardened cells
+     - 96.5 CPU seconds for 280 strikes (HINV_1 7.2 s, HNAND2_1 42.1 s,
+       HNOR2_1 47.2 s), from ``/usr/bin/time python3 benches/seu.py CELL``
+       at each corner, one at a time. The largest chains, HNAND2_1 and
+       HNOR2_1, take 0.34 to 0.44 s a strike, so 2,100 strikes take about
+       15 CPU minutes, 8 minutes on 2 cores. HOAI21_1 and HAOI21_1 are not
+       drawn yet. Their chains hold 64 devices against 36, and if every
+       strike took twice as long the 2,100 would take about 31 CPU minutes,
+       15 minutes on 2 cores.
    * - Characterisation, 5 x 5 grid, two corners
      - 35 CPU minutes for the library
      - HINV_1 12.1 CPU seconds (5.9 s typical, 6.2 s slow), HNAND2_1 62.2 s

@@ -24,6 +24,7 @@ LOWER, MIDDLE, UPPER = 0.2, 0.5, 0.8
 # no use here, because its ringing in the source currents spoils the pin charge.
 SIMULATOR_OPTIONS = "method=gear reltol=1e-5 trtol=1"
 MAX_STEP_NS = 0.5
+NGSPICE_ERROR = r"(?i)^\s*error|simulation interrupted|timestep too small|no such command"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 DRIVER = "HINV_1"
 
@@ -237,21 +238,27 @@ def circuit(cell, netlist, corner):
 
 def ngspice(deck, folder, stem):
     """Run one deck in its folder, with one thread and the kit's start-up file."""
+    returncode, log = ngspice_log(deck, folder, stem)
+    failures = [line for line in log.splitlines() if re.search(NGSPICE_ERROR, line)]
+    if returncode != 0 or failures:
+        first = failures[0].strip() if failures else f"exit code {returncode}"
+        raise CharacterisationError(f"{folder / stem}.log: ngspice failed ({first})")
+    return log
+
+
+def ngspice_log(deck, folder, stem):
+    """Exit code and output of one deck, which the caller judges."""
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(corners.spiceinit(), folder / ".spiceinit")
     (folder / f"{stem}.sp").write_text(deck)
     if not shutil.which("ngspice"):
         raise CharacterisationError("ngspice is not on PATH")
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    done = subprocess.run(["ngspice", "-b", f"{stem}.sp"], cwd=folder, env=environment, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{stem}.log").write_text(log)
-    failures = [line for line in log.splitlines()
-                if re.search(r"(?i)^\s*error|simulation interrupted|timestep too small|no such command", line)]
-    if done.returncode != 0 or failures:
-        first = failures[0].strip() if failures else f"exit code {done.returncode}"
-        raise CharacterisationError(f"{folder / stem}.log: ngspice failed ({first})")
-    return log
+    # stderr goes into the same stream, so that an error stands among the lines of its run
+    done = subprocess.run(["ngspice", "-b", f"{stem}.sp"], cwd=folder, env=environment,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (folder / f"{stem}.log").write_text(done.stdout)
+    return done.returncode, done.stdout
 
 
 def read_waves(path, names, end_ns):

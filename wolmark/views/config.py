@@ -10,6 +10,12 @@ MODULE = "wolmark.views.config"
 CELLS = ("HINV_1", "HNAND2_1", "HNOR2_1", "HTAP_1")
 TAP = "HTAP_1"
 BLOCK = "build/block/decode"
+STRIKE_COMMAND = "python3 benches/seu.py {cell} --header $SIGNOFF_HEADER --netlist $SIGNOFF_NETLIST --out $SIGNOFF_DIR"
+FAULTS = (
+    {"name": "weak_feedback_deleted", "patch": "tests/faults/weak_feedback_deleted.patch",
+     "build": "python3 tech/fallback.py HINV_1 --out build/gds && python3 -m wolmark.views.cdl HINV_1 --out build/cdl",
+     "fails": "spec:hinv_1_recovery"},
+)
 
 
 def toml_value(value):
@@ -69,6 +75,12 @@ def write_config(cells):
         lines += cell_table(cell)
     for name in corners.CORNERS:
         lines += ["[[corner]]", f'name = "{name}"', f'lib = ["lib/wolmark_{name}.lib"]', ""]
+    for cell in cells:
+        if cell.pairs:
+            lines += ["[[bench]]", f'name = "seu_{cell.name.lower()}"', f'cell = "{cell.name}"',
+                      f'command = "{STRIKE_COMMAND.format(cell=cell.name)}"', ""]
+    for fault in FAULTS:
+        lines += ["[[fault]]"] + [f'{key} = "{value}"' for key, value in fault.items()] + [""]
     for committed, built in (("lef/*.lef", "build/lef/*.lef"), ("lef/*.info", "build/lef/*.info"),
                              ("verilog/*.v", "build/verilog/*.v"), ("lib/*.lib", "build/lib/*.lib")):
         lines += ["[[rebuilt]]", f'committed = "{committed}"', f'built = "{built}"', ""]

@@ -1,0 +1,337 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from wolmark import corners, schematic, seu
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+EXTRACTED = ROOT / "build" / "extracted"
+
+
+def built(path):
+    assert path.is_file(), f"{path} is missing: run make all first"
+    return path
+
+
+def header(folder, corner):
+    point = corners.CORNERS[corner]
+    path = folder / "header.spice"
+    path.write_text("\n".join(corners.model_lines(point) + [f".param vdd={point.vdd:g}"]) + "\n")
+    return path
+
+
+def simulate(folder, deck):
+    (folder / "deck.sp").write_text(deck)
+    shutil.copy(corners.spiceinit(), folder / ".spiceinit")
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                          env={**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}, timeout=600)
+    return done.stdout + done.stderr
+
+
+def printed(log, name):
+    match = re.search(rf"(?m)^{name}\s*=\s*(\S+)", log)
+    assert match, f"ngspice printed no {name}:\n{log[-2000:]}"
+    return float(match.group(1))
+
+
+# Logic of the chain
+
+@pytest.mark.parametrize("name, strikes, targets", [
+    ("HINV_1", 20, [("POUT", "up"), ("NOUT", "down")]),
+    ("HNAND2_1", 60, [("POUT", "up"), ("NOUT", "down"), ("NMID", "down")]),
+    ("HNOR2_1", 60, [("POUT", "up"), ("NOUT", "down"), ("PMID", "up")]),
+])
+def test_every_node_in_every_state_gets_every_strike(name, strikes, targets):
+    chain = seu.Chain(schematic.load(name))
+    assert [(target.net, target.sense) for target in chain.targets] == targets
+    assert len(chain.cases()) == strikes
+
+
+def test_series_node_states_of_the_nand_stack():
+    cell = schematic.load("HNAND2_1")
+    state = {(1, 1): 0, (0, 1): 0, (1, 0): 1, (0, 0): None}
+    for (a, b), expected in state.items():
+        pins = {"PA": a, "NA": a, "PB": b, "NB": b}
+        assert seu.series_state(cell, "NMID", pins) == expected, (a, b)
+
+
+def test_chain_expects_the_gate_function_at_each_stage():
+    chain = seu.Chain(schematic.load("HNOR2_1"))
+    assert chain.side == (0,)
+    found = chain.expected((0, 1))
+    assert (found["g1_pout"], found["g2_pout"], found["g3_pout"]) == (0, 0, 1)
+    assert found["x2.pmid"] == 0
+    assert found["x3.pmid"] == 1
+
+
+def test_strike_that_pushes_a_node_away_from_its_level_gets_short_steps():
+    chain = seu.Chain(schematic.load("HINV_1"))
+    pout, nout = chain.targets
+    assert chain.pushes((1,), pout) and not chain.pushes((0,), pout)
+    assert chain.pushes((0,), nout) and not chain.pushes((1,), nout)
+    exp, flat = seu.STRIKES[0], seu.STRIKES[-1]
+    assert seu.step_for(exp, True) < seu.step_for(flat, True) < seu.step_for(exp, False)
+
+
+# Bands
+
+def test_slope_points_of_a_transfer_worked_by_hand():
+    # out = 2.0 - 1.5 tanh((v - 1.65) / 0.3) has slope -(1.5 / 0.3) sech^2, which is -1 where
+    # cosh((v - 1.65) / 0.3) = sqrt(5), at v = 1.65 -+ 0.3 ln(sqrt(5) + 2) = 1.2169 and 2.0831 V.
+    inputs = [step * 0.002 for step in range(1651)]
+    outputs = [2.0 - 1.5 * math.tanh((v - 1.65) / 0.3) for v in inputs]
+    low, high = seu.slope_points(inputs, outputs)
+    assert low == pytest.approx(1.2169, abs=0.002)
+    assert high == pytest.approx(2.0831, abs=0.002)
+
+
+def test_a_transfer_without_gain_has_no_band():
+    inputs = [step * 0.01 for step in range(331)]
+    assert seu.slope_points(inputs, [3.3 - 0.5 * v for v in inputs]) is None
+    assert seu.rail_bands(inputs, [3.3] * len(inputs), [3.3 - 2 * v for v in inputs])["P"] is None
+
+
+def test_a_sweep_that_does_not_rise_fails():
+    with pytest.raises(seu.StrikeError, match="does not rise"):
+        seu.slope_points([0.0, 0.1, 0.1, 0.2], [3.0, 2.0, 1.0, 0.0])
+
+
+# Judge
+
+BAND = seu.Band(0.53, 1.40)
+
+
+@pytest.mark.parametrize("state, window, fails", [
+    (0, (0.0, 0.529), False),
+    (0, (0.0, 0.531), True),
+    (1, (1.401, 2.6), False),
+    (1, (1.399, 2.6), True),
+])
+def test_node_just_inside_and_just_outside_its_band(state, window, fails):
+    verdicts = seu.judge({"node": window}, {"node": state}, {"node": BAND})
+    assert bool(seu.failures(verdicts)) == fails
+    assert abs(verdicts[0].margin) == pytest.approx(0.001, abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_judge_puts_the_worst_node_first_in_either_order(order):
+    windows = {"a": (0.0, 0.60), "b": (0.0, 0.70)}
+    verdicts = seu.judge({name: windows[name] for name in order}, {"a": 0, "b": 0}, {"a": BAND, "b": BAND})
+    assert [verdict.node for verdict in verdicts] == ["b", "a"]
+    assert verdicts[0].margin == pytest.approx(-0.17)
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_judge_puts_the_least_margin_first_when_all_pass(order):
+    windows = {"a": (1.9, 2.6), "b": (1.5, 2.6)}
+    verdicts = seu.judge({name: windows[name] for name in order}, {"a": 1, "b": 1}, {"a": BAND, "b": BAND})
+    assert [verdict.node for verdict in verdicts] == ["b", "a"]
+    assert not seu.failures(verdicts)
+
+
+def test_floating_node_between_the_bands_fails():
+    verdicts = seu.judge({"mid": (0.8, 0.9)}, {"mid": None}, {"mid": BAND})
+    assert seu.failures(verdicts) and verdicts[0].state is None
+
+
+def test_node_of_a_rail_without_a_band_fails():
+    verdicts = seu.judge({"pout": (1.0, 1.0)}, {"pout": 0}, {"pout": None})
+    assert verdicts[0].margin == -math.inf
+
+
+def fake_values(chain, strike, levels, after=None):
+    """Measures of one case with every node flat at its level, and some moved after the strike."""
+    values = {}
+    for measure in chain.measures(strike):
+        level = levels[measure.node]
+        if measure.window == "after" and after and measure.node in after:
+            level = after[measure.node]
+        values[measure.name] = level
+    return values
+
+
+def test_assess_finds_a_node_left_outside_its_band():
+    chain = seu.Chain(schematic.load("HINV_1"))
+    bits, target, strike = chain.cases()[7]
+    rails = {"P": seu.Band(1.84, 2.77), "N": seu.Band(0.54, 1.45)}
+    levels = {"g1_pout": 1.0, "g1_nout": 0.0, "g2_pout": 3.3, "g2_nout": 2.6, "g3_pout": 1.0, "g3_nout": 0.0}
+    healthy = fake_values(chain, strike, levels)
+    struck = fake_values(chain, strike, levels, after={"g2_nout": 1.2})
+    outcomes = seu.assess(chain, [(bits, target, strike)] * 2, [healthy, struck], chain.bands(rails))
+    assert outcomes[0].recovered and not outcomes[0].propagated
+    assert not outcomes[1].recovered
+    assert outcomes[1].after[0].node == "g2_nout"
+    lines = seu.report_lines(chain.cell, {"rails": rails, "outcomes": outcomes, "seconds": 1.0})
+    assert "unrecovered = 1" in lines and "propagated = 0" in lines and "strikes = 2" in lines
+    assert any(line.startswith("unrecovered: case 1, x2 NOUT pulled down, PIN=0, 1pC: g2_nout") for line in lines)
+
+
+# Reading ngspice
+
+def test_garbled_and_failed_measures_fail():
+    chain = seu.Chain(schematic.load("HINV_1"))
+    strike = seu.STRIKES[0]
+    measures = chain.measures(strike)
+    lines = [f"{measure.name} = 1.0e+00 at= {measure.start * 1e-9:.4e}" for measure in measures]
+    good = "case 0\n" + "\n".join(lines) + "\n"
+    assert seu.case_values(good, "strikes.log", [measures])[0][measures[0].name] == 1.0
+
+    failed = good.replace(lines[3] + "\n", f" meas tran {measures[3].name} max v(x) failed!\n")
+    with pytest.raises(seu.StrikeError, match="failed or is missing"):
+        seu.case_values(failed, "strikes.log", [measures])
+    garbled = good.replace(lines[5], f"{measures[5].name} = 1.0e+0x at= 1e-9")
+    with pytest.raises(seu.StrikeError, match="garbled"):
+        seu.case_values(garbled, "strikes.log", [measures])
+    early = good.replace(lines[-1], f"{measures[-1].name} = 0.0 at= -1e-9")
+    with pytest.raises(seu.StrikeError, match="lies outside"):
+        seu.case_values(early, "strikes.log", [measures])
+    with pytest.raises(seu.StrikeError, match="case 1 is missing"):
+        seu.case_values(good, "strikes.log", [measures, measures])
+
+
+def test_a_stopped_transient_is_run_again_and_any_other_error_fails():
+    stopped = "start 0\ncase 0\nstart 1\ndoAnalyses: TRAN:  Timestep too small; time = 2e-09\ncase 1\n"
+    stopped += "Error: measure  g1_pout_after_min  (MIN) : out of interval\nstart 2\ncase 2\n"
+    assert seu.stopped_cases(stopped, "strikes.log") == [1]
+    with pytest.raises(seu.StrikeError, match="in case 0"):
+        seu.stopped_cases("start 0\ncase 0\nError: measure x failed\n", "strikes.log")
+    with pytest.raises(seu.StrikeError, match="set-up and sweep"):
+        seu.stopped_cases("Error: no such vector v(r_pout)\nstart 0\ncase 0\n", "strikes.log")
+
+
+def test_garbled_transfer_fails(tmp_path):
+    path = tmp_path / "transfer.txt"
+    path.write_text(" 0.0 3.3 0.0 2.6\n 0.002 3.3 0.002 nan?\n")
+    with pytest.raises(seu.StrikeError, match="line 2 is garbled"):
+        seu.read_transfer(path)
+    with pytest.raises(seu.StrikeError, match="wrote no transfer"):
+        seu.read_transfer(tmp_path / "none.txt")
+
+
+def test_missing_netlist_and_header_fail(tmp_path):
+    cell = schematic.load("HINV_1")
+    with pytest.raises(seu.StrikeError, match="no netlist for HINV_1"):
+        seu.run(cell, header(tmp_path, "typ_3p30V_25C"), tmp_path / "none.spice", tmp_path / "run")
+    with pytest.raises(seu.StrikeError, match="no model header"):
+        seu.run(cell, tmp_path / "none.spice", built(EXTRACTED / "HINV_1.spice"), tmp_path / "run")
+
+
+def test_extracted_netlist_without_the_series_node_fails(tmp_path):
+    netlist = tmp_path / "HNAND2_1.spice"
+    netlist.write_text(built(EXTRACTED / "HNAND2_1.spice").read_text().replace("nmid", "n7"))
+    with pytest.raises(seu.StrikeError, match="series node NMID"):
+        seu.run(schematic.load("HNAND2_1"), header(tmp_path, "typ_3p30V_25C"), netlist, tmp_path / "run")
+
+
+def test_bench_fails_when_its_command_fails(tmp_path):
+    done = subprocess.run(["python3", "benches/seu.py", "HINV_1", "--header", str(header(tmp_path, "typ_3p30V_25C")),
+                           "--netlist", str(tmp_path / "none.spice"), "--out", str(tmp_path)],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 1 and "no netlist for HINV_1" in done.stderr
+
+
+# Against ngspice
+
+@pytest.mark.parametrize("strike", [seu.STRIKES[2], seu.STRIKES[-1]], ids=["1pC", "10mA"])
+def test_charge_of_one_pulse_equals_its_integral(tmp_path, strike):
+    if strike.kind == "exp":
+        source = f"exp({seu.exp_values(strike.charge)})"
+    else:
+        source = f"pulse({seu.flat_values(seu.FLAT_A)})"
+    deck = "\n".join(["* strike charge", f"istrike 0 n {source}", "vsense n 0 0", ".control",
+                      "tran 1p 20n", "meas tran charge integ i(vsense) from=0 to=20n", "quit", ".endc", ".end"])
+    charge = abs(printed(simulate(tmp_path, deck + "\n"), "charge"))
+    assert charge == pytest.approx(strike.charge, rel=0.02)
+
+
+def case_deck(chain, folder, corner, number, clamp=True):
+    """A deck of one case of the bench, with the struck node's clamp left out if asked."""
+    bits, target, strike = chain.cases()[number]
+    netlist = shutil.copy(built(EXTRACTED / f"{chain.cell.name}.spice"), folder)
+    vdd = corners.CORNERS[corner].vdd
+    lines = chain.circuit(header(folder, corner), netlist, vdd)
+    if not clamp:
+        lines = [line for line in lines if f"dclamp_{target.key}" not in line]
+    lines += [".control", "set num_threads=1"]
+    lines += chain.case_lines(number, bits, target, strike, seu.step_for(strike, True), vdd)
+    lines += [f"meas tran struck_min min v({target.node})", f"meas tran third_max max v({chain.outputs(3)[1]})",
+              "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def test_flat_strike_with_and_without_the_clamp(tmp_path):
+    # Without the diode the kit's junction model lets 10 mA hold the n+ drain far below
+    # VSS, and M2 of the struck gate then sees many volts of gate drive.
+    chain = seu.Chain(schematic.load("HINV_1"))
+    number = 9
+    bits, target, strike = chain.cases()[number]
+    assert (bits, target.net, target.sense, strike.kind) == ((0,), "NOUT", "down", "flat")
+    clamped = simulate(tmp_path, case_deck(chain, tmp_path, "slow_3p00V_125C", number))
+    bare = simulate(tmp_path, case_deck(chain, tmp_path, "slow_3p00V_125C", number, clamp=False))
+    print(f"struck NOUT with the clamp {printed(clamped, 'struck_min'):.3f} V, "
+          f"without it {printed(bare, 'struck_min'):.3f} V")
+    assert printed(clamped, "struck_min") > -0.1
+    assert printed(bare, "struck_min") < -10
+
+
+def test_one_recovery_against_a_second_simulation(tmp_path):
+    cell = schematic.load("HINV_1")
+    shutil.copy(built(EXTRACTED / "HINV_1.spice"), tmp_path)
+    header(tmp_path, "typ_3p30V_25C")
+    log = simulate(tmp_path, (CASES / "hinv_1_strike.sp").read_text())
+
+    result = seu.run(cell, tmp_path / "header.spice", tmp_path / "HINV_1.spice", tmp_path / "bench")
+    chain = seu.Chain(cell)
+    assert chain.cases()[7][1].net == "NOUT" and chain.cases()[7][2].label == "1pC"
+    case = result["outcomes"][7]
+    assert case.recovered and not case.propagated
+    after = {verdict.node: verdict for verdict in case.after}
+    spread = {verdict.node: verdict for verdict in case.spread}
+    assert after["g2_nout"].smallest == pytest.approx(printed(log, "struck_min"), abs=0.01)
+    assert after["g2_nout"].largest == pytest.approx(printed(log, "struck_max"), abs=0.01)
+    assert spread["g3_pout"].largest == pytest.approx(printed(log, "third_pout_max"), abs=0.01)
+    assert spread["g3_nout"].largest == pytest.approx(printed(log, "third_nout_max"), abs=0.01)
+
+
+def test_bands_against_ngspice_own_slope_measure(tmp_path):
+    cell = schematic.load("HINV_1")
+    netlist = shutil.copy(built(EXTRACTED / "HINV_1.spice"), tmp_path)
+    path = header(tmp_path, "typ_3p30V_25C")
+    deck = "\n".join([
+        "* HINV_1 transfer", f".include {path}", f".include {netlist}", "vvdd vdd 0 3.3", "vvss vss 0 0",
+        "vin in 0 0", "x1 in in pout nout vdd vss HINV_1", ".control", "dc vin 0 3.3 1m",
+        "let sp = deriv(v(pout))", "let sn = deriv(v(nout))",
+        "meas dc vil_p when sp=-1 cross=1", "meas dc vih_p when sp=-1 cross=last",
+        "meas dc vil_n when sn=-1 cross=1", "meas dc vih_n when sn=-1 cross=last", "quit", ".endc", ".end"])
+    log = simulate(tmp_path, deck + "\n")
+    rails = seu.rail_bands(*seu.read_transfer(run_transfer(cell, path, netlist, tmp_path / "bench")))
+    assert rails["P"].low == pytest.approx(printed(log, "vil_p"), abs=0.005)
+    assert rails["P"].high == pytest.approx(printed(log, "vih_p"), abs=0.005)
+    assert rails["N"].low == pytest.approx(printed(log, "vil_n"), abs=0.005)
+    assert rails["N"].high == pytest.approx(printed(log, "vih_n"), abs=0.005)
+
+
+def run_transfer(cell, path, netlist, folder):
+    seu.run(cell, path, netlist, folder)
+    return folder / "transfer.txt"
+
+
+def test_window_past_the_run_fails_as_a_failed_measure(tmp_path, monkeypatch):
+    cell = schematic.load("HINV_1")
+    measures = seu.Chain.measures
+
+    def past_the_end(chain, strike):
+        found = measures(chain, strike)
+        last = found[-1]
+        found[-1] = seu.Measure(last.name, last.node, last.window, last.kind, strike.stop_ns + 5, strike.stop_ns + 9)
+        return found
+
+    monkeypatch.setattr(seu.Chain, "measures", past_the_end)
+    with pytest.raises(seu.StrikeError, match="lies outside|failed"):
+        seu.run(cell, header(tmp_path, "typ_3p30V_25C"), built(EXTRACTED / "HINV_1.spice"), tmp_path / "run")

@@ -55,7 +55,9 @@ because ngspice and the kit's scripts read it.
 The build runs first in `make test` because the characterisation tests compare
 against the extracted netlists and the built Liberty. `make study-load-strike`
 runs the load study of the design review on the extracted HINV_1 at both CI
-corners, and `make study-levels` the level study behind the level table.
+corners, `make study-levels` the level study behind the level table, and
+`make study-strike-steps` the step-limit study of the strike benches (about
+an hour of CPU, one chain at a time).
 
 `make views` copies the freshly built LEF, Liberty and Verilog over the
 committed files in `lef/`, `lib/` and `verilog/`, which sign-off holds equal to
@@ -91,6 +93,71 @@ gate, which shows its POUT high and its NOUT low. `tests/test_decode_block.py`
 plants a crossed pair and a swapped select bit (`tests/faults/`) in copies of
 the netlist and expects both checks to fail on them.
 
+## Strike benches
+
+`benches/seu.py` (code in `wolmark/seu.py`) is the hardening bench of every
+dual-rail gate. signoff runs it at each CI corner as the `[[bench]]` entries
+seu_hinv_1, seu_hnand2_1 and seu_hnor2_1, on the netlist that it extracted
+itself (`--netlist $SIGNOFF_NETLIST`) with its own model header
+(`--header $SIGNOFF_HEADER`). One ngspice process runs every case of a cell at
+a corner, changing sources between cases with `alter`, so the models load once.
+
+Three copies of the gate form a chain and a fourth loads the third. The first
+is driven at full swing. The side inputs of a multi-input gate come from more
+copies of the gate, so they carry the levels a real gate makes. The middle
+gate's side inputs follow the state under test, and those of the other gates
+are held where the output follows the first pair (B = 1 for HNAND2_1, B = 0 for
+HNOR2_1). Every node of the middle gate is struck in each legal state: POUT
+pulled up, NOUT pulled down, and the series node in the sense of its diffusion
+(NMID down, PMID up).
+
+| strike | shape | charge |
+|---|---|---|
+| double exponential | 5 ps rise, 200 ps fall, from 2 ns | 10 fC, 100 fC, 1 pC, 10 pC |
+| flat | 10 mA for 10 ns, 50 ps edges | 100.5 pC |
+
+Each struck node carries an ideal diode without capacitance (n = 0.02, held at
+27 C), to VDD on a p+ node and to VSS on an n+ node. The kit's junction
+model does not clamp a strike: without the diode a 10 mA strike holds the
+middle gate's NOUT at -13.5 V at slow_3p00V_125C, against -0.015 V with it
+(`tests/test_seu.py`).
+
+Every node is judged against the band of its logic state. The bands are read
+from the first gate of the chain, which is the receiving gate of the others,
+with both inputs of its pair swept from 0 to VDD: a P-rail node is a 0 below
+the input voltage where POUT's transfer first has slope -1 (VIL_P) and a 1
+above the voltage where it last has (VIH_P), and the N rail uses NOUT. The
+bands are not the level table of `doc/template.rst`, which holds the swing for
+slews. A series node takes the band of its network's rail and the state that
+the conducting devices give it. A series node that no device connects (NMID
+with both A and B low) must sit in one band before the strike and in the same
+band afterwards.
+
+| corner | VIL_P | VIH_P | VIL_N | VIH_N |
+|---|---|---|---|---|
+| typ_3p30V_25C | 1.840 V | 2.766 V | 0.538 V | 1.453 V |
+| slow_3p00V_125C | 1.692 V | 2.526 V | 0.530 V | 1.401 V |
+
+These are HINV_1's bands as the bench printed them in a `signoff run --only
+spec` at fd11a2f. A strike is recovered when every output and series node of
+the first three gates lies in its band from 1 ns to 2 ns, just before the
+strike, and again from 20 ns after the strike ends to the end of the run,
+which is fixed at 10 ns past that point. A double-exponential strike has
+propagated when an output of the third gate leaves its band at any time. The
+flat pulse is judged for recovery only. The bench prints `strikes`,
+`unrecovered` and `propagated`, the bands, the least recovery and propagation
+margins, and a line for every failure with the struck node, the state, the
+charge and the node that failed.
+
+A transient's step limit is set per case. A strike that pushes its node away
+from its level gets 0.1 ns (double exponential) or 0.3 ns (flat), and one that
+pushes it further into its rail 1 ns, all with `trtol=1`. Against a run of
+every case at 2 ps the largest difference in any judged window was 14 mV
+(`make study-strike-steps`, in the design review under case 3 of the second
+review). A transient that stops on
+"timestep too small" is run again alone at a 10 ps limit, and the bench names
+it; one that stops again fails the bench.
+
 ## Sign-off
 
 Sign-off is the `signoff` command installed on the machine; the project needs
@@ -106,8 +173,9 @@ pending list.
 
 ## Listed misses
 
-These test cases fail and stay in, marked as expected failures, so CI does not
-fail on them.
+These test cases fail and stay in, so CI does not fail on them: the pytest
+cases are marked as expected failures, and a signoff row keeps its row in
+`signoff/pending`.
 
 | test | what misses | why |
 |---|---|---|
@@ -115,6 +183,7 @@ fail on them.
 | `tests/test_sta_chain.py`, inputs falling at 4 ns slew | STA 1.976 ns against 1.735 ns simulated at the fourth stage's POUT (+13.9 %, bar 10 %) | every arc is characterised with both pins of a pair moving together, but further down the chain the pair arrives skewed, and the later pin finds the other strong device already off |
 | `tests/test_sta_chain.py`, a chain whose last edge came one settle window earlier, both edges | STA 12.7 % (rise, NOUT) and 15.3 % (fall, POUT) slower than the simulation | the chain starts from the levels that 200 ns leaves (POUT low near 1.24 V), which swing less than the DC drive levels of the tables |
 | `tests/test_decode_block.py`, decode testbench on a pair crossed between u_sel_b2 and u_high_b0 | no output differs on any legal, split or struck vector | a split is held by the next gate, so a crossing one gate before the outputs never reaches them; the rail check fails on the same copy |
+| signoff spec row hnor2_1_recovery at slow_3p00V_125C (bench seu_hnor2_1) | 2 of 60 strikes unrecovered: 10 fC on POUT or on PMID in state PA=0 PB=1 leaves PMID at 1.795 to 1.811 V from 20 ns after the strike, 21 mV above VIL_P (1.789 V) | PMID is joined to POUT through the strong device of PA, whose gate sits at the P rail's low level, so PMID rests about a threshold above it (1.658 V before the strike) and follows POUT's slow subthreshold return after a strike (POUT is still at 1.24 V, inside its band). No output leaves its band. The row stays in `signoff/pending` |
 | `tests/test_static_current.py`, static current of HNAND2_1 at mos_ff 3.6 V -40 C with the states run in the opposite order | inputs all low 0.880 against 0.826 uA (6.6 %, bar 5 %), inputs all high 4.5e-5 against 16.3 uA | each op starts from the last solution, and a reduced-swing low level sits where currents of a few fA balance, far below ngspice's abstol of 1 pA, so it can stay where the state before left it. The HNAND2_1 and HNOR2_1 datasheets wait for a static run that does not depend on the order |
 
 In every listed STA miss STA is slower than the circuit, so timing signed off
@@ -124,12 +193,12 @@ with the Liberty errs on the safe side.
 
 | path | holds |
 |---|---|
-| wolmark/ | template, corners, schematic loader, characteriser, view writers |
+| wolmark/ | template, corners, schematic loader, characteriser, strike bench, view writers |
 | cells/ | one schematic module per cell |
 | tech/ | lclayout technology file, post-pass, fallback generator |
 | lef/, lib/, verilog/ | committed generated views |
 | block/decode/ | decode block: netlist, reference, testbench, OpenROAD script, GDS merge |
-| benches/studies/ | study decks (load strike, output levels) |
+| benches/ | strike bench entry point, and in studies/ the study decks and scripts (load strike, output levels, strike step limits) |
 | signoff/ | sign-off configuration, locked limits and pending list |
 | doc/ | template, placement, design review, datasheets |
 | tests/ | pytest; tests/cases/ our own inputs, tests/fixtures/ files from elsewhere, tests/faults/ planted-fault patches |
