@@ -316,8 +316,8 @@ any judged window:
      - PMID 20 ns after 10 fC on POUT, with 105 mV of margin
 
 The least recovery margin of HNOR2_1 at tt, 7.0 mV on PMID after 10 fC on
-PMID, reads 6.9 mV at 2 ps. Both the per-case times and those at 2 ps were
-taken with four runs at once on an 8-core machine.
+PMID, reads 6.9 mV at 2 ps. The study ran at ef3e311 with four chains at once
+on an 8-core machine, which the times include.
 
 The study also showed a trap for every strike bench. An ideal clamp written
 as a diode with n = 0.02 takes the simulation temperature, and at 125 C its
@@ -373,7 +373,8 @@ failing case are the review's, at tt.
        slope -1 points of the extracted receiving gate's transfer, apart from
        the level table.
      - The seu\_ benches, which print the bands they use (HINV_1 at ss:
-       VIL_P 1.692 V, VIH_P 2.526 V, VIL_N 0.530 V, VIH_N 1.401 V).
+       VIL_P 1.692 V, VIH_P 2.526 V, VIL_N 0.530 V, VIH_N 1.401 V, in a
+       ``signoff run --only spec`` at ef3e311; the README gives every cell).
        ``tests/test_seu.py`` checks the slope -1 points against a transfer
        worked by hand and against ngspice's own ``deriv`` and ``meas`` on the
        extracted HINV_1 (within 5 mV). The load study's ss rows are not rerun

@@ -291,7 +291,7 @@ Budget
      - 14 min for about 1,050 strikes a corner over eight hardened cells
      - 96.5 CPU seconds for 280 strikes (HINV_1 7.2 s, HNAND2_1 42.1 s,
        HNOR2_1 47.2 s), from ``/usr/bin/time python3 benches/seu.py CELL``
-       at each corner, one at a time. The largest chains, HNAND2_1 and
+       at each corner, one at a time, at ef3e311. The largest chains, HNAND2_1 and
        HNOR2_1, take 0.34 to 0.44 s a strike, so 2,100 strikes take about
        15 CPU minutes, 8 minutes on 2 cores. HOAI21_1 and HAOI21_1 are not
        drawn yet. Their chains hold 64 devices against 36, and if every

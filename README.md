@@ -133,13 +133,7 @@ the conducting devices give it. A series node that no device connects (NMID
 with both A and B low) must sit in one band before the strike and in the same
 band afterwards.
 
-| corner | VIL_P | VIH_P | VIL_N | VIH_N |
-|---|---|---|---|---|
-| typ_3p30V_25C | 1.840 V | 2.766 V | 0.538 V | 1.453 V |
-| slow_3p00V_125C | 1.692 V | 2.526 V | 0.530 V | 1.401 V |
-
-These are HINV_1's bands as the bench printed them in a `signoff run --only
-spec` at fd11a2f. A strike is recovered when every output and series node of
+A strike is recovered when every output and series node of
 the first three gates lies in its band from 1 ns to 2 ns, just before the
 strike, and again from 20 ns after the strike ends to the end of the run,
 which is fixed at 10 ns past that point. A double-exponential strike has
@@ -148,6 +142,24 @@ flat pulse is judged for recovery only. The bench prints `strikes`,
 `unrecovered` and `propagated`, the bands, the least recovery and propagation
 margins, and a line for every failure with the struck node, the state, the
 charge and the node that failed.
+
+The results of a `signoff run --only spec` at ef3e311, with each cell's bands
+(in V) and its least margins (in mV, the distance of the closest judged window
+inside its band):
+
+| cell | corner | VIL_P | VIH_P | VIL_N | VIH_N | strikes | unrecovered | propagated | recovery margin | propagation margin |
+|---|---|---|---|---|---|---|---|---|---|---|
+| HINV_1 | typ_3p30V_25C | 1.840 | 2.766 | 0.538 | 1.453 | 20 | 0 | 0 | 514 | 123 |
+| HINV_1 | slow_3p00V_125C | 1.692 | 2.526 | 0.530 | 1.401 | 20 | 0 | 0 | 452 | 122 |
+| HNAND2_1 | typ_3p30V_25C | 1.843 | 2.765 | 0.505 | 1.282 | 60 | 0 | 0 | 222 | 120 |
+| HNAND2_1 | slow_3p00V_125C | 1.694 | 2.525 | 0.486 | 1.256 | 60 | 0 | 0 | 230 | 117 |
+| HNOR2_1 | typ_3p30V_25C | 1.940 | 2.800 | 0.538 | 1.450 | 60 | 0 | 0 | 7 | 188 |
+| HNOR2_1 | slow_3p00V_125C | 1.789 | 2.575 | 0.529 | 1.397 | 60 | 2 | 0 | -21 | 179 |
+
+HNOR2_1's small recovery margins are on its series node PMID (see Listed
+misses). Every propagation margin is set by 10 pC pulling the middle gate's
+NOUT down, which lifts the third gate's NOUT from near 0 V to between 0.35 and
+0.42 V.
 
 A transient's step limit is set per case. A strike that pushes its node away
 from its level gets 0.1 ns (double exponential) or 0.3 ns (flat), and one that
