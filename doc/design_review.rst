@@ -278,7 +278,10 @@ For case 3 we timed one 200 ns transient of the same deck (NOUT strike, ss,
 read 29 mV low with the 100 ps limit, so the step limit of the strike benches
 must be set per case, not cut across the board.
 
-The strike benches set the limit per case. A strike that pushes its node
+The strike benches load the models once a cell and corner and change the
+sources between cases with ``alter``. The ``alterparam`` of the plan needs a
+``reset``, which parses the deck and the kit's models again for every case.
+They also set the step limit per case. A strike that pushes its node
 away from its level runs at 0.1 ns (double exponential) or 0.3 ns (flat), and
 one that pushes it further into its rail at 1 ns, with ``trtol=1`` for all.
 ``make study-strike-steps`` (``benches/studies/strike_steps.py``) runs every

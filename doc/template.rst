@@ -276,16 +276,20 @@ Budget
        logs in ``build/lclayout``), plus about 40 s for the venv
    * - Decode block, OpenROAD and GDS merge
      - 5 min
-     - 4.3 s of OpenROAD (the ``decode:`` line of the build log) in the
-       two-core ``.ci/run`` below at cbca0a1, and 48 s for signoff's routed
-       check in the same run
-   * - ``signoff run`` with four cells, their Liberty and the decode block
+     - 5.9 s of OpenROAD (the ``decode:`` line of the build log) in the
+       two-core ``.ci/run`` below at f801502, and 73 s for signoff's routed
+       check in the same run, beside the other checks
+   * - ``signoff run`` with four cells, their Liberty, the decode block
+       and the strike benches
      - 15 min with the rest
-     - 22 s wall on 8 cores (``make signoff``, which prints it, at 8bdb239)
-   * - ``.ci/run`` on a clean clone, characterisation, reference tests and
-       the decode block included
+     - 129 s wall on 2 cores, the ``signoff run:`` line of the two-core
+       ``.ci/run`` below at f801502. Its spec check, which runs the six
+       strike benches, took 120 s of that beside the other checks, and its
+       faults check 7 s
+   * - ``.ci/run`` on a clean clone, characterisation, reference tests, the
+       decode block and the strike benches included
      - 51 min in all
-     - 238 s wall on 2 cores (``taskset -c 0,1``) at cbca0a1, the wall
+     - 353 s wall on 2 cores (``taskset -c 0,1``) at f801502, the wall
        time that ``.ci/run`` prints
    * - Strike benches, HINV_1, HNAND2_1 and HNOR2_1, both corners
      - 14 min for about 1,050 strikes a corner over eight hardened cells
