@@ -166,8 +166,9 @@ marked "planned, not yet run" belongs to a later build stage.
        upset, and one ngspice process per case. Characterisation is batched
        per arc and stops each transient at its last threshold. The planned
        total is 51 min on 2 cores (but see case 3 of the second review).
-     - CI wall time and the budget table in doc/template.rst (planned, not
-       yet run).
+     - CI wall time and the budget table in doc/template.rst, measured for
+       the cells built so far (353 s on 2 cores at f801502, the strike
+       benches included).
 
 Cases from a second review
 --------------------------
@@ -379,7 +380,8 @@ failing case are the review's, at tt.
        VIL_P 1.692 V, VIH_P 2.526 V, VIL_N 0.530 V, VIH_N 1.401 V, in a
        ``signoff run --only spec`` at ef3e311; the README gives every cell).
        ``tests/test_seu.py`` checks the slope -1 points against a transfer
-       worked by hand and against ngspice's own ``deriv`` and ``meas`` on the
+       whose slope -1 points are known in closed form, and against ngspice's
+       own ``deriv`` and ``meas`` on the
        extracted HINV_1 (within 5 mV). The load study's ss rows are not rerun
        yet; they go with the loaded strikes.
    * - 15

@@ -81,7 +81,7 @@ def test_strike_that_pushes_a_node_away_from_its_level_gets_short_steps():
 
 # Bands
 
-def test_slope_points_of_a_transfer_worked_by_hand():
+def test_slope_points_of_a_transfer_in_closed_form():
     # out = 2.0 - 1.5 tanh((v - 1.65) / 0.3) has slope -(1.5 / 0.3) sech^2, which is -1 where
     # cosh((v - 1.65) / 0.3) = sqrt(5), at v = 1.65 -+ 0.3 ln(sqrt(5) + 2) = 1.2169 and 2.0831 V.
     inputs = [step * 0.002 for step in range(1651)]
