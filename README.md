@@ -116,8 +116,10 @@ pulled up, NOUT pulled down, and the series node in the sense of its diffusion
 | double exponential | 5 ps rise, 200 ps fall, from 2 ns | 10 fC, 100 fC, 1 pC, 10 pC |
 | flat | 10 mA for 10 ns, 50 ps edges | 100.5 pC |
 
-Each struck node carries an ideal diode without capacitance (n = 0.02, held at
-27 C), to VDD on a p+ node and to VSS on an n+ node. The kit's junction
+Every node that the bench strikes carries an ideal diode without capacitance
+(n = 0.02, held at 27 C) in every case, to VDD on a p+ node and to VSS on an
+n+ node. Outside its own strike the diode is reverse biased, as the node's
+junction is. The kit's junction
 model does not clamp a strike: without the diode a 10 mA strike holds the
 middle gate's NOUT at -13.5 V at slow_3p00V_125C, against -0.015 V with it
 (`tests/test_seu.py`).
