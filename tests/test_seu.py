@@ -22,7 +22,7 @@ def built(path):
 def header(folder, corner):
     point = corners.CORNERS[corner]
     path = folder / "header.spice"
-    path.write_text("\n".join(corners.model_lines(point) + [f".param vdd={point.vdd:g}"]) + "\n")
+    path.write_text("\n".join(corners.header_lines(point)) + "\n")
     return path
 
 
@@ -310,16 +310,12 @@ def test_bands_against_ngspice_own_slope_measure(tmp_path):
         "meas dc vil_p when sp=-1 cross=1", "meas dc vih_p when sp=-1 cross=last",
         "meas dc vil_n when sn=-1 cross=1", "meas dc vih_n when sn=-1 cross=last", "quit", ".endc", ".end"])
     log = simulate(tmp_path, deck + "\n")
-    rails = seu.rail_bands(*seu.read_transfer(run_transfer(cell, path, netlist, tmp_path / "bench")))
+    seu.run(cell, path, netlist, tmp_path / "bench")
+    rails = seu.rail_bands(*seu.read_transfer(tmp_path / "bench" / "transfer.txt"))
     assert rails["P"].low == pytest.approx(printed(log, "vil_p"), abs=0.005)
     assert rails["P"].high == pytest.approx(printed(log, "vih_p"), abs=0.005)
     assert rails["N"].low == pytest.approx(printed(log, "vil_n"), abs=0.005)
     assert rails["N"].high == pytest.approx(printed(log, "vih_n"), abs=0.005)
-
-
-def run_transfer(cell, path, netlist, folder):
-    seu.run(cell, path, netlist, folder)
-    return folder / "transfer.txt"
 
 
 def test_window_past_the_run_fails_as_a_failed_measure(tmp_path, monkeypatch):

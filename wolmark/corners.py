@@ -49,6 +49,11 @@ def model_lines(corner):
     return [f".lib {models / 'cornerMOShv.lib'} {corner.section}", f".temp {corner.temp:g}"]
 
 
+def header_lines(corner):
+    """Models, temperature and supply as signoff's header gives them to a bench."""
+    return model_lines(corner) + [f".param vdd={corner.vdd:g}"]
+
+
 def spiceinit():
     path = kit_root() / "libs.tech" / "ngspice" / ".spiceinit"
     if not path.is_file():

@@ -17,11 +17,10 @@ REFERENCE_NS = 0.002
 def values(cell, header, netlist, folder):
     started = time.monotonic()
     result = seu.run(cell, header, netlist, folder)
-    chain = seu.Chain(cell)
     measured = {outcome.number: {verdict.node: (verdict.smallest, verdict.largest)
                                  for verdict in outcome.after + outcome.spread}
                 for outcome in result["outcomes"]}
-    return measured, time.monotonic() - started, len(chain.cases())
+    return measured, time.monotonic() - started, len(result["outcomes"])
 
 
 def main():
@@ -36,7 +35,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     point = corners.CORNERS[args.corner]
     header = folder / "header.spice"
-    header.write_text("\n".join(corners.model_lines(point) + [f".param vdd={point.vdd:g}"]) + "\n")
+    header.write_text("\n".join(corners.header_lines(point)) + "\n")
     netlist = Path("build/extracted") / f"{args.cell}.spice"
 
     per_case, seconds, count = values(cell, header, netlist, folder / "per_case")

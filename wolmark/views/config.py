@@ -11,6 +11,8 @@ CELLS = ("HINV_1", "HNAND2_1", "HNOR2_1", "HTAP_1")
 TAP = "HTAP_1"
 BLOCK = "build/block/decode"
 STRIKE_COMMAND = "python3 benches/seu.py {cell} --header $SIGNOFF_HEADER --netlist $SIGNOFF_NETLIST --out $SIGNOFF_DIR"
+# A fault's copy need not keep the build's timestamps, so its build remakes the patched
+# cell's GDS and CDL directly rather than through make.
 FAULTS = (
     {"name": "weak_feedback_deleted", "patch": "tests/faults/weak_feedback_deleted.patch",
      "build": "python3 tech/fallback.py HINV_1 --out build/gds && python3 -m wolmark.views.cdl HINV_1 --out build/cdl",
