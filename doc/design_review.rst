@@ -51,7 +51,8 @@ marked "planned, not yet run" belongs to a later build stage.
        against the band of its state, and fault weak_feedback_deleted, which
        signoff's faults check catches through the same row: every one of the
        20 strikes is unrecovered at both corners, because POUT stays at VDD
-       before any strike.
+       before any strike (the faults check of the two-core ``.ci/run`` at
+       acfac44).
    * - 3
      - ThickGateOx is short over ring segments centred on the cell edge. A
        0.36 um segment reaches 0.18 um past the edge, so ThickGateOx grown

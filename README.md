@@ -197,7 +197,7 @@ cases are marked as expected failures, and a signoff row keeps its row in
 | `tests/test_sta_chain.py`, inputs falling at 4 ns slew | STA 1.976 ns against 1.735 ns simulated at the fourth stage's POUT (+13.9 %, bar 10 %) | every arc is characterised with both pins of a pair moving together, but further down the chain the pair arrives skewed, and the later pin finds the other strong device already off |
 | `tests/test_sta_chain.py`, a chain whose last edge came one settle window earlier, both edges | STA 12.7 % (rise, NOUT) and 15.3 % (fall, POUT) slower than the simulation | the chain starts from the levels that 200 ns leaves (POUT low near 1.24 V), which swing less than the DC drive levels of the tables |
 | `tests/test_decode_block.py`, decode testbench on a pair crossed between u_sel_b2 and u_high_b0 | no output differs on any legal, split or struck vector | a split is held by the next gate, so a crossing one gate before the outputs never reaches them; the rail check fails on the same copy |
-| signoff spec row hnor2_1_recovery at slow_3p00V_125C (bench seu_hnor2_1) | 2 of 60 strikes unrecovered: 10 fC on POUT or on PMID in state PA=0 PB=1 leaves PMID at 1.795 to 1.811 V from 20 ns after the strike, 21 mV above VIL_P (1.789 V) | PMID is joined to POUT through the strong device of PA, whose gate sits at the P rail's low level, so PMID rests about a threshold above it (1.658 V before the strike) and follows POUT's slow subthreshold return after a strike (POUT is still at 1.24 V, inside its band). No output leaves its band. The row stays in `signoff/pending` |
+| signoff spec row hnor2_1_recovery at slow_3p00V_125C (bench seu_hnor2_1) | 2 of 60 strikes unrecovered: 10 fC on POUT or on PMID in state PA=0 PB=1 leaves PMID at 1.795 to 1.811 V from 20 ns after the strike, 21 mV above VIL_P (1.789 V) | PMID is joined to POUT through the strong device of PA, whose gate sits at the P rail's low level, so PMID rests about a threshold above it (1.658 V before the strike) and follows POUT's slow subthreshold return after a strike (POUT is still at 1.23 to 1.26 V, inside its band). No output leaves its band. Figures from the `signoff run --only spec` at ef3e311; the row stays in `signoff/pending` |
 | `tests/test_static_current.py`, static current of HNAND2_1 at mos_ff 3.6 V -40 C with the states run in the opposite order | inputs all low 0.880 against 0.826 uA (6.6 %, bar 5 %), inputs all high 4.5e-5 against 16.3 uA | each op starts from the last solution, and a reduced-swing low level sits where currents of a few fA balance, far below ngspice's abstol of 1 pA, so it can stay where the state before left it. The HNAND2_1 and HNOR2_1 datasheets wait for a static run that does not depend on the order |
 
 In every listed STA miss STA is slower than the circuit, so timing signed off
