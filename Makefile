@@ -15,8 +15,10 @@ LEF := $(CELLS:%=build/lef/%.lef) build/lef/wolmark_site.lef
 VERILOG := $(CELLS:%=build/verilog/%.v)
 LIB := $(CORNERS:%=build/lib/wolmark_%.lib)
 TYPICAL_LIB := build/lib/wolmark_typ_3p30V_25C.lib
-DATASHEET_CELLS := HINV_1
-STATIC := $(DATASHEET_CELLS:%=build/char/static/%.json)
+DATASHEET_CELLS := HINV_1 HNAND2_1 HNOR2_1 HTAP_1
+STATIC_CELLS := HINV_1 HNAND2_1 HNOR2_1
+STATIC := $(STATIC_CELLS:%=build/char/static/%.json)
+SIGNOFF_RUN := build/signoff/wolmark
 TEMPLATE := wolmark/template.py wolmark/schematic.py
 CHARACTERISER := wolmark/characterise.py wolmark/corners.py wolmark/views/verilog.py $(TEMPLATE)
 
@@ -27,7 +29,7 @@ BLOCK_MODELS := $(BLOCK_CELLS:%=verilog/%.v)
 BLOCK_LEF := build/lef/wolmark_site.lef $(CELLS:%=build/lef/%.lef)
 TRACKS := build/lef/wolmark_tracks.info
 
-.PHONY: all views config datasheets trial test pytest signoff decode-check block clean study-load-strike study-levels study-strike-steps
+.PHONY: all views config datasheets datasheet-check trial test pytest signoff decode-check block clean study-load-strike study-levels study-strike-steps study-max-load
 # keep extracted netlists and characterisation results, which make would take for intermediates
 .SECONDARY:
 all: $(GDS) $(CDL) $(LEF) $(LIB) $(VERILOG) $(STATIC) trial block
@@ -63,13 +65,18 @@ build/lef/%.lef: build/gds/%.gds cells/%.py wolmark/views/lef.py $(TEMPLATE)
 build/lef/wolmark_site.lef $(TRACKS): build/lef/HTAP_1.lef
 
 # decode block, placed and routed for the routed check of signoff
-block: build/block/decode.gds
+block: build/block/decode.gds build/block/decode.loads.rpt
 
 build/block/decode.odb build/block/decode.def &: block/decode/decode.tcl block/decode/decode.v $(BLOCK_LEF) $(TRACKS)
 	@mkdir -p build/block build/log
 	TRACKS=$(TRACKS) CELL_LEFS="$(BLOCK_LEF)" openroad -exit -no_init block/decode/decode.tcl \
 		> build/log/decode.openroad.log 2>&1 || (tail -20 build/log/decode.openroad.log; exit 1)
 	@grep '^decode:' build/log/decode.openroad.log
+
+# routed loads against the slow corner's max_capacitance, judged by tests/test_decode_block.py
+build/block/decode.loads.rpt: build/block/decode.odb block/decode/loads.tcl build/lib/wolmark_slow_3p00V_125C.lib
+	openroad -exit -no_init block/decode/loads.tcl > build/log/decode.loads.log 2>&1 || (tail -20 build/log/decode.loads.log; exit 1)
+	@grep '^decode loads:' build/log/decode.loads.log
 
 build/block/decode.gds: build/block/decode.def block/decode/merge.py $(GDS) | $(REQUIREMENTS)
 	$(PYTHON) block/decode/merge.py $< --lef $(BLOCK_LEF) --gds $(GDS) --out $@
@@ -104,8 +111,15 @@ build/char/static/%.json: build/extracted/%.spice build/extracted/HINV_1.spice c
 	$(PYTHON) -m wolmark.characterise $* --static --out build/char > build/log/$*.static.log 2>&1 \
 		|| (cat build/log/$*.static.log; exit 1)
 
+# Datasheets take the strike figures of the last signoff run, so they are written after it
+# and stay out of [[rebuilt]]. datasheet-check compares fresh ones with the committed copies.
 datasheets: $(STATIC) $(LIB)
-	$(PYTHON) -m wolmark.views.datasheet $(DATASHEET_CELLS) --lef build/lef --liberty $(TYPICAL_LIB)
+	$(PYTHON) -m wolmark.views.datasheet $(DATASHEET_CELLS) --lef build/lef --liberty $(TYPICAL_LIB) \
+		--signoff $(SIGNOFF_RUN) --out doc/datasheets
+
+datasheet-check: $(STATIC) $(LIB)
+	$(PYTHON) -m wolmark.views.datasheet $(DATASHEET_CELLS) --lef build/lef --liberty $(TYPICAL_LIB) \
+		--signoff $(SIGNOFF_RUN) --out build/datasheets --against doc/datasheets
 
 # copy freshly built views over the committed ones
 views: all
@@ -135,6 +149,7 @@ test:
 	$(MAKE) decode-check
 	$(MAKE) pytest
 	$(MAKE) signoff
+	$(MAKE) datasheet-check
 
 clean:
 	rm -rf build
@@ -153,3 +168,7 @@ study-strike-steps: build/extracted/HINV_1.spice build/extracted/HNAND2_1.spice 
 	$(PYTHON) benches/studies/strike_steps.py HNAND2_1 --corner slow_3p00V_125C
 	$(PYTHON) benches/studies/strike_steps.py HNOR2_1 --corner slow_3p00V_125C
 	$(PYTHON) benches/studies/strike_steps.py HNOR2_1 --corner typ_3p30V_25C
+
+# largest load on HNOR2_1's outputs under which the loaded strikes upset nothing new (its max_capacitance)
+study-max-load: build/extracted/HNOR2_1.spice
+	$(PYTHON) benches/studies/max_load.py HNOR2_1 --corner slow_3p00V_125C --loads 2 5 10 11 12 13 14 20 40

@@ -43,4 +43,10 @@ CELL = Cell(
     rails={"PA": "P", "NA": "N", "PB": "P", "NB": "N", "POUT": "P", "NOUT": "N"},
     pairs=[("PA", "NA"), ("PB", "NB")],
     note="sizes are provisional until the strong/weak ratio study",
+    # At slow_3p00V_125C a load of 13 fF or more on both outputs leaves PMID out of its band
+    # 20 ns after 100 fC on PMID (PA=0 PB=1), which no load does not (make study-max-load).
+    max_capacitance=0.012,
+    max_capacitance_reason=("the largest load, in steps of 1 fF, under which the loaded strikes upset "
+                            "nothing that they do not upset with no load, at slow_3p00V_125C: at 13 fF "
+                            "100 fC on PMID (PA=0 PB=1) leaves PMID out of its band 20 ns later"),
 )

@@ -153,10 +153,12 @@ marked "planned, not yet run" belongs to a later build stage.
      - Costs quiescent-current margin.
      - Datasheets and the ratio study give static current at one extra
        operating point, mos_ff, 3.6 V, -40 C.
-     - The static-current table of doc/datasheets/HINV_1.rst (tt, ss and
-       mos_ff 3.6 V -40 C, from ``make datasheets``), and
-       ``tests/test_static_current.py``, which holds each state's current to
-       the drain current of the one weak device that carries it.
+     - The static-current tables of every datasheet in doc/datasheets (tt,
+       ss and mos_ff 3.6 V -40 C, 10 us and 1 ms after an input edge, from
+       ``make all``), and ``tests/test_static_current.py``, which holds each
+       state's current to the drain current of the one weak device that
+       carries it and compares HNAND2_1's figure at mos_ff with a second
+       simulation (``tests/cases/hnand2_1_static.sp``).
    * - 12
      - CI does not finish on a 2-core runner. Twelve charges, a flat pulse
        and 12 bisection steps on every case make 5,624 hardening runs
@@ -205,8 +207,11 @@ from the plan's strike set and its measured 0.85 to 2.8 s a transient.
        that Liberty allows on the struck gate's outputs and minimum load on
        the next gate. Liberty max_capacitance is set no higher than the load
        that passes.
-     - does not hold at the provisional sizing (see below); the rule is
-       kept for the strike benches, which are not built yet
+     - holds. Built in the strike benches, which repeat every double
+       exponential with both outputs of the struck gate at Liberty's
+       max_capacitance and the next gate at minimum load (``signoff run``,
+       rows \*_recovery and \*_propagation, and the datasheets). The load
+       study below shows the cost of a large load
    * - The CI budget for hardening counts 20 strikes per cell. Nodes times
        legal states times 5 strikes gives 520 per corner (20 for each
        HINV-type cell, 60 each for HNAND2_1 and HNOR2_1, 160 each for
@@ -230,49 +235,60 @@ Load study
 
 We ran case 2 on the extracted HINV_1 at its provisional sizing with
 ``make study-load-strike`` (decks in ``benches/studies``). A driver feeds the
-struck gate, which carries 0 or 250 fF on both outputs, and the next gate
+struck gate, which carries 0, 40 or 250 fF on both outputs, and the next gate
 drives one more HINV_1. A 10 pC double-exponential strike (5 ps rise, 200 ps
 fall) hits the struck gate at 10 ns, with the ideal clamp on the struck node.
-The band edges in the last column are the plan's values for this sizing; we
-have not measured them ourselves yet.
+Each corner is judged against its own bands, the ones the strike benches print
+for HINV_1 (a ``signoff run --only spec`` at ef3e311). The times run from the
+start of the strike, so 22 ns is the end of the benches' 20 ns window.
 
 .. list-table::
    :header-rows: 1
-   :widths: 26 10 22 24 18
+   :widths: 24 8 26 26 16
 
    * - Strike
      - Corner
-     - Struck node back past the band edge, 0 fF / 250 fF
-     - Next gate's output, worst value, 0 fF / 250 fF
-     - Band edge
+     - Struck node back past its band edge, 0 / 40 / 250 fF
+     - Next gate's output, worst value, 0 / 40 / 250 fF
+     - Band edge of the next output
    * - NOUT pulled low (gate holds 1)
      - tt
-     - 1.7 / 9.0 ns (1.45 V)
-     - NOUT 0.421 / 0.424 V
-     - VIL_N 0.54 V
+     - 1.7 / 2.8 / 9.0 ns (VIH_N 1.453 V)
+     - NOUT 0.420 / 0.412 / 0.423 V
+     - VIL_N 0.538 V
    * - NOUT pulled low (gate holds 1)
      - ss
-     - 2.1 / 18.6 ns (1.45 V)
-     - NOUT 0.414 / 0.440 V
-     - VIL_N 0.53 V
+     - 2.0 / 4.3 / 16.9 ns (VIH_N 1.401 V)
+     - NOUT 0.413 / 0.413 / 0.440 V
+     - VIL_N 0.530 V
    * - POUT pulled high (gate holds 0)
      - tt
-     - 2.4 / 34.8 ns (1.84 V)
-     - POUT 3.25 / 3.22 V
-     - VIH_P 2.77 V
+     - 2.4 / 7.5 / 34.8 ns (VIL_P 1.840 V)
+     - POUT 3.250 / 3.256 / 3.216 V
+     - VIH_P 2.766 V
    * - POUT pulled high (gate holds 0)
      - ss
-     - 2.6 / 40.0 ns (1.84 V)
-     - POUT 2.95 / 2.88 V
-     - VIH_P 2.53 V
+     - 2.9 / 11.9 / 59.5 ns (VIL_P 1.692 V)
+     - POUT 2.953 / 2.945 / 2.884 V
+     - VIH_P 2.526 V
 
-The struck node does stay out of its band much longer under load, as the case
-says, but the next gate's output does not follow it. While its strong device
-is off, the next gate's output is pulled only by its weak device, whose gate
-sits on the other output's reduced level (POUT low near 1.0 V), so the glitch
-stops about one threshold from that level whatever the load. The margin left
-at ss is 0.09 V on NOUT, so the strike benches keep the rule of the case, and
-the ratio study must recheck it for the chosen sizing.
+The struck node stays out of its band much longer under load, as the case
+says. At 250 fF the struck POUT misses the 20 ns window at both corners, and
+with the slow corner's own VIL_P it takes 59.5 ns, not the 40.0 ns that the
+typical edge gave. At 40 fF, the largest load of the delay tables, every
+struck node is back within 12 ns. The next gate's output does not follow the
+struck node. While its strong device is off, it is pulled only by its weak
+device, whose gate sits on the other output's reduced level (POUT low near
+1.0 V), so the glitch stops about one threshold from that level whatever the
+load. The margin left at ss is 0.09 V on NOUT.
+
+The strike benches therefore repeat every double exponential with both
+outputs of the struck gate at Liberty's max_capacitance. HINV_1 and HNAND2_1
+pass at 40 fF at both corners. HNOR2_1 adds an upset at slow_3p00V_125C from
+13 fF on (100 fC on PMID with PA=0 PB=1 leaves PMID 0.2 mV out of its band),
+so its max_capacitance is 12 fF. ``make study-max-load`` runs its loaded
+strikes at 2, 5, 10, 11, 12, 13, 14, 20 and 40 fF and compares each with the
+same strikes at no load.
 
 For case 3 we timed one 200 ns transient of the same deck (NOUT strike, ss,
 250 fF) on one thread. It took 8.5 s with a 10 ps step limit and 1.0 s with a
@@ -383,8 +399,8 @@ failing case are the review's, at tt.
        ``tests/test_seu.py`` checks the slope -1 points against a transfer
        whose slope -1 points are known in closed form, and against ngspice's
        own ``deriv`` and ``meas`` on the
-       extracted HINV_1 (within 5 mV). The load study's ss rows are not rerun
-       yet; they go with the loaded strikes.
+       extracted HINV_1 (within 5 mV). The load study's ss rows are rerun with
+       the slow corner's bands (``make study-load-strike``, Load study above).
    * - 15
      - The hardening budget leaves out strikes the work asks for: 520 base
        strikes a corner, 416 loaded repeats, 40 on HMERGE_1 and about 72
@@ -395,6 +411,21 @@ failing case are the review's, at tt.
        time past the 20 ns window, and a step limit per case.
      - The strike row of the budget in doc/template.rst, measured on the
        HNAND2_1 and HNOR2_1 chains, and the CI wall time.
+   * - 16
+     - Datasheets under ``[[rebuilt]]`` need strike figures before signoff
+       runs. CI runs ``make all`` before ``signoff run``, and signoff empties
+       its own build folder, so a datasheet with critical charge and QA
+       figures could only be rebuilt by running every strike in make as
+       well, doubling the hardening time, or else the rebuilt check fails.
+     - Doubles CI time or fails rebuilt.
+     - Datasheets are written after ``signoff run`` from its
+       ``spec/values.csv``, ``report.json`` and the strike benches' results
+       in its folder, and stay out of ``[[rebuilt]]``. A CI step of our own
+       compares them with the committed copies, figures within 1 %.
+     - ``make datasheet-check``, the last step of ``make test`` in CI, and
+       ``tests/test_datasheet.py``, where a copy of the committed HINV_1
+       datasheet with one static-current figure changed by 2 % (up or down)
+       fails and one changed by 0.5 % passes.
 
 Thin margin
 -----------

@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from wolmark import block
+from wolmark.views import liberty
 
 ROOT = Path(__file__).resolve().parent.parent
 DECODE = ROOT / "block" / "decode"
@@ -173,3 +174,102 @@ def test_runner_fails_without_one_summary(tmp_path, body):
     found = block.read(CASES / "rails.v", MODELS[:1], "chain_ok")
     with pytest.raises(block.NetlistError, match="summary lines"):
         block.simulate(found, CASES / "rails.v", MODELS[:1], [bench(tmp_path, body)], tmp_path)
+
+
+# routed loads against max_capacitance
+
+LOADS = ROOT / "build" / "block" / "decode.loads.rpt"
+SLOW_LIB = ROOT / "build" / "lib" / "wolmark_slow_3p00V_125C.lib"
+LIMITS = {("HNOR2_1", "NOUT"): 0.012, ("HNAND2_1", "POUT"): 0.04}
+GO_N = """Net go_n
+ Pin capacitance: 0.0091-0.0092
+ Wire capacitance: 0.0037
+ Total capacitance: 0.0127-0.0128
+ Number of drivers: 1
+
+Driver pins
+ u_go/NOUT output (HNOR2_1) (13, 36)
+
+"""
+LOW_B = """Net low_b_p[0]
+ Pin capacitance: 0.0119-0.0119
+ Total capacitance: 0.0204-0.0204
+
+Driver pins
+ u_low_b0/POUT output (HNAND2_1) (27, 47)
+
+"""
+EN_N = """Net EN_N
+ Total capacitance: 0.0042-0.0042
+
+Driver pins
+ EN_N input port (0, 35)
+
+"""
+WORST = """max capacitance
+
+Pin u_go/NOUT ^
+max capacitance    0.0120
+capacitance        0.0128
+-------------------------
+Slack             -0.0008 (VIOLATED)
+"""
+
+GO_N_MISS = pytest.mark.xfail(strict=True, reason=(
+    "listed miss: u_go.NOUT (HNOR2_1) carries 12.8 fF of routed load at slow_3p00V_125C against its "
+    "max_capacitance of 12 fF, which the loaded strikes set"))
+
+
+def built_loads():
+    assert LOADS.is_file() and SLOW_LIB.is_file(), "run make all first"
+    limits = liberty.max_capacitances(liberty.read_liberty(SLOW_LIB.read_text()))
+    return block.read_loads(LOADS, limits)
+
+
+@GO_N_MISS
+def test_routed_loads_are_within_max_capacitance():
+    loads, _ = built_loads()
+    assert [load.pin for load in loads if load.slack_pf < 0] == []
+
+
+def test_worst_routed_load_agrees_with_opensta():
+    loads, sta = built_loads()
+    print(f"worst: {loads[0].pin} {loads[0].load_pf * 1000:.1f} fF against {loads[0].limit_pf * 1000:.1f} fF")
+    assert loads[0].pin == sta.pin
+    assert loads[0].load_pf == pytest.approx(sta.load_pf, abs=1e-4)
+    assert loads[0].limit_pf == pytest.approx(sta.limit_pf, abs=1e-4)
+
+
+@pytest.mark.parametrize("order", [(GO_N, LOW_B), (LOW_B, GO_N)])
+def test_load_report_puts_the_least_slack_first_in_either_order(tmp_path, order):
+    path = tmp_path / "loads.rpt"
+    path.write_text(EN_N + "".join(order) + WORST)
+    loads, sta = block.read_loads(path, LIMITS)
+    assert [load.pin for load in loads] == ["u_go/NOUT", "u_low_b0/POUT"]
+    assert loads[0].load_pf == 0.0128 and loads[0].slack_pf == pytest.approx(-0.0008)
+    assert sta == block.Load("u_go/NOUT", "", 0.0128, 0.012)
+
+
+def test_load_just_past_and_just_inside_its_limit(tmp_path):
+    path = tmp_path / "loads.rpt"
+    path.write_text(GO_N + WORST)
+    assert block.read_loads(path, {("HNOR2_1", "NOUT"): 0.01279})[0][0].slack_pf < 0
+    assert block.read_loads(path, {("HNOR2_1", "NOUT"): 0.0128})[0][0].slack_pf >= 0
+
+
+def test_missing_or_garbled_load_report_fails(tmp_path):
+    with pytest.raises(block.NetlistError, match="no load report"):
+        block.read_loads(tmp_path / "none.rpt", LIMITS)
+    path = tmp_path / "loads.rpt"
+    path.write_text(WORST)
+    with pytest.raises(block.NetlistError, match="no net"):
+        block.read_loads(path, LIMITS)
+    path.write_text(GO_N.replace("0.0127-0.0128", "0.01x7") + WORST)
+    with pytest.raises(block.NetlistError, match="net go_n has no total capacitance"):
+        block.read_loads(path, LIMITS)
+    path.write_text(GO_N)
+    with pytest.raises(block.NetlistError, match="OpenSTA's max_capacitance check"):
+        block.read_loads(path, LIMITS)
+    path.write_text(GO_N + WORST)
+    with pytest.raises(block.NetlistError, match="no max_capacitance for HNOR2_1 pin NOUT"):
+        block.read_loads(path, {})

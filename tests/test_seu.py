@@ -158,16 +158,17 @@ def fake_values(chain, strike, levels, after=None):
 
 def test_assess_finds_a_node_left_outside_its_band():
     chain = seu.Chain(schematic.load("HINV_1"))
-    bits, target, strike = chain.cases()[7]
+    case = chain.cases()[7]
+    strike = case.strike
     rails = {"P": seu.Band(1.84, 2.77), "N": seu.Band(0.54, 1.45)}
     levels = {"g1_pout": 1.0, "g1_nout": 0.0, "g2_pout": 3.3, "g2_nout": 2.6, "g3_pout": 1.0, "g3_nout": 0.0}
     healthy = fake_values(chain, strike, levels)
     struck = fake_values(chain, strike, levels, after={"g2_nout": 1.2})
-    outcomes = seu.assess(chain, [(bits, target, strike)] * 2, [healthy, struck], chain.bands(rails))
+    outcomes = seu.assess(chain, [case] * 2, [healthy, struck], chain.bands(rails))
     assert outcomes[0].recovered and not outcomes[0].propagated
     assert not outcomes[1].recovered
     assert outcomes[1].after[0].node == "g2_nout"
-    lines = seu.report_lines(chain.cell, {"rails": rails, "outcomes": outcomes, "seconds": 1.0})
+    lines = seu.report_lines(chain, {"rails": rails, "outcomes": outcomes, "seconds": 1.0, "charges": None})
     assert "unrecovered = 1" in lines and "propagated = 0" in lines and "strikes = 2" in lines
     assert any(line.startswith("unrecovered: case 1, x2 NOUT pulled down, PIN=0, 1pC: g2_nout") for line in lines)
 
@@ -231,7 +232,8 @@ def test_extracted_netlist_without_the_series_node_fails(tmp_path):
 
 def test_bench_fails_when_its_command_fails(tmp_path):
     done = subprocess.run(["python3", "benches/seu.py", "HINV_1", "--header", str(header(tmp_path, "typ_3p30V_25C")),
-                           "--netlist", str(tmp_path / "none.spice"), "--out", str(tmp_path)],
+                           "--netlist", str(tmp_path / "none.spice"), "--out", str(tmp_path),
+                           "--corner", "typ_3p30V_25C"],
                           cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 1 and "no netlist for HINV_1" in done.stderr
 
@@ -252,14 +254,15 @@ def test_charge_of_one_pulse_equals_its_integral(tmp_path, strike):
 
 def case_deck(chain, folder, corner, number, clamp=True):
     """A deck of one case of the bench, with the struck node's clamp left out if asked."""
-    bits, target, strike = chain.cases()[number]
+    case = chain.cases()[number]
+    target = case.target
     netlist = shutil.copy(built(EXTRACTED / f"{chain.cell.name}.spice"), folder)
     vdd = corners.CORNERS[corner].vdd
     lines = chain.circuit(header(folder, corner), netlist, vdd)
     if not clamp:
         lines = [line for line in lines if f"dclamp_{target.key}" not in line]
     lines += [".control", "set num_threads=1"]
-    lines += chain.case_lines(number, bits, target, strike, seu.step_for(strike, True), vdd)
+    lines += chain.case_lines(number, case, seu.step_for(case.strike, True), vdd)
     lines += [f"meas tran struck_min min v({target.node})", f"meas tran third_max max v({chain.outputs(3)[1]})",
               "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -270,8 +273,8 @@ def test_flat_strike_with_and_without_the_clamp(tmp_path):
     # VSS, and M2 of the struck gate then sees many volts of gate drive.
     chain = seu.Chain(schematic.load("HINV_1"))
     number = 9
-    bits, target, strike = chain.cases()[number]
-    assert (bits, target.net, target.sense, strike.kind) == ((0,), "NOUT", "down", "flat")
+    case = chain.cases()[number]
+    assert (case.bits, case.target.net, case.target.sense, case.strike.kind) == ((0,), "NOUT", "down", "flat")
     clamped = simulate(tmp_path, case_deck(chain, tmp_path, "slow_3p00V_125C", number))
     bare = simulate(tmp_path, case_deck(chain, tmp_path, "slow_3p00V_125C", number, clamp=False))
     print(f"struck NOUT with the clamp {printed(clamped, 'struck_min'):.3f} V, "
@@ -288,7 +291,7 @@ def test_one_recovery_against_a_second_simulation(tmp_path):
 
     result = seu.run(cell, tmp_path / "header.spice", tmp_path / "HINV_1.spice", tmp_path / "bench")
     chain = seu.Chain(cell)
-    assert chain.cases()[7][1].net == "NOUT" and chain.cases()[7][2].label == "1pC"
+    assert chain.cases()[7].target.net == "NOUT" and chain.cases()[7].strike.label == "1pC"
     case = result["outcomes"][7]
     assert case.recovered and not case.propagated
     after = {verdict.node: verdict for verdict in case.after}
@@ -331,3 +334,180 @@ def test_window_past_the_run_fails_as_a_failed_measure(tmp_path, monkeypatch):
     monkeypatch.setattr(seu.Chain, "measures", past_the_end)
     with pytest.raises(seu.StrikeError, match="lies outside|failed"):
         seu.run(cell, header(tmp_path, "typ_3p30V_25C"), built(EXTRACTED / "HINV_1.spice"), tmp_path / "run")
+
+
+# Loaded strikes
+
+def test_loaded_cases_repeat_every_double_exponential():
+    cell = schematic.load("HINV_1")
+    chain = seu.Chain(cell, {"POUT": 40e-15, "NOUT": 40e-15})
+    loaded = [case for case in chain.cases() if case.loaded]
+    assert len(chain.cases()) == 36 and len(loaded) == 16
+    assert {case.strike.kind for case in loaded} == {"exp"}
+    lines = chain.case_lines(0, loaded[0], 0.1, 3.3)
+    assert "alter cload_pout = 4e-14" in lines and "alter cload_nout = 4e-14" in lines
+    assert "alter cload_pout = 0" in chain.case_lines(0, chain.cases()[0], 0.1, 3.3)
+    with pytest.raises(seu.StrikeError, match="not on POUT"):
+        seu.Chain(cell, {"POUT": 40e-15})
+    with pytest.raises(seu.StrikeError, match="needs the loads"):
+        seu.Chain(cell).case_lines(0, loaded[0], 0.1, 3.3)
+
+
+def liberty_text(pout="0.04", nout="0.012"):
+    return ("library (l) {\n  cell (HINV_1) {\n"
+            f"    pin (POUT) {{\n      direction : output ;\n      max_capacitance : {pout} ;\n    }}\n"
+            f"    pin (NOUT) {{\n      direction : output ;\n      max_capacitance : {nout} ;\n    }}\n"
+            "  }\n}\n")
+
+
+def test_loads_come_from_liberty_max_capacitance(tmp_path):
+    cell = schematic.load("HINV_1")
+    path = tmp_path / "l.lib"
+    path.write_text(liberty_text())
+    loads = seu.liberty_loads(path, cell)
+    assert loads["POUT"] == pytest.approx(40e-15) and loads["NOUT"] == pytest.approx(12e-15)
+    path.write_text(liberty_text(nout="0.0x2"))
+    with pytest.raises(seu.StrikeError, match="NOUT has no max_capacitance"):
+        seu.liberty_loads(path, cell)
+    path.write_text(liberty_text().replace("      max_capacitance : 0.04 ;\n", ""))
+    with pytest.raises(seu.StrikeError, match="POUT has no max_capacitance"):
+        seu.liberty_loads(path, cell)
+    path.write_text(liberty_text()[:40])
+    with pytest.raises(seu.StrikeError, match="unreadable Liberty"):
+        seu.liberty_loads(path, cell)
+    with pytest.raises(seu.StrikeError, match="no Liberty"):
+        seu.liberty_loads(tmp_path / "none.lib", cell)
+
+
+# Critical charge
+
+def threshold_upsets(thresholds, calls):
+    def upsets(charges):
+        calls.append(dict(charges))
+        return {key for key, charge in charges.items() if charge >= thresholds[key]}
+    return upsets
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_bisection_finds_unequal_thresholds_in_either_order(order):
+    thresholds = {"a": 3.7e-15, "b": 420e-15}
+    highest = {"a": 10e-15, "b": 1e-12}
+    calls = []
+    found = seu.bisect(threshold_upsets(thresholds, calls), {key: highest[key] for key in order})
+    assert len(calls) == 1 + seu.BISECTION_STEPS
+    for key in order:
+        step = (highest[key] / seu.LOWEST_C) ** (1 / 2 ** seu.BISECTION_STEPS)
+        assert found[key].low < thresholds[key] <= found[key].high
+        assert found[key].high / found[key].low == pytest.approx(step)
+
+
+def test_bisection_of_a_node_that_upsets_at_the_lowest_charge():
+    calls = []
+    found = seu.bisect(threshold_upsets({"a": 0.5e-15}, calls), {"a": 10e-15})
+    assert found["a"] == seu.Bisection(None, seu.LOWEST_C) and len(calls) == 1
+    with pytest.raises(seu.StrikeError, match="above 1fC"):
+        seu.bisect(threshold_upsets({"a": 0.5e-15}, []), {"a": 1e-15})
+
+
+def outcome(number, case, upset):
+    verdict = seu.Verdict(-0.01 if upset else 0.1, "g2_nout", 1, 1.0, 1.0)
+    return seu.Outcome(number, case, before=[verdict], after=[verdict], spread=[verdict])
+
+
+@pytest.mark.parametrize("charges", [(0, 1, 2), (2, 1, 0)])
+def test_upset_groups_take_the_least_upsetting_charge_in_either_order(charges):
+    chain = seu.Chain(schematic.load("HINV_1"))
+    target = chain.targets[0]
+    cases = [seu.Case((1,), target, seu.STRIKES[index]) for index in charges]
+    outcomes = [outcome(number, case, case.strike.charge > 50e-15) for number, case in enumerate(cases)]
+    outcomes.append(outcome(3, seu.Case((1,), target, seu.STRIKES[-1]), True))
+    assert seu.upset_groups(outcomes) == {((1,), target, False): 100e-15}
+
+
+def test_a_node_that_no_charge_upsets_is_reported_without_a_number():
+    chain = seu.Chain(schematic.load("HINV_1"), {"POUT": 40e-15, "NOUT": 40e-15})
+    rails = {"P": seu.Band(1.84, 2.77), "N": seu.Band(0.54, 1.45)}
+    outcomes = [outcome(number, case, False) for number, case in enumerate(chain.cases())]
+    result = {"rails": rails, "outcomes": outcomes, "seconds": 1.0, "groups": {}, "bisections": {},
+              "charges": seu.node_charges(chain, {}, {})}
+    lines = seu.report_lines(chain, result)
+    assert "no upset: x2 POUT pulled up at 10 fC, 100 fC, 1 pC or 10 pC" in lines
+    assert not any(line.startswith("qcrit_") for line in lines)
+    record = seu.record(chain, result, "typ_3p30V_25C")
+    assert all("critical_charge_c" not in node and node["upsets"] == 0 for node in record["nodes"])
+
+
+def test_an_upset_node_is_reported_with_its_charge():
+    chain = seu.Chain(schematic.load("HINV_1"), {"POUT": 40e-15, "NOUT": 40e-15})
+    rails = {"P": seu.Band(1.84, 2.77), "N": seu.Band(0.54, 1.45)}
+    outcomes = [outcome(number, case, case.target.net == "NOUT" and case.strike.label == "10pC" and case.bits == (0,))
+                for number, case in enumerate(chain.cases())]
+    groups = seu.upset_groups(outcomes)
+    bisections = {group: seu.Bisection(2.0e-12, 2.01e-12) for group in groups}
+    result = {"rails": rails, "outcomes": outcomes, "seconds": 1.0, "groups": groups, "bisections": bisections,
+              "charges": seu.node_charges(chain, groups, bisections)}
+    lines = seu.report_lines(chain, result)
+    assert "qcrit_nout_down_fc = 2010" in lines
+    record = seu.record(chain, result, "typ_3p30V_25C")
+    nout = [node for node in record["nodes"] if node["net"] == "NOUT"][0]
+    assert nout["critical_charge_c"] == 2.01e-12 and nout["upsets"] == 2 and nout["state"] == "PIN=0"
+
+
+# A stand-in node: 100 fF held at VSS through 100 Mohm. Its time constant (10 us) is 50,000
+# times the strike's 200 ps fall, so the node peaks at Q / C within 2e-5, and it passes
+# 0.35 V at Q = 100 fF * 0.35 V = 35 fC.
+STAND_IN_C = 100e-15
+STAND_IN_R = 100e6
+STAND_IN_V = 0.35
+STAND_IN_Q = STAND_IN_C * STAND_IN_V
+
+
+def stand_in_upsets(folder, calls):
+    def upsets(charges):
+        keys = list(charges)
+        lines = ["* stand-in node", f"rhold n 0 {STAND_IN_R:g}", f"chold n 0 {STAND_IN_C:g}",
+                 f"istrike 0 n exp({seu.exp_values(0)})", ".options reltol=1e-6",
+                 ".control", "set num_threads=1"]
+        for number, key in enumerate(keys):
+            lines += [f"alter @istrike[exp] = [ {seu.exp_values(charges[key])} ]",
+                      f"tran 1p {seu.STRIKE_NS + 3}n", f"echo case {number}", "meas tran peak max v(n)"]
+        log = simulate(folder, "\n".join(lines + ["quit", ".endc", ".end"]) + "\n")
+        peaks = [float(value) for value in re.findall(r"(?m)^peak\s*=\s*(\S+)", log)]
+        assert len(peaks) == len(keys), log[-2000:]
+        calls.append(len(keys))
+        return {key for key, peak in zip(keys, peaks) if peak >= STAND_IN_V}
+    return upsets
+
+
+def test_bisection_finds_the_hand_worked_threshold_of_a_stand_in_node(tmp_path):
+    calls = []
+    upsets = stand_in_upsets(tmp_path, calls)
+    four = {strike.label: strike.charge for strike in seu.STRIKES if strike.kind == "exp"}
+    hit = upsets(four)
+    assert hit == {"100fC", "1pC", "10pC"}
+    found = seu.bisect(upsets, {"node": min(four[label] for label in hit)})["node"]
+    step = (100e-15 / seu.LOWEST_C) ** (1 / 2 ** seu.BISECTION_STEPS)
+    print(f"found {found.high * 1e15:.4f} fC against {STAND_IN_Q * 1e15:.4f} fC by hand")
+    assert found.low <= STAND_IN_Q * step and found.high >= STAND_IN_Q / step
+    assert found.high / found.low == pytest.approx(step)
+
+    # just below the found value the node holds, and at it the node upsets
+    assert upsets({"below": found.low, "at": found.high}) == {"at"}
+
+
+def test_a_case_that_stops_is_run_again_at_each_shorter_limit(tmp_path, monkeypatch):
+    chain = seu.Chain(schematic.load("HINV_1"))
+    cases = chain.cases()[:2]
+    good = "".join(f"start {number}\ncase {number}\n" + "".join(
+        f"{measure.name} = 1.0e+00 at= {measure.start * 1e-9:.4e}\n" for measure in chain.measures(case.strike))
+        for number, case in enumerate(cases))
+    stuck = "start 1\ndoAnalyses: TRAN:  Timestep too small; time = 2e-09\ncase 1\n"
+    logs = {"strikes": good.split("start 1")[0] + stuck, "strikes_retry1": stuck,
+            "strikes_retry2": "start 1" + good.split("start 1")[1]}
+    monkeypatch.setattr(seu, "simulate", lambda deck, folder, stem: logs[stem])
+    values, retried = seu.finish(chain, [], [], cases, tmp_path, "strikes", 3.3)
+    assert len(values) == 2 and retried == [("strikes", 1, seu.RETRY_STEPS_NS[-1])]
+
+    logs["strikes_retry2"] = stuck
+    with pytest.raises(seu.StrikeError, match="case 1 .* at a 0.001 ns step limit too"):
+        seu.finish(chain, [], [], cases, tmp_path, "strikes", 3.3)

@@ -107,3 +107,29 @@ def test_static_current_does_not_depend_on_the_state_before(tmp_path):
     backward = characterise.run_static_driven(cell, netlist, driver, cold, tmp_path / "backward", states=states[::-1])
     for ahead, behind in zip(forward, backward[::-1]):
         assert ahead["supply_a"] == pytest.approx(behind["supply_a"], rel=0.05), ahead["when"]
+
+
+def test_static_figure_after_an_edge_against_a_second_simulation(tmp_path):
+    # the deck is written by hand, apart from the characteriser
+    cold = corners.POINTS["fast_3p60V_m40C"]
+    for name in ("HINV_1", "HNAND2_1"):
+        shutil.copy(built(ROOT / "build" / "extracted" / f"{name}.spice"), tmp_path)
+    (tmp_path / "header.spice").write_text("\n".join(corners.header_lines(cold)) + "\n")
+    shutil.copy(ROOT / "tests" / "cases" / "hnand2_1_static.sp", tmp_path)
+    shutil.copy(corners.spiceinit(), tmp_path / ".spiceinit")
+    done = subprocess.run(["ngspice", "-b", "hnand2_1_static.sp"], cwd=tmp_path, capture_output=True, text=True,
+                          env={**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}, timeout=600)
+    hand = {}
+    for name in ("supply_10us", "supply_1ms"):
+        match = re.search(rf"(?m)^{name}\s*=\s*(\S+)", done.stdout)
+        assert match, f"no {name} in ngspice's output:\n{done.stdout[-2000:]}"
+        hand[name] = -float(match.group(1))
+
+    found = json.loads(built(ROOT / "build" / "char" / "static" / "HNAND2_1.json").read_text())
+    point = next(entry for entry in found["points"] if entry["name"] == cold.name)
+    state = next(state for state in point["after_edge"] if state["when"] == "PA & NA & PB & NB")
+    assert state["after_s"] == [10e-6, 1e-3]
+    print(f"10 us: {state['supply_a'][0] * 1e6:.3f} against {hand['supply_10us'] * 1e6:.3f} uA, "
+          f"1 ms: {state['supply_a'][1] * 1e6:.3f} against {hand['supply_1ms'] * 1e6:.3f} uA")
+    assert state["supply_a"][0] == pytest.approx(hand["supply_10us"], rel=0.03)
+    assert state["supply_a"][1] == pytest.approx(hand["supply_1ms"], rel=0.03)

@@ -1,11 +1,12 @@
 import copy
+import dataclasses
 import json
 from pathlib import Path
 
 import pytest
 
 from wolmark import corners, schematic
-from wolmark.views import datasheet, liberty, verilog
+from wolmark.views import liberty, verilog
 
 TYPICAL = corners.CORNERS["typ_3p30V_25C"]
 
@@ -47,6 +48,21 @@ def test_leakage_states_are_written_in_nanowatts():
     cell = liberty.read_liberty(library()).one("cell", "HINV_1")
     values = {group.attributes["when"]: float(group.attributes["value"]) for group in cell.all("leakage_power")}
     assert values == {"!PIN & !NIN": pytest.approx(400), "PIN & NIN": pytest.approx(16000)}
+
+
+def test_max_capacitance_is_the_largest_load_or_the_cell_own_limit():
+    cell = schematic.load("HINV_1")
+    top = liberty.read_liberty(library())
+    assert top.one("cell", "HINV_1").one("pin", "POUT").attributes["max_capacitance"] == "0.01"
+    limited = dataclasses.replace(cell, max_capacitance=0.005, max_capacitance_reason="a test limit")
+    text = liberty.write_liberty(TYPICAL, [limited], {"HINV_1": result()}, {"HINV_1": 40.32})
+    pins = liberty.read_liberty(text).one("cell", "HINV_1")
+    assert [pins.one("pin", pin).attributes["max_capacitance"] for pin in ("POUT", "NOUT")] == ["0.005", "0.005"]
+    past = dataclasses.replace(cell, max_capacitance=0.011, max_capacitance_reason="a test limit")
+    with pytest.raises(liberty.LibertyError, match="past the largest load"):
+        liberty.write_liberty(TYPICAL, [past], {"HINV_1": result()}, {"HINV_1": 40.32})
+    with pytest.raises(ValueError, match="its reason"):
+        dataclasses.replace(cell, max_capacitance=0.005)
 
 
 def test_missing_capacitance_fails():
@@ -118,35 +134,6 @@ def test_negative_specify_delay_fails():
 def test_small_table_fails_for_specify():
     with pytest.raises(ValueError, match="smaller than"):
         verilog.write_verilog(schematic.load("HINV_1"), liberty.read_liberty(library()))
-
-
-# datasheet
-
-def static_result(names):
-    return {"cell": "HINV_1", "driver": "HINV_1",
-            "points": [{"name": name, "states": [{"when": "!PIN & !NIN", "supply_a": 1e-7},
-                                                 {"when": "PIN & NIN", "supply_a": 5e-6}]} for name in names]}
-
-
-def test_datasheet_gives_static_current_at_every_point():
-    text = datasheet.write_datasheet(schematic.load("HINV_1"), {"width": 3.84, "height": 10.5},
-                                     static_result(corners.POINTS), None)
-    assert "mos_ff, 3.6 V, -40 C" in text
-    assert "5.000" in text and "2.550" in text
-    assert "40.32 um2" in text
-
-
-def test_datasheet_without_the_fast_point_fails():
-    with pytest.raises(datasheet.DatasheetError, match="not at every point"):
-        datasheet.write_datasheet(schematic.load("HINV_1"), {"width": 3.84, "height": 10.5},
-                                  static_result(corners.CORNERS), None)
-
-
-def test_datasheet_with_garbled_results_fails(tmp_path):
-    path = tmp_path / "HINV_1.json"
-    path.write_text("{ not json")
-    with pytest.raises(datasheet.DatasheetError, match="unreadable"):
-        datasheet.read_json(path, "static-current results")
 
 
 # three-state outputs

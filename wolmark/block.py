@@ -15,6 +15,7 @@ from wolmark import schematic
 MODULE = "wolmark.block"
 PORT_RAILS = {"_P": "P", "_N": "N"}
 # the testbench's last word, as in "decode: 1888 checks, 0 misses"
+FIGURE = r"\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
 SUMMARY = re.compile(r"^\w+: \d+ checks, (\d+) misses$")
 
 
@@ -241,6 +242,53 @@ def simulate(block, netlist, models, bench, folder):
     if len(summaries) != 1:
         raise NetlistError(f"the testbench printed {len(summaries)} summary lines, not one")
     return run.returncode == 0 and SUMMARY.match(summaries[0]).group(1) == "0", lines
+
+
+@dataclass(frozen=True)
+class Load:
+    pin: str
+    cell: str
+    load_pf: float
+    limit_pf: float
+
+    @property
+    def slack_pf(self):
+        return self.limit_pf - self.load_pf
+
+
+def read_loads(path, limits):
+    """Every output of the routed block with its load, from the report_net lines that
+    block/decode/loads.tcl writes, and the worst pin that OpenSTA's own check names.
+
+    limits maps (cell, pin) to max_capacitance in pF. Returns the loads, worst slack first,
+    and OpenSTA's worst as a Load.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(f"{path}: no load report; run make block first")
+    text = path.read_text()
+    nets = re.split(r"(?m)^Net (\S+)\n", text)
+    if len(nets) < 3:
+        raise NetlistError(f"{path}: no net in the load report")
+    found = []
+    for name, body in zip(nets[1::2], nets[2::2]):
+        total = re.search(rf"(?m)^ Total capacitance: ({FIGURE})(?:-({FIGURE}))?$", body)
+        driver = re.search(r"(?m)^Driver pins\n (\S+) (output|input) (port|\((\w+)\))", body)
+        if not total or not driver:
+            raise NetlistError(f"{path}: net {name} has no total capacitance or driver")
+        if driver.group(3) == "port":
+            continue
+        cell, pin = driver.group(4), driver.group(1).rsplit("/", 1)[1]
+        if (cell, pin) not in limits:
+            raise NetlistError(f"{path}: no max_capacitance for {cell} pin {pin}")
+        found.append(Load(driver.group(1), cell, float(total.group(2) or total.group(1)), limits[(cell, pin)]))
+
+    worst = re.search(rf"(?m)^Pin (\S+) \S+\s*\nmax capacitance\s+({FIGURE})\s*\ncapacitance\s+({FIGURE})\s*$",
+                      text)
+    if not worst:
+        raise NetlistError(f"{path}: OpenSTA's max_capacitance check is missing or garbled")
+    sta = Load(worst.group(1), "", float(worst.group(3)), float(worst.group(2)))
+    return sorted(found, key=lambda load: load.slack_pf), sta
 
 
 def main(argv=None):

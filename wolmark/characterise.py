@@ -482,11 +482,11 @@ def run_static(cell, netlist, corner, folder):
     return results
 
 
-def run_static_driven(cell, netlist, driver_netlist, point, folder, states=None):
-    """Supply current of the cell alone in each legal state, each input pair driven by an HINV_1."""
-    deck = [f"* {cell.name} static current at {point.name}"] + corners.model_lines(point) + [
+def driven_cell(title, cell, netlist, driver_netlist, point, options):
+    """Deck lines of the cell on its own supply vdut, with the drivers' netlist at hand."""
+    deck = [title] + corners.model_lines(point) + [
         f'.include "{netlist}"',
-        f".option {SIMULATOR_OPTIONS}",
+        f".option {options}",
         f"vvdd vdd 0 {point.vdd:g}",
         f"vdut vdd_dut 0 {point.vdd:g}",
         "vvss vss 0 0",
@@ -496,6 +496,13 @@ def run_static_driven(cell, netlist, driver_netlist, point, folder, states=None)
     nodes = {port: node(port) for port in cell.port_names}
     nodes["VDD"] = "vdd_dut"
     deck.append(f"xdut {' '.join(nodes[port] for port in cell.port_names)} {cell.name}")
+    return deck
+
+
+def run_static_driven(cell, netlist, driver_netlist, point, folder, states=None):
+    """Supply current of the cell alone in each legal state, each input pair driven by an HINV_1."""
+    deck = driven_cell(f"* {cell.name} static current at {point.name}", cell, netlist, driver_netlist, point,
+                       SIMULATOR_OPTIONS)
     if states is None:
         states = legal_states(cell) if cell.inputs else [()]
     sources = []
@@ -529,6 +536,62 @@ def run_static_driven(cell, netlist, driver_netlist, point, folder, states=None)
     return results
 
 
+# Static current a fixed time after the last input edge. A reduced-swing low level creeps on
+# currents of a few fA, so a DC solution depends on where ngspice starts it; a driven transient
+# does not. The step is bounded because longer steps make the current noisy, and abstol sits
+# below those currents: at ngspice's 1 pA HNAND2_1's POUT stays near 1.11 V for 1 ms at
+# mos_ff -40 C instead of creeping to 0.67 V.
+STATIC_TIMES_S = (10e-6, 1e-3)
+STATIC_EDGE_S = 1e-9
+STATIC_MAX_STEP_S = 1e-6
+STATIC_ABSTOL_A = 1e-15
+
+
+def run_static_transient(cell, netlist, driver_netlist, point, folder, states=None):
+    """Supply current of the cell alone at each of STATIC_TIMES_S after every input pair
+    switches into a legal state from its complement, each pair driven by an HINV_1."""
+    deck = driven_cell(f"* {cell.name} static current after an edge at {point.name}", cell, netlist,
+                       driver_netlist, point, f"{SIMULATOR_OPTIONS} abstol={STATIC_ABSTOL_A:g}")
+    groups = cell.groups()
+    if any(len(group) != 2 for group in groups):
+        raise CharacterisationError(f"{cell.name}: a static transient needs every input in a pair")
+    for index, group in enumerate(groups):
+        # the driver inverts, so its own input takes the opposite level
+        deck.append(f"xdrive{index} d{index} d{index} {node(group[0])} {node(group[1])} vdd vss {DRIVER}")
+        deck.append(f"vdrive{index} d{index} 0 pulse(0 0 {STATIC_EDGE_S:g} {STATIC_EDGE_S:g} {STATIC_EDGE_S:g} 1 2)")
+    if states is None:
+        states = legal_states(cell)
+    stop = STATIC_EDGE_S * 2 + max(STATIC_TIMES_S)
+    deck += [".control", "set num_threads=1"]
+    for at, bits in enumerate(states):
+        for index in range(len(groups)):
+            before, after = point.vdd * bits[index], point.vdd * (1 - bits[index])
+            deck.append(f"alter @vdrive{index}[pulse] = [ {before:g} {after:g} {STATIC_EDGE_S:g} "
+                        f"{STATIC_EDGE_S:g} {STATIC_EDGE_S:g} 1 2 ]")
+        deck += [f"tran {STATIC_MAX_STEP_S / 10:g} {stop:g} 0 {STATIC_MAX_STEP_S:g}", f"echo state {at}"]
+        for number, when in enumerate(STATIC_TIMES_S):
+            at_time = 2 * STATIC_EDGE_S + when
+            deck.append(f"meas tran supply{number} find i(vdut) at={at_time:g}")
+            deck += [f"meas tran {node(pin)}_{number} find v({node(pin)}) at={at_time:g}" for pin in cell.outputs]
+    deck += ["quit", ".endc", ".end"]
+    log = ngspice("\n".join(deck) + "\n", folder, "static_transient")
+    needed = [f"supply{number}" for number in range(len(STATIC_TIMES_S))]
+    needed += [f"{node(pin)}_{number}" for number in range(len(STATIC_TIMES_S)) for pin in cell.outputs]
+    points = operating_points(log, folder / "static_transient.log", len(states), needed)
+
+    results = []
+    for bits, values in zip(states, points):
+        last = len(STATIC_TIMES_S) - 1
+        check_levels(cell, bits, {f"v({node(pin)})": values[f"{node(pin)}_{last}"] for pin in cell.outputs},
+                     point.vdd, point.name)
+        results.append({"when": liberty_when(cell, bits),
+                        "after_s": list(STATIC_TIMES_S),
+                        "supply_a": [-values[f"supply{number}"] for number in range(len(STATIC_TIMES_S))],
+                        "outputs_v": [{pin: values[f"{node(pin)}_{number}"] for pin in cell.outputs}
+                                      for number in range(len(STATIC_TIMES_S))]})
+    return results
+
+
 def static_points(cell, netlist, driver_netlist, folder):
     netlist = check_netlist(cell, netlist)
     driver_netlist = check_netlist(schematic.load(DRIVER), driver_netlist)
@@ -537,7 +600,9 @@ def static_points(cell, netlist, driver_netlist, folder):
         "cell": cell.name,
         "driver": DRIVER,
         "points": [{"name": point.name, "models": point.section, "vdd": point.vdd, "temp": point.temp,
-                    "states": run_static_driven(cell, netlist, driver_netlist, point, Path(folder) / point.name)}
+                    "states": run_static_driven(cell, netlist, driver_netlist, point, Path(folder) / point.name),
+                    "after_edge": run_static_transient(cell, netlist, driver_netlist, point,
+                                                       Path(folder) / point.name / "transient")}
                    for point in corners.POINTS.values()],
     }
 

@@ -47,6 +47,9 @@ class Cell:
     pairs: list = field(default_factory=list)
     three_state: dict = field(default_factory=dict)
     held: dict = field(default_factory=dict)
+    # pF on every output where the loaded strikes hold less than the delay tables reach, with the reason
+    max_capacitance: float = 0.0
+    max_capacitance_reason: str = ""
 
     def __post_init__(self):
         names = [name for name, _ in self.ports]
@@ -61,6 +64,9 @@ class Cell:
         devices = [device.name for device in self.devices]
         if len(set(devices)) != len(devices):
             raise ValueError(f"{self.name}: repeated device name")
+
+        if self.max_capacitance < 0 or bool(self.max_capacitance) != bool(self.max_capacitance_reason):
+            raise ValueError(f"{self.name}: max_capacitance needs a positive value and its reason")
 
         for output in self.held:
             if output not in self.functions:

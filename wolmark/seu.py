@@ -2,6 +2,7 @@
 
 import argparse
 import itertools
+import json
 import math
 import re
 import sys
@@ -10,6 +11,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from wolmark import schematic
+from wolmark.views import liberty
 from wolmark.characterise import NGSPICE_ERROR, NUMBER, CharacterisationError, check_netlist, evaluate, ngspice_log
 
 MODULE = "wolmark.seu"
@@ -64,6 +66,18 @@ class Strike:
 
 STRIKES = [Strike(label, "exp", charge) for label, charge in CHARGES]
 STRIKES.append(Strike("10mA", "flat", FLAT_A * (FLAT_S + FLAT_EDGE_S)))
+
+# critical charge
+LOWEST_C = 1e-15
+BISECTION_STEPS = 12
+
+
+def charge_label(charge):
+    return f"{charge * 1e15:.4g}fC"
+
+
+def exp_strike(charge):
+    return Strike(charge_label(charge), "exp", charge)
 
 
 def peak_current(charge):
@@ -266,6 +280,22 @@ class Target:
 
 
 @dataclass(frozen=True)
+class Case:
+    """One strike: the middle gate's state, the struck node, the strike, and whether the
+    middle gate's outputs carry their max_capacitance."""
+
+    bits: tuple
+    target: Target
+    strike: Strike
+    loaded: bool = False
+
+    @property
+    def group(self):
+        """What a bisection keeps while it changes the charge."""
+        return self.bits, self.target, self.loaded
+
+
+@dataclass(frozen=True)
 class Measure:
     name: str
     node: str
@@ -278,7 +308,7 @@ class Measure:
 class Chain:
     """The chain of gates with its drivers, strike sources and clamps, for one cell."""
 
-    def __init__(self, cell):
+    def __init__(self, cell, loads=None):
         if "POUT" not in cell.functions or "NOUT" not in cell.functions or not cell.pairs:
             raise StrikeError(f"{cell.name} is not a dual-rail gate with POUT and NOUT")
         self.cell = cell
@@ -292,6 +322,10 @@ class Chain:
         for net in ["POUT", "NOUT"] + self.series:
             node = f"g2_{net.lower()}" if net in cell.port_names else f"x2.{net.lower()}"
             self.targets += [Target(net, node, sense) for sense in senses(cell, net)]
+        # farads on each output of the middle gate in a loaded case
+        self.loads = dict(loads) if loads else {}
+        if self.loads and sorted(self.loads) != ["NOUT", "POUT"]:
+            raise StrikeError(f"{cell.name}: a load is needed on POUT and NOUT, not on {', '.join(sorted(self.loads))}")
 
     @staticmethod
     def outputs(stage):
@@ -338,6 +372,8 @@ class Chain:
         lines.append(self.instance("x2", [self.outputs(1)] + middle_side, self.outputs(2)))
         lines.append(self.instance("x3", [self.outputs(2)] + held_side, self.outputs(3)))
         lines.append(self.instance("x4", [self.outputs(3)] + held_side, self.outputs(4)))
+        for net in ("POUT", "NOUT"):
+            lines.append(f"cload_{net.lower()} g2_{net.lower()} 0 0")
 
         # a strike source of each kind on every struck node, off until a case sets it
         for target in self.targets:
@@ -373,7 +409,13 @@ class Chain:
         return {name: rails[node_rail(self.cell, net)] for name, net in self.judged()}
 
     def cases(self):
-        return [(bits, target, strike) for bits in self.states for target in self.targets for strike in STRIKES]
+        """Every node in every state with every strike, then the double exponentials again
+        with the middle gate's outputs at max_capacitance."""
+        found = [Case(bits, target, strike) for bits in self.states for target in self.targets for strike in STRIKES]
+        if self.loads:
+            found += [Case(bits, target, strike, True) for bits in self.states for target in self.targets
+                      for strike in STRIKES if strike.kind == "exp"]
+        return found
 
     def measures(self, strike):
         windows = {"before": (STRIKE_NS - BEFORE_NS, STRIKE_NS),
@@ -388,13 +430,18 @@ class Chain:
                       for kind in ("min", "max")]
         return found
 
-    def case_lines(self, number, bits, target, strike, step_ns, vdd):
+    def case_lines(self, number, case, step_ns, vdd):
+        bits, strike = case.bits, case.strike
+        if case.loaded and not self.loads:
+            raise StrikeError(f"{self.cell.name}: a loaded case needs the loads from Liberty")
         lines = [f"alter vlead = {vdd * lead_for(self.cell, bits[0], self.side):g}"]
         for index in range(1, len(self.groups)):
             # each side driver inverts its input
             lines.append(f"alter vside{index} = {vdd * lead_for(self.cell, bits[index], self.side):g}")
+        for net in ("POUT", "NOUT"):
+            lines.append(f"alter cload_{net.lower()} = {self.loads[net] if case.loaded else 0:g}")
         for other in self.targets:
-            struck = other == target
+            struck = other == case.target
             charge = strike.charge if struck and strike.kind == "exp" else 0
             current = FLAT_A if struck and strike.kind == "flat" else 0
             lines.append(f"alter @iexp_{other.key}[exp] = [ {exp_values(charge)} ]")
@@ -409,8 +456,10 @@ def measure_name(node, window, kind):
     return f"{node.replace('.', '_')}_{window}_{kind}"
 
 
-# a transient that stops on 'timestep too small' is run again alone with this limit
-RETRY_STEP_NS = 0.01
+# A transient that stops on 'timestep too small' is run again alone with the first limit, and
+# then with the second. With both clamps of a floating stack conducting at once (10 pC on
+# HNOR2_1's PMID with PA=1 PB=1) a 10 ps limit is not always enough.
+RETRY_STEPS_NS = (0.01, 0.001)
 
 
 def step_for(strike, pushes):
@@ -512,9 +561,7 @@ def stopped_cases(log, path):
 @dataclass
 class Outcome:
     number: int
-    bits: tuple
-    target: Target
-    strike: Strike
+    case: Case
     before: list = field(default_factory=list)
     after: list = field(default_factory=list)
     spread: list = field(default_factory=list)
@@ -525,7 +572,12 @@ class Outcome:
 
     @property
     def propagated(self):
-        return bool(failures(self.spread))
+        # the flat pulse stands for no particle and is judged for recovery only
+        return self.case.strike.kind == "exp" and bool(failures(self.spread))
+
+    @property
+    def upset(self):
+        return not self.recovered or self.propagated
 
 
 def window(values, name, which):
@@ -534,9 +586,9 @@ def window(values, name, which):
 
 def assess(chain, cases, values, bands):
     outcomes = []
-    for number, ((bits, target, strike), measured) in enumerate(zip(cases, values)):
-        outcome = Outcome(number, bits, target, strike)
-        expected = chain.expected(bits)
+    for number, (case, measured) in enumerate(zip(cases, values)):
+        outcome = Outcome(number, case)
+        expected = chain.expected(case.bits)
         before = {name: window(measured, name, "before") for name, _ in chain.judged()}
         outcome.before = judge(before, expected, bands)
 
@@ -549,15 +601,120 @@ def assess(chain, cases, values, bands):
         after = {name: window(measured, name, "after") for name, _ in chain.judged()}
         outcome.after = judge(after, held, bands)
 
-        if strike.kind == "exp":
-            third = {name: window(measured, name, "run") for name in chain.outputs(3)}
-            outcome.spread = judge(third, expected, bands)
+        third = {name: window(measured, name, "run") for name in chain.outputs(3)}
+        outcome.spread = judge(third, expected, bands)
         outcomes.append(outcome)
     return outcomes
 
 
-def run(cell, header, netlist, folder):
-    """Every strike at one corner: one ngspice process, one transient a case."""
+# Critical charge
+
+@dataclass(frozen=True)
+class Bisection:
+    """Largest charge found not to upset and least charge found to upset.
+
+    low is None where even the lowest charge upsets.
+    """
+
+    low: object
+    high: float
+
+
+def bisect(upsets, highest, steps=BISECTION_STEPS, lowest=LOWEST_C):
+    """Critical charge of each key, halving the interval on a log scale a fixed number of times.
+
+    highest maps each key to the least charge known to upset it. upsets takes a map of
+    key to charge and returns the set of keys that upset, so that every key of one step
+    shares a simulation.
+    """
+    keys = list(highest)
+    if any(highest[key] <= lowest for key in keys):
+        raise StrikeError(f"a bisection needs an upsetting charge above {charge_label(lowest)}")
+    at_lowest = upsets({key: lowest for key in keys})
+    found = {key: Bisection(None, lowest) for key in keys if key in at_lowest}
+    live = {key: [lowest, highest[key]] for key in keys if key not in at_lowest}
+    for _ in range(steps if live else 0):
+        middle = {key: math.sqrt(low * high) for key, (low, high) in live.items()}
+        hit = upsets(middle)
+        for key, charge in middle.items():
+            live[key][1 if key in hit else 0] = charge
+    found.update({key: Bisection(low, high) for key, (low, high) in live.items()})
+    return found
+
+
+def upset_groups(outcomes):
+    """Least of the four charges that upset each (state, node, load), for the groups any of them upsets."""
+    found = {}
+    for outcome in outcomes:
+        case = outcome.case
+        if case.strike.kind != "exp" or not outcome.upset:
+            continue
+        found[case.group] = min(found.get(case.group, math.inf), case.strike.charge)
+    return found
+
+
+def node_charges(chain, groups, bisections):
+    """Per struck node, the bisection with the least upsetting charge and its group, or None."""
+    found = {}
+    for target in chain.targets:
+        own = [(bisections[group].high, group) for group in groups if group[1] == target]
+        found[target.key] = min(own, key=lambda item: item[0]) if own else None
+    return found
+
+
+# Running
+
+def simulate_cases(chain, circuit, cases, folder, stem, vdd):
+    """Measured values of every case, one transient a case in one ngspice process."""
+    deck = list(circuit) + [".control", "set num_threads=1"]
+    for number, case in enumerate(cases):
+        step = step_for(case.strike, chain.pushes(case.bits, case.target))
+        deck += chain.case_lines(number, case, step, vdd)
+    return finish(chain, circuit, deck, cases, folder, stem, vdd)
+
+
+def finish(chain, circuit, deck, cases, folder, stem, vdd):
+    """Values of every case of deck, and (stem, case, step) of each case run again.
+
+    A transient that stops on 'timestep too small' is run again alone at each of
+    RETRY_STEPS_NS in turn, and fails the bench if it stops at the last.
+    """
+    deck = deck + ["quit", ".endc", ".end"]
+    log = simulate(deck, folder, stem)
+    path = folder / f"{stem}.log"
+    pending = stopped_cases(log, path)
+    measures = [chain.measures(case.strike) for case in cases]
+    kept = [number for number in range(len(cases)) if number not in pending]
+    values = dict(zip(kept, case_values(log, path, [measures[number] for number in kept], kept)))
+
+    retried = []
+    for attempt, step in enumerate(RETRY_STEPS_NS, start=1):
+        if not pending:
+            break
+        deck = list(circuit) + [".control", "set num_threads=1"]
+        for number in pending:
+            deck += chain.case_lines(number, cases[number], step, vdd)
+        deck += ["quit", ".endc", ".end"]
+        name = f"{stem}_retry{attempt}"
+        log = simulate(deck, folder, name)
+        path = folder / f"{name}.log"
+        again = stopped_cases(log, path)
+        done = [number for number in pending if number not in again]
+        for number, found in zip(done, case_values(log, path, [measures[number] for number in done], done)):
+            values[number] = found
+            retried.append((stem, number, step))
+        pending = again
+    if pending:
+        raise StrikeError(f"{path}: case {pending[0]} ({describe(chain, cases[pending[0]])}) "
+                          f"stops on an ngspice error at a {RETRY_STEPS_NS[-1]:g} ns step limit too")
+    return [values[number] for number in range(len(cases))], retried
+
+
+def run(cell, header, netlist, folder, loads=None, bisection=True):
+    """Every strike at one corner, then the critical charge of every group that upsets.
+
+    loads holds max_capacitance of POUT and NOUT in farads; without it no loaded case runs.
+    """
     header = Path(header)
     if not header.is_file():
         raise StrikeError(f"{header}: no model header")
@@ -570,43 +727,43 @@ def run(cell, header, netlist, folder):
         if not re.search(rf"(?m)\s{re.escape(net.lower())}\s", text):
             raise StrikeError(f"{netlist}: series node {net} of {cell.name} is not in the extracted netlist")
 
-    chain = Chain(cell)
+    chain = Chain(cell, loads)
     cases = chain.cases()
     vdd = supply(header)
     circuit = chain.circuit(header.resolve(), netlist, vdd)
-    deck = circuit + [".control", "set num_threads=1",
-                      f"dc vlead 0 {vdd:g} {SWEEP_STEP_V:g}", "wrdata transfer.txt v(g1_pout) v(g1_nout)"]
-    for number, (bits, target, strike) in enumerate(cases):
-        step = step_for(strike, chain.pushes(bits, target))
-        deck += chain.case_lines(number, bits, target, strike, step, vdd)
-    deck += ["quit", ".endc", ".end"]
-
     folder = Path(folder)
     started = time.monotonic()
-    log = simulate(deck, folder, "strikes")
-    stopped = stopped_cases(log, folder / "strikes.log")
-    measures = [chain.measures(strike) for _, _, strike in cases]
-    kept = [number for number in range(len(cases)) if number not in stopped]
-    values = dict(zip(kept, case_values(log, folder / "strikes.log", [measures[number] for number in kept], kept)))
 
-    if stopped:
-        deck = circuit + [".control", "set num_threads=1"]
-        for number in stopped:
-            deck += chain.case_lines(number, *cases[number], RETRY_STEP_NS, vdd)
-        deck += ["quit", ".endc", ".end"]
-        log = simulate(deck, folder, "retried")
-        if again := stopped_cases(log, folder / "retried.log"):
-            raise StrikeError(f"{folder / 'retried.log'}: case {again[0]} ({describe(cell, *cases[again[0]])}) "
-                              f"stops on an ngspice error at a {RETRY_STEP_NS:g} ns step limit too")
-        for number, found in zip(stopped, case_values(log, folder / "retried.log",
-                                                      [measures[number] for number in stopped], stopped)):
-            values[number] = found
-    seconds = time.monotonic() - started
-
+    # the receiving gate's transfer goes first, in the same process as the strikes
+    deck = circuit + [".control", "set num_threads=1",
+                      f"dc vlead 0 {vdd:g} {SWEEP_STEP_V:g}", "wrdata transfer.txt v(g1_pout) v(g1_nout)"]
+    for number, case in enumerate(cases):
+        deck += chain.case_lines(number, case, step_for(case.strike, chain.pushes(case.bits, case.target)), vdd)
+    values, retried = finish(chain, circuit, deck, cases, folder, "strikes", vdd)
     rails = rail_bands(*read_transfer(folder / "transfer.txt"))
-    values = [values[number] for number in range(len(cases))]
-    return {"rails": rails, "outcomes": assess(chain, cases, values, chain.bands(rails)), "seconds": seconds,
-            "retried": stopped}
+    bands = chain.bands(rails)
+    outcomes = assess(chain, cases, values, bands)
+    strike_seconds = time.monotonic() - started
+
+    groups = upset_groups(outcomes)
+    steps = []
+
+    def upsets(charges):
+        keys = list(charges)
+        trial = [Case(key[0], key[1], exp_strike(charges[key]), key[2]) for key in keys]
+        stem = f"bisection_{len(steps):02d}"
+        found, again = simulate_cases(chain, circuit, trial, folder, stem, vdd)
+        steps.append(stem)
+        retried.extend(again)
+        judged = assess(chain, trial, found, bands)
+        return {key for key, outcome in zip(keys, judged) if outcome.upset}
+
+    bisections = bisect(upsets, groups) if groups and bisection else {}
+    return {"rails": rails, "outcomes": outcomes, "seconds": time.monotonic() - started,
+            "strike_seconds": strike_seconds, "retried": retried, "loads": chain.loads,
+            "groups": groups, "bisections": bisections,
+            "charges": node_charges(chain, groups, bisections) if bisection else None,
+            "bisection_runs": len(steps)}
 
 
 def simulate(deck, folder, stem):
@@ -619,11 +776,43 @@ def simulate(deck, folder, stem):
     return log
 
 
+def liberty_loads(path, cell):
+    """max_capacitance of POUT and NOUT in the cell's Liberty, in farads."""
+    path = Path(path)
+    if not path.is_file():
+        raise StrikeError(f"{path}: no Liberty")
+    try:
+        group = liberty.read_liberty(path.read_text()).one("cell", cell.name)
+    except (liberty.LibertyError, KeyError, ValueError) as error:
+        raise StrikeError(f"{path}: unreadable Liberty for {cell.name} ({error})") from None
+    loads = {}
+    for pin in group.all("pin"):
+        name = pin.arguments[0]
+        if name in ("POUT", "NOUT"):
+            found = pin.attributes.get("max_capacitance")
+            if not isinstance(found, str) or not re.fullmatch(NUMBER, found):
+                raise StrikeError(f"{path}: {cell.name} pin {name} has no max_capacitance")
+            loads[name] = float(found) * 1e-12
+    if sorted(loads) != ["NOUT", "POUT"]:
+        raise StrikeError(f"{path}: {cell.name} has no POUT and NOUT pins")
+    return loads
+
+
 # Report
 
-def describe(cell, bits, target, strike):
-    state = " ".join(f"{group[0]}={bit}" for group, bit in zip(cell.groups(), bits))
-    return f"x2 {target.net} pulled {target.sense}, {state}, {strike.label}"
+def load_text(chain, loaded):
+    if not loaded:
+        return "no load"
+    return " and ".join(f"{chain.loads[net] * 1e15:g} fF on {net}" for net in ("POUT", "NOUT"))
+
+
+def state_text(cell, bits):
+    return " ".join(f"{group[0]}={bit}" for group, bit in zip(cell.groups(), bits))
+
+
+def describe(chain, case):
+    text = f"x2 {case.target.net} pulled {case.target.sense}, {state_text(chain.cell, case.bits)}, {case.strike.label}"
+    return text + (f", {load_text(chain, True)}" if case.loaded else "")
 
 
 def verdict_text(verdict, where):
@@ -634,7 +823,13 @@ def verdict_text(verdict, where):
             f"{-verdict.margin:.3f} V outside {band}")
 
 
-def report_lines(cell, result):
+def least(outcomes, which):
+    margins = [getattr(outcome, which)[0].margin for outcome in outcomes if getattr(outcome, which)]
+    return min(margins) if margins else None
+
+
+def report_lines(chain, result):
+    cell = chain.cell
     lines = []
     for rail, band in result["rails"].items():
         if band is None:
@@ -642,33 +837,97 @@ def report_lines(cell, result):
             continue
         lines.append(f"vil_{rail.lower()}_v = {band.low:.4f}")
         lines.append(f"vih_{rail.lower()}_v = {band.high:.4f}")
+    if result.get("loads"):
+        lines.append(f"loaded cases: the middle gate's outputs carry {load_text(chain, True)} (max_capacitance)")
 
     outcomes = result["outcomes"]
     for outcome in outcomes:
         if not outcome.recovered:
             where, verdicts = (("before the strike", outcome.before) if failures(outcome.before)
                                else ("from 20 ns after the strike", outcome.after))
-            lines.append(f"unrecovered: case {outcome.number}, {describe(cell, outcome.bits, outcome.target, outcome.strike)}: "
+            lines.append(f"unrecovered: case {outcome.number}, {describe(chain, outcome.case)}: "
                          f"{verdict_text(verdicts[0], where)}")
     for outcome in outcomes:
         if outcome.propagated:
-            lines.append(f"propagated: case {outcome.number}, {describe(cell, outcome.bits, outcome.target, outcome.strike)}: "
+            lines.append(f"propagated: case {outcome.number}, {describe(chain, outcome.case)}: "
                          f"{verdict_text(outcome.spread[0], 'during the run')}")
 
-    recovery = min(outcome.after[0].margin for outcome in outcomes)
-    spread = min(outcome.spread[0].margin for outcome in outcomes if outcome.spread)
-    if math.isfinite(recovery) and math.isfinite(spread):
-        lines.append(f"recovery_margin_v = {recovery:.4f}")
-        lines.append(f"propagation_margin_v = {spread:.4f}")
-    for number in result.get("retried", []):
-        outcome = outcomes[number]
-        lines.append(f"run again with a {RETRY_STEP_NS:g} ns step limit after ngspice stopped: case {number}, "
-                     f"{describe(cell, outcome.bits, outcome.target, outcome.strike)}")
-    lines.append(f"ngspice time: {result['seconds']:.1f} s for {len(outcomes)} strikes")
+    exp = [outcome for outcome in outcomes if outcome.case.strike.kind == "exp"]
+    flat = [outcome for outcome in outcomes if outcome.case.strike.kind == "flat"]
+    margins = {"recovery_margin_v": least(outcomes, "after"), "propagation_margin_v": least(exp, "spread"),
+               "flat_glitch_margin_v": least(flat, "spread")}
+    for name, value in margins.items():
+        if value is not None and math.isfinite(value):
+            lines.append(f"{name} = {value:.4f}")
+    for stem, number, step in result.get("retried", []):
+        lines.append(f"run again with a {step:g} ns step limit after ngspice stopped: {stem} case {number}")
+
+    # critical charge
+    for group, bisection in result.get("bisections", {}).items():
+        case = Case(group[0], group[1], exp_strike(result["groups"][group]), group[2])
+        where = f"x2 {case.target.net} pulled {case.target.sense}, {state_text(cell, case.bits)}, {load_text(chain, case.loaded)}"
+        if bisection.low is None:
+            lines.append(f"critical charge: {where}: upsets at {charge_label(LOWEST_C)}, the lowest charge tried")
+        else:
+            lines.append(f"critical charge: {where}: upsets at {charge_label(bisection.high)}, "
+                         f"not at {charge_label(bisection.low)} ({BISECTION_STEPS} steps from "
+                         f"{charge_label(LOWEST_C)} to {case.strike.label})")
+    for target in chain.targets if result.get("charges") is not None else []:
+        found = result["charges"][target.key]
+        if found is None:
+            lines.append(f"no upset: x2 {target.net} pulled {target.sense} at 10 fC, 100 fC, 1 pC or 10 pC")
+        elif result["bisections"][found[1]].low is None:
+            lines.append(f"qcrit_{target.key}_fc below {LOWEST_C * 1e15:g}, the lowest charge tried")
+        else:
+            lines.append(f"qcrit_{target.key}_fc = {found[0] * 1e15:.4g}")
+
+    lines.append(f"ngspice time: {result['seconds']:.1f} s for {len(outcomes)} strikes and "
+                 f"{result.get('bisection_runs', 0)} bisection runs")
     lines.append(f"strikes = {len(outcomes)}")
+    lines.append(f"loaded_strikes = {sum(outcome.case.loaded for outcome in outcomes)}")
     lines.append(f"unrecovered = {sum(not outcome.recovered for outcome in outcomes)}")
     lines.append(f"propagated = {sum(outcome.propagated for outcome in outcomes)}")
     return lines
+
+
+def record(chain, result, corner):
+    """The figures a datasheet takes from one bench run, as JSON."""
+    outcomes = result["outcomes"]
+    exp = [outcome for outcome in outcomes if outcome.case.strike.kind == "exp"]
+    flat = [outcome for outcome in outcomes if outcome.case.strike.kind == "flat"]
+
+    def finite(value):
+        return value if value is not None and math.isfinite(value) else None
+
+    nodes = []
+    for target in chain.targets:
+        found = result["charges"].get(target.key)
+        entry = {"net": target.net, "sense": target.sense,
+                 "upsets": sum(outcome.upset for outcome in exp if outcome.case.target == target)}
+        if found is not None:
+            high, group = found
+            bisection = result["bisections"][group]
+            entry |= {"critical_charge_c": high, "not_upset_c": bisection.low,
+                      "state": state_text(chain.cell, group[0]), "loaded": group[2]}
+        nodes.append(entry)
+    return {
+        "generator": MODULE,
+        "cell": chain.cell.name,
+        "corner": corner,
+        "loads_f": chain.loads,
+        "bands_v": {rail: [band.low, band.high] if band else None for rail, band in result["rails"].items()},
+        "strikes": len(outcomes),
+        "loaded_strikes": sum(outcome.case.loaded for outcome in outcomes),
+        "loaded_upsets": sum(outcome.case.loaded and outcome.upset for outcome in outcomes),
+        "unrecovered": sum(not outcome.recovered for outcome in outcomes),
+        "propagated": sum(outcome.propagated for outcome in outcomes),
+        "recovery_margin_v": finite(least(outcomes, "after")),
+        "propagation_margin_v": finite(least(exp, "spread")),
+        "flat_glitch_margin_v": finite(least(flat, "spread")),
+        "bisection_steps": BISECTION_STEPS,
+        "lowest_charge_c": LOWEST_C,
+        "nodes": nodes,
+    }
 
 
 def main(argv=None):
@@ -677,16 +936,23 @@ def main(argv=None):
     parser.add_argument("--header", required=True, help="models and supply of the corner ($SIGNOFF_HEADER)")
     parser.add_argument("--netlist", required=True, help="extracted cell ($SIGNOFF_NETLIST)")
     parser.add_argument("--out", required=True, type=Path, help="run folder ($SIGNOFF_DIR)")
+    parser.add_argument("--corner", required=True, help="corner name ($SIGNOFF_CORNER)")
+    parser.add_argument("--liberty", type=Path, help="Liberty whose max_capacitance loads the struck gate "
+                        "(default lib/wolmark_CORNER.lib)")
     parser.add_argument("--cells", dest="folder", default=schematic.CELL_DIR, type=Path, help="folder of the schematics")
     args = parser.parse_args(argv)
 
     try:
         cell = schematic.load(args.cell, args.folder)
-        result = run(cell, args.header, args.netlist, args.out / args.cell)
+        loads = liberty_loads(args.liberty or Path("lib") / f"wolmark_{args.corner}.lib", cell)
+        folder = args.out / args.cell
+        result = run(cell, args.header, args.netlist, folder, loads)
+        chain = Chain(cell, loads)
+        (folder / "result.json").write_text(json.dumps(record(chain, result, args.corner), indent=1) + "\n")
     except (StrikeError, OSError, ValueError) as error:
         print(f"{MODULE}: {error}", file=sys.stderr)
         return 1
-    print("\n".join(report_lines(cell, result)))
+    print("\n".join(report_lines(chain, result)))
     return 0
 
 

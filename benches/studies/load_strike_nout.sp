@@ -24,13 +24,22 @@ Dclamp vss bn dideal temp=27
 .tran 10p 200n
 .control
 set num_threads=1
-foreach load 0 250f
+
+* band edges of this corner
+set vih_n = VIH_N
+set vil_n = VIL_N
+set vil_p = VIL_P
+echo "edge vih_n = $vih_n"
+echo "edge vil_n = $vil_n"
+echo "edge vil_p = $vil_p"
+
+foreach load 0 40f 250f
   alterparam cl = $load
   reset
   run
   echo "load = $load"
   meas tran struck_before find v(bn) at=9n
-  meas tran struck_back_at when v(bn)=1.45 rise=1 td=10n
+  meas tran struck_back_at when v(bn)=$vih_n rise=1 td=10n
   meas tran next_nout_before find v(cn) at=9n
   meas tran next_nout_peak max v(cn) from=10n to=200n
   meas tran next_pout_peak max v(cp) from=10n to=200n

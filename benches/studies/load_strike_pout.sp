@@ -24,13 +24,22 @@ Dclamp bp vdd dideal temp=27
 .tran 10p 200n
 .control
 set num_threads=1
-foreach load 0 250f
+
+* band edges of this corner
+set vil_p = VIL_P
+set vih_p = VIH_P
+set vih_n = VIH_N
+echo "edge vil_p = $vil_p"
+echo "edge vih_p = $vih_p"
+echo "edge vih_n = $vih_n"
+
+foreach load 0 40f 250f
   alterparam cl = $load
   reset
   run
   echo "load = $load"
   meas tran struck_before find v(bp) at=9n
-  meas tran struck_back_at when v(bp)=1.84 fall=1 td=10n
+  meas tran struck_back_at when v(bp)=$vil_p fall=1 td=10n
   meas tran next_pout_before find v(cp) at=9n
   meas tran next_pout_dip min v(cp) from=10n to=200n
   meas tran next_nout_dip min v(cn) from=10n to=200n

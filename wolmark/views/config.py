@@ -10,7 +10,8 @@ MODULE = "wolmark.views.config"
 CELLS = ("HINV_1", "HNAND2_1", "HNOR2_1", "HTAP_1")
 TAP = "HTAP_1"
 BLOCK = "build/block/decode"
-STRIKE_COMMAND = "python3 benches/seu.py {cell} --header $SIGNOFF_HEADER --netlist $SIGNOFF_NETLIST --out $SIGNOFF_DIR"
+STRIKE_COMMAND = ("python3 benches/seu.py {cell} --header $SIGNOFF_HEADER --netlist $SIGNOFF_NETLIST --out $SIGNOFF_DIR "
+                  "--corner $SIGNOFF_CORNER")
 # A fault's copy need not keep the build's timestamps, so its build remakes the patched
 # cell's GDS and CDL directly rather than through make.
 FAULTS = (

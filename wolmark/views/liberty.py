@@ -56,6 +56,17 @@ def check_result(result, cell, corner):
                            f"not at the corner's {corner.vdd} V {corner.temp} C")
 
 
+def max_capacitance(cell, result):
+    """The cell's own limit where it has one, else the largest load of the tables."""
+    largest = max(result["loads_pf"])
+    if not cell.max_capacitance:
+        return largest
+    if cell.max_capacitance > largest:
+        raise LibertyError(f"{cell.name}: max_capacitance {cell.max_capacitance:g} pF lies past the "
+                           f"largest load of the tables, {largest:g} pF")
+    return cell.max_capacitance
+
+
 def cell_lines(cell, result, area, grid):
     lines = [f"  cell ({cell.name}) {{", f"    area : {number(area)} ;"]
     signals = cell.inputs + cell.outputs
@@ -96,7 +107,7 @@ def cell_lines(cell, result, area, grid):
                       f"      fall_capacitance : {number(found['fall_pf'])} ;"]
         else:
             lines += [f'      function : "{cell.functions[name]}" ;',
-                      f"      max_capacitance : {number(max(result['loads_pf']))} ;"]
+                      f"      max_capacitance : {number(max_capacitance(cell, result))} ;"]
             if name in cell.three_state:
                 found = result.get("off_capacitance", {}).get(name)
                 if not found:
@@ -276,6 +287,21 @@ def read_liberty(text):
     if position != len(words):
         raise LibertyError(f"Liberty goes on after the library: {words[position]!r}")
     return top
+
+
+def max_capacitances(top):
+    """max_capacitance in pF of every output pin that states one, by (cell, pin)."""
+    found = {}
+    for cell in top.all("cell"):
+        for pin in cell.all("pin"):
+            value = pin.attributes.get("max_capacitance")
+            if value is None:
+                continue
+            try:
+                found[(cell.arguments[0], pin.arguments[0])] = float(value)
+            except (TypeError, ValueError):
+                raise LibertyError(f"{cell.arguments[0]} pin {pin.arguments[0]}: max_capacitance {value!r}") from None
+    return found
 
 
 def table(group):

@@ -1,0 +1,214 @@
+import csv
+import json
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from wolmark import corners, schematic
+from wolmark.views import datasheet, liberty
+
+ROOT = Path(__file__).resolve().parent.parent
+TYPICAL_LIB = ROOT / "lib" / "wolmark_typ_3p30V_25C.lib"
+AREA = {"width": 3.84, "height": 10.5}
+
+
+def static_result(names):
+    after = [{"when": "!PIN & !NIN", "after_s": [1e-5, 1e-3], "supply_a": [2e-7, 1e-7]},
+             {"when": "PIN & NIN", "after_s": [1e-5, 1e-3], "supply_a": [8e-6, 5e-6]}]
+    return {"cell": "HINV_1", "driver": "HINV_1", "points": [{"name": name, "after_edge": after} for name in names]}
+
+
+def bench_record(corner, upset=False):
+    nodes = [{"net": "POUT", "sense": "up", "upsets": 0}, {"net": "NOUT", "sense": "down", "upsets": 0}]
+    if upset:
+        nodes[1] |= {"upsets": 1, "critical_charge_c": 4.2e-12, "not_upset_c": 4.19e-12, "state": "PIN=0",
+                     "loaded": False}
+    return {"generator": "wolmark.seu", "cell": "HINV_1", "corner": corner,
+            "loads_f": {"POUT": 4e-14, "NOUT": 4e-14}, "bands_v": {"P": [1.84, 2.766], "N": [0.538, 1.453]},
+            "strikes": 36, "loaded_strikes": 16, "loaded_upsets": 0, "unrecovered": int(upset), "propagated": 0,
+            "recovery_margin_v": 0.1, "propagation_margin_v": 0.12, "flat_glitch_margin_v": -0.03,
+            "bisection_steps": 12, "lowest_charge_c": 1e-15, "nodes": nodes}
+
+
+def signoff_folder(folder, upset=False):
+    """A signoff run folder with the spec rows and bench results of HINV_1."""
+    spec = folder / "spec"
+    spec.mkdir(parents=True)
+    figures = {"recovery": int(upset), "propagation": 0, "strikes": 36}
+    with (spec / "values.csv").open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["row", "where", "value", "unit", "netlist"])
+        for row, value in figures.items():
+            for corner in corners.CORNERS:
+                writer.writerow([f"hinv_1_{row}", corner, float(value), "", "layout"])
+    items = [{"name": f"hinv_1_{row}", "status": "fail" if value and row == "recovery" else "pass"}
+             for row, value in figures.items()]
+    if upset:
+        items[0]["pending"] = "a listed miss"
+    (folder / "report.json").write_text(json.dumps({"checks": {"spec": {"items": items}}}))
+    for corner in corners.CORNERS:
+        bench = spec / "seu_hinv_1" / corner / "HINV_1"
+        bench.mkdir(parents=True)
+        (bench / "result.json").write_text(json.dumps(bench_record(corner, upset)))
+    return folder
+
+
+def written(folder, upset=False):
+    cell = schematic.load("HINV_1")
+    strikes = datasheet.read_signoff(signoff_folder(folder, upset), [cell])
+    typical = liberty.read_liberty(TYPICAL_LIB.read_text())
+    return datasheet.write_datasheet(cell, AREA, static_result(corners.POINTS), typical, strikes["HINV_1"])
+
+
+# Writing
+
+def test_datasheet_gives_static_current_at_every_point(tmp_path):
+    text = written(tmp_path)
+    assert "mos_ff, 3.6 V, -40 C" in text
+    assert "5.000" in text and "2.550" in text and "8.000" in text and "4.100" in text
+    assert "10 us after the edge:" in text and "1 ms after the edge:" in text
+    assert "40.32 um2" in text
+
+
+def test_datasheet_without_the_fast_point_fails():
+    with pytest.raises(datasheet.DatasheetError, match="not at every point"):
+        datasheet.write_datasheet(schematic.load("HINV_1"), AREA, static_result(corners.CORNERS), None)
+
+
+def test_datasheet_with_garbled_results_fails(tmp_path):
+    path = tmp_path / "HINV_1.json"
+    path.write_text("{ not json")
+    with pytest.raises(datasheet.DatasheetError, match="unreadable"):
+        datasheet.read_json(path, "static-current results")
+
+
+def test_hardened_cell_without_strike_results_fails():
+    with pytest.raises(datasheet.DatasheetError, match="no strike results"):
+        datasheet.write_datasheet(schematic.load("HINV_1"), AREA, static_result(corners.POINTS), None)
+
+
+def test_tap_cell_needs_no_static_or_strike_figures():
+    text = datasheet.write_datasheet(schematic.load("HTAP_1"), {"width": 0.96, "height": 10.5}, None, None)
+    assert "Upset hardness" not in text and "Static current" not in text and "Hardening QA" in text
+
+
+def test_a_node_that_no_charge_upsets_gets_the_no_upset_line(tmp_path):
+    text = written(tmp_path)
+    rows = [line for line in text.splitlines() if line.startswith(("POUT pulled up", "NOUT pulled down"))]
+    assert len(rows) == 2
+    assert all(line.count("no upset at 10 fC, 100 fC, 1 pC or 10 pC") == 2 for line in rows)
+    assert not re.search(r"\d fC \(", text) and "Listed miss" not in text
+    assert "none of those strikes upsets the chain" in text
+    assert "max_capacitance is 0.04 pF on POUT and NOUT" in text
+
+
+def test_an_upset_node_gets_its_charge_and_a_listed_miss(tmp_path):
+    text = written(tmp_path, upset=True)
+    assert "4.2 pC (PIN=0, no load)" in text
+    assert "Listed miss: at typ_3p30V_25C NOUT pulled down upsets below 10 pC" in text
+    assert "Listed miss: at slow_3p00V_125C NOUT pulled down upsets below 10 pC" in text
+    assert "hinv_1_recovery fails and is open in signoff/pending" in text
+
+
+# Reading the signoff run
+
+def test_missing_or_garbled_signoff_run_fails(tmp_path):
+    cell = schematic.load("HINV_1")
+    with pytest.raises(datasheet.DatasheetError, match="no spec values"):
+        datasheet.read_signoff(tmp_path / "none", [cell])
+
+    folder = signoff_folder(tmp_path / "garbled")
+    values = folder / "spec" / "values.csv"
+    values.write_text(values.read_text().replace("36.0", "3x6", 1))
+    with pytest.raises(datasheet.DatasheetError, match="line .* is garbled"):
+        datasheet.read_signoff(folder, [cell])
+
+    folder = signoff_folder(tmp_path / "no_spec")
+    (folder / "report.json").write_text(json.dumps({"checks": {}}))
+    with pytest.raises(datasheet.DatasheetError, match="no spec check"):
+        datasheet.read_signoff(folder, [cell])
+
+    folder = signoff_folder(tmp_path / "no_bench")
+    shutil.rmtree(folder / "spec" / "seu_hinv_1" / "slow_3p00V_125C")
+    with pytest.raises(datasheet.DatasheetError, match="no strike bench results"):
+        datasheet.read_signoff(folder, [cell])
+
+    folder = signoff_folder(tmp_path / "other_corner")
+    path = folder / "spec" / "seu_hinv_1" / "slow_3p00V_125C" / "HINV_1" / "result.json"
+    path.write_text(json.dumps(bench_record("typ_3p30V_25C")))
+    with pytest.raises(datasheet.DatasheetError, match="results for HINV_1 at typ_3p30V_25C"):
+        datasheet.read_signoff(folder, [cell])
+
+
+def test_bench_result_that_disagrees_with_the_spec_row_fails(tmp_path):
+    cell = schematic.load("HINV_1")
+    folder = signoff_folder(tmp_path)
+    path = folder / "spec" / "seu_hinv_1" / "typ_3p30V_25C" / "HINV_1" / "result.json"
+    path.write_text(json.dumps(bench_record("typ_3p30V_25C") | {"strikes": 20}))
+    strikes = datasheet.read_signoff(folder, [cell])
+    with pytest.raises(datasheet.DatasheetError, match="stale"):
+        datasheet.write_datasheet(cell, AREA, static_result(corners.POINTS),
+                                  liberty.read_liberty(TYPICAL_LIB.read_text()), strikes["HINV_1"])
+
+
+def test_bench_load_that_is_not_max_capacitance_fails(tmp_path):
+    cell = schematic.load("HINV_1")
+    folder = signoff_folder(tmp_path)
+    path = folder / "spec" / "seu_hinv_1" / "typ_3p30V_25C" / "HINV_1" / "result.json"
+    path.write_text(json.dumps(bench_record("typ_3p30V_25C") | {"loads_f": {"POUT": 2e-14, "NOUT": 4e-14}}))
+    strikes = datasheet.read_signoff(folder, [cell])
+    with pytest.raises(datasheet.DatasheetError, match="loaded POUT with 0.02 pF"):
+        datasheet.write_datasheet(cell, AREA, static_result(corners.POINTS),
+                                  liberty.read_liberty(TYPICAL_LIB.read_text()), strikes["HINV_1"])
+
+
+# Comparing with the committed copies
+
+COMMITTED = ROOT / "doc" / "datasheets" / "HINV_1.rst"
+
+
+def changed(text, share):
+    """text with its first static-current figure scaled by 1 + share."""
+    lines = text.splitlines(keepends=True)
+    for number, line in enumerate(lines):
+        if line.startswith("``PIN & NIN``"):
+            figure = line.split()[3]
+            lines[number] = line.replace(figure, f"{float(figure) * (1 + share):.3f}", 1)
+            return "".join(lines)
+    raise AssertionError("no static-current row")
+
+
+@pytest.mark.parametrize("share, fails", [(0.02, True), (-0.02, True), (0.005, False)])
+def test_committed_datasheet_against_a_copy_with_one_figure_changed(share, fails):
+    committed = COMMITTED.read_text()
+    found = datasheet.differences(committed, changed(committed, share), "HINV_1.rst")
+    assert bool(found) == fails
+    if fails:
+        assert len(found) == 1 and "committed" in found[0]
+
+
+def test_a_wider_figure_that_moves_the_table_rules_is_no_text_difference():
+    committed = "====  ====\nA     9.99\n====  ====\n"
+    fresh = "====  =====\nA     10.01\n====  =====\n"
+    assert datasheet.differences(committed, fresh, "X.rst") == []
+
+
+def test_changed_words_and_lines_are_differences():
+    assert datasheet.differences("POUT pulled up\n", "POUT pulled down\n", "X.rst")
+    assert datasheet.differences("a 1\nb 2\n", "a 1\n", "X.rst")
+    assert datasheet.differences("no upset at 10 fC\n", "3.2 fC\n", "X.rst")
+
+
+def test_missing_and_extra_datasheets_fail(tmp_path):
+    committed, fresh = tmp_path / "committed", tmp_path / "fresh"
+    committed.mkdir()
+    fresh.mkdir()
+    (committed / "HINV_1.rst").write_text("a 1\n")
+    (fresh / "HINV_1.rst").write_text("a 1\n")
+    assert datasheet.compare(committed, fresh, ["HINV_1"]) == []
+    (committed / "HOLD_1.rst").write_text("a 1\n")
+    assert any("not built" in line for line in datasheet.compare(committed, fresh, ["HINV_1"]))
+    (committed / "HOLD_1.rst").unlink()
+    assert any("no datasheet" in line for line in datasheet.compare(committed, fresh, ["HINV_1", "HNOR2_1"]))

@@ -38,8 +38,9 @@ network is off holds its value through the weak devices. Both forms agree on
 every legal state, which the Verilog writer checks from every starting state
 and signoff's logic check simulates. The input and output
 levels of the reduced-swing pins are given in `doc/template.rst` (Levels), and
-each datasheet in `doc/datasheets/` gives a cell's area, static current and
-typical delays.
+each datasheet in `doc/datasheets/` gives a cell's ports, area, static current,
+typical delays and max_capacitance, and for a hardened gate its strike results
+and the critical charge of every node.
 
 ## Set-up
 
@@ -57,11 +58,17 @@ against the extracted netlists and the built Liberty. `make study-load-strike`
 runs the load study of the design review on the extracted HINV_1 at both CI
 corners, `make study-levels` the level study behind the level table, and
 `make study-strike-steps` the step-limit study of the strike benches (about
-an hour of CPU, one chain at a time).
+an hour of CPU, one chain at a time), and `make study-max-load` the load search
+behind HNOR2_1's max_capacitance (about 8 minutes).
 
 `make views` copies the freshly built LEF, Liberty and Verilog over the
 committed files in `lef/`, `lib/` and `verilog/`, which sign-off holds equal to
-a rebuild. `make datasheets` rewrites `doc/datasheets/`. `signoff/wolmark.toml`
+a rebuild. The datasheets need the strike figures that only a signoff run
+makes, so they are written from the last run's folder (`build/signoff/wolmark`):
+`make datasheets` after `make signoff` rewrites `doc/datasheets/`, and
+`make datasheet-check`, the last step of `make test`, writes fresh ones into
+`build/datasheets/` and fails if any figure differs from the committed copy by
+more than 1 % or any other text differs. `signoff/wolmark.toml`
 is generated from the schematics and the template by `make config`, so its
 `levels` can't drift from the level table; a test fails when it is stale. The lclayout
 venv (`build/lclayout-venv`, lclayout 0.0.18 with klayout 0.29.12) is created
@@ -80,6 +87,11 @@ input. `make block` places and routes it with OpenROAD
 GDS into `build/block/decode.gds` (`block/decode/merge.py`), which signoff's
 routed check judges. `doc/placement.rst` gives the floorplan rules, the tracks
 file `lef/wolmark_tracks.info` and the filler procedure for other blocks.
+`block/decode/loads.tcl` then extracts the routed wires with the kit's OpenRCX
+rules and reports every net's load into `build/block/decode.loads.rpt`, which
+`tests/test_decode_block.py` holds to the max_capacitance of the slow Liberty
+(and checks its worst pin against OpenSTA's own). The outputs ON carry only
+their wires, since the block sets no port load.
 
 `make decode-check` runs the rail check (`python3 -m wolmark.block check`),
 which holds every POUT to PIN-type inputs and every NOUT to NIN-type inputs,
@@ -116,6 +128,13 @@ pulled up, NOUT pulled down, and the series node in the sense of its diffusion
 | double exponential | 5 ps rise, 200 ps fall, from 2 ns | 10 fC, 100 fC, 1 pC, 10 pC |
 | flat | 10 mA for 10 ns, 50 ps edges | 100.5 pC |
 
+The double exponentials are then repeated with both outputs of the middle gate
+loaded by the max_capacitance that the corner's Liberty gives them
+(`lib/wolmark_CORNER.lib`, read by the bench), while the third gate keeps its
+minimum load of one gate. That is 40 fF for HINV_1 and HNAND2_1 and 12 fF for
+HNOR2_1, whose limit is set by these strikes (see Listed misses and the load
+study of `doc/design_review.rst`).
+
 Every node that the bench strikes carries an ideal diode without capacitance
 (n = 0.02, held at 27 C) in every case, to VDD on a p+ node and to VSS on an
 n+ node. Outside its own strike the diode is reverse biased, as the node's
@@ -143,25 +162,48 @@ propagated when an output of the third gate leaves its band at any time. The
 flat pulse is judged for recovery only. The bench prints `strikes`,
 `unrecovered` and `propagated`, the bands, the least recovery and propagation
 margins, and a line for every failure with the struck node, the state, the
-charge and the node that failed.
+charge, the load and the node that failed. It also writes `result.json` into
+its run folder for the datasheets.
 
-The results of a `signoff run --only spec` at ef3e311, with each cell's bands
-(in V) and its least margins (in mV, the distance of the closest judged window
-inside its band):
+A node that one of the four charges upsets (unrecovered or propagated) gets its
+critical charge at that corner. For each state and load in which it upsets,
+12 bisection steps on a log scale run between 1 fC and the least of the four
+charges that upset it, every step one ngspice process for all such groups, and
+the least charge found to upset is the node's figure (`qcrit_<node>_fc`). A
+group that upsets at 1 fC is reported as below 1 fC. A node that no charge
+upsets is reported as "no upset at 10 fC, 100 fC, 1 pC or 10 pC", never as a
+number. The bisection assumes that the upset flips once in its interval, which
+is why it stops at the least upsetting charge of the four: on HNOR2_1 at
+slow_3p00V_125C 10 fC upsets PMID where 100 fC does not.
 
-| cell | corner | VIL_P | VIH_P | VIL_N | VIH_N | strikes | unrecovered | propagated | recovery margin | propagation margin |
-|---|---|---|---|---|---|---|---|---|---|---|
-| HINV_1 | typ_3p30V_25C | 1.840 | 2.766 | 0.538 | 1.453 | 20 | 0 | 0 | 514 | 123 |
-| HINV_1 | slow_3p00V_125C | 1.692 | 2.526 | 0.530 | 1.401 | 20 | 0 | 0 | 452 | 122 |
-| HNAND2_1 | typ_3p30V_25C | 1.843 | 2.765 | 0.505 | 1.282 | 60 | 0 | 0 | 222 | 120 |
-| HNAND2_1 | slow_3p00V_125C | 1.694 | 2.525 | 0.486 | 1.256 | 60 | 0 | 0 | 230 | 117 |
-| HNOR2_1 | typ_3p30V_25C | 1.940 | 2.800 | 0.538 | 1.450 | 60 | 0 | 0 | 7 | 188 |
-| HNOR2_1 | slow_3p00V_125C | 1.789 | 2.575 | 0.529 | 1.397 | 60 | 2 | 0 | -21 | 179 |
+The results of the `signoff run` behind the committed datasheets (the working
+tree of this change, before its commit), with each cell's bands (in V), its
+strikes (of them loaded in brackets), its least margins (in mV, the distance
+of the closest judged window inside its band, and for the flat pulse the third
+gate's outputs, which are not judged) and its least critical charge:
 
-HNOR2_1's small recovery margins are on its series node PMID (see Listed
-misses). Every propagation margin is set by 10 pC pulling the middle gate's
-NOUT down, which lifts the third gate's NOUT from near 0 V to between 0.35 and
-0.42 V.
+| cell | corner | VIL_P | VIH_P | VIL_N | VIH_N | strikes | unrecovered | propagated | recovery margin | propagation margin | flat pulse margin | critical charge |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| HINV_1 | typ_3p30V_25C | 1.840 | 2.766 | 0.538 | 1.453 | 36 (16) | 0 | 0 | 329 | 123 | -2 | no upset |
+| HINV_1 | slow_3p00V_125C | 1.692 | 2.526 | 0.530 | 1.401 | 36 (16) | 0 | 0 | 188 | 118 | -30 | no upset |
+| HNAND2_1 | typ_3p30V_25C | 1.843 | 2.765 | 0.505 | 1.282 | 108 (48) | 0 | 0 | 222 | 119 | -10 | no upset |
+| HNAND2_1 | slow_3p00V_125C | 1.694 | 2.525 | 0.486 | 1.256 | 108 (48) | 0 | 0 | 187 | 106 | -43 | no upset |
+| HNOR2_1 | typ_3p30V_25C | 1.940 | 2.800 | 0.537 | 1.450 | 108 (48) | 0 | 0 | 3 | 185 | 74 | no upset |
+| HNOR2_1 | slow_3p00V_125C | 1.789 | 2.575 | 0.529 | 1.397 | 108 (48) | 3 | 0 | -28 | 172 | 34 | below 1 fC (PMID), 9.17 fC (POUT) |
+
+"No upset" means no node upsets at 10 fC, 100 fC, 1 pC or 10 pC.
+HNOR2_1's small recovery margins are on its series node PMID in state
+PA=0 PB=1 (see Listed misses): at typ_3p30V_25C 10 fC on PMID leaves it 3.0 mV
+inside its band with 12 fF on the outputs and 7.0 mV without. Every
+propagation margin is set by 10 pC pulling the middle gate's NOUT down (with
+the load, except for HINV_1 at typ_3p30V_25C), which
+lifts the third gate's NOUT from near 0 V to between 0.35 and 0.42 V. The flat
+pulse, which is not judged for propagation, lifts the third gate's NOUT up to
+43 mV above VIL_N on HINV_1 and HNAND2_1 (10 mA on the middle gate's NOUT).
+Bench times in the
+same run (8 cores, every bench at once) were 6 s for HINV_1 and 35 to 49 s for
+HNAND2_1 and HNOR2_1 at each corner, the 13 bisection runs of HNOR2_1 at
+slow_3p00V_125C included.
 
 A transient's step limit is set per case. A strike that pushes its node away
 from its level gets 0.1 ns (double exponential) or 0.3 ns (flat), and one that
@@ -169,8 +211,10 @@ pushes it further into its rail 1 ns, all with `trtol=1`. Against a run of
 every case at 2 ps the largest difference in any judged window was 14 mV
 (`make study-strike-steps`, in the design review under case 3 of the second
 review). A transient that stops on
-"timestep too small" is run again alone at a 10 ps limit, and the bench names
-it; one that stops again fails the bench.
+"timestep too small" is run again alone at a 10 ps limit and then at 1 ps,
+and the bench names it; one that stops at 1 ps fails the bench. The second
+step is needed where both clamps of a floating stack conduct at once (10 pC on
+HNOR2_1's PMID with PA=1 PB=1 and 10 fF on the outputs, at slow_3p00V_125C).
 
 ## Sign-off
 
@@ -197,8 +241,9 @@ cases are marked as expected failures, and a signoff row keeps its row in
 | `tests/test_sta_chain.py`, inputs falling at 4 ns slew | STA 1.976 ns against 1.735 ns simulated at the fourth stage's POUT (+13.9 %, bar 10 %) | every arc is characterised with both pins of a pair moving together, but further down the chain the pair arrives skewed, and the later pin finds the other strong device already off |
 | `tests/test_sta_chain.py`, a chain whose last edge came one settle window earlier, both edges | STA 12.7 % (rise, NOUT) and 15.3 % (fall, POUT) slower than the simulation | the chain starts from the levels that 200 ns leaves (POUT low near 1.24 V), which swing less than the DC drive levels of the tables |
 | `tests/test_decode_block.py`, decode testbench on a pair crossed between u_sel_b2 and u_high_b0 | no output differs on any legal, split or struck vector | a split is held by the next gate, so a crossing one gate before the outputs never reaches them; the rail check fails on the same copy |
-| signoff spec row hnor2_1_recovery at slow_3p00V_125C (bench seu_hnor2_1) | 2 of 60 strikes unrecovered: 10 fC on POUT or on PMID in state PA=0 PB=1 leaves PMID at 1.795 to 1.811 V from 20 ns after the strike, 21 mV above VIL_P (1.789 V) | PMID is joined to POUT through the strong device of PA, whose gate sits at the P rail's low level, so PMID rests about a threshold above it (1.658 V before the strike) and follows POUT's slow subthreshold return after a strike (POUT is still at 1.23 to 1.26 V, inside its band). No output leaves its band. Figures from the `signoff run --only spec` at ef3e311; the row stays in `signoff/pending` |
-| `tests/test_static_current.py`, static current of HNAND2_1 at mos_ff 3.6 V -40 C with the states run in the opposite order | inputs all low 0.880 against 0.826 uA (6.6 %, bar 5 %), inputs all high 4.5e-5 against 16.3 uA | each op starts from the last solution, and a reduced-swing low level sits where currents of a few fA balance, far below ngspice's abstol of 1 pA, so it can stay where the state before left it. The HNAND2_1 and HNOR2_1 datasheets wait for a static run that does not depend on the order |
+| signoff spec row hnor2_1_recovery at slow_3p00V_125C (bench seu_hnor2_1) | 3 of 108 strikes unrecovered, all in state PA=0 PB=1: 10 fC on POUT, 10 fC on PMID, and 10 fC on PMID with 12 fF on both outputs. PMID sits at 1.795 to 1.817 V from 20 ns after the strike, up to 28 mV above VIL_P (1.789 V). Critical charge: PMID below 1 fC (it upsets at 1 fC, with and without the load), POUT 9.17 fC | PMID is joined to POUT through the strong device of PA, whose gate sits at the P rail's low level, so PMID rests about a threshold above it (1.658 V before the strike) and follows POUT's slow subthreshold return after any strike (POUT is still at 1.23 to 1.26 V, inside its band). No output leaves its band. Figures from the `signoff run` behind the committed datasheets; the row stays in `signoff/pending` |
+| `tests/test_decode_block.py`, routed loads of the decode block against the slow Liberty | u_go.NOUT (HNOR2_1) carries 12.8 fF (9.2 fF of pins, 3.7 fF of wire from the kit's OpenRCX rules) against HNOR2_1's max_capacitance of 12 fF | the loaded strikes set HNOR2_1's limit at 12 fF (`make study-max-load`), and u_go drives the NIN-type inputs of two HNAND2_1. Every other output is within its limit |
+| `tests/test_static_current.py`, static current of HNAND2_1 at mos_ff 3.6 V -40 C with the states run in the opposite order | inputs all low 0.880 against 0.826 uA (6.6 %, bar 5 %), inputs all high 4.5e-5 against 16.3 uA | each op starts from the last solution, and a reduced-swing low level sits where currents of a few fA balance, far below ngspice's abstol of 1 pA, so it can stay where the state before left it. The datasheets therefore give the supply current 10 us and 1 ms after a driven edge, from a transient with abstol at 1 fA, which `tests/test_static_current.py` compares with a second simulation (`tests/cases/hnand2_1_static.sp`) |
 
 In every listed STA miss STA is slower than the circuit, so timing signed off
 with the Liberty errs on the safe side.
