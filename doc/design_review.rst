@@ -170,8 +170,8 @@ marked "planned, not yet run" belongs to a later build stage.
        per arc and stops each transient at its last threshold. The planned
        total is 51 min on 2 cores (but see case 3 of the second review).
      - CI wall time and the budget table in doc/template.rst, measured for
-       the cells built so far (353 s on 2 cores at f801502, the strike
-       benches included).
+       the cells built so far (349 s on 2 cores at b3c15f5, the strike
+       benches with their loaded repeats and bisection included).
 
 Cases from a second review
 --------------------------
@@ -410,7 +410,8 @@ failing case are the review's, at tt.
      - Count every strike. One ngspice process a cell and corner, a fixed end
        time past the 20 ns window, and a step limit per case.
      - The strike row of the budget in doc/template.rst, measured on the
-       HNAND2_1 and HNOR2_1 chains, and the CI wall time.
+       HNAND2_1 and HNOR2_1 chains with every loaded repeat and HNOR2_1's
+       bisection, and the CI wall time.
    * - 16
      - Datasheets under ``[[rebuilt]]`` need strike figures before signoff
        runs. CI runs ``make all`` before ``signoff run``, and signoff empties

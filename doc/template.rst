@@ -276,38 +276,42 @@ Budget
        logs in ``build/lclayout``), plus about 40 s for the venv
    * - Decode block, OpenROAD and GDS merge
      - 5 min
-     - 5.9 s of OpenROAD (the ``decode:`` line of the build log) in the
-       two-core ``.ci/run`` below at f801502, and 73 s for signoff's routed
+     - 4.3 s of OpenROAD (the ``decode:`` line of the build log) in the
+       two-core ``.ci/run`` below at b3c15f5, and 63 s for signoff's routed
        check in the same run, beside the other checks
    * - ``signoff run`` with four cells, their Liberty, the decode block
        and the strike benches
      - 15 min with the rest
-     - 129 s wall on 2 cores, the ``signoff run:`` line of the two-core
-       ``.ci/run`` below at f801502. Its spec check, which runs the six
-       strike benches, took 120 s of that beside the other checks, and its
-       faults check 7 s
+     - 157 s wall on 2 cores, the ``signoff run:`` line of the two-core
+       ``.ci/run`` below at b3c15f5. Its spec check, which runs the six
+       strike benches (504 strikes and 13 bisection runs), took 145 s of
+       that beside the other checks, and its faults check 10 s
    * - ``.ci/run`` on a clean clone, characterisation, reference tests, the
        decode block and the strike benches included
      - 51 min in all
-     - 353 s wall on 2 cores (``taskset -c 0,1``) at f801502, the wall
-       time that ``.ci/run`` prints
+     - 349 s wall on 2 cores (``taskset -c 0,1``) at b3c15f5, the wall
+       time that ``.ci/run`` prints, with the datasheet check after
+       ``signoff run``
    * - Strike benches, HINV_1, HNAND2_1 and HNOR2_1, both corners
      - 14 min for about 1,050 strikes a corner over eight hardened cells
-     - 96.5 CPU seconds for 280 strikes (HINV_1 7.2 s, HNAND2_1 42.1 s,
-       HNOR2_1 47.2 s), from ``/usr/bin/time python3 benches/seu.py CELL``
-       at each corner, one at a time, at ef3e311. The largest chains, HNAND2_1 and
-       HNOR2_1, take 0.34 to 0.44 s a strike, so 2,100 strikes take about
-       15 CPU minutes, 8 minutes on 2 cores. HOAI21_1 and HAOI21_1 are not
-       drawn yet. Their chains hold 64 devices against 36, and if every
-       strike took twice as long the 2,100 would take about 31 CPU minutes,
-       15 minutes on 2 cores.
+     - 157 CPU seconds for 504 strikes, the loaded repeats included, and
+       13 bisection runs (HINV_1 10.8 s, HNAND2_1 66.9 s, HNOR2_1 79.6 s),
+       from ``/usr/bin/time python3 benches/seu.py CELL`` at each corner,
+       each run on a core of its own, at b3c15f5. The largest chains,
+       HNAND2_1 and HNOR2_1, take 0.30 to 0.33 s a strike, and HNOR2_1's
+       13 bisection runs at slow_3p00V_125C about 6 s, so 2,100 strikes take
+       about 12 CPU minutes, 6 minutes on 2 cores. HOAI21_1 and HAOI21_1 are
+       not drawn yet. Their chains hold 64 devices against 36, and if every
+       strike took twice as long the 2,100 would take about 24 CPU minutes,
+       12 minutes on 2 cores.
    * - Characterisation, 5 x 5 grid, two corners
      - 35 CPU minutes for the library
      - HINV_1 12.1 CPU seconds (5.9 s typical, 6.2 s slow), HNAND2_1 62.2 s
        (32.7 s and 29.5 s) and HNOR2_1 41.1 s (20.7 s and 20.4 s), from
        ``/usr/bin/time python3 -m wolmark.characterise CELL --corner C``, one
-       at a time. The static-current points take 0.6 s (HINV_1) and 1.2 s
-       (HNAND2_1) with ``--static``. A two-input gate takes about 8 s an
+       at a time. The static-current points, each state as an operating
+       point and as a 1 ms transient after an edge, take 3.0 s (HINV_1),
+       8.1 s (HNAND2_1) and 8.3 s (HNOR2_1) of CPU with ``--static``. A two-input gate takes about 8 s an
        input edge, against 3 s for HINV_1, because its falling edges start
        after two earlier edges one window apart. At 8 s an edge, the
        library's 72 input edges a corner need about 19 CPU minutes, 10

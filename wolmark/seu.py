@@ -743,7 +743,6 @@ def run(cell, header, netlist, folder, loads=None, bisection=True):
     rails = rail_bands(*read_transfer(folder / "transfer.txt"))
     bands = chain.bands(rails)
     outcomes = assess(chain, cases, values, bands)
-    strike_seconds = time.monotonic() - started
 
     groups = upset_groups(outcomes)
     steps = []
@@ -760,7 +759,7 @@ def run(cell, header, netlist, folder, loads=None, bisection=True):
 
     bisections = bisect(upsets, groups) if groups and bisection else {}
     return {"rails": rails, "outcomes": outcomes, "seconds": time.monotonic() - started,
-            "strike_seconds": strike_seconds, "retried": retried, "loads": chain.loads,
+            "retried": retried, "loads": chain.loads,
             "groups": groups, "bisections": bisections,
             "charges": node_charges(chain, groups, bisections) if bisection else None,
             "bisection_runs": len(steps)}

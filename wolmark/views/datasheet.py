@@ -96,8 +96,8 @@ def write_datasheet(cell, area, static, typical, strikes=None):
                 rows.append([f"``{when}``"] + [f"{found[name]['supply_a'][index] * 1e6:.3f}" for name in corners.POINTS])
             rows.append(["mean"] + [f"{sum(state['supply_a'][index] for state in by_point[name]) / len(states) * 1e6:.3f}"
                                     for name in corners.POINTS])
-            when = f"{after * 1e3:g} ms" if after >= 1e-3 else f"{after * 1e6:g} us"
-            lines += [f"{when} after the edge:", ""]
+            label = f"{after * 1e3:g} ms" if after >= 1e-3 else f"{after * 1e6:g} us"
+            lines += [f"{label} after the edge:", ""]
             lines += table(["State"] + [corners.POINTS[name].describe() for name in corners.POINTS], rows) + [""]
 
     # delays

@@ -59,7 +59,8 @@ runs the load study of the design review on the extracted HINV_1 at both CI
 corners, `make study-levels` the level study behind the level table, and
 `make study-strike-steps` the step-limit study of the strike benches (about
 an hour of CPU, one chain at a time), and `make study-max-load` the load search
-behind HNOR2_1's max_capacitance (about 8 minutes).
+behind HNOR2_1's max_capacitance (nine runs of the HNOR2_1 strike bench at
+slow_3p00V_125C, without bisection).
 
 `make views` copies the freshly built LEF, Liberty and Verilog over the
 committed files in `lef/`, `lib/` and `verilog/`, which sign-off holds equal to
@@ -176,8 +177,9 @@ number. The bisection assumes that the upset flips once in its interval, which
 is why it stops at the least upsetting charge of the four: on HNOR2_1 at
 slow_3p00V_125C 10 fC upsets PMID where 100 fC does not.
 
-The results of the `signoff run` behind the committed datasheets (the working
-tree of this change, before its commit), with each cell's bands (in V), its
+The results of the local `signoff run` behind the committed datasheets (the
+two-core CI run at b3c15f5 reproduced every datasheet figure within 1 %, in
+`make datasheet-check`), with each cell's bands (in V), its
 strikes (of them loaded in brackets), its least margins (in mV, the distance
 of the closest judged window inside its band, and for the flat pulse the third
 gate's outputs, which are not judged) and its least critical charge:
@@ -256,8 +258,8 @@ with the Liberty errs on the safe side.
 | cells/ | one schematic module per cell |
 | tech/ | lclayout technology file, post-pass, fallback generator |
 | lef/, lib/, verilog/ | committed generated views |
-| block/decode/ | decode block: netlist, reference, testbench, OpenROAD script, GDS merge |
-| benches/ | strike bench entry point, and in studies/ the study decks and scripts (load strike, output levels, strike step limits) |
+| block/decode/ | decode block: netlist, reference, testbench, OpenROAD scripts (place and route, routed loads), GDS merge |
+| benches/ | strike bench entry point, and in studies/ the study decks and scripts (load strike, output levels, strike step limits, max load) |
 | signoff/ | sign-off configuration, locked limits and pending list |
 | doc/ | template, placement, design review, datasheets |
 | tests/ | pytest; tests/cases/ our own inputs, tests/fixtures/ files from elsewhere, tests/faults/ planted-fault patches |
