@@ -113,13 +113,14 @@ build/char/static/%.json: build/extracted/%.spice build/extracted/HINV_1.spice c
 
 # Datasheets take the strike figures of the last signoff run, so they are written after it
 # and stay out of [[rebuilt]]. datasheet-check compares fresh ones with the committed copies.
+DATASHEET := $(PYTHON) -m wolmark.views.datasheet $(DATASHEET_CELLS) --lef build/lef --liberty $(TYPICAL_LIB) \
+	--signoff $(SIGNOFF_RUN)
+
 datasheets: $(STATIC) $(LIB)
-	$(PYTHON) -m wolmark.views.datasheet $(DATASHEET_CELLS) --lef build/lef --liberty $(TYPICAL_LIB) \
-		--signoff $(SIGNOFF_RUN) --out doc/datasheets
+	$(DATASHEET) --out doc/datasheets
 
 datasheet-check: $(STATIC) $(LIB)
-	$(PYTHON) -m wolmark.views.datasheet $(DATASHEET_CELLS) --lef build/lef --liberty $(TYPICAL_LIB) \
-		--signoff $(SIGNOFF_RUN) --out build/datasheets --against doc/datasheets
+	$(DATASHEET) --out build/datasheets --against doc/datasheets
 
 # copy freshly built views over the committed ones
 views: all

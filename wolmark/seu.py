@@ -781,20 +781,13 @@ def liberty_loads(path, cell):
     if not path.is_file():
         raise StrikeError(f"{path}: no Liberty")
     try:
-        group = liberty.read_liberty(path.read_text()).one("cell", cell.name)
+        found = liberty.pin_max_capacitances(liberty.read_liberty(path.read_text()).one("cell", cell.name))
     except (liberty.LibertyError, KeyError, ValueError) as error:
         raise StrikeError(f"{path}: unreadable Liberty for {cell.name} ({error})") from None
-    loads = {}
-    for pin in group.all("pin"):
-        name = pin.arguments[0]
-        if name in ("POUT", "NOUT"):
-            found = pin.attributes.get("max_capacitance")
-            if not isinstance(found, str) or not re.fullmatch(NUMBER, found):
-                raise StrikeError(f"{path}: {cell.name} pin {name} has no max_capacitance")
-            loads[name] = float(found) * 1e-12
-    if sorted(loads) != ["NOUT", "POUT"]:
-        raise StrikeError(f"{path}: {cell.name} has no POUT and NOUT pins")
-    return loads
+    for name in ("POUT", "NOUT"):
+        if name not in found:
+            raise StrikeError(f"{path}: {cell.name} pin {name} has no max_capacitance")
+    return {name: found[name] * 1e-12 for name in ("POUT", "NOUT")}
 
 
 # Report

@@ -12,7 +12,8 @@ from wolmark import corners, schematic, seu  # noqa: E402
 
 
 def upsets(result, loaded):
-    return {(outcome.case.bits, outcome.case.target, outcome.case.strike.label)
+    """(state, node, strike) of every double exponential that upsets, with or without the load."""
+    return {(outcome.case.bits, outcome.case.target, outcome.case.strike)
             for outcome in result["outcomes"]
             if outcome.case.strike.kind == "exp" and outcome.case.loaded == loaded and outcome.upset}
 
@@ -43,8 +44,7 @@ def main():
         rows.append({"load_ff": load, "unloaded_upsets": len(upsets(result, False)),
                      "loaded_upsets": len(upsets(result, True)),
                      "added": [seu.describe(chain, seu.Case(bits, target, strike, True))
-                               for bits, target, label in added
-                               for strike in seu.STRIKES if strike.label == label]})
+                               for bits, target, strike in added]})
         print(json.dumps(rows[-1]))
 
     # every load up to the answer must pass, not just the answer

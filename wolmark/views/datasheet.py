@@ -146,20 +146,11 @@ def charge_text(charge):
     return f"{charge * 1e15:.3g} fC" if charge < 1e-12 else f"{charge * 1e12:.3g} pC"
 
 
-def max_capacitance(group):
-    found = {}
-    for pin in group.all("pin"):
-        value = pin.attributes.get("max_capacitance")
-        if value is not None:
-            try:
-                found[pin.arguments[0]] = float(value)
-            except (TypeError, ValueError):
-                raise DatasheetError(f"{group.arguments[0]}: max_capacitance of {pin.arguments[0]} is garbled") from None
-    return found
-
-
 def load_lines(cell, group, strikes):
-    loads = max_capacitance(group)
+    try:
+        loads = liberty.pin_max_capacitances(group)
+    except liberty.LibertyError as error:
+        raise DatasheetError(str(error)) from None
     outputs = [pin for pin in cell.outputs if pin in loads]
     if not outputs:
         raise DatasheetError(f"{cell.name}: the typical Liberty gives no max_capacitance")

@@ -289,19 +289,25 @@ def read_liberty(text):
     return top
 
 
+def pin_max_capacitances(cell):
+    """max_capacitance in pF of every pin of a cell group that states one."""
+    found = {}
+    for pin in cell.all("pin"):
+        value = pin.attributes.get("max_capacitance")
+        if value is None:
+            continue
+        try:
+            found[pin.arguments[0]] = float(value)
+        except (TypeError, ValueError):
+            raise LibertyError(f"{cell.arguments[0]} pin {pin.arguments[0]} has no max_capacitance that "
+                               f"reads as a number ({value!r})") from None
+    return found
+
+
 def max_capacitances(top):
     """max_capacitance in pF of every output pin that states one, by (cell, pin)."""
-    found = {}
-    for cell in top.all("cell"):
-        for pin in cell.all("pin"):
-            value = pin.attributes.get("max_capacitance")
-            if value is None:
-                continue
-            try:
-                found[(cell.arguments[0], pin.arguments[0])] = float(value)
-            except (TypeError, ValueError):
-                raise LibertyError(f"{cell.arguments[0]} pin {pin.arguments[0]}: max_capacitance {value!r}") from None
-    return found
+    return {(cell.arguments[0], pin): value for cell in top.all("cell")
+            for pin, value in pin_max_capacitances(cell).items()}
 
 
 def table(group):
