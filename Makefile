@@ -29,7 +29,7 @@ BLOCK_MODELS := $(BLOCK_CELLS:%=verilog/%.v)
 BLOCK_LEF := build/lef/wolmark_site.lef $(CELLS:%=build/lef/%.lef)
 TRACKS := build/lef/wolmark_tracks.info
 
-.PHONY: all views config datasheets datasheet-check trial test pytest signoff decode-check block clean study-load-strike study-levels study-strike-steps study-max-load
+.PHONY: all views config datasheets datasheet-check trial test pytest signoff decode-check block clean study-load-strike study-levels study-strike-steps study-max-load qa-trial
 # keep extracted netlists and characterisation results, which make would take for intermediates
 .SECONDARY:
 all: $(GDS) $(CDL) $(LEF) $(LIB) $(VERILOG) $(STATIC) trial block
@@ -169,6 +169,12 @@ study-strike-steps: build/extracted/HINV_1.spice build/extracted/HNAND2_1.spice 
 	$(PYTHON) benches/studies/strike_steps.py HNAND2_1 --corner slow_3p00V_125C
 	$(PYTHON) benches/studies/strike_steps.py HNOR2_1 --corner slow_3p00V_125C
 	$(PYTHON) benches/studies/strike_steps.py HNOR2_1 --corner typ_3p30V_25C
+
+# hardening QA of the lclayout trial cells, beside the fallback's HTAP_1
+qa-trial: trial build/gds/HTAP_1.gds
+	@mkdir -p build/trial-qa
+	cp $(TRIAL:%=build/trial/%.gds) build/gds/HTAP_1.gds build/trial-qa/
+	$(PYTHON) -m wolmark.qa $(TRIAL) HTAP_1 --gds build/trial-qa
 
 # largest load on HNOR2_1's outputs under which the loaded strikes upset nothing new (its max_capacitance)
 study-max-load: build/extracted/HNOR2_1.spice

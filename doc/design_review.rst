@@ -74,8 +74,16 @@ marked "planned, not yet run" belongs to a later build stage.
        drain, set in the template module. The fault moves a side segment to
        0.24 um, where pSD.d (0.18 um) still holds.
      - Signoff drc and abutment, run in CI on HINV_1, HNAND2_1, HNOR2_1 and
-       HTAP_1. Fault guard_ring_pulled_in passing the kit's deck and failing the hardening
-       QA (planned, not yet run).
+       HTAP_1. Fault guard_ring_pulled_in
+       (``tests/faults/guard_ring_pulled_in.patch``) moves HINV_1's left
+       ptap segment to 0.24 um from the n-strip. The kit's deck passes the
+       patched cell (``signoff run --only drc`` on a scratch copy), and
+       signoff's faults check catches it through the spec row
+       hardening_qa_violations (65 ring_side_gap violations). In
+       ``tests/test_qa.py``, ``test_side_gap_limit`` fails a 0.295 um gap
+       along source and drain and passes 0.30 um, and
+       ``test_gate_end_gap_limit`` fails 0.495 um across gate ends and passes
+       0.50 um.
    * - 5
      - The 8.82 um row cannot hold the series stacks. Rails, rings,
        gate-contact rows and gaps leave 4.60 um of Activ height for both
@@ -447,6 +455,8 @@ review):
 - start-up into every legal state,
 - HMERGE_1 under strikes on its driver and on its inner nodes,
 - the smallest DC noise margin at ss, 0.40 V,
-- about 3 um between opposite-rail drains across abutted and flipped rows,
+- about 3 um between opposite-rail drains across abutted and flipped rows
+  (the hardening QA now measures 3.12 um in every cell, pair, flip and the
+  decode block),
 - the area of HINV_1, about 34 um2 against about 120 um2 for three INV_1 and
   a MAJ3_1 in the same template (both estimated at the 8.82 um row height).

@@ -32,18 +32,29 @@ def bench_record(corner, upset=False):
             "bisection_steps": 12, "lowest_charge_c": 1e-15, "nodes": nodes}
 
 
+QA_FIGURES = {"ring_width": 0.36, "ring_side_gap": 0.455, "ring_gate_end_gap": 0.5, "ring_to_ring": 1.4,
+              "sensitive_spacing": 3.12}
+
+
+def qa_record(spacing=3.12):
+    cells = {"HINV_1": {"alone": QA_FIGURES, "pairs": QA_FIGURES, "block": QA_FIGURES, "violations": 0},
+             "HTAP_1": {"alone": {"ring_width": 0.36}, "pairs": {"ring_width": 0.36}, "violations": 0}}
+    return {"violations": 0, "sensitive_spacing_um": spacing, "layouts": 9, "cells": cells}
+
+
 def signoff_folder(folder, upset=False):
-    """A signoff run folder with the spec rows and bench results of HINV_1."""
+    """A signoff run folder with the spec rows and bench results of HINV_1, and the QA's."""
     spec = folder / "spec"
     spec.mkdir(parents=True)
-    figures = {"recovery": int(upset), "propagation": 0, "strikes": 36}
+    figures = {"hinv_1_recovery": int(upset), "hinv_1_propagation": 0, "hinv_1_strikes": 36,
+               "hardening_qa_violations": 0, "hardening_qa_spacing": 3.12}
     with (spec / "values.csv").open("w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["row", "where", "value", "unit", "netlist"])
         for row, value in figures.items():
             for corner in corners.CORNERS:
-                writer.writerow([f"hinv_1_{row}", corner, float(value), "", "layout"])
-    items = [{"name": f"hinv_1_{row}", "status": "fail" if value and row == "recovery" else "pass"}
+                writer.writerow([row, corner, float(value), "", "layout"])
+    items = [{"name": row, "status": "fail" if value and row == "hinv_1_recovery" else "pass"}
              for row, value in figures.items()]
     if upset:
         items[0]["pending"] = "a listed miss"
@@ -52,6 +63,9 @@ def signoff_folder(folder, upset=False):
         bench = spec / "seu_hinv_1" / corner / "HINV_1"
         bench.mkdir(parents=True)
         (bench / "result.json").write_text(json.dumps(bench_record(corner, upset)))
+        qa = spec / "hardening_qa" / corner
+        qa.mkdir(parents=True)
+        (qa / "qa.json").write_text(json.dumps(qa_record()))
     return folder
 
 
@@ -59,7 +73,12 @@ def written(folder, upset=False):
     cell = schematic.load("HINV_1")
     strikes = datasheet.read_signoff(signoff_folder(folder, upset), [cell])
     typical = liberty.read_liberty(TYPICAL_LIB.read_text())
-    return datasheet.write_datasheet(cell, AREA, static_result(corners.POINTS), typical, strikes["HINV_1"])
+    return datasheet.write_datasheet(cell, AREA, static_result(corners.POINTS), typical, strikes["HINV_1"],
+                                     strikes["hardening_qa"])
+
+
+def hardening(folder):
+    return datasheet.read_signoff(signoff_folder(folder), [schematic.load("HINV_1")])["hardening_qa"]
 
 
 # Writing
@@ -89,9 +108,62 @@ def test_hardened_cell_without_strike_results_fails():
         datasheet.write_datasheet(schematic.load("HINV_1"), AREA, static_result(corners.POINTS), None)
 
 
-def test_tap_cell_needs_no_static_or_strike_figures():
-    text = datasheet.write_datasheet(schematic.load("HTAP_1"), {"width": 0.96, "height": 10.5}, None, None)
+def test_tap_cell_needs_no_static_or_strike_figures(tmp_path):
+    text = datasheet.write_datasheet(schematic.load("HTAP_1"), {"width": 0.96, "height": 10.5}, None, None,
+                                     hardening=hardening(tmp_path))
     assert "Upset hardness" not in text and "Static current" not in text and "Hardening QA" in text
+
+
+# Hardening QA
+def test_qa_section_gives_each_rule_alone_in_pairs_and_in_the_block(tmp_path):
+    text = written(tmp_path)
+    row = next(line for line in text.splitlines() if line.startswith("ring to device diffusion, along"))
+    assert re.search(r">= 0\.30\s+0\.455\s+0\.455\s+0\.455$", row)
+    assert "least sensitive spacing of 3.120 um (hardening_qa_violations pass, hardening_qa_spacing pass)" in \
+        " ".join(text.split())
+
+
+def test_tap_cell_without_drains_says_none(tmp_path):
+    text = datasheet.write_datasheet(schematic.load("HTAP_1"), {"width": 0.96, "height": 10.5}, None, None,
+                                     hardening=hardening(tmp_path))
+    row = next(line for line in text.splitlines() if line.startswith("p+ drain on the P rail"))
+    assert row.split()[-2:] == ["none", "none"]
+
+
+def test_cell_without_qa_figures_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="no hardening QA figures"):
+        datasheet.write_datasheet(schematic.load("HTAP_1"), {"width": 0.96, "height": 10.5}, None, None)
+    found = hardening(tmp_path)
+    del found["record"]["cells"]["HTAP_1"]
+    with pytest.raises(datasheet.DatasheetError, match="no hardening QA figures"):
+        datasheet.write_datasheet(schematic.load("HTAP_1"), {"width": 0.96, "height": 10.5}, None, None, hardening=found)
+
+
+def test_qa_result_missing_or_apart_from_its_row_fails(tmp_path):
+    cell = schematic.load("HINV_1")
+    folder = signoff_folder(tmp_path / "missing")
+    (folder / "spec" / "hardening_qa" / "slow_3p00V_125C" / "qa.json").unlink()
+    with pytest.raises(datasheet.DatasheetError, match="no hardening QA results"):
+        datasheet.read_signoff(folder, [cell])
+
+    folder = signoff_folder(tmp_path / "apart")
+    (folder / "spec" / "hardening_qa" / "typ_3p30V_25C" / "qa.json").write_text(json.dumps(qa_record(3.5)))
+    with pytest.raises(datasheet.DatasheetError, match="row hardening_qa_spacing holds 3.12"):
+        datasheet.read_signoff(folder, [cell])
+
+    folder = signoff_folder(tmp_path / "garbled")
+    (folder / "spec" / "hardening_qa" / "typ_3p30V_25C" / "qa.json").write_text("{violations")
+    with pytest.raises(datasheet.DatasheetError, match="unreadable hardening QA results"):
+        datasheet.read_signoff(folder, [cell])
+
+
+def test_qa_figures_that_differ_between_corners_fail(tmp_path):
+    folder = signoff_folder(tmp_path)
+    record = qa_record()
+    record["cells"]["HINV_1"]["violations"] = 1
+    (folder / "spec" / "hardening_qa" / "slow_3p00V_125C" / "qa.json").write_text(json.dumps(record))
+    with pytest.raises(datasheet.DatasheetError, match="different figures at different corners"):
+        datasheet.read_signoff(folder, [schematic.load("HINV_1")])
 
 
 def test_a_node_that_no_charge_upsets_gets_the_no_upset_line(tmp_path):

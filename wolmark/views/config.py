@@ -12,12 +12,19 @@ TAP = "HTAP_1"
 BLOCK = "build/block/decode"
 STRIKE_COMMAND = ("python3 benches/seu.py {cell} --header $SIGNOFF_HEADER --netlist $SIGNOFF_NETLIST --out $SIGNOFF_DIR "
                   "--corner $SIGNOFF_CORNER")
+QA_COMMAND = ("python3 -m wolmark.qa {cells} --gds build/gds --block build/block/decode.gds "
+              "--netlist $SIGNOFF_NETLIST --out $SIGNOFF_DIR")
+QA_NO_CORNERS = ("the hardening QA measures distances and rings in the GDS, on which no process, "
+                 "supply or temperature bears")
 # A fault's copy need not keep the build's timestamps, so its build remakes the patched
 # cell's GDS and CDL directly rather than through make.
 FAULTS = (
     {"name": "weak_feedback_deleted", "patch": "tests/faults/weak_feedback_deleted.patch",
      "build": "python3 tech/fallback.py HINV_1 --out build/gds && python3 -m wolmark.views.cdl HINV_1 --out build/cdl",
      "fails": "spec:hinv_1_recovery"},
+    {"name": "guard_ring_pulled_in", "patch": "tests/faults/guard_ring_pulled_in.patch",
+     "build": "python3 tech/fallback.py HINV_1 --out build/gds",
+     "fails": "spec:hardening_qa_violations"},
 )
 
 
@@ -82,6 +89,13 @@ def write_config(cells):
         if cell.pairs:
             lines += ["[[bench]]", f'name = "seu_{cell.name.lower()}"', f'cell = "{cell.name}"',
                       f'command = "{STRIKE_COMMAND.format(cell=cell.name)}"', ""]
+    # signoff takes a command bench's figures only from one that reads its cell's extracted
+    # netlist, so the QA checks its own reading of that cell's nets against it
+    lines += ["# The QA measures the GDS of every cell and of the routed block. Its cell's extracted netlist",
+              "# is a second opinion on which nets carry the sensitive drains.",
+              "[[bench]]", 'name = "hardening_qa"', f'cell = "{cells[0].name}"',
+              f'command = "{QA_COMMAND.format(cells=" ".join(cell.name for cell in cells))}"',
+              f'no_corners = "{QA_NO_CORNERS}"', ""]
     for fault in FAULTS:
         lines += ["[[fault]]"] + [f'{key} = "{value}"' for key, value in fault.items()] + [""]
     for committed, built in (("lef/*.lef", "build/lef/*.lef"), ("lef/*.info", "build/lef/*.info"),

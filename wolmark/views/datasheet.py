@@ -7,7 +7,7 @@ import re
 import sys
 from pathlib import Path
 
-from wolmark import corners, schematic, seu
+from wolmark import corners, schematic, seu, template
 from wolmark.views import liberty, verilog
 
 MODULE = "wolmark.views.datasheet"
@@ -40,11 +40,12 @@ def read_json(path, what):
         raise DatasheetError(f"{path}: unreadable {what} ({error})") from None
 
 
-def write_datasheet(cell, area, static, typical, strikes=None):
+def write_datasheet(cell, area, static, typical, strikes=None, hardening=None):
     """The datasheet of one cell as reStructuredText.
 
     strikes holds the spec rows of a signoff run and its strike bench results per corner;
-    a cell with input pairs needs them.
+    a cell with input pairs needs them. hardening holds the hardening QA's figures of the
+    same run, which every cell needs.
     """
     if cell.inputs:
         if not static or static.get("cell") != cell.name:
@@ -129,11 +130,63 @@ def write_datasheet(cell, area, static, typical, strikes=None):
         if not strikes:
             raise DatasheetError(f"{cell.name}: no strike results from a signoff run")
         lines += strike_lines(cell, strikes)
-    lines += ["Hardening QA", "------------", "",
-              "The layout checks of the hardening QA (ring width, closure and gaps, and the spacing "
-              "of sensitive drains, measured from the GDS) are not built yet, so this datasheet "
-              "gives none of their figures.", ""]
+    lines += qa_lines(cell, hardening)
     return "\n".join(lines).rstrip("\n") + "\n"
+
+
+# Hardening QA
+QA_BENCH = "hardening_qa"
+QA_ROWS = {"violations": "hardening_qa_violations", "sensitive_spacing_um": "hardening_qa_spacing"}
+QA_FIGURES = (
+    ("sensitive_spacing", "p+ drain on the P rail to n+ drain on the N rail", template.SENSITIVE_SPACING),
+    ("ring_width", "ring width", template.RING_WIDTH),
+    ("ring_gate_end_gap", "ring to device diffusion, across gate ends", template.RING_GATE_END_GAP),
+    ("ring_side_gap", "ring to device diffusion, along source and drain", template.RING_SIDE_GAP),
+    ("ring_to_ring", "ptap ring to ntap ring", template.RING_TO_RING),
+)
+
+
+def qa_lines(cell, hardening):
+    if not hardening or cell.name not in hardening["record"].get("cells", {}):
+        raise DatasheetError(f"{cell.name}: no hardening QA figures from a signoff run")
+    record, rows = hardening["record"], hardening["rows"]
+    entry = record["cells"][cell.name]
+    places = [("alone", "Alone"), ("pairs", "In pairs"), ("block", "In the decode block")]
+    places = [(key, label) for key, label in places if key in entry]
+
+    def figure(key, name):
+        value = entry[key].get(name)
+        return "none" if value is None else f"{value:.3f}"
+
+    table_rows = [[label, f">= {limit:.2f}"] + [figure(key, name) for key, _ in places]
+                  for name, label, limit in QA_FIGURES]
+    statuses = ", ".join(f"{row} {rows.get(row, {}).get('status') or 'not judged'}" for row in QA_ROWS.values())
+    return ["Hardening QA", "------------", "",
+            "The hardening QA (wolmark/qa.py) measures the GDS with klayout.db: the cell alone, beside "
+            "every cell of the library in every pair of flips with the flipped rows above and below, and "
+            "where the routed decode block places it. Each figure is the least found, in um, and "
+            "\"none\" means the cell has no such pair of shapes.", ""] + \
+        table(["Rule", "Limit"] + [label for _, label in places], table_rows) + \
+        ["", f"Violations that involve {cell.name}: {entry['violations']}. Over the whole library and block "
+         f"the run found {record['violations']} violations and a least sensitive spacing of "
+         f"{record['sensitive_spacing_um']:.3f} um ({statuses}).", ""]
+
+
+def read_qa(folder, rows):
+    """The hardening QA's figures of a signoff run, equal at every corner that ran it."""
+    found = {}
+    for name in corners.CORNERS:
+        path = Path(folder) / "spec" / QA_BENCH / name / "qa.json"
+        record = read_json(path, "hardening QA results")
+        for key, row in QA_ROWS.items():
+            value = rows.get(row, {}).get("values", {}).get(name)
+            if key not in record or value is None or abs(record[key] - value) > 1e-3 * max(1.0, abs(value)):
+                raise DatasheetError(f"{path}: {key} {record.get(key)}, but row {row} holds {value} at {name}")
+        found[name] = record
+    first, *others = found.values()
+    if any(other["cells"] != first["cells"] for other in others):
+        raise DatasheetError(f"{folder}: the hardening QA gave different figures at different corners")
+    return {"record": first, "rows": {row: rows.get(row, {}) for row in QA_ROWS.values()}}
 
 
 # Strikes
@@ -277,7 +330,7 @@ def strike_lines(cell, strikes):
 
 
 def read_signoff(folder, cells):
-    """Spec rows of a signoff run with their values per corner, and each cell's strike results."""
+    """Spec rows of a signoff run with their values per corner, each cell's strike results and the QA's figures."""
     folder = Path(folder)
     path = folder / "spec" / "values.csv"
     if not path.is_file():
@@ -315,6 +368,7 @@ def read_signoff(folder, cells):
                 raise DatasheetError(f"{path}: results for {record.get('cell')} at {record.get('corner')}")
             results[name] = record
         found[cell.name] = {"rows": rows, "results": results}
+    found[QA_BENCH] = read_qa(folder, rows)
     return found
 
 
@@ -389,7 +443,8 @@ def main(argv=None):
             if cell.inputs:
                 static = read_json(args.results / "static" / f"{cell.name}.json", "static-current results")
             written[cell.name] = write_datasheet(cell, lef_size(args.lef / f"{cell.name}.lef", cell.name), static,
-                                                 typical if cell.functions else None, strikes.get(cell.name))
+                                                 typical if cell.functions else None, strikes.get(cell.name),
+                                                 strikes[QA_BENCH])
     except Exception as error:
         print(f"{MODULE}: {error}", file=sys.stderr)
         return 1

@@ -39,8 +39,8 @@ every legal state, which the Verilog writer checks from every starting state
 and signoff's logic check simulates. The input and output
 levels of the reduced-swing pins are given in `doc/template.rst` (Levels), and
 each datasheet in `doc/datasheets/` gives a cell's ports, area, static current,
-typical delays and max_capacitance, and for a hardened gate its strike results
-and the critical charge of every node.
+typical delays and max_capacitance, the figures of the hardening QA, and for a
+hardened gate its strike results and the critical charge of every node.
 
 ## Set-up
 
@@ -218,6 +218,86 @@ and the bench names it; one that stops at 1 ps fails the bench. The second
 step is needed where both clamps of a floating stack conduct at once (10 pC on
 HNOR2_1's PMID with PA=1 PB=1 and 10 fF on the outputs, at slow_3p00V_125C).
 
+## Hardening QA
+
+The layout rules that the kit's DRC does not know are measured from the GDS by
+`wolmark/qa.py` (klayout.db). It never asks the generator what it meant to
+draw. For each cell it extracts connectivity from Activ, GatPoly, Cont,
+Metal1, Via1 and Metal2 with the labels on Metal1, and sorts the diffusion by
+implant and well:
+
+| diffusion | layers | what it is |
+|---|---|---|
+| ptap | Activ in pSD, outside NWell | ring on VSS round the n-network |
+| ntap | Activ outside pSD, in NWell | ring on VDD round the p-network |
+| p+ source and drain | Activ in pSD and NWell, less GatPoly | P network |
+| n+ source and drain | Activ outside pSD and NWell, less GatPoly | N network |
+
+A sensitive drain is a source or drain piece on a net other than VDD and VSS,
+so a p+ drain lies on POUT or a p-side internal node (PMID) and an n+ drain on
+NOUT or an n-side internal node (NMID). A net that reaches both is a
+violation, as is a net with two labels. An internal node without a label is
+named by where it lies, but a Metal1 pin without a label stops the check with
+an error, as do a missing or unreadable GDS.
+
+The rules and their limits are those of the template (`doc/template.rst`):
+
+| rule | what is measured |
+|---|---|
+| sensitive_spacing | least distance from any p+ drain to any n+ drain |
+| ring_open | every device lies in a hole of a closed ring of the other implant, and every ring has a hole |
+| ring_width | width of every ring segment |
+| ring_contact, ring_supply | every ring piece of a cell has a contact and lies on VSS (ptap) or VDD (ntap) |
+| ring_gate_end_gap | device Activ to a ring edge that faces it across the top or bottom, since every gate runs vertically (gate_orientation checks that) |
+| ring_side_gap | device Activ to a ring edge that faces it from the side |
+| ring_overlap | device Activ that touches a ring |
+| ring_to_ring | ptap ring to ntap ring |
+
+The check runs over each cell alone, over every ordered pair of cells side by
+side in each of the four flip pairs (R0 or MY for each), with the right-hand
+cell also placed in the flipped rows that share the VDD and the VSS rail, and
+over the routed decode block. With the four cells that is 69 layouts. Each
+violation is printed with its layout, the placed cell, the rule and the
+coordinates, then `violations = N` and `sensitive_spacing_um = X`.
+
+signoff runs it as the `[[bench]]` hardening_qa for the spec rows
+hardening_qa_violations and hardening_qa_spacing. signoff gives a command
+bench a cell and takes its figures only if the command reads that cell's
+extracted netlist, so the bench names HINV_1 and reads `$SIGNOFF_NETLIST` as a
+second opinion: the nets on which the kit's extraction finds pmos and nmos
+sources and drains must be the ones the QA found from the GDS. The bench is
+marked `no_corners`, and signoff still runs it at both corners, with equal
+figures. Each datasheet gives the least figure of every rule for its cell.
+
+In the signoff run behind the committed datasheets every cell and the block
+were clean, and the least figures were these (um):
+
+| cell | sensitive spacing | ring gap across gate ends | ring gap along source and drain |
+|---|---|---|---|
+| HINV_1 | 3.120 | 0.500 | 0.455 |
+| HNAND2_1 | 3.120 | 0.500 | 0.305 |
+| HNOR2_1 | 3.120 | 0.500 | 0.305 |
+| decode block | 3.120 | 0.500 | 0.305 |
+
+Rings are 0.36 um wide and 1.40 um apart everywhere. In every cell the
+spacing is the 3.12 um between the p-strip's bottom edge (6.81 um) and the
+n-strip's top edge (3.69 um), where the POUT and NOUT drains sit one above the
+other. In the same run the check took 0.3 s for the four cells, 0.5 to 0.9 s
+for the 64 pair layouts and 0.7 s for the block at each corner (the times in
+`qa.json` in the bench's folder).
+
+`make qa-trial` runs the same check on the lclayout trial cells of
+`build/trial` with the fallback's HTAP_1. All three were clean, with a least
+spacing of 3.12 um in HINV_1 and 4.12 um in HNAND2_1 and HNOR2_1 (on this
+machine at the commit that added the check), so the QA is not what keeps
+them from the library.
+
+The planted fault guard_ring_pulled_in (`tests/faults/guard_ring_pulled_in.patch`)
+moves the left side segment of HINV_1's ptap ring to 0.24 um from the
+n-strip. The kit's DRC passes the patched cell (`signoff run --only drc` on a
+scratch copy), and the QA counts 65 violations, every one of them that gap
+(0.240 um against 0.30 um) in HINV_1 alone, in its pairs and flips.
+
 ## Sign-off
 
 Sign-off is the `signoff` command installed on the machine; the project needs
@@ -254,7 +334,7 @@ with the Liberty errs on the safe side.
 
 | path | holds |
 |---|---|
-| wolmark/ | template, corners, schematic loader, characteriser, strike bench, view writers |
+| wolmark/ | template, corners, schematic loader, characteriser, strike bench, hardening QA, view writers |
 | cells/ | one schematic module per cell |
 | tech/ | lclayout technology file, post-pass, fallback generator |
 | lef/, lib/, verilog/ | committed generated views |
