@@ -282,14 +282,15 @@ Budget
    * - ``signoff run`` with four cells, their Liberty, the decode block
        and the strike benches
      - 15 min with the rest
-     - 157 s wall on 2 cores, the ``signoff run:`` line of the two-core
-       ``.ci/run`` below at b3c15f5. Its spec check, which runs the six
-       strike benches (504 strikes and 13 bisection runs), took 145 s of
-       that beside the other checks, and its faults check 10 s
+     - 171 s wall on 2 cores, the ``signoff run:`` line of the two-core
+       ``.ci/run`` below at 2508305. Its spec check, which runs the six
+       strike benches (504 strikes and 13 bisection runs) and the hardening
+       QA at both corners, took 155 s of that beside the other checks, and
+       its faults check 15 s for two faults
    * - ``.ci/run`` on a clean clone, characterisation, reference tests, the
        decode block and the strike benches included
      - 51 min in all
-     - 349 s wall on 2 cores (``taskset -c 0,1``) at b3c15f5, the wall
+     - 380 s wall on 2 cores (``taskset -c 0,1``) at 2508305, the wall
        time that ``.ci/run`` prints, with the datasheet check after
        ``signoff run``
    * - Strike benches, HINV_1, HNAND2_1 and HNOR2_1, both corners
@@ -304,6 +305,11 @@ Budget
        not drawn yet. Their chains hold 64 devices against 36, and if every
        strike took twice as long the 2,100 would take about 24 CPU minutes,
        12 minutes on 2 cores.
+   * - Hardening QA, four cells alone, 64 pair layouts and the decode block
+     - part of the signoff run
+     - 0.4 s for the cells, 0.4 s for the pairs and 0.6 to 0.9 s for the
+       block at each corner, from ``qa.json`` of the bench in the two-core
+       ``.ci/run`` at 2508305
    * - Characterisation, 5 x 5 grid, two corners
      - 35 CPU minutes for the library
      - HINV_1 12.1 CPU seconds (5.9 s typical, 6.2 s slow), HNAND2_1 62.2 s

@@ -256,7 +256,11 @@ The rules and their limits are those of the template (`doc/template.rst`):
 The check runs over each cell alone, over every ordered pair of cells side by
 side in each of the four flip pairs (R0 or MY for each), with the right-hand
 cell also placed in the flipped rows that share the VDD and the VSS rail, and
-over the routed decode block. With the four cells that is 69 layouts. Each
+over the routed decode block. With the four cells that is 69 layouts. The
+flipped rows are placed at the same x as the cell below them and not at every
+offset. They face the row across a shared rail with the network of that
+rail's type (P beside P across VDD, N beside N across VSS), so an offset
+cannot bring a P drain within 2 um of an N drain. Each
 violation is printed with its layout, the placed cell, the rule and the
 coordinates, then `violations = N` and `sensitive_spacing_um = X`.
 
@@ -295,8 +299,9 @@ them from the library.
 The planted fault guard_ring_pulled_in (`tests/faults/guard_ring_pulled_in.patch`)
 moves the left side segment of HINV_1's ptap ring to 0.24 um from the
 n-strip. The kit's DRC passes the patched cell (`signoff run --only drc` on a
-scratch copy), and the QA counts 65 violations, every one of them that gap
-(0.240 um against 0.30 um) in HINV_1 alone, in its pairs and flips.
+scratch copy at 2508305), and the QA counts 65 violations in signoff's faults
+check, every one of them that gap (0.240 um against 0.30 um) in HINV_1 alone,
+in its pairs and flips.
 
 ## Sign-off
 
