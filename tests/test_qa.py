@@ -147,6 +147,18 @@ def test_least_of_results_and_cells(values):
     assert result.spacing == 2.2
 
 
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_owner_is_the_nearest_placement(order):
+    unit = qa.Unit("CELL", box(0, 0, 3.84, 10.5), regions={}, drains=[])
+    placements = [qa.Placement(unit, kdb.Trans(0, 0)), qa.Placement(unit, kdb.Trans(qa.dbu(20.0), 0))]
+    placements = [placements[index] for index in order]
+    # inside the second, then outside both and nearer the second
+    assert qa.owner(placements, box(21.0, 1.0, 22.0, 2.0)).place == "CELL at (20.000, 0.000) R0"
+    assert qa.owner(placements, box(15.0, 1.0, 16.0, 2.0)).place == "CELL at (20.000, 0.000) R0"
+    assert [placement.place for placement in qa.overlapping(placements, box(3.0, 1.0, 21.0, 2.0))] == \
+        [placements[0].place, placements[1].place]
+
+
 def test_no_drains_is_an_error():
     found = qa.Run(results=[qa.Result("empty")])
     with pytest.raises(qa.QAError, match="no spacing"):
