@@ -296,6 +296,15 @@ def check(placements, layout_name):
     def report(placement, rule, text, place=None):
         result.violations.append(Violation(layout_name, place or placement.place, rule, text))
 
+    def measure(pair, rule, placement, holders, what):
+        # every cell the pair passes through keeps the figure; the violation goes to one
+        distance = pair.distance()
+        for each in holders:
+            result.keep(each.unit.name, rule, um(distance))
+        if distance < dbu(RULES[rule]):
+            report(placement, rule, f"{what} {um(distance):.3f} um at {box_text(edge_box(pair))}, "
+                   f"under {RULES[rule]:.2f} um")
+
     # findings of each cell's own nets
     for placement in placements:
         for rule, box, text in placement.unit.findings:
@@ -321,12 +330,8 @@ def check(placements, layout_name):
     # width
     for ring_name, ring in rings.items():
         for pair in ring.width_check(dbu(SEARCH), False, kdb.Metrics.Projection).each():
-            placement = owner(placements, edge_box(pair))
-            for each in overlapping(placements, edge_box(pair)):
-                result.keep(each.unit.name, "ring_width", um(pair.distance()))
-            if pair.distance() < dbu(RULES["ring_width"]):
-                report(placement, "ring_width", f"{ring_name} ring {um(pair.distance()):.3f} um wide at "
-                       f"{box_text(edge_box(pair))}, under {RULES['ring_width']:.2f} um")
+            measure(pair, "ring_width", owner(placements, edge_box(pair)), overlapping(placements, edge_box(pair)),
+                    f"{ring_name} ring width")
 
     # gaps to device diffusion: across gate ends to the top and bottom segments, along
     # source and drain to the side segments
@@ -342,22 +347,15 @@ def check(placements, layout_name):
     for pair in everything.separation_check(all_rings, dbu(SEARCH), False, kdb.Metrics.Projection).each():
         rule = "ring_gate_end_gap" if pair.first.dy() == 0 else "ring_side_gap"
         placement = owner(placements, pair.first.bbox())
-        result.keep(placement.unit.name, rule, um(pair.distance()))
-        if pair.distance() < dbu(RULES[rule]):
-            report(placement, rule, f"{um(pair.distance()):.3f} um from device diffusion to a ring at "
-                   f"{box_text(edge_box(pair))}, under {RULES[rule]:.2f} um")
+        measure(pair, rule, placement, [placement], "device diffusion to ring")
 
     # n-ring to p-ring
     if not (rings["ptap"] & rings["ntap"]).is_empty():
         box = (rings["ptap"] & rings["ntap"]).bbox()
         report(owner(placements, box), "ring_to_ring", f"ptap and ntap rings overlap at {box_text(box)}")
     for pair in rings["ptap"].separation_check(rings["ntap"], dbu(SEARCH)).each():
-        placement = owner(placements, edge_box(pair))
-        for each in overlapping(placements, edge_box(pair)):
-            result.keep(each.unit.name, "ring_to_ring", um(pair.distance()))
-        if pair.distance() < dbu(RULES["ring_to_ring"]):
-            report(placement, "ring_to_ring", f"ptap to ntap ring {um(pair.distance()):.3f} um at "
-                   f"{box_text(edge_box(pair))}, under {RULES['ring_to_ring']:.2f} um")
+        measure(pair, "ring_to_ring", owner(placements, edge_box(pair)), overlapping(placements, edge_box(pair)),
+                "ptap to ntap ring")
 
     # sensitive drains of opposite rails
     drains = {"P": [], "N": []}
