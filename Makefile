@@ -141,6 +141,7 @@ signoff:
 # rails of the decode netlist, then its testbench on legal, split and struck vectors
 decode-check: | $(REQUIREMENTS)
 	$(PYTHON) -m wolmark.block check block/decode/decode.v --top decode --models $(BLOCK_MODELS)
+	$(PYTHON) -m wolmark.block depths block/decode/decode.v --top decode --models $(BLOCK_MODELS)
 	$(PYTHON) -m wolmark.block simulate block/decode/decode.v --top decode --models $(BLOCK_MODELS) \
 		--bench block/decode/decode_tb.v block/decode/decode_ref.v --out build/block/sim
 

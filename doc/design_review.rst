@@ -390,7 +390,8 @@ failing case are the review's, at tt.
      - ``make decode-check`` in CI, and ``tests/test_decode_block.py``,
        where both fail on the planted crossed pair at an output gate. A
        crossed pair one gate before the outputs is caught by the rail check
-       only, a listed miss of the testbench (README).
+       and by the directed SEL[2] split case, which checks the pairs between
+       the gates. The testbench misses it, a listed miss (README).
    * - 14
      - Strike bands taken from the Liberty level table fail healthy cells.
        The table holds the swing for slews, one for both corners. At ss the

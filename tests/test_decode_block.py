@@ -25,10 +25,15 @@ def patched(tmp_path, fault):
     return tmp_path / "block" / "decode" / "decode.v"
 
 
-def simulate(netlist, folder):
-    """Run the decode testbench on a netlist; (passed, printed lines)."""
+def simulate(netlist, folder, bench=DECODE / "decode_tb.v", defines=()):
+    """Run a decode testbench on a netlist; (passed, printed lines)."""
     found = block.read(netlist, MODELS, "decode")
-    return block.simulate(found, netlist, MODELS, [DECODE / "decode_tb.v", DECODE / "decode_ref.v"], folder)
+    return block.simulate(found, netlist, MODELS, [bench, DECODE / "decode_ref.v"], folder, defines)
+
+
+def split_case(netlist, folder, pair, sense):
+    """The directed split testbench for one input pair (EN, FAULT, SEL[0..2]) and one sense."""
+    return simulate(netlist, folder, CASES / "decode_split_tb.v", (f"PAIR={pair}", f"SENSE={sense}"))
 
 
 def check(netlist, top="decode", models=MODELS):
@@ -46,6 +51,40 @@ def test_decode_matches_reference(tmp_path):
 def test_decode_rails(capsys):
     assert check(DECODE / "decode.v") == 0
     assert "0 violations in 19 instances" in capsys.readouterr().out
+
+
+def readme_depths():
+    """The depth table of the README's Decode block section, as {pair: (fewest, most)}."""
+    section = (ROOT / "README.md").read_text().split("\n## Decode block\n")[1].split("\n## ")[0]
+    lines = section.splitlines()
+    start = next((index for index, line in enumerate(lines) if line.startswith("| input pair |")), None)
+    assert start is not None, "no depth table in the Decode block section"
+    rows = [lines[start]]
+    for line in lines[start + 2:]:
+        if not line.startswith("| "):
+            break
+        rows.append(line)
+    found = {}
+    for row in rows[1:]:
+        cells = [cell.strip().strip("`") for cell in row.strip("|").split("|")]
+        found[cells[0]] = (int(cells[1]), int(cells[2]))
+    return found
+
+
+def test_decode_depths_match_the_readme_and_a_hand_count():
+    depths = block.read(DECODE / "decode.v", MODELS, "decode").depths()
+    # counted by hand along u_en_b, u_go, u_low_b*, u_on* and the select gates
+    assert depths == {"EN": (4, 4), "FAULT": (3, 3), "SEL[0]": (2, 3), "SEL[1]": (2, 3), "SEL[2]": (2, 3)}
+    assert readme_depths() == depths
+    assert min(fewest for fewest, _ in depths.values()) >= 2
+
+
+@pytest.mark.parametrize("sense", [0, 1], ids=["P_high", "N_high"])
+@pytest.mark.parametrize("pair", [0, 1, 2, 3, 4], ids=["EN", "FAULT", "SEL0", "SEL1", "SEL2"])
+def test_split_is_held_by_the_second_gate(tmp_path, pair, sense):
+    passed, lines = split_case(DECODE / "decode.v", tmp_path, pair, sense)
+    assert passed, "\n".join(lines[:20])
+    assert f"decode_split: {48 if pair < 2 else 24} checks, 0 misses" in lines
 
 
 # planted bugs
@@ -72,11 +111,53 @@ def test_inner_crossed_pair_fails_rail_check(tmp_path, capsys):
     assert "u_sel_b2.POUT (P) drives u_high_b0.NA (N)" in capsys.readouterr().out
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: a split held one gate before the outputs never reaches them, "
-                                       "so the testbench cannot see a crossed pair there; the rail check does")
+@pytest.mark.xfail(strict=True, reason="listed miss: the crossing only moves the hold of a SEL[2] split from "
+                                       "u_high_b0 to u_on0 and u_on1, so no output moves; the rail check sees it")
 def test_inner_crossed_pair_fails_testbench(tmp_path):
     passed, _ = simulate(patched(tmp_path, "decode_crossed_pair_inner"), tmp_path)
     assert not passed
+
+
+def test_inner_crossed_pair_fails_split_case(tmp_path):
+    netlist = patched(tmp_path, "decode_crossed_pair_inner")
+    passed, lines = split_case(netlist, tmp_path / "sim", 4, 1)
+    assert not passed
+    # u_high_b0 splits when SEL[1] is low, which is where its other input does not control it
+    misses = [line for line in lines if line.startswith("MISS split N high")]
+    assert [line.split(" SEL ")[1][:3] for line in misses] == ["000", "001", "100", "101"]
+    assert split_case(netlist, tmp_path / "sense0", 4, 0)[0]
+
+
+# depth count on small cases
+
+@pytest.mark.parametrize("netlist, top, depth", [
+    ("rails.v", "chain_ok", (2, 2)),
+    ("rails.v", "crossed_output", (1, 1)),
+    ("depths.v", "short_first", (1, 2)),
+    ("depths.v", "short_last", (1, 2)),
+    ("depths.v", "short_p", (1, 2)),
+    ("depths.v", "short_n", (1, 2)),
+])
+def test_depth_cases(netlist, top, depth):
+    assert block.read(CASES / netlist, MODELS, top).depths() == {"A": depth}
+
+
+@pytest.mark.parametrize("top, message", [
+    ("loop", "u1 lies on a loop"),
+    ("dead_end", "input C_P reaches no output"),
+])
+def test_depth_count_refuses(top, message, capsys):
+    with pytest.raises(block.NetlistError, match=message):
+        block.read(CASES / "depths.v", MODELS, top).depths()
+    assert block.main(["depths", str(CASES / "depths.v"), "--top", top, "--models", *map(str, MODELS)]) == 2
+
+
+def test_depth_command_prints_the_table(capsys):
+    assert block.main(["depths", str(DECODE / "decode.v"), "--top", "decode", "--models", *map(str, MODELS)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0].split() == ["input", "pair", "fewest", "most"]
+    assert lines[1].split() == ["EN", "4", "4"]
+    assert len(lines) == 6
 
 
 # rail check on small cases

@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from wolmark import corners, schematic, seu
+from wolmark.views import verilog
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -511,3 +512,45 @@ def test_a_case_that_stops_is_run_again_at_each_shorter_limit(tmp_path, monkeypa
     logs["strikes_retry2"] = stuck
     with pytest.raises(seu.StrikeError, match="case 1 .* at a 0.001 ns step limit too"):
         seu.finish(chain, [], [], cases, tmp_path, "strikes", 3.3)
+
+
+# A split pair through two gates, in ngspice and in the Verilog models
+
+def settle(cell, inputs, present):
+    operands = set(cell.inputs) | set(cell.outputs)
+    for _ in range(len(present) + 2):
+        following = verilog.step(cell, operands, inputs, present, {})
+        if following == present:
+            return present
+        present = following
+    raise AssertionError(f"the held model of {cell.name} does not settle at {inputs}")
+
+
+def test_split_through_two_gates_against_the_held_models(tmp_path):
+    # the deck is written by hand, apart from the models; nodes are read at VDD/2
+    for name in ("HINV_1", "HNAND2_1", "HNOR2_1"):
+        shutil.copy(built(EXTRACTED / f"{name}.spice"), tmp_path)
+    header(tmp_path, "typ_3p30V_25C")
+    log = simulate(tmp_path, (CASES / "split_chain.sp").read_text())
+
+    first, second = schematic.load("HNAND2_1"), schematic.load("HNOR2_1")
+    phases = [("legal_0", 0, 0), ("n_high_from_0", 0, 1), ("legal_1", 1, 1), ("n_high_from_1", 0, 1),
+              (None, 0, 0), ("p_high_from_0", 1, 0), (None, 1, 1), ("p_high_from_1", 1, 0)]
+    first_out = second_out = {"POUT": 0, "NOUT": 0}
+    for name, pa, na in phases:
+        first_out = settle(first, {"PA": pa, "NA": na, "PB": 1, "NB": 1}, first_out)
+        second_out = settle(second, {"PA": first_out["POUT"], "NA": first_out["NOUT"], "PB": 0, "NB": 0}, second_out)
+        if name is None:
+            continue
+        model = {"p1": first_out["POUT"], "n1": first_out["NOUT"], "p2": second_out["POUT"], "n2": second_out["NOUT"]}
+        volts = {node: printed(log, f"{node}_{name}") for node in model}
+        print(name, " ".join(f"{node} {value:.3f} V" for node, value in volts.items()))
+        assert {node: int(value > 1.65) for node, value in volts.items()} == model, name
+
+        # PIN low and NIN high leave the first gate split the other way, and the second
+        # gate keeps A's last legal value, which ends each phase name
+        if name.startswith("n_high"):
+            assert (model["p1"], model["n1"]) == (1, 0)
+        else:
+            assert model["p1"] == model["n1"]
+        assert model["p2"] == model["n2"] == int(name[-1])

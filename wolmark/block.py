@@ -134,6 +134,45 @@ class Block:
                     found.append(f"ports {name}/{partner} are fed by {pair[0]} and {pair[1]}")
         return found
 
+    def depths(self):
+        """Fewest and most gates from each input pair to a block output, as {pair: (fewest, most)}."""
+        reach = {}
+
+        def through(bit):
+            found = [(0, 0)] if any(pin.instance is None for pin in self.loads.get(bit, [])) else []
+            for pin in self.loads.get(bit, []):
+                if pin.instance is not None and gate(pin.instance) is not None:
+                    fewest, most = gate(pin.instance)
+                    found.append((fewest + 1, most + 1))
+            if not found:
+                return None
+            return min(fewest for fewest, _ in found), max(most for _, most in found)
+
+        def gate(instance):
+            if instance in reach:
+                if reach[instance] == "open":
+                    raise NetlistError(f"{instance} lies on a loop, so its depth is unbounded")
+                return reach[instance]
+            reach[instance] = "open"
+            cell, connections = self.instances[instance]
+            found = [through(connections[pin][0]) for pin in cell.outputs if pin in connections]
+            found = [depth for depth in found if depth is not None]
+            reach[instance] = (min(depth[0] for depth in found), max(depth[1] for depth in found)) if found else None
+            return reach[instance]
+
+        pairs = {}
+        for bit, pin in self.drivers.items():
+            if pin.instance is not None:
+                continue
+            depth = through(bit)
+            pair = pair_name(pin.name)
+            if depth is None:
+                raise NetlistError(f"input {pin.name} reaches no output")
+            if pair in pairs:
+                depth = (min(depth[0], pairs[pair][0]), max(depth[1], pairs[pair][1]))
+            pairs[pair] = depth
+        return pairs
+
     def strike_sites(self):
         """Each instance with both rail outputs, and the block output index that it drives, if any."""
         sites = []
@@ -151,6 +190,15 @@ def port_rail(name):
     for suffix, rail in PORT_RAILS.items():
         if name.endswith(suffix):
             return rail
+    raise NetlistError(f"port {name} does not end in _P or _N, so its rail is unknown")
+
+
+def pair_name(name):
+    """The signal that a rail port belongs to (SEL_P[2] and SEL_N[2] are SEL[2])."""
+    base, bracket, index = name.partition("[")
+    for suffix in PORT_RAILS:
+        if base.endswith(suffix):
+            return base[: -len(suffix)] + bracket + index
     raise NetlistError(f"port {name} does not end in _P or _N, so its rail is unknown")
 
 
@@ -224,7 +272,7 @@ def strike_include(block, source):
     return "\n".join(lines) + "\n"
 
 
-def simulate(block, netlist, models, bench, folder):
+def simulate(block, netlist, models, bench, folder, defines=()):
     """Compile and run a testbench on the netlist with the strike tasks; (passed, printed lines)."""
     for tool in ("iverilog", "vvp"):
         if not shutil.which(tool):
@@ -232,7 +280,9 @@ def simulate(block, netlist, models, bench, folder):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{block.top}_strikes.vh").write_text(strike_include(block, netlist))
     program = folder / f"{block.top}_tb"
-    compiled = subprocess.run(["iverilog", "-g2012", "-I", str(folder), "-o", str(program),
+    folders = dict.fromkeys([folder, *(Path(path).parent for path in bench)])
+    compiled = subprocess.run(["iverilog", "-g2012", *(f"-I{path}" for path in folders),
+                               *(f"-D{define}" for define in defines), "-o", str(program),
                                *map(str, bench), str(netlist), *map(str, models)], capture_output=True, text=True)
     if compiled.returncode != 0:
         raise NetlistError(f"iverilog: {compiled.stderr.strip()}")
@@ -293,7 +343,7 @@ def read_loads(path, limits):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=f"python3 -m {MODULE}")
-    parser.add_argument("command", choices=("check", "simulate"))
+    parser.add_argument("command", choices=("check", "simulate", "depths"))
     parser.add_argument("netlist", type=Path)
     parser.add_argument("--top", required=True)
     parser.add_argument("--models", nargs="+", type=Path, required=True, help="the cells' Verilog models")
@@ -309,6 +359,12 @@ def main(argv=None):
             passed, lines = simulate(block, args.netlist, args.models, args.bench, args.out)
             print("\n".join(lines))
             return 0 if passed else 1
+        if args.command == "depths":
+            depths = block.depths()
+            print(f"{'input pair':12} {'fewest':>6} {'most':>6}")
+            for pair, (fewest, most) in depths.items():
+                print(f"{pair:12} {fewest:6d} {most:6d}")
+            return 0
         found = block.violations()
     except (NetlistError, OSError, ValueError, KeyError, subprocess.TimeoutExpired) as error:
         print(f"{MODULE}: {error}", file=sys.stderr)

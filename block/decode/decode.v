@@ -1,7 +1,9 @@
 // Enable decode with fault shutdown: ON[i] = EN & !FAULT & (SEL == i), on dual-rail pairs.
 // Every signal X is the pair X_P (PIN-type, driven by POUTs) and X_N (NIN-type, driven by NOUTs).
-// Each output is two gates from every input, so a split on one input pair is held before it
-// reaches ON.
+// Each output is at least two gates from every input (EN four, FAULT three, a SEL bit two or three).
+// A split with P high and N low turns off both strong networks of the first gate it reaches, which
+// holds. One with P low and N high turns both on, so with the other inputs non-controlling that gate
+// gives POUT high and NOUT low, and the second gate holds it.
 module decode (
   EN_P, EN_N, FAULT_P, FAULT_N, SEL_P, SEL_N, ON_P, ON_N
 );

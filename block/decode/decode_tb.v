@@ -1,39 +1,11 @@
 // Testbench of the decode netlist on the cells' Verilog models against decode_ref
 `timescale 1ns/1ps
 module decode_tb;
-  reg en, fault;
-  reg [2:0] sel;
-  reg en_p, en_n, fault_p, fault_n;
-  reg [2:0] sel_p, sel_n;
-  wire [7:0] on_p, on_n, on_ref;
   reg [7:0] expect_p, expect_n;
   integer vector, pair, sense, site, checks, misses;
 
-  decode dut (.EN_P(en_p), .EN_N(en_n), .FAULT_P(fault_p), .FAULT_N(fault_n),
-              .SEL_P(sel_p), .SEL_N(sel_n), .ON_P(on_p), .ON_N(on_n));
-  decode_ref reference (.EN(en), .FAULT(fault), .SEL(sel), .ON(on_ref));
-
+  `include "decode_bench.vh"
   `include "decode_strikes.vh"
-
-  task drive_legal;
-    begin
-      {en_p, en_n} = {en, en};
-      {fault_p, fault_n} = {fault, fault};
-      sel_p = sel;
-      sel_n = sel;
-    end
-  endtask
-
-  // one input pair made to disagree: sense 0 leaves P high and N low, as a strike does
-  task split(input integer pair, input integer sense);
-    begin
-      case (pair)
-        0: {en_p, en_n} = sense ? 2'b01 : 2'b10;
-        1: {fault_p, fault_n} = sense ? 2'b01 : 2'b10;
-        default: {sel_p[pair - 2], sel_n[pair - 2]} = sense ? 2'b01 : 2'b10;
-      endcase
-    end
-  endtask
 
   task check(input [8*24:1] what);
     begin
@@ -57,7 +29,7 @@ module decode_tb;
       expect_n = on_ref;
       check("legal");
 
-      // a split input is held within two gates, so every output keeps both rails
+      // a split input is held by the first or the second gate it reaches, so every output keeps both rails
       for (pair = 0; pair < 5; pair = pair + 1)
         for (sense = 0; sense < 2; sense = sense + 1) begin
           split(pair, sense);

@@ -82,8 +82,32 @@ technology file.
 
 `block/decode/decode.v` is the first decode block of the sequencer's enable
 path: ON[i] = EN & !FAULT & (SEL == i), on dual-rail pairs, in 19 gates
-(4 HINV_1, 6 HNAND2_1 and 9 HNOR2_1). Every output is two gates from every
-input. `make block` places and routes it with OpenROAD
+(4 HINV_1, 6 HNAND2_1 and 9 HNOR2_1). Every output is at least two gates from
+every input, which is what a split input pair needs to be held before it
+reaches ON. In every cell PIN-type inputs drive the strong p-devices that pull
+POUT up and NIN-type inputs the strong n-devices that pull NOUT down. A split
+with PIN high and NIN low turns both off, so the first gate it reaches holds
+its outputs on its weak devices. A split with PIN low and NIN high turns both
+on, so when the gate's other inputs are non-controlling it leaves that gate as
+a split of the other sense (POUT high, NOUT low), and the second gate holds it.
+
+| input pair | fewest gates | most gates |
+|---|---|---|
+| EN | 4 | 4 |
+| FAULT | 3 | 3 |
+| SEL[0] | 2 | 3 |
+| SEL[1] | 2 | 3 |
+| SEL[2] | 2 | 3 |
+
+The depths are counted from the netlist as yosys reads it by
+`python3 -m wolmark.block depths`, which follows every path from each input
+port through the gates to the output ports, and `make decode-check` prints
+them. EN passes u_en_b, u_go, u_low_b0 or u_low_b1 and an output gate, and
+FAULT starts at u_go. Each SEL bit reaches a NAND directly (u_high_b*,
+u_low_b1) and through its inverter. `tests/test_decode_block.py` compares the
+table with the command.
+
+`make block` places and routes it with OpenROAD
 (`block/decode/decode.tcl`), fills the rows with HTAP_1 and merges our cell
 GDS into `build/block/decode.gds` (`block/decode/merge.py`), which signoff's
 routed check judges. `doc/placement.rst` gives the floorplan rules, the tracks
@@ -105,6 +129,30 @@ or a struck gate must leave every output as it was, except a struck output
 gate, which shows its POUT high and its NOUT low. `tests/test_decode_block.py`
 plants a crossed pair and a swapped select bit (`tests/faults/`) in copies of
 the netlist and expects both checks to fail on them.
+
+The 32 legal vectors include, for each input pair, those in which the other
+inputs are non-controlling (FAULT low for EN, EN high for FAULT, EN high and
+FAULT low for a SEL bit), so the testbench already splits each pair in both
+senses there. It compares only the outputs, though, and so cannot tell where
+a split was held. `tests/cases/decode_split_tb.v` runs just those vectors for
+one pair and one sense, and `tests/test_decode_block.py` runs it as ten
+cases. Besides the outputs it checks which pairs between the gates are split.
+After a split with PIN high and NIN low none may be. After one with PIN low
+and NIN high exactly the outputs of the first gates whose other inputs are
+non-controlling must be, each with POUT high and NOUT low:
+
+| split input | pairs split after PIN low and NIN high |
+|---|---|
+| EN | en_b |
+| FAULT | go |
+| SEL[0] | sel_b[0] and low_b[1] |
+| SEL[1] | sel_b[1], and high_b[1] with SEL[2] low or high_b[3] with SEL[2] high |
+| SEL[2] | sel_b[2], and high_b[2] with SEL[1] low or high_b[3] with SEL[1] high |
+
+These cases run on the cells' Verilog models.
+`tests/cases/split_chain.sp` repeats the two-gate case in ngspice on the
+extracted HNAND2_1 and HNOR2_1 at typ_3p30V_25C, and `tests/test_seu.py`
+holds its readings to what the models give.
 
 ## Strike benches
 
@@ -327,7 +375,7 @@ cases are marked as expected failures, and a signoff row keeps its row in
 | `tests/test_static_current.py`, Liberty leakage against the driven cell, typ_3p30V_25C, inputs low | 0.1285 uA from Liberty against 0.1355 uA with an HINV_1 driver (5.1 %, bar 5 %) | the driver leaves NIN at 7 mV where the level table says 0 V, and M4's subthreshold current follows it |
 | `tests/test_sta_chain.py`, inputs falling at 4 ns slew | STA 1.976 ns against 1.735 ns simulated at the fourth stage's POUT (+13.9 %, bar 10 %) | every arc is characterised with both pins of a pair moving together, but further down the chain the pair arrives skewed, and the later pin finds the other strong device already off |
 | `tests/test_sta_chain.py`, a chain whose last edge came one settle window earlier, both edges | STA 12.7 % (rise, NOUT) and 15.3 % (fall, POUT) slower than the simulation | the chain starts from the levels that 200 ns leaves (POUT low near 1.24 V), which swing less than the DC drive levels of the tables |
-| `tests/test_decode_block.py`, decode testbench on a pair crossed between u_sel_b2 and u_high_b0 | no output differs on any legal, split or struck vector | a split is held by the next gate, so a crossing one gate before the outputs never reaches them; the rail check fails on the same copy |
+| `tests/test_decode_block.py`, decode testbench on a pair crossed between u_sel_b2 and u_high_b0 | no output differs on any legal, split or struck vector | u_sel_b2 only ever gives a split with POUT high and NOUT low (from a SEL[2] split or a strike). Crossed, it reaches u_high_b0 with PA low and NA high, which turns on both strong networks there, and u_on0 and u_on1 hold the split that u_high_b0 then gives. The crossing moves the hold one gate later, and no output moves. The rail check and the SEL[2] split case with PIN low and NIN high fail on the same copy |
 | signoff spec row hnor2_1_recovery at slow_3p00V_125C (bench seu_hnor2_1) | 3 of 108 strikes unrecovered, all in state PA=0 PB=1: 10 fC on POUT, 10 fC on PMID, and 10 fC on PMID with 12 fF on both outputs. PMID sits at 1.795 to 1.817 V from 20 ns after the strike, up to 28 mV above VIL_P (1.789 V). Critical charge: PMID below 1 fC (it upsets at 1 fC, with and without the load), POUT 9.17 fC | PMID is joined to POUT through the strong device of PA, whose gate sits at the P rail's low level, so PMID rests about a threshold above it (1.658 V before the strike) and follows POUT's slow subthreshold return after any strike (POUT is still at 1.23 to 1.26 V, inside its band). No output leaves its band. Figures from the `signoff run` behind the committed datasheets; the row stays in `signoff/pending` |
 | `tests/test_decode_block.py`, routed loads of the decode block against the slow Liberty | u_go.NOUT (HNOR2_1) carries 12.8 fF (9.2 fF of pins, 3.7 fF of wire from the kit's OpenRCX rules) against HNOR2_1's max_capacitance of 12 fF | the loaded strikes set HNOR2_1's limit at 12 fF (`make study-max-load`), and u_go drives the NIN-type inputs of two HNAND2_1. Every other output is within its limit |
 | `tests/test_static_current.py`, static current of HNAND2_1 at mos_ff 3.6 V -40 C with the states run in the opposite order | inputs all low 0.880 against 0.826 uA (6.6 %, bar 5 %), inputs all high 4.5e-5 against 16.3 uA | each op starts from the last solution, and a reduced-swing low level sits where currents of a few fA balance, far below ngspice's abstol of 1 pA, so it can stay where the state before left it. The datasheets therefore give the supply current 10 us and 1 ms after a driven edge, from a transient with abstol at 1 fA, which `tests/test_static_current.py` compares with a second simulation (`tests/cases/hnand2_1_static.sp`) |
