@@ -59,14 +59,11 @@ def readme_depths():
     lines = section.splitlines()
     start = next((index for index, line in enumerate(lines) if line.startswith("| input pair |")), None)
     assert start is not None, "no depth table in the Decode block section"
-    rows = [lines[start]]
+    found = {}
     for line in lines[start + 2:]:
         if not line.startswith("| "):
             break
-        rows.append(line)
-    found = {}
-    for row in rows[1:]:
-        cells = [cell.strip().strip("`") for cell in row.strip("|").split("|")]
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
         found[cells[0]] = (int(cells[1]), int(cells[2]))
     return found
 

@@ -138,40 +138,39 @@ class Block:
         """Fewest and most gates from each input pair to a block output, as {pair: (fewest, most)}."""
         reach = {}
 
-        def through(bit):
-            found = [(0, 0)] if any(pin.instance is None for pin in self.loads.get(bit, [])) else []
-            for pin in self.loads.get(bit, []):
-                if pin.instance is not None and gate(pin.instance) is not None:
-                    fewest, most = gate(pin.instance)
-                    found.append((fewest + 1, most + 1))
-            if not found:
+        def span(depths):
+            depths = [depth for depth in depths if depth is not None]
+            if not depths:
                 return None
-            return min(fewest for fewest, _ in found), max(most for _, most in found)
+            return min(fewest for fewest, _ in depths), max(most for _, most in depths)
+
+        def through(bit):
+            depths = []
+            for pin in self.loads.get(bit, []):
+                if pin.instance is None:
+                    depths.append((0, 0))
+                elif gate(pin.instance) is not None:
+                    fewest, most = gate(pin.instance)
+                    depths.append((fewest + 1, most + 1))
+            return span(depths)
 
         def gate(instance):
-            if instance in reach:
-                if reach[instance] == "open":
-                    raise NetlistError(f"{instance} lies on a loop, so its depth is unbounded")
-                return reach[instance]
-            reach[instance] = "open"
-            cell, connections = self.instances[instance]
-            found = [through(connections[pin][0]) for pin in cell.outputs if pin in connections]
-            found = [depth for depth in found if depth is not None]
-            reach[instance] = (min(depth[0] for depth in found), max(depth[1] for depth in found)) if found else None
+            if instance not in reach:
+                reach[instance] = "open"
+                cell, connections = self.instances[instance]
+                reach[instance] = span([through(connections[pin][0]) for pin in cell.outputs if pin in connections])
+            elif reach[instance] == "open":
+                raise NetlistError(f"{instance} lies on a loop, so its depth is unbounded")
             return reach[instance]
 
         pairs = {}
         for bit, pin in self.drivers.items():
-            if pin.instance is not None:
-                continue
-            depth = through(bit)
-            pair = pair_name(pin.name)
-            if depth is None:
-                raise NetlistError(f"input {pin.name} reaches no output")
-            if pair in pairs:
-                depth = (min(depth[0], pairs[pair][0]), max(depth[1], pairs[pair][1]))
-            pairs[pair] = depth
-        return pairs
+            if pin.instance is None:
+                depth = through(bit)
+                if depth is None:
+                    raise NetlistError(f"input {pin.name} reaches no output")
+                pairs.setdefault(pair_name(pin.name), []).append(depth)
+        return {pair: span(depths) for pair, depths in pairs.items()}
 
     def strike_sites(self):
         """Each instance with both rail outputs, and the block output index that it drives, if any."""
@@ -196,10 +195,8 @@ def port_rail(name):
 def pair_name(name):
     """The signal that a rail port belongs to (SEL_P[2] and SEL_N[2] are SEL[2])."""
     base, bracket, index = name.partition("[")
-    for suffix in PORT_RAILS:
-        if base.endswith(suffix):
-            return base[: -len(suffix)] + bracket + index
-    raise NetlistError(f"port {name} does not end in _P or _N, so its rail is unknown")
+    port_rail(base)
+    return base[:-2] + bracket + index
 
 
 def partner_port(name):
