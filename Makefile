@@ -29,7 +29,7 @@ BLOCK_MODELS := $(BLOCK_CELLS:%=verilog/%.v)
 BLOCK_LEF := build/lef/wolmark_site.lef $(CELLS:%=build/lef/%.lef)
 TRACKS := build/lef/wolmark_tracks.info
 
-.PHONY: all views config datasheets datasheet-check trial test pytest signoff decode-check block clean study-load-strike study-levels study-strike-steps study-max-load qa-trial
+.PHONY: all views config datasheets datasheet-check trial test pytest signoff decode-check block clean study-load-strike study-levels study-strike-steps study-max-load study-ratio qa-trial
 # keep extracted netlists and characterisation results, which make would take for intermediates
 .SECONDARY:
 all: $(GDS) $(CDL) $(LEF) $(LIB) $(VERILOG) $(STATIC) trial block
@@ -180,3 +180,8 @@ qa-trial: trial build/gds/HTAP_1.gds
 # largest load on HNOR2_1's outputs under which the loaded strikes upset nothing new (its max_capacitance)
 study-max-load: build/extracted/HNOR2_1.spice
 	$(PYTHON) benches/studies/max_load.py HNOR2_1 --corner slow_3p00V_125C --loads 2 5 10 11 12 13 14 20 40
+
+# strong/weak ratio study on schematic HINV_1 chains, written to doc/ratio_study_table.rst
+study-ratio: | $(REQUIREMENTS)
+	$(PYTHON) -m wolmark.ratio study --out build/study/ratio --jobs $(JOBS)
+	$(PYTHON) -m wolmark.ratio table build/study/ratio/results.json --out doc/ratio_study_table.rst

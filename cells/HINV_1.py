@@ -1,12 +1,11 @@
 """HINV_1: dual-rail hardened inverter (four devices)."""
 
+from wolmark import template
 from wolmark.schematic import Cell, Device
 
-# Provisional sizes until the strong/weak ratio study picks the ratio.
-STRONG_WIDTH = 1.0
-STRONG_LENGTH = 0.45
-WEAK_WIDTH = 0.30
-WEAK_LENGTH = 0.70
+# M1 over M2 at beta_P and M4 over M3 at beta_N
+P_PAIR = template.pair_for(template.BETA_P)
+N_PAIR = template.pair_for(template.BETA_N)
 
 CELL = Cell(
     name="HINV_1",
@@ -20,13 +19,13 @@ CELL = Cell(
     ],
     devices=[
         Device("M1", "pmos", drain="POUT", gate="PIN", source="VDD", body="VDD",
-               width=STRONG_WIDTH, length=STRONG_LENGTH, role="strong"),
+               width=P_PAIR.strong_width, length=P_PAIR.strong_length, role="strong"),
         Device("M2", "pmos", drain="VSS", gate="NOUT", source="POUT", body="VDD",
-               width=WEAK_WIDTH, length=WEAK_LENGTH, role="weak"),
+               width=P_PAIR.weak_width, length=P_PAIR.weak_length, role="weak"),
         Device("M3", "nmos", drain="VDD", gate="POUT", source="NOUT", body="VSS",
-               width=WEAK_WIDTH, length=WEAK_LENGTH, role="weak"),
+               width=N_PAIR.weak_width, length=N_PAIR.weak_length, role="weak"),
         Device("M4", "nmos", drain="NOUT", gate="NIN", source="VSS", body="VSS",
-               width=STRONG_WIDTH, length=STRONG_LENGTH, role="strong"),
+               width=N_PAIR.strong_width, length=N_PAIR.strong_length, role="strong"),
     ],
     functions={"POUT": "!(PIN & NIN)", "NOUT": "!(PIN | NIN)"},
     # The Verilog model keeps what the weak devices do: an output whose strong network is off
@@ -34,7 +33,6 @@ CELL = Cell(
     held={"POUT": "!PIN | (NOUT & POUT)", "NOUT": "!NIN & (POUT | NOUT)"},
     rails={"PIN": "P", "NIN": "N", "POUT": "P", "NOUT": "N"},
     pairs=[("PIN", "NIN")],
-    note="sizes are provisional until the strong/weak ratio study",
     # lclayout's HINV_1 passes the kit's DRC and LVS after the post-pass, but it is nine
     # sites wide against eight and puts the PIN and NIN pads between the Metal2 tracks.
     generator="fallback",

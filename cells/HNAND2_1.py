@@ -1,14 +1,13 @@
 """HNAND2_1: dual-rail hardened two-input NAND (six devices)."""
 
+from wolmark import template
 from wolmark.schematic import Cell, Device
 
-# Provisional sizes until the strong/weak ratio study picks the ratio. The n-stack is
-# twice as wide as a single strong device, so the stack pulls down as HINV_1's M4 does.
-STRONG_WIDTH = 1.0
-STACK_WIDTH = 2.0
-STRONG_LENGTH = 0.45
-WEAK_WIDTH = 0.30
-WEAK_LENGTH = 0.70
+# Strong over weak at beta_P and beta_N. The n-stack is twice as wide as a single strong
+# device, so the stack pulls as HINV_1's M4 does and keeps the ratio.
+P_PAIR = template.pair_for(template.BETA_P)
+N_PAIR = template.pair_for(template.BETA_N)
+STACK_WIDTH = 2 * N_PAIR.strong_width
 
 CELL = Cell(
     name="HNAND2_1",
@@ -24,17 +23,17 @@ CELL = Cell(
     ],
     devices=[
         Device("M1", "pmos", drain="POUT", gate="PA", source="VDD", body="VDD",
-               width=STRONG_WIDTH, length=STRONG_LENGTH, role="strong"),
+               width=P_PAIR.strong_width, length=P_PAIR.strong_length, role="strong"),
         Device("M2", "pmos", drain="POUT", gate="PB", source="VDD", body="VDD",
-               width=STRONG_WIDTH, length=STRONG_LENGTH, role="strong"),
+               width=P_PAIR.strong_width, length=P_PAIR.strong_length, role="strong"),
         Device("M3", "pmos", drain="VSS", gate="NOUT", source="POUT", body="VDD",
-               width=WEAK_WIDTH, length=WEAK_LENGTH, role="weak"),
+               width=P_PAIR.weak_width, length=P_PAIR.weak_length, role="weak"),
         Device("M4", "nmos", drain="VDD", gate="POUT", source="NOUT", body="VSS",
-               width=WEAK_WIDTH, length=WEAK_LENGTH, role="weak"),
+               width=N_PAIR.weak_width, length=N_PAIR.weak_length, role="weak"),
         Device("M5", "nmos", drain="NOUT", gate="NA", source="NMID", body="VSS",
-               width=STACK_WIDTH, length=STRONG_LENGTH, role="strong"),
+               width=STACK_WIDTH, length=N_PAIR.strong_length, role="strong"),
         Device("M6", "nmos", drain="NMID", gate="NB", source="VSS", body="VSS",
-               width=STACK_WIDTH, length=STRONG_LENGTH, role="strong"),
+               width=STACK_WIDTH, length=N_PAIR.strong_length, role="strong"),
     ],
     functions={"POUT": "!(PA & PB) | !(NA & NB)", "NOUT": "!(PA & PB) & !(NA & NB)"},
     # The Verilog model keeps what the weak devices do: an output whose strong network is off
@@ -42,5 +41,4 @@ CELL = Cell(
     held={"POUT": "!(PA & PB) | (NOUT & POUT)", "NOUT": "!(NA & NB) & (POUT | NOUT)"},
     rails={"PA": "P", "NA": "N", "PB": "P", "NB": "N", "POUT": "P", "NOUT": "N"},
     pairs=[("PA", "NA"), ("PB", "NB")],
-    note="sizes are provisional until the strong/weak ratio study",
 )

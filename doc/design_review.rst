@@ -108,9 +108,10 @@ marked "planned, not yet run" belongs to a later build stage.
        the template module. Ratios are made by widening the strong devices,
        and the ratio study keeps to the same bounds.
      - Signoff drc and lvs, run in CI on HINV_1, HNAND2_1, HNOR2_1 and
-       HTAP_1. The ratio study
-       table and the generator named in each datasheet (planned, not yet
-       run).
+       HTAP_1. The ratio study (``make study-ratio``, doc/ratio_study.rst)
+       sizes every point inside the bound and marks the floor points past it,
+       and ``tests/test_ratio.py`` holds every swept size to the bound. Each
+       datasheet names its generator.
    * - 7
      - Liberty written per rail understates chain delay by a factor of five.
        POUT falls only after NOUT has fallen, and NOUT rises only after POUT
@@ -166,7 +167,9 @@ marked "planned, not yet run" belongs to a later build stage.
        ``make all``), and ``tests/test_static_current.py``, which holds each
        state's current to the drain current of the one weak device that
        carries it and compares HNAND2_1's figure at mos_ff with a second
-       simulation (``tests/cases/hnand2_1_static.sp``).
+       simulation (``tests/cases/hnand2_1_static.sp``). The ratio study gives
+       every point's static current at the same three points and chooses on
+       the mos_ff figure.
    * - 12
      - CI does not finish on a 2-core runner. Twelve charges, a flat pulse
        and 12 bisection steps on every case make 5,624 hardening runs
@@ -292,11 +295,12 @@ load. The margin left at ss is 0.09 V on NOUT.
 
 The strike benches therefore repeat every double exponential with both
 outputs of the struck gate at Liberty's max_capacitance. HINV_1 and HNAND2_1
-pass at 40 fF at both corners. HNOR2_1 adds an upset at slow_3p00V_125C from
-13 fF on (100 fC on PMID with PA=0 PB=1 leaves PMID 0.2 mV out of its band),
-so its max_capacitance is 12 fF. ``make study-max-load`` runs its loaded
-strikes at 2, 5, 10, 11, 12, 13, 14, 20 and 40 fF and compares each with the
-same strikes at no load.
+pass at 40 fF at both corners. At the chosen strong/weak ratio HNOR2_1 adds an
+upset at slow_3p00V_125C from 11 fF on (100 fC on PMID with PA=0 PB=1 leaves
+PMID out of its band), so its max_capacitance is 10 fF. At the provisional
+sizes the upset began at 13 fF and the limit was 12 fF. ``make
+study-max-load`` runs its loaded strikes at 2, 5, 10, 11, 12, 13, 14, 20 and
+40 fF and compares each with the same strikes at no load.
 
 For case 3 we timed one 200 ns transient of the same deck (NOUT strike, ss,
 250 fF) on one thread. It took 8.5 s with a 10 ps step limit and 1.0 s with a
@@ -437,14 +441,87 @@ failing case are the review's, at tt.
        datasheet with one static-current figure changed by 2 % (up or down)
        fails and one changed by 0.5 % passes.
 
+Static current and the weak devices
+-----------------------------------
+
+A third reading of the plan covered why every well stays on a supply, static
+current as a transient figure and the separate roles of the two weak devices.
+It worked by reading, and its figures are the plan's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - Growing M3 until its edge meets M2's leaves the specification's sweep.
+       At the provisional sizes beta_N is 5.2, and near 18 where the NOUT
+       rise meets the POUT fall, past the sweep's 8, so that size never
+       passes the drops and one ratio can't describe both devices.
+     - Chosen size unscreened.
+     - Sweep beta_P = beta_N first, then beta_N alone over the same 15
+       values at the chosen beta_P, every point through the same drops. Both
+       ratios go into every datasheet.
+     - The ratio study's two sweeps (``make study-ratio``,
+       doc/ratio_study.rst), the datasheets' ratio section, and the spec rows
+       of the bench ratio_hinv_1 in CI.
+   * - 18
+     - lclayout can't draw a weak gate longer than 0.70 um beside a strong
+       one, so moving the bound only for the fallback would send every
+       hardened cell to the fallback.
+     - Loses the named generator.
+     - Candidates keep the template's bound. A point past it is given with
+       its figures, and the bound moves for every generator only after an
+       lclayout trial draws it.
+     - The study's floor points (weak L 1.4 and 2.8 um), marked past the
+       bound. Neither is a candidate (the first recovers from a loaded 10 ns
+       strike in 21.6 ns at slow_3p00V_125C, the second fails the glitch
+       drop), so no trial was needed.
+   * - 19
+     - A longer M3 slows every path, because a chain alternates an M2 edge
+       and an M3 edge (pair delay from about 4.9 to 6.8 ns at fanout four).
+     - Path delay understated.
+     - Choose on the paper's pair delay against static current, with the
+       swept sizes in every gate of the measured chain.
+     - The study's pair-delay column (a fanout-of-four chain of six, every
+       gate at the point's sizes) and its merit, and
+       ``tests/test_ratio.py``, which compares the four pair delays of the
+       extracted HINV_1 with a second simulation
+       (``tests/cases/hinv_1_pair_fo4.sp``).
+   * - 20
+     - The fixed-time static figure and Liberty leakage can part, since
+       signoff's arcs check compares leakage with its own short transient
+       while DC solutions and the 10 us and 1 ms figures differ by orders.
+     - A check passes by chance or fails by orders.
+     - Liberty keeps the value that signoff compares, under ``[models]
+       differs`` if the two part. The datasheet figure is given at 10 us and
+       1 ms and compared at one point with a second simulation.
+     - ``tests/test_static_current.py`` (the second simulation of
+       HNAND2_1 at mos_ff and the Liberty leakage against the driven cell),
+       and signoff's arcs item in CI, which passes on the resized cells
+       without ``differs``.
+   * - 21
+     - The reason given against a well tied to NOUT was wrong. The hazard is
+       M2's p+ source on POUT in a well below it, so a strike lifting POUT
+       drives current into a NOUT that holds a 0.
+     - Wrong rationale, same decision.
+     - The plan gives that mechanism.
+     - The plan text. The schematics in cells/ tie every p-device body to
+       VDD and every n-device body to VSS.
+
 Thin margin
 -----------
 
 One margin was thin without being a fault. With the diode and a 10 pC strike,
 the glitch at the next stage peaked 9 mV below the noise margin of the typical
 corner, because the next gate's M3 keeps conducting after its M4 has turned
-off. The ratio study must report where each candidate ratio stands against
-this margin (spec row ratio_glitch_margin, planned, not yet run).
+off. The ratio study gives every point's glitch margin for the first paper's
+1 ns strike, and the spec row ratio_glitch_margin holds the extracted HINV_1
+at the chosen sizes to it at both corners.
 
 What held up
 ------------

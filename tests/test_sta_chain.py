@@ -159,10 +159,10 @@ def delay(times, values, start, measured, rising, output):
 # arc was characterised with both pins moving together, and because a chain one settle window
 # after its last edge swings less than the DC drive levels of the tables.
 SLOW_SLEW_MISS = pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "listed miss: inputs falling at 4 ns slew, STA 1.976 ns against 1.735 ns simulated at stage 4's POUT (+13.9 %)"))
+    "listed miss: inputs falling at 4 ns slew, STA 1.945 ns against 1.713 ns simulated at stage 4's POUT (+13.5 %)"))
 HISTORY_MISS = pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "listed miss: after an earlier edge one settle window before, STA is 12.7 % (rise, NOUT) and "
-    "15.3 % (fall, POUT) slower than the simulation"))
+    "listed miss: after an earlier edge one settle window before, STA is 12.0 % (rise, NOUT) and "
+    "14.8 % (fall, POUT) slower than the simulation"))
 
 
 @pytest.mark.parametrize("edge, slew_ns, history", [

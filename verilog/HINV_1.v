@@ -11,10 +11,10 @@ module HINV_1 (PIN, NIN, POUT, NOUT);
   assign NOUT = ~NIN & (POUT | NOUT);
 
   specify
-    (PIN => POUT) = (0.24475, 0.70223);
-    (NIN => POUT) = (0.24475, 0.70223);
-    (PIN => NOUT) = (0.48063, 0.10909);
-    (NIN => NOUT) = (0.48063, 0.10909);
+    (PIN => POUT) = (0.24868, 0.70466);
+    (NIN => POUT) = (0.24868, 0.70466);
+    (PIN => NOUT) = (0.48499, 0.11188);
+    (NIN => NOUT) = (0.48499, 0.11188);
   endspecify
 endmodule
 `endcelldefine

@@ -13,14 +13,14 @@ module HNAND2_1 (PA, NA, PB, NB, POUT, NOUT);
   assign NOUT = ~(NA & NB) & (POUT | NOUT);
 
   specify
-    (PA => POUT) = (0.25595, 0.73437);
-    (NA => POUT) = (0.25595, 0.73437);
-    (PB => POUT) = (0.25878, 0.73225);
-    (NB => POUT) = (0.25878, 0.73225);
-    (PA => NOUT) = (0.51278, 0.082441);
-    (NA => NOUT) = (0.51278, 0.082441);
-    (PB => NOUT) = (0.61273, 0.078855);
-    (NB => NOUT) = (0.61273, 0.078855);
+    (PA => POUT) = (0.25914, 0.73111);
+    (NA => POUT) = (0.25914, 0.73111);
+    (PB => POUT) = (0.26207, 0.729);
+    (NB => POUT) = (0.26207, 0.729);
+    (PA => NOUT) = (0.51577, 0.084924);
+    (NA => NOUT) = (0.51577, 0.084924);
+    (PB => NOUT) = (0.61246, 0.080938);
+    (NB => NOUT) = (0.61246, 0.080938);
   endspecify
 endmodule
 `endcelldefine

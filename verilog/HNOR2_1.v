@@ -13,14 +13,14 @@ module HNOR2_1 (PA, NA, PB, NB, POUT, NOUT);
   assign NOUT = ~(NA | NB) & (POUT | NOUT);
 
   specify
-    (PA => POUT) = (0.24207, 0.75761);
-    (NA => POUT) = (0.24207, 0.75761);
-    (PB => POUT) = (0.24554, 0.96032);
-    (NB => POUT) = (0.24554, 0.96032);
-    (PA => NOUT) = (0.50911, 0.1156);
-    (NA => NOUT) = (0.50911, 0.1156);
-    (PB => NOUT) = (0.51343, 0.11528);
-    (NB => NOUT) = (0.51343, 0.11528);
+    (PA => POUT) = (0.24605, 0.75857);
+    (NA => POUT) = (0.24605, 0.75857);
+    (PB => POUT) = (0.24931, 0.95444);
+    (NB => POUT) = (0.24931, 0.95444);
+    (PA => NOUT) = (0.51159, 0.11787);
+    (NA => NOUT) = (0.51159, 0.11787);
+    (PB => NOUT) = (0.51553, 0.11755);
+    (NB => NOUT) = (0.51553, 0.11755);
   endspecify
 endmodule
 `endcelldefine

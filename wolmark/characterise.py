@@ -549,7 +549,17 @@ STATIC_ABSTOL_A = 1e-15
 
 def run_static_transient(cell, netlist, driver_netlist, point, folder, states=None):
     """Supply current of the cell alone at each of STATIC_TIMES_S after every input pair
-    switches into a legal state from its complement, each pair driven by an HINV_1."""
+    switches into a legal state from its complement, each pair driven by an HINV_1, with
+    the outputs at the logic levels of the table at the last time."""
+    results = static_transient(cell, netlist, driver_netlist, point, folder, states)
+    for bits, result in zip(states if states is not None else legal_states(cell), results):
+        check_levels(cell, bits, {f"v({node(pin)})": volts for pin, volts in result["outputs_v"][-1].items()},
+                     point.vdd, point.name)
+    return results
+
+
+def static_transient(cell, netlist, driver_netlist, point, folder, states=None):
+    """Figures of run_static_transient, whatever levels the outputs reach."""
     deck = driven_cell(f"* {cell.name} static current after an edge at {point.name}", cell, netlist,
                        driver_netlist, point, f"{SIMULATOR_OPTIONS} abstol={STATIC_ABSTOL_A:g}")
     groups = cell.groups()
@@ -581,9 +591,6 @@ def run_static_transient(cell, netlist, driver_netlist, point, folder, states=No
 
     results = []
     for bits, values in zip(states, points):
-        last = len(STATIC_TIMES_S) - 1
-        check_levels(cell, bits, {f"v({node(pin)})": values[f"{node(pin)}_{last}"] for pin in cell.outputs},
-                     point.vdd, point.name)
         results.append({"when": liberty_when(cell, bits),
                         "after_s": list(STATIC_TIMES_S),
                         "supply_a": [-values[f"supply{number}"] for number in range(len(STATIC_TIMES_S))],

@@ -90,8 +90,8 @@ def exp_values(charge):
     return f"0 {peak_current(charge):g} {start:g} {RISE_S:g} {start:g} {FALL_S:g}"
 
 
-def flat_values(current):
-    return f"0 {current:g} {STRIKE_NS * 1e-9:g} {FLAT_EDGE_S:g} {FLAT_EDGE_S:g} {FLAT_S:g} 1"
+def flat_values(current, width_s=FLAT_S):
+    return f"0 {current:g} {STRIKE_NS * 1e-9:g} {FLAT_EDGE_S:g} {FLAT_EDGE_S:g} {width_s:g} 1"
 
 
 # Logic of the chain

@@ -56,6 +56,16 @@ WEAK_WIDTH_MIN = 0.30
 WEAK_LENGTH_MAX = 0.70
 DEVICE_WIDTH_MIN = 0.30
 
+# Strong/weak ratios (W/L over W/L) from the ratio study: BETA_P is the strong p-device over
+# the weak p-device, BETA_N the strong n-device over the weak n-device
+BETA_P = 5
+BETA_N = 5
+RATIO_REASON = ("Of the ratios that keep a gain above 1, both noise margins and the next stage's glitch inside "
+                "its noise margin at both CI corners, recover from every 10 ns strike within 20 ns with and "
+                "without 40 fF, and keep a p-side series node resting below VIL_P, this one has the least product "
+                "of static current at mos_ff, 3.6 V, -40 C and pair delay at slow_3p00V_125C. A lower beta_P "
+                "lowers VIL_P below where a series node such as HNOR2_1's PMID rests.")
+
 # Front-end rules the generators build on (kit values)
 CONT_SIZE = 0.16
 CONT_SPACE = 0.18
@@ -84,6 +94,38 @@ SETTLE_NS = 200
 
 def on_grid(value):
     return round(value / GRID) * GRID
+
+
+@dataclass(frozen=True)
+class Pair:
+    """Strong and weak device of one network, in um."""
+
+    strong_width: float
+    strong_length: float
+    weak_width: float
+    weak_length: float
+
+    @property
+    def beta(self):
+        return (self.strong_width / self.strong_length) / (self.weak_width / self.weak_length)
+
+    @property
+    def past_bound(self):
+        return self.weak_length > WEAK_LENGTH_MAX + 1e-9 or self.weak_width < WEAK_WIDTH_MIN - 1e-9
+
+
+def pair_for(beta, weak_length=WEAK_LENGTH_MAX):
+    """Smallest devices of a ratio: the weak device at its least width and the strong one
+    widened to suit, or below the least strong width the weak device widened instead."""
+    beta = float(beta)
+    if beta <= 0:
+        raise ValueError(f"a ratio of {beta:g} is not positive")
+    weak_width = WEAK_WIDTH_MIN
+    strong_width = round(on_grid(beta * weak_width / weak_length * STRONG_LENGTH), 4)
+    if strong_width < DEVICE_WIDTH_MIN:
+        strong_width = DEVICE_WIDTH_MIN
+        weak_width = round(on_grid(strong_width / STRONG_LENGTH / beta * weak_length), 4)
+    return Pair(strong_width, STRONG_LENGTH, weak_width, weak_length)
 
 
 def check_height(height, pitch=METAL1_PITCH):

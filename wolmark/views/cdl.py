@@ -17,13 +17,17 @@ def size(value):
     return f"{value:.3f}u"
 
 
-def device_line(device, model):
+def nanometres(value):
+    return f"{value * 1000:.2f}n"
+
+
+def device_line(device, model, unit=size):
     name = device.name if device.name[:1].upper() == "M" else f"M{device.name}"
     nodes = " ".join((device.drain, device.gate, device.source, device.body))
-    return f"{name} {nodes} {model} m=1 w={size(device.width)} l={size(device.length)} ng=1"
+    return f"{name} {nodes} {model} m=1 w={unit(device.width)} l={unit(device.length)} ng=1"
 
 
-def subcircuit(cell, models):
+def subcircuit(cell, models, unit=size):
     if not isinstance(cell, schematic.Cell):
         raise TypeError(f"expected a schematic Cell, got {type(cell).__name__}")
     pininfo = " ".join(f"{name}:{PIN_CODES[direction]}" for name, direction in cell.ports)
@@ -33,7 +37,7 @@ def subcircuit(cell, models):
         f".SUBCKT {cell.name} {' '.join(cell.port_names)}",
         f"*.PININFO {pininfo}",
     ]
-    lines += [device_line(device, models[device.kind]) for device in cell.devices]
+    lines += [device_line(device, models[device.kind], unit) for device in cell.devices]
     lines.append(".ENDS")
     return "\n".join(lines) + "\n"
 
@@ -43,8 +47,9 @@ def write_cdl(cell):
 
 
 def write_lclayout_netlist(cell):
-    # lclayout tells the channel type from the first letter of the model name
-    return subcircuit(cell, {kind: kind for kind in schematic.MODELS})
+    # lclayout tells the channel type from the first letter of the model name. Widths go in
+    # nanometres because lclayout truncates its float product: 1.930u became a 1.929 um device.
+    return subcircuit(cell, {kind: kind for kind in schematic.MODELS}, nanometres)
 
 
 def main(argv=None):

@@ -12,6 +12,8 @@ TAP = "HTAP_1"
 BLOCK = "build/block/decode"
 STRIKE_COMMAND = ("python3 benches/seu.py {cell} --header $SIGNOFF_HEADER --netlist $SIGNOFF_NETLIST --out $SIGNOFF_DIR "
                   "--corner $SIGNOFF_CORNER")
+RATIO_COMMAND = "python3 benches/ratio.py --header $SIGNOFF_HEADER --netlist $SIGNOFF_NETLIST --out $SIGNOFF_DIR"
+RATIO_CELL = "HINV_1"
 QA_COMMAND = ("python3 -m wolmark.qa {cells} --gds build/gds --block build/block/decode.gds "
               "--netlist $SIGNOFF_NETLIST --out $SIGNOFF_DIR")
 QA_NO_CORNERS = ("the hardening QA measures distances and rings in the GDS, on which no process, "
@@ -89,6 +91,8 @@ def write_config(cells):
         if cell.pairs:
             lines += ["[[bench]]", f'name = "seu_{cell.name.lower()}"', f'cell = "{cell.name}"',
                       f'command = "{STRIKE_COMMAND.format(cell=cell.name)}"', ""]
+    if any(cell.name == RATIO_CELL for cell in cells):
+        lines += ["[[bench]]", 'name = "ratio_hinv_1"', f'cell = "{RATIO_CELL}"', f'command = "{RATIO_COMMAND}"', ""]
     # signoff takes a command bench's figures only from one that reads its cell's extracted
     # netlist, so the QA checks its own reading of that cell's nets against it
     lines += ["# The QA measures the GDS of every cell and of the routed block. Its cell's extracted netlist",

@@ -74,6 +74,8 @@ def write_datasheet(cell, area, static, typical, strikes=None, hardening=None):
               f"Area {area['width']:.2f} x {area['height']:.2f} um = {area['width'] * area['height']:.2f} um2 "
               f"(LEF), drawn by {GENERATORS[cell.generator]}.", ""]
 
+    lines += ratio_lines(cell)
+
     # static current
     if cell.inputs:
         by_point = {point["name"]: point["after_edge"] for point in static["points"]}
@@ -132,6 +134,19 @@ def write_datasheet(cell, area, static, typical, strikes=None, hardening=None):
         lines += strike_lines(cell, strikes)
     lines += qa_lines(cell, hardening)
     return "\n".join(lines).rstrip("\n") + "\n"
+
+
+def ratio_lines(cell):
+    lines = ["Strong/weak ratio", "-----------------", "",
+             f"The hardened gates are drawn at beta_P = {template.BETA_P:g} (a strong p-device's W/L over the weak "
+             f"p-device's) and beta_N = {template.BETA_N:g} (a strong n-device's over the weak n-device's), "
+             f"as chosen by the strong/weak ratio study (doc/ratio_study.rst). {template.RATIO_REASON} A two-high "
+             "stack is twice as wide as a single strong device, so it keeps the ratio.", ""]
+    if cell.devices:
+        rows = [[device.name, schematic.MODELS[device.kind], device.role, device.gate,
+                 f"{device.width:g}", f"{device.length:g}"] for device in cell.devices]
+        lines += table(["Device", "Model", "Role", "Gate", "W (um)", "L (um)"], rows) + [""]
+    return lines
 
 
 # Hardening QA

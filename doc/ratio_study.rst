@@ -1,0 +1,194 @@
+Strong/weak ratio study
+=======================
+
+The hardened gates are ratioed logic. In HINV_1 the strong M1 fights the weak
+M2 on POUT, and the strong M4 fights the weak M3 on NOUT, so the gate's DC
+transfer, its recovery and its static current all depend on how much stronger
+the strong device is. As in the first paper (An SEU Immune Logic Family,
+Sections 3 to 6) we call the ratios beta_P = (W/L of M1) / (W/L of M2) and
+beta_N = (W/L of M4) / (W/L of M3), and we re-derived them for sg13_hv_pmos
+and sg13_hv_nmos on schematic HINV_1 chains at both CI corners.
+
+The library is drawn at **beta_P = 5 and beta_N = 5**: M1 and M4 at
+0.965/0.45 um, M2 and M3 at 0.30/0.70 um. HNAND2_1's n-stack and HNOR2_1's
+p-stack are twice as wide (1.93 um), so they keep the ratio. The ratios live in
+``wolmark/template.py`` (``BETA_P``, ``BETA_N``) and every cell takes its sizes
+from them.
+
+How a point is sized
+--------------------
+
+The template bounds the weak devices to at least 0.30 um wide and at most
+0.70 um long, because lclayout can't put a longer weak gate beside a strong
+one. For each ratio we keep the weak device at 0.30/0.70 um and widen the
+strong device (L 0.45 um) to suit. Below beta = 1.56 the strong device would
+be narrower than 0.30 um, so it stays at 0.30/0.45 um and the weak device is
+widened instead. Junction areas are taken as if every diffusion were a
+contacted end of the template (0.34 um long), since the chains have no layout.
+
+What is measured
+----------------
+
+Every point is simulated at typ_3p30V_25C and slow_3p00V_125C, each run in its
+own folder with one ngspice thread.
+
+DC transfer
+   Both inputs of the first gate of a chain are swept together in 2 mV steps,
+   with the second gate as its load. The gain is the largest slope of each
+   rail's output, and VIL and VIH are the inputs at which that slope is -1, as
+   in the strike benches. The low and high levels are those of the second
+   gate at the ends of the sweep, which is what a real chain settles at. Noise
+   margin low is VIL less the low level and noise margin high is the high
+   level less VIH. The table gives the least of the two rails.
+
+Glitch
+   The chain of the strike benches (four gates, the second one struck, an
+   ideal clamp on the struck node) gets the first paper's transient test:
+   10 mA for 1 ns with 50 ps edges on POUT (pulled up) and on NOUT (pulled
+   down), with the second gate's input low and high. The glitch is the largest
+   excursion of the third gate's outputs from their level just before the
+   strike, and the glitch margin is the noise margin of that rail and state
+   less the glitch, least over the eight readings.
+
+Recovery
+   The same strikes for 10 ns (the first paper's recovery test). The recovery
+   time runs from the end of the strike until every output of the first three
+   gates is back inside the band of its state for good. It is measured again
+   with 40 fF on both outputs of the struck gate, the largest load of the
+   Liberty tables.
+
+Series-node rest
+   A two-high p-stack as in HNOR2_1 with PA low and PB high: the upper device
+   off, the lower one's gate and drain at the P rail's low level. Its middle
+   node rests about a back-biased threshold above that level, and the strike
+   benches judge it against VIL_P.
+
+Pair delay
+   A chain of six gates, each output driving the next gate and three more
+   inputs (a fanout of four), with the swept sizes in every gate. The input
+   rises at 2 ns and falls at 100 ns. A pair delay runs from the third gate's
+   output to the fifth's, at the midpoint of the rail's swing (the DC levels
+   above). Of the four (each rail, after each input edge) the longest is
+   taken, as in the first paper's Section 5.
+
+Static current
+   The characteriser's transient: the gate alone on its own supply, driven by
+   an HINV_1 of the same sizes, 10 us and 1 ms after its input switches into
+   each legal state, at tt, ss and mos_ff, 3.6 V, -40 C. A DC solution is not
+   used because it depends on where ngspice starts it.
+
+How a point is chosen
+---------------------
+
+The drops are the paper's, applied at both corners:
+
+1. A point with a gain of 1 or less, or a negative noise margin, is dropped.
+2. A point whose glitch exceeds that corner's noise margin (a negative glitch
+   margin) is dropped.
+
+A surviving point within the template's bounds is a candidate when, at both
+corners, every 10 ns strike recovers within 20 ns with and without 40 fF,
+which is the window of the strike benches, and the p-side series node rests
+below VIL_P. We added these two conditions after a first pass that chose
+beta_P = beta_N = 2: rebuilt at those sizes, HINV_1 and HNAND2_1 failed their
+loaded strikes at slow_3p00V_125C (POUT still at 1.47 to 1.56 V 20 ns after
+the strike, against a VIL_P of 1.46 V), and HNOR2_1's PMID sat 0.05 to 0.07 V
+above its band before any strike at both corners. A lower beta_P lowers VIL_P
+while the series node's rest hardly moves (1.66 to 1.68 V at slow over the
+whole sweep).
+
+Among the candidates the merit is the largest static current over the legal
+states at mos_ff, 3.6 V, -40 C 10 us after the edge, times the pair delay at
+slow_3p00V_125C, and the least merit wins. We use the 10 us figure because by
+1 ms a low POUT has crept on currents of a few fA to wherever they balance,
+and neighbouring points differ there by an order of magnitude (12.5 uA at
+beta_N = 4 against 0.82 uA at beta_N = 5, both at beta_P = 5).
+
+The first sweep takes beta_P = beta_N over the paper's 15 values, 1/8 to 8,
+and gives beta_P. The second sweeps beta_N alone over the same 15 values at
+that beta_P, and every point of both sweeps goes through the same drops and
+conditions. The last set scales both devices of each pair down together at
+the chosen ratios (weak L 0.70, 1.4 and 2.8 um), which is the floor the
+specification's range allows for static current.
+
+Results
+-------
+
+Equal ratios. No point fails the DC drop at either corner. Every ratio from
+1/8 to 1 is dropped by its glitch at both corners: the third gate's NOUT
+moves by 1.1 to 2.0 V at typ_3p30V_25C, because a weak M3 at least as strong
+as M4 pulls it up as soon as its M4 is turned off. Of the survivors, 2, 3
+and 4 leave the series node above VIL_P (at typ_3p30V_25C for 2, at
+slow_3p00V_125C for 3 and 4), so the candidates are 5 to 8. Their merit grows
+with the ratio (42.4 to 52.6 uA ns), because the strong devices load the
+previous stage more, while the static current is M3's and hardly changes.
+That gives beta_P = 5.
+
+beta_N at beta_P = 5. The ratios 1/8 to 1/2 fail the DC drop at both corners
+(noise margin high -0.26 to -0.02 V), and 1 fails the glitch drop at both
+corners. All of 2 to 8 are candidates, with merits from 42.4 to 45.4 uA ns.
+beta_N = 5 has the least, so the library is drawn at beta_P = beta_N = 5.
+Note that beta_N from 2 to 5 lie within 4 % of each other, which is about
+the scatter of the 10 us current between neighbouring points.
+
+Floor. Scaled down to a weak length of 1.4 um (strong 0.48 um), the pair
+survives both drops and draws 8.6 uA at mos_ff instead of 15.3 uA, but it
+recovers from the loaded 10 ns strike in 21.6 ns at slow_3p00V_125C. At
+2.8 um its glitch exceeds the noise margin at typ_3p30V_25C. No point past
+the template's bound is a candidate, so no lclayout trial was needed and the
+bound costs no static current at these ratios.
+
+Series node. The condition on the series node's rest holds at 5 by 12 mV at
+slow_3p00V_125C (1.672 V against a VIL_P of 1.684 V). It does not cover the
+node's return after a strike: in the strike bench of the extracted HNOR2_1 at
+the chosen sizes, PMID sits at 1.794 to 1.815 V from 20 ns after 10 fC at
+slow_3p00V_125C, while HINV_1's VIL_P at that corner reaches only 1.782 V even
+at a ratio of 8. HNOR2_1's recovery row therefore stays a listed miss (see
+the README).
+
+Drawability. At 8 the strong device is 1.545 um and a two-high stack twice
+that (3.09 um) overruns the 3.01 um of Activ that each network has in the
+10.50 um row. The chosen 0.965 um gives a 1.93 um stack, which fits.
+
+Chosen point against the provisional sizes (strong 1.0/0.45 um, weak
+0.30/0.70 um, beta 5.19 on both sides):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Provisional
+     - Chosen
+   * - Pair delay, typ_3p30V_25C / slow_3p00V_125C
+     - 1.69 / 2.81 ns
+     - 1.67 / 2.77 ns
+   * - Static current, input high, 10 us, tt / ss / mos_ff
+     - 7.58 / 3.51 / 15.71 uA
+     - 7.56 / 3.50 / 15.31 uA
+   * - Static current, input low, 10 us, tt / ss / mos_ff
+     - 0.35 / 0.18 / 0.76 uA
+     - 0.35 / 0.18 / 0.84 uA
+   * - Glitch margin, typ_3p30V_25C / slow_3p00V_125C
+     - 0.078 / 0.100 V
+     - 0.079 / 0.101 V
+
+The sequencer's decode path is slow and always on, so static current is what
+counts there, and pair delay hardly does. Every candidate draws between 15.1
+and 16.0 uA at mos_ff with its input high, because that current is M3's alone
+and M3 stays at its least size in all of them. The chosen point is therefore
+also the decode path's choice. The candidate with the least current
+(beta_N = 2, 15.10 uA) would save 1.4 % at mos_ff and 3.5 % at tt, but it
+recovers from the loaded 10 ns strike in 16.5 ns at slow_3p00V_125C against
+10.3 ns.
+
+Run
+---
+
+The tables below are written by ``make study-ratio`` (``python3 -m
+wolmark.ratio study``, then ``python3 -m wolmark.ratio table``). The run that
+made them took 212 s with 7 ngspice runs at once. The signoff bench
+``ratio_hinv_1`` measures the DC transfer and the glitch on the extracted
+HINV_1 at the chosen sizes at both corners, for the spec rows ratio_dc_gain,
+ratio_noise_margin_low, ratio_noise_margin_high and ratio_glitch_margin.
+
+.. include:: ratio_study_table.rst

@@ -25,10 +25,11 @@ their specify delays from the typical Liberty. Nothing generated from layout
 | HNOR2_1 | PA NA PB NB POUT NOUT | POUT = NOUT = !(A \| B) on legal inputs | 6 | klayout.db fallback generator | as HNAND2_1: twelve sites against ten, and LU.d and LU.d1 fail after the post-pass |
 | HTAP_1 | VDD VSS | ntap and ptap rings only | 0 | klayout.db fallback generator | no devices, so the post-pass draws all of it |
 
-The sizes of the hardened cells are provisional until the strong/weak ratio
-study. HNAND2_1's n-stack and HNOR2_1's p-stack are 2.0 um wide, twice a
-single strong device, and their series nodes (NMID and PMID) are labelled in
-the layout, so the extracted netlists keep the names. In Liberty
+The hardened cells are drawn at the strong/weak ratios of the ratio study
+below: strong devices 0.965/0.45 um and weak devices 0.30/0.70 um.
+HNAND2_1's n-stack and HNOR2_1's p-stack are 1.93 um wide, twice a single
+strong device, so they keep the ratio, and their series nodes (NMID and PMID)
+are labelled in the layout, so the extracted netlists keep the names. In Liberty
 a dual-rail gate with CMOS function F has POUT = F(P inputs) | F(N inputs) and
 NOUT = F(P inputs) & F(N inputs), which equal F on every legal state and make
 static timing follow the later rail. The Verilog models do what the
@@ -41,6 +42,22 @@ levels of the reduced-swing pins are given in `doc/template.rst` (Levels), and
 each datasheet in `doc/datasheets/` gives a cell's ports, area, static current,
 typical delays and max_capacitance, the figures of the hardening QA, and for a
 hardened gate its strike results and the critical charge of every node.
+
+## Strong/weak ratio
+
+The strong/weak ratios are beta_P = 5 (M1 over M2 of HINV_1, W/L over W/L)
+and beta_N = 5 (M4 over M3). `make study-ratio` re-derives them as the first
+paper does, on schematic HINV_1 chains at both CI corners: the paper's 15
+ratios from 1/8 to 8 with beta_P = beta_N, then beta_N alone at the chosen
+beta_P. Points with a gain of 1 or less, a negative noise margin, or a glitch
+at the next stage beyond its noise margin are dropped. A survivor must also
+recover from every 10 ns strike within 20 ns, with and without 40 fF, and keep
+a p-side series node resting below VIL_P, and of those the least product of
+static current (mos_ff, 3.6 V, -40 C) and pair delay (slow_3p00V_125C) is
+chosen. `doc/ratio_study.rst` gives the method, the rationale and the table of
+every point. The ratios are set in `wolmark/template.py`, and every cell takes
+its sizes from them. The signoff bench `ratio_hinv_1` holds the extracted
+HINV_1 to the gain, noise-margin and glitch rows at both corners.
 
 ## Set-up
 
@@ -60,7 +77,9 @@ corners, `make study-levels` the level study behind the level table, and
 `make study-strike-steps` the step-limit study of the strike benches (about
 an hour of CPU, one chain at a time), and `make study-max-load` the load search
 behind HNOR2_1's max_capacitance (nine runs of the HNOR2_1 strike bench at
-slow_3p00V_125C, without bisection).
+slow_3p00V_125C, without bisection). `make study-ratio` runs the ratio study
+and writes its tables to `doc/ratio_study_table.rst` (212 s with 7 ngspice
+runs at once).
 
 `make views` copies the freshly built LEF, Liberty and Verilog over the
 committed files in `lef/`, `lib/` and `verilog/`, which sign-off holds equal to
@@ -180,7 +199,7 @@ pulled up, NOUT pulled down, and the series node in the sense of its diffusion
 The double exponentials are then repeated with both outputs of the middle gate
 loaded by the max_capacitance that the corner's Liberty gives them
 (`lib/wolmark_CORNER.lib`, read by the bench), while the third gate keeps its
-minimum load of one gate. That is 40 fF for HINV_1 and HNAND2_1 and 12 fF for
+minimum load of one gate. That is 40 fF for HINV_1 and HNAND2_1 and 10 fF for
 HNOR2_1, whose limit is set by these strikes (see Listed misses and the load
 study of `doc/design_review.rst`).
 
@@ -225,35 +244,31 @@ number. The bisection assumes that the upset flips once in its interval, which
 is why it stops at the least upsetting charge of the four: on HNOR2_1 at
 slow_3p00V_125C 10 fC upsets PMID where 100 fC does not.
 
-The results of the local `signoff run` behind the committed datasheets (the
-two-core CI run at b3c15f5 reproduced every datasheet figure within 1 %, in
-`make datasheet-check`), with each cell's bands (in V), its
-strikes (of them loaded in brackets), its least margins (in mV, the distance
-of the closest judged window inside its band, and for the flat pulse the third
-gate's outputs, which are not judged) and its least critical charge:
+The results of the local `signoff run` behind the committed datasheets, with
+each cell's bands (in V), its strikes (of them loaded in brackets), its least
+margins (in mV, the distance of the closest judged window inside its band, and
+for the flat pulse the third gate's outputs, which are not judged) and its
+least critical charge:
 
 | cell | corner | VIL_P | VIH_P | VIL_N | VIH_N | strikes | unrecovered | propagated | recovery margin | propagation margin | flat pulse margin | critical charge |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| HINV_1 | typ_3p30V_25C | 1.840 | 2.766 | 0.538 | 1.453 | 36 (16) | 0 | 0 | 329 | 123 | -2 | no upset |
-| HINV_1 | slow_3p00V_125C | 1.692 | 2.526 | 0.530 | 1.401 | 36 (16) | 0 | 0 | 188 | 118 | -30 | no upset |
-| HNAND2_1 | typ_3p30V_25C | 1.843 | 2.765 | 0.505 | 1.282 | 108 (48) | 0 | 0 | 222 | 119 | -10 | no upset |
-| HNAND2_1 | slow_3p00V_125C | 1.694 | 2.525 | 0.486 | 1.256 | 108 (48) | 0 | 0 | 187 | 106 | -43 | no upset |
-| HNOR2_1 | typ_3p30V_25C | 1.940 | 2.800 | 0.537 | 1.450 | 108 (48) | 0 | 0 | 3 | 185 | 74 | no upset |
-| HNOR2_1 | slow_3p00V_125C | 1.789 | 2.575 | 0.529 | 1.397 | 108 (48) | 3 | 0 | -28 | 172 | 34 | below 1 fC (PMID), 9.17 fC (POUT) |
+| HINV_1 | typ_3p30V_25C | 1.833 | 2.764 | 0.540 | 1.465 | 36 (16) | 0 | 0 | 320 | 121 | -2 | no upset |
+| HINV_1 | slow_3p00V_125C | 1.684 | 2.524 | 0.532 | 1.411 | 36 (16) | 0 | 0 | 180 | 117 | -30 | no upset |
+| HNAND2_1 | typ_3p30V_25C | 1.836 | 2.764 | 0.506 | 1.293 | 108 (48) | 0 | 0 | 235 | 118 | -12 | no upset |
+| HNAND2_1 | slow_3p00V_125C | 1.688 | 2.523 | 0.488 | 1.265 | 108 (48) | 0 | 0 | 180 | 104 | -43 | no upset |
+| HNOR2_1 | typ_3p30V_25C | 1.933 | 2.798 | 0.539 | 1.462 | 108 (48) | 1 | 0 | -3 | 182 | 72 | 3.78 fC (PMID, 10 fF load) |
+| HNOR2_1 | slow_3p00V_125C | 1.782 | 2.573 | 0.532 | 1.407 | 108 (48) | 3 | 0 | -33 | 171 | 33 | below 1 fC (PMID), 8.85 fC (POUT) |
 
 "No upset" means no node upsets at 10 fC, 100 fC, 1 pC or 10 pC.
-HNOR2_1's small recovery margins are on its series node PMID in state
-PA=0 PB=1 (see Listed misses): at typ_3p30V_25C 10 fC on PMID leaves it 3.0 mV
-inside its band with 12 fF on the outputs and 7.0 mV without. Every
-propagation margin is set by 10 pC pulling the middle gate's NOUT down (with
-the load, except for HINV_1 at typ_3p30V_25C), which
+HNOR2_1's recovery misses are all on its series node PMID in state PA=0 PB=1
+(see Listed misses). Every
+propagation margin is set by 10 pC pulling the middle gate's NOUT down, which
 lifts the third gate's NOUT from near 0 V to between 0.35 and 0.42 V. The flat
 pulse, which is not judged for propagation, lifts the third gate's NOUT up to
 43 mV above VIL_N on HINV_1 and HNAND2_1 (10 mA on the middle gate's NOUT).
-Bench times in the
-same run (8 cores, every bench at once) were 6 s for HINV_1 and 35 to 49 s for
-HNAND2_1 and HNOR2_1 at each corner, the 13 bisection runs of HNOR2_1 at
-slow_3p00V_125C included.
+Bench times in the same run (8 cores, every bench at once) were 4 to 5 s for
+HINV_1 and 37 to 59 s for HNAND2_1 and HNOR2_1 at each corner, the 13
+bisection runs of HNOR2_1 at each corner included.
 
 A transient's step limit is set per case. A strike that pushes its node away
 from its level gets 0.1 ns (double exponential) or 0.3 ns (flat), and one that
@@ -372,13 +387,14 @@ cases are marked as expected failures, and a signoff row keeps its row in
 
 | test | what misses | why |
 |---|---|---|
-| `tests/test_static_current.py`, Liberty leakage against the driven cell, typ_3p30V_25C, inputs low | 0.1285 uA from Liberty against 0.1355 uA with an HINV_1 driver (5.1 %, bar 5 %) | the driver leaves NIN at 7 mV where the level table says 0 V, and M4's subthreshold current follows it |
-| `tests/test_sta_chain.py`, inputs falling at 4 ns slew | STA 1.976 ns against 1.735 ns simulated at the fourth stage's POUT (+13.9 %, bar 10 %) | every arc is characterised with both pins of a pair moving together, but further down the chain the pair arrives skewed, and the later pin finds the other strong device already off |
-| `tests/test_sta_chain.py`, a chain whose last edge came one settle window earlier, both edges | STA 12.7 % (rise, NOUT) and 15.3 % (fall, POUT) slower than the simulation | the chain starts from the levels that 200 ns leaves (POUT low near 1.24 V), which swing less than the DC drive levels of the tables |
+| `tests/test_static_current.py`, Liberty leakage against the driven cell, typ_3p30V_25C, inputs low | 0.1271 uA from Liberty against 0.1342 uA with an HINV_1 driver (5.6 %, bar 5 %) | the driver leaves NIN at 7.5 mV where the level table says 0 V, and M4's subthreshold current follows it |
+| `tests/test_sta_chain.py`, inputs falling at 4 ns slew | STA 1.945 ns against 1.713 ns simulated at the fourth stage's POUT (+13.5 %, bar 10 %) | every arc is characterised with both pins of a pair moving together, but further down the chain the pair arrives skewed, and the later pin finds the other strong device already off |
+| `tests/test_sta_chain.py`, a chain whose last edge came one settle window earlier, both edges | STA 12.0 % (rise, NOUT) and 14.8 % (fall, POUT) slower than the simulation | the chain starts from the levels that 200 ns leaves (POUT low near 1.24 V), which swing less than the DC drive levels of the tables |
 | `tests/test_decode_block.py`, decode testbench on a pair crossed between u_sel_b2 and u_high_b0 | no output differs on any legal, split or struck vector | u_sel_b2 only ever gives a split with POUT high and NOUT low (from a SEL[2] split or a strike). Crossed, it reaches u_high_b0 with PA low and NA high, which turns on both strong networks there, and u_on0 and u_on1 hold the split that u_high_b0 then gives. The crossing moves the hold one gate later, and no output moves. The rail check and the SEL[2] split case with PIN low and NIN high fail on the same copy |
-| signoff spec row hnor2_1_recovery at slow_3p00V_125C (bench seu_hnor2_1) | 3 of 108 strikes unrecovered, all in state PA=0 PB=1: 10 fC on POUT, 10 fC on PMID, and 10 fC on PMID with 12 fF on both outputs. PMID sits at 1.795 to 1.817 V from 20 ns after the strike, up to 28 mV above VIL_P (1.789 V). Critical charge: PMID below 1 fC (it upsets at 1 fC, with and without the load), POUT 9.17 fC | PMID is joined to POUT through the strong device of PA, whose gate sits at the P rail's low level, so PMID rests about a threshold above it (1.658 V before the strike) and follows POUT's slow subthreshold return after any strike (POUT is still at 1.23 to 1.26 V, inside its band). No output leaves its band. Figures from the `signoff run` behind the committed datasheets; the row stays in `signoff/pending` |
-| `tests/test_decode_block.py`, routed loads of the decode block against the slow Liberty | u_go.NOUT (HNOR2_1) carries 12.8 fF (9.2 fF of pins, 3.7 fF of wire from the kit's OpenRCX rules) against HNOR2_1's max_capacitance of 12 fF | the loaded strikes set HNOR2_1's limit at 12 fF (`make study-max-load`), and u_go drives the NIN-type inputs of two HNAND2_1. Every other output is within its limit |
-| `tests/test_static_current.py`, static current of HNAND2_1 at mos_ff 3.6 V -40 C with the states run in the opposite order | inputs all low 0.880 against 0.826 uA (6.6 %, bar 5 %), inputs all high 4.5e-5 against 16.3 uA | each op starts from the last solution, and a reduced-swing low level sits where currents of a few fA balance, far below ngspice's abstol of 1 pA, so it can stay where the state before left it. The datasheets therefore give the supply current 10 us and 1 ms after a driven edge, from a transient with abstol at 1 fA, which `tests/test_static_current.py` compares with a second simulation (`tests/cases/hnand2_1_static.sp`) |
+| signoff spec row hnor2_1_recovery (bench seu_hnor2_1) | at slow_3p00V_125C 3 of 108 strikes unrecovered, all in state PA=0 PB=1: 10 fC on POUT, 10 fC on PMID, and 10 fC on PMID with 10 fF on both outputs. PMID sits at 1.794 to 1.815 V from 20 ns after the strike, up to 33 mV above VIL_P (1.782 V). At typ_3p30V_25C 1 of 108: 10 fC on PMID with 10 fF leaves PMID at 1.923 to 1.935 V, 2.8 mV above VIL_P (1.933 V). Critical charge: PMID below 1 fC at slow and 3.78 fC at typ with the load, POUT 8.85 fC at slow | PMID is joined to POUT through the strong device of PA, whose gate sits at the P rail's low level, so PMID rests about a threshold above it and follows POUT's slow subthreshold return after any strike. No output leaves its band. The typ_3p30V_25C case passed by 3.0 mV at the provisional sizes (12 fF) and misses by 2.8 mV at the chosen ratio (10 fF). Even at a ratio of 8, HINV_1's VIL_P at slow_3p00V_125C is 1.782 V in the ratio study (doc/ratio_study.rst). Figures from the `signoff run` behind the committed datasheets; the row stays in `signoff/pending` |
+| `tests/test_decode_block.py`, routed loads of the decode block against the slow Liberty | u_go.NOUT (HNOR2_1) carries 12.7 fF (8.9 fF of pins, 3.8 fF of wire from the kit's OpenRCX rules) against HNOR2_1's max_capacitance of 10 fF | the loaded strikes set HNOR2_1's limit at 10 fF (`make study-max-load`), and u_go drives the NIN-type inputs of two HNAND2_1. Every other output is within its limit |
+| `tests/test_static_current.py`, static current of HNAND2_1 at mos_ff 3.6 V -40 C with the states run in the opposite order | inputs all low 0.188 against 0.826 uA, PB and NB high 0.291 against 0.821 uA, inputs all high 4.4e-5 against 12.4 uA (bar 5 %) | each op starts from the last solution, and a reduced-swing low level sits where currents of a few fA balance, far below ngspice's abstol of 1 pA, so it can stay where the state before left it. The datasheets therefore give the supply current 10 us and 1 ms after a driven edge, from a transient with abstol at 1 fA, which `tests/test_static_current.py` compares with a second simulation (`tests/cases/hnand2_1_static.sp`) |
+| `tests/test_static_current.py`, HNAND2_1's static current 1 ms after the edge at mos_ff 3.6 V -40 C, inputs all high, against a second simulation | 0.438 uA from the characteriser against 12.7 uA from `tests/cases/hnand2_1_static.sp`; at 10 us the two agree (16.24 against 16.41 uA) | by 1 ms POUT has crept to 0.655 V in the characteriser's run, where M4 is nearly off, and stays at 1.11 V in the hand deck. The creep runs on currents of a few fA, so either run can land on either side. The ratio study therefore chooses on the 10 us figure, and the datasheet's 1 ms figure for this state is not a bound |
 
 In every listed STA miss STA is slower than the circuit, so timing signed off
 with the Liberty errs on the safe side.
@@ -387,12 +403,12 @@ with the Liberty errs on the safe side.
 
 | path | holds |
 |---|---|
-| wolmark/ | template, corners, schematic loader, characteriser, strike bench, hardening QA, view writers |
+| wolmark/ | template, corners, schematic loader, characteriser, strike bench, ratio study, hardening QA, view writers |
 | cells/ | one schematic module per cell |
 | tech/ | lclayout technology file, post-pass, fallback generator |
 | lef/, lib/, verilog/ | committed generated views |
 | block/decode/ | decode block: netlist, reference, testbench, OpenROAD scripts (place and route, routed loads), GDS merge |
-| benches/ | strike bench entry point, and in studies/ the study decks and scripts (load strike, output levels, strike step limits, max load) |
+| benches/ | strike and ratio bench entry points, and in studies/ the study decks and scripts (load strike, output levels, strike step limits, max load) |
 | signoff/ | sign-off configuration, locked limits and pending list |
-| doc/ | template, placement, design review, datasheets |
+| doc/ | template, placement, ratio study, design review, datasheets |
 | tests/ | pytest; tests/cases/ our own inputs, tests/fixtures/ files from elsewhere, tests/faults/ planted-fault patches |
