@@ -195,7 +195,7 @@ def write_table(path, header, rows):
 
 def test_a_table_is_read_by_name(tmp_path):
     write_table(tmp_path / "t.txt", ["v-sweep", "v(a)", "v(b)"], [[0, 1, 2], [0.1, 1.5, 2.5], [0.2, 2, 3]])
-    scale, columns = ratio.read_table(tmp_path / "t.txt", ["v(a)", "v(b)"])
+    scale, columns = ratio.read_table(tmp_path / "t.txt", "v-sweep", ["v(a)", "v(b)"])
     assert scale == [0, 0.1, 0.2]
     assert columns["v(b)"] == [2, 2.5, 3]
 
@@ -210,12 +210,12 @@ def test_a_table_is_read_by_name(tmp_path):
 def test_a_garbled_sweep_output_fails(tmp_path, header, rows, message):
     write_table(tmp_path / "t.txt", header, rows)
     with pytest.raises(ratio.RatioError, match=message):
-        ratio.read_table(tmp_path / "t.txt", ["v(a)", "v(b)"])
+        ratio.read_table(tmp_path / "t.txt", "v-sweep", ["v(a)", "v(b)"])
 
 
 def test_a_missing_sweep_output_fails(tmp_path):
     with pytest.raises(ratio.RatioError, match="wrote no data"):
-        ratio.read_table(tmp_path / "transfer.txt", ["v(a)"])
+        ratio.read_table(tmp_path / "transfer.txt", "v-sweep", ["v(a)"])
 
 
 def test_a_missing_case_output_fails(tmp_path):

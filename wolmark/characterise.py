@@ -261,25 +261,32 @@ def ngspice_log(deck, folder, stem):
     return done.returncode, done.stdout
 
 
-def read_waves(path, names, end_ns):
-    """Columns of a wrdata file, checked against the vectors asked for."""
+def read_columns(path, scale, names):
+    """The scale and the named columns of a wrdata file written with wr_singlescale and
+    wr_vecnames, checked against the vectors asked for; the scale must rise."""
+    path = Path(path)
     if not path.is_file():
         raise CharacterisationError(f"{path}: ngspice wrote no data")
     lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines or lines[0] != ["time", *names]:
-        raise CharacterisationError(f"{path}: header is not time {' '.join(names)}")
+    if not lines or lines[0] != [scale, *names]:
+        raise CharacterisationError(f"{path}: header is not {scale} {' '.join(names)}")
     columns = [[] for _ in range(len(names) + 1)]
     for number, words in enumerate(lines[1:], start=2):
         if len(words) != len(columns) or not all(re.fullmatch(NUMBER, word) for word in words):
             raise CharacterisationError(f"{path}: line {number} is garbled: {' '.join(words)[:80]}")
         for column, word in zip(columns, words):
             column.append(float(word))
-    times = columns[0]
-    if len(times) < 2 or any(later <= earlier for earlier, later in zip(times, times[1:])):
-        raise CharacterisationError(f"{path}: time does not rise")
+    if len(columns[0]) < 2 or any(later <= earlier for earlier, later in zip(columns[0], columns[0][1:])):
+        raise CharacterisationError(f"{path}: {scale} does not rise")
+    return columns[0], dict(zip(names, columns[1:]))
+
+
+def read_waves(path, names, end_ns):
+    """Columns of a transient's wrdata file, which must reach end_ns."""
+    times, waves = read_columns(path, "time", names)
     if times[-1] < end_ns * 1e-9 * 0.9999:
         raise CharacterisationError(f"{path}: the run stops at {times[-1] * 1e9:.4g} ns, before {end_ns:.4g} ns")
-    return [value * 1e9 for value in times], dict(zip(names, columns[1:]))
+    return [value * 1e9 for value in times], waves
 
 
 def at_time(times, values, when):

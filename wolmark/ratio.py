@@ -2,7 +2,6 @@
 
 import argparse
 import json
-import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -11,7 +10,7 @@ from fractions import Fraction
 from pathlib import Path
 
 from wolmark import characterise, corners, schematic, seu, template
-from wolmark.characterise import NUMBER, CharacterisationError
+from wolmark.characterise import CharacterisationError
 
 MODULE = "wolmark.ratio"
 CELL = "HINV_1"
@@ -151,25 +150,15 @@ def netlist_text(sized):
 
 # Reading ngspice
 
-def read_table(path, names):
-    """Scale and named columns of a wrdata file written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    if not path.is_file():
-        raise RatioError(f"{path}: ngspice wrote no data")
-    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not rows or rows[0][1:] != list(names):
-        raise RatioError(f"{path}: header is not the scale and {' '.join(names)}")
-    columns = [[] for _ in range(len(names) + 1)]
-    for number, words in enumerate(rows[1:], start=2):
-        if len(words) != len(columns) or not all(re.fullmatch(NUMBER, word) for word in words):
-            raise RatioError(f"{path}: line {number} is garbled: {' '.join(words)[:80]}")
-        for column, word in zip(columns, words):
-            column.append(float(word))
-    if len(columns[0]) < 3:
-        raise RatioError(f"{path}: {len(columns[0])} points")
-    if any(later <= earlier for earlier, later in zip(columns[0], columns[0][1:])):
-        raise RatioError(f"{path}: the scale does not rise")
-    return columns[0], dict(zip(names, columns[1:]))
+def read_table(path, scale, names):
+    """Scale and named columns of a wrdata file, with at least three rows."""
+    try:
+        found, columns = characterise.read_columns(path, scale, names)
+    except CharacterisationError as error:
+        raise RatioError(str(error)) from None
+    if len(found) < 3:
+        raise RatioError(f"{path}: {len(found)} points")
+    return found, columns
 
 
 def simulate(deck, folder, stem):
@@ -355,14 +344,14 @@ TRANSFER = ("v(g1_pout)", "v(g1_nout)", "v(g2_pout)", "v(g2_nout)", "v(rest)")
 
 
 def chain_figures(chain, cases, folder):
-    sweep, columns = read_table(folder / "transfer.txt", TRANSFER)
+    sweep, columns = read_table(folder / "transfer.txt", "v-sweep", TRANSFER)
     rails = transfer_figures(sweep, {"POUT": columns["v(g1_pout)"], "NOUT": columns["v(g1_nout)"]},
                              {"POUT": columns["v(g2_pout)"], "NOUT": columns["v(g2_nout)"]})
     bands = {rail: seu.Band(rails[rail]["vil_v"], rails[rail]["vih_v"]) if rails[rail]["vil_v"] is not None else None
              for rail in rails}
     glitches, recoveries, loaded = [], [], []
     for number, case in enumerate(cases):
-        times, waves = read_table(folder / f"case{number}.txt", [f"v({name})" for name in WATCHED])
+        times, waves = read_table(folder / f"case{number}.txt", "time", [f"v({name})" for name in WATCHED])
         times = [value * 1e9 for value in times]
         if times[-1] < case.stop_ns * 0.9999:
             raise RatioError(f"{folder / f'case{number}.txt'}: the run stops at {times[-1]:.4g} ns")
@@ -430,7 +419,7 @@ def pair_delays(times, waves, middles):
 def run_pair(sized, corner, netlist, rails, folder):
     deck, watched = pair_deck(sized, corner, netlist)
     simulate(deck, folder, "pair")
-    times, waves = read_table(folder / "pair.txt", watched)
+    times, waves = read_table(folder / "pair.txt", "time", watched)
     times = [value * 1e9 for value in times]
     if times[-1] < PAIR_STOP_NS * 0.9999:
         raise RatioError(f"{folder / 'pair.txt'}: the run stops at {times[-1]:.4g} ns")
