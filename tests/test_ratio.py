@@ -263,11 +263,18 @@ def test_gain_against_an_ac_run_at_the_same_bias(typical_chain):
         assert figures["rails"][rail]["gain"] == pytest.approx(found, rel=0.02)
 
 
+def hand_run(folder, netlist, case, params=""):
+    """Log of a deck of tests/cases on the netlist, with a parameter file where it reads one."""
+    shutil.copy(netlist, folder / "HINV_1.spice")
+    if params:
+        name, text = params
+        (folder / name).write_text(text)
+    return simulate(folder, (CASES / case).read_text())
+
+
 def test_glitch_against_a_second_simulation(typical_chain):
     folder, netlist, figures = typical_chain
-    shutil.copy(netlist, folder / "HINV_1.spice")
-    deck = (CASES / "hinv_1_glitch.sp").read_text()
-    log = simulate(folder, deck)
+    log = hand_run(folder, netlist, "hinv_1_glitch.sp")
     hand = printed(log, "peak") - printed(log, "before")
     found = next(entry for entry in figures["glitches"]
                  if entry["node"] == "NOUT" and entry["state"] == 0 and entry["next"] == "g3_nout")
@@ -277,9 +284,8 @@ def test_glitch_against_a_second_simulation(typical_chain):
 
 def test_recovery_time_against_a_second_simulation(typical_chain):
     folder, netlist, figures = typical_chain
-    shutil.copy(netlist, folder / "HINV_1.spice")
-    (folder / "bands.spice").write_text(f".param vilp={figures['rails']['P']['vil_v']:.6f}\n")
-    log = simulate(folder, (CASES / "hinv_1_recovery.sp").read_text())
+    log = hand_run(folder, netlist, "hinv_1_recovery.sp",
+                   ("bands.spice", f".param vilp={figures['rails']['P']['vil_v']:.6f}\n"))
     # the strike ends 2 ns + 10 ns + two 50 ps edges after the start
     hand = printed(log, "back") * 1e9 - 12.1
     found = next(entry for entry in figures["recoveries"] if entry["node"] == "POUT" and entry["state"] == 1)
@@ -289,22 +295,20 @@ def test_recovery_time_against_a_second_simulation(typical_chain):
 
 def test_series_rest_against_a_second_simulation(typical_chain):
     folder, netlist, figures = typical_chain
-    shutil.copy(netlist, folder / "HINV_1.spice")
-    (folder / "stack.spice").write_text(f".param width={STACK_WIDTH:.4g}u\n")
-    hand = printed(simulate(folder, (CASES / "hinv_1_series_rest.sp").read_text()), "v\\(mid\\)")
+    log = hand_run(folder, netlist, "hinv_1_series_rest.sp", ("stack.spice", f".param width={STACK_WIDTH:.4g}u\n"))
+    hand = printed(log, "v\\(mid\\)")
     print(f"series rest {figures['series_rest_v']:.4f} V against {hand:.4f} V")
     assert figures["series_rest_v"] == pytest.approx(hand, abs=0.01)
 
 
 def test_static_current_against_a_second_simulation(typical_chain, tmp_path):
-    folder, netlist, _ = typical_chain
+    _, netlist, _ = typical_chain
     found = ratio.run_static(netlist, "fast_3p60V_m40C", tmp_path / "study")
     high = next(state for state in found if state["when"] == "PIN & NIN")
 
     cold = corners.POINTS["fast_3p60V_m40C"]
-    shutil.copy(netlist, tmp_path / "HINV_1.spice")
-    (tmp_path / "header.spice").write_text("\n".join(corners.header_lines(cold)) + "\n")
-    hand = -printed(simulate(tmp_path, (CASES / "hinv_1_static.sp").read_text()), "supply_10us")
+    header_text = "\n".join(corners.header_lines(cold)) + "\n"
+    hand = -printed(hand_run(tmp_path, netlist, "hinv_1_static.sp", ("header.spice", header_text)), "supply_10us")
     print(f"10 us: {high['supply_a'][0] * 1e6:.3f} against {hand * 1e6:.3f} uA")
     assert high["supply_a"][0] == pytest.approx(hand, rel=0.03)
 
@@ -312,13 +316,11 @@ def test_static_current_against_a_second_simulation(typical_chain, tmp_path):
 def test_pair_delay_against_a_second_simulation(typical_chain, tmp_path):
     folder, netlist, figures = typical_chain
     corner = corners.CORNERS["typ_3p30V_25C"]
-    sized = ratio.point("check", 1, 1)
-    found = ratio.run_pair(sized, corner, netlist, figures["rails"], tmp_path / "study")
+    found = ratio.run_pair("extracted HINV_1", corner, netlist, figures["rails"], tmp_path / "study")
 
-    shutil.copy(netlist, folder / "HINV_1.spice")
     middles = found["middles_v"]
-    (folder / "middles.spice").write_text(f".param midp={middles['P']:.6f} midn={middles['N']:.6f}\n")
-    log = simulate(folder, (CASES / "hinv_1_pair_fo4.sp").read_text())
+    log = hand_run(folder, netlist, "hinv_1_pair_fo4.sp",
+                   ("middles.spice", f".param midp={middles['P']:.6f} midn={middles['N']:.6f}\n"))
     for key, name in (("P_rise", "p_rise"), ("N_rise", "n_rise"), ("P_fall", "p_fall"), ("N_fall", "n_fall")):
         hand = printed(log, name) * 1e9
         print(f"{key}: {found['delays_ns'][key]:.4f} ns against {hand:.4f} ns")

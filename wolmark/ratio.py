@@ -377,8 +377,8 @@ def chain_figures(chain, cases, folder):
 
 # Pair delay
 
-def pair_deck(sized, corner, netlist):
-    lines = [f"* pair delay of {CELL} at a fanout of {FANOUT} ({sized.name})", *corners.model_lines(corner),
+def pair_deck(name, corner, netlist):
+    lines = [f"* pair delay of {CELL} at a fanout of {FANOUT} ({name})", *corners.model_lines(corner),
              f'.include "{Path(netlist).resolve()}"', f".options {OPTIONS}",
              f"vvdd vdd 0 {corner.vdd:g}", "vvss vss 0 0",
              f"vin in 0 pulse(0 {corner.vdd:g} {FIRST_EDGE_NS:g}n {EDGE_S:g} {EDGE_S:g} "
@@ -416,8 +416,8 @@ def pair_delays(times, waves, middles):
     return found
 
 
-def run_pair(sized, corner, netlist, rails, folder):
-    deck, watched = pair_deck(sized, corner, netlist)
+def run_pair(name, corner, netlist, rails, folder):
+    deck, watched = pair_deck(name, corner, netlist)
     simulate(deck, folder, "pair")
     times, waves = read_table(folder / "pair.txt", "time", watched)
     times = [value * 1e9 for value in times]
@@ -447,7 +447,7 @@ def at_corner(sized, netlist, name, folder):
     chain = run_chain(header, netlist, folder / name / "chain", 2 * sized.p.strong_width)
     pair = None
     if chain["rails"]["P"]["vil_v"] is not None and chain["rails"]["N"]["vil_v"] is not None:
-        pair = run_pair(sized, corners.CORNERS[name], netlist, chain["rails"], folder / name / "pair")
+        pair = run_pair(sized.name, corners.CORNERS[name], netlist, chain["rails"], folder / name / "pair")
     return chain | {"pair": pair}
 
 
