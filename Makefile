@@ -183,5 +183,4 @@ study-max-load: build/extracted/HNOR2_1.spice
 
 # strong/weak ratio study on schematic HINV_1 chains, written to doc/ratio_study_table.rst
 study-ratio: | $(REQUIREMENTS)
-	$(PYTHON) -m wolmark.ratio study --out build/study/ratio --jobs $(JOBS)
-	$(PYTHON) -m wolmark.ratio table build/study/ratio/results.json --out doc/ratio_study_table.rst
+	$(PYTHON) benches/studies/ratio.py --out build/study/ratio --jobs $(JOBS)

@@ -477,10 +477,11 @@ It worked by reading, and its figures are the plan's.
      - Candidates keep the template's bound. A point past it is given with
        its figures, and the bound moves for every generator only after an
        lclayout trial draws it.
-     - The study's floor points (weak L 1.4 and 2.8 um), marked past the
-       bound. Neither is a candidate (the first recovers from a loaded 10 ns
-       strike in 21.6 ns at slow_3p00V_125C, the second fails the glitch
-       drop), so no trial was needed.
+     - The study's floor and long-M3 points, marked past the bound. M3 alone
+       at 0.30/1.4 um would win on merit, so it was tried with lclayout on a
+       scratch copy, whose own LVS failed (M3 drawn 0.944 um long). The
+       bound stays, and doc/ratio_study.rst gives the static current it
+       costs.
    * - 19
      - A longer M3 slows every path, because a chain alternates an M2 edge
        and an M3 edge (pair delay from about 4.9 to 6.8 ns at fanout four).
@@ -488,7 +489,8 @@ It worked by reading, and its figures are the plan's.
      - Choose on the paper's pair delay against static current, with the
        swept sizes in every gate of the measured chain.
      - The study's pair-delay column (a fanout-of-four chain of six, every
-       gate at the point's sizes) and its merit, and
+       gate at the point's sizes) and its merit, its long-M3 points (M3 at
+       1.4 um adds 11 % to the pair delay at slow_3p00V_125C), and
        ``tests/test_ratio.py``, which compares the four pair delays of the
        extracted HINV_1 with a second simulation
        (``tests/cases/hinv_1_pair_fo4.sp``).

@@ -90,12 +90,13 @@ A surviving point within the template's bounds is a candidate when, at both
 corners, every 10 ns strike recovers within 20 ns with and without 40 fF,
 which is the window of the strike benches, and the p-side series node rests
 below VIL_P. We added these two conditions after a first pass that chose
-beta_P = beta_N = 2: rebuilt at those sizes, HINV_1 and HNAND2_1 failed their
-loaded strikes at slow_3p00V_125C (POUT still at 1.47 to 1.56 V 20 ns after
-the strike, against a VIL_P of 1.46 V), and HNOR2_1's PMID sat 0.05 to 0.07 V
-above its band before any strike at both corners. A lower beta_P lowers VIL_P
-while the series node's rest hardly moves (1.66 to 1.68 V at slow over the
-whole sweep).
+beta_P = beta_N = 2. We rebuilt the cells at those sizes and ran the strike
+bench (``benches/seu.py``) on their extracted netlists at both corners.
+HINV_1 and HNAND2_1 failed their loaded strikes at slow_3p00V_125C, with POUT
+still at 1.47 to 1.56 V 20 ns after the strike against a VIL_P of 1.41 to
+1.46 V, and HNOR2_1's PMID sat 0.05 to 0.07 V above its band before any
+strike at both corners. A lower beta_P lowers VIL_P while the series node's
+rest hardly moves (1.65 to 1.68 V at slow_3p00V_125C over the equal sweep).
 
 Among the candidates the merit is the largest static current over the legal
 states at mos_ff, 3.6 V, -40 C 10 us after the edge, times the pair delay at
@@ -109,19 +110,24 @@ and gives beta_P. The second sweeps beta_N alone over the same 15 values at
 that beta_P, and every point of both sweeps goes through the same drops and
 conditions. The last set scales both devices of each pair down together at
 the chosen ratios (weak L 0.70, 1.4 and 2.8 um), which is the floor the
-specification's range allows for static current.
+specification's range allows for static current, and makes M3 alone longer
+(1.4 and 2.8 um) at the chosen sizes, as the plan's probe did. Both lie past
+the template's bound and are given for their figures.
 
 Results
 -------
 
 Equal ratios. No point fails the DC drop at either corner. Every ratio from
-1/8 to 1 is dropped by its glitch at both corners: the third gate's NOUT
-moves by 1.1 to 2.0 V at typ_3p30V_25C, because a weak M3 at least as strong
-as M4 pulls it up as soon as its M4 is turned off. Of the survivors, 2, 3
-and 4 leave the series node above VIL_P (at typ_3p30V_25C for 2, at
-slow_3p00V_125C for 3 and 4), so the candidates are 5 to 8. Their merit grows
-with the ratio (42.4 to 52.6 uA ns), because the strong devices load the
-previous stage more, while the static current is M3's and hardly changes.
+1/8 to 1 is dropped by its glitch at both corners. At typ_3p30V_25C the
+largest glitch on the third gate's outputs is 1.1 to 2.0 V (on NOUT or POUT,
+depending on the point) against noise margins of 0.26 to 0.60 V, since at
+these ratios the weak devices are as strong as the strong ones or stronger.
+Of the survivors, 2, 3
+and 4 leave the series node above VIL_P: 2 at both corners (where it also
+recovers from the loaded strike in 31.2 ns at slow_3p00V_125C), 3 and 4 at
+slow_3p00V_125C. The candidates are therefore 5 to 8. Their merit grows with
+the ratio (42.4 to 52.6 uA ns), because the strong devices load the previous
+stage more, while the static current is M3's and hardly changes.
 That gives beta_P = 5.
 
 beta_N at beta_P = 5. The ratios 1/8 to 1/2 fail the DC drop at both corners
@@ -134,9 +140,23 @@ the scatter of the 10 us current between neighbouring points.
 Floor. Scaled down to a weak length of 1.4 um (strong 0.48 um), the pair
 survives both drops and draws 8.6 uA at mos_ff instead of 15.3 uA, but it
 recovers from the loaded 10 ns strike in 21.6 ns at slow_3p00V_125C. At
-2.8 um its glitch exceeds the noise margin at typ_3p30V_25C. No point past
-the template's bound is a candidate, so no lclayout trial was needed and the
-bound costs no static current at these ratios.
+2.8 um its glitch exceeds the noise margin at typ_3p30V_25C.
+
+Longer M3. The plan's probe found that a longer M3 cuts the input-high
+current and slows only the NOUT rise. On pair delay the trade holds but
+costs: with M3 at 0.30/1.4 um (beta_N = 10) the input-high current at mos_ff
+halves (15.3 to 7.4 uA at 10 us) while the pair delay at slow_3p00V_125C grows
+by 11 % (2.77 to 3.07 ns), and at 0.30/2.8 um (beta_N = 20) the current falls
+to 3.7 uA for a pair delay of 3.69 ns (+33 %). The 2.8 um point leaves the
+series node 1 mV above VIL_P at slow_3p00V_125C. The 1.4 um point meets every
+drop and condition and has a merit of 22.8 against 42.4 uA ns, so it would
+win if it were allowed. It lies outside the specification's 1/8 to 8 and past
+the template's bound, so we tried it with lclayout on a scratch copy of
+``cells/HINV_1.py`` (``tech/run_lclayout.py`` at f11624d). lclayout's own LVS
+failed: it drew M3 as a 0.475 um wide, 0.944 um long device, because a 1.4 um
+gate does not fit its column. The bound therefore stays, and it costs 7.9 uA
+per HINV_1 at mos_ff, 3.6 V, -40 C with the input high (3.9 uA at tt). No
+point past the bound within 1/8 to 8 would win.
 
 Series node. The condition on the series node's rest holds at 5 by 12 mV at
 slow_3p00V_125C (1.672 V against a VIL_P of 1.684 V). It does not cover the
@@ -184,9 +204,10 @@ recovers from the loaded 10 ns strike in 16.5 ns at slow_3p00V_125C against
 Run
 ---
 
-The tables below are written by ``make study-ratio`` (``python3 -m
-wolmark.ratio study``, then ``python3 -m wolmark.ratio table``). The run that
-made them took 212 s with 7 ngspice runs at once. The signoff bench
+The tables below are written by ``make study-ratio``
+(``benches/studies/ratio.py``, which runs ``python3 -m wolmark.ratio study``
+and then ``python3 -m wolmark.ratio table``). The run that made them took
+250 s with 7 ngspice runs at once on an 8-core machine. The signoff bench
 ``ratio_hinv_1`` measures the DC transfer and the glitch on the extracted
 HINV_1 at the chosen sizes at both corners, for the spec rows ratio_dc_gain,
 ratio_noise_margin_low, ratio_noise_margin_high and ratio_glitch_margin.

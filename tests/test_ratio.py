@@ -177,6 +177,19 @@ def test_a_p_side_series_node_must_rest_below_vil_p(rest, kept, corner):
     assert (ratio.shortfall(points[1]) is None) == kept
 
 
+@pytest.mark.parametrize("changes, wins", [
+    ({}, True),
+    ({"static": 3e-6}, False),
+    ({"glitch": -0.001}, False),
+    ({"recovery": 20.001}, False),
+])
+def test_a_point_past_the_bound_would_win_only_on_a_lesser_merit(changes, wins):
+    chosen = fake("chosen", static=2e-6)
+    beyond = fake("beyond", past_bound=True, **({"static": 1e-6} | changes))
+    assert ratio.would_win(beyond, chosen) == wins
+    assert not ratio.would_win(fake("inside", static=1e-6), chosen)
+
+
 def test_a_point_past_the_bound_is_never_chosen():
     points = [fake("inside", static=2e-6), fake("beyond", static=1e-7, past_bound=True)]
     assert ratio.choose(points)["name"] == "inside"

@@ -87,7 +87,7 @@ class Point:
         if self.sweep == "provisional":
             return self.sweep
         slug = f"{self.sweep}_p{label(self.beta_p)}_n{label(self.beta_n)}".replace("/", "over")
-        if self.sweep == "floor":
+        if self.sweep in ("floor", "long_m3"):
             slug += f"_l{self.n.weak_length:g}".replace(".", "p")
         return slug
 
@@ -118,6 +118,16 @@ def beta_n_sweep(beta_p):
 
 def floor_points(beta_p, beta_n):
     return [point("floor", beta_p, beta_n, length) for length in FLOOR_WEAK_LENGTHS]
+
+
+def long_m3_points(beta_p, beta_n):
+    """The chosen sizes with M3 alone made longer, as in the plan's probe, past the bound."""
+    p, n = pair_for(beta_p), pair_for(beta_n)
+    found = []
+    for length in FLOOR_WEAK_LENGTHS[1:]:
+        longer = template.Pair(n.strong_width, n.strong_length, n.weak_width, length)
+        found.append(Point("long_m3", Fraction(beta_p), Fraction(longer.beta).limit_denominator(1000), p, longer))
+    return found
 
 
 def drawable(pair, height=template.ROWS.active_height):
@@ -547,6 +557,12 @@ def choose(results):
     return min(found, key=merit)
 
 
+def would_win(result, chosen):
+    """Whether a point past the template's bound would be chosen over chosen if the bound moved."""
+    return (result["past_bound"] and drop_reason(result) is None and shortfall(result) is None
+            and merit(result) < merit(chosen))
+
+
 # Study
 
 def sweep(points, folder, jobs):
@@ -562,7 +578,8 @@ def study(folder, workers):
         beta_p = Fraction(choose(equal)["beta_p"])
         across = sweep([sized for sized in beta_n_sweep(beta_p) if sized.beta_n != beta_p], folder, jobs)
         chosen = choose([result for result in equal if Fraction(result["beta_p"]) == beta_p] + across)
-        floor = sweep(floor_points(beta_p, Fraction(chosen["beta_n"])), folder, jobs)
+        beta_n = Fraction(chosen["beta_n"])
+        floor = sweep(floor_points(beta_p, beta_n) + long_m3_points(beta_p, beta_n), folder, jobs)
         provisional_result = point_result(*before)
     return {"generator": MODULE, "cell": CELL, "equal": equal, "beta_n": across, "floor": floor,
             "provisional": [provisional_result],
@@ -590,8 +607,13 @@ def outcome(result, chosen):
     if shortfall(result):
         return f"survives, but {shortfall(result)}"
     if result["past_bound"]:
-        return "survives, past the template's bound"
-    return "chosen" if result["name"] == chosen else "survives"
+        beyond = "past the template's bound"
+        if not all(BETAS[0] <= Fraction(result[key]) <= BETAS[-1] for key in ("beta_p", "beta_n")):
+            beyond += " and outside 1/8 to 8"
+        if would_win(result, chosen):
+            return f"would win on merit, but lies {beyond}"
+        return f"survives, {beyond}, with a greater merit"
+    return "chosen" if result["name"] == chosen["name"] else "survives"
 
 
 def figure_rows(results, chosen):
@@ -606,19 +628,31 @@ def figure_rows(results, chosen):
     return rows
 
 
+STATES = ("!PIN & !NIN", "PIN & NIN")
+
+
 def static_rows(results):
     rows = []
     for result in results:
         row = [result["beta_p"], result["beta_n"]]
         for name in corners.POINTS:
-            row.append(" / ".join(f"{max(state['supply_a'][index] for state in result['static'][name]) * 1e6:.3f}"
-                                  for index in range(len(characterise.STATIC_TIMES_S))))
-        rails = [result["corners"][name]["rails"]["P"] for name in corners.CORNERS]
+            states = result["static"][name]
+            if tuple(state["when"] for state in states) != STATES:
+                raise RatioError(f"{result['name']}: static current at {name} is not for {' and '.join(STATES)}")
+            for state in states:
+                row.append(" / ".join(f"{amperes * 1e6:.3f}" for amperes in state["supply_a"]))
         pair = pair_figure(result)
-        row += [" / ".join(number(rail["low_v"]) for rail in rails), both(result, "series_rest_v"),
-                " / ".join(number(rail["vil_v"]) for rail in rails),
-                "none" if pair is None else f"{static_figure(result) * 1e6 * pair:.2f}"]
+        row.append("none" if pair is None else f"{static_figure(result) * 1e6 * pair:.2f}")
         rows.append(row)
+    return rows
+
+
+def rail_rows(results):
+    rows = []
+    for result in results:
+        rails = [result["corners"][name]["rails"]["P"] for name in corners.CORNERS]
+        rows.append([result["beta_p"], result["beta_n"], " / ".join(number(rail["low_v"]) for rail in rails),
+                     both(result, "series_rest_v"), " / ".join(number(rail["vil_v"]) for rail in rails)])
     return rows
 
 
@@ -634,8 +668,9 @@ def size_rows(results):
 
 FIGURE_HEADER = ["beta_P", "beta_N", "gain", "NM low (V)", "NM high (V)", "glitch margin (V)", "recovery (ns)",
                  "loaded recovery (ns)", "pair delay (ns)", "outcome"]
-STATIC_HEADER = ["beta_P", "beta_N"] + [f"{corners.POINTS[name].describe()} (uA)" for name in corners.POINTS] + [
-    "POUT low (V)", "series rest (V)", "VIL_P (V)", "merit (uA ns)"]
+STATIC_HEADER = ["beta_P", "beta_N"] + [f"{corners.POINTS[name].section}, input {level} (uA)"
+                                        for name in corners.POINTS for level in ("low", "high")] + ["merit (uA ns)"]
+RAIL_HEADER = ["beta_P", "beta_N", "POUT low (V)", "series rest (V)", "VIL_P (V)"]
 SIZE_HEADER = ["beta_P", "beta_N", "drawn beta_P", "drawn beta_N", "M1, M2 W/L (um)", "M4, M3 W/L (um)",
                "stack fits", "past bound"]
 
@@ -643,21 +678,24 @@ SIZE_HEADER = ["beta_P", "beta_N", "drawn beta_P", "drawn beta_N", "M1, M2 W/L (
 def table_text(result, source):
     from wolmark.views.datasheet import table
 
-    chosen = result["chosen"]
+    chosen = next(entry for entry in result["equal"] + result["beta_n"] if entry["name"] == result["chosen"])
     lines = [f".. Generated by {MODULE} from {source} (make study-ratio); do not edit", ""]
     # the equal sweep's point at the chosen beta_P belongs to the second sweep too
     across = result["beta_n"] + [entry for entry in result["equal"] if entry["beta_p"] == result["beta_p"]]
     across.sort(key=lambda entry: Fraction(entry["beta_n"]))
     sections = (("Equal ratios", result["equal"]), (f"beta_N alone at beta_P = {result['beta_p']}", across),
-                ("Both devices of each pair scaled down together", result["floor"]),
+                ("Both devices of each pair scaled down together, and M3 alone made longer",
+                 result["floor"]),
                 ("Provisional sizes", result["provisional"]))
     for title, results in sections:
         lines += [title, "^" * len(title), "", "Figures at typ_3p30V_25C / slow_3p00V_125C:", ""]
         lines += table(FIGURE_HEADER, figure_rows(results, chosen)) + [""]
-        lines += ["Largest static current over the legal states, 10 us / 1 ms after the edge, the P rail's "
-                  "levels at typ_3p30V_25C / slow_3p00V_125C, and the merit (10 us at mos_ff times the pair "
-                  "delay at slow_3p00V_125C):", ""]
+        lines += ["Static current in each legal state, 10 us / 1 ms after the edge, at mos_tt 3.3 V 25 C, "
+                  "mos_ss 3 V 125 C and mos_ff 3.6 V -40 C, and the merit (the larger 10 us figure at mos_ff "
+                  "times the pair delay at slow_3p00V_125C):", ""]
         lines += table(STATIC_HEADER, static_rows(results)) + [""]
+        lines += ["The P rail at typ_3p30V_25C / slow_3p00V_125C:", ""]
+        lines += table(RAIL_HEADER, rail_rows(results)) + [""]
         lines += ["Sizes:", ""] + table(SIZE_HEADER, size_rows(results)) + [""]
     lines.append(f"Run time: {result['seconds']:.0f} s on {result['jobs']} ngspice runs at once.")
     return "\n".join(lines) + "\n"

@@ -25,6 +25,12 @@ their specify delays from the typical Liberty. Nothing generated from layout
 | HNOR2_1 | PA NA PB NB POUT NOUT | POUT = NOUT = !(A \| B) on legal inputs | 6 | klayout.db fallback generator | as HNAND2_1: twelve sites against ten, and LU.d and LU.d1 fail after the post-pass |
 | HTAP_1 | VDD VSS | ntap and ptap rings only | 0 | klayout.db fallback generator | no devices, so the post-pass draws all of it |
 
+At the chosen strong/weak ratio we ran the lclayout trials (`make trial`)
+through the same scratch `signoff run --only drc,lvs,lef,abutment` again, at
+f11624d: every trial cell passes LVS and LEF, HINV_1 passes DRC (45.36 um2
+against the fallback's 40.32 um2), and HNAND2_1 fails LU.d and HNOR2_1 LU.d1
+(60.48 um2 each against 50.40 um2).
+
 The hardened cells are drawn at the strong/weak ratios of the ratio study
 below: strong devices 0.965/0.45 um and weak devices 0.30/0.70 um.
 HNAND2_1's n-stack and HNOR2_1's p-stack are 1.93 um wide, twice a single
@@ -78,7 +84,7 @@ corners, `make study-levels` the level study behind the level table, and
 an hour of CPU, one chain at a time), and `make study-max-load` the load search
 behind HNOR2_1's max_capacitance (nine runs of the HNOR2_1 strike bench at
 slow_3p00V_125C, without bisection). `make study-ratio` runs the ratio study
-and writes its tables to `doc/ratio_study_table.rst` (212 s with 7 ngspice
+and writes its tables to `doc/ratio_study_table.rst` (250 s with 7 ngspice
 runs at once).
 
 `make views` copies the freshly built LEF, Liberty and Verilog over the
