@@ -207,7 +207,8 @@ Run
 The tables below are written by ``make study-ratio``
 (``benches/studies/ratio.py``, which runs ``python3 -m wolmark.ratio study``
 and then ``python3 -m wolmark.ratio table``). The run that made them took
-250 s with 7 ngspice runs at once on an 8-core machine. The signoff bench
+250 s with 7 ngspice runs at once on an 8-core machine, with the code of
+fc89b1d. The signoff bench
 ``ratio_hinv_1`` measures the DC transfer and the glitch on the extracted
 HINV_1 at the chosen sizes at both corners, for the spec rows ratio_dc_gain,
 ratio_noise_margin_low, ratio_noise_margin_high and ratio_glitch_margin.
