@@ -102,7 +102,7 @@ Among the candidates the merit is the largest static current over the legal
 states at mos_ff, 3.6 V, -40 C 10 us after the edge, times the pair delay at
 slow_3p00V_125C, and the least merit wins. We use the 10 us figure because by
 1 ms a low POUT has crept on currents of a few fA to wherever they balance,
-and neighbouring points differ there by an order of magnitude (12.5 uA at
+and neighbouring points differ there by an order of magnitude (12.6 uA at
 beta_N = 4 against 0.82 uA at beta_N = 5, both at beta_P = 5).
 
 The first sweep takes beta_P = beta_N over the paper's 15 values, 1/8 to 8,
@@ -122,13 +122,12 @@ Equal ratios. No point fails the DC drop at either corner. Every ratio from
 largest glitch on the third gate's outputs is 1.1 to 2.0 V (on NOUT or POUT,
 depending on the point) against noise margins of 0.26 to 0.60 V, since at
 these ratios the weak devices are as strong as the strong ones or stronger.
-Of the survivors, 2, 3
-and 4 leave the series node above VIL_P: 2 at both corners (where it also
-recovers from the loaded strike in 31.2 ns at slow_3p00V_125C), 3 and 4 at
-slow_3p00V_125C. The candidates are therefore 5 to 8. Their merit grows with
-the ratio (42.4 to 52.6 uA ns), because the strong devices load the previous
-stage more, while the static current is M3's and hardly changes.
-That gives beta_P = 5.
+Of the survivors, 2, 3 and 4 leave the series node above VIL_P: 2 at both
+corners (where it also recovers from the loaded strike in 31.2 ns at
+slow_3p00V_125C), 3 and 4 at slow_3p00V_125C. The candidates are therefore 5
+to 8. Their merit grows with the ratio (42.4 to 52.6 uA ns), because the
+strong devices load the previous stage more, while the static current is
+M3's and hardly changes. That gives beta_P = 5.
 
 beta_N at beta_P = 5. The ratios 1/8 to 1/2 fail the DC drop at both corners
 (noise margin high -0.26 to -0.02 V), and 1 fails the glitch drop at both
