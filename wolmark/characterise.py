@@ -558,8 +558,10 @@ def run_static_transient(cell, netlist, driver_netlist, point, folder, states=No
     """Supply current of the cell alone at each of STATIC_TIMES_S after every input pair
     switches into a legal state from its complement, each pair driven by an HINV_1, with
     the outputs at the logic levels of the table at the last time."""
+    if states is None:
+        states = legal_states(cell)
     results = static_transient(cell, netlist, driver_netlist, point, folder, states)
-    for bits, result in zip(states if states is not None else legal_states(cell), results):
+    for bits, result in zip(states, results):
         check_levels(cell, bits, {f"v({node(pin)})": volts for pin, volts in result["outputs_v"][-1].items()},
                      point.vdd, point.name)
     return results

@@ -332,18 +332,14 @@ def run_chain(header, netlist, folder, stack_width):
     stopped = seu.stopped_cases(log, folder / "chain.log")
 
     # a transient stopped on 'timestep too small' is run again alone with shorter steps
-    retried = []
-    for attempt, step in enumerate(seu.RETRY_STEPS_NS, start=1):
-        if not stopped:
-            break
+    def deck_for(numbers, step):
         deck = list(circuit) + control
-        for number in stopped:
+        for number in numbers:
             deck += case_lines(chain, number, cases[number], vdd, step)
-        stem = f"chain_retry{attempt}"
-        log = seu.simulate(deck + ["quit", ".endc", ".end"], folder, stem)
-        again = seu.stopped_cases(log, folder / f"{stem}.log")
-        retried += [{"case": number, "step_ns": step} for number in stopped if number not in again]
-        stopped = again
+        return deck
+
+    rounds, stopped = seu.run_again(stopped, deck_for, folder, "chain")
+    retried = [{"case": number, "step_ns": step} for step, done, _, _ in rounds for number in done]
     if stopped:
         raise RatioError(f"{folder}: case {stopped[0]} stops on an ngspice error at a "
                          f"{seu.RETRY_STEPS_NS[-1]:g} ns step limit too")

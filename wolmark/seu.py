@@ -673,6 +673,26 @@ def simulate_cases(chain, circuit, cases, folder, stem, vdd):
     return finish(chain, circuit, deck, cases, folder, stem, vdd)
 
 
+def run_again(pending, deck_for, folder, stem):
+    """Run the cases that stopped on an ngspice error again alone, at each of RETRY_STEPS_NS
+    in turn. deck_for(numbers, step) gives the deck of those cases up to its control lines.
+
+    Returns (step, cases finished, log, log path) of each retry, and the cases that
+    stopped at every step.
+    """
+    rounds = []
+    for attempt, step in enumerate(RETRY_STEPS_NS, start=1):
+        if not pending:
+            break
+        name = f"{stem}_retry{attempt}"
+        log = simulate(deck_for(pending, step) + ["quit", ".endc", ".end"], folder, name)
+        path = folder / f"{name}.log"
+        again = stopped_cases(log, path)
+        rounds.append((step, [number for number in pending if number not in again], log, path))
+        pending = again
+    return rounds, pending
+
+
 def finish(chain, circuit, deck, cases, folder, stem, vdd):
     """Values of every case of deck, and (stem, case, step) of each case run again.
 
@@ -687,25 +707,20 @@ def finish(chain, circuit, deck, cases, folder, stem, vdd):
     kept = [number for number in range(len(cases)) if number not in pending]
     values = dict(zip(kept, case_values(log, path, [measures[number] for number in kept], kept)))
 
-    retried = []
-    for attempt, step in enumerate(RETRY_STEPS_NS, start=1):
-        if not pending:
-            break
+    def deck_for(numbers, step):
         deck = list(circuit) + [".control", "set num_threads=1"]
-        for number in pending:
+        for number in numbers:
             deck += chain.case_lines(number, cases[number], step, vdd)
-        deck += ["quit", ".endc", ".end"]
-        name = f"{stem}_retry{attempt}"
-        log = simulate(deck, folder, name)
-        path = folder / f"{name}.log"
-        again = stopped_cases(log, path)
-        done = [number for number in pending if number not in again]
+        return deck
+
+    retried = []
+    rounds, pending = run_again(pending, deck_for, folder, stem)
+    for step, done, log, path in rounds:
         for number, found in zip(done, case_values(log, path, [measures[number] for number in done], done)):
             values[number] = found
             retried.append((stem, number, step))
-        pending = again
     if pending:
-        raise StrikeError(f"{path}: case {pending[0]} ({describe(chain, cases[pending[0]])}) "
+        raise StrikeError(f"{folder / stem}: case {pending[0]} ({describe(chain, cases[pending[0]])}) "
                           f"stops on an ngspice error at a {RETRY_STEPS_NS[-1]:g} ns step limit too")
     return [values[number] for number in range(len(cases))], retried
 
