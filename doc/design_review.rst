@@ -297,10 +297,11 @@ The strike benches therefore repeat every double exponential with both
 outputs of the struck gate at Liberty's max_capacitance. HINV_1 and HNAND2_1
 pass at 40 fF at both corners. At the chosen strong/weak ratio HNOR2_1 adds an
 upset at slow_3p00V_125C from 11 fF on (100 fC on PMID with PA=0 PB=1 leaves
-PMID out of its band), so its max_capacitance is 10 fF. At the provisional
-sizes the upset began at 13 fF and the limit was 12 fF. ``make
-study-max-load`` runs its loaded strikes at 2, 5, 10, 11, 12, 13, 14, 20 and
-40 fF and compares each with the same strikes at no load.
+PMID out of its band; ``make study-max-load`` at 0f7e350), so its
+max_capacitance is 10 fF. At the provisional sizes the upset began at 13 fF
+and the limit was 12 fF. ``make study-max-load`` runs its loaded strikes at
+2, 5, 10, 11, 12, 13, 14, 20 and 40 fF and compares each with the same
+strikes at no load.
 
 For case 3 we timed one 200 ns transient of the same deck (NOUT strike, ss,
 250 fF) on one thread. It took 8.5 s with a 10 ps step limit and 1.0 s with a

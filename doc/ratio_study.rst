@@ -90,8 +90,9 @@ A surviving point within the template's bounds is a candidate when, at both
 corners, every 10 ns strike recovers within 20 ns with and without 40 fF,
 which is the window of the strike benches, and the p-side series node rests
 below VIL_P. We added these two conditions after a first pass that chose
-beta_P = beta_N = 2. We rebuilt the cells at those sizes and ran the strike
-bench (``benches/seu.py``) on their extracted netlists at both corners.
+beta_P = beta_N = 2. We rebuilt the cells at those sizes in a working tree
+before 0f7e350 (never committed) and ran the strike bench
+(``benches/seu.py``) on their extracted netlists at both corners.
 HINV_1 and HNAND2_1 failed their loaded strikes at slow_3p00V_125C, with POUT
 still at 1.47 to 1.56 V 20 ns after the strike against a VIL_P of 1.41 to
 1.46 V, and HNOR2_1's PMID sat 0.05 to 0.07 V above its band before any

@@ -250,7 +250,7 @@ number. The bisection assumes that the upset flips once in its interval, which
 is why it stops at the least upsetting charge of the four: on HNOR2_1 at
 slow_3p00V_125C 10 fC upsets PMID where 100 fC does not.
 
-The results of the local `signoff run` behind the committed datasheets, with
+The results of the local `signoff run` at 0f7e350, behind the committed datasheets, with
 each cell's bands (in V), its strikes (of them loaded in brackets), its least
 margins (in mV, the distance of the closest judged window inside its band, and
 for the flat pulse the third gate's outputs, which are not judged) and its
@@ -397,7 +397,7 @@ cases are marked as expected failures, and a signoff row keeps its row in
 | `tests/test_sta_chain.py`, inputs falling at 4 ns slew | STA 1.945 ns against 1.713 ns simulated at the fourth stage's POUT (+13.5 %, bar 10 %) | every arc is characterised with both pins of a pair moving together, but further down the chain the pair arrives skewed, and the later pin finds the other strong device already off |
 | `tests/test_sta_chain.py`, a chain whose last edge came one settle window earlier, both edges | STA 12.0 % (rise, NOUT) and 14.8 % (fall, POUT) slower than the simulation | the chain starts from the levels that 200 ns leaves (POUT low near 1.24 V), which swing less than the DC drive levels of the tables |
 | `tests/test_decode_block.py`, decode testbench on a pair crossed between u_sel_b2 and u_high_b0 | no output differs on any legal, split or struck vector | u_sel_b2 only ever gives a split with POUT high and NOUT low (from a SEL[2] split or a strike). Crossed, it reaches u_high_b0 with PA low and NA high, which turns on both strong networks there, and u_on0 and u_on1 hold the split that u_high_b0 then gives. The crossing moves the hold one gate later, and no output moves. The rail check and the SEL[2] split case with PIN low and NIN high fail on the same copy |
-| signoff spec row hnor2_1_recovery (bench seu_hnor2_1) | at slow_3p00V_125C 3 of 108 strikes unrecovered, all in state PA=0 PB=1: 10 fC on POUT, 10 fC on PMID, and 10 fC on PMID with 10 fF on both outputs. PMID sits at 1.794 to 1.815 V from 20 ns after the strike, up to 33 mV above VIL_P (1.782 V). At typ_3p30V_25C 1 of 108: 10 fC on PMID with 10 fF leaves PMID at 1.923 to 1.935 V, 2.8 mV above VIL_P (1.933 V). Critical charge: PMID below 1 fC at slow and 3.78 fC at typ with the load, POUT 8.85 fC at slow | PMID is joined to POUT through the strong device of PA, whose gate sits at the P rail's low level, so PMID rests about a threshold above it and follows POUT's slow subthreshold return after any strike. No output leaves its band. The typ_3p30V_25C case passed by 3.0 mV at the provisional sizes (12 fF) and misses by 2.8 mV at the chosen ratio (10 fF). Even at a ratio of 8, HINV_1's VIL_P at slow_3p00V_125C is 1.782 V in the ratio study (doc/ratio_study.rst). Figures from the `signoff run` behind the committed datasheets; the row stays in `signoff/pending` |
+| signoff spec row hnor2_1_recovery (bench seu_hnor2_1) | at slow_3p00V_125C 3 of 108 strikes unrecovered, all in state PA=0 PB=1: 10 fC on POUT, 10 fC on PMID, and 10 fC on PMID with 10 fF on both outputs. PMID sits at 1.794 to 1.815 V from 20 ns after the strike, up to 33 mV above VIL_P (1.782 V). At typ_3p30V_25C 1 of 108: 10 fC on PMID with 10 fF leaves PMID at 1.923 to 1.935 V, 2.8 mV above VIL_P (1.933 V). Critical charge: PMID below 1 fC at slow and 3.78 fC at typ with the load, POUT 8.85 fC at slow | PMID is joined to POUT through the strong device of PA, whose gate sits at the P rail's low level, so PMID rests about a threshold above it and follows POUT's slow subthreshold return after any strike. No output leaves its band. The typ_3p30V_25C case passed by 3.0 mV at the provisional sizes (12 fF) and misses by 2.8 mV at the chosen ratio (10 fF). Even at a ratio of 8, HINV_1's VIL_P at slow_3p00V_125C is 1.782 V in the ratio study (doc/ratio_study.rst). Figures from the `signoff run` at 0f7e350 behind the committed datasheets; the row stays in `signoff/pending` |
 | `tests/test_decode_block.py`, routed loads of the decode block against the slow Liberty | u_go.NOUT (HNOR2_1) carries 12.7 fF (8.9 fF of pins, 3.8 fF of wire from the kit's OpenRCX rules) against HNOR2_1's max_capacitance of 10 fF | the loaded strikes set HNOR2_1's limit at 10 fF (`make study-max-load`), and u_go drives the NIN-type inputs of two HNAND2_1. Every other output is within its limit |
 | `tests/test_static_current.py`, static current of HNAND2_1 at mos_ff 3.6 V -40 C with the states run in the opposite order | inputs all low 0.188 against 0.826 uA, PB and NB high 0.291 against 0.821 uA, inputs all high 4.4e-5 against 12.4 uA (bar 5 %) | each op starts from the last solution, and a reduced-swing low level sits where currents of a few fA balance, far below ngspice's abstol of 1 pA, so it can stay where the state before left it. The datasheets therefore give the supply current 10 us and 1 ms after a driven edge, from a transient with abstol at 1 fA, which `tests/test_static_current.py` compares with a second simulation (`tests/cases/hnand2_1_static.sp`) |
 | `tests/test_static_current.py`, HNAND2_1's static current 1 ms after the edge at mos_ff 3.6 V -40 C, inputs all high, against a second simulation | 0.438 uA from the characteriser against 12.7 uA from `tests/cases/hnand2_1_static.sp`; at 10 us the two agree (16.24 against 16.41 uA) | by 1 ms POUT has crept to 0.655 V in the characteriser's run, where M4 is nearly off, and stays at 1.11 V in the hand deck. The creep runs on currents of a few fA, so either run can land on either side. The ratio study therefore chooses on the 10 us figure, and the datasheet's 1 ms figure for this state is not a bound |
