@@ -20,7 +20,7 @@ STATIC_CELLS := HINV_1 HNAND2_1 HNOR2_1
 STATIC := $(STATIC_CELLS:%=build/char/static/%.json)
 SIGNOFF_RUN := build/signoff/wolmark
 TEMPLATE := wolmark/template.py wolmark/schematic.py
-CHARACTERISER := wolmark/characterise.py wolmark/corners.py wolmark/views/verilog.py $(TEMPLATE)
+CHARACTERISER := wolmark/characterise.py wolmark/bands.py wolmark/corners.py wolmark/views/verilog.py $(TEMPLATE)
 
 TRIAL := HINV_1 HNAND2_1 HNOR2_1
 REQUIREMENTS := build/requirements.done
@@ -94,13 +94,14 @@ build/extracted/%.spice: build/extracted/.done
 	@test -f $@ || signoff extract $(CONFIG) $*
 
 # characterisation: one process a cell and corner, each in its own run folder
+# a dual-rail cell's transfer holds its side pairs with HINV_1
 define corner_rules
-build/char/$(1)/%.json: build/extracted/%.spice cells/%.py $(CHARACTERISER)
+build/char/$(1)/%.json: build/extracted/%.spice build/extracted/HINV_1.spice cells/%.py $(CHARACTERISER)
 	@mkdir -p build/log
 	$(PYTHON) -m wolmark.characterise $$* --corner $(1) --out build/char > build/log/$$*.$(1).char.log 2>&1 \
 		|| (cat build/log/$$*.$(1).char.log; exit 1)
 
-build/lib/wolmark_$(1).lib: $(CELLS:%=build/char/$(1)/%.json) $(CELLS:%=build/lef/%.lef) wolmark/views/liberty.py
+build/lib/wolmark_$(1).lib: $(CELLS:%=build/char/$(1)/%.json) $(CELLS:%=build/lef/%.lef) wolmark/views/liberty.py wolmark/bands.py
 	$(PYTHON) -m wolmark.views.liberty $(CELLS) --corner $(1) --out build/lib
 endef
 $(foreach corner,$(CORNERS),$(eval $(call corner_rules,$(corner))))
@@ -165,7 +166,7 @@ study-levels: build/extracted/HINV_1.spice
 	benches/studies/levels.sh
 
 # second review, case 3: the strike bench's step limits against a run of every case at 2 ps
-study-strike-steps: build/extracted/HINV_1.spice build/extracted/HNAND2_1.spice build/extracted/HNOR2_1.spice
+study-strike-steps: build/extracted/HINV_1.spice build/extracted/HNAND2_1.spice build/extracted/HNOR2_1.spice build/lib/wolmark_slow_3p00V_125C.lib build/lib/wolmark_typ_3p30V_25C.lib
 	$(PYTHON) benches/studies/strike_steps.py HINV_1 --corner slow_3p00V_125C
 	$(PYTHON) benches/studies/strike_steps.py HNAND2_1 --corner slow_3p00V_125C
 	$(PYTHON) benches/studies/strike_steps.py HNOR2_1 --corner slow_3p00V_125C
@@ -178,8 +179,8 @@ qa-trial: trial build/gds/HTAP_1.gds
 	$(PYTHON) -m wolmark.qa $(TRIAL) HTAP_1 --gds build/trial-qa
 
 # largest load on HNOR2_1's outputs under which the loaded strikes upset nothing new (its max_capacitance)
-study-max-load: build/extracted/HNOR2_1.spice
-	$(PYTHON) benches/studies/max_load.py HNOR2_1 --corner slow_3p00V_125C --loads 2 5 10 11 12 13 14 20 40
+study-max-load: build/extracted/HNOR2_1.spice build/lib/wolmark_slow_3p00V_125C.lib
+	$(PYTHON) benches/studies/max_load.py HNOR2_1 --corner slow_3p00V_125C --loads 1 2 3 4 5 6 7 8 9 10 11 12
 
 # strong/weak ratio study on schematic HINV_1 chains, written to doc/ratio_study_table.rst
 study-ratio: | $(REQUIREMENTS)

@@ -32,6 +32,9 @@ def bench_record(corner, upset=False):
             "bisection_steps": 12, "lowest_charge_c": 1e-15, "nodes": nodes}
 
 
+TRANSFERS = {corner: [{"pair": ["PIN", "NIN"], "side": {}, "P": [1.833, 2.764], "N": [0.540, 1.465]}]
+             for corner in corners.CORNERS}
+
 QA_FIGURES = {"ring_width": 0.36, "ring_side_gap": 0.455, "ring_gate_end_gap": 0.5, "ring_to_ring": 1.4,
               "sensitive_spacing": 3.12}
 
@@ -74,7 +77,7 @@ def written(folder, upset=False):
     strikes = datasheet.read_signoff(signoff_folder(folder, upset), [cell])
     typical = liberty.read_liberty(TYPICAL_LIB.read_text())
     return datasheet.write_datasheet(cell, AREA, static_result(corners.POINTS), typical, strikes["HINV_1"],
-                                     strikes["hardening_qa"])
+                                     strikes["hardening_qa"], TRANSFERS)
 
 
 def hardening(folder):
@@ -112,6 +115,31 @@ def test_tap_cell_needs_no_static_or_strike_figures(tmp_path):
     text = datasheet.write_datasheet(schematic.load("HTAP_1"), {"width": 0.96, "height": 10.5}, None, None,
                                      hardening=hardening(tmp_path))
     assert "Upset hardness" not in text and "Static current" not in text and "Hardening QA" in text
+
+
+# Logic bands
+
+def test_bands_give_the_library_band_beside_the_cell_own_points(tmp_path):
+    text = written(tmp_path)
+    lines = text.splitlines()
+    library = next(line for line in lines if line.startswith("VIL_N, library"))
+    own = next(line for line in lines if line.startswith("VIL_N, PIN/NIN swept"))
+    assert library.split()[-2:] == ["0.538", "0.538"] and own.split()[-2:] == ["0.540", "0.540"]
+    assert "input_voltage groups p_rail and n_rail" in text
+    assert "VIL_P, V" not in text
+
+
+@pytest.mark.parametrize("transfers, message", [
+    (None, "no transfer of its input pairs at every corner"),
+    ({"typ_3p30V_25C": TRANSFERS["typ_3p30V_25C"]}, "no transfer of its input pairs at every corner"),
+    ({corner: [{"pair": ["PA", "NA"], "P": None, "N": None}] for corner in corners.CORNERS}, "not those of its pairs"),
+])
+def test_missing_or_wrong_transfers_fail(tmp_path, transfers, message):
+    cell = schematic.load("HINV_1")
+    strikes = datasheet.read_signoff(signoff_folder(tmp_path), [cell])
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.write_datasheet(cell, AREA, static_result(corners.POINTS), liberty.read_liberty(TYPICAL_LIB.read_text()),
+                                  strikes["HINV_1"], strikes["hardening_qa"], transfers)
 
 
 # Hardening QA
@@ -222,7 +250,8 @@ def test_bench_result_that_disagrees_with_the_spec_row_fails(tmp_path):
     strikes = datasheet.read_signoff(folder, [cell])
     with pytest.raises(datasheet.DatasheetError, match="stale"):
         datasheet.write_datasheet(cell, AREA, static_result(corners.POINTS),
-                                  liberty.read_liberty(TYPICAL_LIB.read_text()), strikes["HINV_1"])
+                                  liberty.read_liberty(TYPICAL_LIB.read_text()), strikes["HINV_1"],
+                                  transfers=TRANSFERS)
 
 
 def test_bench_load_that_is_not_max_capacitance_fails(tmp_path):
@@ -233,7 +262,8 @@ def test_bench_load_that_is_not_max_capacitance_fails(tmp_path):
     strikes = datasheet.read_signoff(folder, [cell])
     with pytest.raises(datasheet.DatasheetError, match="loaded POUT with 0.02 pF"):
         datasheet.write_datasheet(cell, AREA, static_result(corners.POINTS),
-                                  liberty.read_liberty(TYPICAL_LIB.read_text()), strikes["HINV_1"])
+                                  liberty.read_liberty(TYPICAL_LIB.read_text()), strikes["HINV_1"],
+                                  transfers=TRANSFERS)
 
 
 # Comparing with the committed copies

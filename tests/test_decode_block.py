@@ -295,7 +295,7 @@ Slack             -0.0008 (VIOLATED)
 
 GO_N_MISS = pytest.mark.xfail(strict=True, reason=(
     "listed miss: u_go.NOUT (HNOR2_1) carries 12.7 fF of routed load at slow_3p00V_125C against its "
-    "max_capacitance of 10 fF, which the loaded strikes set"))
+    "max_capacitance of 7 fF, which the loaded strikes set against the library band"))
 
 
 def built_loads():

@@ -35,6 +35,10 @@ def simulate(folder, deck):
     return done.stdout + done.stderr
 
 
+def library_band(corner):
+    return seu.liberty_band(ROOT / "lib" / f"wolmark_{corner}.lib")
+
+
 def printed(log, name):
     match = re.search(rf"(?m)^{name}\s*=\s*(\S+)", log)
     assert match, f"ngspice printed no {name}:\n{log[-2000:]}"
@@ -80,32 +84,10 @@ def test_strike_that_pushes_a_node_away_from_its_level_gets_short_steps():
     assert seu.step_for(exp, True) < seu.step_for(flat, True) < seu.step_for(exp, False)
 
 
-# Bands
-
-def test_slope_points_of_a_transfer_in_closed_form():
-    # out = 2.0 - 1.5 tanh((v - 1.65) / 0.3) has slope -(1.5 / 0.3) sech^2, which is -1 where
-    # cosh((v - 1.65) / 0.3) = sqrt(5), at v = 1.65 -+ 0.3 ln(sqrt(5) + 2) = 1.2169 and 2.0831 V.
-    inputs = [step * 0.002 for step in range(1651)]
-    outputs = [2.0 - 1.5 * math.tanh((v - 1.65) / 0.3) for v in inputs]
-    low, high = seu.slope_points(inputs, outputs)
-    assert low == pytest.approx(1.2169, abs=0.002)
-    assert high == pytest.approx(2.0831, abs=0.002)
-
-
-def test_a_transfer_without_gain_has_no_band():
-    inputs = [step * 0.01 for step in range(331)]
-    assert seu.slope_points(inputs, [3.3 - 0.5 * v for v in inputs]) is None
-    assert seu.rail_bands(inputs, [3.3] * len(inputs), [3.3 - 2 * v for v in inputs])["P"] is None
-
-
-def test_a_sweep_that_does_not_rise_fails():
-    with pytest.raises(seu.StrikeError, match="does not rise"):
-        seu.slope_points([0.0, 0.1, 0.1, 0.2], [3.0, 2.0, 1.0, 0.0])
-
-
 # Judge
 
 BAND = seu.Band(0.53, 1.40)
+BAND_TYP = {"P": seu.Band(1.83, 2.80), "N": seu.Band(0.51, 1.46)}
 
 
 @pytest.mark.parametrize("state, window, fails", [
@@ -219,16 +201,16 @@ def test_garbled_transfer_fails(tmp_path):
 def test_missing_netlist_and_header_fail(tmp_path):
     cell = schematic.load("HINV_1")
     with pytest.raises(seu.StrikeError, match="no netlist for HINV_1"):
-        seu.run(cell, header(tmp_path, "typ_3p30V_25C"), tmp_path / "none.spice", tmp_path / "run")
+        seu.run(cell, header(tmp_path, "typ_3p30V_25C"), tmp_path / "none.spice", tmp_path / "run", BAND_TYP)
     with pytest.raises(seu.StrikeError, match="no model header"):
-        seu.run(cell, tmp_path / "none.spice", built(EXTRACTED / "HINV_1.spice"), tmp_path / "run")
+        seu.run(cell, tmp_path / "none.spice", built(EXTRACTED / "HINV_1.spice"), tmp_path / "run", BAND_TYP)
 
 
 def test_extracted_netlist_without_the_series_node_fails(tmp_path):
     netlist = tmp_path / "HNAND2_1.spice"
     netlist.write_text(built(EXTRACTED / "HNAND2_1.spice").read_text().replace("nmid", "n7"))
     with pytest.raises(seu.StrikeError, match="series node NMID"):
-        seu.run(schematic.load("HNAND2_1"), header(tmp_path, "typ_3p30V_25C"), netlist, tmp_path / "run")
+        seu.run(schematic.load("HNAND2_1"), header(tmp_path, "typ_3p30V_25C"), netlist, tmp_path / "run", BAND_TYP)
 
 
 def test_bench_fails_when_its_command_fails(tmp_path):
@@ -290,7 +272,8 @@ def test_one_recovery_against_a_second_simulation(tmp_path):
     header(tmp_path, "typ_3p30V_25C")
     log = simulate(tmp_path, (CASES / "hinv_1_strike.sp").read_text())
 
-    result = seu.run(cell, tmp_path / "header.spice", tmp_path / "HINV_1.spice", tmp_path / "bench")
+    result = seu.run(cell, tmp_path / "header.spice", tmp_path / "HINV_1.spice", tmp_path / "bench",
+                     library_band("typ_3p30V_25C"))
     chain = seu.Chain(cell)
     assert chain.cases()[7].target.net == "NOUT" and chain.cases()[7].strike.label == "1pC"
     case = result["outcomes"][7]
@@ -314,12 +297,44 @@ def test_bands_against_ngspice_own_slope_measure(tmp_path):
         "meas dc vil_p when sp=-1 cross=1", "meas dc vih_p when sp=-1 cross=last",
         "meas dc vil_n when sn=-1 cross=1", "meas dc vih_n when sn=-1 cross=last", "quit", ".endc", ".end"])
     log = simulate(tmp_path, deck + "\n")
-    seu.run(cell, path, netlist, tmp_path / "bench")
-    rails = seu.rail_bands(*seu.read_transfer(tmp_path / "bench" / "transfer.txt"))
+    rails = seu.run(cell, path, netlist, tmp_path / "bench", library_band("typ_3p30V_25C"))["own"]
     assert rails["P"].low == pytest.approx(printed(log, "vil_p"), abs=0.005)
     assert rails["P"].high == pytest.approx(printed(log, "vih_p"), abs=0.005)
     assert rails["N"].low == pytest.approx(printed(log, "vil_n"), abs=0.005)
     assert rails["N"].high == pytest.approx(printed(log, "vih_n"), abs=0.005)
+
+
+def test_the_band_passed_in_judges_and_the_own_points_are_only_printed(tmp_path):
+    # POUT of a healthy HINV_1 rests near 1 V when low, so a band with VIL_P at 0.9 V fails
+    # every node before any strike while the chain's own points stay where they are
+    cell = schematic.load("HINV_1")
+    netlist = built(EXTRACTED / "HINV_1.spice")
+    library = library_band("typ_3p30V_25C")
+    narrow = {"P": seu.Band(0.9, library["P"].high), "N": library["N"]}
+    result = seu.run(cell, header(tmp_path, "typ_3p30V_25C"), netlist, tmp_path / "run", narrow, bisection=False)
+    assert all(not outcome.recovered for outcome in result["outcomes"])
+    assert result["own"]["P"].low == pytest.approx(library["P"].low, abs=0.002)
+    lines = seu.report_lines(seu.Chain(cell), result)
+    assert "vil_p_v = 0.9000" in lines
+    assert f"own_vil_p_v = {result['own']['P'].low:.4f}" in lines
+
+
+@pytest.mark.parametrize("band", [{}, {"P": seu.Band(1.8, 2.8)}, {"P": seu.Band(1.8, 2.8), "N": (0.5, 1.4)}])
+def test_a_bench_without_a_library_band_of_each_rail_fails(tmp_path, band):
+    with pytest.raises(seu.StrikeError, match="needs the library band of each rail"):
+        seu.run(schematic.load("HINV_1"), header(tmp_path, "typ_3p30V_25C"), built(EXTRACTED / "HINV_1.spice"),
+                tmp_path / "run", band)
+
+
+def test_library_band_comes_from_the_liberty(tmp_path):
+    band = library_band("slow_3p00V_125C")
+    assert band["P"].low < band["P"].high and band["N"].low < band["N"].high
+    path = tmp_path / "l.lib"
+    path.write_text(liberty_text())
+    with pytest.raises(seu.StrikeError, match="no library band"):
+        seu.liberty_band(path)
+    with pytest.raises(seu.StrikeError, match="no Liberty"):
+        seu.liberty_band(tmp_path / "none.lib")
 
 
 def test_window_past_the_run_fails_as_a_failed_measure(tmp_path, monkeypatch):
@@ -334,7 +349,8 @@ def test_window_past_the_run_fails_as_a_failed_measure(tmp_path, monkeypatch):
 
     monkeypatch.setattr(seu.Chain, "measures", past_the_end)
     with pytest.raises(seu.StrikeError, match="lies outside|failed"):
-        seu.run(cell, header(tmp_path, "typ_3p30V_25C"), built(EXTRACTED / "HINV_1.spice"), tmp_path / "run")
+        seu.run(cell, header(tmp_path, "typ_3p30V_25C"), built(EXTRACTED / "HINV_1.spice"), tmp_path / "run",
+                BAND_TYP)
 
 
 # Loaded strikes

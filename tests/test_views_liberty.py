@@ -23,6 +23,7 @@ def result(delay=0.5):
         "slews_ns": [0.1, 1.0], "loads_pf": [0.002, 0.01], "timing": timing,
         "capacitance": {"PIN": {"rise_pf": 0.002, "fall_pf": 0.0022}, "NIN": {"rise_pf": 0.003, "fall_pf": 0.003}},
         "static": [{"when": "!PIN & !NIN", "power_w": 4e-7}, {"when": "PIN & NIN", "power_w": 1.6e-5}],
+        "transfers": [{"pair": ["PIN", "NIN"], "side": {}, "P": [1.83, 2.76], "N": [0.54, 1.46]}],
     }
 
 
@@ -182,3 +183,47 @@ def test_tie_cell_stays_usable_and_tap_does_not():
     assert float(top.one("cell", "TTIE").attributes["cell_leakage_power"]) == pytest.approx(0.002)
     assert not top.one("cell", "TTIE").all("leakage_power")
     assert top.one("cell", "HTAP_1").attributes["dont_use"] == "true"
+
+
+# Library band
+
+def test_library_band_is_written_and_every_rail_input_points_at_it():
+    top = liberty.read_liberty(library())
+    assert liberty.input_bands(top) == {"P": (1.83, 2.76), "N": (0.54, 1.46)}
+    group = top.one("input_voltage", "p_rail")
+    assert (group.attributes["vimin"], group.attributes["vimax"]) == ("0", "3.3")
+    cell = top.one("cell", "HINV_1")
+    assert [cell.one("pin", pin).attributes["input_voltage"] for pin in ("PIN", "NIN")] == ["p_rail", "n_rail"]
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_library_band_takes_the_tightest_of_two_receivers_in_either_order(order):
+    cells = [schematic.load("HINV_1"), schematic.load("HNAND2_1")]
+    results = {"HINV_1": result(), "HNAND2_1": copy.deepcopy(result())}
+    results["HNAND2_1"]["cell"] = "HNAND2_1"
+    results["HNAND2_1"]["transfers"] = [
+        {"pair": ["PA", "NA"], "side": {"PB": 1}, "P": [1.84, 2.75], "N": [0.50, 1.29]},
+        {"pair": ["PB", "NB"], "side": {"PA": 1}, "P": [1.84, 2.77], "N": [0.51, 1.21]}]
+    picked = [cells[index] for index in order]
+    text = liberty.band_lines(TYPICAL, picked, results)
+    top = liberty.read_liberty("library (l) {\n" + "\n".join(text) + "\n}\n")
+    assert liberty.input_bands(top) == {"P": (1.83, 2.77), "N": (0.50, 1.46)}
+    assert "VIH from HNAND2_1 PB/NB" in text[0] and "VIL from HNAND2_1 PA/NA" in text[7]
+
+
+def test_receiver_without_a_transfer_fails():
+    found = result()
+    del found["transfers"]
+    with pytest.raises(liberty.LibertyError, match="no transfer of its input pairs"):
+        library(found)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("    vil : 1.83 ;\n", ""), "has no vil"),
+    (lambda text: text.replace("vih : 2.76", "vih : 2.7x6"), "does not read as a number"),
+    (lambda text: text.replace("vih : 2.76", "vih : 1.5"), "is not below vih"),
+    (lambda text: text.replace("input_voltage (n_rail)", "input_voltage (n_other)"), "no input_voltage n_rail"),
+])
+def test_missing_or_garbled_library_band_fails(change, message):
+    with pytest.raises(liberty.LibertyError, match=message):
+        liberty.input_bands(liberty.read_liberty(change(library())))

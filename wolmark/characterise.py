@@ -12,7 +12,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from wolmark import corners, schematic, template
+from wolmark import bands, corners, schematic, template
 from wolmark.views import verilog
 
 MODULE = "wolmark.characterise"
@@ -27,6 +27,7 @@ MAX_STEP_NS = 0.5
 NGSPICE_ERROR = r"(?i)^\s*error|simulation interrupted|timestep too small|no such command"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 DRIVER = "HINV_1"
+TRANSFER_STEP_V = 0.002
 
 
 class CharacterisationError(RuntimeError):
@@ -628,9 +629,96 @@ def liberty_when(cell, bits):
     return " & ".join(pin if pins[pin] else f"!{pin}" for pin in cell.inputs)
 
 
+# Receiver transfer
+
+def output_follows(cell, lead, side):
+    """Whether the output takes both values as group lead moves, with the other groups at side."""
+    groups = cell.groups()
+    values = set()
+    for bit in (0, 1):
+        bits = list(side)
+        bits.insert(lead, bit)
+        pins = {pin: value for group, value in zip(groups, bits) for pin in group}
+        values.add(evaluate(cell, cell.functions["POUT"], pins))
+    return len(values) == 2
+
+
+def side_bits(cell, lead):
+    """Bits of the other groups under which the output follows group lead."""
+    for side in itertools.product((0, 1), repeat=len(cell.groups()) - 1):
+        if output_follows(cell, lead, side):
+            return side
+    raise CharacterisationError(f"{cell.name}: no side inputs let the output follow {cell.groups()[lead][0]}")
+
+
+def transfer_deck(cell, netlist, driver_netlist, corner):
+    """One copy of the cell for each input pair, that pair swept and the other groups held
+    non-controlling by HINV_1 drivers, every output loaded by an HINV_1."""
+    deck = [f"* {cell.name} transfer of each input pair at {corner.name}"] + corners.model_lines(corner) + [
+        f'.include "{netlist}"', f".option {SIMULATOR_OPTIONS}",
+        f"vvdd vdd 0 {corner.vdd:g}", "vvss vss 0 0", "vsweep sweep 0 0"]
+    if driver_netlist != netlist:
+        deck.append(f'.include "{driver_netlist}"')
+    groups = cell.groups()
+    names = []
+    for lead, group in enumerate(groups):
+        if len(group) != 2:
+            continue
+        side = side_bits(cell, lead)
+        nets = {pin: "sweep" for pin in group}
+        others = [index for index in range(len(groups)) if index != lead]
+        for other, bit in zip(others, side):
+            if len(groups[other]) == 2:
+                # the driver inverts, so its own input takes the opposite level
+                held = f"hold{lead}_{other}"
+                deck.append(f"v{held} {held} 0 {corner.vdd * (1 - bit):g}")
+                deck.append(f"x{held} {held} {held} {held}_p {held}_n vdd vss {DRIVER}")
+                nets[groups[other][0]], nets[groups[other][1]] = f"{held}_p", f"{held}_n"
+            else:
+                nets[groups[other][0]] = f"full{bit}"
+        nets |= {"POUT": f"pout{lead}", "NOUT": f"nout{lead}", "VDD": "vdd", "VSS": "vss"}
+        deck.append(f"xdut{lead} {' '.join(nets[port] for port in cell.port_names)} {cell.name}")
+        deck.append(f"xload{lead} pout{lead} nout{lead} load{lead}_p load{lead}_n vdd vss {DRIVER}")
+        names += [f"v(pout{lead})", f"v(nout{lead})"]
+    if any(len(group) == 1 for group in groups):
+        deck += ["vfull0 full0 0 0", f"vfull1 full1 0 {corner.vdd:g}"]
+    deck += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             f"dc vsweep 0 {corner.vdd:g} {TRANSFER_STEP_V:g}", f"wrdata transfer.txt {' '.join(names)}",
+             "quit", ".endc", ".end"]
+    return deck, names
+
+
+def run_transfers(cell, netlist, driver_netlist, corner, folder):
+    """VIL and VIH of each rail for every input pair of a dual-rail cell."""
+    if "POUT" not in cell.functions or "NOUT" not in cell.functions:
+        raise CharacterisationError(f"{cell.name} has no POUT and NOUT, so it is no receiver")
+    netlist = check_netlist(cell, netlist)
+    driver_netlist = check_netlist(schematic.load(DRIVER), driver_netlist)
+    deck, names = transfer_deck(cell, netlist, driver_netlist, corner)
+    folder = Path(folder)
+    ngspice("\n".join(deck) + "\n", folder, "transfer")
+    sweep, columns = read_columns(folder / "transfer.txt", "v-sweep", names)
+    if len(sweep) < 3 or abs(sweep[-1] - corner.vdd) > TRANSFER_STEP_V:
+        raise CharacterisationError(f"{folder / 'transfer.txt'}: the sweep stops short of {corner.vdd:g} V")
+    found = []
+    for lead, group in enumerate(cell.groups()):
+        if len(group) != 2:
+            continue
+        found_bands = bands.rail_bands(sweep, columns[f"v(pout{lead})"], columns[f"v(nout{lead})"])
+        side = side_bits(cell, lead)
+        held = [other for other in range(len(cell.groups())) if other != lead]
+        found.append({"pair": list(group),
+                      "side": {cell.groups()[other][0]: bit for other, bit in zip(held, side)},
+                      **{rail: [found_bands[rail].low, found_bands[rail].high] if found_bands[rail] else None
+                         for rail in bands.RAILS}})
+    return found
+
+
 # Cell
 
-def characterise(cell, netlist, corner, folder):
+def characterise(cell, netlist, corner, folder, driver_netlist=None):
+    """Liberty figures of a cell at a corner; a dual-rail cell also gets the transfer of each
+    input pair, with its side pairs driven by HINV_1 from driver_netlist."""
     netlist = check_netlist(cell, netlist)
     folder = Path(folder)
     started = time.time()
@@ -663,6 +751,11 @@ def characterise(cell, netlist, corner, folder):
         pins[pin] = {"rise_pf": values["rise"] * 1e12, "fall_pf": values["fall"] * 1e12}
 
     static = run_static(cell, netlist, corner, folder / "static")
+    transfers = []
+    if cell.pairs:
+        if driver_netlist is None:
+            raise CharacterisationError(f"{cell.name}: the transfer of its pairs needs the netlist of {DRIVER}")
+        transfers = run_transfers(cell, netlist, driver_netlist, corner, folder / "transfer")
     return {
         "generator": MODULE,
         "cell": cell.name,
@@ -677,6 +770,7 @@ def characterise(cell, netlist, corner, folder):
         "capacitance": pins,
         "off_capacitance": off,
         "static": static,
+        "transfers": transfers,
         "seconds": round(time.time() - started, 1),
     }
 
@@ -704,7 +798,8 @@ def main(argv=None):
         if args.static:
             result = static_points(cell, netlist, Path("build/extracted") / f"{DRIVER}.spice", work)
         else:
-            result = characterise(cell, netlist, corners.CORNERS[args.corner], work)
+            result = characterise(cell, netlist, corners.CORNERS[args.corner], work,
+                                  Path("build/extracted") / f"{DRIVER}.spice")
     except (CharacterisationError, RuntimeError, ValueError, OSError) as error:
         print(f"{MODULE}: {error}", file=sys.stderr)
         return 1

@@ -9,7 +9,7 @@ from dataclasses import asdict, dataclass
 from fractions import Fraction
 from pathlib import Path
 
-from wolmark import characterise, corners, schematic, seu, template
+from wolmark import bands, characterise, corners, schematic, seu, template
 from wolmark.characterise import CharacterisationError
 
 MODULE = "wolmark.ratio"
@@ -199,7 +199,7 @@ def transfer_figures(sweep, first, second):
     found = {}
     for rail, net in (("P", "POUT"), ("N", "NOUT")):
         gain, bias = largest_gain(sweep, first[net])
-        points = seu.slope_points(sweep, first[net])
+        points = bands.slope_points(sweep, first[net])
         # the second gate is low while the swept input is low
         low, high = second[net][0], second[net][-1]
         entry = {"gain": gain, "gain_at_v": bias, "low_v": low, "high_v": high,
@@ -279,13 +279,13 @@ def glitch(times, waves, case, chain, rails):
     return found
 
 
-def recovery_time(times, waves, case, chain, bands):
+def recovery_time(times, waves, case, chain, chain_bands):
     """Time from the strike's end until every output of the three gates is back inside the
     band of its state for good, in ns; 0 where none left it, None where one is still out."""
     expected = chain.expected(case.bits)
     latest = 0.0
     for name in WATCHED:
-        band = bands["P" if name.endswith("pout") else "N"]
+        band = chain_bands["P" if name.endswith("pout") else "N"]
         state = expected[name]
         values = waves[f"v({name})"]
         inside = [(value < band.low) if state == 0 else (value > band.high) for value in values]
@@ -353,8 +353,8 @@ def chain_figures(chain, cases, folder):
     sweep, columns = read_table(folder / "transfer.txt", "v-sweep", TRANSFER)
     rails = transfer_figures(sweep, {"POUT": columns["v(g1_pout)"], "NOUT": columns["v(g1_nout)"]},
                              {"POUT": columns["v(g2_pout)"], "NOUT": columns["v(g2_nout)"]})
-    bands = {rail: seu.Band(rails[rail]["vil_v"], rails[rail]["vih_v"]) if rails[rail]["vil_v"] is not None else None
-             for rail in rails}
+    chain_bands = {rail: bands.Band(rails[rail]["vil_v"], rails[rail]["vih_v"])
+                   if rails[rail]["vil_v"] is not None else None for rail in rails}
     glitches, recoveries, loaded = [], [], []
     for number, case in enumerate(cases):
         times, waves = read_table(folder / f"case{number}.txt", "time", [f"v({name})" for name in WATCHED])
@@ -364,8 +364,8 @@ def chain_figures(chain, cases, folder):
         where = {"state": case.bits[0], "node": case.target.net, "sense": case.target.sense}
         if case.kind == "glitch":
             glitches += [where | entry for entry in glitch(times, waves, case, chain, rails)]
-        elif None not in bands.values():
-            found = where | {"recovery_ns": recovery_time(times, waves, case, chain, bands)}
+        elif None not in chain_bands.values():
+            found = where | {"recovery_ns": recovery_time(times, waves, case, chain, chain_bands)}
             (recoveries if case.kind == "recovery" else loaded).append(found)
     margins = [entry["margin_v"] for entry in glitches]
     figures = {"rails": rails, "gain": min(rails[rail]["gain"] for rail in rails),

@@ -11,8 +11,10 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from wolmark import schematic
+from wolmark.bands import RAILS, Band, rail_bands
 from wolmark.views import liberty
-from wolmark.characterise import NGSPICE_ERROR, NUMBER, CharacterisationError, check_netlist, evaluate, ngspice_log
+from wolmark.characterise import (NGSPICE_ERROR, NUMBER, CharacterisationError, check_netlist, evaluate, ngspice_log,
+                                  side_bits)
 
 MODULE = "wolmark.seu"
 
@@ -107,12 +109,10 @@ def pins_of(cell, bits):
 
 def non_controlling(cell):
     """Bits of the side groups under which the output follows the first group."""
-    groups = cell.groups()
-    for side in itertools.product((0, 1), repeat=len(groups) - 1):
-        outputs = {output_value(cell, pins_of(cell, (lead, *side))) for lead in (0, 1)}
-        if len(outputs) == 2:
-            return side
-    raise StrikeError(f"{cell.name}: no side inputs let the output follow {groups[0][0]}")
+    try:
+        return side_bits(cell, 0)
+    except CharacterisationError as error:
+        raise StrikeError(str(error)) from None
 
 
 def lead_for(cell, value, side):
@@ -172,61 +172,7 @@ def series_state(cell, net, pins):
     return found.pop() if found else None
 
 
-# Bands
-
-def slope_points(inputs, outputs):
-    """(VIL, VIH) of a falling transfer: the first and last inputs at which its slope is -1.
-
-    None where the slope never reaches -1 twice, so that the gate has no logic band.
-    """
-    if len(inputs) != len(outputs) or len(inputs) < 3:
-        raise StrikeError("a transfer needs at least three points of input and output")
-    middles, slopes = [], []
-    for index in range(1, len(inputs)):
-        step = inputs[index] - inputs[index - 1]
-        if step <= 0:
-            raise StrikeError("the swept input does not rise")
-        middles.append((inputs[index] + inputs[index - 1]) / 2)
-        slopes.append((outputs[index] - outputs[index - 1]) / step)
-    crossings = []
-    for index in range(1, len(slopes)):
-        before, after = slopes[index - 1] + 1, slopes[index] + 1
-        if (before > 0) != (after > 0):
-            share = before / (before - after)
-            crossings.append(middles[index - 1] + share * (middles[index] - middles[index - 1]))
-    if len(crossings) < 2:
-        return None
-    return crossings[0], crossings[-1]
-
-
-@dataclass(frozen=True)
-class Band:
-    low: float
-    high: float
-
-    def state(self, smallest, largest):
-        """0 or 1 where a window lies wholly inside one band, else None."""
-        if largest < self.low:
-            return 0
-        if smallest > self.high:
-            return 1
-        return None
-
-    def margin(self, state, smallest, largest):
-        """Distance of a window inside the band of a state, in volts; negative when it strays out."""
-        if state == 0:
-            return self.low - largest
-        return smallest - self.high
-
-
-def rail_bands(sweep, pout, nout):
-    """Band of each rail, or None for a rail whose transfer never reaches slope -1 twice."""
-    found = {}
-    for rail, outputs in (("P", pout), ("N", nout)):
-        points = slope_points(sweep, outputs)
-        found[rail] = Band(*points) if points else None
-    return found
-
+# Judge
 
 @dataclass(frozen=True)
 class Verdict:
@@ -367,7 +313,7 @@ class Chain:
             middle_side.append((f"d{index}_pout", f"d{index}_nout"))
             held_side.append((f"q{index}_pout", f"q{index}_nout"))
 
-        # the first gate also gives the receiving gate's transfer, so its side inputs are held as the third's
+        # the first gate's own transfer is printed beside the library band, so its side inputs are held as the third's
         lines.append(self.instance("x1", [("lead", "lead")] + held_side, self.outputs(1)))
         lines.append(self.instance("x2", [self.outputs(1)] + middle_side, self.outputs(2)))
         lines.append(self.instance("x3", [self.outputs(2)] + held_side, self.outputs(3)))
@@ -725,11 +671,14 @@ def finish(chain, circuit, deck, cases, folder, stem, vdd):
     return [values[number] for number in range(len(cases))], retried
 
 
-def run(cell, header, netlist, folder, loads=None, bisection=True):
+def run(cell, header, netlist, folder, band, loads=None, bisection=True):
     """Every strike at one corner, then the critical charge of every group that upsets.
 
-    loads holds max_capacitance of POUT and NOUT in farads; without it no loaded case runs.
+    band holds the library's Band of each rail, which judges every node. loads holds
+    max_capacitance of POUT and NOUT in farads; without it no loaded case runs.
     """
+    if sorted(band) != sorted(RAILS) or not all(isinstance(found, Band) for found in band.values()):
+        raise StrikeError(f"{cell.name}: the bench needs the library band of each rail")
     header = Path(header)
     if not header.is_file():
         raise StrikeError(f"{header}: no model header")
@@ -749,14 +698,14 @@ def run(cell, header, netlist, folder, loads=None, bisection=True):
     folder = Path(folder)
     started = time.monotonic()
 
-    # the receiving gate's transfer goes first, in the same process as the strikes
+    # the first gate's own transfer goes first, in the same process as the strikes
     deck = circuit + [".control", "set num_threads=1",
                       f"dc vlead 0 {vdd:g} {SWEEP_STEP_V:g}", "wrdata transfer.txt v(g1_pout) v(g1_nout)"]
     for number, case in enumerate(cases):
         deck += chain.case_lines(number, case, step_for(case.strike, chain.pushes(case.bits, case.target)), vdd)
     values, retried = finish(chain, circuit, deck, cases, folder, "strikes", vdd)
-    rails = rail_bands(*read_transfer(folder / "transfer.txt"))
-    bands = chain.bands(rails)
+    own = rail_bands(*read_transfer(folder / "transfer.txt"))
+    bands = chain.bands(band)
     outcomes = assess(chain, cases, values, bands)
 
     groups = upset_groups(outcomes)
@@ -773,7 +722,7 @@ def run(cell, header, netlist, folder, loads=None, bisection=True):
         return {key for key, outcome in zip(keys, judged) if outcome.upset}
 
     bisections = bisect(upsets, groups) if groups and bisection else {}
-    return {"rails": rails, "outcomes": outcomes, "seconds": time.monotonic() - started,
+    return {"rails": dict(band), "own": own, "outcomes": outcomes, "seconds": time.monotonic() - started,
             "retried": retried, "loads": chain.loads,
             "groups": groups, "bisections": bisections,
             "charges": node_charges(chain, groups, bisections) if bisection else None,
@@ -788,6 +737,18 @@ def simulate(deck, folder, stem):
     if returncode != 0:
         raise StrikeError(f"{folder / stem}.log: ngspice exited with {returncode}")
     return log
+
+
+def liberty_band(path):
+    """The library band of each rail, from the Liberty's input_voltage groups."""
+    path = Path(path)
+    if not path.is_file():
+        raise StrikeError(f"{path}: no Liberty")
+    try:
+        found = liberty.input_bands(liberty.read_liberty(path.read_text()))
+    except liberty.LibertyError as error:
+        raise StrikeError(f"{path}: no library band ({error})") from None
+    return {rail: Band(*points) for rail, points in found.items()}
 
 
 def liberty_loads(path, cell):
@@ -838,12 +799,19 @@ def least(outcomes, which):
 def report_lines(chain, result):
     cell = chain.cell
     lines = []
+    # the library band judges; the first gate's own points are printed beside it
     for rail, band in result["rails"].items():
         if band is None:
-            lines.append(f"no {rail} band: the receiving gate's {rail}OUT transfer never reaches slope -1 twice")
+            lines.append(f"no {rail} band in the library")
             continue
         lines.append(f"vil_{rail.lower()}_v = {band.low:.4f}")
         lines.append(f"vih_{rail.lower()}_v = {band.high:.4f}")
+    for rail, band in result.get("own", {}).items():
+        if band is None:
+            lines.append(f"no own {rail} band: the first gate's {rail}OUT transfer never reaches slope -1 twice")
+            continue
+        lines.append(f"own_vil_{rail.lower()}_v = {band.low:.4f}")
+        lines.append(f"own_vih_{rail.lower()}_v = {band.high:.4f}")
     if result.get("loads"):
         lines.append(f"loaded cases: the middle gate's outputs carry {load_text(chain, True)} (max_capacitance)")
 
@@ -923,6 +891,7 @@ def record(chain, result, corner):
         "corner": corner,
         "loads_f": chain.loads,
         "bands_v": {rail: [band.low, band.high] if band else None for rail, band in result["rails"].items()},
+        "own_bands_v": {rail: [band.low, band.high] if band else None for rail, band in result.get("own", {}).items()},
         "strikes": len(outcomes),
         "loaded_strikes": sum(outcome.case.loaded for outcome in outcomes),
         "loaded_upsets": sum(outcome.case.loaded and outcome.upset for outcome in outcomes),
@@ -944,16 +913,18 @@ def main(argv=None):
     parser.add_argument("--netlist", required=True, help="extracted cell ($SIGNOFF_NETLIST)")
     parser.add_argument("--out", required=True, type=Path, help="run folder ($SIGNOFF_DIR)")
     parser.add_argument("--corner", required=True, help="corner name ($SIGNOFF_CORNER)")
-    parser.add_argument("--liberty", type=Path, help="Liberty whose max_capacitance loads the struck gate "
-                        "(default lib/wolmark_CORNER.lib)")
+    parser.add_argument("--liberty", type=Path, help="Liberty whose max_capacitance loads the struck gate and whose "
+                        "input_voltage groups give the library band (default lib/wolmark_CORNER.lib)")
     parser.add_argument("--cells", dest="folder", default=schematic.CELL_DIR, type=Path, help="folder of the schematics")
     args = parser.parse_args(argv)
 
     try:
         cell = schematic.load(args.cell, args.folder)
-        loads = liberty_loads(args.liberty or Path("lib") / f"wolmark_{args.corner}.lib", cell)
+        library = args.liberty or Path("lib") / f"wolmark_{args.corner}.lib"
+        loads = liberty_loads(library, cell)
+        band = liberty_band(library)
         folder = args.out / args.cell
-        result = run(cell, args.header, args.netlist, folder, loads)
+        result = run(cell, args.header, args.netlist, folder, band, loads)
         chain = Chain(cell, loads)
         (folder / "result.json").write_text(json.dumps(record(chain, result, args.corner), indent=1) + "\n")
     except (StrikeError, OSError, ValueError) as error:

@@ -24,6 +24,8 @@ def main():
     parser.add_argument("--corner", choices=sorted(corners.CORNERS), required=True)
     parser.add_argument("--loads", nargs="+", type=float, required=True, metavar="FF",
                         help="loads on both outputs of the struck gate, in fF")
+    parser.add_argument("--liberty", type=Path, help="Liberty whose input_voltage groups give the library band "
+                        "(default build/lib/wolmark_CORNER.lib)")
     parser.add_argument("--out", type=Path, default=Path("build/studies/max_load"))
     args = parser.parse_args()
 
@@ -33,11 +35,12 @@ def main():
     header = folder / "header.spice"
     header.write_text("\n".join(corners.header_lines(corners.CORNERS[args.corner])) + "\n")
     netlist = Path("build/extracted") / f"{args.cell}.spice"
+    band = seu.liberty_band(args.liberty or Path("build/lib") / f"wolmark_{args.corner}.lib")
 
     rows = []
     for load in sorted(args.loads):
         farads = load * 1e-15
-        result = seu.run(cell, header, netlist, folder / f"{load:g}fF", {"POUT": farads, "NOUT": farads},
+        result = seu.run(cell, header, netlist, folder / f"{load:g}fF", band, {"POUT": farads, "NOUT": farads},
                          bisection=False)
         chain = seu.Chain(cell, {"POUT": farads, "NOUT": farads})
         added = sorted(upsets(result, True) - upsets(result, False), key=str)
@@ -53,7 +56,9 @@ def main():
         if row["added"]:
             break
         largest = row["load_ff"]
-    summary = {"cell": args.cell, "corner": args.corner, "largest_passing_ff": largest, "loads": rows}
+    summary = {"cell": args.cell, "corner": args.corner,
+               "band_v": {rail: [found.low, found.high] for rail, found in band.items()},
+               "largest_passing_ff": largest, "loads": rows}
     (folder / "summary.json").write_text(json.dumps(summary, indent=1) + "\n")
     print(f"{args.cell} at {args.corner}: largest load that adds no upset "
           f"{'none' if largest is None else f'{largest:g} fF'}")

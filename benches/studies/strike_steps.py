@@ -14,9 +14,9 @@ from wolmark import corners, schematic, seu  # noqa: E402
 REFERENCE_NS = 0.002
 
 
-def values(cell, header, netlist, folder):
+def values(cell, header, netlist, folder, band):
     started = time.monotonic()
-    result = seu.run(cell, header, netlist, folder)
+    result = seu.run(cell, header, netlist, folder, band)
     measured = {outcome.number: {verdict.node: (verdict.smallest, verdict.largest)
                                  for verdict in outcome.after + outcome.spread}
                 for outcome in result["outcomes"]}
@@ -37,10 +37,11 @@ def main():
     header = folder / "header.spice"
     header.write_text("\n".join(corners.header_lines(point)) + "\n")
     netlist = Path("build/extracted") / f"{args.cell}.spice"
+    band = seu.liberty_band(Path("build/lib") / f"wolmark_{args.corner}.lib")
 
-    per_case, seconds, count = values(cell, header, netlist, folder / "per_case")
+    per_case, seconds, count = values(cell, header, netlist, folder / "per_case", band)
     seu.step_for = lambda strike, pushes: REFERENCE_NS
-    reference, reference_seconds, _ = values(cell, header, netlist, folder / "reference")
+    reference, reference_seconds, _ = values(cell, header, netlist, folder / "reference", band)
 
     worst = max((abs(a - b), number, node)
                 for number in per_case for node in per_case[number]

@@ -40,12 +40,13 @@ def read_json(path, what):
         raise DatasheetError(f"{path}: unreadable {what} ({error})") from None
 
 
-def write_datasheet(cell, area, static, typical, strikes=None, hardening=None):
+def write_datasheet(cell, area, static, typical, strikes=None, hardening=None, transfers=None):
     """The datasheet of one cell as reStructuredText.
 
-    strikes holds the spec rows of a signoff run and its strike bench results per corner;
-    a cell with input pairs needs them. hardening holds the hardening QA's figures of the
-    same run, which every cell needs.
+    strikes holds the spec rows of a signoff run and its strike bench results per corner,
+    and transfers the characterised transfer of each input pair per corner; a cell with
+    input pairs needs both. hardening holds the hardening QA's figures of the same run,
+    which every cell needs.
     """
     if cell.inputs:
         if not static or static.get("cell") != cell.name:
@@ -131,6 +132,7 @@ def write_datasheet(cell, area, static, typical, strikes=None, hardening=None):
     if cell.pairs:
         if not strikes:
             raise DatasheetError(f"{cell.name}: no strike results from a signoff run")
+        lines += band_lines(cell, strikes, transfers)
         lines += strike_lines(cell, strikes)
     lines += qa_lines(cell, hardening)
     return "\n".join(lines).rstrip("\n") + "\n"
@@ -253,6 +255,43 @@ def load_lines(cell, group, strikes):
     return [text, ""]
 
 
+def band_lines(cell, strikes, transfers):
+    """The library band that judged the strikes, with the cell's own points of each pair beside it."""
+    names = list(corners.CORNERS)
+    if not transfers or sorted(transfers) != sorted(names):
+        raise DatasheetError(f"{cell.name}: no transfer of its input pairs at every corner")
+    pairs = [list(pair) for pair in cell.pairs]
+    for name in names:
+        if [entry.get("pair") for entry in transfers[name]] != pairs:
+            raise DatasheetError(f"{cell.name}: the transfers at {name} are not those of its pairs {pairs}")
+    rows = []
+    for rail in ("P", "N"):
+        for end, label in ((0, "VIL"), (1, "VIH")):
+            rows.append([f"{label}_{rail}, library"] + [volts(band_point(cell, strikes["results"][name], rail, end))
+                                                        for name in names])
+            for index, pair in enumerate(pairs):
+                rows.append([f"{label}_{rail}, {'/'.join(pair)} swept"]
+                            + [volts((transfers[name][index][rail] or [None, None])[end]) for name in names])
+    return ["Logic bands", "-----------", "",
+            "A P-rail node is a 0 below VIL_P and a 1 above VIH_P, the inputs at which a receiving gate's "
+            "POUT transfer has a slope of -1, and the N rail uses the NOUT transfer. The library band of "
+            "each rail is the tightest over every hardened cell as a receiver: the least VIL and the "
+            "greatest VIH of each cell's transfer, each input pair swept with both pins together and the "
+            "other pairs held non-controlling by HINV_1. It is given in the Liberty's input_voltage "
+            "groups p_rail and n_rail, and it judges every node of the strike benches. This cell's own "
+            "points are given beside it, in V. Run: ``make all`` (``python3 -m wolmark.characterise "
+            f"{cell.name} --corner CORNER``) for the cell's points, and the strike bench of the same "
+            "signoff run for the band it was judged against.", ""] + \
+        table(["Point"] + [corners.CORNERS[name].describe() for name in names], rows) + [""]
+
+
+def band_point(cell, record, rail, end):
+    band = record.get("bands_v", {}).get(rail)
+    if not band:
+        raise DatasheetError(f"{cell.name}: the strike bench at {record.get('corner')} gives no {rail} band")
+    return band[end]
+
+
 def strike_lines(cell, strikes):
     prefix = cell.name.lower()
     names = list(corners.CORNERS)
@@ -272,19 +311,14 @@ def strike_lines(cell, strikes):
              "in each legal state with double-exponential pulses of 10 fC, 100 fC, 1 pC and 10 pC (5 ps "
              "rise, 200 ps fall) and a flat pulse of 10 mA for 10 ns. The double exponentials are "
              "repeated with both outputs of the struck gate at max_capacitance. Each struck node carries "
-             "an ideal clamp diode. Every node of the chain is judged against the band of its logic "
-             "state at that corner (below VIL or above VIH of the receiving gate's transfer), before "
-             "the strike and from 20 ns after it. The flat pulse is judged for recovery only. "
+             "an ideal clamp diode. Every node of the chain is judged against the library band of its "
+             "logic state at that corner (see Logic bands), before the strike and from 20 ns after it. The flat pulse is judged for recovery only. "
              f"Run: ``{SIGNOFF_RUN}``, bench seu_{prefix} at each corner.", ""]
     header = ["Figure"] + [corners.CORNERS[name].describe() for name in names]
     figures = [("Strikes", lambda record: str(record["strikes"])),
                ("Of them at max_capacitance", lambda record: str(record["loaded_strikes"])),
                ("Unrecovered", lambda record: str(record["unrecovered"])),
                ("Propagated", lambda record: str(record["propagated"])),
-               ("VIL_P, V", lambda record: volts((record["bands_v"]["P"] or [None, None])[0])),
-               ("VIH_P, V", lambda record: volts((record["bands_v"]["P"] or [None, None])[1])),
-               ("VIL_N, V", lambda record: volts((record["bands_v"]["N"] or [None, None])[0])),
-               ("VIH_N, V", lambda record: volts((record["bands_v"]["N"] or [None, None])[1])),
                ("Least recovery margin, V", lambda record: volts(record["recovery_margin_v"])),
                ("Least propagation margin, V", lambda record: volts(record["propagation_margin_v"])),
                ("Third gate under the flat pulse, least margin, V",
@@ -454,12 +488,16 @@ def main(argv=None):
         strikes = read_signoff(args.signoff, cells)
         written = {}
         for cell in cells:
-            static = None
+            static, transfers = None, None
             if cell.inputs:
                 static = read_json(args.results / "static" / f"{cell.name}.json", "static-current results")
+            if cell.pairs:
+                transfers = {name: read_json(args.results / name / f"{cell.name}.json",
+                                             "characterisation results").get("transfers")
+                             for name in corners.CORNERS}
             written[cell.name] = write_datasheet(cell, lef_size(args.lef / f"{cell.name}.lef", cell.name), static,
                                                  typical if cell.functions else None, strikes.get(cell.name),
-                                                 strikes[QA_BENCH])
+                                                 strikes[QA_BENCH], transfers)
     except Exception as error:
         print(f"{MODULE}: {error}", file=sys.stderr)
         return 1

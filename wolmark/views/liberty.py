@@ -6,11 +6,13 @@ import re
 import sys
 from pathlib import Path
 
-from wolmark import corners, schematic
+from wolmark import bands, corners, schematic
 
 MODULE = "wolmark.views.liberty"
 TEMPLATE = "delay_{rows}x{columns}"
 PG_TYPES = {"power": "primary_power", "ground": "primary_ground"}
+# input_voltage groups of the library band, by rail
+RAIL_VOLTAGES = {"P": "p_rail", "N": "n_rail"}
 
 
 class LibertyError(ValueError):
@@ -99,6 +101,8 @@ def cell_lines(cell, result, area, grid):
         lines += [f"    pin ({name}) {{", f"      direction : {direction} ;",
                   "      related_power_pin : VDD ;", "      related_ground_pin : VSS ;"]
         if direction == "input":
+            if name in cell.rails:
+                lines.append(f"      input_voltage : {RAIL_VOLTAGES[cell.rails[name]]} ;")
             found = result["capacitance"].get(name)
             if not found:
                 raise LibertyError(f"{cell.name}: no capacitance for input {name}")
@@ -130,6 +134,37 @@ def cell_lines(cell, result, area, grid):
                 lines.append("      }")
         lines.append("    }")
     lines.append("  }")
+    return lines
+
+
+def receivers(cells, results):
+    """Transfers of every dual-rail cell, by name."""
+    found = {}
+    for cell in cells:
+        if not cell.pairs:
+            continue
+        transfers = results[cell.name].get("transfers")
+        if not transfers:
+            raise LibertyError(f"{cell.name}: the characterisation has no transfer of its input pairs")
+        found[cell.name] = transfers
+    return found
+
+
+def band_lines(corner, cells, results):
+    """input_voltage groups of the library band: the least VIL and greatest VIH of every receiver."""
+    found = receivers(cells, results)
+    if not found:
+        return []
+    try:
+        picked = bands.tightest(found)
+    except bands.BandError as error:
+        raise LibertyError(f"{corner.name}: {error}") from None
+    lines = []
+    for rail, name in RAIL_VOLTAGES.items():
+        band, low, high = picked[rail]
+        lines += [f"  /* {rail} rail: VIL from {low.cell} {low.pair}, VIH from {high.cell} {high.pair} */",
+                  f"  input_voltage ({name}) {{", f"    vil : {number(band.low)} ;", f"    vih : {number(band.high)} ;",
+                  "    vimin : 0 ;", f"    vimax : {number(corner.vdd)} ;", "  }"]
     return lines
 
 
@@ -183,6 +218,7 @@ def write_liberty(corner, cells, results, areas):
         f'    index_2 ("{", ".join(number(value) for value in loads)}") ;',
         "  }",
     ]
+    lines += band_lines(corner, cells, results)
     for cell in cells:
         check_result(results[cell.name], cell, corner)
         lines += cell_lines(cell, results[cell.name], areas[cell.name], grid)
@@ -308,6 +344,23 @@ def max_capacitances(top):
     """max_capacitance in pF of every output pin that states one, by (cell, pin)."""
     return {(cell.arguments[0], pin): value for cell in top.all("cell")
             for pin, value in pin_max_capacitances(cell).items()}
+
+
+def input_bands(top):
+    """(vil, vih) of the library band's input_voltage groups, by rail."""
+    found = {}
+    for rail, name in RAIL_VOLTAGES.items():
+        group = top.one("input_voltage", name)
+        try:
+            low, high = float(group.attributes["vil"]), float(group.attributes["vih"])
+        except KeyError as error:
+            raise LibertyError(f"input_voltage {name} has no {error.args[0]}") from None
+        except (TypeError, ValueError):
+            raise LibertyError(f"input_voltage {name}: vil or vih does not read as a number") from None
+        if not low < high:
+            raise LibertyError(f"input_voltage {name}: vil {low:g} is not below vih {high:g}")
+        found[rail] = (low, high)
+    return found
 
 
 def table(group):
