@@ -295,13 +295,14 @@ load. The margin left at ss is 0.09 V on NOUT.
 
 The strike benches therefore repeat every double exponential with both
 outputs of the struck gate at Liberty's max_capacitance. HINV_1 and HNAND2_1
-pass at 40 fF at both corners. At the chosen strong/weak ratio HNOR2_1 adds an
-upset at slow_3p00V_125C from 11 fF on (100 fC on PMID with PA=0 PB=1 leaves
-PMID out of its band; ``make study-max-load`` at 0f7e350), so its
-max_capacitance is 10 fF. At the provisional sizes the upset began at 13 fF
-and the limit was 12 fF. ``make study-max-load`` runs its loaded strikes at
-2, 5, 10, 11, 12, 13, 14, 20 and 40 fF and compares each with the same
-strikes at no load.
+pass at 40 fF at both corners. Judged against the library band (finding 22),
+HNOR2_1 adds an upset at slow_3p00V_125C from 8 fF on: 10 pC on POUT with
+PA=0 PB=1 leaves PMID out of its band 20 ns later, where the same strike with
+no load does not (``make study-max-load`` at 91bcd93). Its max_capacitance is
+therefore 7 fF. Judged against HNOR2_1's own band the limit was 10 fF at the
+chosen ratio (at 0f7e350), and 12 fF at the provisional sizes.
+``make study-max-load`` runs its loaded strikes at every load from 1 to 12 fF
+and compares each with the same strikes at no load.
 
 For case 3 we timed one 200 ns transient of the same deck (NOUT strike, ss,
 250 fF) on one thread. It took 8.5 s with a 10 ps step limit and 1.0 s with a
@@ -515,6 +516,48 @@ It worked by reading, and its figures are the plan's.
      - The plan gives that mechanism.
      - The plan text. The schematics in cells/ tie every p-device body to
        VDD and every n-device body to VSS.
+
+Series nodes and the library band
+----------------------------------
+
+A fourth reading covered series-node rest, max_capacitance and the cells still
+to come, with a few ngspice decks of the reviewer's own. Its first fault
+changed what judges every strike.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - Each chain was judged against its own first gate's band, which can be
+       laxer than the gates its outputs drive, and a resizing moved its own
+       judge. At slow_3p00V_125C HNOR2_1's own VIL_P is 1.79 V, while its
+       POUT drives HNAND2_1 and HINV_1 in the decode block, whose VIL_P is
+       1.69 V. PA's device at 4 um in every gate of the chain raised the
+       chain's VIL_P to 1.92 V and left PMID at the same 1.80 V 20 ns after
+       10 fC, so the recovery row would have passed with the node unchanged.
+     - A recovery row stops meaning recovery, and outputs are judged laxer
+       than the block uses them.
+     - Each rail's band at each corner is the tightest over every hardened
+       cell as a receiver, each input pair swept with the others
+       non-controlling. It goes into the Liberty as the input_voltage groups
+       p_rail and n_rail, and every node of every strike bench, series
+       nodes included, and the max-load search read it from there. Stack
+       width is no cure for PMID. Judging series nodes only through the
+       outputs they feed was not taken, because it would loosen a check that
+       a landed row already uses.
+     - ``tests/test_bands.py``, whose band picker takes the least VIL and
+       the greatest VIH of unequal receivers in both orders and fails on a
+       missing or garbled transfer, and the spec rows hinv_1_recovery,
+       hinv_1_propagation, hnand2_1_recovery, hnand2_1_propagation,
+       hnor2_1_recovery and hnor2_1_propagation, judged against the library
+       band at both corners in CI. hnor2_1_recovery fails and stays in
+       ``signoff/pending`` (README, Listed misses).
 
 Thin margin
 -----------

@@ -205,7 +205,7 @@ pulled up, NOUT pulled down, and the series node in the sense of its diffusion
 The double exponentials are then repeated with both outputs of the middle gate
 loaded by the max_capacitance that the corner's Liberty gives them
 (`lib/wolmark_CORNER.lib`, read by the bench), while the third gate keeps its
-minimum load of one gate. That is 40 fF for HINV_1 and HNAND2_1 and 10 fF for
+minimum load of one gate. That is 40 fF for HINV_1 and HNAND2_1 and 7 fF for
 HNOR2_1, whose limit is set by these strikes (see Listed misses and the load
 study of `doc/design_review.rst`).
 
@@ -217,16 +217,53 @@ model does not clamp a strike: without the diode a 10 mA strike holds the
 middle gate's NOUT at -13.5 V at slow_3p00V_125C, against -0.015 V with it
 (`tests/test_seu.py`).
 
-Every node is judged against the band of its logic state. The bands are read
-from the first gate of the chain, which is the receiving gate of the others,
-with both inputs of its pair swept from 0 to VDD: a P-rail node is a 0 below
-the input voltage where POUT's transfer first has slope -1 (VIL_P) and a 1
-above the voltage where it last has (VIH_P), and the N rail uses NOUT. The
-bands are not the level table of `doc/template.rst`, which holds the swing for
-slews. A series node takes the band of its network's rail and the state that
-the conducting devices give it. A series node that no device connects (NMID
-with both A and B low) must sit in one band before the strike and in the same
-band afterwards.
+Every node is judged against the library band of its logic state. A P-rail
+node is a 0 below VIL_P and a 1 above VIH_P, the input voltages at which a
+receiving gate's POUT transfer first and last has a slope of -1, and the N rail
+uses NOUT. A node's value matters to whatever it drives, and the library's
+gates drive each other, so each rail's band at a corner is the tightest over
+every hardened cell as a receiver: the least VIL and the greatest VIH of every
+cell's transfer, each input pair swept (both pins together, in 2 mV steps) with
+the other pairs held non-controlling by HINV_1 drivers and the outputs loaded
+by an HINV_1. The characteriser measures each cell's transfer
+(`python3 -m wolmark.characterise CELL --corner CORNER`), the Liberty writer
+takes the tightest (`wolmark/bands.py`) and writes it into each corner's
+Liberty as the input_voltage groups p_rail and n_rail, to which every
+PIN-type and NIN-type pin points, and the bench reads it from there. A cell
+joins the receivers as soon as it is characterised. The bench still sweeps the
+first gate of its own chain and prints those points (`own_vil_p_v` and so on)
+beside the band, but they judge nothing, so a resizing moves a bench's judge
+only as far as it moves the library's tightest receiver. The bands are not the
+level table of `doc/template.rst`, which holds the swing for slews. A series
+node takes the band of its network's rail and the state that the conducting
+devices give it. A series node that no device connects (NMID with both A and B
+low) must sit in one band before the strike and in the same band afterwards.
+
+Each cell's own points and the library band, in V, from `make all` at
+91bcd93:
+
+| corner | receiver | VIL_P | VIH_P | VIL_N | VIH_N |
+|---|---|---|---|---|---|
+| typ_3p30V_25C | library band | 1.833 | 2.798 | 0.506 | 1.465 |
+| typ_3p30V_25C | HINV_1 PIN/NIN | 1.833 | 2.764 | 0.540 | 1.465 |
+| typ_3p30V_25C | HNAND2_1 PA/NA | 1.836 | 2.764 | 0.506 | 1.292 |
+| typ_3p30V_25C | HNAND2_1 PB/NB | 1.837 | 2.764 | 0.515 | 1.216 |
+| typ_3p30V_25C | HNOR2_1 PA/NA | 1.933 | 2.798 | 0.539 | 1.462 |
+| typ_3p30V_25C | HNOR2_1 PB/NB | 2.040 | 2.796 | 0.539 | 1.461 |
+| slow_3p00V_125C | library band | 1.684 | 2.573 | 0.488 | 1.411 |
+| slow_3p00V_125C | HINV_1 PIN/NIN | 1.684 | 2.524 | 0.532 | 1.411 |
+| slow_3p00V_125C | HNAND2_1 PA/NA | 1.688 | 2.523 | 0.488 | 1.265 |
+| slow_3p00V_125C | HNAND2_1 PB/NB | 1.689 | 2.523 | 0.495 | 1.192 |
+| slow_3p00V_125C | HNOR2_1 PA/NA | 1.783 | 2.573 | 0.532 | 1.407 |
+| slow_3p00V_125C | HNOR2_1 PB/NB | 1.878 | 2.572 | 0.532 | 1.405 |
+
+HINV_1 sets VIL_P and VIH_N, HNOR2_1's A pair sets VIH_P and HNAND2_1's A pair
+sets VIL_N. HNOR2_1's own VIL_P lies about 0.1 V above the library's at both
+corners, so its P-rail nodes are judged about 0.1 V tighter than by its own
+gate. `tests/test_bands.py` compares the transfer points of HNAND2_1's B pair
+with a hand deck (`tests/cases/hnand2_1_pair_b_transfer.sp`, ngspice's own
+slope on a 1 mV sweep). They agreed within 0.1 mV in the test run at 91bcd93,
+against a bar of 5 mV.
 
 A strike is recovered when every output and series node of
 the first three gates lies in its band from 1 ns to 2 ns, just before the
@@ -250,20 +287,21 @@ number. The bisection assumes that the upset flips once in its interval, which
 is why it stops at the least upsetting charge of the four: on HNOR2_1 at
 slow_3p00V_125C 10 fC upsets PMID where 100 fC does not.
 
-The results of the local `signoff run` at 0f7e350, behind the committed datasheets, with
-each cell's bands (in V), its strikes (of them loaded in brackets), its least
-margins (in mV, the distance of the closest judged window inside its band, and
-for the flat pulse the third gate's outputs, which are not judged) and its
-least critical charge:
+The results of the local `signoff run` at 91bcd93, behind the committed
+datasheets, with the library band that judged each bench and the first gate's
+own points beside it (in V), its strikes (of them loaded in brackets), its
+least margins (in mV, the distance of the closest judged window inside its
+band, and for the flat pulse the third gate's outputs, which are not judged)
+and its least critical charge:
 
-| cell | corner | VIL_P | VIH_P | VIL_N | VIH_N | strikes | unrecovered | propagated | recovery margin | propagation margin | flat pulse margin | critical charge |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| HINV_1 | typ_3p30V_25C | 1.833 | 2.764 | 0.540 | 1.465 | 36 (16) | 0 | 0 | 320 | 121 | -2 | no upset |
-| HINV_1 | slow_3p00V_125C | 1.684 | 2.524 | 0.532 | 1.411 | 36 (16) | 0 | 0 | 180 | 117 | -30 | no upset |
-| HNAND2_1 | typ_3p30V_25C | 1.836 | 2.764 | 0.506 | 1.293 | 108 (48) | 0 | 0 | 235 | 118 | -12 | no upset |
-| HNAND2_1 | slow_3p00V_125C | 1.688 | 2.523 | 0.488 | 1.265 | 108 (48) | 0 | 0 | 180 | 104 | -43 | no upset |
-| HNOR2_1 | typ_3p30V_25C | 1.933 | 2.798 | 0.539 | 1.462 | 108 (48) | 1 | 0 | -3 | 182 | 72 | 3.78 fC (PMID, 10 fF load) |
-| HNOR2_1 | slow_3p00V_125C | 1.782 | 2.573 | 0.532 | 1.407 | 108 (48) | 3 | 0 | -33 | 171 | 33 | below 1 fC (PMID), 8.85 fC (POUT) |
+| cell | corner | P band (own) | N band (own) | strikes | unrecovered | propagated | recovery margin | propagation margin | flat pulse margin | critical charge |
+|---|---|---|---|---|---|---|---|---|---|---|
+| HINV_1 | typ_3p30V_25C | 1.833 to 2.798 (1.833 to 2.764) | 0.506 to 1.465 (0.540 to 1.465) | 36 (16) | 0 | 0 | 320 | 87 | -36 | no upset |
+| HINV_1 | slow_3p00V_125C | 1.684 to 2.573 (1.684 to 2.524) | 0.488 to 1.411 (0.532 to 1.411) | 36 (16) | 0 | 0 | 179 | 73 | -74 | no upset |
+| HNAND2_1 | typ_3p30V_25C | 1.833 to 2.798 (1.836 to 2.764) | 0.506 to 1.465 (0.506 to 1.293) | 108 (48) | 0 | 0 | 235 | 118 | -12 | no upset |
+| HNAND2_1 | slow_3p00V_125C | 1.684 to 2.573 (1.688 to 2.523) | 0.488 to 1.411 (0.488 to 1.265) | 108 (48) | 0 | 0 | 155 | 104 | -43 | no upset |
+| HNOR2_1 | typ_3p30V_25C | 1.833 to 2.798 (1.933 to 2.798) | 0.506 to 1.465 (0.539 to 1.462) | 108 (48) | 5 | 0 | -102 | 150 | 39 | below 1 fC (PMID), 9.73 fC (POUT) |
+| HNOR2_1 | slow_3p00V_125C | 1.684 to 2.573 (1.782 to 2.573) | 0.488 to 1.411 (0.532 to 1.407) | 108 (48) | 13 | 0 | -129 | 128 | -11 | below 1 fC (PMID), 7.15 fC (POUT) |
 
 "No upset" means no node upsets at 10 fC, 100 fC, 1 pC or 10 pC.
 HNOR2_1's recovery misses are all on its series node PMID in state PA=0 PB=1
@@ -271,10 +309,18 @@ HNOR2_1's recovery misses are all on its series node PMID in state PA=0 PB=1
 propagation margin is set by 10 pC pulling the middle gate's NOUT down, which
 lifts the third gate's NOUT from near 0 V to between 0.35 and 0.42 V. The flat
 pulse, which is not judged for propagation, lifts the third gate's NOUT up to
-43 mV above VIL_N on HINV_1 and HNAND2_1 (10 mA on the middle gate's NOUT).
-Bench times in the same run (8 cores, every bench at once) were 4 to 5 s for
-HINV_1 and 37 to 59 s for HNAND2_1 and HNOR2_1 at each corner, the 13
-bisection runs of HNOR2_1 at each corner included.
+74 mV above the library's VIL_N (HINV_1 at slow_3p00V_125C, 10 mA on the
+middle gate's NOUT).
+
+Against the chain's own band (the `signoff run` at 0f7e350) HINV_1's
+propagation margins were 121 and 117 mV, HNAND2_1's recovery margin at
+slow_3p00V_125C 180 mV, and HNOR2_1 had 1 and 3 unrecovered strikes (margins
+-3 and -33 mV) and propagation margins of 182 and 171 mV. The other recovery
+and propagation margins moved by 1 mV or less, and the flat pulse margins of
+HINV_1 and HNOR2_1 moved with VIL_N.
+Bench times in the same run (8 cores, every bench at once) were 5 s for
+HINV_1, 37 to 38 s for HNAND2_1 and 55 to 57 s for HNOR2_1 at each corner,
+the 13 bisection runs of HNOR2_1 at each corner included.
 
 A transient's step limit is set per case. A strike that pushes its node away
 from its level gets 0.1 ns (double exponential) or 0.3 ns (flat), and one that
@@ -283,9 +329,11 @@ every case at 2 ps the largest difference in any judged window was 14 mV
 (`make study-strike-steps`, in the design review under case 3 of the second
 review). A transient that stops on
 "timestep too small" is run again alone at a 10 ps limit and then at 1 ps,
-and the bench names it; one that stops at 1 ps fails the bench. The second
-step is needed where both clamps of a floating stack conduct at once (10 pC on
-HNOR2_1's PMID with PA=1 PB=1 and 10 fF on the outputs, at slow_3p00V_125C).
+and the bench names it; one that stops at 1 ps fails the bench. In the run
+above four cases of HNOR2_1 and one of HNAND2_1 were run again at 10 ps, and
+none needed 1 ps. The second step is there for a case where both clamps of a
+floating stack conduct at once, which the run behind b3c15f5 met on HNOR2_1's
+PMID (10 pC with PA=1 PB=1 and the outputs loaded, at slow_3p00V_125C).
 
 ## Hardening QA
 
@@ -397,8 +445,8 @@ cases are marked as expected failures, and a signoff row keeps its row in
 | `tests/test_sta_chain.py`, inputs falling at 4 ns slew | STA 1.945 ns against 1.713 ns simulated at the fourth stage's POUT (+13.5 %, bar 10 %) | every arc is characterised with both pins of a pair moving together, but further down the chain the pair arrives skewed, and the later pin finds the other strong device already off |
 | `tests/test_sta_chain.py`, a chain whose last edge came one settle window earlier, both edges | STA 12.0 % (rise, NOUT) and 14.8 % (fall, POUT) slower than the simulation | the chain starts from the levels that 200 ns leaves (POUT low near 1.24 V), which swing less than the DC drive levels of the tables |
 | `tests/test_decode_block.py`, decode testbench on a pair crossed between u_sel_b2 and u_high_b0 | no output differs on any legal, split or struck vector | u_sel_b2 only ever gives a split with POUT high and NOUT low (from a SEL[2] split or a strike). Crossed, it reaches u_high_b0 with PA low and NA high, which turns on both strong networks there, and u_on0 and u_on1 hold the split that u_high_b0 then gives. The crossing moves the hold one gate later, and no output moves. The rail check and the SEL[2] split case with PIN low and NIN high fail on the same copy |
-| signoff spec row hnor2_1_recovery (bench seu_hnor2_1) | at slow_3p00V_125C 3 of 108 strikes unrecovered, all in state PA=0 PB=1: 10 fC on POUT, 10 fC on PMID, and 10 fC on PMID with 10 fF on both outputs. PMID sits at 1.794 to 1.815 V from 20 ns after the strike, up to 33 mV above VIL_P (1.782 V). At typ_3p30V_25C 1 of 108: 10 fC on PMID with 10 fF leaves PMID at 1.923 to 1.935 V, 2.8 mV above VIL_P (1.933 V). Critical charge: PMID below 1 fC at slow and 3.78 fC at typ with the load, POUT 8.85 fC at slow | PMID is joined to POUT through the strong device of PA, whose gate sits at the P rail's low level, so PMID rests about a threshold above it and follows POUT's slow subthreshold return after any strike. No output leaves its band. The typ_3p30V_25C case passed by 3.0 mV at the provisional sizes (12 fF) and misses by 2.8 mV at the chosen ratio (10 fF). Even at a ratio of 8, HINV_1's VIL_P at slow_3p00V_125C is 1.782 V in the ratio study (doc/ratio_study.rst). Figures from the `signoff run` at 0f7e350 behind the committed datasheets; the row stays in `signoff/pending` |
-| `tests/test_decode_block.py`, routed loads of the decode block against the slow Liberty | u_go.NOUT (HNOR2_1) carries 12.7 fF (8.9 fF of pins, 3.8 fF of wire from the kit's OpenRCX rules) against HNOR2_1's max_capacitance of 10 fF | the loaded strikes set HNOR2_1's limit at 10 fF (`make study-max-load`), and u_go drives the NIN-type inputs of two HNAND2_1. Every other output is within its limit |
+| signoff spec row hnor2_1_recovery (bench seu_hnor2_1) | judged against the library band, at slow_3p00V_125C 13 of 108 strikes unrecovered, all in state PA=0 PB=1: 10 fC, 100 fC and 1 pC on POUT, every charge on PMID, 100 fC and 1 pC on POUT with 7 fF on both outputs, and every charge on PMID with 7 fF. PMID sits up to 129 mV above the library's VIL_P (1.684 V, set by HINV_1) from 20 ns after the strike (1.797 to 1.813 V after 10 fC on PMID with 7 fF). At typ_3p30V_25C 5 of 108: 10 fC on POUT, 10 fC and 100 fC on PMID, each of the last two with and without 7 fF, up to 102 mV above VIL_P (1.833 V). Critical charge: PMID below 1 fC at both corners, POUT 9.73 fC at typ and 7.15 fC at slow | PMID is joined to POUT through the strong device of PA, whose gate sits at the P rail's low level, so PMID rests about a threshold above it and follows POUT's slow subthreshold return after any strike. No output leaves its band. Against HNOR2_1's own band (VIL_P 1.782 V at slow, 1.933 V at typ; the run at 0f7e350) 3 and 1 strikes missed, by up to 33 and 2.8 mV. The library band is about 0.1 V tighter on VIL_P because PMID's value matters to every gate that POUT drives, and HINV_1 and HNAND2_1 read it in the decode block. Even at a ratio of 8, HINV_1's VIL_P at slow_3p00V_125C is 1.782 V in the ratio study (doc/ratio_study.rst). Figures from the `signoff run` at 91bcd93 behind the committed datasheets; the row stays in `signoff/pending` |
+| `tests/test_decode_block.py`, routed loads of the decode block against the slow Liberty | u_go.NOUT (HNOR2_1) carries 12.7 fF (8.9 fF of pins, 3.8 fF of wire from the kit's OpenRCX rules) against HNOR2_1's max_capacitance of 7 fF | the loaded strikes, judged against the library band, set HNOR2_1's limit at 7 fF (`make study-max-load`), and u_go drives the NIN-type inputs of two HNAND2_1. u_go.POUT carries 6.9 fF, just inside. Every other output is within its limit |
 | `tests/test_static_current.py`, static current of HNAND2_1 at mos_ff 3.6 V -40 C with the states run in the opposite order | inputs all low 0.188 against 0.826 uA, PB and NB high 0.291 against 0.821 uA, inputs all high 4.4e-5 against 12.4 uA (bar 5 %) | each op starts from the last solution, and a reduced-swing low level sits where currents of a few fA balance, far below ngspice's abstol of 1 pA, so it can stay where the state before left it. The datasheets therefore give the supply current 10 us and 1 ms after a driven edge, from a transient with abstol at 1 fA, which `tests/test_static_current.py` compares with a second simulation (`tests/cases/hnand2_1_static.sp`) |
 | `tests/test_static_current.py`, HNAND2_1's static current 1 ms after the edge at mos_ff 3.6 V -40 C, inputs all high, against a second simulation | 0.438 uA from the characteriser against 12.7 uA from `tests/cases/hnand2_1_static.sp`; at 10 us the two agree (16.24 against 16.41 uA) | by 1 ms POUT has crept to 0.655 V in the characteriser's run, where M4 is nearly off, and stays at 1.11 V in the hand deck. The creep runs on currents of a few fA, so either run can land on either side. The ratio study therefore chooses on the 10 us figure, and the datasheet's 1 ms figure for this state is not a bound |
 
