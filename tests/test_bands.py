@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import shutil
 
@@ -113,3 +114,9 @@ def test_transfer_of_a_missing_driver_fails(tmp_path):
     with pytest.raises(characterise.CharacterisationError, match="no netlist for HINV_1"):
         characterise.run_transfers(schematic.load("HNAND2_1"), built(EXTRACTED / "HNAND2_1.spice"),
                                    tmp_path / "none.spice", corners.CORNERS["typ_3p30V_25C"], tmp_path / "run")
+
+
+def test_receiver_with_an_input_outside_a_pair_fails():
+    cell = dataclasses.replace(schematic.load("HNAND2_1"), pairs=[("PA", "NA")])
+    with pytest.raises(characterise.CharacterisationError, match="needs every input in a pair"):
+        characterise.transfer_deck(cell, "cell.spice", "driver.spice", corners.CORNERS["typ_3p30V_25C"])

@@ -633,13 +633,11 @@ def liberty_when(cell, bits):
 
 def output_follows(cell, lead, side):
     """Whether the output takes both values as group lead moves, with the other groups at side."""
-    groups = cell.groups()
     values = set()
     for bit in (0, 1):
         bits = list(side)
         bits.insert(lead, bit)
-        pins = {pin: value for group, value in zip(groups, bits) for pin in group}
-        values.add(evaluate(cell, cell.functions["POUT"], pins))
+        values.add(outputs_at(cell, bits)["POUT"])
     return len(values) == 2
 
 
@@ -652,40 +650,37 @@ def side_bits(cell, lead):
 
 
 def transfer_deck(cell, netlist, driver_netlist, corner):
-    """One copy of the cell for each input pair, that pair swept and the other groups held
-    non-controlling by HINV_1 drivers, every output loaded by an HINV_1."""
+    """One copy of the cell for each input pair, that pair swept and the other pairs held
+    non-controlling by HINV_1 drivers, every output loaded by an HINV_1. Returns the deck
+    with its vectors and, for each copy, the swept pair with the bits that hold the other pairs."""
+    groups = cell.groups()
+    if any(len(group) != 2 for group in groups):
+        raise CharacterisationError(f"{cell.name}: a receiver's transfer needs every input in a pair")
     deck = [f"* {cell.name} transfer of each input pair at {corner.name}"] + corners.model_lines(corner) + [
         f'.include "{netlist}"', f".option {SIMULATOR_OPTIONS}",
         f"vvdd vdd 0 {corner.vdd:g}", "vvss vss 0 0", "vsweep sweep 0 0"]
     if driver_netlist != netlist:
         deck.append(f'.include "{driver_netlist}"')
-    groups = cell.groups()
-    names = []
+    copies = []
     for lead, group in enumerate(groups):
-        if len(group) != 2:
-            continue
-        side = side_bits(cell, lead)
-        nets = {pin: "sweep" for pin in group}
         others = [index for index in range(len(groups)) if index != lead]
-        for other, bit in zip(others, side):
-            if len(groups[other]) == 2:
-                # the driver inverts, so its own input takes the opposite level
-                held = f"hold{lead}_{other}"
-                deck.append(f"v{held} {held} 0 {corner.vdd * (1 - bit):g}")
-                deck.append(f"x{held} {held} {held} {held}_p {held}_n vdd vss {DRIVER}")
-                nets[groups[other][0]], nets[groups[other][1]] = f"{held}_p", f"{held}_n"
-            else:
-                nets[groups[other][0]] = f"full{bit}"
+        side = dict(zip(others, side_bits(cell, lead)))
+        nets = {pin: "sweep" for pin in group}
+        for other, bit in side.items():
+            # the driver inverts, so its own input takes the opposite level
+            held = f"hold{lead}_{other}"
+            deck.append(f"v{held} {held} 0 {corner.vdd * (1 - bit):g}")
+            deck.append(f"x{held} {held} {held} {held}_p {held}_n vdd vss {DRIVER}")
+            nets[groups[other][0]], nets[groups[other][1]] = f"{held}_p", f"{held}_n"
         nets |= {"POUT": f"pout{lead}", "NOUT": f"nout{lead}", "VDD": "vdd", "VSS": "vss"}
         deck.append(f"xdut{lead} {' '.join(nets[port] for port in cell.port_names)} {cell.name}")
         deck.append(f"xload{lead} pout{lead} nout{lead} load{lead}_p load{lead}_n vdd vss {DRIVER}")
-        names += [f"v(pout{lead})", f"v(nout{lead})"]
-    if any(len(group) == 1 for group in groups):
-        deck += ["vfull0 full0 0 0", f"vfull1 full1 0 {corner.vdd:g}"]
+        copies.append((group, {groups[other][0]: bit for other, bit in side.items()}))
+    names = [f"v({net}{lead})" for lead in range(len(groups)) for net in ("pout", "nout")]
     deck += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
              f"dc vsweep 0 {corner.vdd:g} {TRANSFER_STEP_V:g}", f"wrdata transfer.txt {' '.join(names)}",
              "quit", ".endc", ".end"]
-    return deck, names
+    return deck, names, copies
 
 
 def run_transfers(cell, netlist, driver_netlist, corner, folder):
@@ -694,23 +689,17 @@ def run_transfers(cell, netlist, driver_netlist, corner, folder):
         raise CharacterisationError(f"{cell.name} has no POUT and NOUT, so it is no receiver")
     netlist = check_netlist(cell, netlist)
     driver_netlist = check_netlist(schematic.load(DRIVER), driver_netlist)
-    deck, names = transfer_deck(cell, netlist, driver_netlist, corner)
+    deck, names, copies = transfer_deck(cell, netlist, driver_netlist, corner)
     folder = Path(folder)
     ngspice("\n".join(deck) + "\n", folder, "transfer")
     sweep, columns = read_columns(folder / "transfer.txt", "v-sweep", names)
     if len(sweep) < 3 or abs(sweep[-1] - corner.vdd) > TRANSFER_STEP_V:
         raise CharacterisationError(f"{folder / 'transfer.txt'}: the sweep stops short of {corner.vdd:g} V")
     found = []
-    for lead, group in enumerate(cell.groups()):
-        if len(group) != 2:
-            continue
-        found_bands = bands.rail_bands(sweep, columns[f"v(pout{lead})"], columns[f"v(nout{lead})"])
-        side = side_bits(cell, lead)
-        held = [other for other in range(len(cell.groups())) if other != lead]
-        found.append({"pair": list(group),
-                      "side": {cell.groups()[other][0]: bit for other, bit in zip(held, side)},
-                      **{rail: [found_bands[rail].low, found_bands[rail].high] if found_bands[rail] else None
-                         for rail in bands.RAILS}})
+    for lead, (group, side) in enumerate(copies):
+        rails = bands.rail_bands(sweep, columns[f"v(pout{lead})"], columns[f"v(nout{lead})"])
+        found.append({"pair": list(group), "side": side,
+                      **{rail: [rails[rail].low, rails[rail].high] if rails[rail] else None for rail in bands.RAILS}})
     return found
 
 
