@@ -4,7 +4,7 @@ import shutil
 
 import pytest
 
-from wolmark import bands, characterise, corners, schematic
+from wolmark import bands, characterise, corners, schematic, spice
 from test_seu import CASES, EXTRACTED, built, header, printed, simulate
 
 # Slope points
@@ -111,7 +111,7 @@ def test_second_pair_of_a_receiver_against_a_hand_deck(tmp_path):
 
 
 def test_transfer_of_a_missing_driver_fails(tmp_path):
-    with pytest.raises(characterise.CharacterisationError, match="no netlist for HINV_1"):
+    with pytest.raises(spice.SpiceError, match="no netlist for HINV_1"):
         characterise.run_transfers(schematic.load("HNAND2_1"), built(EXTRACTED / "HNAND2_1.spice"),
                                    tmp_path / "none.spice", corners.CORNERS["typ_3p30V_25C"], tmp_path / "run")
 

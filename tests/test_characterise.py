@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from wolmark import characterise as ch
-from wolmark import corners, schematic, template
+from wolmark import corners, schematic, spice, template
 from wolmark.schematic import Cell
 
 TYPICAL = corners.CORNERS["typ_3p30V_25C"]
@@ -179,68 +179,13 @@ def test_output_moving_the_wrong_way_fails():
         ch.measure(times, falling(times, 3.3, 0.5), when, True, (1.6, 3.0), "test")
 
 
-def test_crossing_is_interpolated_and_direction_matters():
-    assert ch.crossing([0, 1, 2], [0, 1, 2], 1.5, True, 0) == pytest.approx(1.5)
-    assert ch.crossing([0, 1, 2], [0, 1, 2], 1.5, False, 0) is None
-    assert ch.crossing([0, 1, 2, 3], [0, 2, 0, 2], 1.0, True, 1.5) == pytest.approx(2.5)
-
-
 def test_charge_of_a_current_pulse():
     times = [0, 1, 1.001, 3, 3.001, 10]
     amperes = [0, 0, 1e-3, 1e-3, 0, 0]
     assert ch.charge(times, amperes, 0.5) == pytest.approx(2e-12, rel=1e-3)
 
 
-# ngspice output
-
-def write_waves(path, lines):
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
-def test_waves_are_read(tmp_path):
-    path = write_waves(tmp_path / "w.txt", [" time v(pout)", " 0 3.3", " 1e-9 1.0"])
-    times, waves = ch.read_waves(path, ["v(pout)"], 1.0)
-    assert times == [0, 1.0]
-    assert waves["v(pout)"] == [3.3, 1.0]
-
-
-@pytest.mark.parametrize("lines, reason", [
-    ([" time v(nout)", " 0 3.3", " 1e-9 1.0"], "header"),
-    ([" time v(pout)", " 0 3.3", " 1e-9 1.0 2.0"], "garbled"),
-    ([" time v(pout)", " 0 3.3", " 1e-9 nan"], "garbled"),
-    ([" time v(pout)", " 0 3.3", " 1e-9 1.0x"], "garbled"),
-    ([" time v(pout)", " 0 3.3", " 0 1.0"], "does not rise"),
-    ([" time v(pout)", " 0 3.3", " 0.5e-9 1.0"], "stops"),
-    ([], "header"),
-])
-def test_garbled_waves_fail(tmp_path, lines, reason):
-    path = write_waves(tmp_path / "w.txt", lines)
-    with pytest.raises(ch.CharacterisationError, match=reason):
-        ch.read_waves(path, ["v(pout)"], 1.0)
-
-
-def test_missing_waves_fail(tmp_path):
-    with pytest.raises(ch.CharacterisationError, match="wrote no data"):
-        ch.read_waves(tmp_path / "none.txt", ["v(pout)"], 1.0)
-
-
 # netlists
-
-def test_missing_netlist_fails(tmp_path):
-    with pytest.raises(ch.CharacterisationError, match="run signoff extract"):
-        ch.check_netlist(schematic.load("HINV_1"), tmp_path / "HINV_1.spice")
-
-
-def test_netlist_with_other_ports_fails(tmp_path):
-    path = tmp_path / "HINV_1.spice"
-    path.write_text(".subckt HINV_1 NIN PIN POUT NOUT VDD VSS\n.ends\n")
-    with pytest.raises(ch.CharacterisationError, match="has ports"):
-        ch.check_netlist(schematic.load("HINV_1"), path)
-    path.write_text(".subckt HTAP_1 VDD VSS\n.ends\n")
-    with pytest.raises(ch.CharacterisationError, match="no subcircuit"):
-        ch.check_netlist(schematic.load("HINV_1"), path)
-
 
 def test_cli_fails_on_missing_netlist(tmp_path, capsys):
     code = ch.main(["HINV_1", "--corner", "typ_3p30V_25C", "--netlist", str(tmp_path / "none.spice"),
@@ -281,7 +226,7 @@ def test_ngspice_error_fails(tmp_path):
     netlist = tmp_path / "HINV_1.spice"
     netlist.write_text(BROKEN)
     cell = schematic.load("HINV_1")
-    with pytest.raises(ch.CharacterisationError, match="ngspice failed"):
+    with pytest.raises(spice.SpiceError, match="ngspice failed"):
         ch.run_arc(cell, netlist, TYPICAL, ch.arcs(cell)[0], tmp_path / "run", slews=(0.05,), loads=(2.0,))
 
 

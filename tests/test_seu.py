@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from wolmark import corners, schematic, seu
+from wolmark import corners, schematic, seu, spice
 from wolmark.views import verilog
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -177,25 +177,6 @@ def test_garbled_and_failed_measures_fail():
         seu.case_values(early, "strikes.log", [measures])
     with pytest.raises(seu.StrikeError, match="case 1 is missing"):
         seu.case_values(good, "strikes.log", [measures, measures])
-
-
-def test_a_stopped_transient_is_run_again_and_any_other_error_fails():
-    stopped = "start 0\ncase 0\nstart 1\ndoAnalyses: TRAN:  Timestep too small; time = 2e-09\ncase 1\n"
-    stopped += "Error: measure  g1_pout_after_min  (MIN) : out of interval\nstart 2\ncase 2\n"
-    assert seu.stopped_cases(stopped, "strikes.log") == [1]
-    with pytest.raises(seu.StrikeError, match="in case 0"):
-        seu.stopped_cases("start 0\ncase 0\nError: measure x failed\n", "strikes.log")
-    with pytest.raises(seu.StrikeError, match="set-up and sweep"):
-        seu.stopped_cases("Error: no such vector v(r_pout)\nstart 0\ncase 0\n", "strikes.log")
-
-
-def test_garbled_transfer_fails(tmp_path):
-    path = tmp_path / "transfer.txt"
-    path.write_text(" 0.0 3.3 0.0 2.6\n 0.002 3.3 0.002 nan?\n")
-    with pytest.raises(seu.StrikeError, match="line 2 is garbled"):
-        seu.read_transfer(path)
-    with pytest.raises(seu.StrikeError, match="wrote no transfer"):
-        seu.read_transfer(tmp_path / "none.txt")
 
 
 def test_missing_netlist_and_header_fail(tmp_path):
@@ -521,9 +502,9 @@ def test_a_case_that_stops_is_run_again_at_each_shorter_limit(tmp_path, monkeypa
     stuck = "start 1\ndoAnalyses: TRAN:  Timestep too small; time = 2e-09\ncase 1\n"
     logs = {"strikes": good.split("start 1")[0] + stuck, "strikes_retry1": stuck,
             "strikes_retry2": "start 1" + good.split("start 1")[1]}
-    monkeypatch.setattr(seu, "simulate", lambda deck, folder, stem: logs[stem])
+    monkeypatch.setattr(spice, "simulate", lambda deck, folder, stem: logs[stem])
     values, retried = seu.finish(chain, [], [], cases, tmp_path, "strikes", 3.3)
-    assert len(values) == 2 and retried == [("strikes", 1, seu.RETRY_STEPS_NS[-1])]
+    assert len(values) == 2 and retried == [("strikes", 1, spice.RETRY_STEPS_NS[-1])]
 
     logs["strikes_retry2"] = stuck
     with pytest.raises(seu.StrikeError, match="case 1 .* at a 0.001 ns step limit too"):

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from wolmark import characterise, corners, template
+from wolmark import characterise, corners, spice, template
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -20,7 +20,7 @@ OUTPUTS = {"POUT": "P", "NOUT": "N"}
 EDGE_NS = 10.0
 MAX_STEP_NS = 0.02
 TOLERANCE = 0.10
-NUMBER = characterise.NUMBER
+NUMBER = spice.NUMBER
 
 # The fourth stage switches about 1.5 ns after the input, so the run goes this far past
 # the input's settle window and the last value is taken as each output's end level.
@@ -124,9 +124,9 @@ def simulate(folder, edge, slew_ns, history):
     deck += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
              f"tran {MAX_STEP_NS / 10:g}n {end:.6g}n 0 {MAX_STEP_NS:g}n",
              f"wrdata chain.txt {' '.join(vectors)}", "quit", ".endc", ".end"]
-    characterise.ngspice("\n".join(deck) + "\n", folder, "chain")
+    spice.run(deck, folder, "chain")
 
-    times, waves = characterise.read_waves(folder / "chain.txt", vectors, end)
+    times, waves = spice.read_waves(folder / "chain.txt", vectors, end)
     return {output: delay(times, waves[vector], start, measured, rising, output)
             for output, vector in zip(OUTPUTS, vectors)}
 

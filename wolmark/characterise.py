@@ -3,16 +3,14 @@
 import argparse
 import itertools
 import json
-import os
 import re
 import shutil
-import subprocess
 import sys
 import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from wolmark import bands, corners, schematic, template
+from wolmark import bands, corners, schematic, spice, template
 from wolmark.views import verilog
 
 MODULE = "wolmark.characterise"
@@ -24,8 +22,6 @@ LOWER, MIDDLE, UPPER = 0.2, 0.5, 0.8
 # no use here, because its ringing in the source currents spoils the pin charge.
 SIMULATOR_OPTIONS = "method=gear reltol=1e-5 trtol=1"
 MAX_STEP_NS = 0.5
-NGSPICE_ERROR = r"(?i)^\s*error|simulation interrupted|timestep too small|no such command"
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 DRIVER = "HINV_1"
 TRANSFER_STEP_V = 0.002
 
@@ -205,31 +201,14 @@ def pwl_text(points):
     return " ".join(f"{at * 1e-9:.6g} {volts:.6g}" for at, volts in points)
 
 
-# ngspice
+# Deck and measurement
 
 def node(port):
     return port.lower()
 
 
-def check_netlist(cell, netlist):
-    path = Path(netlist)
-    if not path.is_file():
-        raise CharacterisationError(f"{path}: no netlist for {cell.name}; run signoff extract first")
-    text = path.read_text(errors="replace")
-    match = re.search(rf"(?im)^\.subckt\s+{re.escape(cell.name)}\s+(.*)$", text)
-    if not match:
-        raise CharacterisationError(f"{path}: no subcircuit {cell.name}")
-    ports = match.group(1).split()
-    if ports != cell.port_names:
-        raise CharacterisationError(f"{path}: {cell.name} has ports {' '.join(ports)}, "
-                                    f"the schematic {' '.join(cell.port_names)}")
-    return path.resolve()
-
-
 def circuit(cell, netlist, corner):
-    lines = corners.model_lines(corner) + [
-        f'.include "{netlist}"',
-        f".option {SIMULATOR_OPTIONS}",
+    lines = spice.header(corners.model_lines(corner), [netlist], SIMULATOR_OPTIONS) + [
         f"vvdd vdd 0 {corner.vdd:g}",
         "vvss vss 0 0",
         f"xdut {' '.join(node(port) for port in cell.port_names)} {cell.name}",
@@ -237,84 +216,9 @@ def circuit(cell, netlist, corner):
     return lines
 
 
-def ngspice(deck, folder, stem):
-    """Run one deck in its folder, with one thread and the kit's start-up file."""
-    returncode, log = ngspice_log(deck, folder, stem)
-    failures = [line for line in log.splitlines() if re.search(NGSPICE_ERROR, line)]
-    if returncode != 0 or failures:
-        first = failures[0].strip() if failures else f"exit code {returncode}"
-        raise CharacterisationError(f"{folder / stem}.log: ngspice failed ({first})")
-    return log
-
-
-def ngspice_log(deck, folder, stem):
-    """Exit code and output of one deck, which the caller judges."""
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(corners.spiceinit(), folder / ".spiceinit")
-    (folder / f"{stem}.sp").write_text(deck)
-    if not shutil.which("ngspice"):
-        raise CharacterisationError("ngspice is not on PATH")
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    # stderr goes into the same stream, so that an error stands among the lines of its run
-    done = subprocess.run(["ngspice", "-b", f"{stem}.sp"], cwd=folder, env=environment,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    (folder / f"{stem}.log").write_text(done.stdout)
-    return done.returncode, done.stdout
-
-
-def read_columns(path, scale, names):
-    """The scale and the named columns of a wrdata file written with wr_singlescale and
-    wr_vecnames, checked against the vectors asked for; the scale must rise."""
-    path = Path(path)
-    if not path.is_file():
-        raise CharacterisationError(f"{path}: ngspice wrote no data")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines or lines[0] != [scale, *names]:
-        raise CharacterisationError(f"{path}: header is not {scale} {' '.join(names)}")
-    columns = [[] for _ in range(len(names) + 1)]
-    for number, words in enumerate(lines[1:], start=2):
-        if len(words) != len(columns) or not all(re.fullmatch(NUMBER, word) for word in words):
-            raise CharacterisationError(f"{path}: line {number} is garbled: {' '.join(words)[:80]}")
-        for column, word in zip(columns, words):
-            column.append(float(word))
-    if len(columns[0]) < 2 or any(later <= earlier for earlier, later in zip(columns[0], columns[0][1:])):
-        raise CharacterisationError(f"{path}: {scale} does not rise")
-    return columns[0], dict(zip(names, columns[1:]))
-
-
-def read_waves(path, names, end_ns):
-    """Columns of a transient's wrdata file, which must reach end_ns."""
-    times, waves = read_columns(path, "time", names)
-    if times[-1] < end_ns * 1e-9 * 0.9999:
-        raise CharacterisationError(f"{path}: the run stops at {times[-1] * 1e9:.4g} ns, before {end_ns:.4g} ns")
-    return [value * 1e9 for value in times], waves
-
-
-def at_time(times, values, when):
-    if when <= times[0]:
-        return values[0]
-    for index in range(1, len(times)):
-        if times[index] >= when:
-            share = (when - times[index - 1]) / (times[index] - times[index - 1])
-            return values[index - 1] + share * (values[index] - values[index - 1])
-    return values[-1]
-
-
-def crossing(times, values, volts, rising, after):
-    """First time past after at which values cross volts in the given direction."""
-    sign = 1 if rising else -1
-    for index in range(1, len(times)):
-        if times[index] < after:
-            continue
-        below, above = sign * (values[index - 1] - volts), sign * (values[index] - volts)
-        if below < 0 <= above:
-            return times[index - 1] + (times[index] - times[index - 1]) * below / (below - above)
-    return None
-
-
 def measure(times, values, when, rising, bounds, what):
     """Delay and slew of one output edge, on the swing it makes within the window."""
-    start = at_time(times, values, when.start)
+    start = spice.at_time(times, values, when.start)
     end = values[-1]
     highest_zero, lowest_one = bounds
     low, high = (start, end) if rising else (end, start)
@@ -324,7 +228,7 @@ def measure(times, values, when, rising, bounds, what):
     marks = {}
     for name, share in (("lower", LOWER), ("middle", MIDDLE), ("upper", UPPER)):
         fraction = share if rising else 1 - share
-        found = crossing(times, values, low + fraction * (high - low), rising, when.start)
+        found = spice.crossing(times, values, low + fraction * (high - low), rising, when.start)
         if found is None:
             raise CharacterisationError(f"{what}: never crosses its {share:.0%} level "
                                         f"{low + fraction * (high - low):.4g} V")
@@ -371,14 +275,14 @@ def run_arc(cell, netlist, corner, arc, folder, slews=SLEWS_NS, loads=LOADS_FF):
         deck += [f"tran {MAX_STEP_NS / 50:g}n {when.end:.6g}n {begin:.6g}n {MAX_STEP_NS:g}n",
                  f"wrdata point_{row}_{column}.txt {' '.join(vectors)}", "destroy all"]
     deck += ["quit", ".endc", ".end"]
-    ngspice("\n".join(deck) + "\n", folder, "arc")
+    spice.run(deck, folder, "arc")
 
     figures = {pin: {"delay": [[0.0] * len(loads) for _ in slews], "slew": [[0.0] * len(loads) for _ in slews]}
                for pin in switching}
     charges = {}
     for row, column in points:
         when = windows[row, column]
-        times, waves = read_waves(folder / f"point_{row}_{column}.txt", vectors, when.end)
+        times, waves = spice.read_waves(folder / f"point_{row}_{column}.txt", vectors, when.end)
         for pin in switching:
             what = f"{cell.name} {pin} for {arc.name()} at {corner.name}, slew {slews[row]:g} ns, load {loads[column]:g} fF"
             found = measure(times, waves[f"v({node(pin)})"], when, bool(moving[1][pin]), pin_levels(cell, pin, corner.vdd), what)
@@ -421,8 +325,8 @@ def run_off_capacitance(cell, netlist, corner, pin, folder, slew_ns=SLEWS_NS[0])
     vector = f"i(v{node(pin)})"
     deck += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
              f"tran {MAX_STEP_NS / 50:g}n {end:.6g}n 0 {MAX_STEP_NS:g}n", f"wrdata off.txt {vector}", "quit", ".endc", ".end"]
-    ngspice("\n".join(deck) + "\n", folder, "off")
-    times, waves = read_waves(folder / "off.txt", [vector], end)
+    spice.run(deck, folder, "off")
+    times, waves = spice.read_waves(folder / "off.txt", [vector], end)
     amperes = waves[vector]
     middle = [at for at, when in enumerate(times) if when <= (rise + fall) / 2]
     charged = abs(charge(times[:middle[-1] + 1], amperes[:middle[-1] + 1], rise - ramp))
@@ -442,7 +346,7 @@ def operating_points(log, path, count, needed):
     for at in range(count):
         if int(blocks[2 * at + 1]) != at:
             raise CharacterisationError(f"{path}: states out of order")
-        values = dict(re.findall(rf"(?m)^\s*(\S+)\s*=\s*({NUMBER})\s*$", blocks[2 * at + 2]))
+        values = dict(re.findall(rf"(?m)^\s*(\S+)\s*=\s*({spice.NUMBER})\s*$", blocks[2 * at + 2]))
         if missing := [name for name in needed if name not in values]:
             raise CharacterisationError(f"{path}: state {at} has no value for {', '.join(missing)}")
         found.append({name: float(values[name]) for name in needed})
@@ -474,7 +378,7 @@ def run_static(cell, netlist, corner, folder):
         deck += ["op", f"echo state {at}"]
         deck += [f"print i({source})" for source in sources] + [f"print v({node(pin)})" for pin in cell.outputs]
     deck += ["quit", ".endc", ".end"]
-    log = ngspice("\n".join(deck) + "\n", folder, "static")
+    log = spice.run(deck, folder, "static")
     needed = [f"i({source})" for source in sources] + [f"v({node(pin)})" for pin in cell.outputs]
     points = operating_points(log, folder / "static.log", len(states), needed)
 
@@ -492,9 +396,7 @@ def run_static(cell, netlist, corner, folder):
 
 def driven_cell(title, cell, netlist, driver_netlist, point, options):
     """Deck lines of the cell on its own supply vdut, with the drivers' netlist at hand."""
-    deck = [title] + corners.model_lines(point) + [
-        f'.include "{netlist}"',
-        f".option {options}",
+    deck = [title] + spice.header(corners.model_lines(point), [netlist], options) + [
         f"vvdd vdd 0 {point.vdd:g}",
         f"vdut vdd_dut 0 {point.vdd:g}",
         "vvss vss 0 0",
@@ -531,7 +433,7 @@ def run_static_driven(cell, netlist, driver_netlist, point, folder, states=None)
         deck += ["op", f"echo state {at}", "print i(vdut)"]
         deck += [f"print v({node(pin)})" for pin in cell.inputs + cell.outputs]
     deck += ["quit", ".endc", ".end"]
-    log = ngspice("\n".join(deck) + "\n", folder, "static_driven")
+    log = spice.run(deck, folder, "static_driven")
     needed = ["i(vdut)"] + [f"v({node(pin)})" for pin in cell.inputs + cell.outputs]
     points = operating_points(log, folder / "static_driven.log", len(states), needed)
 
@@ -594,7 +496,7 @@ def static_transient(cell, netlist, driver_netlist, point, folder, states=None):
             deck.append(f"meas tran supply{number} find i(vdut) at={at_time:g}")
             deck += [f"meas tran {node(pin)}_{number} find v({node(pin)}) at={at_time:g}" for pin in cell.outputs]
     deck += ["quit", ".endc", ".end"]
-    log = ngspice("\n".join(deck) + "\n", folder, "static_transient")
+    log = spice.run(deck, folder, "static_transient")
     needed = [f"supply{number}" for number in range(len(STATIC_TIMES_S))]
     needed += [f"{node(pin)}_{number}" for number in range(len(STATIC_TIMES_S)) for pin in cell.outputs]
     points = operating_points(log, folder / "static_transient.log", len(states), needed)
@@ -610,8 +512,8 @@ def static_transient(cell, netlist, driver_netlist, point, folder, states=None):
 
 
 def static_points(cell, netlist, driver_netlist, folder):
-    netlist = check_netlist(cell, netlist)
-    driver_netlist = check_netlist(schematic.load(DRIVER), driver_netlist)
+    netlist = spice.check_netlist(cell, netlist)
+    driver_netlist = spice.check_netlist(schematic.load(DRIVER), driver_netlist)
     return {
         "generator": MODULE,
         "cell": cell.name,
@@ -656,9 +558,9 @@ def transfer_deck(cell, netlist, driver_netlist, corner):
     groups = cell.groups()
     if any(len(group) != 2 for group in groups):
         raise CharacterisationError(f"{cell.name}: a receiver's transfer needs every input in a pair")
-    deck = [f"* {cell.name} transfer of each input pair at {corner.name}"] + corners.model_lines(corner) + [
-        f'.include "{netlist}"', f".option {SIMULATOR_OPTIONS}",
-        f"vvdd vdd 0 {corner.vdd:g}", "vvss vss 0 0", "vsweep sweep 0 0"]
+    deck = [f"* {cell.name} transfer of each input pair at {corner.name}"]
+    deck += spice.header(corners.model_lines(corner), [netlist], SIMULATOR_OPTIONS)
+    deck += [f"vvdd vdd 0 {corner.vdd:g}", "vvss vss 0 0", "vsweep sweep 0 0"]
     if driver_netlist != netlist:
         deck.append(f'.include "{driver_netlist}"')
     copies = []
@@ -687,12 +589,12 @@ def run_transfers(cell, netlist, driver_netlist, corner, folder):
     """VIL and VIH of each rail for every input pair of a dual-rail cell."""
     if "POUT" not in cell.functions or "NOUT" not in cell.functions:
         raise CharacterisationError(f"{cell.name} has no POUT and NOUT, so it is no receiver")
-    netlist = check_netlist(cell, netlist)
-    driver_netlist = check_netlist(schematic.load(DRIVER), driver_netlist)
+    netlist = spice.check_netlist(cell, netlist)
+    driver_netlist = spice.check_netlist(schematic.load(DRIVER), driver_netlist)
     deck, names, copies = transfer_deck(cell, netlist, driver_netlist, corner)
     folder = Path(folder)
-    ngspice("\n".join(deck) + "\n", folder, "transfer")
-    sweep, columns = read_columns(folder / "transfer.txt", "v-sweep", names)
+    spice.run(deck, folder, "transfer")
+    sweep, columns = spice.read_columns(folder / "transfer.txt", "v-sweep", names)
     if len(sweep) < 3 or abs(sweep[-1] - corner.vdd) > TRANSFER_STEP_V:
         raise CharacterisationError(f"{folder / 'transfer.txt'}: the sweep stops short of {corner.vdd:g} V")
     found = []
@@ -708,7 +610,7 @@ def run_transfers(cell, netlist, driver_netlist, corner, folder):
 def characterise(cell, netlist, corner, folder, driver_netlist=None):
     """Liberty figures of a cell at a corner; a dual-rail cell also gets the transfer of each
     input pair, with its side pairs driven by HINV_1 from driver_netlist."""
-    netlist = check_netlist(cell, netlist)
+    netlist = spice.check_netlist(cell, netlist)
     folder = Path(folder)
     started = time.time()
     tables, capacitance = {}, {}

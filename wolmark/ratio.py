@@ -9,7 +9,7 @@ from dataclasses import asdict, dataclass
 from fractions import Fraction
 from pathlib import Path
 
-from wolmark import bands, characterise, corners, schematic, seu, template
+from wolmark import bands, characterise, corners, schematic, seu, spice, template
 from wolmark.characterise import CharacterisationError
 
 MODULE = "wolmark.ratio"
@@ -163,8 +163,8 @@ def netlist_text(sized):
 def read_table(path, scale, names):
     """Scale and named columns of a wrdata file, with at least three rows."""
     try:
-        found, columns = characterise.read_columns(path, scale, names)
-    except CharacterisationError as error:
+        found, columns = spice.read_columns(path, scale, names)
+    except spice.SpiceError as error:
         raise RatioError(str(error)) from None
     if len(found) < 3:
         raise RatioError(f"{path}: {len(found)} points")
@@ -173,8 +173,8 @@ def read_table(path, scale, names):
 
 def simulate(deck, folder, stem):
     try:
-        return characterise.ngspice("\n".join(deck) + "\n", folder, stem)
-    except CharacterisationError as error:
+        return spice.run(deck, folder, stem)
+    except spice.SpiceError as error:
         raise RatioError(str(error)) from None
 
 
@@ -270,7 +270,7 @@ def glitch(times, waves, case, chain, rails):
         rail = "P" if name.endswith("pout") else "N"
         state = expected[name]
         values = waves[f"v({name})"]
-        before = characterise.at_time(times, values, seu.STRIKE_NS)
+        before = spice.at_time(times, values, seu.STRIKE_NS)
         after = [value for at, value in zip(times, values) if at >= seu.STRIKE_NS]
         excursion = max(after) - before if state == 0 else before - min(after)
         margin = rails[rail]["nm_low_v" if state == 0 else "nm_high_v"]
@@ -317,8 +317,8 @@ def run_chain(header, netlist, folder, stack_width):
     if not header.is_file():
         raise RatioError(f"{header}: no model header")
     try:
-        netlist = characterise.check_netlist(chain.cell, netlist)
-    except CharacterisationError as error:
+        netlist = spice.check_netlist(chain.cell, netlist)
+    except spice.SpiceError as error:
         raise RatioError(str(error)) from None
     vdd = seu.supply(header)
     circuit = chain.circuit(header.resolve(), Path(netlist).resolve(), vdd) + rest_lines(stack_width)
@@ -328,8 +328,8 @@ def run_chain(header, netlist, folder, stack_width):
                                 f"wrdata transfer.txt {' '.join(TRANSFER)}"]
     for number, case in enumerate(cases):
         deck += case_lines(chain, number, case, vdd)
-    log = seu.simulate(deck + ["quit", ".endc", ".end"], folder, "chain")
-    stopped = seu.stopped_cases(log, folder / "chain.log")
+    log = spice.simulate(deck + ["quit", ".endc", ".end"], folder, "chain")
+    stopped = spice.stopped_cases(log, folder / "chain.log")
 
     # a transient stopped on 'timestep too small' is run again alone with shorter steps
     def deck_for(numbers, step):
@@ -338,11 +338,11 @@ def run_chain(header, netlist, folder, stack_width):
             deck += case_lines(chain, number, cases[number], vdd, step)
         return deck
 
-    rounds, stopped = seu.run_again(stopped, deck_for, folder, "chain")
+    rounds, stopped = spice.run_again(stopped, deck_for, folder, "chain")
     retried = [{"case": number, "step_ns": step} for step, done, _, _ in rounds for number in done]
     if stopped:
         raise RatioError(f"{folder}: case {stopped[0]} stops on an ngspice error at a "
-                         f"{seu.RETRY_STEPS_NS[-1]:g} ns step limit too")
+                         f"{spice.RETRY_STEPS_NS[-1]:g} ns step limit too")
     return chain_figures(chain, cases, folder) | {"retried": retried}
 
 
@@ -384,8 +384,8 @@ def chain_figures(chain, cases, folder):
 # Pair delay
 
 def pair_deck(name, corner, netlist):
-    lines = [f"* pair delay of {CELL} at a fanout of {FANOUT} ({name})", *corners.model_lines(corner),
-             f'.include "{Path(netlist).resolve()}"', f".options {OPTIONS}",
+    lines = [f"* pair delay of {CELL} at a fanout of {FANOUT} ({name})",
+             *spice.header(corners.model_lines(corner), [Path(netlist).resolve()], OPTIONS),
              f"vvdd vdd 0 {corner.vdd:g}", "vvss vss 0 0",
              f"vin in 0 pulse(0 {corner.vdd:g} {FIRST_EDGE_NS:g}n {EDGE_S:g} {EDGE_S:g} "
              f"{SECOND_EDGE_NS - FIRST_EDGE_NS:g}n 1)"]
@@ -414,7 +414,7 @@ def pair_delays(times, waves, middles):
             marks = []
             for stage in (PAIR_FROM, PAIR_TO):
                 values = waves[f"v(s{stage}{rail.lower()})"]
-                mark = characterise.crossing(times, values, middle, rising, start)
+                mark = spice.crossing(times, values, middle, rising, start)
                 if mark is None or (edge == "rise" and mark >= SECOND_EDGE_NS):
                     raise RatioError(f"stage {stage} {rail}OUT does not cross {middle:.3f} V after the input's {edge}")
                 marks.append(mark)
@@ -743,7 +743,7 @@ def main(argv=None):
             args.out.write_text(table_text(json.loads(args.results.read_text()), args.results.as_posix()))
             return 0
         result = study(args.out, args.jobs)
-    except (RatioError, CharacterisationError, seu.StrikeError, OSError) as error:
+    except (RatioError, CharacterisationError, seu.StrikeError, spice.SpiceError, OSError) as error:
         print(f"{MODULE}: {error}", file=sys.stderr)
         return 1
     (args.out / "results.json").write_text(json.dumps(result, indent=1) + "\n")

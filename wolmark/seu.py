@@ -10,11 +10,11 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from wolmark import schematic
+from wolmark import schematic, spice
 from wolmark.bands import RAILS, Band, rail_bands
+from wolmark.characterise import CharacterisationError, evaluate, side_bits
+from wolmark.spice import NUMBER
 from wolmark.views import liberty
-from wolmark.characterise import (NGSPICE_ERROR, NUMBER, CharacterisationError, check_netlist, evaluate, ngspice_log,
-                                  side_bits)
 
 MODULE = "wolmark.seu"
 
@@ -34,6 +34,8 @@ TAIL_NS = 2.0
 RECOVERY_NS = 20.0
 JUDGED_NS = 10.0
 SWEEP_STEP_V = 0.002
+# the first gate's transfer, printed beside the library band
+TRANSFER = ("v(g1_pout)", "v(g1_nout)")
 
 # The ideal clamp that every struck node carries in place of the forward junction, which the
 # kit's model leaves linear. With n = 0.02 its saturation current would grow by about e^500
@@ -294,8 +296,8 @@ class Chain:
         return f"{name} {' '.join(nets[port] for port in self.cell.port_names)} {self.cell.name}"
 
     def circuit(self, header, netlist, vdd):
-        lines = [f"* strikes on a chain of {self.cell.name}", f'.include "{header}"', f'.include "{netlist}"',
-                 f".options {OPTIONS}", f"vvdd vdd 0 {vdd:g}", "vvss vss 0 0", "vlead lead 0 0"]
+        lines = [f"* strikes on a chain of {self.cell.name}", *spice.header([f'.include "{header}"'], [netlist], OPTIONS),
+                 f"vvdd vdd 0 {vdd:g}", "vvss vss 0 0", "vlead lead 0 0"]
 
         # Drivers are copies of the cell that invert their first pair, fed at full swing. The
         # d-drivers set the middle gate's side inputs and the q-drivers hold the others' side
@@ -402,12 +404,6 @@ def measure_name(node, window, kind):
     return f"{node.replace('.', '_')}_{window}_{kind}"
 
 
-# A transient that stops on 'timestep too small' is run again alone with the first limit, and
-# then with the second. With both clamps of a floating stack conducting at once (10 pC on
-# HNOR2_1's PMID with PA=1 PB=1) a 10 ps limit is not always enough.
-RETRY_STEPS_NS = (0.01, 0.001)
-
-
 def step_for(strike, pushes):
     """Step limit of a case, in ns.
 
@@ -427,23 +423,6 @@ def supply(header):
     if len(found) != 1:
         raise StrikeError(f"{header}: no single .param vdd line")
     return float(found[0])
-
-
-def read_transfer(path):
-    """Swept input, POUT and NOUT from a wrdata file of two vectors."""
-    if not path.is_file():
-        raise StrikeError(f"{path}: ngspice wrote no transfer")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != 4 or not all(re.fullmatch(NUMBER, word) for word in words):
-            raise StrikeError(f"{path}: line {number} is garbled: {line[:80]}")
-        rows.append([float(word) for word in words])
-    if len(rows) < 3:
-        raise StrikeError(f"{path}: the transfer has {len(rows)} points")
-    return [row[0] for row in rows], [row[1] for row in rows], [row[3] for row in rows]
 
 
 def case_values(log, path, measures, numbers=None):
@@ -479,27 +458,6 @@ def case_values(log, path, measures, numbers=None):
             values[measure.name] = float(value)
         found.append(values)
     return found
-
-
-def stopped_cases(log, path):
-    """Cases whose transient stopped on an ngspice error; an error anywhere else fails.
-
-    The measures of a stopped case read no run of their own, so their errors count for
-    nothing: the case is run again.
-    """
-    stopped, section = set(), ("set-up", None)
-    for line in log.splitlines():
-        if match := re.fullmatch(r"(start|case) (\d+)", line.strip()):
-            section = (match.group(1), int(match.group(2)))
-            continue
-        if not re.search(NGSPICE_ERROR, line):
-            continue
-        if section[0] == "start":
-            stopped.add(section[1])
-        elif section[0] != "case" or section[1] not in stopped:
-            where = f"case {section[1]}" if section[1] is not None else "the set-up and sweep"
-            raise StrikeError(f"{path}: ngspice failed in {where} ({line.strip()})")
-    return sorted(stopped)
 
 
 # Judging
@@ -619,36 +577,16 @@ def simulate_cases(chain, circuit, cases, folder, stem, vdd):
     return finish(chain, circuit, deck, cases, folder, stem, vdd)
 
 
-def run_again(pending, deck_for, folder, stem):
-    """Run the cases that stopped on an ngspice error again alone, at each of RETRY_STEPS_NS
-    in turn. deck_for(numbers, step) gives the deck of those cases up to its control lines.
-
-    Returns (step, cases finished, log, log path) of each retry, and the cases that
-    stopped at every step.
-    """
-    rounds = []
-    for attempt, step in enumerate(RETRY_STEPS_NS, start=1):
-        if not pending:
-            break
-        name = f"{stem}_retry{attempt}"
-        log = simulate(deck_for(pending, step) + ["quit", ".endc", ".end"], folder, name)
-        path = folder / f"{name}.log"
-        again = stopped_cases(log, path)
-        rounds.append((step, [number for number in pending if number not in again], log, path))
-        pending = again
-    return rounds, pending
-
-
 def finish(chain, circuit, deck, cases, folder, stem, vdd):
     """Values of every case of deck, and (stem, case, step) of each case run again.
 
     A transient that stops on 'timestep too small' is run again alone at each of
-    RETRY_STEPS_NS in turn, and fails the bench if it stops at the last.
+    spice.RETRY_STEPS_NS in turn, and fails the bench if it stops at the last.
     """
     deck = deck + ["quit", ".endc", ".end"]
-    log = simulate(deck, folder, stem)
+    log = spice.simulate(deck, folder, stem)
     path = folder / f"{stem}.log"
-    pending = stopped_cases(log, path)
+    pending = spice.stopped_cases(log, path)
     measures = [chain.measures(case.strike) for case in cases]
     kept = [number for number in range(len(cases)) if number not in pending]
     values = dict(zip(kept, case_values(log, path, [measures[number] for number in kept], kept)))
@@ -660,14 +598,14 @@ def finish(chain, circuit, deck, cases, folder, stem, vdd):
         return deck
 
     retried = []
-    rounds, pending = run_again(pending, deck_for, folder, stem)
+    rounds, pending = spice.run_again(pending, deck_for, folder, stem)
     for step, done, log, path in rounds:
         for number, found in zip(done, case_values(log, path, [measures[number] for number in done], done)):
             values[number] = found
             retried.append((stem, number, step))
     if pending:
         raise StrikeError(f"{folder / stem}: case {pending[0]} ({describe(chain, cases[pending[0]])}) "
-                          f"stops on an ngspice error at a {RETRY_STEPS_NS[-1]:g} ns step limit too")
+                          f"stops on an ngspice error at a {spice.RETRY_STEPS_NS[-1]:g} ns step limit too")
     return [values[number] for number in range(len(cases))], retried
 
 
@@ -683,8 +621,8 @@ def run(cell, header, netlist, folder, band, loads=None, bisection=True):
     if not header.is_file():
         raise StrikeError(f"{header}: no model header")
     try:
-        netlist = check_netlist(cell, netlist)
-    except CharacterisationError as error:
+        netlist = spice.check_netlist(cell, netlist)
+    except spice.SpiceError as error:
         raise StrikeError(str(error)) from None
     text = netlist.read_text(errors="replace").lower()
     for net in series_nodes(cell):
@@ -699,12 +637,13 @@ def run(cell, header, netlist, folder, band, loads=None, bisection=True):
     started = time.monotonic()
 
     # the first gate's own transfer goes first, in the same process as the strikes
-    deck = circuit + [".control", "set num_threads=1",
-                      f"dc vlead 0 {vdd:g} {SWEEP_STEP_V:g}", "wrdata transfer.txt v(g1_pout) v(g1_nout)"]
+    deck = circuit + [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                      f"dc vlead 0 {vdd:g} {SWEEP_STEP_V:g}", f"wrdata transfer.txt {' '.join(TRANSFER)}"]
     for number, case in enumerate(cases):
         deck += chain.case_lines(number, case, step_for(case.strike, chain.pushes(case.bits, case.target)), vdd)
     values, retried = finish(chain, circuit, deck, cases, folder, "strikes", vdd)
-    own = rail_bands(*read_transfer(folder / "transfer.txt"))
+    sweep, columns = spice.read_columns(folder / "transfer.txt", "v-sweep", TRANSFER)
+    own = rail_bands(sweep, *(columns[name] for name in TRANSFER))
     bands = chain.bands(band)
     outcomes = assess(chain, cases, values, bands)
 
@@ -727,16 +666,6 @@ def run(cell, header, netlist, folder, band, loads=None, bisection=True):
             "groups": groups, "bisections": bisections,
             "charges": node_charges(chain, groups, bisections) if bisection else None,
             "bisection_runs": len(steps)}
-
-
-def simulate(deck, folder, stem):
-    try:
-        returncode, log = ngspice_log("\n".join(deck) + "\n", folder, stem)
-    except CharacterisationError as error:
-        raise StrikeError(str(error)) from None
-    if returncode != 0:
-        raise StrikeError(f"{folder / stem}.log: ngspice exited with {returncode}")
-    return log
 
 
 def liberty_band(path):
@@ -927,7 +856,7 @@ def main(argv=None):
         result = run(cell, args.header, args.netlist, folder, band, loads)
         chain = Chain(cell, loads)
         (folder / "result.json").write_text(json.dumps(record(chain, result, args.corner), indent=1) + "\n")
-    except (StrikeError, OSError, ValueError) as error:
+    except (StrikeError, spice.SpiceError, OSError, ValueError) as error:
         print(f"{MODULE}: {error}", file=sys.stderr)
         return 1
     print("\n".join(report_lines(chain, result)))

@@ -457,7 +457,7 @@ with the Liberty errs on the safe side.
 
 | path | holds |
 |---|---|
-| wolmark/ | template, corners, schematic loader, characteriser, strike bench, ratio study, hardening QA, view writers |
+| wolmark/ | template, corners, schematic loader, ngspice runner (`spice.py`: deck header, runs, retries of stopped transients, wrdata reader), characteriser, strike bench, ratio study, hardening QA, view writers |
 | cells/ | one schematic module per cell |
 | tech/ | lclayout technology file, post-pass, fallback generator |
 | lef/, lib/, verilog/ | committed generated views |
