@@ -33,6 +33,7 @@ CELL = Cell(
     held={"POUT": "!PIN | (NOUT & POUT)", "NOUT": "!NIN & (POUT | NOUT)"},
     rails={"PIN": "P", "NIN": "N", "POUT": "P", "NOUT": "N"},
     pairs=[("PIN", "NIN")],
+    receiver=True,
     # lclayout's HINV_1 passes the kit's DRC and LVS after the post-pass, but it is nine
     # sites wide against eight and puts the PIN and NIN pads between the Metal2 tracks.
     generator="fallback",

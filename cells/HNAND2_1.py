@@ -41,4 +41,5 @@ CELL = Cell(
     held={"POUT": "!(PA & PB) | (NOUT & POUT)", "NOUT": "!(NA & NB) & (POUT | NOUT)"},
     rails={"PA": "P", "NA": "N", "PB": "P", "NB": "N", "POUT": "P", "NOUT": "N"},
     pairs=[("PA", "NA"), ("PB", "NB")],
+    receiver=True,
 )

@@ -6,4 +6,5 @@ CELL = Cell(
     name="HTAP_1",
     ports=[("VDD", "power"), ("VSS", "ground")],
     note="no devices; the rings tie NWell to VDD and the substrate to VSS",
+    not_receiver="no signal pins",
 )

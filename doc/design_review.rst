@@ -559,6 +559,76 @@ changed what judges every strike.
        band at both corners in CI. hnor2_1_recovery fails and stays in
        ``signoff/pending`` (README, Listed misses).
 
+Groundwork for the next cells
+-----------------------------
+
+A fifth reading took the plan's passages for the next cells against the code,
+with two DC decks of the reviewer's own. Three of its faults concern machinery
+that the new cells would have met first, and they were mended before any cell
+changed. Its findings on the ratio choice and the plain cells land with that
+work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - Moving the shared ngspice helpers in the same landing as a resize
+       would hide what the move shifts. The characteriser runs at reltol
+       1e-5 and the benches at 1e-4, and 1e-4 left POUT's tail 12 mV low and
+       its slew 3.6 % short, under the 5 % arcs bar and of the size of the
+       PMID margins that the ratio choice rests on.
+     - Rebuilt, arcs and the datasheet check would pass on shifted numbers.
+     - The runner, the wrdata reader, the retry loop for stopped transients
+       and the deck header moved alone into ``wolmark/spice.py``, at the
+       sizes of the day, and each caller keeps its own simulator options.
+     - ``make`` at eca9b31 (the move alone) rebuilt lib/, lef/ and verilog/
+       byte for byte, and its characterisation results equal those at
+       b98dde0 but for run time and netlist path. Its ``signoff run`` gave
+       strike-bench results, spec values and bench reports equal to a run at
+       b98dde0, run times aside, and ``make datasheets`` after it wrote the
+       committed datasheets byte for byte. ``tests/test_spice.py`` runs the
+       moved code.
+   * - 28
+     - HNOR2_1's max_capacitance is a constant searched against the band of
+       its day, and every new receiver can only tighten that band. When
+       HINV_2 or HOAI21_1 joins and lowers VIL_P, the block's load test would
+       still read 7 fF.
+     - A stale limit that no check revisits.
+     - Each cell's own max_capacitance records, in its schematic, the library
+       band at slow_3p00V_125C that the load search judged against.
+     - ``tests/test_views_liberty.py`` holds every cell's record to the band
+       of the built slow Liberty, and fails on a band 1 mV off at either end
+       of either rail (in both directions) and on a limit with no record.
+       HNOR2_1's record is the band of ``make study-max-load`` at b98dde0,
+       which found 7 fF again.
+   * - 29
+     - One P/N band for a core that gains full-swing nodes and receivers
+       outside the rails. HSPLIT_1's A carries no rail and would stop the
+       Liberty writer as a receiver. HMERGE_1's both-pins transfer has VIL
+       1.19 V at slow, which would drop VIL_P by 0.49 V and put PMID (1.672 V
+       at rest) out of band before any strike. HMERGE_1's Y judged by the P
+       or N band is 0.52 V or 0.19 V laxer than a plain receiver.
+     - A band that fails every series node, or a Y judged by the wrong
+       receiver.
+     - Receivers are the cells whose P inputs drive only p-devices and whose
+       N inputs drive only n-devices, with a POUT and a NOUT. Each schematic
+       says whether its cell is one, a dual-rail cell that is not gives the
+       reason, and only receivers are swept for the band. Full-swing nodes
+       get a plain band from a plain inverter.
+     - ``tests/test_characterise.py`` (a receiver whose P input drives an
+       n-device, or that lacks a pair for an input or a POUT and NOUT, is
+       refused, and so is a dual-rail cell that does not say),
+       ``tests/test_views_liberty.py`` (a cell left out leaves the band, and
+       the same transfers on a receiver move it) and ``tests/test_bands.py``
+       (a cell left out gets no transfer). The plain band comes with
+       HMERGE_1 and BUF_2, planned, not yet run.
+
 Thin margin
 -----------
 

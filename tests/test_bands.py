@@ -117,6 +117,16 @@ def test_transfer_of_a_missing_driver_fails(tmp_path):
 
 
 def test_receiver_with_an_input_outside_a_pair_fails():
-    cell = dataclasses.replace(schematic.load("HNAND2_1"), pairs=[("PA", "NA")])
+    with pytest.raises(ValueError, match="every input of a receiver is in a pair"):
+        dataclasses.replace(schematic.load("HNAND2_1"), pairs=[("PA", "NA")])
+    cell = dataclasses.replace(schematic.load("HNAND2_1"), pairs=[("PA", "NA")], receiver=False,
+                               not_receiver="PB and NB are no pair")
     with pytest.raises(characterise.CharacterisationError, match="needs every input in a pair"):
         characterise.transfer_deck(cell, "cell.spice", "driver.spice", corners.CORNERS["typ_3p30V_25C"])
+
+
+def test_a_cell_left_out_gets_no_transfer(tmp_path):
+    cell = dataclasses.replace(schematic.load("HINV_1"), receiver=False, not_receiver="a test of the rule")
+    with pytest.raises(characterise.CharacterisationError, match=r"HINV_1 is no receiver \(a test of the rule\)"):
+        characterise.run_transfers(cell, tmp_path / "none.spice", tmp_path / "none.spice",
+                                   corners.CORNERS["typ_3p30V_25C"], tmp_path / "run")

@@ -1,10 +1,11 @@
+import dataclasses
 from pathlib import Path
 
 import pytest
 
 from wolmark import characterise as ch
 from wolmark import corners, schematic, spice, template
-from wolmark.schematic import Cell
+from wolmark.schematic import Cell, Device
 
 TYPICAL = corners.CORNERS["typ_3p30V_25C"]
 
@@ -15,7 +16,7 @@ def hnand2():
     return Cell(name="TNAND", ports=ports,
                 functions={"POUT": "!(PA & PB) | !(NA & NB)", "NOUT": "!(PA & PB) & !(NA & NB)"},
                 rails={"PA": "P", "NA": "N", "PB": "P", "NB": "N", "POUT": "P", "NOUT": "N"},
-                pairs=[("PA", "NA"), ("PB", "NB")])
+                pairs=[("PA", "NA"), ("PB", "NB")], receiver=True)
 
 
 def falling(times, start, end, corner=1.0, tau=1.0):
@@ -320,6 +321,46 @@ def test_bad_rails_and_pairs_are_refused(rails, pairs, reason):
         Cell(name="TPAIR", ports=PAIR_PORTS, rails=rails, pairs=pairs)
 
 
+def inverter(**changes):
+    """A dual-rail inverter on PA and NA, a receiver unless changes say otherwise."""
+    devices = [Device("M1", "pmos", "POUT", "PA", "VDD", "VDD", 1.0, 0.45, "strong"),
+               Device("M2", "pmos", "VSS", "NOUT", "POUT", "VDD", 0.3, 0.7, "weak"),
+               Device("M3", "nmos", "VDD", "POUT", "NOUT", "VSS", 0.3, 0.7, "weak"),
+               Device("M4", "nmos", "NOUT", "NA", "VSS", "VSS", 1.0, 0.45, "strong")]
+    ports = PAIR_PORTS[:2] + [("POUT", "output"), ("NOUT", "output"), ("VDD", "power"), ("VSS", "ground")]
+    fields = {"name": "TINV", "ports": ports, "devices": devices,
+              "functions": {"POUT": "!PA | !NA", "NOUT": "!PA & !NA"},
+              "rails": {"PA": "P", "NA": "N", "POUT": "P", "NOUT": "N"}, "pairs": [("PA", "NA")], "receiver": True}
+    return Cell(**(fields | changes))
+
+
+def test_receiver_is_declared_and_follows_the_rule():
+    assert inverter().receiver
+    assert inverter(receiver=False, not_receiver="a test of the reason").not_receiver
+    assert [schematic.load(name).receiver for name in ("HINV_1", "HNAND2_1", "HNOR2_1", "HTAP_1")] == [
+        True, True, True, False]
+
+
+@pytest.mark.parametrize("changes, reason", [
+    ({"receiver": False}, "says whether it is a receiver"),
+    ({"not_receiver": "left out"}, "gives no reason"),
+    ({"rails": {"PA": "P", "NA": "N", "POUT": "P"}}, "P-rail POUT and an N-rail NOUT"),
+    ({"ports": PAIR_PORTS[:2] + [("B", "input"), ("POUT", "output"), ("NOUT", "output")]},
+     "every input of a receiver is in a pair"),
+])
+def test_a_receiver_that_breaks_the_rule_is_refused(changes, reason):
+    with pytest.raises(ValueError, match=reason):
+        inverter(**changes)
+
+
+def test_an_input_that_drives_the_other_device_kind_is_no_receiver():
+    merge = inverter()
+    crossed = [dataclasses.replace(device, gate="PA") if device.name == "M4" else device for device in merge.devices]
+    with pytest.raises(ValueError, match="P-rail input PA drives nmos M4"):
+        inverter(devices=crossed)
+    assert not inverter(devices=crossed, receiver=False, not_receiver="PA also drives an n-device").receiver
+
+
 def test_pairs_give_the_legal_expression():
     assert hnand2().legal() == "!(PA ^ NA) & !(PB ^ NB)"
     assert hnand2().groups() == [("PA", "NA"), ("PB", "NB")]
@@ -329,5 +370,5 @@ def test_pairs_give_the_legal_expression():
 def test_off_state_of_a_dual_rail_output_is_a_split_pair():
     merge = Cell(name="TMERGE", ports=[("PIN", "input"), ("NIN", "input"), ("Y", "output")],
                  functions={"Y": "!PIN"}, three_state={"Y": "PIN & !NIN"},
-                 rails={"PIN": "P", "NIN": "N"}, pairs=[("PIN", "NIN")])
+                 rails={"PIN": "P", "NIN": "N"}, pairs=[("PIN", "NIN")], not_receiver="a single full-swing output")
     assert ch.off_state(merge, "Y") == {"PIN": 1, "NIN": 0}

@@ -211,6 +211,22 @@ def test_library_band_takes_the_tightest_of_two_receivers_in_either_order(order)
     assert "VIH from HNAND2_1 PB/NB" in text[0] and "VIL from HNAND2_1 PA/NA" in text[7]
 
 
+def test_a_cell_left_out_leaves_the_band_and_a_receiver_moves_it():
+    wide = [{"pair": ["PA", "NA"], "side": {"PB": 1}, "P": [1.20, 2.90], "N": [0.30, 1.80]},
+            {"pair": ["PB", "NB"], "side": {"PA": 1}, "P": [1.84, 2.75], "N": [0.51, 1.21]}]
+    results = {"HINV_1": result(), "HNAND2_1": copy.deepcopy(result())}
+    results["HNAND2_1"] |= {"cell": "HNAND2_1", "transfers": wide}
+    alone = liberty.input_bands(liberty.read_liberty(library()))
+
+    left_out = dataclasses.replace(schematic.load("HNAND2_1"), receiver=False, not_receiver="a test of the rule")
+    text = liberty.band_lines(TYPICAL, [schematic.load("HINV_1"), left_out], results)
+    assert liberty.input_bands(liberty.read_liberty("library (l) {\n" + "\n".join(text) + "\n}\n")) == alone
+
+    text = liberty.band_lines(TYPICAL, [schematic.load("HINV_1"), schematic.load("HNAND2_1")], results)
+    moved = liberty.input_bands(liberty.read_liberty("library (l) {\n" + "\n".join(text) + "\n}\n"))
+    assert moved == {"P": (1.20, 2.90), "N": (0.30, 1.80)} != alone
+
+
 def test_receiver_without_a_transfer_fails():
     found = result()
     del found["transfers"]
@@ -227,3 +243,74 @@ def test_receiver_without_a_transfer_fails():
 def test_missing_or_garbled_library_band_fails(change, message):
     with pytest.raises(liberty.LibertyError, match=message):
         liberty.input_bands(liberty.read_liberty(change(library())))
+
+
+# band record of each max_capacitance
+
+SLOW_LIBERTY = Path(__file__).resolve().parents[1] / "build" / "lib" / f"wolmark_{liberty.LOAD_SEARCH_CORNER}.lib"
+RECORD = {"P": (1.6839, 2.5727), "N": (0.48775, 1.4109)}
+
+
+def limited(record):
+    return dataclasses.replace(schematic.load("HINV_1"), max_capacitance=0.005, max_capacitance_reason="a test limit",
+                               max_capacitance_band=record)
+
+
+def test_a_limit_searched_against_the_same_band_stands():
+    liberty.check_band_record(limited(RECORD), RECORD)
+    liberty.check_band_record(schematic.load("HTAP_1"), RECORD)
+
+
+@pytest.mark.parametrize("rail, end, shift", [("P", 0, 1e-3), ("P", 1, -1e-3), ("N", 0, -1e-3), ("N", 1, 1e-3)])
+def test_a_band_one_millivolt_off_the_record_fails(rail, end, shift):
+    band = copy.deepcopy(RECORD)
+    points = list(band[rail])
+    points[end] += shift
+    band[rail] = tuple(points)
+    with pytest.raises(liberty.LibertyError, match=f"{('VIL', 'VIH')[end]}_{rail}.*study-max-load"):
+        liberty.check_band_record(limited(RECORD), band)
+    with pytest.raises(liberty.LibertyError, match=f"{('VIL', 'VIH')[end]}_{rail}"):
+        liberty.check_band_record(limited(band), RECORD)
+
+
+@pytest.mark.parametrize("shift, stands", [(4e-5, True), (-4e-5, True), (6e-5, False), (-6e-5, False)])
+def test_the_record_stands_only_within_the_printed_resolution(shift, stands):
+    band = RECORD | {"N": (RECORD["N"][0] + shift, RECORD["N"][1])}
+    if stands:
+        liberty.check_band_record(limited(RECORD), band)
+    else:
+        with pytest.raises(liberty.LibertyError, match="VIL_N"):
+            liberty.check_band_record(limited(RECORD), band)
+
+
+def test_a_liberty_without_a_rail_fails():
+    with pytest.raises(liberty.LibertyError, match="no N band"):
+        liberty.check_band_record(limited(RECORD), {"P": RECORD["P"]})
+
+
+def test_a_limit_without_its_band_fails():
+    with pytest.raises(liberty.LibertyError, match="no record of the band"):
+        liberty.check_band_record(limited({}), RECORD)
+
+
+@pytest.mark.parametrize("record, message", [
+    ({"P": (1.6839, 2.5727)}, "needs the P and N rails"),
+    ({"P": (2.5727, 1.6839), "N": (0.48775, 1.4109)}, "not \\(VIL, VIH\\)"),
+    ({"P": (1.6839, "2.5727"), "N": (0.48775, 1.4109)}, "not \\(VIL, VIH\\)"),
+])
+def test_a_garbled_band_record_is_refused(record, message):
+    with pytest.raises(ValueError, match=message):
+        limited(record)
+
+
+def test_a_band_record_without_a_limit_is_refused():
+    with pytest.raises(ValueError, match="beside a max_capacitance"):
+        dataclasses.replace(schematic.load("HINV_1"), max_capacitance_band=RECORD)
+
+
+def test_every_max_capacitance_was_searched_against_the_built_band():
+    assert SLOW_LIBERTY.is_file(), f"{SLOW_LIBERTY} is missing: run make all first"
+    band = liberty.input_bands(liberty.read_liberty(SLOW_LIBERTY.read_text()))
+    names = sorted(path.stem for path in schematic.CELL_DIR.glob("*.py"))
+    for name in names:
+        liberty.check_band_record(schematic.load(name), band)

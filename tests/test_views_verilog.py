@@ -74,7 +74,7 @@ def test_cli_fails_on_bad_schematic(tmp_path, capsys, source):
 def held_inverter(held):
     return Cell(name="TINV", ports=[("PIN", "input"), ("NIN", "input"), ("POUT", "output"), ("NOUT", "output")],
                 functions={"POUT": "!(PIN & NIN)", "NOUT": "!(PIN | NIN)"}, held=held,
-                rails={"PIN": "P", "NIN": "N", "POUT": "P", "NOUT": "N"}, pairs=[("PIN", "NIN")])
+                rails={"PIN": "P", "NIN": "N", "POUT": "P", "NOUT": "N"}, pairs=[("PIN", "NIN")], receiver=True)
 
 
 def test_held_model_keeps_a_split_input():

@@ -586,9 +586,9 @@ def transfer_deck(cell, netlist, driver_netlist, corner):
 
 
 def run_transfers(cell, netlist, driver_netlist, corner, folder):
-    """VIL and VIH of each rail for every input pair of a dual-rail cell."""
-    if "POUT" not in cell.functions or "NOUT" not in cell.functions:
-        raise CharacterisationError(f"{cell.name} has no POUT and NOUT, so it is no receiver")
+    """VIL and VIH of each rail for every input pair of a receiver."""
+    if not cell.receiver:
+        raise CharacterisationError(f"{cell.name} is no receiver ({cell.not_receiver or 'no rails'})")
     netlist = spice.check_netlist(cell, netlist)
     driver_netlist = spice.check_netlist(schematic.load(DRIVER), driver_netlist)
     deck, names, copies = transfer_deck(cell, netlist, driver_netlist, corner)
@@ -643,7 +643,7 @@ def characterise(cell, netlist, corner, folder, driver_netlist=None):
 
     static = run_static(cell, netlist, corner, folder / "static")
     transfers = []
-    if cell.pairs:
+    if cell.receiver:
         if driver_netlist is None:
             raise CharacterisationError(f"{cell.name}: the transfer of its pairs needs the netlist of {DRIVER}")
         transfers = run_transfers(cell, netlist, driver_netlist, corner, folder / "transfer")

@@ -47,9 +47,15 @@ class Cell:
     pairs: list = field(default_factory=list)
     three_state: dict = field(default_factory=dict)
     held: dict = field(default_factory=dict)
-    # pF on every output where the loaded strikes hold less than the delay tables reach, with the reason
+    # pF on every output where the loaded strikes hold less than the delay tables reach, with the
+    # reason and the library band at slow_3p00V_125C that the load search judged against, by rail
     max_capacitance: float = 0.0
     max_capacitance_reason: str = ""
+    max_capacitance_band: dict = field(default_factory=dict)
+    # A receiver's P inputs drive only p-devices and its N inputs only n-devices, and it has POUT
+    # and NOUT, so its transfer joins the library band. A dual-rail cell that is not one says why.
+    receiver: bool = False
+    not_receiver: str = ""
 
     def __post_init__(self):
         names = [name for name, _ in self.ports]
@@ -67,6 +73,15 @@ class Cell:
 
         if self.max_capacitance < 0 or bool(self.max_capacitance) != bool(self.max_capacitance_reason):
             raise ValueError(f"{self.name}: max_capacitance needs a positive value and its reason")
+        if self.max_capacitance_band:
+            if not self.max_capacitance:
+                raise ValueError(f"{self.name}: a band record belongs beside a max_capacitance")
+            if sorted(self.max_capacitance_band) != sorted(RAILS):
+                raise ValueError(f"{self.name}: the max_capacitance band needs the P and N rails")
+            for rail, points in self.max_capacitance_band.items():
+                if (not isinstance(points, tuple) or len(points) != 2
+                        or not all(isinstance(value, float) for value in points) or points[0] >= points[1]):
+                    raise ValueError(f"{self.name}: the max_capacitance band of rail {rail} is not (VIL, VIH)")
 
         for output in self.held:
             if output not in self.functions:
@@ -90,6 +105,26 @@ class Cell:
                 raise ValueError(f"{self.name}: pair {pair} is not a P-rail input and an N-rail input")
             if any(self.direction(port) != "input" for port in pair):
                 raise ValueError(f"{self.name}: pair {pair} holds a pin that is not an input")
+
+        # receivers of the library band
+        if self.receiver and self.not_receiver:
+            raise ValueError(f"{self.name}: a receiver gives no reason for being left out")
+        if self.rails and not self.receiver and not self.not_receiver:
+            raise ValueError(f"{self.name}: a dual-rail cell says whether it is a receiver, and if not, why")
+        if self.receiver:
+            self.check_receiver()
+
+    def check_receiver(self):
+        if {pin: self.rails.get(pin) for pin in ("POUT", "NOUT")} != {"POUT": "P", "NOUT": "N"}:
+            raise ValueError(f"{self.name}: a receiver has a P-rail POUT and an N-rail NOUT")
+        if any(len(group) != 2 for group in self.groups()):
+            raise ValueError(f"{self.name}: every input of a receiver is in a pair")
+        kinds = {"P": "pmos", "N": "nmos"}
+        for device in self.devices:
+            rail = self.rails.get(device.gate)
+            if device.gate in self.inputs and device.kind != kinds[rail]:
+                raise ValueError(f"{self.name}: {rail}-rail input {device.gate} drives {device.kind} "
+                                 f"{device.name}, so the cell is no receiver")
 
     @property
     def port_names(self):

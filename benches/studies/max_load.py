@@ -61,7 +61,8 @@ def main():
                "largest_passing_ff": largest, "loads": rows}
     (folder / "summary.json").write_text(json.dumps(summary, indent=1) + "\n")
     print(f"{args.cell} at {args.corner}: largest load that adds no upset "
-          f"{'none' if largest is None else f'{largest:g} fF'}")
+          f"{'none' if largest is None else f'{largest:g} fF'}, judged against the band "
+          + ", ".join(f"{rail} {found.low:.5g} to {found.high:.5g} V" for rail, found in band.items()))
     return 0
 
 

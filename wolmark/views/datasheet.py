@@ -132,7 +132,8 @@ def write_datasheet(cell, area, static, typical, strikes=None, hardening=None, t
     if cell.pairs:
         if not strikes:
             raise DatasheetError(f"{cell.name}: no strike results from a signoff run")
-        lines += band_lines(cell, strikes, transfers)
+        if cell.receiver:
+            lines += band_lines(cell, strikes, transfers)
         lines += strike_lines(cell, strikes)
     lines += qa_lines(cell, hardening)
     return "\n".join(lines).rstrip("\n") + "\n"

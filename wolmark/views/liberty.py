@@ -138,10 +138,10 @@ def cell_lines(cell, result, area, grid):
 
 
 def receivers(cells, results):
-    """Transfers of every dual-rail cell, by name."""
+    """Transfers of every receiver, by name; any other cell leaves the band alone."""
     found = {}
     for cell in cells:
-        if not cell.pairs:
+        if not cell.receiver:
             continue
         transfers = results[cell.name].get("transfers")
         if not transfers:
@@ -344,6 +344,30 @@ def max_capacitances(top):
     """max_capacitance in pF of every output pin that states one, by (cell, pin)."""
     return {(cell.arguments[0], pin): value for cell in top.all("cell")
             for pin, value in pin_max_capacitances(cell).items()}
+
+
+# Every cell's own max_capacitance is searched at this corner. The band is written to five
+# significant digits, so a record within 0.05 mV of it is the same band.
+LOAD_SEARCH_CORNER = "slow_3p00V_125C"
+BAND_RECORD_TOLERANCE_V = 5e-5
+
+
+def check_band_record(cell, band):
+    """A cell's own max_capacitance must have been searched against band, the input bands of
+    the Liberty at LOAD_SEARCH_CORNER, so a receiver that moves the band sends the search round again."""
+    if not cell.max_capacitance:
+        return
+    if not cell.max_capacitance_band:
+        raise LibertyError(f"{cell.name}: max_capacitance {cell.max_capacitance:g} pF has no record of "
+                           f"the band it was searched against")
+    for rail, points in sorted(cell.max_capacitance_band.items()):
+        if rail not in band:
+            raise LibertyError(f"{cell.name}: the Liberty gives no {rail} band to hold the record to")
+        for label, recorded, built in zip(("VIL", "VIH"), points, band[rail]):
+            if abs(recorded - built) > BAND_RECORD_TOLERANCE_V:
+                raise LibertyError(f"{cell.name}: max_capacitance was searched with {label}_{rail} at "
+                                   f"{recorded:.5g} V, and the Liberty now gives {built:.5g} V; "
+                                   f"run make study-max-load again")
 
 
 def input_bands(top):

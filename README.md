@@ -82,9 +82,9 @@ runs the load study of the design review on the extracted HINV_1 at both CI
 corners, `make study-levels` the level study behind the level table, and
 `make study-strike-steps` the step-limit study of the strike benches (about
 an hour of CPU, one chain at a time), and `make study-max-load` the load search
-behind HNOR2_1's max_capacitance (nine runs of the HNOR2_1 strike bench at
-slow_3p00V_125C, without bisection). `make study-ratio` runs the ratio study
-and writes its tables to `doc/ratio_study_table.rst` (250 s with 7 ngspice
+behind HNOR2_1's max_capacitance (twelve runs of the HNOR2_1 strike bench at
+slow_3p00V_125C, one for each load from 1 to 12 fF, without bisection).
+`make study-ratio` runs the ratio study and writes its tables to `doc/ratio_study_table.rst` (250 s with 7 ngspice
 runs at once).
 
 `make views` copies the freshly built LEF, Liberty and Verilog over the
@@ -209,6 +209,15 @@ minimum load of one gate. That is 40 fF for HINV_1 and HNAND2_1 and 7 fF for
 HNOR2_1, whose limit is set by these strikes (see Listed misses and the load
 study of `doc/design_review.rst`).
 
+A limit found by the search holds only for the band it was judged against.
+HNOR2_1's schematic therefore records, beside its max_capacitance, the library
+band at slow_3p00V_125C of that search (`max_capacitance_band`), and
+`tests/test_views_liberty.py` fails when the band of the built slow Liberty
+differs from the record by more than 0.05 mV, which sends the search round
+again. A new receiver can only tighten the band, and a resized one can move
+it either way. HINV_1 and HNAND2_1 take the largest load of the delay tables,
+under which their loaded strikes upset nothing in every signoff run.
+
 Every node that the bench strikes carries an ideal diode without capacitance
 (n = 0.02, held at 27 C) in every case, to VDD on a p+ node and to VSS on an
 n+ node. Outside its own strike the diode is reverse biased, as the node's
@@ -222,21 +231,33 @@ node is a 0 below VIL_P and a 1 above VIH_P, the input voltages at which a
 receiving gate's POUT transfer first and last has a slope of -1, and the N rail
 uses NOUT. A node's value matters to whatever it drives, and the library's
 gates drive each other, so each rail's band at a corner is the tightest over
-every hardened cell as a receiver: the least VIL and the greatest VIH of every
-cell's transfer, each input pair swept (both pins together, in 2 mV steps) with
+every receiver: the least VIL and the greatest VIH of every receiver's
+transfer, each input pair swept (both pins together, in 2 mV steps) with
 the other pairs held non-controlling by HINV_1 drivers and the outputs loaded
-by an HINV_1. The characteriser measures each cell's transfer
+by an HINV_1. The characteriser measures each receiver's transfer
 (`python3 -m wolmark.characterise CELL --corner CORNER`), the Liberty writer
 takes the tightest (`wolmark/bands.py`) and writes it into each corner's
 Liberty as the input_voltage groups p_rail and n_rail, to which every
-PIN-type and NIN-type pin points, and the bench reads it from there. A cell
-joins the receivers as soon as it is characterised. The bench still sweeps the
-first gate of its own chain and prints those points (`own_vil_p_v` and so on)
-beside the band, but they judge nothing, so a resizing moves a bench's judge
-only as far as it moves the library's tightest receiver. The bands are not the
-level table of `doc/template.rst`, which holds the swing for slews. A series
-node takes the band of its network's rail and the state that the conducting
-devices give it. A series node that no device connects (NMID with both A and B
+PIN-type and NIN-type pin points, and the bench reads it from there. The
+bench still sweeps the first gate of its own chain and prints those points
+(`own_vil_p_v` and so on) beside the band, but they judge nothing, so a
+resizing moves a bench's judge only as far as it moves the library's tightest
+receiver.
+
+A receiver is a hardened cell whose P inputs drive only p-devices and whose N
+inputs drive only n-devices, with a POUT and a NOUT. Each schematic says
+whether its cell is one (`receiver=True`), and a dual-rail cell that is not
+gives the reason (`not_receiver`). The schematic loader refuses a receiver
+whose devices break the rule. Today HINV_1, HNAND2_1 and HNOR2_1 are
+receivers, and HINV_2, HOAI21_1 and HAOI21_1 will be. HSPLIT_1 will be left
+out because its input A is full-swing and carries no rail, and HMERGE_1
+because its PIN also drives an n-device and its Y is a single full-swing
+output. A cell that is left out gets no transfer and leaves the band where it
+is (`tests/test_views_liberty.py`).
+
+The bands are not the level table of `doc/template.rst`, which holds the
+swing for slews. A series node takes the band of its network's rail and the
+state that the conducting devices give it. A series node that no device connects (NMID with both A and B
 low) must sit in one band before the strike and in the same band afterwards.
 
 Each cell's own points and the library band, in V, from `make all` at
