@@ -196,6 +196,12 @@ def test_library_band_is_written_and_every_rail_input_points_at_it():
     assert [cell.one("pin", pin).attributes["input_voltage"] for pin in ("PIN", "NIN")] == ["p_rail", "n_rail"]
 
 
+def band_of(cells, results):
+    """The library band that band_lines writes for these cells, read back."""
+    text = liberty.band_lines(TYPICAL, cells, results)
+    return liberty.input_bands(liberty.read_liberty("library (l) {\n" + "\n".join(text) + "\n}\n")), text
+
+
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_library_band_takes_the_tightest_of_two_receivers_in_either_order(order):
     cells = [schematic.load("HINV_1"), schematic.load("HNAND2_1")]
@@ -205,9 +211,8 @@ def test_library_band_takes_the_tightest_of_two_receivers_in_either_order(order)
         {"pair": ["PA", "NA"], "side": {"PB": 1}, "P": [1.84, 2.75], "N": [0.50, 1.29]},
         {"pair": ["PB", "NB"], "side": {"PA": 1}, "P": [1.84, 2.77], "N": [0.51, 1.21]}]
     picked = [cells[index] for index in order]
-    text = liberty.band_lines(TYPICAL, picked, results)
-    top = liberty.read_liberty("library (l) {\n" + "\n".join(text) + "\n}\n")
-    assert liberty.input_bands(top) == {"P": (1.83, 2.77), "N": (0.50, 1.46)}
+    band, text = band_of(picked, results)
+    assert band == {"P": (1.83, 2.77), "N": (0.50, 1.46)}
     assert "VIH from HNAND2_1 PB/NB" in text[0] and "VIL from HNAND2_1 PA/NA" in text[7]
 
 
@@ -219,11 +224,9 @@ def test_a_cell_left_out_leaves_the_band_and_a_receiver_moves_it():
     alone = liberty.input_bands(liberty.read_liberty(library()))
 
     left_out = dataclasses.replace(schematic.load("HNAND2_1"), receiver=False, not_receiver="a test of the rule")
-    text = liberty.band_lines(TYPICAL, [schematic.load("HINV_1"), left_out], results)
-    assert liberty.input_bands(liberty.read_liberty("library (l) {\n" + "\n".join(text) + "\n}\n")) == alone
+    assert band_of([schematic.load("HINV_1"), left_out], results)[0] == alone
 
-    text = liberty.band_lines(TYPICAL, [schematic.load("HINV_1"), schematic.load("HNAND2_1")], results)
-    moved = liberty.input_bands(liberty.read_liberty("library (l) {\n" + "\n".join(text) + "\n}\n"))
+    moved = band_of([schematic.load("HINV_1"), schematic.load("HNAND2_1")], results)[0]
     assert moved == {"P": (1.20, 2.90), "N": (0.30, 1.80)} != alone
 
 
