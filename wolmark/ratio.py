@@ -2,10 +2,11 @@
 
 import argparse
 import json
+import math
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
-from dataclasses import asdict, dataclass
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from dataclasses import asdict, dataclass, replace
 from fractions import Fraction
 from pathlib import Path
 
@@ -20,6 +21,11 @@ BETAS = tuple(Fraction(1, n) for n in range(8, 1, -1)) + tuple(Fraction(n) for n
 
 # both devices of each pair scaled down together at the chosen ratios
 FLOOR_WEAK_LENGTHS = (0.70, 1.4, 2.8)
+
+# The grid on which the central cells' strike benches run (finding 26 of the design review)
+GRID_BETA_P = (5, 6, 7, 8)
+GRID_BETA_N = (2, 3, 4, 5)
+CENTRAL = ("HINV_1", "HNAND2_1", "HNOR2_1")
 
 # Junction areas as if every diffusion were a contacted end of the template (0.34 um long),
 # since the schematic chain has no layout.
@@ -130,6 +136,10 @@ def long_m3_points(beta_p, beta_n):
     return found
 
 
+def grid_points():
+    return [point("grid", beta_p, beta_n) for beta_p in GRID_BETA_P for beta_n in GRID_BETA_N]
+
+
 def drawable(pair, height=template.ROWS.active_height):
     """Whether a two-high stack (or HINV_2) of the strong device, twice as wide, fits its network."""
     return 2 * pair.strong_width <= height + 1e-9
@@ -144,18 +154,44 @@ def device(name, kind, drain, gate, source, body, width, length):
             f"ad={area:.4g}p as={area:.4g}p pd={perimeter:.4g}u ps={perimeter:.4g}u")
 
 
-def netlist_text(sized):
-    """HINV_1 at the sizes of one point, with the devices of cells/HINV_1.py."""
-    widths = {"M1": (sized.p.strong_width, sized.p.strong_length), "M2": (sized.p.weak_width, sized.p.weak_length),
-              "M3": (sized.n.weak_width, sized.n.weak_length), "M4": (sized.n.strong_width, sized.n.strong_length)}
-    cell = schematic.load(CELL)
-    lines = [f"* {CELL} at beta_P {label(sized.beta_p)} and beta_N {label(sized.beta_n)} ({sized.name})",
-             f".subckt {CELL} {' '.join(cell.port_names)}"]
+def sized_cell(cell, p, n):
+    """A copy of a schematic with its strong and weak devices at the pairs p (p-devices) and
+    n (n-devices). A strong device keeps its multiple of the drawn strong width, so a two-high
+    stack stays twice as wide."""
+    drawn = {"pmos": template.pair_for(template.BETA_P), "nmos": template.pair_for(template.BETA_N)}
+    wanted = {"pmos": p, "nmos": n}
+    devices = []
     for part in cell.devices:
-        width, length = widths[part.name]
-        lines.append(device(part.name, part.kind, part.drain, part.gate, part.source, part.body, width, length))
-    lines += [f".ends {CELL}", ""]
-    return "\n".join(lines)
+        old, new = drawn[part.kind], wanted[part.kind]
+        if part.role == "strong":
+            multiple = part.width / old.strong_width
+            if abs(multiple - round(multiple)) > 1e-6 or abs(part.length - old.strong_length) > 1e-9:
+                raise RatioError(f"{cell.name} {part.name}: {part.width:g}/{part.length:g} um is no whole "
+                                 f"multiple of the strong device {old.strong_width:g}/{old.strong_length:g} um")
+            part = replace(part, width=round(round(multiple) * new.strong_width, 4), length=new.strong_length)
+        elif part.role == "weak":
+            if abs(part.width - old.weak_width) > 1e-9 or abs(part.length - old.weak_length) > 1e-9:
+                raise RatioError(f"{cell.name} {part.name}: {part.width:g}/{part.length:g} um is not the weak "
+                                 f"device {old.weak_width:g}/{old.weak_length:g} um")
+            part = replace(part, width=new.weak_width, length=new.weak_length)
+        devices.append(part)
+    return replace(cell, devices=devices)
+
+
+def subckt_lines(cell):
+    lines = [f".subckt {cell.name} {' '.join(cell.port_names)}"]
+    for part in cell.devices:
+        lines.append(device(part.name, part.kind, part.drain, part.gate, part.source, part.body, part.width,
+                            part.length))
+    return lines + [f".ends {cell.name}"]
+
+
+def netlist_text(sized):
+    """The central cells at the sizes of one point, with the devices of their schematics."""
+    lines = [f"* {', '.join(CENTRAL)} at beta_P {label(sized.beta_p)} and beta_N {label(sized.beta_n)} ({sized.name})"]
+    for name in CENTRAL:
+        lines += subckt_lines(sized_cell(schematic.load(name), sized.p, sized.n))
+    return "\n".join(lines + [""])
 
 
 # Reading ngspice
@@ -444,12 +480,69 @@ def run_static(netlist, point_name, folder):
             for entry in results]
 
 
+# Strikes of the central cells
+
+def library_band(netlist, name, folder):
+    """The library band at one corner as the Liberty writer takes it: the tightest over the
+    transfers of every input pair of the central cells, each held by HINV_1 of the same sizes."""
+    transfers = {}
+    for cell_name in CENTRAL:
+        cell = schematic.load(cell_name)
+        transfers[cell_name] = characterise.run_transfers(cell, netlist, netlist, corners.CORNERS[name],
+                                                          Path(folder) / cell_name)
+    try:
+        found = bands.tightest(transfers)
+    except bands.BandError as error:
+        raise RatioError(f"{folder}: {error}") from None
+    return {rail: {"vil_v": band.low, "vih_v": band.high, "vil_from": f"{low.cell} {low.pair}",
+                   "vih_from": f"{high.cell} {high.pair}"} for rail, (band, low, high) in found.items()}
+
+
+def bench_loads(cell):
+    """The loads of the strike bench: max_capacitance as the Liberty writer states it, in farads."""
+    farads = (cell.max_capacitance or characterise.LOADS_FF[-1] / 1000) * 1e-12
+    return {"POUT": farads, "NOUT": farads}
+
+
+def strike_record(chain, result):
+    """Counts, misses and series-node levels of one strike bench run, as the grid keeps them."""
+    outcomes = result["outcomes"]
+    lines = seu.report_lines(chain, result)
+    return {"strikes": len(outcomes), "unrecovered": sum(not outcome.recovered for outcome in outcomes),
+            "propagated": sum(outcome.propagated for outcome in outcomes),
+            "misses": [line for line in lines if line.startswith(("unrecovered:", "propagated:"))],
+            "series": [{"net": net, "node": verdict.node, "state": verdict.state,
+                        "margin_v": verdict.margin if math.isfinite(verdict.margin) else None,
+                        "smallest_v": verdict.smallest, "largest_v": verdict.largest,
+                        "case": seu.describe(chain, outcome.case)}
+                       for net, (verdict, outcome) in seu.series_levels(chain, outcomes).items()]}
+
+
+def run_strikes(cell_name, header, netlist, band, folder):
+    """The strike bench of one central cell on a sized netlist, judged against band, with the
+    bench's loads and without the critical-charge bisection."""
+    cell = schematic.load(cell_name)
+    loads = bench_loads(cell)
+    rails = {rail: bands.Band(band[rail]["vil_v"], band[rail]["vih_v"]) for rail in bands.RAILS}
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    result = seu.run(cell, header, netlist, folder, rails, loads, bisection=False)
+    chain = seu.Chain(cell, loads)
+    (folder / "report.txt").write_text("\n".join(seu.report_lines(chain, result)) + "\n")
+    return strike_record(chain, result) | {"loads_f": loads}
+
+
 # One point
 
-def at_corner(sized, netlist, name, folder):
+def corner_header(folder, name):
     header = folder / name / "header.spice"
     header.parent.mkdir(parents=True, exist_ok=True)
     header.write_text("\n".join(corners.header_lines(corners.CORNERS[name])) + "\n")
+    return header
+
+
+def at_corner(sized, netlist, name, folder):
+    header = corner_header(folder, name)
     chain = run_chain(header, netlist, folder / name / "chain", 2 * sized.p.strong_width)
     pair = None
     if chain["rails"]["P"]["vil_v"] is not None and chain["rails"]["N"]["vil_v"] is not None:
@@ -461,7 +554,7 @@ def measure_point(sized, folder, jobs):
     """Futures of every figure of one point, each simulation in a run folder of its own."""
     folder = Path(folder) / sized.name
     folder.mkdir(parents=True, exist_ok=True)
-    netlist = folder / f"{CELL}.spice"
+    netlist = folder / "cells.spice"
     netlist.write_text(netlist_text(sized))
     chains = {name: jobs.submit(at_corner, sized, netlist, name, folder) for name in corners.CORNERS}
     statics = {name: jobs.submit(run_static, netlist, name, folder / name / "static") for name in corners.POINTS}
@@ -474,6 +567,32 @@ def point_result(sized, chains, statics):
             "drawable": drawable(sized.p) and drawable(sized.n),
             "corners": {name: future.result() for name, future in chains.items()},
             "static": {name: future.result() for name, future in statics.items()}}
+
+
+def measure_grid(points, folder, jobs):
+    """Every figure of the grid's points, with the strike benches of the central cells at each
+    point and corner against the band rebuilt from the same sizes."""
+    measured = [measure_point(sized, folder, jobs) for sized in points]
+    folder = Path(folder)
+    bands_at = {}
+    for sized in points:
+        netlist = (folder / sized.name / "cells.spice").resolve()
+        for name in corners.CORNERS:
+            bands_at[jobs.submit(library_band, netlist, name, folder / sized.name / name / "band")] = (sized, name)
+    found, strikes = {}, {}
+    for future in as_completed(bands_at):
+        sized, name = bands_at[future]
+        band = future.result()
+        found.setdefault(sized.name, {})[name] = {"band": band}
+        header = corner_header(folder / sized.name, name)
+        netlist = (folder / sized.name / "cells.spice").resolve()
+        for cell_name in CENTRAL:
+            strikes[(sized.name, name, cell_name)] = jobs.submit(
+                run_strikes, cell_name, header, netlist, band, folder / sized.name / name / "strikes" / cell_name)
+    for (point_name, name, cell_name), future in strikes.items():
+        found[point_name][name].setdefault("cells", {})[cell_name] = future.result()
+    return [point_result(*entry) | {"strikes": {name: found[entry[0].name][name] for name in corners.CORNERS}}
+            for entry in measured]
 
 
 # Selection
@@ -553,6 +672,121 @@ def choose(results):
     return min(found, key=merit)
 
 
+# Hardening first: the grid's choice (findings 26 and 30 of the design review)
+
+COUNTS = ("strikes", "unrecovered", "propagated")
+
+
+def strike_records(strikes, where):
+    """(corner, cell, record) of every central cell at both corners, each record checked.
+
+    A missing or garbled record fails, so that a point without its strikes never counts as
+    one with none unrecovered.
+    """
+    if not isinstance(strikes, dict):
+        raise RatioError(f"{where}: no strike records")
+    found = []
+    for name in corners.CORNERS:
+        cells = strikes.get(name, {}).get("cells") if isinstance(strikes.get(name), dict) else None
+        if not isinstance(cells, dict):
+            raise RatioError(f"{where}: no strike records at {name}")
+        for cell_name in CENTRAL:
+            record = cells.get(cell_name)
+            if not isinstance(record, dict):
+                raise RatioError(f"{where}: no strike record of {cell_name} at {name}")
+            for key in COUNTS:
+                value = record.get(key)
+                if not isinstance(value, int) or isinstance(value, bool) or value < 0:
+                    raise RatioError(f"{where}: {cell_name} at {name}: garbled {key} {value!r}")
+            if record["unrecovered"] > record["strikes"] or record["propagated"] > record["strikes"]:
+                raise RatioError(f"{where}: {cell_name} at {name}: more misses than the "
+                                 f"{record['strikes']} strikes")
+            series = record.get("series")
+            if not isinstance(series, list) or not all(
+                    isinstance(entry, dict) and isinstance(entry.get("margin_v"), (int, float))
+                    and not isinstance(entry.get("margin_v"), bool) and math.isfinite(entry["margin_v"])
+                    for entry in series):
+                raise RatioError(f"{where}: {cell_name} at {name}: garbled series-node levels")
+            found.append((name, cell_name, record))
+    return found
+
+
+def unrecovered(strikes, where):
+    """Unrecovered strikes over the central cells at both corners."""
+    return sum(record["unrecovered"] for _, _, record in strike_records(strikes, where))
+
+
+def series_distance(strikes, where):
+    """The greatest distance by which a series node of the central cells stands out of its band
+    from 20 ns after a strike, at either corner, in volts; negative where every one stays inside."""
+    margins = [entry["margin_v"] for _, _, record in strike_records(strikes, where) for entry in record["series"]]
+    if not margins:
+        raise RatioError(f"{where}: no series-node levels")
+    return -min(margins)
+
+
+def hardening_candidates(results):
+    """Points within the template's bounds that pass the paper's drops and the study's conditions."""
+    return [result for result in candidates(results) if "strikes" in result]
+
+
+def fewest_unrecovered(results):
+    """The candidates tied at the fewest unrecovered strikes on the schematic."""
+    found = hardening_candidates(results)
+    if not found:
+        raise RatioError("no point of the grid survives the drops and meets the recovery and series-node conditions")
+    counts = {result["name"]: unrecovered(result["strikes"], result["name"]) for result in found}
+    fewest = min(counts.values())
+    return [result for result in found if counts[result["name"]] == fewest]
+
+
+def to_extract(results):
+    """The tied candidates that a two-high stack draws unfolded, which the choice extracts."""
+    found = [result for result in fewest_unrecovered(results) if result["drawable"]]
+    if not found:
+        raise RatioError("every point tied at the fewest unrecovered strikes needs a folded stack")
+    return found
+
+
+def extracted_key(result, extracted):
+    """Order of the extracted choice: fewest unrecovered strikes, then the least series-node
+    distance out of band, then the least merit."""
+    if result["name"] not in extracted:
+        raise RatioError(f"{result['name']}: no extracted strike records")
+    strikes = extracted[result["name"]]
+    where = f"{result['name']} extracted"
+    return unrecovered(strikes, where), series_distance(strikes, where), merit(result)
+
+
+def choose_extracted(results, extracted):
+    """The point the library is drawn at, from the extracted figures of every point to extract.
+    The schematic order is not used."""
+    return min(to_extract(results), key=lambda result: extracted_key(result, extracted))
+
+
+def read_extracted(folder):
+    """Strike records of one extracted point, from the result.json of each strike bench run as
+    signoff runs it, kept as FOLDER/CORNER/CELL.json."""
+    folder = Path(folder)
+    found = {}
+    for name in corners.CORNERS:
+        cells = {}
+        for cell_name in CENTRAL:
+            path = folder / name / f"{cell_name}.json"
+            if not path.is_file():
+                raise RatioError(f"{path}: no strike bench result")
+            try:
+                record = json.loads(path.read_text())
+            except json.JSONDecodeError as error:
+                raise RatioError(f"{path}: garbled strike bench result ({error})") from None
+            if not isinstance(record, dict) or record.get("cell") != cell_name or record.get("corner") != name:
+                raise RatioError(f"{path}: not the strike bench result of {cell_name} at {name}")
+            cells[cell_name] = {key: record.get(key) for key in COUNTS} | {"series": record.get("series_levels")}
+        found[name] = {"cells": cells}
+    strike_records(found, folder)
+    return found
+
+
 def would_win(result, chosen):
     """Whether a point past the template's bound would be chosen over chosen if the bound moved."""
     return (result["past_bound"] and drop_reason(result) is None and shortfall(result) is None
@@ -576,10 +810,13 @@ def study(folder, workers):
         chosen = choose([result for result in equal if Fraction(result["beta_p"]) == beta_p] + across)
         beta_n = Fraction(chosen["beta_n"])
         floor = sweep(floor_points(beta_p, beta_n) + long_m3_points(beta_p, beta_n), folder, jobs)
+        grid = measure_grid(grid_points(), folder, jobs)
         provisional_result = point_result(*before)
     return {"generator": MODULE, "cell": CELL, "equal": equal, "beta_n": across, "floor": floor,
-            "provisional": [provisional_result],
-            "beta_p": label(beta_p), "chosen": chosen["name"], "seconds": time.monotonic() - started, "jobs": workers}
+            "provisional": [provisional_result], "grid": grid,
+            "beta_p": label(beta_p), "merit_choice": chosen["name"],
+            "extract": [result["name"] for result in to_extract(grid)],
+            "seconds": time.monotonic() - started, "jobs": workers}
 
 
 # Tables
@@ -718,6 +955,15 @@ def bench_lines(figures):
     return lines
 
 
+def read_results(path):
+    if not path.is_file():
+        raise RatioError(f"{path}: no study results")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise RatioError(f"{path}: garbled study results ({error})") from None
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=f"python3 -m {MODULE}")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -727,6 +973,10 @@ def main(argv=None):
     render = commands.add_parser("table", help="the study's tables in reStructuredText")
     render.add_argument("results", type=Path, help="results.json of a study run")
     render.add_argument("--out", required=True, type=Path)
+    pick = commands.add_parser("choose", help="the grid's choice from the extracted strike results")
+    pick.add_argument("results", type=Path, help="results.json of a study run, to which the choice is added")
+    pick.add_argument("--extracted", required=True, type=Path,
+                      help="folder of benches/studies/ratio_extract.sh, a subfolder for each point")
     bench = commands.add_parser("bench", help="the chain figures of one netlist at one corner")
     bench.add_argument("--header", required=True, help="models and supply of the corner ($SIGNOFF_HEADER)")
     bench.add_argument("--netlist", required=True, help="HINV_1 netlist ($SIGNOFF_NETLIST)")
@@ -737,10 +987,16 @@ def main(argv=None):
             stack = 2 * template.pair_for(template.BETA_P).strong_width
             print("\n".join(bench_lines(run_chain(args.header, args.netlist, args.out / CELL, stack))))
             return 0
+        if args.command == "choose":
+            result = read_results(args.results)
+            result["extracted"] = {name: read_extracted(args.extracted / name) for name in result["extract"]}
+            chosen = choose_extracted(result["grid"], result["extracted"])
+            result["chosen"] = chosen["name"]
+            args.results.write_text(json.dumps(result, indent=1) + "\n")
+            print(f"chosen {chosen['name']} on extracted strikes")
+            return 0
         if args.command == "table":
-            if not args.results.is_file():
-                raise RatioError(f"{args.results}: no study results")
-            args.out.write_text(table_text(json.loads(args.results.read_text()), args.results.as_posix()))
+            args.out.write_text(table_text(read_results(args.results), args.results.as_posix()))
             return 0
         result = study(args.out, args.jobs)
     except (RatioError, CharacterisationError, seu.StrikeError, spice.SpiceError, OSError) as error:

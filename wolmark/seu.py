@@ -720,6 +720,20 @@ def verdict_text(verdict, where):
             f"{-verdict.margin:.3f} V outside {band}")
 
 
+def series_levels(chain, outcomes):
+    """For each series net, the verdict of the case that leaves it least inside its band from
+    20 ns after the strike, over the three gates, with that case's outcome; {} for a gate
+    without series nodes. A margin below 0 is the distance out of the band."""
+    nets = {name: net for name, net in chain.judged() if net in chain.series}
+    found = {}
+    for outcome in outcomes:
+        for verdict in outcome.after:
+            net = nets.get(verdict.node)
+            if net is not None and (net not in found or verdict.margin < found[net][0].margin):
+                found[net] = (verdict, outcome)
+    return found
+
+
 def least(outcomes, which):
     margins = [getattr(outcome, which)[0].margin for outcome in outcomes if getattr(outcome, which)]
     return min(margins) if margins else None
@@ -832,6 +846,10 @@ def record(chain, result, corner):
         "bisection_steps": BISECTION_STEPS,
         "lowest_charge_c": LOWEST_C,
         "nodes": nodes,
+        "series_levels": [{"net": net, "node": verdict.node, "state": verdict.state, "margin_v": finite(verdict.margin),
+                           "smallest_v": verdict.smallest, "largest_v": verdict.largest,
+                           "case": describe(chain, outcome.case)}
+                          for net, (verdict, outcome) in series_levels(chain, outcomes).items()],
     }
 
 
