@@ -1,4 +1,5 @@
 import copy
+import json
 import shutil
 from fractions import Fraction
 
@@ -46,6 +47,33 @@ def test_netlist_carries_every_device_at_its_size():
     assert "XM2 VSS NOUT POUT VDD sg13_hv_pmos w=0.3u l=0.7u" in text
     assert "XM3 VDD POUT NOUT VSS sg13_hv_nmos w=0.935u l=0.7u" in text
     assert "XM4 NOUT NIN VSS VSS sg13_hv_nmos w=0.3u l=0.45u" in text
+
+
+def test_sized_cells_keep_their_stacks_twice_as_wide():
+    p, n = ratio.pair_for(7), ratio.pair_for(4)
+    sizes = {part.name: (part.width, part.length)
+             for part in ratio.sized_cell(ratio.schematic.load("HNOR2_1"), p, n).devices}
+    assert sizes["M1"] == sizes["M2"] == (pytest.approx(2 * p.strong_width), p.strong_length)
+    assert sizes["M3"] == (p.weak_width, p.weak_length)
+    assert sizes["M4"] == (n.weak_width, n.weak_length)
+    assert sizes["M5"] == sizes["M6"] == (n.strong_width, n.strong_length)
+    text = ratio.netlist_text(ratio.point("grid", 7, 4))
+    for name in ratio.CENTRAL:
+        assert f".subckt {name} " in text
+    # HNAND2_1's n-stack: 2 x 0.77 um at beta_N = 4
+    assert "XM6 NMID NB VSS VSS sg13_hv_nmos w=1.54u l=0.45u" in text
+
+
+def test_a_device_off_the_template_is_not_sized():
+    cell = ratio.schematic.load("HINV_1")
+    strong = cell.devices[0]
+    odd = ratio.replace(cell, devices=[ratio.replace(strong, width=strong.width * 1.5)] + cell.devices[1:])
+    with pytest.raises(ratio.RatioError, match="no whole multiple"):
+        ratio.sized_cell(odd, ratio.pair_for(6), ratio.pair_for(4))
+    weak = cell.devices[1]
+    odd = ratio.replace(cell, devices=[strong, ratio.replace(weak, length=1.4)] + cell.devices[2:])
+    with pytest.raises(ratio.RatioError, match="not the weak device"):
+        ratio.sized_cell(odd, ratio.pair_for(6), ratio.pair_for(4))
 
 
 # Transfer figures against a hand reading
@@ -200,6 +228,177 @@ def test_no_survivor_fails():
         ratio.choose([fake("flat", gain=0.8), fake("noisy", nm_high=-0.1)])
 
 
+# Hardening first: the grid's choice
+
+def cell_records(unrecovered=0, distance=-0.05, propagated=0):
+    """Strike records of the central cells at one corner: unrecovered strikes on HNOR2_1 and its
+    PMID standing distance volts out of its band, with HNAND2_1's NMID well inside."""
+    return {"cells": {
+        "HINV_1": {"strikes": 60, "unrecovered": 0, "propagated": 0, "series": []},
+        "HNAND2_1": {"strikes": 108, "unrecovered": 0, "propagated": propagated,
+                     "series": [{"net": "NMID", "margin_v": 0.3}]},
+        "HNOR2_1": {"strikes": 108, "unrecovered": unrecovered, "propagated": 0,
+                    "series": [{"net": "PMID", "margin_v": -distance}]}}}
+
+
+def strike_set(typ=0, slow=0, distance=-0.05):
+    return {"typ_3p30V_25C": cell_records(typ, distance), "slow_3p00V_125C": cell_records(slow, distance)}
+
+
+def grid_point(name, typ=0, slow=0, distance=-0.05, drawable=True, **figures):
+    return fake(name, **figures) | {"drawable": drawable, "strikes": strike_set(typ, slow, distance)}
+
+
+def in_order(points, reverse):
+    return points[::-1] if reverse else points
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_unequal_unrecovered_counts_extract_the_fewest_in_either_order(reverse):
+    points = [grid_point("more", typ=2, slow=3, static=1e-7), grid_point("fewer", typ=2, slow=2, static=2e-6)]
+    assert [result["name"] for result in ratio.to_extract(in_order(points, reverse))] == ["fewer"]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_every_point_tied_at_the_fewest_is_extracted(reverse):
+    points = [grid_point("a", typ=1, slow=2), grid_point("b", typ=2, slow=1), grid_point("c", typ=2, slow=2)]
+    assert sorted(result["name"] for result in ratio.to_extract(in_order(points, reverse))) == ["a", "b"]
+
+
+def test_a_tied_point_that_needs_a_folded_stack_is_not_extracted():
+    points = [grid_point("folded", drawable=False), grid_point("flat", slow=1), grid_point("drawn")]
+    assert [result["name"] for result in ratio.to_extract(points)] == ["drawn"]
+    with pytest.raises(ratio.RatioError, match="folded stack"):
+        ratio.to_extract([grid_point("folded", drawable=False), grid_point("flat", slow=1)])
+
+
+def test_a_point_dropped_or_short_of_the_conditions_is_never_extracted():
+    points = [grid_point("flat", gain=0.9), grid_point("late", recovery=20.001, slow=0), grid_point("kept", slow=4)]
+    assert [result["name"] for result in ratio.to_extract(points)] == ["kept"]
+    with pytest.raises(ratio.RatioError, match="no point of the grid"):
+        ratio.to_extract(points[:2])
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_unequal_extracted_counts_choose_the_fewer_in_either_order(reverse):
+    # both tie on the schematic, where "quick" also has the lesser merit; extraction decides
+    points = [grid_point("quick", delay=2.0), grid_point("hard", delay=3.0)]
+    extracted = {"quick": strike_set(2, 3), "hard": strike_set(2, 2)}
+    assert ratio.choose_extracted(in_order(points, reverse), extracted)["name"] == "hard"
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_equal_counts_choose_the_lesser_series_distance_in_either_order(reverse):
+    points = [grid_point("quick", delay=2.0), grid_point("close", delay=3.0)]
+    extracted = {"quick": strike_set(2, 2, distance=0.031), "close": strike_set(2, 2, distance=0.030)}
+    assert ratio.choose_extracted(in_order(points, reverse), extracted)["name"] == "close"
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_a_series_node_inside_its_band_beats_one_just_out(reverse):
+    points = [grid_point("out"), grid_point("in")]
+    extracted = {"out": strike_set(0, 0, distance=0.001), "in": strike_set(0, 0, distance=-0.001)}
+    assert ratio.choose_extracted(in_order(points, reverse), extracted)["name"] == "in"
+    assert ratio.series_distance(extracted["out"], "out") == pytest.approx(0.001)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_equal_counts_and_distances_fall_through_to_the_merit(reverse):
+    points = [grid_point("slow", delay=3.1), grid_point("fast", delay=2.9)]
+    extracted = {"slow": strike_set(2, 2, distance=0.03), "fast": strike_set(2, 2, distance=0.03)}
+    assert ratio.choose_extracted(in_order(points, reverse), extracted)["name"] == "fast"
+
+
+def test_the_series_distance_is_the_worst_node_at_either_corner():
+    strikes = strike_set(0, 0, distance=0.02)
+    strikes["slow_3p00V_125C"]["cells"]["HNAND2_1"]["series"][0]["margin_v"] = -0.045
+    assert ratio.series_distance(strikes, "point") == pytest.approx(0.045)
+    assert ratio.unrecovered(strike_set(3, 4), "point") == 7
+
+
+def garble(strikes, change):
+    found = copy.deepcopy(strikes)
+    change(found)
+    return found
+
+
+GARBLED = {
+    "no corner": lambda found: found.pop("slow_3p00V_125C"),
+    "no cell": lambda found: found["typ_3p30V_25C"]["cells"].pop("HNOR2_1"),
+    "count as text": lambda found: found["typ_3p30V_25C"]["cells"]["HNOR2_1"].update(unrecovered="2"),
+    "count missing": lambda found: found["typ_3p30V_25C"]["cells"]["HINV_1"].pop("unrecovered"),
+    "negative count": lambda found: found["slow_3p00V_125C"]["cells"]["HINV_1"].update(propagated=-1),
+    "more misses than strikes": lambda found: found["slow_3p00V_125C"]["cells"]["HINV_1"].update(unrecovered=61),
+    "no series levels": lambda found: found["slow_3p00V_125C"]["cells"]["HNOR2_1"].pop("series"),
+    "series margin missing": lambda found: found["slow_3p00V_125C"]["cells"]["HNOR2_1"]["series"][0].update(
+        margin_v=None),
+}
+
+
+@pytest.mark.parametrize("change", GARBLED.values(), ids=GARBLED.keys())
+def test_garbled_strike_records_fail_and_never_count_as_none(change):
+    points = [grid_point("good", slow=1), grid_point("bad")]
+    points[1]["strikes"] = garble(points[1]["strikes"], change)
+    with pytest.raises(ratio.RatioError):
+        ratio.to_extract(points)
+    extracted = {"good": strike_set(1, 1), "bad": garble(strike_set(0, 0), change)}
+    with pytest.raises(ratio.RatioError):
+        ratio.choose_extracted([grid_point("good"), grid_point("bad")], extracted)
+
+
+def test_a_point_without_extracted_records_fails():
+    with pytest.raises(ratio.RatioError, match="no extracted strike records"):
+        ratio.choose_extracted([grid_point("a"), grid_point("b")], {"a": strike_set()})
+
+
+def bench_result(cell, corner, unrecovered=0):
+    record = cell_records(unrecovered)["cells"][cell]
+    return {"generator": "wolmark.seu", "cell": cell, "corner": corner, "strikes": record["strikes"],
+            "unrecovered": record["unrecovered"], "propagated": record["propagated"],
+            "series_levels": record["series"]}
+
+
+def write_bench_results(folder, change=None):
+    for corner in corners.CORNERS:
+        (folder / corner).mkdir(parents=True, exist_ok=True)
+        for cell in ratio.CENTRAL:
+            found = bench_result(cell, corner, 2 if cell == "HNOR2_1" else 0)
+            (folder / corner / f"{cell}.json").write_text(json.dumps(found))
+    if change:
+        change(folder)
+
+
+def test_extracted_results_are_read_from_each_bench(tmp_path):
+    write_bench_results(tmp_path)
+    found = ratio.read_extracted(tmp_path)
+    assert ratio.unrecovered(found, "point") == 4
+    # PMID 50 mV inside its band
+    assert ratio.series_distance(found, "point") == pytest.approx(-0.05)
+
+
+BROKEN_RESULTS = {
+    "missing": lambda folder: (folder / "slow_3p00V_125C" / "HNOR2_1.json").unlink(),
+    "not json": lambda folder: (folder / "typ_3p30V_25C" / "HINV_1.json").write_text("unrecovered = 0\n"),
+    "another cell": lambda folder: (folder / "typ_3p30V_25C" / "HINV_1.json").write_text(
+        json.dumps(bench_result("HNAND2_1", "typ_3p30V_25C"))),
+    "another corner": lambda folder: (folder / "typ_3p30V_25C" / "HNOR2_1.json").write_text(
+        json.dumps(bench_result("HNOR2_1", "slow_3p00V_125C"))),
+    "no count": lambda folder: (folder / "typ_3p30V_25C" / "HNOR2_1.json").write_text(
+        json.dumps({key: value for key, value in bench_result("HNOR2_1", "typ_3p30V_25C").items()
+                    if key != "unrecovered"})),
+    "no series levels": lambda folder: (folder / "typ_3p30V_25C" / "HNOR2_1.json").write_text(
+        json.dumps({key: value for key, value in bench_result("HNOR2_1", "typ_3p30V_25C").items()
+                    if key != "series_levels"})),
+}
+
+
+@pytest.mark.parametrize("change", BROKEN_RESULTS.values(), ids=BROKEN_RESULTS.keys())
+def test_a_missing_or_garbled_bench_result_fails(tmp_path, change):
+    write_bench_results(tmp_path, change)
+    with pytest.raises(ratio.RatioError):
+        ratio.read_extracted(tmp_path)
+
+
 # Reading ngspice
 
 def write_table(path, header, rows):
@@ -345,7 +544,7 @@ def test_pair_delay_against_a_second_simulation(typical_chain, tmp_path):
 def test_committed_table_chooses_the_template_ratios():
     text = (ROOT / "doc" / "ratio_study_table.rst").read_text()
     assert text.startswith(".. Generated by wolmark.ratio")
-    chosen = [line.split() for line in text.splitlines() if line.rstrip().endswith("  chosen")]
+    chosen = [line.split() for line in text.splitlines() if line.rstrip().endswith("; extracted and chosen")]
     assert chosen, "the committed table has no chosen row"
     assert {(Fraction(row[0]), Fraction(row[1])) for row in chosen} == {(Fraction(template.BETA_P), Fraction(template.BETA_N))}
 

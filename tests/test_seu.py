@@ -156,6 +156,28 @@ def test_assess_finds_a_node_left_outside_its_band():
     assert any(line.startswith("unrecovered: case 1, x2 NOUT pulled down, PIN=0, 1pC: g2_nout") for line in lines)
 
 
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_series_levels_keep_the_case_that_leaves_each_node_least_inside(order):
+    chain = seu.Chain(schematic.load("HNOR2_1"))
+    # PA=0 PB=1: PMID follows the low POUT through M2
+    case = next(case for case in chain.cases() if case.bits == (0, 1))
+    rails = {"P": seu.Band(1.68, 2.57), "N": seu.Band(0.49, 1.41)}
+    state = chain.expected(case.bits)
+    levels = {name: (3.0 if state[name] else 0.2) if name.startswith("g") else
+              (1.60 if state[name] == 0 else 3.0) for name, _ in chain.judged()}
+    # PMID of the middle gate 60 mV and 20 mV above VIL_P from 20 ns after the strike
+    high = [fake_values(chain, case.strike, levels, after={"x2.pmid": 1.74}),
+            fake_values(chain, case.strike, levels, after={"x2.pmid": 1.70})]
+    assert state["x2.pmid"] == 0
+    outcomes = seu.assess(chain, [case] * 2, [high[index] for index in order], chain.bands(rails))
+    found = seu.series_levels(chain, outcomes)
+    assert list(found) == ["PMID"]
+    verdict, outcome = found["PMID"]
+    assert verdict.node == "x2.pmid" and verdict.margin == pytest.approx(1.68 - 1.74)
+    assert outcome.number == order.index(0)
+    assert seu.series_levels(seu.Chain(schematic.load("HINV_1")), []) == {}
+
+
 # Reading ngspice
 
 def test_garbled_and_failed_measures_fail():

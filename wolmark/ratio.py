@@ -833,23 +833,42 @@ def sizes_text(pair):
     return f"{pair.strong_width:g}/{pair.strong_length:g}, {pair.weak_width:g}/{pair.weak_length:g}"
 
 
-def outcome(result, chosen):
+def outcome(result, chosen, grid=None):
     reason = drop_reason(result)
     if reason:
         return f"dropped: {reason}"
     if shortfall(result):
         return f"survives, but {shortfall(result)}"
+    if grid is not None:
+        return grid_outcome(result, chosen, grid)
     if result["past_bound"]:
         beyond = "past the template's bound"
         if not all(BETAS[0] <= Fraction(result[key]) <= BETAS[-1] for key in ("beta_p", "beta_n")):
             beyond += " and outside 1/8 to 8"
-        if would_win(result, chosen):
+        if would_win(result, chosen.get("merit_result", chosen)):
             return f"would win on merit, but lies {beyond}"
         return f"survives, {beyond}, with a greater merit"
-    return "chosen" if result["name"] == chosen["name"] else "survives"
+    if result["name"] == chosen["name"]:
+        return "chosen"
+    return "least merit" if result["name"] == chosen.get("merit_choice") else "survives"
 
 
-def figure_rows(results, chosen):
+def grid_outcome(result, chosen, grid):
+    """Where a surviving grid point stops in the hardening-first choice."""
+    if result["past_bound"]:
+        return "survives, past the template's bound"
+    tied = [entry["name"] for entry in fewest_unrecovered(grid)]
+    count = unrecovered(result["strikes"], result["name"])
+    if result["name"] not in tied:
+        return f"survives, with {count} unrecovered strikes on the schematic"
+    if not result["drawable"]:
+        return f"tied at the fewest ({count}) on the schematic, but needs a folded stack"
+    if result["name"] == chosen["name"]:
+        return f"tied at the fewest ({count}) on the schematic; extracted and chosen"
+    return f"tied at the fewest ({count}) on the schematic; extracted"
+
+
+def figure_rows(results, chosen, grid=None):
     rows = []
     for result in results:
         pairs = [result["corners"][name]["pair"] for name in corners.CORNERS]
@@ -857,7 +876,7 @@ def figure_rows(results, chosen):
                      both(result, "nm_high_v"), both(result, "glitch_margin_v"), both(result, "recovery_ns", 2),
                      both(result, "loaded_recovery_ns", 2),
                      " / ".join(number(pair and pair["pair_delay_ns"], 2) for pair in pairs),
-                     outcome(result, chosen)])
+                     outcome(result, chosen, grid)])
     return rows
 
 
@@ -908,10 +927,110 @@ SIZE_HEADER = ["beta_P", "beta_N", "drawn beta_P", "drawn beta_N", "M1, M2 W/L (
                "stack fits", "past bound"]
 
 
+def count_pair(record):
+    return f"{record['unrecovered']} / {record['propagated']}"
+
+
+def series_entries(strikes):
+    """(cell, net) of every series node in the strike records, in the central cells' order."""
+    found = []
+    for cell_name in CENTRAL:
+        for name in corners.CORNERS:
+            for entry in strikes[name]["cells"][cell_name]["series"]:
+                if (cell_name, entry["net"]) not in found:
+                    found.append((cell_name, entry["net"]))
+    return found
+
+
+def series_text(strikes, cell_name, net):
+    """Distance out of band of one series node at each corner, in mV (negative: inside)."""
+    found = []
+    for name in corners.CORNERS:
+        margins = [entry["margin_v"] for entry in strikes[name]["cells"][cell_name]["series"] if entry["net"] == net]
+        found.append(f"{-min(margins) * 1000:.0f}" if margins else "none")
+    return " / ".join(found)
+
+
+def strike_rows(results, nodes):
+    rows = []
+    for result in results:
+        strikes = result["strikes"]
+        strike_records(strikes, result["name"])
+        row = [result["beta_p"], result["beta_n"]]
+        for cell_name in CENTRAL:
+            row.append("; ".join(count_pair(strikes[name]["cells"][cell_name]) for name in corners.CORNERS))
+        row.append(str(unrecovered(strikes, result["name"])))
+        row += [series_text(strikes, cell_name, net) for cell_name, net in nodes]
+        rows.append(row)
+    return rows
+
+
+def band_rows(results):
+    rows = []
+    for result in results:
+        row = [result["beta_p"], result["beta_n"]]
+        for rail in bands.RAILS:
+            for key in ("vil_v", "vih_v"):
+                row.append(" / ".join(f"{result['strikes'][name]['band'][rail][key]:.3f}" for name in corners.CORNERS))
+        rows.append(row)
+    return rows
+
+
+def extracted_rows(results, extracted, nodes):
+    rows = []
+    for result in results:
+        found = extracted[result["name"]]
+        row = [result["beta_p"], result["beta_n"]]
+        for cell_name in CENTRAL:
+            row.append("; ".join(count_pair(found[name]["cells"][cell_name]) for name in corners.CORNERS))
+        row.append(f"{unrecovered(result['strikes'], result['name'])} / {unrecovered(found, result['name'])}")
+        row += [series_text(found, cell_name, net) for cell_name, net in nodes]
+        row.append(f"{merit(result) * 1e6:.2f}")
+        rows.append(row)
+    return rows
+
+
+def grid_lines(result, chosen):
+    from wolmark.views.datasheet import table
+
+    grid = result["grid"]
+    nodes = series_entries(grid[0]["strikes"])
+    lines = ["The central cells' strikes on the grid", "^" * 38, "",
+             "Figures of the HINV_1 chains at typ_3p30V_25C / slow_3p00V_125C:", ""]
+    lines += table(FIGURE_HEADER, figure_rows(grid, chosen, grid)) + [""]
+    lines += ["Strike benches on the sized schematics, each as unrecovered / propagated strikes at "
+              "typ_3p30V_25C; slow_3p00V_125C, the unrecovered strikes over the three cells and both "
+              "corners, and each series node's greatest distance out of its band from 20 ns after a strike "
+              "at typ_3p30V_25C / slow_3p00V_125C (negative: inside by that much):", ""]
+    header = (["beta_P", "beta_N"] + list(CENTRAL) + ["unrecovered"]
+              + [f"{cell_name} {net} out (mV)" for cell_name, net in nodes])
+    lines += table(header, strike_rows(grid, nodes)) + [""]
+    lines += ["The library band rebuilt at each point from the central cells' transfers, at "
+              "typ_3p30V_25C / slow_3p00V_125C:", ""]
+    lines += table(["beta_P", "beta_N", "VIL_P (V)", "VIH_P (V)", "VIL_N (V)", "VIH_N (V)"], band_rows(grid)) + [""]
+    extracted = result.get("extracted", {})
+    points = [entry for entry in grid if entry["name"] in extracted]
+    lines += ["Extracted points: the strike benches as signoff runs them on the drawn and extracted cells "
+              "(benches/studies/ratio_extract.sh), with the unrecovered strikes over the three cells on the "
+              "schematic / extracted, the series nodes out of band as above, and the merit (uA ns):", ""]
+    header = (["beta_P", "beta_N"] + list(CENTRAL) + ["unrecovered"]
+              + [f"{cell_name} {net} out (mV)" for cell_name, net in nodes] + ["merit"])
+    lines += table(header, extracted_rows(points, extracted, nodes)) + [""]
+    lines += ["Static current of HINV_1 in each legal state, as in the sections above:", ""]
+    lines += table(STATIC_HEADER, static_rows(grid)) + [""]
+    lines += ["The P rail at typ_3p30V_25C / slow_3p00V_125C:", ""]
+    lines += table(RAIL_HEADER, rail_rows(grid)) + [""]
+    lines += ["Sizes:", ""] + table(SIZE_HEADER, size_rows(grid)) + [""]
+    return lines
+
+
 def table_text(result, source):
     from wolmark.views.datasheet import table
 
-    chosen = next(entry for entry in result["equal"] + result["beta_n"] if entry["name"] == result["chosen"])
+    everything = result["equal"] + result["beta_n"] + result["grid"]
+    chosen = next(entry for entry in everything if entry["name"] == result["chosen"])
+    merit_result = next(entry for entry in everything if entry["name"] == result["merit_choice"])
+    chosen = chosen | {"merit_choice": result["merit_choice"], "merit_result": merit_result}
     lines = [f".. Generated by {MODULE} from {source} (make study-ratio); do not edit", ""]
     # the equal sweep's point at the chosen beta_P belongs to the second sweep too
     across = result["beta_n"] + [entry for entry in result["equal"] if entry["beta_p"] == result["beta_p"]]
@@ -930,7 +1049,9 @@ def table_text(result, source):
         lines += ["The P rail at typ_3p30V_25C / slow_3p00V_125C:", ""]
         lines += table(RAIL_HEADER, rail_rows(results)) + [""]
         lines += ["Sizes:", ""] + table(SIZE_HEADER, size_rows(results)) + [""]
-    lines.append(f"Run time: {result['seconds']:.0f} s on {result['jobs']} ngspice runs at once.")
+    lines += grid_lines(result, chosen)
+    lines.append(f"Run time of the schematic study: {result['seconds']:.0f} s on {result['jobs']} ngspice runs "
+                 "at once.")
     return "\n".join(lines) + "\n"
 
 
@@ -1003,7 +1124,7 @@ def main(argv=None):
         print(f"{MODULE}: {error}", file=sys.stderr)
         return 1
     (args.out / "results.json").write_text(json.dumps(result, indent=1) + "\n")
-    print(f"chosen {result['chosen']} in {result['seconds']:.0f} s")
+    print(f"least merit {result['merit_choice']}; to extract: {', '.join(result['extract'])} ({result['seconds']:.0f} s)")
     return 0
 
 
