@@ -58,13 +58,15 @@ DEVICE_WIDTH_MIN = 0.30
 
 # Strong/weak ratios (W/L over W/L) from the ratio study: BETA_P is the strong p-device over
 # the weak p-device, BETA_N the strong n-device over the weak n-device
-BETA_P = 5
-BETA_N = 5
-RATIO_REASON = ("Of the ratios that keep a gain above 1, both noise margins and the next stage's glitch inside "
-                "its noise margin at both CI corners, recover from every 10 ns strike within 20 ns with and "
-                "without 40 fF, and keep a p-side series node resting below VIL_P, this one has the least product "
-                "of static current at mos_ff, 3.6 V, -40 C and pair delay at slow_3p00V_125C. A lower beta_P "
-                "lowers VIL_P below where a series node such as HNOR2_1's PMID rests.")
+BETA_P = 7
+BETA_N = 4
+RATIO_REASON = ("On a grid of beta_P 5 to 8 and beta_N 2 to 5, the strike benches of HINV_1, HNAND2_1 and "
+                "HNOR2_1 ran on sized schematics at both CI corners, judged against the library band rebuilt at "
+                "each point. Of the points that keep a gain above 1, both noise margins and the next stage's glitch "
+                "inside its noise margin, recover from every 10 ns strike within 20 ns with and without 40 fF, and "
+                "keep a p-side series node resting below VIL_P, those tied at the fewest unrecovered strikes that "
+                "a two-high stack draws unfolded were drawn, extracted and struck again. This one leaves the "
+                "fewest unrecovered strikes after extraction, and HNOR2_1's PMID the least far out of its band.")
 
 # Front-end rules the generators build on (kit values)
 CONT_SIZE = 0.16
