@@ -178,9 +178,12 @@ qa-trial: trial build/gds/HTAP_1.gds
 	cp $(TRIAL:%=build/trial/%.gds) build/gds/HTAP_1.gds build/trial-qa/
 	$(PYTHON) -m wolmark.qa $(TRIAL) HTAP_1 --gds build/trial-qa
 
-# largest load on HNOR2_1's outputs under which the loaded strikes upset nothing new (its max_capacitance)
-study-max-load: build/extracted/HNOR2_1.spice build/lib/wolmark_slow_3p00V_125C.lib
-	$(PYTHON) benches/studies/max_load.py HNOR2_1 --corner slow_3p00V_125C --loads 1 2 3 4 5 6 7 8 9 10 11 12
+# largest load on each hardened cell's outputs, in 1 fF steps up to the tables' 40 fF, under which
+# the loaded strikes upset nothing new (its max_capacitance)
+MAX_LOADS := $(shell seq 1 40)
+study-max-load: $(STATIC_CELLS:%=build/extracted/%.spice) build/lib/wolmark_slow_3p00V_125C.lib
+	$(foreach cell,$(STATIC_CELLS),$(PYTHON) benches/studies/max_load.py $(cell) --corner slow_3p00V_125C \
+		--loads $(MAX_LOADS) --jobs $(JOBS) &&) true
 
 # strong/weak ratio study on schematic HINV_1 chains, written to doc/ratio_study_table.rst
 study-ratio: | $(REQUIREMENTS)

@@ -42,4 +42,12 @@ CELL = Cell(
     rails={"PA": "P", "NA": "N", "PB": "P", "NB": "N", "POUT": "P", "NOUT": "N"},
     pairs=[("PA", "NA"), ("PB", "NB")],
     receiver=True,
+    # Up to 40 fF, the largest load of the delay tables, in steps of 1 fF, a load on both outputs adds
+    # no upset to the loaded strikes at slow_3p00V_125C (make study-max-load at 949978f).
+    max_capacitance=0.04,
+    max_capacitance_reason=("the largest load of the delay tables: up to it, in steps of 1 fF, the loaded strikes "
+                            "upset nothing that they do not upset with no load, judged against the library band "
+                            "at slow_3p00V_125C"),
+    # the band of build/lib/wolmark_slow_3p00V_125C.lib in make study-max-load at 949978f
+    max_capacitance_band={"P": (1.771, 2.5965), "N": (0.50424, 1.4872)},
 )

@@ -161,10 +161,13 @@ def test_nout_fall_against_hand_calculation(tmp_path):
     library, timing = arc("NOUT", "NIN")
     nin_high = template.level_pair("N", "input", CORNER.vdd)[1]
 
-    # device currents
+    # device currents, with M4 as drawn
     deck = filled("hinv_1_arc_devices.sp")
     if f"vnin nin 0 {nin_high:g}\n" not in deck:
         pytest.fail(f"hinv_1_arc_devices.sp does not drive NIN at {nin_high:g} V", pytrace=False)
+    drawn = template.pair_for(template.BETA_N)
+    if f"xstrong strong nin 0 0 sg13_hv_nmos w={drawn.strong_width:g}u l={drawn.strong_length:g}u\n" not in deck:
+        pytest.fail(f"hinv_1_arc_devices.sp does not size M4 as drawn ({drawn.strong_width:g} um)", pytrace=False)
     run_ngspice(deck, tmp_path, "devices")
     volts, strong, leak, weak = read_sweep(tmp_path / "devices.txt", ["v-sweep", "i(vstrong)", "i(vleak)", "i(vweak)"])
 
@@ -179,13 +182,13 @@ def test_nout_fall_against_hand_calculation(tmp_path):
 
     # capacitance on NOUT
     # Devices are counted roughly from the kit's tt parameters: the full W L Cox of the M2
-    # and M3 gates, the zero-bias junctions of M4's drain and M3's source (0.1805 um2 and
-    # 1.41 um each, as extracted) and M4's gate-drain overlap (0.054 um).
+    # and M3 gates, the zero-bias junctions of M4's drain and M3's source (0.1414 um2 and
+    # 1.18 um each, as extracted at beta_N = 4) and M4's gate-drain overlap (0.054 um).
     oxide_n = 3.9 * EPSILON0 / 7.4256e-9
     oxide_p = 3.9 * EPSILON0 / 6.945e-9
     gates = 0.3e-6 * 0.7e-6 * (oxide_p + oxide_n)
-    junctions = 2 * (0.1805e-12 * 0.85856e-3 + 1.41e-6 * 2.4557e-11)
-    overlap = 1e-6 * 0.054e-6 * oxide_n
+    junctions = 2 * (0.1414e-12 * 0.85856e-3 + 1.18e-6 * 2.4557e-11)
+    overlap = drawn.strong_width * 1e-6 * 0.054e-6 * oxide_n
     devices = gates + junctions + overlap
     wiring = wiring_on(netlist, "NOUT")
     load = HAND_LOAD_FF * 1e-15

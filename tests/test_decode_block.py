@@ -45,12 +45,12 @@ def check(netlist, top="decode", models=MODELS):
 def test_decode_matches_reference(tmp_path):
     passed, lines = simulate(DECODE / "decode.v", tmp_path)
     assert passed, "\n".join(lines[:20])
-    assert "decode: 1888 checks, 0 misses" in lines
+    assert "decode: 1952 checks, 0 misses" in lines
 
 
 def test_decode_rails(capsys):
     assert check(DECODE / "decode.v") == 0
-    assert "0 violations in 19 instances" in capsys.readouterr().out
+    assert "0 violations in 20 instances" in capsys.readouterr().out
 
 
 def readme_depths():
@@ -70,7 +70,7 @@ def readme_depths():
 
 def test_decode_depths_match_the_readme_and_a_hand_count():
     depths = block.read(DECODE / "decode.v", MODELS, "decode").depths()
-    # counted by hand along u_en_b, u_go, u_low_b*, u_on* and the select gates
+    # counted by hand along u_en_b, u_go0 or u_go1, u_low_b*, u_on* and the select gates
     assert depths == {"EN": (4, 4), "FAULT": (3, 3), "SEL[0]": (2, 3), "SEL[1]": (2, 3), "SEL[2]": (2, 3)}
     assert readme_depths() == depths
     assert min(fewest for fewest, _ in depths.values()) >= 2
@@ -218,7 +218,7 @@ def test_merge_places_our_cells(tmp_path):
     counts = {}
     for instance in layout.top_cell().each_inst():
         counts[instance.cell.name] = counts.get(instance.cell.name, 0) + 1
-    assert (counts["HINV_1"], counts["HNAND2_1"], counts["HNOR2_1"]) == (4, 6, 9)
+    assert (counts["HINV_1"], counts["HNAND2_1"], counts["HNOR2_1"]) == (4, 6, 10)
     assert counts["HTAP_1"] > 0
 
 
@@ -293,18 +293,12 @@ capacitance        0.0128
 Slack             -0.0008 (VIOLATED)
 """
 
-GO_N_MISS = pytest.mark.xfail(strict=True, reason=(
-    "listed miss: u_go.NOUT (HNOR2_1) carries 12.7 fF of routed load at slow_3p00V_125C against its "
-    "max_capacitance of 7 fF, which the loaded strikes set against the library band"))
-
-
 def built_loads():
     assert LOADS.is_file() and SLOW_LIB.is_file(), "run make all first"
     limits = liberty.max_capacitances(liberty.read_liberty(SLOW_LIB.read_text()))
     return block.read_loads(LOADS, limits)
 
 
-@GO_N_MISS
 def test_routed_loads_are_within_max_capacitance():
     loads, _ = built_loads()
     assert [load.pin for load in loads if load.slack_pf < 0] == []

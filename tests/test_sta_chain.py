@@ -159,10 +159,10 @@ def delay(times, values, start, measured, rising, output):
 # arc was characterised with both pins moving together, and because a chain one settle window
 # after its last edge swings less than the DC drive levels of the tables.
 SLOW_SLEW_MISS = pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "listed miss: inputs falling at 4 ns slew, STA 1.945 ns against 1.713 ns simulated at stage 4's POUT (+13.5 %)"))
+    "listed miss: inputs falling at 4 ns slew, STA 1.880 ns against 1.632 ns simulated at stage 4's POUT (+15.2 %)"))
 HISTORY_MISS = pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "listed miss: after an earlier edge one settle window before, STA is 12.0 % (rise, NOUT) and "
-    "14.8 % (fall, POUT) slower than the simulation"))
+    "listed miss: inputs falling after an earlier edge one settle window before, STA 1.424 ns against 1.271 ns "
+    "simulated at stage 4's POUT (+12.0 %)"))
 
 
 @pytest.mark.parametrize("edge, slew_ns, history", [
@@ -172,7 +172,7 @@ HISTORY_MISS = pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
     ("fall", 1.0, False),
     ("rise", 4.0, False),
     pytest.param("fall", 4.0, False, marks=SLOW_SLEW_MISS),
-    pytest.param("rise", 1.0, True, marks=HISTORY_MISS),
+    ("rise", 1.0, True),
     pytest.param("fall", 1.0, True, marks=HISTORY_MISS),
 ])
 def test_chain_delay_matches_simulation(edge, slew_ns, history, tmp_path):

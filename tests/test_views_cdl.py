@@ -19,8 +19,9 @@ def test_hinv_cdl():
         ["M3", "VDD", "POUT", "NOUT", "VSS", "sg13_hv_nmos"],
         ["M4", "NOUT", "NIN", "VSS", "VSS", "sg13_hv_nmos"],
     ]
-    assert device_lines(text)[0][6:] == ["m=1", "w=965.00n", "l=450.00n", "ng=1"]
+    assert device_lines(text)[0][6:] == ["m=1", "w=1.350u", "l=450.00n", "ng=1"]
     assert device_lines(text)[1][6:] == ["m=1", "w=300.00n", "l=700.00n", "ng=1"]
+    assert device_lines(text)[3][6:] == ["m=1", "w=770.00n", "l=450.00n", "ng=1"]
     assert text.endswith(".ENDS\n")
 
 
@@ -32,14 +33,14 @@ def test_lclayout_models():
 
 def test_cdl_sizes_above_a_micron_in_micrometres():
     text = cdl.write_cdl(schematic.load("HNAND2_1"))
-    assert device_lines(text)[4][7] == "w=1.930u"
+    assert device_lines(text)[4][7] == "w=1.540u"
 
 
 def test_lclayout_sizes_in_nanometres():
     # lclayout truncates 1.930u to a 1.929 um device
     text = cdl.write_lclayout_netlist(schematic.load("HNAND2_1"))
-    assert [line[7] for line in device_lines(text)] == ["w=965.00n", "w=965.00n", "w=300.00n", "w=300.00n",
-                                                        "w=1930.00n", "w=1930.00n"]
+    assert [line[7] for line in device_lines(text)] == ["w=1350.00n", "w=1350.00n", "w=300.00n", "w=300.00n",
+                                                        "w=1540.00n", "w=1540.00n"]
 
 
 def test_tap_is_empty():

@@ -11,6 +11,12 @@ from wolmark.views import liberty, verilog
 TYPICAL = corners.CORNERS["typ_3p30V_25C"]
 
 
+def plain(name):
+    """A schematic without a max_capacitance of its own, for Liberty written from the small tables here."""
+    return dataclasses.replace(schematic.load(name), max_capacitance=0.0, max_capacitance_reason="",
+                               max_capacitance_band={})
+
+
 def result(delay=0.5):
     table = [[delay, delay * 2], [delay * 3, delay * 4]]
     timing = []
@@ -28,7 +34,7 @@ def result(delay=0.5):
 
 
 def library(found=None):
-    cell = schematic.load("HINV_1")
+    cell = plain("HINV_1")
     return liberty.write_liberty(TYPICAL, [cell], {"HINV_1": found or result()}, {"HINV_1": 40.32})
 
 
@@ -52,7 +58,7 @@ def test_leakage_states_are_written_in_nanowatts():
 
 
 def test_max_capacitance_is_the_largest_load_or_the_cell_own_limit():
-    cell = schematic.load("HINV_1")
+    cell = plain("HINV_1")
     top = liberty.read_liberty(library())
     assert top.one("cell", "HINV_1").one("pin", "POUT").attributes["max_capacitance"] == "0.01"
     limited = dataclasses.replace(cell, max_capacitance=0.005, max_capacitance_reason="a test limit")
@@ -121,7 +127,7 @@ def bigger_result(delay):
 
 def test_specify_takes_the_entry_at_a_quarter_nanosecond_and_ten_femtofarads():
     top = liberty.read_liberty(library(bigger_result(0.1)))
-    text = verilog.write_verilog(schematic.load("HINV_1"), top)
+    text = verilog.write_verilog(plain("HINV_1"), top)
     assert "    (PIN => POUT) = (2.2, 2.2);" in text
     assert text.count("=>") == 4
 
@@ -129,12 +135,12 @@ def test_specify_takes_the_entry_at_a_quarter_nanosecond_and_ten_femtofarads():
 def test_negative_specify_delay_fails():
     top = liberty.read_liberty(library(bigger_result(-1.0)))
     with pytest.raises(ValueError, match="delay of"):
-        verilog.write_verilog(schematic.load("HINV_1"), top)
+        verilog.write_verilog(plain("HINV_1"), top)
 
 
 def test_small_table_fails_for_specify():
     with pytest.raises(ValueError, match="smaller than"):
-        verilog.write_verilog(schematic.load("HINV_1"), liberty.read_liberty(library()))
+        verilog.write_verilog(plain("HINV_1"), liberty.read_liberty(library()))
 
 
 # three-state outputs
@@ -204,7 +210,7 @@ def band_of(cells, results):
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_library_band_takes_the_tightest_of_two_receivers_in_either_order(order):
-    cells = [schematic.load("HINV_1"), schematic.load("HNAND2_1")]
+    cells = [plain("HINV_1"), plain("HNAND2_1")]
     results = {"HINV_1": result(), "HNAND2_1": copy.deepcopy(result())}
     results["HNAND2_1"]["cell"] = "HNAND2_1"
     results["HNAND2_1"]["transfers"] = [
@@ -223,10 +229,10 @@ def test_a_cell_left_out_leaves_the_band_and_a_receiver_moves_it():
     results["HNAND2_1"] |= {"cell": "HNAND2_1", "transfers": wide}
     alone = liberty.input_bands(liberty.read_liberty(library()))
 
-    left_out = dataclasses.replace(schematic.load("HNAND2_1"), receiver=False, not_receiver="a test of the rule")
-    assert band_of([schematic.load("HINV_1"), left_out], results)[0] == alone
+    left_out = dataclasses.replace(plain("HNAND2_1"), receiver=False, not_receiver="a test of the rule")
+    assert band_of([plain("HINV_1"), left_out], results)[0] == alone
 
-    moved = band_of([schematic.load("HINV_1"), schematic.load("HNAND2_1")], results)[0]
+    moved = band_of([plain("HINV_1"), plain("HNAND2_1")], results)[0]
     assert moved == {"P": (1.20, 2.90), "N": (0.30, 1.80)} != alone
 
 
@@ -255,7 +261,7 @@ RECORD = {"P": (1.6839, 2.5727), "N": (0.48775, 1.4109)}
 
 
 def limited(record):
-    return dataclasses.replace(schematic.load("HINV_1"), max_capacitance=0.005, max_capacitance_reason="a test limit",
+    return dataclasses.replace(plain("HINV_1"), max_capacitance=0.005, max_capacitance_reason="a test limit",
                                max_capacitance_band=record)
 
 
@@ -308,7 +314,7 @@ def test_a_garbled_band_record_is_refused(record, message):
 
 def test_a_band_record_without_a_limit_is_refused():
     with pytest.raises(ValueError, match="beside a max_capacitance"):
-        dataclasses.replace(schematic.load("HINV_1"), max_capacitance_band=RECORD)
+        dataclasses.replace(plain("HINV_1"), max_capacitance_band=RECORD)
 
 
 def test_every_max_capacitance_was_searched_against_the_built_band():

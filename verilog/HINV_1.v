@@ -11,10 +11,10 @@ module HINV_1 (PIN, NIN, POUT, NOUT);
   assign NOUT = ~NIN & (POUT | NOUT);
 
   specify
-    (PIN => POUT) = (0.24868, 0.70466);
-    (NIN => POUT) = (0.24868, 0.70466);
-    (PIN => NOUT) = (0.48499, 0.11188);
-    (NIN => NOUT) = (0.48499, 0.11188);
+    (PIN => POUT) = (0.21052, 0.7593);
+    (NIN => POUT) = (0.21052, 0.7593);
+    (PIN => NOUT) = (0.43019, 0.13294);
+    (NIN => NOUT) = (0.43019, 0.13294);
   endspecify
 endmodule
 `endcelldefine

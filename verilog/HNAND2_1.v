@@ -13,14 +13,14 @@ module HNAND2_1 (PA, NA, PB, NB, POUT, NOUT);
   assign NOUT = ~(NA & NB) & (POUT | NOUT);
 
   specify
-    (PA => POUT) = (0.25914, 0.73111);
-    (NA => POUT) = (0.25914, 0.73111);
-    (PB => POUT) = (0.26207, 0.729);
-    (NB => POUT) = (0.26207, 0.729);
-    (PA => NOUT) = (0.51577, 0.084924);
-    (NA => NOUT) = (0.51577, 0.084924);
-    (PB => NOUT) = (0.61246, 0.080938);
-    (NB => NOUT) = (0.61246, 0.080938);
+    (PA => POUT) = (0.22034, 0.80008);
+    (NA => POUT) = (0.22034, 0.80008);
+    (PB => POUT) = (0.22207, 0.79468);
+    (NB => POUT) = (0.22207, 0.79468);
+    (PA => NOUT) = (0.45811, 0.10338);
+    (NA => NOUT) = (0.45811, 0.10338);
+    (PB => NOUT) = (0.53164, 0.096736);
+    (NB => NOUT) = (0.53164, 0.096736);
   endspecify
 endmodule
 `endcelldefine

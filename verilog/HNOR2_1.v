@@ -13,14 +13,14 @@ module HNOR2_1 (PA, NA, PB, NB, POUT, NOUT);
   assign NOUT = ~(NA | NB) & (POUT | NOUT);
 
   specify
-    (PA => POUT) = (0.24605, 0.75857);
-    (NA => POUT) = (0.24605, 0.75857);
-    (PB => POUT) = (0.24931, 0.95444);
-    (NB => POUT) = (0.24931, 0.95444);
-    (PA => NOUT) = (0.51159, 0.11787);
-    (NA => NOUT) = (0.51159, 0.11787);
-    (PB => NOUT) = (0.51553, 0.11755);
-    (NB => NOUT) = (0.51553, 0.11755);
+    (PA => POUT) = (0.20844, 0.82666);
+    (NA => POUT) = (0.20844, 0.82666);
+    (PB => POUT) = (0.2126, 1.1172);
+    (NB => POUT) = (0.2126, 1.1172);
+    (PA => NOUT) = (0.45652, 0.13918);
+    (NA => NOUT) = (0.45652, 0.13918);
+    (PB => NOUT) = (0.46246, 0.13877);
+    (NB => NOUT) = (0.46246, 0.13877);
   endspecify
 endmodule
 `endcelldefine

@@ -4,6 +4,7 @@
 import argparse
 import json
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent.parent))
@@ -18,6 +19,36 @@ def upsets(result, loaded):
             if outcome.case.strike.kind == "exp" and outcome.case.loaded == loaded and outcome.upset}
 
 
+def try_load(cell, header, netlist, folder, band, load):
+    """The strike bench with load fF on both outputs, without the critical-charge bisection."""
+    farads = load * 1e-15
+    result = seu.run(cell, header, netlist, folder / f"{load:g}fF", band, {"POUT": farads, "NOUT": farads},
+                     bisection=False)
+    chain = seu.Chain(cell, {"POUT": farads, "NOUT": farads})
+    added = sorted(upsets(result, True) - upsets(result, False), key=str)
+    return {"load_ff": load, "unloaded_upsets": len(upsets(result, False)),
+            "loaded_upsets": len(upsets(result, True)),
+            "added": [seu.describe(chain, seu.Case(bits, target, strike, True)) for bits, target, strike in added]}
+
+
+def largest_passing(rows):
+    """The largest load below the first one that adds an upset; every load up to it must pass.
+    None where the least load run adds one."""
+    if not rows:
+        raise ValueError("no load was run")
+    for row in rows:
+        if not isinstance(row.get("load_ff"), (int, float)) or not isinstance(row.get("added"), list):
+            raise ValueError(f"garbled load row {row!r}")
+    if len({row["load_ff"] for row in rows}) != len(rows):
+        raise ValueError("a load was run twice")
+    largest = None
+    for row in sorted(rows, key=lambda row: row["load_ff"]):
+        if row["added"]:
+            break
+        largest = row["load_ff"]
+    return largest
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("cell")
@@ -27,6 +58,8 @@ def main():
     parser.add_argument("--liberty", type=Path, help="Liberty whose input_voltage groups give the library band "
                         "(default build/lib/wolmark_CORNER.lib)")
     parser.add_argument("--out", type=Path, default=Path("build/studies/max_load"))
+    parser.add_argument("--jobs", type=int, default=1,
+                        help="loads run at once, in rising batches; the search stops after a batch that adds an upset")
     args = parser.parse_args()
 
     cell = schematic.load(args.cell)
@@ -37,31 +70,27 @@ def main():
     netlist = Path("build/extracted") / f"{args.cell}.spice"
     band = seu.liberty_band(args.liberty or Path("build/lib") / f"wolmark_{args.corner}.lib")
 
+    loads = sorted(args.loads)
     rows = []
-    for load in sorted(args.loads):
-        farads = load * 1e-15
-        result = seu.run(cell, header, netlist, folder / f"{load:g}fF", band, {"POUT": farads, "NOUT": farads},
-                         bisection=False)
-        chain = seu.Chain(cell, {"POUT": farads, "NOUT": farads})
-        added = sorted(upsets(result, True) - upsets(result, False), key=str)
-        rows.append({"load_ff": load, "unloaded_upsets": len(upsets(result, False)),
-                     "loaded_upsets": len(upsets(result, True)),
-                     "added": [seu.describe(chain, seu.Case(bits, target, strike, True))
-                               for bits, target, strike in added]})
-        print(json.dumps(rows[-1]))
+    with ThreadPoolExecutor(max_workers=args.jobs) as jobs:
+        for start in range(0, len(loads), args.jobs):
+            batch = loads[start:start + args.jobs]
+            found = list(jobs.map(lambda load: try_load(cell, header, netlist, folder, band, load), batch))
+            for row in found:
+                print(json.dumps(row))
+            rows += found
+            if any(row["added"] for row in found):
+                break
 
-    # every load up to the answer must pass, not just the answer
-    largest = None
-    for row in rows:
-        if row["added"]:
-            break
-        largest = row["load_ff"]
+    largest = largest_passing(rows)
     summary = {"cell": args.cell, "corner": args.corner,
                "band_v": {rail: [found.low, found.high] for rail, found in band.items()},
-               "largest_passing_ff": largest, "loads": rows}
+               "largest_passing_ff": largest, "not_run_ff": [load for load in loads if load > rows[-1]["load_ff"]],
+               "loads": rows}
     (folder / "summary.json").write_text(json.dumps(summary, indent=1) + "\n")
     print(f"{args.cell} at {args.corner}: largest load that adds no upset "
-          f"{'none' if largest is None else f'{largest:g} fF'}, judged against the band "
+          f"{'none' if largest is None else f'{largest:g} fF'} of {loads[0]:g} to {rows[-1]['load_ff']:g} fF run, "
+          "judged against the band "
           + ", ".join(f"{rail} {found.low:.5g} to {found.high:.5g} V" for rail, found in band.items()))
     return 0
 

@@ -14,7 +14,7 @@ module decode (
 
   wire en_b_p, en_b_n;
   wire [2:0] sel_b_p, sel_b_n;
-  wire go_p, go_n;
+  wire [1:0] go_p, go_n;
   wire [3:0] high_b_p, high_b_n;
   wire [1:0] low_b_p, low_b_n;
 
@@ -25,7 +25,10 @@ module decode (
   HINV_1 u_sel_b2 (.PIN(SEL_P[2]), .NIN(SEL_N[2]), .POUT(sel_b_p[2]), .NOUT(sel_b_n[2]));
 
   // go = EN & !FAULT
-  HNOR2_1 u_go (.PA(en_b_p), .NA(en_b_n), .PB(FAULT_P), .NB(FAULT_N), .POUT(go_p), .NOUT(go_n));
+  // One copy for each NAND it feeds: a single HNOR2_1 carried both NAND's NA, about 11 fF routed, past
+  // its max_capacitance.
+  HNOR2_1 u_go0 (.PA(en_b_p), .NA(en_b_n), .PB(FAULT_P), .NB(FAULT_N), .POUT(go_p[0]), .NOUT(go_n[0]));
+  HNOR2_1 u_go1 (.PA(en_b_p), .NA(en_b_n), .PB(FAULT_P), .NB(FAULT_N), .POUT(go_p[1]), .NOUT(go_n[1]));
 
   // high_b[j] = !(SEL[2:1] == j)
   HNAND2_1 u_high_b0 (.PA(sel_b_p[2]), .NA(sel_b_n[2]), .PB(sel_b_p[1]), .NB(sel_b_n[1]),
@@ -38,9 +41,9 @@ module decode (
                       .POUT(high_b_p[3]), .NOUT(high_b_n[3]));
 
   // low_b[k] = !(go & SEL[0] == k)
-  HNAND2_1 u_low_b0 (.PA(go_p), .NA(go_n), .PB(sel_b_p[0]), .NB(sel_b_n[0]),
+  HNAND2_1 u_low_b0 (.PA(go_p[0]), .NA(go_n[0]), .PB(sel_b_p[0]), .NB(sel_b_n[0]),
                      .POUT(low_b_p[0]), .NOUT(low_b_n[0]));
-  HNAND2_1 u_low_b1 (.PA(go_p), .NA(go_n), .PB(SEL_P[0]), .NB(SEL_N[0]),
+  HNAND2_1 u_low_b1 (.PA(go_p[1]), .NA(go_n[1]), .PB(SEL_P[0]), .NB(SEL_N[0]),
                      .POUT(low_b_p[1]), .NOUT(low_b_n[1]));
 
   // outputs

@@ -1,8 +1,8 @@
 // Directed splits on the decode netlist: one input pair in one sense, the other inputs non-controlling
 `timescale 1ns/1ps
 module decode_split_tb;
-  wire [10:0] inner_p, inner_n;
-  reg [10:0] first;
+  wire [11:0] inner_p, inner_n;
+  reg [11:0] first;
   integer vector, checks, misses;
 
   `include "decode_bench.vh"
@@ -12,13 +12,13 @@ module decode_split_tb;
   assign inner_n = {dut.en_b_n, dut.go_n, dut.sel_b_n, dut.high_b_n, dut.low_b_n};
 
   // the gate outputs that a split with P low and N high reaches with its strong networks on
-  function [10:0] first_gates(input [2:0] sel);
+  function [11:0] first_gates(input [2:0] sel);
     case (`PAIR)
-      0: first_gates = 11'b10000000000;
-      1: first_gates = 11'b01000000000;
-      2: first_gates = 11'b00001000010;
-      3: first_gates = 11'b00010000000 | (11'b100 << (sel[2] ? 3 : 1));
-      default: first_gates = 11'b00100000000 | (11'b100 << (sel[1] ? 3 : 2));
+      0: first_gates = 12'b100000000000;
+      1: first_gates = 12'b011000000000;
+      2: first_gates = 12'b000001000010;
+      3: first_gates = 12'b000010000000 | (12'b100 << (sel[2] ? 3 : 1));
+      default: first_gates = 12'b000100000000 | (12'b100 << (sel[1] ? 3 : 2));
     endcase
   endfunction
 
@@ -30,7 +30,7 @@ module decode_split_tb;
     endcase
   endfunction
 
-  task check(input [8*24:1] what, input [10:0] split_nets);
+  task check(input [8*24:1] what, input [11:0] split_nets);
     begin
       checks = checks + 1;
       if (on_p !== on_ref || on_n !== on_ref || (inner_p ^ inner_n) !== split_nets

@@ -11,11 +11,11 @@ vnout nout 0 0
 
 * M4 on, drain current out of NOUT
 vstrong nout strong 0
-xstrong strong nin 0 0 sg13_hv_nmos w=1u l=0.45u
+xstrong strong nin 0 0 sg13_hv_nmos w=0.77u l=0.45u
 
 * M4 off, its leakage out of NOUT with the inputs low
 vleak nout leak 0
-xleak leak 0 0 0 sg13_hv_nmos w=1u l=0.45u
+xleak leak 0 0 0 sg13_hv_nmos w=0.77u l=0.45u
 
 * M3 with its gate on POUT, still at VDD, current into NOUT
 vweak weak nout 0
