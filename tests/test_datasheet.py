@@ -20,12 +20,16 @@ def static_result(names):
     return {"cell": "HINV_1", "driver": "HINV_1", "points": [{"name": name, "after_edge": after} for name in names]}
 
 
+MISS = {"case": "x2 NOUT pulled down, PIN=0, 10pC", "window": "after",
+        "nodes": [{"node": "g2_nout", "margin_v": -0.05}, {"node": "x2.nmid", "margin_v": -0.01}]}
+
+
 def bench_record(corner, upset=False):
     nodes = [{"net": "POUT", "sense": "up", "upsets": 0}, {"net": "NOUT", "sense": "down", "upsets": 0}]
     if upset:
         nodes[1] |= {"upsets": 1, "critical_charge_c": 4.2e-12, "not_upset_c": 4.19e-12, "state": "PIN=0",
                      "loaded": False}
-    return {"generator": "wolmark.seu", "cell": "HINV_1", "corner": corner,
+    return {"misses": [MISS] if upset else [],"generator": "wolmark.seu", "cell": "HINV_1", "corner": corner,
             "loads_f": {"POUT": 4e-14, "NOUT": 4e-14}, "bands_v": {"P": [1.84, 2.766], "N": [0.538, 1.453]},
             "strikes": 36, "loaded_strikes": 16, "loaded_upsets": 0, "unrecovered": int(upset), "propagated": 0,
             "recovery_margin_v": 0.1, "propagation_margin_v": 0.12, "flat_glitch_margin_v": -0.03,
@@ -202,6 +206,31 @@ def test_a_node_that_no_charge_upsets_gets_the_no_upset_line(tmp_path):
     assert not re.search(r"\d fC \(", text) and "Listed miss" not in text
     assert "none of those strikes upsets the chain" in text
     assert "max_capacitance is 0.04 pF on POUT and NOUT" in text
+
+
+def test_unrecovered_strikes_are_listed_with_the_nodes_out_of_band(tmp_path):
+    text = written(tmp_path, upset=True)
+    for name in corners.CORNERS:
+        assert (f"Unrecovered at {name}: x2 NOUT pulled down, PIN=0, 10pC (g2_nout 0.050 V, x2.nmid 0.010 V outside "
+                "its band from 20 ns after the strike). Of the chain's outputs, g2_nout leaves its band in them.") in text
+
+
+def test_a_miss_on_series_nodes_alone_says_that_no_output_moves():
+    record = bench_record("typ_3p30V_25C", upset=True)
+    record["misses"] = [MISS | {"nodes": MISS["nodes"][1:], "window": "before"}]
+    [line, _] = datasheet.miss_lines(schematic.load("HINV_1"), "typ_3p30V_25C", record)
+    assert line.endswith("(x2.nmid 0.010 V outside its band before the strike). Only series nodes leave their "
+                         "band in them; no output of the chain does.")
+    assert datasheet.miss_lines(schematic.load("HINV_1"), "typ_3p30V_25C", bench_record("typ_3p30V_25C")) == []
+
+
+@pytest.mark.parametrize("misses", [None, [], [MISS, MISS], [MISS | {"nodes": []}]],
+                         ids=["none", "empty", "two for one", "no node"])
+def test_unrecovered_strikes_that_the_result_does_not_list_fail(misses):
+    record = bench_record("typ_3p30V_25C", upset=True)
+    record["misses"] = misses
+    with pytest.raises(datasheet.DatasheetError, match="does not list"):
+        datasheet.miss_lines(schematic.load("HINV_1"), "typ_3p30V_25C", record)
 
 
 def test_an_upset_node_gets_its_charge_and_a_listed_miss(tmp_path):

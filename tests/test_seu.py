@@ -154,6 +154,9 @@ def test_assess_finds_a_node_left_outside_its_band():
     lines = seu.report_lines(chain, {"rails": rails, "outcomes": outcomes, "seconds": 1.0, "charges": None})
     assert "unrecovered = 1" in lines and "propagated = 0" in lines and "strikes = 2" in lines
     assert any(line.startswith("unrecovered: case 1, x2 NOUT pulled down, PIN=0, 1pC: g2_nout") for line in lines)
+    # 1.2 V against VIH_N 1.45 V
+    assert seu.miss_record(chain, outcomes[1]) == {"case": "x2 NOUT pulled down, PIN=0, 1pC", "window": "after",
+                                                   "nodes": [{"node": "g2_nout", "margin_v": pytest.approx(-0.25)}]}
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])

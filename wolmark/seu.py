@@ -808,6 +808,14 @@ def report_lines(chain, result):
     return lines
 
 
+def miss_record(chain, outcome):
+    """An unrecovered strike: the case, the window in which it fails and every node outside its band there."""
+    window, verdicts = (("before", outcome.before) if failures(outcome.before) else ("after", outcome.after))
+    return {"case": describe(chain, outcome.case), "window": window,
+            "nodes": [{"node": verdict.node, "margin_v": verdict.margin if math.isfinite(verdict.margin) else None}
+                      for verdict in failures(verdicts)]}
+
+
 def record(chain, result, corner):
     """The figures a datasheet takes from one bench run, as JSON."""
     outcomes = result["outcomes"]
@@ -846,6 +854,7 @@ def record(chain, result, corner):
         "bisection_steps": BISECTION_STEPS,
         "lowest_charge_c": LOWEST_C,
         "nodes": nodes,
+        "misses": [miss_record(chain, outcome) for outcome in outcomes if not outcome.recovered],
         "series_levels": [{"net": net, "node": verdict.node, "state": verdict.state, "margin_v": finite(verdict.margin),
                            "smallest_v": verdict.smallest, "largest_v": verdict.largest,
                            "case": describe(chain, outcome.case)}

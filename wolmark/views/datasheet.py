@@ -327,6 +327,8 @@ def strike_lines(cell, strikes):
     lines += table(header, [[label] + [shown(results[name]) for name in names] for label, shown in figures]) + [""]
     lines += ["A negative margin is a node outside its band. The flat pulse stands for no particle, so its "
               "glitch on the third gate is given here and not judged.", ""]
+    for name in names:
+        lines += miss_lines(cell, name, results[name])
 
     said = []
     for row in ("recovery", "propagation", "strikes"):
@@ -377,6 +379,32 @@ def strike_lines(cell, strikes):
                   "10 pC, which a hardened cell must not. The README lists it, and the failing spec rows "
                   "stay open in signoff/pending.", ""]
     return lines
+
+
+def miss_lines(cell, name, record):
+    """Every unrecovered strike at one corner, with the nodes it leaves out of band."""
+    if not record["unrecovered"]:
+        return []
+    misses = record.get("misses")
+    if (not isinstance(misses, list) or len(misses) != record["unrecovered"]
+            or not all(isinstance(miss, dict) and miss.get("nodes") for miss in misses)):
+        raise DatasheetError(f"{cell.name}: the bench result at {name} does not list its "
+                             f"{record['unrecovered']} unrecovered strikes")
+    texts, outputs = [], set()
+    for miss in misses:
+        where = "before the strike" if miss["window"] == "before" else "from 20 ns after the strike"
+        nodes = []
+        for node in miss["nodes"]:
+            if node["margin_v"] is None:
+                raise DatasheetError(f"{cell.name}: {node['node']} at {name} has no band")
+            nodes.append(f"{node['node']} {-node['margin_v']:.3f} V")
+            if not node["node"].startswith("x"):
+                outputs.add(node["node"])
+        texts.append(f"{miss['case']} ({', '.join(nodes)} outside its band {where})")
+    closing = (f"Of the chain's outputs, {', '.join(sorted(outputs))} "
+               f"{'leaves its' if len(outputs) == 1 else 'leave their'} band in them."
+               if outputs else "Only series nodes leave their band in them; no output of the chain does.")
+    return [f"Unrecovered at {name}: {'; '.join(texts)}. {closing}", ""]
 
 
 def read_signoff(folder, cells):
