@@ -294,15 +294,18 @@ device, whose gate sits on the other output's reduced level (POUT low near
 load. The margin left at ss is 0.09 V on NOUT.
 
 The strike benches therefore repeat every double exponential with both
-outputs of the struck gate at Liberty's max_capacitance. HINV_1 and HNAND2_1
-pass at 40 fF at both corners. Judged against the library band (finding 22),
-HNOR2_1 adds an upset at slow_3p00V_125C from 8 fF on: 10 pC on POUT with
-PA=0 PB=1 leaves PMID out of its band 20 ns later, where the same strike with
-no load does not (``make study-max-load`` at 91bcd93). Its max_capacitance is
-therefore 7 fF. Judged against HNOR2_1's own band the limit was 10 fF at the
-chosen ratio (at 0f7e350), and 12 fF at the provisional sizes.
-``make study-max-load`` runs its loaded strikes at every load from 1 to 12 fF
-and compares each with the same strikes at no load.
+outputs of the struck gate at Liberty's max_capacitance, and every hardened
+cell's max_capacitance comes from a load search: ``make study-max-load`` runs
+the cell's loaded strikes at slow_3p00V_125C at every load from 1 fF up in
+1 fF steps and compares each with the same strikes at no load. At 5/5,
+judged against the library band (finding 22), HNOR2_1 added an upset from
+8 fF on: 10 pC on POUT with PA=0 PB=1 left PMID out of its band 20 ns later,
+where the same strike with no load did not (``make study-max-load`` at
+91bcd93), so its limit was 7 fF; against its own band it had been 10 fF (at
+0f7e350) and 12 fF at the provisional sizes. At the drawn 7/4 the search at
+949978f gives 40 fF for HINV_1 and HNAND2_1, which no load up to the tables'
+40 fF upsets, and 10 fF for HNOR2_1, which adds an upset at 11 fF (100 fC on
+PMID, PA=0 PB=1).
 
 For case 3 we timed one 200 ns transient of the same deck (NOUT strike, ss,
 250 fF) on one thread. It took 8.5 s with a 10 ps step limit and 1.0 s with a
@@ -605,8 +608,9 @@ work.
      - ``tests/test_views_liberty.py`` holds every cell's record to the band
        of the built slow Liberty, and fails on a band 1 mV off at either end
        of either rail (in both directions) and on a limit with no record.
-       HNOR2_1's record is the band of ``make study-max-load`` at b98dde0,
-       which found 7 fF again.
+       HNOR2_1's record was the band of ``make study-max-load`` at b98dde0,
+       which found 7 fF again. After the resize to 7/4 the search ran again
+       (at 949978f) for every hardened cell, and each record is now its band.
    * - 29
      - One P/N band for a core that gains full-swing nodes and receivers
        outside the rails. HSPLIT_1's A carries no rail and would stop the
@@ -628,6 +632,59 @@ work.
        the same transfers on a receiver move it) and ``tests/test_bands.py``
        (a cell left out gets no transfer). The plain band comes with
        HMERGE_1 and BUF_2, planned, not yet run.
+
+The ratio choice
+----------------
+
+A probe on a grid of ratios ran the central cells' strike benches, which the
+ratio study had never run (finding 26), and the same reading showed that the
+choice it suggested would rest on noise (finding 30). Both are mended in the
+ratio study, and the cells are now drawn at its choice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - The ratio was chosen by merit on HINV_1 chains alone, so the central
+       cells' hardening never entered the choice. At 5/5 the extracted
+       HNOR2_1 left 5 strikes unrecovered at typ_3p30V_25C and 13 at
+       slow_3p00V_125C.
+     - The first requirement traded for delay in a decode path that is slow
+       and always on.
+     - The ratio study runs the strike benches of HINV_1, HNAND2_1 and
+       HNOR2_1 on sized schematics over beta_P 5 to 8 and beta_N 2 to 5,
+       against the library band rebuilt from the same schematics at each
+       point, and chooses on the fewest unrecovered strikes over the three
+       cells at both corners before merit.
+     - The grid of ``make study-ratio`` (the run with the code of 1717253, in
+       the study's tables) and its selection tests in ``tests/test_ratio.py``.
+       At the chosen 7/4 the strike benches of CI leave HNOR2_1 2 and 2
+       unrecovered strikes, and HINV_1 and HNAND2_1 none.
+   * - 30
+     - The hardening-first choice would be decided by noise. On the
+       schematic HNOR2_1 missed 2 and 2 at 6/4, 6/5, 7/4 and 7/5, so merit
+       would decide on a gap of a few per cent, while the schematic
+       misjudges PMID's late level by tens of millivolts against margins of
+       that size.
+     - A point drawn that extraction would rank worse.
+     - Every point tied at the fewest schematic misses that a two-high stack
+       draws unfolded is drawn, extracted and struck as signoff runs the
+       benches (``benches/studies/ratio_extract.sh``), and the choice is
+       made on those figures: fewest unrecovered strikes, then the least
+       distance of a series node out of its band, then merit. The schematic
+       order is not used.
+     - The selection tests (unequal extracted counts, equal counts with
+       unequal series distances, equal counts and distances falling through
+       to merit, each in both orders, and missing or garbled strike results
+       that fail) and the extracted table of the study. In the run, 6/4,
+       first on the schematic by merit, left 9 strikes unrecovered once
+       extracted against 4 at 7/4.
 
 Thin margin
 -----------

@@ -249,9 +249,11 @@ and LVS in a ``signoff run --only drawn`` on a scratch copy, but we draw
 HINV_1 with the fallback for its area and pin access. lclayout's HNAND2_1
 and HNOR2_1 are twelve sites wide (5.76 um) against ten from the fallback.
 After the post-pass their LVS and LEF passed in a ``signoff run`` on a scratch
-copy, but the kit's DRC failed LU.d and LU.d1 in each: at that width the
-middle of an inner ring segment lies too far from the ring contacts, which
-sit only under the rails. ``make`` still builds lclayout's HINV_1, HNAND2_1
+copy, but at the first sizes the kit's DRC failed LU.d and LU.d1 in each: at
+that width the middle of an inner ring segment lies too far from the ring
+contacts, which sit only under the rails. At the drawn ratios (beta_P = 7,
+beta_N = 4, a scratch ``signoff run --only drc,lvs,lef,abutment`` at
+949978f) HNAND2_1 passes DRC and HNOR2_1 still fails LU.d1. ``make`` still builds lclayout's HINV_1, HNAND2_1
 and HNOR2_1 through the post-pass into ``build/trial`` (7.8 s, 20.0 s and
 17.5 s of lclayout on one core each, plus about 40 s to make the venv the
 first time), so the technology file stays in use.

@@ -272,6 +272,16 @@ def test_a_tied_point_that_needs_a_folded_stack_is_not_extracted():
         ratio.to_extract([grid_point("folded", drawable=False), grid_point("flat", slow=1)])
 
 
+def test_the_table_marks_every_point_that_needs_a_folded_stack():
+    grid = [grid_point("folded", drawable=False), grid_point("folded and flat", drawable=False, gain=0.9),
+            grid_point("drawn")]
+    chosen = grid[2]
+    assert ratio.outcome(grid[0], chosen, grid) == ("needs a folded stack; tied at the fewest (0) on the schematic, "
+                                                    "not extracted")
+    assert ratio.outcome(grid[1], chosen, grid).startswith("needs a folded stack; dropped: gain 0.900")
+    assert ratio.outcome(grid[2], chosen, grid) == "tied at the fewest (0) on the schematic; extracted and chosen"
+
+
 def test_a_point_dropped_or_short_of_the_conditions_is_never_extracted():
     points = [grid_point("flat", gain=0.9), grid_point("late", recovery=20.001, slow=0), grid_point("kept", slow=4)]
     assert [result["name"] for result in ratio.to_extract(points)] == ["kept"]

@@ -834,6 +834,12 @@ def sizes_text(pair):
 
 
 def outcome(result, chosen, grid=None):
+    if grid is not None and not result["drawable"]:
+        return f"needs a folded stack; {plain_outcome(result, chosen, grid)}"
+    return plain_outcome(result, chosen, grid)
+
+
+def plain_outcome(result, chosen, grid=None):
     reason = drop_reason(result)
     if reason:
         return f"dropped: {reason}"
@@ -862,7 +868,7 @@ def grid_outcome(result, chosen, grid):
     if result["name"] not in tied:
         return f"survives, with {count} unrecovered strikes on the schematic"
     if not result["drawable"]:
-        return f"tied at the fewest ({count}) on the schematic, but needs a folded stack"
+        return f"tied at the fewest ({count}) on the schematic, not extracted"
     if result["name"] == chosen["name"]:
         return f"tied at the fewest ({count}) on the schematic; extracted and chosen"
     return f"tied at the fewest ({count}) on the schematic; extracted"

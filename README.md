@@ -20,21 +20,24 @@ their specify delays from the typical Liberty. Nothing generated from layout
 
 | cell | ports | function | devices | layout | why this generator |
 |---|---|---|---|---|---|
-| HINV_1 | PIN NIN POUT NOUT | POUT = NOUT = !A on legal inputs (PIN = NIN = A) | 4 | klayout.db fallback generator | lclayout's cell passes DRC and LVS after the post-pass, but it is nine sites wide against eight and puts the PIN and NIN pads between the Metal2 tracks |
-| HNAND2_1 | PA NA PB NB POUT NOUT | POUT = NOUT = !(A & B) on legal inputs (PA = NA = A, PB = NB = B) | 6 | klayout.db fallback generator | lclayout's cell (`make trial`) is twelve sites wide against ten, and after the post-pass it failed the kit's LU.d and LU.d1 (ring tie Activ too far from a contact) in a `signoff run --only drc,lvs,lef,abutment` on a scratch copy, where its LVS and LEF passed |
-| HNOR2_1 | PA NA PB NB POUT NOUT | POUT = NOUT = !(A \| B) on legal inputs | 6 | klayout.db fallback generator | as HNAND2_1: twelve sites against ten, and LU.d and LU.d1 fail after the post-pass |
+| HINV_1 | PIN NIN POUT NOUT | POUT = NOUT = !A on legal inputs (PIN = NIN = A) | 4 | klayout.db fallback generator | lclayout's cell passes DRC, LVS and LEF after the post-pass, but it is nine sites wide against eight |
+| HNAND2_1 | PA NA PB NB POUT NOUT | POUT = NOUT = !(A & B) on legal inputs (PA = NA = A, PB = NB = B) | 6 | klayout.db fallback generator | lclayout's cell (`make trial`) passes DRC, LVS and LEF after the post-pass in a `signoff run --only drc,lvs,lef,abutment` on a scratch copy, but it is twelve sites wide against ten |
+| HNOR2_1 | PA NA PB NB POUT NOUT | POUT = NOUT = !(A \| B) on legal inputs | 6 | klayout.db fallback generator | lclayout's cell is twelve sites wide against ten, and after the post-pass it fails the kit's LU.d1 (ring tie Activ too far from a contact) in the same run, where its LVS and LEF pass |
 | HTAP_1 | VDD VSS | ntap and ptap rings only | 0 | klayout.db fallback generator | no devices, so the post-pass draws all of it |
 
-At the chosen strong/weak ratio we ran the lclayout trials (`make trial`)
-through the same scratch `signoff run --only drc,lvs,lef,abutment` again, at
-f11624d: every trial cell passes LVS and LEF, HINV_1 passes DRC (45.36 um2
-against the fallback's 40.32 um2), and HNAND2_1 fails LU.d and HNOR2_1 LU.d1
-(60.48 um2 each against 50.40 um2).
+At the chosen strong/weak ratios (beta_P = 7, beta_N = 4) we ran the lclayout
+trials (`make trial`) through a `signoff run --only drc,lvs,lef,abutment` on
+a copy of the tree at 949978f, with the trial GDS in place of the fallback's:
+every trial cell passes LVS and LEF, HINV_1 (45.36 um2 against the fallback's
+40.32 um2) and HNAND2_1 (60.48 against 50.40 um2) pass DRC, and HNOR2_1
+(60.48 um2) fails LU.d1 once in the cell and 8 times in the abutment rows. At
+the earlier 5/5 (f11624d) HNAND2_1 failed LU.d as well.
 
 The hardened cells are drawn at the strong/weak ratios of the ratio study
-below: strong devices 0.965/0.45 um and weak devices 0.30/0.70 um.
-HNAND2_1's n-stack and HNOR2_1's p-stack are 1.93 um wide, twice a single
-strong device, so they keep the ratio, and their series nodes (NMID and PMID)
+below: strong p-devices 1.35/0.45 um, strong n-devices 0.77/0.45 um and weak
+devices 0.30/0.70 um. HNOR2_1's p-stack (2.70 um) and HNAND2_1's n-stack
+(1.54 um) are twice as wide as a single strong device, so they keep the
+ratio, and their series nodes (NMID and PMID)
 are labelled in the layout, so the extracted netlists keep the names. In Liberty
 a dual-rail gate with CMOS function F has POUT = F(P inputs) | F(N inputs) and
 NOUT = F(P inputs) & F(N inputs), which equal F on every legal state and make
@@ -51,19 +54,31 @@ hardened gate its strike results and the critical charge of every node.
 
 ## Strong/weak ratio
 
-The strong/weak ratios are beta_P = 5 (M1 over M2 of HINV_1, W/L over W/L)
-and beta_N = 5 (M4 over M3). `make study-ratio` re-derives them as the first
-paper does, on schematic HINV_1 chains at both CI corners: the paper's 15
-ratios from 1/8 to 8 with beta_P = beta_N, then beta_N alone at the chosen
-beta_P. Points with a gain of 1 or less, a negative noise margin, or a glitch
-at the next stage beyond its noise margin are dropped. A survivor must also
-recover from every 10 ns strike within 20 ns, with and without 40 fF, and keep
-a p-side series node resting below VIL_P, and of those the least product of
-static current (mos_ff, 3.6 V, -40 C) and pair delay (slow_3p00V_125C) is
-chosen. `doc/ratio_study.rst` gives the method, the rationale and the table of
-every point. The ratios are set in `wolmark/template.py`, and every cell takes
-its sizes from them. The signoff bench `ratio_hinv_1` holds the extracted
-HINV_1 to the gain, noise-margin and glitch rows at both corners.
+The strong/weak ratios are beta_P = 7 (M1 over M2 of HINV_1, W/L over W/L)
+and beta_N = 4 (M4 over M3), chosen hardening first. `make study-ratio`
+measures every point as the first paper does, on schematic HINV_1 chains at
+both CI corners: the paper's 15 ratios from 1/8 to 8 with beta_P = beta_N,
+beta_N alone at the beta_P of least merit, and a grid of beta_P 5 to 8 by
+beta_N 2 to 5. Points with a gain of 1 or less, a negative noise margin, or a
+glitch at the next stage beyond its noise margin are dropped. A survivor must
+also recover from every 10 ns strike within 20 ns, with and without 40 fF, and
+keep a p-side series node resting below VIL_P. On the grid, the strike benches
+of HINV_1, HNAND2_1 and HNOR2_1 run on sized schematics against the library
+band rebuilt at each point. The points tied at the fewest unrecovered strikes
+over the three cells and both corners, 6/4, 6/5, 7/4 and 7/5 (8/4 and 8/5 tie
+too, but their p-stack needs folding), were drawn, extracted and struck as
+signoff runs the benches (`benches/studies/ratio_extract.sh`). The choice is
+made on those figures: the fewest unrecovered strikes, then the least distance
+by which a series node stands out of its band, then the least product of
+static current (mos_ff, 3.6 V, -40 C) and pair delay (slow_3p00V_125C). 7/4
+left 4 strikes unrecovered (7/5 too, 6/4 9 and 6/5 10), all of them HNOR2_1's,
+with PMID 22 and 53 mV out of band, against 29 and 59 mV at 7/5. Against the
+5/5 drawn before, this costs 12 % of pair delay at slow_3p00V_125C (3.10
+against 2.77 ns on the schematic chain) and no static current.
+`doc/ratio_study.rst` gives the method, the rationale and the table of every
+point. The ratios are set in `wolmark/template.py`, and every cell takes its
+sizes from them. The signoff bench `ratio_hinv_1` holds the extracted HINV_1
+to the gain, noise-margin and glitch rows at both corners.
 
 ## Set-up
 
@@ -82,10 +97,13 @@ runs the load study of the design review on the extracted HINV_1 at both CI
 corners, `make study-levels` the level study behind the level table, and
 `make study-strike-steps` the step-limit study of the strike benches (about
 an hour of CPU, one chain at a time), and `make study-max-load` the load search
-behind HNOR2_1's max_capacitance (twelve runs of the HNOR2_1 strike bench at
-slow_3p00V_125C, one for each load from 1 to 12 fF, without bisection).
-`make study-ratio` runs the ratio study and writes its tables to `doc/ratio_study_table.rst` (250 s with 7 ngspice
-runs at once).
+behind the max_capacitance of each hardened cell (the cell's strike bench at
+slow_3p00V_125C without bisection, once for each load from 1 fF up in 1 fF
+steps, JOBS loads at once, stopping after the first batch that adds an upset
+or at 40 fF; 6 minutes on 8 cores at 949978f). `make study-ratio` runs the
+ratio study, extracts its tied points and writes its tables to
+`doc/ratio_study_table.rst` (13 minutes on 8 cores for the schematic part,
+and about 6 minutes for each of the four extracted points).
 
 `make views` copies the freshly built LEF, Liberty and Verilog over the
 committed files in `lef/`, `lib/` and `verilog/`, which sign-off holds equal to
@@ -106,8 +124,11 @@ technology file.
 ## Decode block
 
 `block/decode/decode.v` is the first decode block of the sequencer's enable
-path: ON[i] = EN & !FAULT & (SEL == i), on dual-rail pairs, in 19 gates
-(4 HINV_1, 6 HNAND2_1 and 9 HNOR2_1). Every output is at least two gates from
+path: ON[i] = EN & !FAULT & (SEL == i), on dual-rail pairs, in 20 gates
+(4 HINV_1, 6 HNAND2_1 and 10 HNOR2_1). go = EN & !FAULT is made twice, by
+u_go0 for u_low_b0 and by u_go1 for u_low_b1: a single u_go feeding both NAND
+gates carried 11 fF of routed load on its NOUT at these sizes, against
+HNOR2_1's max_capacitance of 10 fF. Every output is at least two gates from
 every input, which is what a split input pair needs to be held before it
 reaches ON. In every cell PIN-type inputs drive the strong p-devices that pull
 POUT up and NIN-type inputs the strong n-devices that pull NOUT down. A split
@@ -127,8 +148,8 @@ a split of the other sense (POUT high, NOUT low), and the second gate holds it.
 The depths are counted from the netlist as yosys reads it by
 `python3 -m wolmark.block depths`, which follows every path from each input
 port through the gates to the output ports, and `make decode-check` prints
-them. EN passes u_en_b, u_go, u_low_b0 or u_low_b1 and an output gate, and
-FAULT starts at u_go. Each SEL bit reaches a NAND directly (u_high_b*,
+them. EN passes u_en_b, u_go0 or u_go1, u_low_b0 or u_low_b1 and an output
+gate, and FAULT starts at u_go0 or u_go1. Each SEL bit reaches a NAND directly (u_high_b*,
 u_low_b1) and through its inverter. `tests/test_decode_block.py` compares the
 table with the command.
 
@@ -141,7 +162,10 @@ file `lef/wolmark_tracks.info` and the filler procedure for other blocks.
 rules and reports every net's load into `build/block/decode.loads.rpt`, which
 `tests/test_decode_block.py` holds to the max_capacitance of the slow Liberty
 (and checks its worst pin against OpenSTA's own). The outputs ON carry only
-their wires, since the block sets no port load.
+their wires, since the block sets no port load. In the build at this change
+every net is within its driver's limit; the least slack is on u_go0.NOUT
+(HNOR2_1), 4.9 fF against 10 fF, and the largest load is on u_low_b1.POUT
+(HNAND2_1), 23.0 fF against 40 fF.
 
 `make decode-check` runs the rail check (`python3 -m wolmark.block check`),
 which holds every POUT to PIN-type inputs and every NOUT to NIN-type inputs,
@@ -169,7 +193,7 @@ non-controlling must be, each with POUT high and NOUT low:
 | split input | pairs split after PIN low and NIN high |
 |---|---|
 | EN | en_b |
-| FAULT | go |
+| FAULT | go[0] and go[1] |
 | SEL[0] | sel_b[0] and low_b[1] |
 | SEL[1] | sel_b[1], and high_b[1] with SEL[2] low or high_b[3] with SEL[2] high |
 | SEL[2] | sel_b[2], and high_b[2] with SEL[1] low or high_b[3] with SEL[1] high |
@@ -205,18 +229,22 @@ pulled up, NOUT pulled down, and the series node in the sense of its diffusion
 The double exponentials are then repeated with both outputs of the middle gate
 loaded by the max_capacitance that the corner's Liberty gives them
 (`lib/wolmark_CORNER.lib`, read by the bench), while the third gate keeps its
-minimum load of one gate. That is 40 fF for HINV_1 and HNAND2_1 and 7 fF for
-HNOR2_1, whose limit is set by these strikes (see Listed misses and the load
-study of `doc/design_review.rst`).
+minimum load of one gate. Every hardened cell's max_capacitance is set by
+these strikes: the load search (`make study-max-load`) runs the cell's strike
+bench at slow_3p00V_125C with loads from 1 fF up in 1 fF steps, and the limit
+is the largest load under which the loaded strikes upset nothing that they do
+not upset with no load, at most the tables' 40 fF. At 949978f that gave 40 fF
+for HINV_1 and HNAND2_1, which no load up to 40 fF upsets, and 10 fF for
+HNOR2_1: at 11 fF, 100 fC on PMID (PA=0 PB=1) leaves PMID out of its band
+20 ns later, which it does not with no load.
 
 A limit found by the search holds only for the band it was judged against.
-HNOR2_1's schematic therefore records, beside its max_capacitance, the library
-band at slow_3p00V_125C of that search (`max_capacitance_band`), and
+Each cell's schematic therefore records, beside its max_capacitance, the
+library band at slow_3p00V_125C of that search (`max_capacitance_band`), and
 `tests/test_views_liberty.py` fails when the band of the built slow Liberty
 differs from the record by more than 0.05 mV, which sends the search round
 again. A new receiver can only tighten the band, and a resized one can move
-it either way. HINV_1 and HNAND2_1 take the largest load of the delay tables,
-under which their loaded strikes upset nothing in every signoff run.
+it either way.
 
 Every node that the bench strikes carries an ideal diode without capacitance
 (n = 0.02, held at 27 C) in every case, to VDD on a p+ node and to VSS on an
@@ -261,27 +289,27 @@ state that the conducting devices give it. A series node that no device connects
 low) must sit in one band before the strike and in the same band afterwards.
 
 Each cell's own points and the library band, in V, from `make all` at
-91bcd93:
+4460d94 (beta_P = 7, beta_N = 4):
 
 | corner | receiver | VIL_P | VIH_P | VIL_N | VIH_N |
 |---|---|---|---|---|---|
-| typ_3p30V_25C | library band | 1.833 | 2.798 | 0.506 | 1.465 |
-| typ_3p30V_25C | HINV_1 PIN/NIN | 1.833 | 2.764 | 0.540 | 1.465 |
-| typ_3p30V_25C | HNAND2_1 PA/NA | 1.836 | 2.764 | 0.506 | 1.292 |
-| typ_3p30V_25C | HNAND2_1 PB/NB | 1.837 | 2.764 | 0.515 | 1.216 |
-| typ_3p30V_25C | HNOR2_1 PA/NA | 1.933 | 2.798 | 0.539 | 1.462 |
-| typ_3p30V_25C | HNOR2_1 PB/NB | 2.040 | 2.796 | 0.539 | 1.461 |
-| slow_3p00V_125C | library band | 1.684 | 2.573 | 0.488 | 1.411 |
-| slow_3p00V_125C | HINV_1 PIN/NIN | 1.684 | 2.524 | 0.532 | 1.411 |
-| slow_3p00V_125C | HNAND2_1 PA/NA | 1.688 | 2.523 | 0.488 | 1.265 |
-| slow_3p00V_125C | HNAND2_1 PB/NB | 1.689 | 2.523 | 0.495 | 1.192 |
-| slow_3p00V_125C | HNOR2_1 PA/NA | 1.783 | 2.573 | 0.532 | 1.407 |
-| slow_3p00V_125C | HNOR2_1 PB/NB | 1.878 | 2.572 | 0.532 | 1.405 |
+| typ_3p30V_25C | library band | 1.922 | 2.815 | 0.518 | 1.560 |
+| typ_3p30V_25C | HINV_1 PIN/NIN | 1.923 | 2.786 | 0.555 | 1.560 |
+| typ_3p30V_25C | HNAND2_1 PA/NA | 1.922 | 2.785 | 0.518 | 1.380 |
+| typ_3p30V_25C | HNAND2_1 PB/NB | 1.922 | 2.785 | 0.527 | 1.286 |
+| typ_3p30V_25C | HNOR2_1 PA/NA | 2.025 | 2.815 | 0.554 | 1.556 |
+| typ_3p30V_25C | HNOR2_1 PB/NB | 2.111 | 2.813 | 0.554 | 1.555 |
+| slow_3p00V_125C | library band | 1.771 | 2.597 | 0.504 | 1.487 |
+| slow_3p00V_125C | HINV_1 PIN/NIN | 1.773 | 2.554 | 0.553 | 1.487 |
+| slow_3p00V_125C | HNAND2_1 PA/NA | 1.771 | 2.553 | 0.504 | 1.340 |
+| slow_3p00V_125C | HNAND2_1 PB/NB | 1.772 | 2.553 | 0.511 | 1.252 |
+| slow_3p00V_125C | HNOR2_1 PA/NA | 1.869 | 2.596 | 0.552 | 1.481 |
+| slow_3p00V_125C | HNOR2_1 PB/NB | 1.944 | 2.595 | 0.552 | 1.479 |
 
-HINV_1 sets VIL_P and VIH_N, HNOR2_1's A pair sets VIH_P and HNAND2_1's A pair
-sets VIL_N. HNOR2_1's own VIL_P lies about 0.1 V above the library's at both
-corners, so its P-rail nodes are judged about 0.1 V tighter than by its own
-gate. `tests/test_bands.py` compares the transfer points of HNAND2_1's B pair
+HNAND2_1's A pair sets VIL_P (1 to 2 mV below HINV_1's) and VIL_N, HNOR2_1's
+A pair sets VIH_P and HINV_1 sets VIH_N. HNOR2_1's own VIL_P lies about 0.1 V
+above the library's at both corners, so its P-rail nodes are judged about
+0.1 V tighter than by its own gate. `tests/test_bands.py` compares the transfer points of HNAND2_1's B pair
 with a hand deck (`tests/cases/hnand2_1_pair_b_transfer.sp`, ngspice's own
 slope on a 1 mV sweep). They agreed within 0.1 mV in the test run at 91bcd93,
 against a bar of 5 mV.
@@ -308,7 +336,7 @@ number. The bisection assumes that the upset flips once in its interval, which
 is why it stops at the least upsetting charge of the four: on HNOR2_1 at
 slow_3p00V_125C 10 fC upsets PMID where 100 fC does not.
 
-The results of the local `signoff run` at 91bcd93, behind the committed
+The results of the local `signoff run` at 9d78480, behind the committed
 datasheets, with the library band that judged each bench and the first gate's
 own points beside it (in V), its strikes (of them loaded in brackets), its
 least margins (in mV, the distance of the closest judged window inside its
@@ -317,31 +345,30 @@ and its least critical charge:
 
 | cell | corner | P band (own) | N band (own) | strikes | unrecovered | propagated | recovery margin | propagation margin | flat pulse margin | critical charge |
 |---|---|---|---|---|---|---|---|---|---|---|
-| HINV_1 | typ_3p30V_25C | 1.833 to 2.798 (1.833 to 2.764) | 0.506 to 1.465 (0.540 to 1.465) | 36 (16) | 0 | 0 | 320 | 87 | -36 | no upset |
-| HINV_1 | slow_3p00V_125C | 1.684 to 2.573 (1.684 to 2.524) | 0.488 to 1.411 (0.532 to 1.411) | 36 (16) | 0 | 0 | 179 | 73 | -74 | no upset |
-| HNAND2_1 | typ_3p30V_25C | 1.833 to 2.798 (1.836 to 2.764) | 0.506 to 1.465 (0.506 to 1.293) | 108 (48) | 0 | 0 | 235 | 118 | -12 | no upset |
-| HNAND2_1 | slow_3p00V_125C | 1.684 to 2.573 (1.688 to 2.523) | 0.488 to 1.411 (0.488 to 1.265) | 108 (48) | 0 | 0 | 155 | 104 | -43 | no upset |
-| HNOR2_1 | typ_3p30V_25C | 1.833 to 2.798 (1.933 to 2.798) | 0.506 to 1.465 (0.539 to 1.462) | 108 (48) | 5 | 0 | -102 | 150 | 39 | below 1 fC (PMID), 9.73 fC (POUT) |
-| HNOR2_1 | slow_3p00V_125C | 1.684 to 2.573 (1.782 to 2.573) | 0.488 to 1.411 (0.532 to 1.407) | 108 (48) | 13 | 0 | -129 | 128 | -11 | below 1 fC (PMID), 7.15 fC (POUT) |
+| HINV_1 | typ_3p30V_25C | 1.922 to 2.815 (1.923 to 2.786) | 0.518 to 1.560 (0.555 to 1.560) | 36 (16) | 0 | 0 | 398 | 95 | -29 | no upset |
+| HINV_1 | slow_3p00V_125C | 1.771 to 2.597 (1.773 to 2.554) | 0.504 to 1.487 (0.553 to 1.487) | 36 (16) | 0 | 0 | 252 | 75 | -64 | no upset |
+| HNAND2_1 | typ_3p30V_25C | 1.922 to 2.815 (1.922 to 2.785) | 0.518 to 1.560 (0.518 to 1.380) | 108 (48) | 0 | 0 | 243 | 117 | -5 | no upset |
+| HNAND2_1 | slow_3p00V_125C | 1.771 to 2.597 (1.771 to 2.553) | 0.504 to 1.487 (0.504 to 1.341) | 108 (48) | 0 | 0 | 90 | 101 | -39 | no upset |
+| HNOR2_1 | typ_3p30V_25C | 1.922 to 2.815 (2.025 to 2.815) | 0.518 to 1.560 (0.554 to 1.556) | 108 (48) | 2 | 0 | -23 | 149 | 44 | below 1 fC (PMID) |
+| HNOR2_1 | slow_3p00V_125C | 1.771 to 2.597 (1.868 to 2.597) | 0.504 to 1.487 (0.553 to 1.481) | 108 (48) | 2 | 0 | -54 | 127 | -3 | below 1 fC (PMID) |
 
 "No upset" means no node upsets at 10 fC, 100 fC, 1 pC or 10 pC.
-HNOR2_1's recovery misses are all on its series node PMID in state PA=0 PB=1
-(see Listed misses). Every
-propagation margin is set by 10 pC pulling the middle gate's NOUT down, which
-lifts the third gate's NOUT from near 0 V to between 0.35 and 0.42 V. The flat
-pulse, which is not judged for propagation, lifts the third gate's NOUT up to
-74 mV above the library's VIL_N (HINV_1 at slow_3p00V_125C, 10 mA on the
-middle gate's NOUT).
+HNOR2_1's two recovery misses at each corner are on its series node PMID in
+state PA=0 PB=1 (see Listed misses). At the sizes drawn before (5/5, the run
+at 91bcd93) HNOR2_1 missed 5 and 13 strikes, by up to 102 and 129 mV, and POUT
+pulled up upset it at 9.73 and 7.15 fC. The flat pulse, which is not judged
+for propagation, takes an output of the third gate up to 64 mV out of its band
+(HINV_1 at slow_3p00V_125C).
 
-Against the chain's own band (the `signoff run` at 0f7e350) HINV_1's
+Against the chain's own band (the `signoff run` at 0f7e350, at 5/5) HINV_1's
 propagation margins were 121 and 117 mV, HNAND2_1's recovery margin at
 slow_3p00V_125C 180 mV, and HNOR2_1 had 1 and 3 unrecovered strikes (margins
 -3 and -33 mV) and propagation margins of 182 and 171 mV. The other recovery
 and propagation margins moved by 1 mV or less, and the flat pulse margins of
 HINV_1 and HNOR2_1 moved with VIL_N.
-Bench times in the same run (8 cores, every bench at once) were 5 s for
-HINV_1, 37 to 38 s for HNAND2_1 and 55 to 57 s for HNOR2_1 at each corner,
-the 13 bisection runs of HNOR2_1 at each corner included.
+Bench times in the run at 9d78480 (8 cores, every bench at once) were 6 s for
+HINV_1, 42 to 44 s for HNAND2_1 and 44 to 48 s for HNOR2_1 at each corner,
+the one bisection run of HNOR2_1 at each corner included.
 
 A transient's step limit is set per case. A strike that pushes its node away
 from its level gets 0.1 ns (double exponential) or 0.3 ns (flat), and one that
@@ -351,8 +378,8 @@ every case at 2 ps the largest difference in any judged window was 14 mV
 review). A transient that stops on
 "timestep too small" is run again alone at a 10 ps limit and then at 1 ps,
 and the bench names it; one that stops at 1 ps fails the bench. In the run
-above four cases of HNOR2_1 and one of HNAND2_1 were run again at 10 ps, and
-none needed 1 ps. The second step is there for a case where both clamps of a
+above one case of HNOR2_1 (case 106 at typ_3p30V_25C) was run again at
+10 ps, and none needed 1 ps. The second step is there for a case where both clamps of a
 floating stack conduct at once, which the run behind b3c15f5 met on HNOR2_1's
 PMID (10 pC with PA=1 PB=1 and the outputs loaded, at slow_3p00V_125C).
 
@@ -424,9 +451,9 @@ were clean, and the least figures were these (um):
 Rings are 0.36 um wide and 1.40 um apart everywhere. In every cell the
 spacing is the 3.12 um between the p-strip's bottom edge (6.81 um) and the
 n-strip's top edge (3.69 um), where the POUT and NOUT drains sit one above the
-other. In the same run the check took 0.3 s for the four cells, 0.5 to 0.9 s
-for the 64 pair layouts and 0.7 s for the block at each corner (the times in
-`qa.json` in the bench's folder).
+other. In the same run the check took 0.4 to 0.5 s for the four cells, 0.5 to
+0.6 s for the 64 pair layouts and 0.9 to 1.0 s for the block at each corner
+(the times in `qa.json` in the bench's folder).
 
 `make qa-trial` runs the same check on the lclayout trial cells of
 `build/trial` with the fallback's HTAP_1. All three were clean, with a least
@@ -462,14 +489,13 @@ cases are marked as expected failures, and a signoff row keeps its row in
 
 | test | what misses | why |
 |---|---|---|
-| `tests/test_static_current.py`, Liberty leakage against the driven cell, typ_3p30V_25C, inputs low | 0.1271 uA from Liberty against 0.1342 uA with an HINV_1 driver (5.6 %, bar 5 %) | the driver leaves NIN at 7.5 mV where the level table says 0 V, and M4's subthreshold current follows it |
-| `tests/test_sta_chain.py`, inputs falling at 4 ns slew | STA 1.945 ns against 1.713 ns simulated at the fourth stage's POUT (+13.5 %, bar 10 %) | every arc is characterised with both pins of a pair moving together, but further down the chain the pair arrives skewed, and the later pin finds the other strong device already off |
-| `tests/test_sta_chain.py`, a chain whose last edge came one settle window earlier, both edges | STA 12.0 % (rise, NOUT) and 14.8 % (fall, POUT) slower than the simulation | the chain starts from the levels that 200 ns leaves (POUT low near 1.24 V), which swing less than the DC drive levels of the tables |
+| `tests/test_static_current.py`, Liberty leakage of HINV_1 against the driven cell, inputs low, at both corners | 0.1187 uA from Liberty against 0.1274 uA with an HINV_1 driver at typ_3p30V_25C (6.9 %, bar 5 %), and 0.1488 against 0.1572 uA at slow_3p00V_125C (5.3 %) | the driver leaves NIN at 9.6 mV (typ) and 10.9 mV (slow) where the level table says 0 V, and M4's subthreshold current follows it |
+| `tests/test_sta_chain.py`, inputs falling at 4 ns slew | STA 1.880 ns against 1.632 ns simulated at the fourth stage's POUT (+15.2 %, bar 10 %) | every arc is characterised with both pins of a pair moving together, but further down the chain the pair arrives skewed, and the later pin finds the other strong device already off |
+| `tests/test_sta_chain.py`, a chain whose last edge came one settle window earlier, inputs falling | STA 1.424 ns against 1.271 ns simulated at the fourth stage's POUT (+12.0 %); with the inputs rising the same chain is within the bar (+9.5 % at NOUT) | the chain starts from the levels that 200 ns leaves, which swing less than the DC drive levels of the tables |
 | `tests/test_decode_block.py`, decode testbench on a pair crossed between u_sel_b2 and u_high_b0 | no output differs on any legal, split or struck vector | u_sel_b2 only ever gives a split with POUT high and NOUT low (from a SEL[2] split or a strike). Crossed, it reaches u_high_b0 with PA low and NA high, which turns on both strong networks there, and u_on0 and u_on1 hold the split that u_high_b0 then gives. The crossing moves the hold one gate later, and no output moves. The rail check and the SEL[2] split case with PIN low and NIN high fail on the same copy |
-| signoff spec row hnor2_1_recovery (bench seu_hnor2_1) | judged against the library band, at slow_3p00V_125C 13 of 108 strikes unrecovered, all in state PA=0 PB=1: 10 fC, 100 fC and 1 pC on POUT, every charge on PMID, 100 fC and 1 pC on POUT with 7 fF on both outputs, and every charge on PMID with 7 fF. PMID sits up to 129 mV above the library's VIL_P (1.684 V, set by HINV_1) from 20 ns after the strike (1.797 to 1.813 V after 10 fC on PMID with 7 fF). At typ_3p30V_25C 5 of 108: 10 fC on POUT, 10 fC and 100 fC on PMID, each of the last two with and without 7 fF, up to 102 mV above VIL_P (1.833 V). Critical charge: PMID below 1 fC at both corners, POUT 9.73 fC at typ and 7.15 fC at slow | PMID is joined to POUT through the strong device of PA, whose gate sits at the P rail's low level, so PMID rests about a threshold above it and follows POUT's slow subthreshold return after any strike. No output leaves its band. Against HNOR2_1's own band (VIL_P 1.782 V at slow, 1.933 V at typ; the run at 0f7e350) 3 and 1 strikes missed, by up to 33 and 2.8 mV. The library band is about 0.1 V tighter on VIL_P because PMID's value matters to every gate that POUT drives, and HINV_1 and HNAND2_1 read it in the decode block. Even at a ratio of 8, HINV_1's VIL_P at slow_3p00V_125C is 1.782 V in the ratio study (doc/ratio_study.rst). Figures from the `signoff run` at 91bcd93 behind the committed datasheets; the row stays in `signoff/pending` |
-| `tests/test_decode_block.py`, routed loads of the decode block against the slow Liberty | u_go.NOUT (HNOR2_1) carries 12.7 fF (8.9 fF of pins, 3.8 fF of wire from the kit's OpenRCX rules) against HNOR2_1's max_capacitance of 7 fF | the loaded strikes, judged against the library band, set HNOR2_1's limit at 7 fF (`make study-max-load`), and u_go drives the NIN-type inputs of two HNAND2_1. u_go.POUT carries 6.9 fF, just inside. Every other output is within its limit |
-| `tests/test_static_current.py`, static current of HNAND2_1 at mos_ff 3.6 V -40 C with the states run in the opposite order | inputs all low 0.188 against 0.826 uA, PB and NB high 0.291 against 0.821 uA, inputs all high 4.4e-5 against 12.4 uA (bar 5 %) | each op starts from the last solution, and a reduced-swing low level sits where currents of a few fA balance, far below ngspice's abstol of 1 pA, so it can stay where the state before left it. The datasheets therefore give the supply current 10 us and 1 ms after a driven edge, from a transient with abstol at 1 fA, which `tests/test_static_current.py` compares with a second simulation (`tests/cases/hnand2_1_static.sp`) |
-| `tests/test_static_current.py`, HNAND2_1's static current 1 ms after the edge at mos_ff 3.6 V -40 C, inputs all high, against a second simulation | 0.438 uA from the characteriser against 12.7 uA from `tests/cases/hnand2_1_static.sp`; at 10 us the two agree (16.24 against 16.41 uA) | by 1 ms POUT has crept to 0.655 V in the characteriser's run, where M4 is nearly off, and stays at 1.11 V in the hand deck. The creep runs on currents of a few fA, so either run can land on either side. The ratio study therefore chooses on the 10 us figure, and the datasheet's 1 ms figure for this state is not a bound |
+| signoff spec row hnor2_1_recovery (bench seu_hnor2_1) | judged against the library band, 2 of 108 strikes unrecovered at each corner, both in state PA=0 PB=1: 10 fC on PMID, with and without 10 fF on both outputs. From 20 ns after the strike PMID stands up to 23 mV above the library's VIL_P at typ_3p30V_25C (1.929 to 1.945 V against 1.922 V, set by HNAND2_1's A pair) and up to 54 mV at slow_3p00V_125C (1.804 to 1.825 V against 1.771 V). No output of the chain leaves its band in these strikes, and none propagates. Critical charge: PMID below 1 fC at both corners; POUT and NOUT upset at no charge | PMID is joined to POUT through the strong device of PA, whose gate sits at the P rail's low level, so PMID rests about a threshold above it and follows POUT's slow subthreshold return after a strike. Against HNOR2_1's own band (VIL_P 2.025 V at typ, 1.868 V at slow) PMID would be inside. The library band is tighter because PMID's value matters to every gate that POUT drives, and HINV_1 and HNAND2_1 read it in the decode block. No point of the ratio study's grid (beta_P 5 to 8, beta_N 2 to 5) clears PMID; the chosen 7/4 leaves the fewest unrecovered strikes once extracted, against 5 and 13 (by up to 102 and 129 mV) at the 5/5 drawn before (doc/ratio_study.rst). Figures from the `signoff run` at 9d78480 behind the committed datasheets; the row stays in `signoff/pending` |
+| `tests/test_static_current.py`, static current of HNAND2_1 at mos_ff 3.6 V -40 C with the states run in the opposite order | inputs all low 0.185 against 0.827 uA, PB and NB high 0.284 against 0.824 uA, PA and NA high 0.267 against 0.861 uA; inputs all high agree (16.3 uA) (bar 5 %) | each op starts from the last solution, and a reduced-swing low level sits where currents of a few fA balance, far below ngspice's abstol of 1 pA, so it can stay where the state before left it. The datasheets therefore give the supply current 10 us and 1 ms after a driven edge, from a transient with abstol at 1 fA, which `tests/test_static_current.py` compares with a second simulation (`tests/cases/hnand2_1_static.sp`) |
+| `tests/test_static_current.py`, HNAND2_1's static current 1 ms after the edge at mos_ff 3.6 V -40 C, inputs all high, against a second simulation | 1.135 uA from the characteriser against 12.8 uA from `tests/cases/hnand2_1_static.sp`; at 10 us the two agree (16.28 against 16.43 uA) | by 1 ms POUT has crept to 0.714 V in the characteriser's run, where M4 is nearly off, and stays at 1.12 V in the hand deck. The creep runs on currents of a few fA, so either run can land on either side. The ratio study therefore chooses on the 10 us figure, and the datasheet's 1 ms figure for this state is not a bound |
 
 In every listed STA miss STA is slower than the circuit, so timing signed off
 with the Liberty errs on the safe side.
@@ -483,7 +509,7 @@ with the Liberty errs on the safe side.
 | tech/ | lclayout technology file, post-pass, fallback generator |
 | lef/, lib/, verilog/ | committed generated views |
 | block/decode/ | decode block: netlist, reference, testbench, OpenROAD scripts (place and route, routed loads), GDS merge |
-| benches/ | strike and ratio bench entry points, and in studies/ the study decks and scripts (load strike, output levels, strike step limits, max load) |
+| benches/ | strike and ratio bench entry points, and in studies/ the study decks and scripts (load strike, output levels, strike step limits, max load, the ratio study and the extraction of its tied points) |
 | signoff/ | sign-off configuration, locked limits and pending list |
 | doc/ | template, placement, ratio study, design review, datasheets |
 | tests/ | pytest; tests/cases/ our own inputs, tests/fixtures/ files from elsewhere, tests/faults/ planted-fault patches |
