@@ -511,11 +511,7 @@ def strike_record(chain, result):
     return {"strikes": len(outcomes), "unrecovered": sum(not outcome.recovered for outcome in outcomes),
             "propagated": sum(outcome.propagated for outcome in outcomes),
             "misses": [line for line in lines if line.startswith(("unrecovered:", "propagated:"))],
-            "series": [{"net": net, "node": verdict.node, "state": verdict.state,
-                        "margin_v": verdict.margin if math.isfinite(verdict.margin) else None,
-                        "smallest_v": verdict.smallest, "largest_v": verdict.largest,
-                        "case": seu.describe(chain, outcome.case)}
-                       for net, (verdict, outcome) in seu.series_levels(chain, outcomes).items()]}
+            "series": seu.series_records(chain, outcomes)}
 
 
 def run_strikes(cell_name, header, netlist, band, folder):

@@ -734,6 +734,14 @@ def series_levels(chain, outcomes):
     return found
 
 
+def series_records(chain, outcomes):
+    """series_levels as JSON: each series net's least margin, its window and the case that set it."""
+    return [{"net": net, "node": verdict.node, "state": verdict.state,
+             "margin_v": verdict.margin if math.isfinite(verdict.margin) else None,
+             "smallest_v": verdict.smallest, "largest_v": verdict.largest, "case": describe(chain, outcome.case)}
+            for net, (verdict, outcome) in series_levels(chain, outcomes).items()]
+
+
 def least(outcomes, which):
     margins = [getattr(outcome, which)[0].margin for outcome in outcomes if getattr(outcome, which)]
     return min(margins) if margins else None
@@ -855,10 +863,7 @@ def record(chain, result, corner):
         "lowest_charge_c": LOWEST_C,
         "nodes": nodes,
         "misses": [miss_record(chain, outcome) for outcome in outcomes if not outcome.recovered],
-        "series_levels": [{"net": net, "node": verdict.node, "state": verdict.state, "margin_v": finite(verdict.margin),
-                           "smallest_v": verdict.smallest, "largest_v": verdict.largest,
-                           "case": describe(chain, outcome.case)}
-                          for net, (verdict, outcome) in series_levels(chain, outcomes).items()],
+        "series_levels": series_records(chain, outcomes),
     }
 
 
