@@ -760,6 +760,16 @@ def choose_extracted(results, extracted):
     return min(to_extract(results), key=lambda result: extracted_key(result, extracted))
 
 
+def read_json(path, what):
+    path = Path(path)
+    if not path.is_file():
+        raise RatioError(f"{path}: no {what}")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise RatioError(f"{path}: garbled {what} ({error})") from None
+
+
 def read_extracted(folder):
     """Strike records of one extracted point, from the result.json of each strike bench run as
     signoff runs it, kept as FOLDER/CORNER/CELL.json."""
@@ -769,12 +779,7 @@ def read_extracted(folder):
         cells = {}
         for cell_name in CENTRAL:
             path = folder / name / f"{cell_name}.json"
-            if not path.is_file():
-                raise RatioError(f"{path}: no strike bench result")
-            try:
-                record = json.loads(path.read_text())
-            except json.JSONDecodeError as error:
-                raise RatioError(f"{path}: garbled strike bench result ({error})") from None
+            record = read_json(path, "strike bench result")
             if not isinstance(record, dict) or record.get("cell") != cell_name or record.get("corner") != name:
                 raise RatioError(f"{path}: not the strike bench result of {cell_name} at {name}")
             cells[cell_name] = {key: record.get(key) for key in COUNTS} | {"series": record.get("series_levels")}
@@ -1078,13 +1083,6 @@ def bench_lines(figures):
     return lines
 
 
-def read_results(path):
-    if not path.is_file():
-        raise RatioError(f"{path}: no study results")
-    try:
-        return json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise RatioError(f"{path}: garbled study results ({error})") from None
 
 
 def main(argv=None):
@@ -1111,7 +1109,7 @@ def main(argv=None):
             print("\n".join(bench_lines(run_chain(args.header, args.netlist, args.out / CELL, stack))))
             return 0
         if args.command == "choose":
-            result = read_results(args.results)
+            result = read_json(args.results, "study results")
             result["extracted"] = {name: read_extracted(args.extracted / name) for name in result["extract"]}
             chosen = choose_extracted(result["grid"], result["extracted"])
             result["chosen"] = chosen["name"]
@@ -1119,7 +1117,7 @@ def main(argv=None):
             print(f"chosen {chosen['name']} on extracted strikes")
             return 0
         if args.command == "table":
-            args.out.write_text(table_text(read_results(args.results), args.results.as_posix()))
+            args.out.write_text(table_text(read_json(args.results, "study results"), args.results.as_posix()))
             return 0
         result = study(args.out, args.jobs)
     except (RatioError, CharacterisationError, seu.StrikeError, spice.SpiceError, OSError) as error:

@@ -734,10 +734,15 @@ def series_levels(chain, outcomes):
     return found
 
 
+def finite(value):
+    """A margin for JSON: None where there is none or where a rail without a band made it infinite."""
+    return value if value is not None and math.isfinite(value) else None
+
+
 def series_records(chain, outcomes):
     """series_levels as JSON: each series net's least margin, its window and the case that set it."""
     return [{"net": net, "node": verdict.node, "state": verdict.state,
-             "margin_v": verdict.margin if math.isfinite(verdict.margin) else None,
+             "margin_v": finite(verdict.margin),
              "smallest_v": verdict.smallest, "largest_v": verdict.largest, "case": describe(chain, outcome.case)}
             for net, (verdict, outcome) in series_levels(chain, outcomes).items()]
 
@@ -820,7 +825,7 @@ def miss_record(chain, outcome):
     """An unrecovered strike: the case, the window in which it fails and every node outside its band there."""
     window, verdicts = (("before", outcome.before) if failures(outcome.before) else ("after", outcome.after))
     return {"case": describe(chain, outcome.case), "window": window,
-            "nodes": [{"node": verdict.node, "margin_v": verdict.margin if math.isfinite(verdict.margin) else None}
+            "nodes": [{"node": verdict.node, "margin_v": finite(verdict.margin)}
                       for verdict in failures(verdicts)]}
 
 
@@ -829,9 +834,6 @@ def record(chain, result, corner):
     outcomes = result["outcomes"]
     exp = [outcome for outcome in outcomes if outcome.case.strike.kind == "exp"]
     flat = [outcome for outcome in outcomes if outcome.case.strike.kind == "flat"]
-
-    def finite(value):
-        return value if value is not None and math.isfinite(value) else None
 
     nodes = []
     for target in chain.targets:

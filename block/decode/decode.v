@@ -25,8 +25,8 @@ module decode (
   HINV_1 u_sel_b2 (.PIN(SEL_P[2]), .NIN(SEL_N[2]), .POUT(sel_b_p[2]), .NOUT(sel_b_n[2]));
 
   // go = EN & !FAULT
-  // One copy for each NAND it feeds: a single HNOR2_1 carried both NAND's NA, about 11 fF routed, past
-  // its max_capacitance.
+  // One copy for each NAND it feeds: a single HNOR2_1 driving the NA inputs of both NAND gates carried
+  // about 11 fF routed, past its max_capacitance.
   HNOR2_1 u_go0 (.PA(en_b_p), .NA(en_b_n), .PB(FAULT_P), .NB(FAULT_N), .POUT(go_p[0]), .NOUT(go_n[0]));
   HNOR2_1 u_go1 (.PA(en_b_p), .NA(en_b_n), .PB(FAULT_P), .NB(FAULT_N), .POUT(go_p[1]), .NOUT(go_n[1]));
 

@@ -102,8 +102,9 @@ slow_3p00V_125C without bisection, once for each load from 1 fF up in 1 fF
 steps, JOBS loads at once, stopping after the first batch that adds an upset
 or at 40 fF; 6 minutes on 8 cores at 949978f). `make study-ratio` runs the
 ratio study, extracts its tied points and writes its tables to
-`doc/ratio_study_table.rst` (13 minutes on 8 cores for the schematic part,
-and about 6 minutes for each of the four extracted points).
+`doc/ratio_study_table.rst` (in the run with the code of 1717253, 13 minutes
+on 8 cores for the schematic part and about 6 minutes for each of the four
+extracted points).
 
 `make views` copies the freshly built LEF, Liberty and Verilog over the
 committed files in `lef/`, `lib/` and `verilog/`, which sign-off holds equal to
@@ -162,7 +163,7 @@ file `lef/wolmark_tracks.info` and the filler procedure for other blocks.
 rules and reports every net's load into `build/block/decode.loads.rpt`, which
 `tests/test_decode_block.py` holds to the max_capacitance of the slow Liberty
 (and checks its worst pin against OpenSTA's own). The outputs ON carry only
-their wires, since the block sets no port load. In the build at this change
+their wires, since the block sets no port load. In `make all` at 4460d94
 every net is within its driver's limit; the least slack is on u_go0.NOUT
 (HNOR2_1), 4.9 fF against 10 fF, and the largest load is on u_low_b1.POUT
 (HNAND2_1), 23.0 fF against 40 fF.
