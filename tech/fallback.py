@@ -184,6 +184,35 @@ def hardened_inverter(cell, layout, devices, rows=tp.ROWS):
     return pins
 
 
+# Via1 and its Metal2 jumper (kit rules V1.a, V1.c1, M2.c1)
+VIA1_SIZE = 0.19
+VIA1_ENDCAP = 0.05
+JUMPER_WIDTH = 0.26
+
+
+def hardened_splitter(cell, layout, devices, rows=tp.ROWS):
+    """HSPLIT_1: HINV_1's floorplan with both strong gates on A.
+
+    The gates of M1 and M4 sit at opposite corners of the channel, and the POUT and NOUT
+    wires between them leave no Metal1 path, so a Metal2 jumper joins the two input bars."""
+    pins = hardened_inverter(cell, layout, devices, rows)
+    p_bar, n_bar = pins.pop("PIN")[0], pins.pop("NIN")[0]
+    jumper_y = p_bar.bottom * layout.dbu + VIA1_SIZE / 2 + VIA1_ENDCAP + 0.005
+    raised = vertical(tp.site_centre(5), n_bar.bottom * layout.dbu, jumper_y + VIA1_SIZE / 2 + VIA1_ENDCAP,
+                      PIN_WIDTH)
+    cell.shapes(layer(layout, "Metal1")).insert(raised)
+
+    half = VIA1_SIZE / 2
+    ends = [tp.site_centre(2), tp.site_centre(5)]
+    for x in ends:
+        cell.shapes(layer(layout, "Via1")).insert(box(x - half, jumper_y - half, x + half, jumper_y + half))
+    cell.shapes(layer(layout, "Metal2")).insert(
+        horizontal(ends[0] - half - VIA1_ENDCAP, ends[1] + half + VIA1_ENDCAP, jumper_y, JUMPER_WIDTH))
+    # the label goes on the p-side bar; the n-side bar is A's metal too, reached through the jumper
+    pins["A"] = [p_bar]
+    return pins
+
+
 # Channel between the gate-contact rows: each output net runs on one Metal1 track, and
 # input pins end on a short piece just inside the row they come from.
 INPUT_PIECE_GAP = 0.20
@@ -325,6 +354,8 @@ GATE_PLANS = {
 
 FLOORPLANS = {
     "HINV_1": (8, hardened_inverter),
+    "HINV_2": (8, hardened_inverter),
+    "HSPLIT_1": (8, hardened_splitter),
     "HNAND2_1": (10, GATE_PLANS["HNAND2_1"]),
     "HNOR2_1": (10, GATE_PLANS["HNOR2_1"]),
     "HTAP_1": (2, None),

@@ -459,8 +459,9 @@ STATIC_ABSTOL_A = 1e-15
 
 def run_static_transient(cell, netlist, driver_netlist, point, folder, states=None):
     """Supply current of the cell alone at each of STATIC_TIMES_S after every input pair
-    switches into a legal state from its complement, each pair driven by an HINV_1, with
-    the outputs at the logic levels of the table at the last time."""
+    switches into a legal state from its complement, each pair driven by an HINV_1 and a
+    full-swing input by a 1 ns edge, with the outputs at the logic levels of the table at
+    the last time."""
     if states is None:
         states = legal_states(cell)
     results = static_transient(cell, netlist, driver_netlist, point, folder, states)
@@ -475,19 +476,25 @@ def static_transient(cell, netlist, driver_netlist, point, folder, states=None):
     deck = driven_cell(f"* {cell.name} static current after an edge at {point.name}", cell, netlist,
                        driver_netlist, point, f"{SIMULATOR_OPTIONS} abstol={STATIC_ABSTOL_A:g}")
     groups = cell.groups()
-    if any(len(group) != 2 for group in groups):
-        raise CharacterisationError(f"{cell.name}: a static transient needs every input in a pair")
     for index, group in enumerate(groups):
-        # the driver inverts, so its own input takes the opposite level
-        deck.append(f"xdrive{index} d{index} d{index} {node(group[0])} {node(group[1])} vdd vss {DRIVER}")
-        deck.append(f"vdrive{index} d{index} 0 pulse(0 0 {STATIC_EDGE_S:g} {STATIC_EDGE_S:g} {STATIC_EDGE_S:g} 1 2)")
+        if len(group) == 2:
+            # the driver inverts, so its own input takes the opposite level
+            deck.append(f"xdrive{index} d{index} d{index} {node(group[0])} {node(group[1])} vdd vss {DRIVER}")
+            driven = f"d{index}"
+        elif cell.rails.get(group[0]):
+            raise CharacterisationError(f"{cell.name}: {group[0]} is on the {cell.rails[group[0]]} rail "
+                                        f"but in no pair, so no driver gives its levels")
+        else:
+            driven = node(group[0])
+        deck.append(f"vdrive{index} {driven} 0 pulse(0 0 {STATIC_EDGE_S:g} {STATIC_EDGE_S:g} {STATIC_EDGE_S:g} 1 2)")
     if states is None:
         states = legal_states(cell)
     stop = STATIC_EDGE_S * 2 + max(STATIC_TIMES_S)
     deck += [".control", "set num_threads=1"]
     for at, bits in enumerate(states):
-        for index in range(len(groups)):
-            before, after = point.vdd * bits[index], point.vdd * (1 - bits[index])
+        for index, group in enumerate(groups):
+            final = 1 - bits[index] if len(group) == 2 else bits[index]
+            before, after = point.vdd * (1 - final), point.vdd * final
             deck.append(f"alter @vdrive{index}[pulse] = [ {before:g} {after:g} {STATIC_EDGE_S:g} "
                         f"{STATIC_EDGE_S:g} {STATIC_EDGE_S:g} 1 2 ]")
         deck += [f"tran {STATIC_MAX_STEP_S / 10:g} {stop:g} 0 {STATIC_MAX_STEP_S:g}", f"echo state {at}"]

@@ -378,14 +378,18 @@ class Chain:
                       for kind in ("min", "max")]
         return found
 
-    def case_lines(self, number, case, step_ns, vdd):
-        bits, strike = case.bits, case.strike
-        if case.loaded and not self.loads:
-            raise StrikeError(f"{self.cell.name}: a loaded case needs the loads from Liberty")
+    def drive_lines(self, bits, vdd):
         lines = [f"alter vlead = {vdd * lead_for(self.cell, bits[0], self.side):g}"]
         for index in range(1, len(self.groups)):
             # each side driver inverts its input
             lines.append(f"alter vside{index} = {vdd * lead_for(self.cell, bits[index], self.side):g}")
+        return lines
+
+    def case_lines(self, number, case, step_ns, vdd):
+        bits, strike = case.bits, case.strike
+        if case.loaded and not self.loads:
+            raise StrikeError(f"{self.cell.name}: a loaded case needs the loads from Liberty")
+        lines = self.drive_lines(bits, vdd)
         for net in ("POUT", "NOUT"):
             lines.append(f"alter cload_{net.lower()} = {self.loads[net] if case.loaded else 0:g}")
         for other in self.targets:
@@ -398,6 +402,118 @@ class Chain:
         lines += [f"meas tran {measure.name} {measure.kind} v({measure.node}) "
                   f"from={measure.start:g}n to={measure.stop:g}n" for measure in self.measures(strike)]
         return lines
+
+
+# HSPLIT_1's chain
+
+# a plain hv inverter at full swing drives A
+DRIVER_P = "xdrive_p a lead vdd vdd sg13_hv_pmos w=2u l=0.45u"
+DRIVER_N = "xdrive_n a lead vss vss sg13_hv_nmos w=1u l=0.45u"
+FOLLOWER = "HINV_1"
+
+
+def full_swing_input(cell):
+    """The one input of a cell that enters a dual-rail path from a full-swing signal, or None."""
+    if cell.pairs or len(cell.inputs) != 1 or cell.inputs[0] in cell.rails:
+        return None
+    if {pin: cell.rails.get(pin) for pin in ("POUT", "NOUT")} != {"POUT": "P", "NOUT": "N"}:
+        return None
+    return cell.inputs[0]
+
+
+class SplitChain(Chain):
+    """HSPLIT_1 at the head of a chain of HINV_1, A driven at full swing by a plain inverter.
+
+    The struck gate is x2, as in every chain, and x3 is the HINV_1 it drives, on whose outputs
+    propagation is judged. x4 is the third gate and x5 the load. The driver has no band of its
+    own here, so A is not judged."""
+
+    def __init__(self, cell, follower, loads=None):
+        self.input = full_swing_input(cell)
+        if self.input is None or "POUT" not in cell.functions or "NOUT" not in cell.functions:
+            raise StrikeError(f"{cell.name} does not enter a dual-rail path from one full-swing input")
+        if not follower.receiver or len(follower.pairs) != 1 or len(follower.inputs) != 2:
+            raise StrikeError(f"{follower.name} is no one-pair receiver to follow {cell.name}")
+        self.cell = cell
+        self.follower = follower
+        self.groups = cell.groups()
+        self.side = ()
+        self.states = [(0,), (1,)]
+        self.series = series_nodes(cell)
+        self.follower_series = series_nodes(follower)
+        self.targets = []
+        for net in ["POUT", "NOUT"] + self.series:
+            node = f"g2_{net.lower()}" if net in cell.port_names else f"x2.{net.lower()}"
+            self.targets += [Target(net, node, sense) for sense in senses(cell, net)]
+        self.loads = dict(loads) if loads else {}
+        if self.loads and sorted(self.loads) != ["NOUT", "POUT"]:
+            raise StrikeError(f"{cell.name}: a load is needed on POUT and NOUT, not on {', '.join(sorted(self.loads))}")
+
+    def stages(self):
+        return ((2, self.cell, self.series), (3, self.follower, self.follower_series),
+                (4, self.follower, self.follower_series))
+
+    def judged(self):
+        found = []
+        for stage, _, series in self.stages():
+            found += [(f"g{stage}_{net.lower()}", net) for net in ("POUT", "NOUT")]
+            found += [(f"x{stage}.{net.lower()}", net) for net in series]
+        return found
+
+    def follower_line(self, stage):
+        nets = {self.follower.pairs[0][0]: f"g{stage - 1}_pout", self.follower.pairs[0][1]: f"g{stage - 1}_nout",
+                "POUT": f"g{stage}_pout", "NOUT": f"g{stage}_nout", "VDD": "vdd", "VSS": "vss"}
+        return f"x{stage} {' '.join(nets[port] for port in self.follower.port_names)} {self.follower.name}"
+
+    def circuit(self, header, netlist, vdd, follower_netlist=None):
+        netlists = [netlist] + ([follower_netlist] if follower_netlist and follower_netlist != netlist else [])
+        lines = [f"* strikes on {self.cell.name} heading a chain of {self.follower.name}",
+                 *spice.header([f'.include "{header}"'], netlists, OPTIONS),
+                 f"vvdd vdd 0 {vdd:g}", "vvss vss 0 0", "vlead lead 0 0", DRIVER_P, DRIVER_N]
+        nets = {self.input: "a", "POUT": "g2_pout", "NOUT": "g2_nout", "VDD": "vdd", "VSS": "vss"}
+        lines.append(f"x2 {' '.join(nets[port] for port in self.cell.port_names)} {self.cell.name}")
+        lines += [self.follower_line(stage) for stage in (3, 4, 5)]
+        for net in ("POUT", "NOUT"):
+            lines.append(f"cload_{net.lower()} g2_{net.lower()} 0 0")
+        for target in self.targets:
+            key = target.key
+            into, out_of = ("vdd", target.node) if target.sense == "up" else (target.node, "vss")
+            lines.append(f"iexp_{key} {into} {out_of} exp({exp_values(0)})")
+            lines.append(f"iflat_{key} {into} {out_of} pulse({flat_values(0)})")
+            anode, cathode = (target.node, "vdd") if target.sense == "up" else ("vss", target.node)
+            lines.append(f"dclamp_{key} {anode} {cathode} dclamp_{key} temp={CLAMP_TEMP}")
+            lines.append(f".model dclamp_{key} {CLAMP_MODEL}")
+        return lines
+
+    def expected(self, bits):
+        found = {}
+        pins = {self.input: bits[0]}
+        for stage, cell, series in self.stages():
+            value = output_value(cell, pins)
+            found[f"g{stage}_pout"] = found[f"g{stage}_nout"] = value
+            for net in series:
+                found[f"x{stage}.{net.lower()}"] = series_state(cell, net, pins)
+            pins = pins_of(self.follower, (value,))
+        return found
+
+    def bands(self, rails):
+        cells = {stage: cell for stage, cell, _ in self.stages()}
+        found = {}
+        for name, net in self.judged():
+            stage = int(name[1:name.index("_" if name.startswith("g") else ".")])
+            found[name] = rails[node_rail(cells[stage], net)]
+        return found
+
+    def drive_lines(self, bits, vdd):
+        # the driver inverts
+        return [f"alter vlead = {vdd * (1 - bits[0]):g}"]
+
+
+def chain_for(cell, loads=None, folder=None):
+    """The strike chain of a cell: three copies and a load, or HSPLIT_1's own."""
+    if full_swing_input(cell):
+        return SplitChain(cell, schematic.load(FOLLOWER, folder or schematic.CELL_DIR), loads)
+    return Chain(cell, loads)
 
 
 def measure_name(node, window, kind):
@@ -609,11 +725,13 @@ def finish(chain, circuit, deck, cases, folder, stem, vdd):
     return [values[number] for number in range(len(cases))], retried
 
 
-def run(cell, header, netlist, folder, band, loads=None, bisection=True):
+def run(cell, header, netlist, folder, band, loads=None, bisection=True, follower_netlist=None,
+        cells=schematic.CELL_DIR):
     """Every strike at one corner, then the critical charge of every group that upsets.
 
     band holds the library's Band of each rail, which judges every node. loads holds
-    max_capacitance of POUT and NOUT in farads; without it no loaded case runs.
+    max_capacitance of POUT and NOUT in farads; without it no loaded case runs. HSPLIT_1's
+    chain takes its HINV_1 from follower_netlist, by default the cell's own netlist.
     """
     if sorted(band) != sorted(RAILS) or not all(isinstance(found, Band) for found in band.values()):
         raise StrikeError(f"{cell.name}: the bench needs the library band of each rail")
@@ -629,21 +747,33 @@ def run(cell, header, netlist, folder, band, loads=None, bisection=True):
         if not re.search(rf"(?m)\s{re.escape(net.lower())}\s", text):
             raise StrikeError(f"{netlist}: series node {net} of {cell.name} is not in the extracted netlist")
 
-    chain = Chain(cell, loads)
+    chain = chain_for(cell, loads, cells)
     cases = chain.cases()
     vdd = supply(header)
-    circuit = chain.circuit(header.resolve(), netlist, vdd)
+    if isinstance(chain, SplitChain):
+        try:
+            follower_netlist = spice.check_netlist(chain.follower, follower_netlist or netlist)
+        except spice.SpiceError as error:
+            raise StrikeError(str(error)) from None
+        circuit = chain.circuit(header.resolve(), netlist, vdd, follower_netlist)
+    else:
+        circuit = chain.circuit(header.resolve(), netlist, vdd)
     folder = Path(folder)
     started = time.monotonic()
 
-    # the first gate's own transfer goes first, in the same process as the strikes
-    deck = circuit + [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-                      f"dc vlead 0 {vdd:g} {SWEEP_STEP_V:g}", f"wrdata transfer.txt {' '.join(TRANSFER)}"]
+    # the first gate's own transfer goes first, in the same process as the strikes; HSPLIT_1's
+    # chain has no first gate of its own kind, so it gets none
+    deck = circuit + [".control", "set num_threads=1"]
+    if not isinstance(chain, SplitChain):
+        deck += ["set wr_singlescale", "set wr_vecnames", f"dc vlead 0 {vdd:g} {SWEEP_STEP_V:g}",
+                 f"wrdata transfer.txt {' '.join(TRANSFER)}"]
     for number, case in enumerate(cases):
         deck += chain.case_lines(number, case, step_for(case.strike, chain.pushes(case.bits, case.target)), vdd)
     values, retried = finish(chain, circuit, deck, cases, folder, "strikes", vdd)
-    sweep, columns = spice.read_columns(folder / "transfer.txt", "v-sweep", TRANSFER)
-    own = rail_bands(sweep, *(columns[name] for name in TRANSFER))
+    own = {}
+    if not isinstance(chain, SplitChain):
+        sweep, columns = spice.read_columns(folder / "transfer.txt", "v-sweep", TRANSFER)
+        own = rail_bands(sweep, *(columns[name] for name in TRANSFER))
     bands = chain.bands(band)
     outcomes = assess(chain, cases, values, bands)
 
@@ -887,8 +1017,8 @@ def main(argv=None):
         loads = liberty_loads(library, cell)
         band = liberty_band(library)
         folder = args.out / args.cell
-        result = run(cell, args.header, args.netlist, folder, band, loads)
-        chain = Chain(cell, loads)
+        result = run(cell, args.header, args.netlist, folder, band, loads, cells=args.folder)
+        chain = chain_for(cell, loads, args.folder)
         (folder / "result.json").write_text(json.dumps(record(chain, result, args.corner), indent=1) + "\n")
     except (StrikeError, spice.SpiceError, OSError, ValueError) as error:
         print(f"{MODULE}: {error}", file=sys.stderr)

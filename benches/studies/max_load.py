@@ -23,8 +23,8 @@ def try_load(cell, header, netlist, folder, band, load):
     """The strike bench with load fF on both outputs, without the critical-charge bisection."""
     farads = load * 1e-15
     result = seu.run(cell, header, netlist, folder / f"{load:g}fF", band, {"POUT": farads, "NOUT": farads},
-                     bisection=False)
-    chain = seu.Chain(cell, {"POUT": farads, "NOUT": farads})
+                     bisection=False, follower_netlist=Path("build/extracted") / f"{seu.FOLLOWER}.spice")
+    chain = seu.chain_for(cell, {"POUT": farads, "NOUT": farads})
     added = sorted(upsets(result, True) - upsets(result, False), key=str)
     return {"load_ff": load, "unloaded_upsets": len(upsets(result, False)),
             "loaded_upsets": len(upsets(result, True)),

@@ -4,10 +4,10 @@ import argparse
 import sys
 from pathlib import Path
 
-from wolmark import corners, schematic, template
+from wolmark import corners, schematic, seu, template
 
 MODULE = "wolmark.views.config"
-CELLS = ("HINV_1", "HNAND2_1", "HNOR2_1", "HTAP_1")
+CELLS = ("HINV_1", "HINV_2", "HNAND2_1", "HNOR2_1", "HSPLIT_1", "HTAP_1")
 TAP = "HTAP_1"
 BLOCK = "build/block/decode"
 STRIKE_COMMAND = ("python3 benches/seu.py {cell} --header $SIGNOFF_HEADER --netlist $SIGNOFF_NETLIST --out $SIGNOFF_DIR "
@@ -90,6 +90,10 @@ def write_config(cells):
     for cell in cells:
         if cell.pairs:
             lines += ["[[bench]]", f'name = "seu_{cell.name.lower()}"', f'cell = "{cell.name}"',
+                      f'command = "{STRIKE_COMMAND.format(cell=cell.name)}"', ""]
+        elif seu.full_swing_input(cell):
+            # HSPLIT_1 heads a chain of HINV_1, so the bench's netlist holds both cells
+            lines += ["[[bench]]", f'name = "seu_{cell.name.lower()}"', f'cell = ["{cell.name}", "{seu.FOLLOWER}"]',
                       f'command = "{STRIKE_COMMAND.format(cell=cell.name)}"', ""]
     if any(cell.name == RATIO_CELL for cell in cells):
         lines += ["[[bench]]", 'name = "ratio_hinv_1"', f'cell = "{RATIO_CELL}"', f'command = "{RATIO_COMMAND}"', ""]

@@ -1,0 +1,34 @@
+"""HSPLIT_1: enters a dual-rail path from one full-swing input (four devices)."""
+
+from wolmark import template
+from wolmark.schematic import Cell, Device
+
+# HINV_1's devices, with both strong devices on A
+P_PAIR = template.pair_for(template.BETA_P)
+N_PAIR = template.pair_for(template.BETA_N)
+
+CELL = Cell(
+    name="HSPLIT_1",
+    ports=[
+        ("A", "input"),
+        ("POUT", "output"),
+        ("NOUT", "output"),
+        ("VDD", "power"),
+        ("VSS", "ground"),
+    ],
+    devices=[
+        Device("M1", "pmos", drain="POUT", gate="A", source="VDD", body="VDD",
+               width=P_PAIR.strong_width, length=P_PAIR.strong_length, role="strong"),
+        Device("M2", "pmos", drain="VSS", gate="NOUT", source="POUT", body="VDD",
+               width=P_PAIR.weak_width, length=P_PAIR.weak_length, role="weak"),
+        Device("M3", "nmos", drain="VDD", gate="POUT", source="NOUT", body="VSS",
+               width=N_PAIR.weak_width, length=N_PAIR.weak_length, role="weak"),
+        Device("M4", "nmos", drain="NOUT", gate="A", source="VSS", body="VSS",
+               width=N_PAIR.strong_width, length=N_PAIR.strong_length, role="strong"),
+    ],
+    functions={"POUT": "!A", "NOUT": "!A"},
+    rails={"POUT": "P", "NOUT": "N"},
+    # A must come from plain logic or a port at full swing, never from a POUT or NOUT: on the P
+    # rail's low level M4 would not turn off and on the N rail's high level M1 would not either.
+    not_receiver="its input A is full-swing and drives both networks",
+)
