@@ -33,4 +33,12 @@ CELL = Cell(
     rails={"PIN": "P", "NIN": "N", "POUT": "P", "NOUT": "N"},
     pairs=[("PIN", "NIN")],
     receiver=True,
+    # Up to 40 fF, the largest load of the delay tables, in steps of 1 fF, a load on both outputs adds
+    # no upset to the loaded strikes at slow_3p00V_125C (benches/studies/max_load.py at 8941e10).
+    max_capacitance=0.04,
+    max_capacitance_reason=("the largest load of the delay tables: up to it, in steps of 1 fF, the loaded strikes "
+                            "upset nothing that they do not upset with no load, judged against the library band "
+                            "at slow_3p00V_125C"),
+    # the band of build/lib/wolmark_slow_3p00V_125C.lib in that run
+    max_capacitance_band={"P": (1.771, 2.5965), "N": (0.50424, 1.4872)},
 )
