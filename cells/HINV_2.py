@@ -33,6 +33,7 @@ CELL = Cell(
     rails={"PIN": "P", "NIN": "N", "POUT": "P", "NOUT": "N"},
     pairs=[("PIN", "NIN")],
     receiver=True,
+    drive_of=("HINV_1", DRIVE),
     # Up to 40 fF, the largest load of the delay tables, in steps of 1 fF, a load on both outputs adds
     # no upset to the loaded strikes at slow_3p00V_125C (benches/studies/max_load.py at 8941e10).
     max_capacitance=0.04,

@@ -28,6 +28,8 @@ CELL = Cell(
     ],
     functions={"POUT": "!A", "NOUT": "!A"},
     rails={"POUT": "P", "NOUT": "N"},
+    note=("A is a full-swing input. It is driven by plain logic or a block port, never by a POUT or NOUT, "
+          "and the decode block's rail check refuses a POUT or NOUT on it"),
     # A must come from plain logic or a port at full swing, never from a POUT or NOUT: on the P
     # rail's low level M4 would not turn off and on the N rail's high level M1 would not either.
     not_receiver="its input A is full-swing and drives both networks",

@@ -343,3 +343,43 @@ def test_missing_and_extra_datasheets_fail(tmp_path):
     assert any("not built" in line for line in datasheet.compare(committed, fresh, ["HINV_1"]))
     (committed / "HOLD_1.rst").unlink()
     assert any("no datasheet" in line for line in datasheet.compare(committed, fresh, ["HINV_1", "HNOR2_1"]))
+
+
+# HINV_2 against HINV_1 at twice the load
+
+def test_hinv_2_drives_twice_the_load_of_hinv_1_in_the_same_delay():
+    typical = liberty.read_liberty(TYPICAL_LIB.read_text())
+    row, column = datasheet.verilog.SPECIFY_POINT
+    ratios, loads = datasheet.drive_ratios(typical, schematic.load("HINV_2"), row, column)
+    assert loads[column + 1] == pytest.approx(2 * loads[column])
+    assert len(ratios) == 4
+    for arc, (own, other, ratio) in ratios.items():
+        print(arc, " ".join(f"{value:.3f}" for value in own + other + ratio))
+        assert all(abs(value - 1) <= 0.10 for value in ratio), arc
+
+
+def drive_library(own, other, loads="0.002, 0.005, 0.01, 0.02, 0.04"):
+    def cell(name, rise, fall):
+        table = lambda value: f'values ("1, 1, 1, 1, 1", "1, 1, {value}, {value}, 1") ;'
+        return (f"  cell ({name}) {{\n    pin (POUT) {{\n      timing () {{\n        related_pin : \"PIN\" ;\n"
+                f"        cell_rise (delay_2x5) {{\n          {table(rise)}\n        }}\n"
+                f"        cell_fall (delay_2x5) {{\n          {table(fall)}\n        }}\n      }}\n    }}\n  }}\n")
+    return liberty.read_liberty(f'library (l) {{\n  lu_table_template (delay_2x5) {{\n    index_1 ("0.05, 0.25") ;\n'
+                                f'    index_2 ("{loads}") ;\n  }}\n' + cell("HINV_2", *own) + cell("HINV_1", *other) + "}\n")
+
+
+def test_drive_ratio_of_a_hand_made_library():
+    # HINV_2 at 20 fF (column 3) over HINV_1 at 10 fF (column 2): 0.44 / 0.40 and 0.30 / 0.60
+    found, _ = datasheet.drive_ratios(drive_library((0.44, 0.30), (0.40, 0.60)), schematic.load("HINV_2"), 1, 2)
+    own, other, ratio = found["PIN", "POUT"]
+    assert ratio == pytest.approx((1.10, 0.50))
+    with pytest.raises(datasheet.DatasheetError, match="no load 2 times as large"):
+        datasheet.drive_ratios(drive_library((0.44, 0.30), (0.40, 0.60), "0.002, 0.005, 0.01, 0.03, 0.04"),
+                               schematic.load("HINV_2"), 1, 2)
+    with pytest.raises(datasheet.DatasheetError, match="no delays to set against HINV_1"):
+        datasheet.drive_ratios(drive_library((0.44, 0.30), (0.40, 0.60)).one("cell", "HINV_1"),
+                               schematic.load("HINV_2"), 1, 2)
+    garbled = drive_library((0.44, 0.30), (0.40, 0.60))
+    garbled.one("cell", "HINV_1").all("pin")[0].all("timing")[0].all("cell_fall")[0].attributes["values"] = ["1, x"]
+    with pytest.raises(datasheet.DatasheetError, match="no delays"):
+        datasheet.drive_ratios(garbled, schematic.load("HINV_2"), 1, 2)

@@ -84,6 +84,64 @@ def test_strike_that_pushes_a_node_away_from_its_level_gets_short_steps():
     assert seu.step_for(exp, True) < seu.step_for(flat, True) < seu.step_for(exp, False)
 
 
+# HSPLIT_1's chain
+
+def test_split_chain_strikes_both_outputs_in_both_states():
+    chain = seu.chain_for(schematic.load("HSPLIT_1"), {"POUT": 40e-15, "NOUT": 40e-15})
+    assert isinstance(chain, seu.SplitChain) and chain.follower.name == "HINV_1"
+    assert [(target.node, target.sense) for target in chain.targets] == [("g2_pout", "up"), ("g2_nout", "down")]
+    assert chain.states == [(0,), (1,)]
+    assert len(chain.cases()) == 2 * 2 * len(seu.STRIKES) + 2 * 2 * 4
+
+
+def test_split_chain_judges_propagation_one_stage_after_the_struck_gate():
+    chain = seu.chain_for(schematic.load("HSPLIT_1"))
+    assert [name for name, _ in chain.judged()] == ["g2_pout", "g2_nout", "g3_pout", "g3_nout", "g4_pout", "g4_nout"]
+    runs = {measure.node for measure in chain.measures(seu.STRIKES[0]) if measure.window == "run"}
+    assert runs == {"g3_pout", "g3_nout"}
+    assert chain.expected((1,)) == {"g2_pout": 0, "g2_nout": 0, "g3_pout": 1, "g3_nout": 1, "g4_pout": 0, "g4_nout": 0}
+    assert chain.expected((0,))["g3_pout"] == 0
+    bands = chain.bands(BAND_TYP)
+    assert bands["g2_pout"] is BAND_TYP["P"] and bands["g4_nout"] is BAND_TYP["N"]
+
+
+def test_split_chain_deck_drives_a_through_an_inverter():
+    chain = seu.chain_for(schematic.load("HSPLIT_1"))
+    lines = chain.circuit("header.spice", "cells.spice", 3.3)
+    assert seu.DRIVER_P in lines and seu.DRIVER_N in lines
+    assert "x2 a g2_pout g2_nout vdd vss HSPLIT_1" in lines
+    assert "x3 g2_pout g2_nout g3_pout g3_nout vdd vss HINV_1" in lines
+    assert "x5 g4_pout g4_nout g5_pout g5_nout vdd vss HINV_1" in lines
+    # A high needs the driver's input low, and A low needs it high
+    assert chain.drive_lines((1,), 3.3) == ["alter vlead = 0"]
+    assert chain.drive_lines((0,), 3.3) == ["alter vlead = 3.3"]
+
+
+def test_only_a_one_input_full_swing_cell_heads_a_split_chain():
+    assert seu.full_swing_input(schematic.load("HSPLIT_1")) == "A"
+    assert seu.full_swing_input(schematic.load("HINV_1")) is None
+    assert type(seu.chain_for(schematic.load("HINV_2"))) is seu.Chain
+    with pytest.raises(seu.StrikeError, match="does not enter a dual-rail path"):
+        seu.SplitChain(schematic.load("HINV_1"), schematic.load("HINV_1"))
+    with pytest.raises(seu.StrikeError, match="no one-pair receiver"):
+        seu.SplitChain(schematic.load("HSPLIT_1"), schematic.load("HNAND2_1"))
+
+
+def test_split_chain_holds_its_levels_before_the_strike(tmp_path):
+    # a swapped driver sense would put every judged node in the other band before the strike
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(built(EXTRACTED / "HSPLIT_1.spice").read_text() + built(EXTRACTED / "HINV_1.spice").read_text())
+    corner = "typ_3p30V_25C"
+    chain = seu.chain_for(schematic.load("HSPLIT_1"))
+    cases = [seu.Case(bits, chain.targets[1], seu.STRIKES[0]) for bits in chain.states]
+    circuit = chain.circuit(header(tmp_path, corner), netlist, 3.3)
+    values, _ = seu.simulate_cases(chain, circuit, cases, tmp_path, "split", 3.3)
+    bands = chain.bands(library_band(corner))
+    for outcome in seu.assess(chain, cases, values, bands):
+        assert not seu.failures(outcome.before), outcome.before
+        assert not seu.failures(outcome.after), outcome.after
+
+
 # Judge
 
 BAND = seu.Band(0.53, 1.40)

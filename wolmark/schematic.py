@@ -56,6 +56,8 @@ class Cell:
     # and NOUT, so its transfer joins the library band. A dual-rail cell that is not one says why.
     receiver: bool = False
     not_receiver: str = ""
+    # (cell, drive) for a copy of another cell at a multiple of its widths, as HINV_2 of HINV_1
+    drive_of: tuple = ()
 
     def __post_init__(self):
         names = [name for name, _ in self.ports]
@@ -90,6 +92,10 @@ class Cell:
         for output in self.three_state:
             if output not in self.functions:
                 raise ValueError(f"{self.name}: three-state condition given for {output}, which has no function")
+
+        if self.drive_of and (len(self.drive_of) != 2 or not isinstance(self.drive_of[0], str)
+                              or not isinstance(self.drive_of[1], int) or self.drive_of[1] < 2):
+            raise ValueError(f"{self.name}: drive_of is a cell name and a whole drive of 2 or more")
 
         # dual-rail pins and input pairs
         for port, rail in self.rails.items():

@@ -82,10 +82,12 @@ def write_datasheet(cell, area, static, typical, strikes=None, hardening=None, t
         by_point = {point["name"]: point["after_edge"] for point in static["points"]}
         states = [state["when"] for state in static["points"][0]["after_edge"]]
         times = static["points"][0]["after_edge"][0]["after_s"]
+        driven = (f"each pair driven by an {static['driver']}" if cell.pairs
+                  else "each input driven by a 1 ns full-swing edge")
         lines += ["Static current", "--------------", "",
                   "Supply current of the cell alone, in uA, a fixed time after every input pair has "
-                  "switched into the state from its complement, each pair driven by an "
-                  f"{static['driver']}. The family draws current in every state, so this is not a leakage "
+                  f"switched into the state from its complement, {driven}. "
+                  "The family draws current in every state, so this is not a leakage "
                   "figure. A reduced-swing low level keeps creeping for milliseconds, so the current "
                   "falls with time and no DC solution stands for it. It is largest at fast devices, high "
                   f"supply and low temperature. Run: ``make all`` (``python3 -m wolmark.characterise "
@@ -128,8 +130,9 @@ def write_datasheet(cell, area, static, typical, strikes=None, hardening=None, t
                   "the settle window.", ""]
         lines += table(["Arc", "Rise delay", "Rise slew", "Fall delay", "Fall slew"], rows) + [""]
         lines += load_lines(cell, group, strikes)
+        lines += drive_lines(cell, typical)
 
-    if cell.pairs:
+    if struck(cell):
         if not strikes:
             raise DatasheetError(f"{cell.name}: no strike results from a signoff run")
         if cell.receiver:
@@ -137,6 +140,67 @@ def write_datasheet(cell, area, static, typical, strikes=None, hardening=None, t
         lines += strike_lines(cell, strikes)
     lines += qa_lines(cell, hardening)
     return "\n".join(lines).rstrip("\n") + "\n"
+
+
+def struck(cell):
+    """Whether the cell has a strike bench: every dual-rail gate, and HSPLIT_1."""
+    return bool(cell.pairs or seu.full_swing_input(cell))
+
+
+def arc_delays(group, row, column):
+    """Rise and fall delay of every arc of a Liberty cell at one grid point, by (related pin, pin)."""
+    found = {}
+    for pin in group.all("pin"):
+        for arc in pin.all("timing"):
+            found[arc.attributes["related_pin"], pin.arguments[0]] = tuple(
+                liberty.table(arc.all(kind)[0])[row][column] for kind in ("cell_rise", "cell_fall"))
+    return found
+
+
+def drive_ratios(typical, cell, row, column):
+    """Each arc's delay at twice the load over the base cell's at the load, rise and fall,
+    where cell.drive_of is (base cell, drive) and the load index column doubles at column + 1."""
+    base, drive = cell.drive_of
+    try:
+        template = typical.one("lu_table_template", arc_template(typical.one("cell", cell.name)))
+        loads = [float(value) for value in template.attributes["index_2"][0].split(",")]
+        if column + 1 >= len(loads) or abs(loads[column + 1] - drive * loads[column]) > 1e-9:
+            raise DatasheetError(f"{cell.name}: load {loads[column]:g} pF has no load {drive} times as large "
+                                 "in the tables")
+        own = arc_delays(typical.one("cell", cell.name), row, column + 1)
+        other = arc_delays(typical.one("cell", base), row, column)
+    except (liberty.LibertyError, KeyError, IndexError, ValueError) as error:
+        raise DatasheetError(f"{cell.name}: the typical Liberty gives no delays to set against {base} ({error})") from None
+    if sorted(own) != sorted(other):
+        raise DatasheetError(f"{cell.name} and {base} have different arcs")
+    return {key: (own[key], other[key], tuple(mine / theirs for mine, theirs in zip(own[key], other[key])))
+            for key in own}, loads
+
+
+def arc_template(group):
+    for pin in group.all("pin"):
+        for arc in pin.all("timing"):
+            return arc.all("cell_rise")[0].arguments[0]
+    raise DatasheetError(f"{group.arguments[0]}: no timing arc")
+
+
+def drive_lines(cell, typical):
+    """A stronger copy of a cell against the cell it copies, at twice the load."""
+    if not cell.drive_of:
+        return []
+    base, drive = cell.drive_of
+    row, column = verilog.SPECIFY_POINT
+    ratios, loads = drive_ratios(typical, cell, row, column)
+    rows = [[f"{related} to {pin}", f"{own[0]:.3f}", f"{other[0]:.3f}", f"{ratio[0]:.3f}",
+             f"{own[1]:.3f}", f"{other[1]:.3f}", f"{ratio[1]:.3f}"]
+            for (related, pin), (own, other, ratio) in sorted(ratios.items())]
+    return ["Drive", "-----", "",
+            f"{cell.name} is {base} at {drive} times the width, so it drives {drive} times the load in the "
+            f"same delay. At the typical corner with the same input slew, {cell.name} with "
+            f"{loads[column + 1] * 1000:g} fF on each output against {base} with {loads[column] * 1000:g} fF, "
+            "in ns, from lib/wolmark_typ_3p30V_25C.lib:", ""] + \
+        table(["Arc", f"{cell.name} rise", f"{base} rise", "Ratio", f"{cell.name} fall", f"{base} fall", "Ratio"],
+              rows) + [""]
 
 
 def ratio_lines(cell):
@@ -237,7 +301,7 @@ def load_lines(cell, group, strikes):
         text = f"{said}, {cell.max_capacitance_reason} (``make study-max-load``)."
     else:
         text = f"{said}, the largest load of the delay tables."
-    if strikes and cell.pairs:
+    if strikes and struck(cell):
         for corner, record in strikes["results"].items():
             for pin in ("POUT", "NOUT"):
                 if abs(record["loads_f"][pin] * 1e12 - loads[pin]) > 1e-9:
@@ -307,9 +371,18 @@ def strike_lines(cell, strikes):
                 raise DatasheetError(f"{cell.name}: {prefix}_{row} is {value:g} at {name} in the signoff run but "
                                      f"the bench result says {record[key]}; the run folder is stale")
 
+    if seu.full_swing_input(cell):
+        chain = (f"Every node of {cell.name} is struck in both states of its input. {cell.name} heads a chain "
+                 f"of three gates ({cell.name} and two {seu.FOLLOWER}) loaded by a third {seu.FOLLOWER}, and its "
+                 "input is driven at full swing by a plain hv inverter (2.0/1.0 um). Propagation is judged at the "
+                 f"{seu.FOLLOWER} that {cell.name} drives, one stage on, as in every chain. The driver has no "
+                 "band of its own until a plain inverter is drawn, so its output is not judged. Each node is "
+                 "struck")
+    else:
+        chain = (f"Every node of the middle gate of a chain of three {cell.name}, loaded by a fourth, is struck "
+                 "in each legal state")
     lines = ["Upset hardness", "--------------", "",
-             f"Every node of the middle gate of a chain of three {cell.name}, loaded by a fourth, is struck "
-             "in each legal state with double-exponential pulses of 10 fC, 100 fC, 1 pC and 10 pC (5 ps "
+             f"{chain} with double-exponential pulses of 10 fC, 100 fC, 1 pC and 10 pC (5 ps "
              "rise, 200 ps fall) and a flat pulse of 10 mA for 10 ns. The double exponentials are "
              "repeated with both outputs of the struck gate at max_capacitance. Each struck node carries "
              "an ideal clamp diode. Every node of the chain is judged against the library band of its "
@@ -322,11 +395,11 @@ def strike_lines(cell, strikes):
                ("Propagated", lambda record: str(record["propagated"])),
                ("Least recovery margin, V", lambda record: volts(record["recovery_margin_v"])),
                ("Least propagation margin, V", lambda record: volts(record["propagation_margin_v"])),
-               ("Third gate under the flat pulse, least margin, V",
+               ("Next gate under the flat pulse, least margin, V",
                 lambda record: volts(record["flat_glitch_margin_v"]))]
     lines += table(header, [[label] + [shown(results[name]) for name in names] for label, shown in figures]) + [""]
     lines += ["A negative margin is a node outside its band. The flat pulse stands for no particle, so its "
-              "glitch on the third gate is given here and not judged.", ""]
+              "glitch on the gate after the struck one is given here and not judged.", ""]
     for name in names:
         lines += miss_lines(cell, name, results[name])
 
@@ -436,7 +509,7 @@ def read_signoff(folder, cells):
 
     found = {}
     for cell in cells:
-        if not cell.pairs:
+        if not struck(cell):
             continue
         results = {}
         for name in corners.CORNERS:
