@@ -10,7 +10,7 @@ from wolmark.views import liberty
 
 ROOT = Path(__file__).resolve().parent.parent
 DECODE = ROOT / "block" / "decode"
-MODELS = [ROOT / "verilog" / f"{name}.v" for name in ("HINV_1", "HNAND2_1", "HNOR2_1")]
+MODELS = [ROOT / "verilog" / f"{name}.v" for name in ("HINV_1", "HINV_2", "HNAND2_1", "HNOR2_1", "HSPLIT_1")]
 CASES = ROOT / "tests" / "cases"
 FAULTS = ROOT / "tests" / "faults"
 
@@ -130,6 +130,7 @@ def test_inner_crossed_pair_fails_split_case(tmp_path):
 @pytest.mark.parametrize("netlist, top, depth", [
     ("rails.v", "chain_ok", (2, 2)),
     ("rails.v", "crossed_output", (1, 1)),
+    ("rails.v", "split_ok", (2, 2)),
     ("depths.v", "short_first", (1, 2)),
     ("depths.v", "short_last", (1, 2)),
     ("depths.v", "short_p", (1, 2)),
@@ -152,7 +153,7 @@ def test_depth_count_refuses(top, message, capsys):
 def test_depth_command_prints_the_table(capsys):
     assert block.main(["depths", str(DECODE / "decode.v"), "--top", "decode", "--models", *map(str, MODELS)]) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert lines[0].split() == ["input", "pair", "fewest", "most"]
+    assert lines[0].split() == ["input", "fewest", "most"]
     assert lines[1].split() == ["EN", "4", "4"]
     assert len(lines) == 6
 
@@ -167,16 +168,26 @@ def test_depth_command_prints_the_table(capsys):
     ("undriven", ["floating: u1.NIN (N) has no driver"]),
 ])
 def test_rail_cases(top, found):
-    assert block.read(CASES / "rails.v", MODELS[:1], top).violations() == found
+    assert block.read(CASES / "rails.v", MODELS, top).violations() == found
 
 
-@pytest.mark.parametrize("top, message", [
-    ("tied", "tied to the constant 0"),
-    ("unknown_rail", "port A does not end in _P or _N"),
+# a pin with no rail (HSPLIT_1's A) takes only a full-swing source, and a full-swing source only such a pin
+@pytest.mark.parametrize("top, found", [
+    ("split_ok", []),
+    ("pout_on_split", ["b_p: u1.POUT (P) drives u2.A (full-swing)"]),
+    ("nout_on_split", ["b_n: u1.NOUT (N) drives u2.A (full-swing)"]),
+    ("port_on_pin", ["A: port A (full-swing) drives u2.PIN (P)",
+                     "u2: pair PIN/NIN is fed by port A (full-swing) and u1.NOUT (N)"]),
+    ("port_on_pair", ["A: port A (full-swing) drives u1.NIN (N)", "A: port A (full-swing) drives u1.PIN (P)",
+                      "u1: pair PIN/NIN is fed by port A (full-swing) and port A (full-swing)"]),
 ])
-def test_rail_check_refuses(top, message):
-    with pytest.raises(block.NetlistError, match=message):
-        block.read(CASES / "rails.v", MODELS[:1], top)
+def test_full_swing_rail_cases(top, found):
+    assert block.read(CASES / "rails.v", MODELS, top).violations() == found
+
+
+def test_rail_check_refuses_a_constant():
+    with pytest.raises(block.NetlistError, match="tied to the constant 0"):
+        block.read(CASES / "rails.v", MODELS, "tied")
 
 
 @pytest.mark.parametrize("netlist, top", [
@@ -185,7 +196,7 @@ def test_rail_check_refuses(top, message):
     ("rails.v", "no_such_module"),
 ])
 def test_rail_check_fails_on_bad_input(netlist, top, capsys):
-    assert check(CASES / netlist, top, MODELS[:1]) == 2
+    assert check(CASES / netlist, top) == 2
     assert capsys.readouterr().err.startswith("wolmark.block: ")
 
 
@@ -242,16 +253,16 @@ def bench(tmp_path, body):
     ('    $display("decode: 4 checks, 1 misses");', False),
 ])
 def test_runner_reads_the_summary(tmp_path, body, passed):
-    found = block.read(CASES / "rails.v", MODELS[:1], "chain_ok")
-    assert block.simulate(found, CASES / "rails.v", MODELS[:1], [bench(tmp_path, body)], tmp_path)[0] is passed
+    found = block.read(CASES / "rails.v", MODELS, "chain_ok")
+    assert block.simulate(found, CASES / "rails.v", MODELS, [bench(tmp_path, body)], tmp_path)[0] is passed
 
 
 @pytest.mark.parametrize("body", ['    $display("done");', '    $display("a: 1 checks, 0 misses");\n'
                                                         '    $display("b: 1 checks, 0 misses");'])
 def test_runner_fails_without_one_summary(tmp_path, body):
-    found = block.read(CASES / "rails.v", MODELS[:1], "chain_ok")
+    found = block.read(CASES / "rails.v", MODELS, "chain_ok")
     with pytest.raises(block.NetlistError, match="summary lines"):
-        block.simulate(found, CASES / "rails.v", MODELS[:1], [bench(tmp_path, body)], tmp_path)
+        block.simulate(found, CASES / "rails.v", MODELS, [bench(tmp_path, body)], tmp_path)
 
 
 # routed loads against max_capacitance

@@ -14,6 +14,8 @@ from wolmark import schematic
 
 MODULE = "wolmark.block"
 PORT_RAILS = {"_P": "P", "_N": "N"}
+# a pin with no rail in its schematic, and a port with no rail suffix
+FULL_SWING = "full-swing"
 # the testbench's last word, as in "decode: 1888 checks, 0 misses"
 FIGURE = r"\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
 SUMMARY = re.compile(r"^\w+: \d+ checks, (\d+) misses$")
@@ -75,11 +77,9 @@ class Block:
                 direction = cell.direction(pin)
                 if direction in ("power", "ground"):
                     continue
-                if pin not in cell.rails:
-                    raise NetlistError(f"{instance}.{pin} of {kind} has no rail")
                 if len(bits) != 1:
                     raise NetlistError(f"{instance}.{pin} is connected to {len(bits)} bits")
-                end = Pin(instance, pin, cell.rails[pin])
+                end = Pin(instance, pin, cell.rails.get(pin, FULL_SWING))
                 if direction == "output":
                     self.drive(bits[0], end)
                 else:
@@ -105,7 +105,10 @@ class Block:
         return self.drivers.get(bit)
 
     def violations(self):
-        """Every load on the other rail from its driver, every undriven load and every broken pair."""
+        """Every load on another rail than its driver's, every undriven load and every broken pair.
+
+        A full-swing load takes only a full-swing source, and a P or N load only a source on its own rail.
+        """
         found = []
         for bit, loads in sorted(self.loads.items(), key=lambda item: self.net(item[0])):
             driver = self.drivers.get(bit)
@@ -135,7 +138,8 @@ class Block:
         return found
 
     def depths(self):
-        """Fewest and most gates from each input pair to a block output, as {pair: (fewest, most)}."""
+        """Fewest and most gates from each input pair or full-swing input to a block output,
+        as {input: (fewest, most)}."""
         reach = {}
 
         def span(depths):
@@ -189,13 +193,14 @@ def port_rail(name):
     for suffix, rail in PORT_RAILS.items():
         if name.endswith(suffix):
             return rail
-    raise NetlistError(f"port {name} does not end in _P or _N, so its rail is unknown")
+    return FULL_SWING
 
 
 def pair_name(name):
-    """The signal that a rail port belongs to (SEL_P[2] and SEL_N[2] are SEL[2])."""
+    """The signal that a port belongs to (SEL_P[2] and SEL_N[2] are SEL[2], and SEL[2] is itself)."""
     base, bracket, index = name.partition("[")
-    port_rail(base)
+    if port_rail(base) == FULL_SWING:
+        return name
     return base[:-2] + bracket + index
 
 
@@ -358,9 +363,9 @@ def main(argv=None):
             return 0 if passed else 1
         if args.command == "depths":
             depths = block.depths()
-            print(f"{'input pair':12} {'fewest':>6} {'most':>6}")
-            for pair, (fewest, most) in depths.items():
-                print(f"{pair:12} {fewest:6d} {most:6d}")
+            print(f"{'input':12} {'fewest':>6} {'most':>6}")
+            for name, (fewest, most) in depths.items():
+                print(f"{name:12} {fewest:6d} {most:6d}")
             return 0
         found = block.violations()
     except (NetlistError, OSError, ValueError, KeyError, subprocess.TimeoutExpired) as error:
