@@ -32,7 +32,7 @@ def simulate(netlist, folder, bench=DECODE / "decode_tb.v", defines=()):
 
 
 def split_case(netlist, folder, pair, sense):
-    """The directed split testbench for one input pair (EN, FAULT, SEL[0..2]) and one sense."""
+    """The directed split testbench for one input's HSPLIT_1 pair (EN, FAULT, SEL[0..2]) and one sense."""
     return simulate(netlist, folder, CASES / "decode_split_tb.v", (f"PAIR={pair}", f"SENSE={sense}"))
 
 
@@ -45,12 +45,12 @@ def check(netlist, top="decode", models=MODELS):
 def test_decode_matches_reference(tmp_path):
     passed, lines = simulate(DECODE / "decode.v", tmp_path)
     assert passed, "\n".join(lines[:20])
-    assert "decode: 1952 checks, 0 misses" in lines
+    assert "decode: 2272 checks, 0 misses" in lines
 
 
 def test_decode_rails(capsys):
     assert check(DECODE / "decode.v") == 0
-    assert "0 violations in 20 instances" in capsys.readouterr().out
+    assert "0 violations in 25 instances" in capsys.readouterr().out
 
 
 def readme_depths():
@@ -70,10 +70,12 @@ def readme_depths():
 
 def test_decode_depths_match_the_readme_and_a_hand_count():
     depths = block.read(DECODE / "decode.v", MODELS, "decode").depths()
-    # counted by hand along u_en_b, u_go0 or u_go1, u_low_b*, u_on* and the select gates
-    assert depths == {"EN": (4, 4), "FAULT": (3, 3), "SEL[0]": (2, 3), "SEL[1]": (2, 3), "SEL[2]": (2, 3)}
+    # counted by hand: EN passes u_en_b, u_go0 or u_go1, u_low_b* and u_on*, FAULT adds u_fault_b and
+    # u_fault ahead of u_go*, and a SEL bit passes its split, its inverter or not, a NAND and u_on*
+    assert depths == {"EN": (4, 4), "FAULT": (5, 5), "SEL[0]": (3, 4), "SEL[1]": (3, 4), "SEL[2]": (3, 4)}
     assert readme_depths() == depths
-    assert min(fewest for fewest, _ in depths.values()) >= 2
+    # the split, then two gates to hold a split of its pair
+    assert min(fewest for fewest, _ in depths.values()) >= 3
 
 
 @pytest.mark.parametrize("sense", [0, 1], ids=["P_high", "N_high"])
@@ -81,7 +83,7 @@ def test_decode_depths_match_the_readme_and_a_hand_count():
 def test_split_is_held_by_the_second_gate(tmp_path, pair, sense):
     passed, lines = split_case(DECODE / "decode.v", tmp_path, pair, sense)
     assert passed, "\n".join(lines[:20])
-    assert f"decode_split: {48 if pair < 2 else 24} checks, 0 misses" in lines
+    assert "decode_split: 96 checks, 0 misses" in lines
 
 
 # planted bugs
@@ -108,21 +110,22 @@ def test_inner_crossed_pair_fails_rail_check(tmp_path, capsys):
     assert "u_sel_b2.POUT (P) drives u_high_b0.NA (N)" in capsys.readouterr().out
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the crossing only moves the hold of a SEL[2] split from "
+@pytest.mark.xfail(strict=True, reason="listed miss: the crossing only moves the hold of a split of sel_b[2] from "
                                        "u_high_b0 to u_on0 and u_on1, so no output moves; the rail check sees it")
 def test_inner_crossed_pair_fails_testbench(tmp_path):
     passed, _ = simulate(patched(tmp_path, "decode_crossed_pair_inner"), tmp_path)
     assert not passed
 
 
-def test_inner_crossed_pair_fails_split_case(tmp_path):
-    netlist = patched(tmp_path, "decode_crossed_pair_inner")
-    passed, lines = split_case(netlist, tmp_path / "sim", 4, 1)
+@pytest.mark.parametrize("sense", [0, 1], ids=["P_high", "N_high"])
+def test_inner_crossed_pair_fails_split_case(tmp_path, sense):
+    passed, lines = split_case(patched(tmp_path, "decode_crossed_pair_inner"), tmp_path / "sim", 4, sense)
     assert not passed
-    # u_high_b0 splits when SEL[1] is low, which is where its other input does not control it
-    misses = [line for line in lines if line.startswith("MISS split N high")]
-    assert [line.split(" SEL ")[1][:3] for line in misses] == ["000", "001", "100", "101"]
-    assert split_case(netlist, tmp_path / "sense0", 4, 0)[0]
+    # u_high_b0 takes the split the wrong way round where its other input, sel_b[1], does not control
+    # it, which is with SEL[1] low, whatever EN and FAULT
+    misses = [line for line in lines if line.startswith("MISS split")]
+    assert len(misses) == 16
+    assert {line.split(" SEL ")[1][:3] for line in misses} == {"000", "001", "100", "101"}
 
 
 # depth count on small cases
@@ -212,9 +215,12 @@ def test_unknown_cell(tmp_path, capsys):
 
 # GDS merge of the routed block
 
+BLOCK_CELLS = ("HINV_1", "HINV_2", "HNAND2_1", "HNOR2_1", "HSPLIT_1")
+
+
 def merge(tmp_path, cells, definition=ROOT / "build" / "block" / "decode.def"):
     lefs = [ROOT / "build" / "lef" / "wolmark_site.lef"] + [ROOT / "build" / "lef" / f"{name}.lef"
-                                                            for name in ("HINV_1", "HNAND2_1", "HNOR2_1", "HTAP_1")]
+                                                            for name in BLOCK_CELLS + ("HTAP_1",)]
     return subprocess.run([sys.executable, str(DECODE / "merge.py"), str(definition), "--lef", *map(str, lefs),
                            "--gds", *(str(ROOT / "build" / "gds" / f"{name}.gds") for name in cells),
                            "--out", str(tmp_path / "decode.gds")], capture_output=True, text=True)
@@ -222,19 +228,20 @@ def merge(tmp_path, cells, definition=ROOT / "build" / "block" / "decode.def"):
 
 def test_merge_places_our_cells(tmp_path):
     import klayout.db as db
-    result = merge(tmp_path, ("HINV_1", "HNAND2_1", "HNOR2_1", "HTAP_1"))
+    result = merge(tmp_path, BLOCK_CELLS + ("HTAP_1",))
     assert result.returncode == 0, result.stderr
     layout = db.Layout()
     layout.read(str(tmp_path / "decode.gds"))
     counts = {}
     for instance in layout.top_cell().each_inst():
         counts[instance.cell.name] = counts.get(instance.cell.name, 0) + 1
-    assert (counts["HINV_1"], counts["HNAND2_1"], counts["HNOR2_1"]) == (4, 6, 10)
+    assert {name: counts[name] for name in BLOCK_CELLS} == {"HINV_1": 3, "HINV_2": 1, "HNAND2_1": 6, "HNOR2_1": 10,
+                                                          "HSPLIT_1": 5}
     assert counts["HTAP_1"] > 0
 
 
 def test_merge_fails_without_a_cell_gds(tmp_path):
-    result = merge(tmp_path, ("HINV_1", "HNAND2_1", "HNOR2_1"))
+    result = merge(tmp_path, BLOCK_CELLS)
     assert result.returncode != 0
     assert "no GDS for HTAP_1" in result.stderr
     assert not (tmp_path / "decode.gds").exists()

@@ -1,49 +1,59 @@
 // Enable decode with fault shutdown: ON[i] = EN & !FAULT & (SEL == i), on dual-rail pairs.
-// Every signal X is the pair X_P (PIN-type, driven by POUTs) and X_N (NIN-type, driven by NOUTs).
-// Each output is at least two gates from every input (EN four, FAULT three, a SEL bit two or three).
-// A split with P high and N low turns off both strong networks of the first gate it reaches, which
-// holds. One with P low and N high turns both on, so with the other inputs non-controlling that gate
-// gives POUT high and NOUT low, and the second gate holds it.
+// Each full-swing input enters through an HSPLIT_1, whose POUT/NOUT pair is its complement, and an
+// inverter after the split makes the true pair where one is needed. A split pair with P high and N low
+// turns off both strong networks of the next gate, which holds. One with P low and N high turns both on,
+// so with the other inputs non-controlling that gate gives POUT high and NOUT low, and the gate after it
+// holds, which is why every output is at least two gates from every split.
 module decode (
-  EN_P, EN_N, FAULT_P, FAULT_N, SEL_P, SEL_N, ON_P, ON_N
+  EN, FAULT, SEL, ON_P, ON_N
 );
-  input EN_P, EN_N;
-  input FAULT_P, FAULT_N;
-  input [2:0] SEL_P, SEL_N;
+  input EN, FAULT;
+  input [2:0] SEL;
   output [7:0] ON_P, ON_N;
 
   wire en_b_p, en_b_n;
+  wire fault_b_p, fault_b_n;
+  wire fault_p, fault_n;
   wire [2:0] sel_b_p, sel_b_n;
+  wire [2:0] sel_p, sel_n;
   wire [1:0] go_p, go_n;
   wire [3:0] high_b_p, high_b_n;
   wire [1:0] low_b_p, low_b_n;
 
-  // complements
-  HINV_1 u_en_b (.PIN(EN_P), .NIN(EN_N), .POUT(en_b_p), .NOUT(en_b_n));
-  HINV_1 u_sel_b0 (.PIN(SEL_P[0]), .NIN(SEL_N[0]), .POUT(sel_b_p[0]), .NOUT(sel_b_n[0]));
-  HINV_1 u_sel_b1 (.PIN(SEL_P[1]), .NIN(SEL_N[1]), .POUT(sel_b_p[1]), .NOUT(sel_b_n[1]));
-  HINV_1 u_sel_b2 (.PIN(SEL_P[2]), .NIN(SEL_N[2]), .POUT(sel_b_p[2]), .NOUT(sel_b_n[2]));
+  // inputs
+  HSPLIT_1 u_en_b (.A(EN), .POUT(en_b_p), .NOUT(en_b_n));
+  HSPLIT_1 u_fault_b (.A(FAULT), .POUT(fault_b_p), .NOUT(fault_b_n));
+  HSPLIT_1 u_sel_b0 (.A(SEL[0]), .POUT(sel_b_p[0]), .NOUT(sel_b_n[0]));
+  HSPLIT_1 u_sel_b1 (.A(SEL[1]), .POUT(sel_b_p[1]), .NOUT(sel_b_n[1]));
+  HSPLIT_1 u_sel_b2 (.A(SEL[2]), .POUT(sel_b_p[2]), .NOUT(sel_b_n[2]));
+
+  // true pairs
+  // HINV_2 drives the FAULT pair because it feeds both go copies on the shutdown path.
+  HINV_2 u_fault (.PIN(fault_b_p), .NIN(fault_b_n), .POUT(fault_p), .NOUT(fault_n));
+  HINV_1 u_sel0 (.PIN(sel_b_p[0]), .NIN(sel_b_n[0]), .POUT(sel_p[0]), .NOUT(sel_n[0]));
+  HINV_1 u_sel1 (.PIN(sel_b_p[1]), .NIN(sel_b_n[1]), .POUT(sel_p[1]), .NOUT(sel_n[1]));
+  HINV_1 u_sel2 (.PIN(sel_b_p[2]), .NIN(sel_b_n[2]), .POUT(sel_p[2]), .NOUT(sel_n[2]));
 
   // go = EN & !FAULT
   // One copy for each NAND it feeds: a single HNOR2_1 driving the NA inputs of both NAND gates carried
   // about 11 fF routed, past its max_capacitance.
-  HNOR2_1 u_go0 (.PA(en_b_p), .NA(en_b_n), .PB(FAULT_P), .NB(FAULT_N), .POUT(go_p[0]), .NOUT(go_n[0]));
-  HNOR2_1 u_go1 (.PA(en_b_p), .NA(en_b_n), .PB(FAULT_P), .NB(FAULT_N), .POUT(go_p[1]), .NOUT(go_n[1]));
+  HNOR2_1 u_go0 (.PA(en_b_p), .NA(en_b_n), .PB(fault_p), .NB(fault_n), .POUT(go_p[0]), .NOUT(go_n[0]));
+  HNOR2_1 u_go1 (.PA(en_b_p), .NA(en_b_n), .PB(fault_p), .NB(fault_n), .POUT(go_p[1]), .NOUT(go_n[1]));
 
   // high_b[j] = !(SEL[2:1] == j)
   HNAND2_1 u_high_b0 (.PA(sel_b_p[2]), .NA(sel_b_n[2]), .PB(sel_b_p[1]), .NB(sel_b_n[1]),
                       .POUT(high_b_p[0]), .NOUT(high_b_n[0]));
-  HNAND2_1 u_high_b1 (.PA(sel_b_p[2]), .NA(sel_b_n[2]), .PB(SEL_P[1]), .NB(SEL_N[1]),
+  HNAND2_1 u_high_b1 (.PA(sel_b_p[2]), .NA(sel_b_n[2]), .PB(sel_p[1]), .NB(sel_n[1]),
                       .POUT(high_b_p[1]), .NOUT(high_b_n[1]));
-  HNAND2_1 u_high_b2 (.PA(SEL_P[2]), .NA(SEL_N[2]), .PB(sel_b_p[1]), .NB(sel_b_n[1]),
+  HNAND2_1 u_high_b2 (.PA(sel_p[2]), .NA(sel_n[2]), .PB(sel_b_p[1]), .NB(sel_b_n[1]),
                       .POUT(high_b_p[2]), .NOUT(high_b_n[2]));
-  HNAND2_1 u_high_b3 (.PA(SEL_P[2]), .NA(SEL_N[2]), .PB(SEL_P[1]), .NB(SEL_N[1]),
+  HNAND2_1 u_high_b3 (.PA(sel_p[2]), .NA(sel_n[2]), .PB(sel_p[1]), .NB(sel_n[1]),
                       .POUT(high_b_p[3]), .NOUT(high_b_n[3]));
 
   // low_b[k] = !(go & SEL[0] == k)
   HNAND2_1 u_low_b0 (.PA(go_p[0]), .NA(go_n[0]), .PB(sel_b_p[0]), .NB(sel_b_n[0]),
                      .POUT(low_b_p[0]), .NOUT(low_b_n[0]));
-  HNAND2_1 u_low_b1 (.PA(go_p[1]), .NA(go_n[1]), .PB(SEL_P[0]), .NB(SEL_N[0]),
+  HNAND2_1 u_low_b1 (.PA(go_p[1]), .NA(go_n[1]), .PB(sel_p[0]), .NB(sel_n[0]),
                      .POUT(low_b_p[1]), .NOUT(low_b_n[1]));
 
   // outputs

@@ -1,30 +1,32 @@
 // Shared by the decode testbenches: the netlist and its reference on one set of inputs
   reg en, fault;
   reg [2:0] sel;
-  reg en_p, en_n, fault_p, fault_n;
-  reg [2:0] sel_p, sel_n;
   wire [7:0] on_p, on_n, on_ref;
 
-  decode dut (.EN_P(en_p), .EN_N(en_n), .FAULT_P(fault_p), .FAULT_N(fault_n),
-              .SEL_P(sel_p), .SEL_N(sel_n), .ON_P(on_p), .ON_N(on_n));
+  decode dut (.EN(en), .FAULT(fault), .SEL(sel), .ON_P(on_p), .ON_N(on_n));
   decode_ref reference (.EN(en), .FAULT(fault), .SEL(sel), .ON(on_ref));
 
+  // the inputs reach the gates legally again
   task drive_legal;
     begin
-      {en_p, en_n} = {en, en};
-      {fault_p, fault_n} = {fault, fault};
-      sel_p = sel;
-      sel_n = sel;
+      release dut.u_en_b.POUT; release dut.u_en_b.NOUT;
+      release dut.u_fault_b.POUT; release dut.u_fault_b.NOUT;
+      release dut.u_sel_b0.POUT; release dut.u_sel_b0.NOUT;
+      release dut.u_sel_b1.POUT; release dut.u_sel_b1.NOUT;
+      release dut.u_sel_b2.POUT; release dut.u_sel_b2.NOUT;
     end
   endtask
 
-  // one input pair made to disagree: sense 0 leaves P high and N low, as a strike does
+  // The output pair of one input's HSPLIT_1 made to disagree. Sense 0 leaves P high and N low, as a
+  // strike does. Sense 1 is the other way round, which turns on both strong networks downstream.
   task split(input integer pair, input integer sense);
     begin
       case (pair)
-        0: {en_p, en_n} = sense ? 2'b01 : 2'b10;
-        1: {fault_p, fault_n} = sense ? 2'b01 : 2'b10;
-        default: {sel_p[pair - 2], sel_n[pair - 2]} = sense ? 2'b01 : 2'b10;
+        0: begin force dut.u_en_b.POUT = !sense; force dut.u_en_b.NOUT = sense; end
+        1: begin force dut.u_fault_b.POUT = !sense; force dut.u_fault_b.NOUT = sense; end
+        2: begin force dut.u_sel_b0.POUT = !sense; force dut.u_sel_b0.NOUT = sense; end
+        3: begin force dut.u_sel_b1.POUT = !sense; force dut.u_sel_b1.NOUT = sense; end
+        default: begin force dut.u_sel_b2.POUT = !sense; force dut.u_sel_b2.NOUT = sense; end
       endcase
     end
   endtask

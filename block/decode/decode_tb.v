@@ -29,7 +29,7 @@ module decode_tb;
       expect_n = on_ref;
       check("legal");
 
-      // a split input is held by the first or the second gate it reaches, so every output keeps both rails
+      // a split HSPLIT_1 pair is held by the first or the second gate after it, so every output keeps both rails
       for (pair = 0; pair < 5; pair = pair + 1)
         for (sense = 0; sense < 2; sense = sense + 1) begin
           split(pair, sense);
