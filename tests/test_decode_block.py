@@ -128,6 +128,13 @@ def test_inner_crossed_pair_fails_split_case(tmp_path, sense):
     assert {line.split(" SEL ")[1][:3] for line in misses} == {"000", "001", "100", "101"}
 
 
+def test_pout_on_split_fails_rail_check(tmp_path, capsys):
+    assert check(patched(tmp_path, "decode_pout_on_split")) == 1
+    out = capsys.readouterr().out
+    assert "sel_b_p[0]: u_sel_b0.POUT (P) drives u_sel0.A (full-swing)" in out
+    assert "rail check of decode: 1 violation in 25 instances" in out
+
+
 # depth count on small cases
 
 @pytest.mark.parametrize("netlist, top, depth", [
