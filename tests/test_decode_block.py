@@ -54,10 +54,10 @@ def test_decode_rails(capsys):
 
 
 def readme_depths():
-    """The depth table of the README's Decode block section, as {pair: (fewest, most)}."""
+    """The depth table of the README's Decode block section, as {input: (fewest, most)}."""
     section = (ROOT / "README.md").read_text().split("\n## Decode block\n")[1].split("\n## ")[0]
     lines = section.splitlines()
-    start = next((index for index, line in enumerate(lines) if line.startswith("| input pair |")), None)
+    start = next((index for index, line in enumerate(lines) if line.startswith("| input |")), None)
     assert start is not None, "no depth table in the Decode block section"
     found = {}
     for line in lines[start + 2:]:

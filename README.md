@@ -125,34 +125,59 @@ technology file.
 ## Decode block
 
 `block/decode/decode.v` is the first decode block of the sequencer's enable
-path: ON[i] = EN & !FAULT & (SEL == i), on dual-rail pairs, in 20 gates
-(4 HINV_1, 6 HNAND2_1 and 10 HNOR2_1). go = EN & !FAULT is made twice, by
-u_go0 for u_low_b0 and by u_go1 for u_low_b1: a single u_go feeding both NAND
-gates carried 11 fF of routed load on its NOUT at these sizes, against
-HNOR2_1's max_capacitance of 10 fF. Every output is at least two gates from
-every input, which is what a split input pair needs to be held before it
-reaches ON. In every cell PIN-type inputs drive the strong p-devices that pull
-POUT up and NIN-type inputs the strong n-devices that pull NOUT down. A split
-with PIN high and NIN low turns both off, so the first gate it reaches holds
-its outputs on its weak devices. A split with PIN low and NIN high turns both
-on, so when the gate's other inputs are non-controlling it leaves that gate as
-a split of the other sense (POUT high, NOUT low), and the second gate holds it.
+path: ON[i] = EN & !FAULT & (SEL == i). Its inputs are full-swing single
+ports. Its outputs stay dual-rail until HMERGE_1, BUF_2 and the plain cells
+join the block.
 
-| input pair | fewest gates | most gates |
+| port | direction | rail |
+|---|---|---|
+| EN, FAULT, SEL[2:0] | input | full-swing |
+| ON_P[7:0] | output | P (POUT of u_on0 to u_on7) |
+| ON_N[7:0] | output | N (NOUT of u_on0 to u_on7) |
+
+Each input enters the hardened logic through its own HSPLIT_1, whose POUT
+and NOUT give the input's complement as a pair (en_b, fault_b, sel_b).
+Where the true pair is needed, an inverter after the split makes it. The
+SEL bits use HINV_1, and FAULT uses HINV_2 because its pair feeds both go
+copies on the shutdown path. The block has 25 gates.
+
+| cell | gates | instances |
+|---|---|---|
+| HSPLIT_1 | 5 | u_en_b, u_fault_b, u_sel_b0 to u_sel_b2 |
+| HINV_1 | 3 | u_sel0 to u_sel2 |
+| HINV_2 | 1 | u_fault |
+| HNAND2_1 | 6 | u_high_b0 to u_high_b3, u_low_b0, u_low_b1 |
+| HNOR2_1 | 10 | u_go0, u_go1, u_on0 to u_on7 |
+
+go = EN & !FAULT is made twice, by u_go0 for u_low_b0 and by u_go1 for
+u_low_b1, because a single u_go feeding both NAND gates carried 11 fF of
+routed load on its NOUT, past HNOR2_1's max_capacitance of 10 fF. In every
+cell PIN-type inputs drive the strong p-devices that pull POUT up and
+NIN-type inputs the strong n-devices that pull NOUT down. A split with PIN
+high and NIN low turns both off, so the first gate it reaches holds its
+outputs on its weak devices. A split with PIN low and NIN high turns both
+on, so when the gate's other inputs are non-controlling it leaves that gate
+as a split of the other sense (POUT high, NOUT low), and the second gate
+holds it. Every output is therefore at least two gates from every split
+pair, and three from every input port, counting its HSPLIT_1.
+
+| input | fewest gates | most gates |
 |---|---|---|
 | EN | 4 | 4 |
-| FAULT | 3 | 3 |
-| SEL[0] | 2 | 3 |
-| SEL[1] | 2 | 3 |
-| SEL[2] | 2 | 3 |
+| FAULT | 5 | 5 |
+| SEL[0] | 3 | 4 |
+| SEL[1] | 3 | 4 |
+| SEL[2] | 3 | 4 |
 
 The depths are counted from the netlist as yosys reads it by
 `python3 -m wolmark.block depths`, which follows every path from each input
 port through the gates to the output ports, and `make decode-check` prints
-them. EN passes u_en_b, u_go0 or u_go1, u_low_b0 or u_low_b1 and an output
-gate, and FAULT starts at u_go0 or u_go1. Each SEL bit reaches a NAND directly (u_high_b*,
-u_low_b1) and through its inverter. `tests/test_decode_block.py` compares the
-table with the command.
+them. A full-swing input is reported by its own name, and a pair of _P and
+_N ports by the name they share. EN passes u_en_b, u_go0 or u_go1, u_low_b0
+or u_low_b1 and an output gate, and FAULT passes u_fault_b and u_fault
+before the go gates. Each SEL bit reaches a NAND straight from its split and
+again through its inverter. `tests/test_decode_block.py` compares the table
+with the command.
 
 `make block` places and routes it with OpenROAD
 (`block/decode/decode.tcl`), fills the rows with HTAP_1 and merges our cell
@@ -163,41 +188,66 @@ file `lef/wolmark_tracks.info` and the filler procedure for other blocks.
 rules and reports every net's load into `build/block/decode.loads.rpt`, which
 `tests/test_decode_block.py` holds to the max_capacitance of the slow Liberty
 (and checks its worst pin against OpenSTA's own). The outputs ON carry only
-their wires, since the block sets no port load. In `make all` at 4460d94
-every net is within its driver's limit; the least slack is on u_go0.NOUT
-(HNOR2_1), 4.9 fF against 10 fF, and the largest load is on u_low_b1.POUT
-(HNAND2_1), 23.0 fF against 40 fF.
+their wires, since the block sets no port load.
+
+In `make all` at a55b212 the 25 gates fill 69 % of the four rows. That is
+above the target density of 0.6 in `decode.tcl`, so global placement raises
+the target to 0.72 by itself (GPL-0302 in `build/log/decode.openroad.log`).
+Every net is within its driver's limit. The least slack is on u_go1.NOUT
+(HNOR2_1), 6.9 fF against 10 fF, and the largest load is on u_low_b1.POUT
+(HNAND2_1), 23.6 fF against 40 fF. The heaviest HSPLIT_1 output is
+u_sel_b2.NOUT at 13.3 fF and the HINV_2 carries 9.3 fF on u_fault.POUT,
+both against 40 fF. `signoff run signoff/wolmark.toml --only routed` on that
+build passes, with 132 devices matched in LVS and no DRC violation.
 
 `make decode-check` runs the rail check (`python3 -m wolmark.block check`),
 which holds every POUT to PIN-type inputs and every NOUT to NIN-type inputs,
-and the testbench `block/decode/decode_tb.v` against the behavioural
-`block/decode/decode_ref.v` (`python3 -m wolmark.block simulate`, which writes
-the strike tasks from the netlist into the run folder). The testbench drives all 32 legal vectors and,
-from each, every input pair split in both senses and a strike on each gate's
-outputs, and compares both rails of every output with the reference. A split
-or a struck gate must leave every output as it was, except a struck output
-gate, which shows its POUT high and its NOUT low. `tests/test_decode_block.py`
-plants a crossed pair and a swapped select bit (`tests/faults/`) in copies of
-the netlist and expects both checks to fail on them.
+and the two inputs of each pair to the POUT and NOUT of one instance. A cell
+pin with no rail in its schematic (HSPLIT_1's A) is a full-swing load, and
+so is an output port without a _P or _N suffix. A full-swing load must be
+driven by a full-swing source, which is an input port without a _P or _N
+suffix and, once the plain cells are in, a plain cell's output. A POUT or
+NOUT on a full-swing pin is a violation, because the P rail's low level
+would not turn off HSPLIT_1's strong n-device and the N rail's high level
+would not turn off its p-device. The check prints it as, for example,
+`sel_b_p[0]: u_sel_b0.POUT (P) drives u_sel0.A (full-swing)`. A full-swing
+source on a PIN-type or NIN-type input is a violation too, since only an
+HSPLIT_1 may turn a full-swing signal into a pair.
 
-The 32 legal vectors include, for each input pair, those in which the other
-inputs are non-controlling (FAULT low for EN, EN high for FAULT, EN high and
-FAULT low for a SEL bit), so the testbench already splits each pair in both
-senses there. It compares only the outputs, though, and so cannot tell where
-a split was held. `tests/cases/decode_split_tb.v` runs just those vectors for
-one pair and one sense, and `tests/test_decode_block.py` runs it as ten
+`make decode-check` then runs the testbench `block/decode/decode_tb.v`
+against the behavioural `block/decode/decode_ref.v`
+(`python3 -m wolmark.block simulate`, which writes the strike tasks from the
+netlist into the run folder). The testbench drives all 32 vectors of the
+five inputs and, from each, splits the output pair of every HSPLIT_1 in both
+senses and strikes each gate's outputs, and compares both rails of every
+output with the reference. A split or a struck gate must leave every output
+as it was, except a struck output gate, which shows its POUT high and its
+NOUT low. It prints `decode: 2272 checks, 0 misses`.
+`tests/test_decode_block.py` plants four bugs (`tests/faults/`) in copies of
+the netlist: a crossed pair at an output gate, a swapped select bit, a
+crossed pair just after a split and a POUT driving an HSPLIT_1. Each patch
+names the checks that must fail on it, and the test expects them to.
+
+Since the inputs are full-swing, a split now means an HSPLIT_1's output
+pair disagreeing. A strike leaves it with P high and N low, because it can
+only lift POUT and pull NOUT down. The testbenches force each HSPLIT_1's
+outputs that way and also the other way round (P low, N high), which turns
+on both strong networks of the gates after the split and so is the harder
+case. `tests/cases/decode_split_tb.v` runs one split pair in one sense on all
+32 vectors (96 checks), and `tests/test_decode_block.py` runs it as ten
 cases. Besides the outputs it checks which pairs between the gates are split.
-After a split with PIN high and NIN low none may be. After one with PIN low
-and NIN high exactly the outputs of the first gates whose other inputs are
-non-controlling must be, each with POUT high and NOUT low:
+After a split with P high and N low only the forced pair may be. After one
+with P low and N high, the outputs of exactly those first gates whose other
+inputs are non-controlling must be split too, each with POUT high and NOUT
+low:
 
-| split input | pairs split after PIN low and NIN high |
+| split pair | pairs split after P low and N high |
 |---|---|
-| EN | en_b |
-| FAULT | go[0] and go[1] |
-| SEL[0] | sel_b[0] and low_b[1] |
-| SEL[1] | sel_b[1], and high_b[1] with SEL[2] low or high_b[3] with SEL[2] high |
-| SEL[2] | sel_b[2], and high_b[2] with SEL[1] low or high_b[3] with SEL[1] high |
+| en_b (u_en_b) | go[0] and go[1] with FAULT low |
+| fault_b (u_fault_b) | fault |
+| sel_b[0] (u_sel_b0) | sel[0], and low_b[0] with EN high and FAULT low |
+| sel_b[1] (u_sel_b1) | sel[1], and high_b[0] with SEL[2] low or high_b[2] with SEL[2] high |
+| sel_b[2] (u_sel_b2) | sel[2], and high_b[0] with SEL[1] low or high_b[1] with SEL[1] high |
 
 These cases run on the cells' Verilog models.
 `tests/cases/split_chain.sp` repeats the two-gate case in ngspice on the
