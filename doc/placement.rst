@@ -25,8 +25,8 @@ tracks. Give the core area with:
 - its left edge at a multiple of 0.48 um,
 - a width of an even number of sites.
 
-The decode block has a core of four rows of 84 sites (40.32 by 42.00 um),
-starting at (4.80, 10.50) um, in a die of 49.92 by 63.00 um.
+The decode block has a core of four rows of 104 sites (49.92 by 42.00 um),
+starting at (4.80, 10.50) um, in a die of 59.52 by 63.00 um.
 
 Tracks
 ------
