@@ -190,15 +190,15 @@ rules and reports every net's load into `build/block/decode.loads.rpt`, which
 (and checks its worst pin against OpenSTA's own). The outputs ON carry only
 their wires, since the block sets no port load.
 
-In `make all` at a55b212 the 25 gates fill 69 % of the four rows. That is
-above the target density of 0.6 in `decode.tcl`, so global placement raises
-the target to 0.72 by itself (GPL-0302 in `build/log/decode.openroad.log`).
-Every net is within its driver's limit. The least slack is on u_go1.NOUT
-(HNOR2_1), 6.9 fF against 10 fF, and the largest load is on u_low_b1.POUT
-(HNAND2_1), 23.6 fF against 40 fF. The heaviest HSPLIT_1 output is
-u_sel_b2.NOUT at 13.3 fF and the HINV_2 carries 9.3 fF on u_fault.POUT,
-both against 40 fF. `signoff run signoff/wolmark.toml --only routed` on that
-build passes, with 132 devices matched in LVS and no DRC violation.
+The core has four rows of 104 sites, so the 232 sites of the 25 gates fill
+56 % of it, under the target density of 0.6 that global placement keeps.
+In `make all` at b14b6c8 every net is within its driver's limit. The least
+slack is on u_go1.NOUT (HNOR2_1), 8.1 fF against 10 fF, and the largest load
+is on u_low_b0.POUT (HNAND2_1), 23.1 fF against 40 fF. The heaviest HSPLIT_1
+output is u_sel_b2.NOUT at 14.1 fF and the HINV_2 carries 9.5 fF on
+u_fault.POUT, both against 40 fF. `signoff run signoff/wolmark.toml --only
+routed` on that build passes, with 132 devices matched in LVS and no DRC
+violation.
 
 `make decode-check` runs the rail check (`python3 -m wolmark.block check`),
 which holds every POUT to PIN-type inputs and every NOUT to NIN-type inputs,
