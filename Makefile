@@ -22,7 +22,7 @@ SIGNOFF_RUN := build/signoff/wolmark
 TEMPLATE := wolmark/template.py wolmark/schematic.py
 CHARACTERISER := wolmark/characterise.py wolmark/bands.py wolmark/corners.py wolmark/views/verilog.py $(TEMPLATE)
 
-TRIAL := HINV_1 HNAND2_1 HNOR2_1
+TRIAL := HINV_1 HINV_2 HNAND2_1 HNOR2_1
 REQUIREMENTS := build/requirements.done
 BLOCK_CELLS := HINV_1 HINV_2 HNAND2_1 HNOR2_1 HSPLIT_1
 BLOCK_MODELS := $(BLOCK_CELLS:%=verilog/%.v)

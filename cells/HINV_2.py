@@ -42,4 +42,7 @@ CELL = Cell(
                             "at slow_3p00V_125C"),
     # the band of build/lib/wolmark_slow_3p00V_125C.lib in that run
     max_capacitance_band={"P": (1.771, 2.5965), "N": (0.50424, 1.4872)},
+    # lclayout's HINV_2 passes the kit's DRC and LVS after the post-pass, but it is nine sites
+    # wide against eight.
+    generator="fallback",
 )

@@ -41,4 +41,7 @@ CELL = Cell(
                             "at slow_3p00V_125C"),
     # the band of build/lib/wolmark_slow_3p00V_125C.lib in that run
     max_capacitance_band={"P": (1.771, 2.5965), "N": (0.50424, 1.4872)},
+    # lclayout stops on this netlist: its minimum-area repair is unsatisfiable with the meta, flat
+    # and hierarchical placers.
+    generator="fallback",
 )

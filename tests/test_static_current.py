@@ -150,3 +150,53 @@ def test_static_figure_10_us_after_an_edge_against_a_second_simulation(tmp_path)
 def test_static_figure_1_ms_after_an_edge_against_a_second_simulation(tmp_path):
     state, hand = static_against_hand(tmp_path)
     assert state["supply_a"][1] == pytest.approx(hand["supply_1ms"], rel=0.03)
+
+
+# HSPLIT_1, whose full-swing A is driven directly
+
+@pytest.mark.parametrize("corner", sorted(corners.CORNERS))
+def test_split_cell_high_state_current_is_the_weak_pull_up(tmp_path, corner):
+    # As in HINV_1 with its inputs high: M1 is off and the weak M3 holds NOUT up against M4
+    cell = schematic.load("HSPLIT_1")
+    m3 = next(device for device in cell.devices if device.name == "M3")
+    found = next(entry for entry in json.loads(built(ROOT / "build" / "char" / "static" / "HSPLIT_1.json").read_text())
+                 ["points"] if entry["name"] == corner)
+    state = next(state for state in found["states"] if state["when"] == "A")
+    assert state["inputs_v"]["A"] == pytest.approx(found["vdd"])
+    outputs = state["outputs_v"]
+    hand = device_current(tmp_path, corners.CORNERS[corner], m3, found["vdd"], outputs["POUT"], outputs["NOUT"], 0)
+    assert state["supply_a"] == pytest.approx(hand, rel=0.05)
+
+
+def captured_deck(monkeypatch, cell, tmp_path):
+    from wolmark import characterise, spice
+    decks = []
+
+    def run(deck, folder, stem):
+        decks.append(deck)
+        raise spice.SpiceError("stopped after the deck was written")
+
+    monkeypatch.setattr(spice, "run", run)
+    with pytest.raises(spice.SpiceError):
+        characterise.static_transient(cell, tmp_path / "cell.spice", tmp_path / "driver.spice",
+                                      corners.CORNERS["typ_3p30V_25C"], tmp_path, [(1,)])
+    return decks[0]
+
+
+def test_split_cell_static_transient_drives_a_at_full_swing(monkeypatch, tmp_path):
+    deck = captured_deck(monkeypatch, schematic.load("HSPLIT_1"), tmp_path)
+    assert any(line.startswith("vdrive0 a 0 pulse(") for line in deck)
+    assert not any(line.startswith("xdrive0") for line in deck)
+    # state A = 1 is reached from 0, straight from the source
+    assert "alter @vdrive0[pulse] = [ 0 3.3 1e-09 1e-09 1e-09 1 2 ]" in deck
+
+
+def test_static_transient_refuses_a_rail_input_outside_a_pair(monkeypatch, tmp_path):
+    from wolmark import characterise
+    cell = schematic.load("HINV_1")
+    odd = schematic.Cell(name="ODD", ports=[("PIN", "input"), ("POUT", "output"), ("NOUT", "output"),
+                                            ("VDD", "power"), ("VSS", "ground")],
+                         rails={"PIN": "P", "POUT": "P", "NOUT": "N"}, not_receiver="a test case",
+                         devices=cell.devices)
+    with pytest.raises(characterise.CharacterisationError, match="PIN is on the P rail but in no pair"):
+        captured_deck(monkeypatch, odd, tmp_path)

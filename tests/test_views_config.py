@@ -52,3 +52,15 @@ def test_tap_has_no_levels_and_says_why():
     lines = config.cell_table(schematic.load("HTAP_1"))
     assert not any(line.startswith(("[[cell]]", "levels", "legal")) for line in lines)
     assert "no signal pin" in lines[0]
+
+
+def test_split_cell_has_full_swing_levels_on_a():
+    entry = next(cell for cell in committed()["cell"] if cell["name"] == "HSPLIT_1")
+    assert entry["levels"]["A"] == [0, "vdd"]
+    assert "legal" not in entry
+
+
+def test_split_bench_holds_the_cell_and_the_inverter_it_drives():
+    benches = {bench["name"]: bench for bench in committed()["bench"]}
+    assert benches["seu_hsplit_1"]["cell"] == ["HSPLIT_1", "HINV_1"]
+    assert benches["seu_hinv_2"]["cell"] == "HINV_2"

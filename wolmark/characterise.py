@@ -39,7 +39,7 @@ def pin_levels(cell, pin, vdd):
     if rail:
         return template.level_pair(rail, direction, vdd)
     if direction == "input":
-        return 0.0, float(vdd)
+        return tuple(template.volts(level, vdd) for level in template.FULL_SWING_INPUT)
     return 0.1 * vdd, 0.9 * vdd
 
 

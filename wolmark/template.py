@@ -88,6 +88,9 @@ LEVELS = {
     "N": {"input": ("0", "vdd - 0.69"), "output": ("0.3", "vdd - 1.2")},
 }
 
+# A full-swing input (HSPLIT_1's A) is driven rail to rail
+FULL_SWING_INPUT = ("0", "vdd")
+
 # Settle window after every edge, in ns. The weak devices restore the last part of a
 # reduced-swing level in subthreshold over microseconds, so a swing is taken as what the
 # output makes within this window, and sign-off holds each vector for the same time.

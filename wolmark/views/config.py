@@ -45,7 +45,12 @@ def levels(cell):
         rail = cell.rails.get(pin)
         if rail:
             low, high = template.LEVELS[rail][cell.direction(pin)]
-            entries.append(f"{pin} = [{toml_value(low)}, {toml_value(high)}]")
+        elif cell.rails and cell.direction(pin) == "input":
+            # a dual-rail cell's full-swing input
+            low, high = template.FULL_SWING_INPUT
+        else:
+            continue
+        entries.append(f"{pin} = [{toml_value(low)}, {toml_value(high)}]")
     return "{" + ", ".join(entries) + "}" if entries else None
 
 

@@ -21,8 +21,10 @@ their specify delays from the typical Liberty. Nothing generated from layout
 | cell | ports | function | devices | layout | why this generator |
 |---|---|---|---|---|---|
 | HINV_1 | PIN NIN POUT NOUT | POUT = NOUT = !A on legal inputs (PIN = NIN = A) | 4 | klayout.db fallback generator | lclayout's cell passes DRC, LVS and LEF after the post-pass, but it is nine sites wide against eight |
+| HINV_2 | PIN NIN POUT NOUT | as HINV_1, at twice its drive | 4 | klayout.db fallback generator | lclayout's cell passes DRC, LVS, LEF and abutment after the post-pass, but it is nine sites wide against eight |
 | HNAND2_1 | PA NA PB NB POUT NOUT | POUT = NOUT = !(A & B) on legal inputs (PA = NA = A, PB = NB = B) | 6 | klayout.db fallback generator | lclayout's cell (`make trial`) passes DRC, LVS and LEF after the post-pass in a `signoff run --only drc,lvs,lef,abutment` on a scratch copy, but it is twelve sites wide against ten |
 | HNOR2_1 | PA NA PB NB POUT NOUT | POUT = NOUT = !(A \| B) on legal inputs | 6 | klayout.db fallback generator | lclayout's cell is twelve sites wide against ten, and after the post-pass it fails the kit's LU.d1 (ring tie Activ too far from a contact) in the same run, where its LVS and LEF pass |
+| HSPLIT_1 | A POUT NOUT | POUT = NOUT = !A, A full-swing | 4 | klayout.db fallback generator | lclayout stops on this netlist: its minimum-area repair finds the constraints unsatisfiable with each of the meta, flat and hierarchical placers and both signal routers |
 | HTAP_1 | VDD VSS | ntap and ptap rings only | 0 | klayout.db fallback generator | no devices, so the post-pass draws all of it |
 
 At the chosen strong/weak ratios (beta_P = 7, beta_N = 4) we ran the lclayout
@@ -31,7 +33,25 @@ a copy of the tree at 949978f, with the trial GDS in place of the fallback's:
 every trial cell passes LVS and LEF, HINV_1 (45.36 um2 against the fallback's
 40.32 um2) and HNAND2_1 (60.48 against 50.40 um2) pass DRC, and HNOR2_1
 (60.48 um2) fails LU.d1 once in the cell and 8 times in the abutment rows. At
-the earlier 5/5 (f11624d) HNAND2_1 failed LU.d as well.
+the earlier 5/5 (f11624d) HNAND2_1 failed LU.d as well. The same run on a
+copy at f7b2704 with lclayout's HINV_2 passes DRC, LVS, LEF and abutment, at
+45.36 um2 against the fallback's 40.32 um2. lclayout draws no HSPLIT_1
+(`python3 tech/run_lclayout.py HSPLIT_1 --venv build/lclayout-venv --out
+build/lclayout` logs "Minimum area fixing failed"), so it is left out of
+`make trial`.
+
+HINV_2 is HINV_1 with every device twice as wide, so its ratios are
+HINV_1's and its delay at twice the load is HINV_1's within 10 % (its
+datasheet gives each arc). HSPLIT_1 is HINV_1 with both strong devices on
+one full-swing input A, and it is how a hardened path starts from a plain
+signal or a block port. A must never come from a POUT or NOUT: the P rail's
+low level would leave the strong n-device on and the N rail's high level the
+strong p-device, so both networks would fight. The decode block's rail check
+refuses such a net (see Decode block). HSPLIT_1 is no receiver of the
+library band, because its input is full-swing. Its fallback layout has the
+floorplan of HINV_1, whose two input bars sit at opposite corners of the
+channel with the POUT and NOUT wires between them, so a Metal2 jumper joins
+them, which the LEF gives as an obstruction beside the Metal1 pin.
 
 The hardened cells are drawn at the strong/weak ratios of the ratio study
 below: strong p-devices 1.35/0.45 um, strong n-devices 0.77/0.45 um and weak
