@@ -24,7 +24,7 @@ their specify delays from the typical Liberty. Nothing generated from layout
 | HINV_2 | PIN NIN POUT NOUT | as HINV_1, at twice its drive | 4 | klayout.db fallback generator | lclayout's cell passes DRC, LVS, LEF and abutment after the post-pass, but it is nine sites wide against eight |
 | HNAND2_1 | PA NA PB NB POUT NOUT | POUT = NOUT = !(A & B) on legal inputs (PA = NA = A, PB = NB = B) | 6 | klayout.db fallback generator | lclayout's cell (`make trial`) passes DRC, LVS and LEF after the post-pass in a `signoff run --only drc,lvs,lef,abutment` on a scratch copy, but it is twelve sites wide against ten |
 | HNOR2_1 | PA NA PB NB POUT NOUT | POUT = NOUT = !(A \| B) on legal inputs | 6 | klayout.db fallback generator | lclayout's cell is twelve sites wide against ten, and after the post-pass it fails the kit's LU.d1 (ring tie Activ too far from a contact) in the same run, where its LVS and LEF pass |
-| HSPLIT_1 | A POUT NOUT | POUT = NOUT = !A, A full-swing | 4 | klayout.db fallback generator | lclayout stops on this netlist: its minimum-area repair finds the constraints unsatisfiable with each of the meta, flat and hierarchical placers and both signal routers |
+| HSPLIT_1 | A POUT NOUT | POUT = NOUT = !A, A full-swing | 4 | klayout.db fallback generator | lclayout stops on this netlist: its minimum-area repair finds the constraints unsatisfiable with each of the meta, flat and hierarchical placers, and with the Steiner signal router in place of Dijkstra |
 | HTAP_1 | VDD VSS | ntap and ptap rings only | 0 | klayout.db fallback generator | no devices, so the post-pass draws all of it |
 
 At the chosen strong/weak ratios (beta_P = 7, beta_N = 4) we ran the lclayout
