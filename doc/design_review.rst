@@ -525,7 +525,8 @@ Series nodes and the library band
 
 A fourth reading covered series-node rest, max_capacitance and the cells still
 to come, with a few ngspice decks of the reviewer's own. Its first fault
-changed what judges every strike.
+changed what judges every strike. Finding 25 was a question that the
+reviewer left open, and it was settled when HSPLIT_1's bench was written.
 
 .. list-table::
    :header-rows: 1
@@ -561,6 +562,21 @@ changed what judges every strike.
        hnor2_1_recovery and hnor2_1_propagation, judged against the library
        band at both corners in CI. hnor2_1_recovery fails and stays in
        ``signoff/pending`` (README, Listed misses).
+   * - 25
+     - HSPLIT_1's chain would have judged propagation two stages after the
+       struck gate. HSPLIT_1 heads its chain, so the chain's third gate is
+       two stages on, while every other bench judges the gate one stage
+       after the struck one.
+     - A glitch that the next gate passes and the one after absorbs would go
+       unseen.
+     - The chain is HSPLIT_1, HINV_1 and HINV_1, loaded by a fourth HINV_1,
+       with A driven by a plain inverter. HSPLIT_1 is the struck gate x2 as
+       in every chain, so propagation is judged on the outputs of x3, the
+       HINV_1 that it drives.
+     - The spec row hsplit_1_propagation (bench seu_hsplit_1) at both
+       corners in CI, and ``tests/test_seu.py``, which holds the chain's
+       propagation measures to x3's outputs and checks the driver's sense
+       on the extracted cells.
 
 Groundwork for the next cells
 -----------------------------
