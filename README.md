@@ -278,7 +278,8 @@ holds its readings to what the models give.
 
 `benches/seu.py` (code in `wolmark/seu.py`) is the hardening bench of every
 dual-rail gate. signoff runs it at each CI corner as the `[[bench]]` entries
-seu_hinv_1, seu_hnand2_1 and seu_hnor2_1, on the netlist that it extracted
+seu_hinv_1, seu_hinv_2, seu_hnand2_1, seu_hnor2_1 and seu_hsplit_1, on the
+netlist that it extracted
 itself (`--netlist $SIGNOFF_NETLIST`) with its own model header
 (`--header $SIGNOFF_HEADER`). One ngspice process runs every case of a cell at
 a corner, changing sources between cases with `alter`, so the models load once.
@@ -291,6 +292,16 @@ are held where the output follows the first pair (B = 1 for HNAND2_1, B = 0 for
 HNOR2_1). Every node of the middle gate is struck in each legal state: POUT
 pulled up, NOUT pulled down, and the series node in the sense of its diffusion
 (NMID down, PMID up).
+
+HSPLIT_1 has a chain of its own, because its input is full-swing and must not
+come from a copy of itself. A plain hv inverter (2.0/1.0 um at L 0.45 um,
+written into the deck) drives A. HSPLIT_1 is the struck gate x2, followed by
+two HINV_1 (x3 and x4) and a third HINV_1 (x5) as the load, and POUT and NOUT
+are struck in both states of A. Propagation is judged at x3, the HINV_1 that
+HSPLIT_1 drives, one stage on as in every chain (finding 25 of the design
+review). The bench's `[[bench]]` entry names both cells, so its netlist holds
+the extracted HSPLIT_1 and HINV_1. The driver has no band until INV_1 is
+drawn, so A is not judged, and the chain prints no band of its own.
 
 | strike | shape | charge |
 |---|---|---|
@@ -307,7 +318,9 @@ is the largest load under which the loaded strikes upset nothing that they do
 not upset with no load, at most the tables' 40 fF. At 949978f that gave 40 fF
 for HINV_1 and HNAND2_1, which no load up to 40 fF upsets, and 10 fF for
 HNOR2_1: at 11 fF, 100 fC on PMID (PA=0 PB=1) leaves PMID out of its band
-20 ns later, which it does not with no load.
+20 ns later, which it does not with no load. The same search at 8941e10
+(`benches/studies/max_load.py` with 4 loads at once) gave 40 fF for HINV_2
+and HSPLIT_1, which no load up to 40 fF upsets either.
 
 A limit found by the search holds only for the band it was judged against.
 Each cell's schematic therefore records, beside its max_capacitance, the
@@ -347,11 +360,10 @@ A receiver is a hardened cell whose P inputs drive only p-devices and whose N
 inputs drive only n-devices, with a POUT and a NOUT. Each schematic says
 whether its cell is one (`receiver=True`), and a dual-rail cell that is not
 gives the reason (`not_receiver`). The schematic loader refuses a receiver
-whose devices break the rule. Today HINV_1, HNAND2_1 and HNOR2_1 are
-receivers, and HINV_2, HOAI21_1 and HAOI21_1 will be. HSPLIT_1 will be left
-out because its input A is full-swing and carries no rail, and HMERGE_1
-because its PIN also drives an n-device and its Y is a single full-swing
-output. A cell that is left out gets no transfer and leaves the band where it
+whose devices break the rule. Today HINV_1, HINV_2, HNAND2_1 and HNOR2_1 are
+receivers, and HOAI21_1 and HAOI21_1 will be. HSPLIT_1 is left out because
+its input A is full-swing and carries no rail, and HMERGE_1 will be because
+its PIN also drives an n-device and its Y is a single full-swing output. A cell that is left out gets no transfer and leaves the band where it
 is (`tests/test_views_liberty.py`).
 
 The bands are not the level table of `doc/template.rst`, which holds the
@@ -360,24 +372,27 @@ state that the conducting devices give it. A series node that no device connects
 low) must sit in one band before the strike and in the same band afterwards.
 
 Each cell's own points and the library band, in V, from `make all` at
-4460d94 (beta_P = 7, beta_N = 4):
+ba6788b (beta_P = 7, beta_N = 4):
 
 | corner | receiver | VIL_P | VIH_P | VIL_N | VIH_N |
 |---|---|---|---|---|---|
 | typ_3p30V_25C | library band | 1.922 | 2.815 | 0.518 | 1.560 |
 | typ_3p30V_25C | HINV_1 PIN/NIN | 1.923 | 2.786 | 0.555 | 1.560 |
+| typ_3p30V_25C | HINV_2 PIN/NIN | 1.937 | 2.784 | 0.541 | 1.539 |
 | typ_3p30V_25C | HNAND2_1 PA/NA | 1.922 | 2.785 | 0.518 | 1.380 |
 | typ_3p30V_25C | HNAND2_1 PB/NB | 1.922 | 2.785 | 0.527 | 1.286 |
 | typ_3p30V_25C | HNOR2_1 PA/NA | 2.025 | 2.815 | 0.554 | 1.556 |
 | typ_3p30V_25C | HNOR2_1 PB/NB | 2.111 | 2.813 | 0.554 | 1.555 |
-| slow_3p00V_125C | library band | 1.771 | 2.597 | 0.504 | 1.487 |
+| slow_3p00V_125C | library band | 1.771 | 2.596 | 0.504 | 1.487 |
 | slow_3p00V_125C | HINV_1 PIN/NIN | 1.773 | 2.554 | 0.553 | 1.487 |
+| slow_3p00V_125C | HINV_2 PIN/NIN | 1.774 | 2.550 | 0.537 | 1.455 |
 | slow_3p00V_125C | HNAND2_1 PA/NA | 1.771 | 2.553 | 0.504 | 1.340 |
 | slow_3p00V_125C | HNAND2_1 PB/NB | 1.772 | 2.553 | 0.511 | 1.252 |
 | slow_3p00V_125C | HNOR2_1 PA/NA | 1.869 | 2.596 | 0.552 | 1.481 |
 | slow_3p00V_125C | HNOR2_1 PB/NB | 1.944 | 2.595 | 0.552 | 1.479 |
 
-HNAND2_1's A pair sets VIL_P (1 to 2 mV below HINV_1's) and VIL_N, HNOR2_1's
+HINV_2's points lie inside the band at both corners, so joining the receivers
+moved nothing. HNAND2_1's A pair sets VIL_P (1 to 2 mV below HINV_1's) and VIL_N, HNOR2_1's
 A pair sets VIH_P and HINV_1 sets VIH_N. HNOR2_1's own VIL_P lies about 0.1 V
 above the library's at both corners, so its P-rail nodes are judged about
 0.1 V tighter than by its own gate. `tests/test_bands.py` compares the transfer points of HNAND2_1's B pair
@@ -407,7 +422,7 @@ number. The bisection assumes that the upset flips once in its interval, which
 is why it stops at the least upsetting charge of the four: on HNOR2_1 at
 slow_3p00V_125C 10 fC upsets PMID where 100 fC does not.
 
-The results of the local `signoff run` at 9d78480, behind the committed
+The results of the local `signoff run` at ba6788b, behind the committed
 datasheets, with the library band that judged each bench and the first gate's
 own points beside it (in V), its strikes (of them loaded in brackets), its
 least margins (in mV, the distance of the closest judged window inside its
@@ -417,11 +432,15 @@ and its least critical charge:
 | cell | corner | P band (own) | N band (own) | strikes | unrecovered | propagated | recovery margin | propagation margin | flat pulse margin | critical charge |
 |---|---|---|---|---|---|---|---|---|---|---|
 | HINV_1 | typ_3p30V_25C | 1.922 to 2.815 (1.923 to 2.786) | 0.518 to 1.560 (0.555 to 1.560) | 36 (16) | 0 | 0 | 398 | 95 | -29 | no upset |
-| HINV_1 | slow_3p00V_125C | 1.771 to 2.597 (1.773 to 2.554) | 0.504 to 1.487 (0.553 to 1.487) | 36 (16) | 0 | 0 | 252 | 75 | -64 | no upset |
+| HINV_1 | slow_3p00V_125C | 1.771 to 2.596 (1.773 to 2.554) | 0.504 to 1.487 (0.553 to 1.487) | 36 (16) | 0 | 0 | 252 | 74 | -64 | no upset |
+| HINV_2 | typ_3p30V_25C | 1.922 to 2.815 (1.937 to 2.784) | 0.518 to 1.560 (0.541 to 1.539) | 36 (16) | 0 | 0 | 469 | 85 | -44 | no upset |
+| HINV_2 | slow_3p00V_125C | 1.771 to 2.596 (1.774 to 2.550) | 0.504 to 1.487 (0.537 to 1.455) | 36 (16) | 0 | 0 | 363 | 80 | -67 | no upset |
 | HNAND2_1 | typ_3p30V_25C | 1.922 to 2.815 (1.922 to 2.785) | 0.518 to 1.560 (0.518 to 1.380) | 108 (48) | 0 | 0 | 243 | 117 | -5 | no upset |
-| HNAND2_1 | slow_3p00V_125C | 1.771 to 2.597 (1.771 to 2.553) | 0.504 to 1.487 (0.504 to 1.341) | 108 (48) | 0 | 0 | 90 | 101 | -39 | no upset |
+| HNAND2_1 | slow_3p00V_125C | 1.771 to 2.596 (1.771 to 2.553) | 0.504 to 1.487 (0.504 to 1.341) | 108 (48) | 0 | 0 | 90 | 101 | -39 | no upset |
 | HNOR2_1 | typ_3p30V_25C | 1.922 to 2.815 (2.025 to 2.815) | 0.518 to 1.560 (0.554 to 1.556) | 108 (48) | 2 | 0 | -23 | 149 | 44 | below 1 fC (PMID) |
-| HNOR2_1 | slow_3p00V_125C | 1.771 to 2.597 (1.868 to 2.597) | 0.504 to 1.487 (0.553 to 1.481) | 108 (48) | 2 | 0 | -54 | 127 | -3 | below 1 fC (PMID) |
+| HNOR2_1 | slow_3p00V_125C | 1.771 to 2.596 (1.868 to 2.596) | 0.504 to 1.487 (0.552 to 1.481) | 108 (48) | 2 | 0 | -54 | 127 | -2 | below 1 fC (PMID) |
+| HSPLIT_1 | typ_3p30V_25C | 1.922 to 2.815 (none) | 0.518 to 1.560 (none) | 36 (16) | 0 | 0 | 404 | 95 | -27 | no upset |
+| HSPLIT_1 | slow_3p00V_125C | 1.771 to 2.596 (none) | 0.504 to 1.487 (none) | 36 (16) | 0 | 0 | 262 | 77 | -65 | no upset |
 
 "No upset" means no node upsets at 10 fC, 100 fC, 1 pC or 10 pC.
 HNOR2_1's two recovery misses at each corner are on its series node PMID in
@@ -437,9 +456,10 @@ slow_3p00V_125C 180 mV, and HNOR2_1 had 1 and 3 unrecovered strikes (margins
 -3 and -33 mV) and propagation margins of 182 and 171 mV. The other recovery
 and propagation margins moved by 1 mV or less, and the flat pulse margins of
 HINV_1 and HNOR2_1 moved with VIL_N.
-Bench times in the run at 9d78480 (8 cores, every bench at once) were 6 s for
-HINV_1, 42 to 44 s for HNAND2_1 and 44 to 48 s for HNOR2_1 at each corner,
-the one bisection run of HNOR2_1 at each corner included.
+Bench times in the run at ba6788b (8 cores, every bench at once) were 5 to
+7 s for HINV_1, HINV_2 and HSPLIT_1, 37 to 38 s for HNAND2_1 and 42 to 48 s
+for HNOR2_1 at each corner, the one bisection run of HNOR2_1 at each corner
+included.
 
 A transient's step limit is set per case. A strike that pushes its node away
 from its level gets 0.1 ns (double exponential) or 0.3 ns (flat), and one that
@@ -492,7 +512,7 @@ The rules and their limits are those of the template (`doc/template.rst`):
 The check runs over each cell alone, over every ordered pair of cells side by
 side in each of the four flip pairs (R0 or MY for each), with the right-hand
 cell also placed in the flipped rows that share the VDD and the VSS rail, and
-over the routed decode block. With the four cells that is 69 layouts. The
+over the routed decode block. With the six cells that is 151 layouts. The
 flipped rows are placed at the same x as the cell below them and not at every
 offset. They face the row across a shared rail with the network of that
 rail's type (P beside P across VDD, N beside N across VSS), so an offset
@@ -515,16 +535,18 @@ were clean, and the least figures were these (um):
 | cell | sensitive spacing | ring gap across gate ends | ring gap along source and drain |
 |---|---|---|---|
 | HINV_1 | 3.120 | 0.500 | 0.455 |
+| HINV_2 | 3.120 | 0.500 | 0.455 |
 | HNAND2_1 | 3.120 | 0.500 | 0.305 |
 | HNOR2_1 | 3.120 | 0.500 | 0.305 |
+| HSPLIT_1 | 3.120 | 0.500 | 0.455 |
 | decode block | 3.120 | 0.500 | 0.305 |
 
 Rings are 0.36 um wide and 1.40 um apart everywhere. In every cell the
 spacing is the 3.12 um between the p-strip's bottom edge (6.81 um) and the
 n-strip's top edge (3.69 um), where the POUT and NOUT drains sit one above the
-other. In the same run the check took 0.4 to 0.5 s for the four cells, 0.5 to
-0.6 s for the 64 pair layouts and 0.9 to 1.0 s for the block at each corner
-(the times in `qa.json` in the bench's folder).
+other. In the run at ba6788b the check took 0.1 to 0.3 s for the six cells,
+0.6 to 1.0 s for the 144 pair layouts and 0.4 to 0.9 s for the block at each
+corner (the times in `qa.json` in the bench's folder).
 
 `make qa-trial` runs the same check on the lclayout trial cells of
 `build/trial` with the fallback's HTAP_1. All three were clean, with a least
@@ -535,9 +557,9 @@ them from the library.
 The planted fault guard_ring_pulled_in (`tests/faults/guard_ring_pulled_in.patch`)
 moves the left side segment of HINV_1's ptap ring to 0.24 um from the
 n-strip. The kit's DRC passes the patched cell (`signoff run --only drc` on a
-scratch copy at 2508305), and the QA counts 65 violations in signoff's faults
-check, every one of them that gap (0.240 um against 0.30 um) in HINV_1 alone,
-in its pairs and flips.
+scratch copy at 2508305), and the QA counts 97 violations in signoff's faults
+check in the run at ba6788b, every one of them that gap (0.240 um against
+0.30 um) in HINV_1 alone, in its pairs and flips.
 
 ## Sign-off
 
@@ -564,7 +586,7 @@ cases are marked as expected failures, and a signoff row keeps its row in
 | `tests/test_sta_chain.py`, inputs falling at 4 ns slew | STA 1.880 ns against 1.632 ns simulated at the fourth stage's POUT (+15.2 %, bar 10 %) | every arc is characterised with both pins of a pair moving together, but further down the chain the pair arrives skewed, and the later pin finds the other strong device already off |
 | `tests/test_sta_chain.py`, a chain whose last edge came one settle window earlier, inputs falling | STA 1.424 ns against 1.271 ns simulated at the fourth stage's POUT (+12.0 %); with the inputs rising the same chain is within the bar (+9.5 % at NOUT) | the chain starts from the levels that 200 ns leaves, which swing less than the DC drive levels of the tables |
 | `tests/test_decode_block.py`, decode testbench on a pair crossed between u_sel_b2 and u_high_b0 | no output differs on any legal, split or struck vector | u_sel_b2 is the HSPLIT_1 of SEL[2], and a strike only ever leaves its pair with POUT high and NOUT low. Crossed, that reaches u_high_b0 with PA low and NA high, which turns on both strong networks there, and u_on0 and u_on1 hold the split that u_high_b0 then gives. The crossing moves the hold one gate later, and no output moves. The rail check fails on the same copy, and so does the directed split case of u_sel_b2's pair in both senses (16 misses each, with SEL[1] low) |
-| signoff spec row hnor2_1_recovery (bench seu_hnor2_1) | judged against the library band, 2 of 108 strikes unrecovered at each corner, both in state PA=0 PB=1: 10 fC on PMID, with and without 10 fF on both outputs. From 20 ns after the strike PMID stands up to 23 mV above the library's VIL_P at typ_3p30V_25C (1.929 to 1.945 V against 1.922 V, set by HNAND2_1's A pair) and up to 54 mV at slow_3p00V_125C (1.804 to 1.825 V against 1.771 V). No output of the chain leaves its band in these strikes, and none propagates. Critical charge: PMID below 1 fC at both corners; POUT and NOUT upset at no charge | PMID is joined to POUT through the strong device of PA, whose gate sits at the P rail's low level, so PMID rests about a threshold above it and follows POUT's slow subthreshold return after a strike. Against HNOR2_1's own band (VIL_P 2.025 V at typ, 1.868 V at slow) PMID would be inside. The library band is tighter because PMID's value matters to every gate that POUT drives, and HINV_1 and HNAND2_1 read it in the decode block. No point of the ratio study's grid (beta_P 5 to 8, beta_N 2 to 5) clears PMID; the chosen 7/4 leaves the fewest unrecovered strikes once extracted, against 5 and 13 (by up to 102 and 129 mV) at the 5/5 drawn before (doc/ratio_study.rst). Figures from the `signoff run` at 9d78480 behind the committed datasheets; the row stays in `signoff/pending` |
+| signoff spec row hnor2_1_recovery (bench seu_hnor2_1) | judged against the library band, 2 of 108 strikes unrecovered at each corner, both in state PA=0 PB=1: 10 fC on PMID, with and without 10 fF on both outputs. From 20 ns after the strike PMID stands up to 23 mV above the library's VIL_P at typ_3p30V_25C (1.929 to 1.945 V against 1.922 V, set by HNAND2_1's A pair) and up to 54 mV at slow_3p00V_125C (1.804 to 1.825 V against 1.771 V). No output of the chain leaves its band in these strikes, and none propagates. Critical charge: PMID below 1 fC at both corners; POUT and NOUT upset at no charge | PMID is joined to POUT through the strong device of PA, whose gate sits at the P rail's low level, so PMID rests about a threshold above it and follows POUT's slow subthreshold return after a strike. Against HNOR2_1's own band (VIL_P 2.025 V at typ, 1.868 V at slow) PMID would be inside. The library band is tighter because PMID's value matters to every gate that POUT drives, and HINV_1 and HNAND2_1 read it in the decode block. No point of the ratio study's grid (beta_P 5 to 8, beta_N 2 to 5) clears PMID; the chosen 7/4 leaves the fewest unrecovered strikes once extracted, against 5 and 13 (by up to 102 and 129 mV) at the 5/5 drawn before (doc/ratio_study.rst). Figures from the `signoff run` at ba6788b behind the committed datasheets; the row stays in `signoff/pending` |
 | `tests/test_static_current.py`, static current of HNAND2_1 at mos_ff 3.6 V -40 C with the states run in the opposite order | inputs all low 0.185 against 0.827 uA, PB and NB high 0.284 against 0.824 uA, PA and NA high 0.267 against 0.861 uA; inputs all high agree (16.3 uA) (bar 5 %) | each op starts from the last solution, and a reduced-swing low level sits where currents of a few fA balance, far below ngspice's abstol of 1 pA, so it can stay where the state before left it. The datasheets therefore give the supply current 10 us and 1 ms after a driven edge, from a transient with abstol at 1 fA, which `tests/test_static_current.py` compares with a second simulation (`tests/cases/hnand2_1_static.sp`) |
 | `tests/test_static_current.py`, HNAND2_1's static current 1 ms after the edge at mos_ff 3.6 V -40 C, inputs all high, against a second simulation | 1.135 uA from the characteriser against 12.8 uA from `tests/cases/hnand2_1_static.sp`; at 10 us the two agree (16.28 against 16.43 uA) | by 1 ms POUT has crept to 0.714 V in the characteriser's run, where M4 is nearly off, and stays at 1.12 V in the hand deck. The creep runs on currents of a few fA, so either run can land on either side. The ratio study therefore chooses on the 10 us figure, and the datasheet's 1 ms figure for this state is not a bound |
 
