@@ -256,9 +256,9 @@ def strike_include(block, source):
         p_node, n_node = f"dut.{instance}.{p_pin}", f"dut.{instance}.{n_pin}"
         lines += [f"    {index}: if (apply) begin",
                   f"      if ({p_node} === 1'b0) force {p_node} = 1'b1; else force {n_node} = 1'b0;",
-                  f"    end else begin",
+                  "    end else begin",
                   f"      release {p_node}; release {n_node};",
-                  f"    end"]
+                  "    end"]
     lines += ["  endcase", "endtask", "",
               "function integer struck_output(input integer site);",
               "  case (site)"]
@@ -266,7 +266,7 @@ def strike_include(block, source):
         if port is not None:
             lines.append(f"    {index}: struck_output = {port.partition('[')[2].rstrip(']') or 0};")
     lines += ["    default: struck_output = -1;", "  endcase", "endfunction", "",
-              f"function [8*32:1] strike_name(input integer site);",
+              "function [8*32:1] strike_name(input integer site);",
               "  case (site)"]
     for index, (instance, _, _, _) in enumerate(sites):
         lines.append(f'    {index}: strike_name = "{instance}";')
