@@ -253,10 +253,14 @@ copy, but at the first sizes the kit's DRC failed LU.d and LU.d1 in each: at
 that width the middle of an inner ring segment lies too far from the ring
 contacts, which sit only under the rails. At the drawn ratios (beta_P = 7,
 beta_N = 4, a scratch ``signoff run --only drc,lvs,lef,abutment`` at
-949978f) HNAND2_1 passes DRC and HNOR2_1 still fails LU.d1. ``make`` still builds lclayout's HINV_1, HNAND2_1
-and HNOR2_1 through the post-pass into ``build/trial`` (7.8 s, 20.0 s and
-17.5 s of lclayout on one core each, plus about 40 s to make the venv the
-first time), so the technology file stays in use.
+949978f) HNAND2_1 passes DRC and HNOR2_1 still fails LU.d1. lclayout's
+HINV_2 is nine sites wide like its HINV_1 and passes the same run at
+f7b2704, and lclayout draws no HSPLIT_1, whose minimum-area repair it finds
+unsatisfiable (README, Cells). ``make`` still builds lclayout's HINV_1,
+HINV_2, HNAND2_1 and HNOR2_1 through the post-pass into ``build/trial``
+(7.8 s, 20.0 s and 17.5 s of lclayout on one core each for HINV_1, HNAND2_1
+and HNOR2_1, plus about 40 s to make the venv the first time), so the
+technology file stays in use.
 
 Budget
 ------

@@ -138,7 +138,7 @@ is generated from the schematics and the template by `make config`, so its
 `levels` can't drift from the level table; a test fails when it is stale. The lclayout
 venv (`build/lclayout-venv`, lclayout 0.0.18 with klayout 0.29.12) is created
 on first use, because lclayout stops with the newer klayout that the kit's DRC
-needs. `make` also draws HINV_1, HNAND2_1 and HNOR2_1 with lclayout through
+needs. `make` also draws HINV_1, HINV_2, HNAND2_1 and HNOR2_1 with lclayout through
 the same post-pass into `build/trial`, as a standing trial of our lclayout
 technology file.
 
@@ -549,10 +549,10 @@ other. In the run at ba6788b the check took 0.1 to 0.3 s for the six cells,
 corner (the times in `qa.json` in the bench's folder).
 
 `make qa-trial` runs the same check on the lclayout trial cells of
-`build/trial` with the fallback's HTAP_1. All three were clean, with a least
-spacing of 3.12 um in HINV_1 and 4.12 um in HNAND2_1 and HNOR2_1 (on this
-machine at the commit that added the check), so the QA is not what keeps
-them from the library.
+`build/trial` with the fallback's HTAP_1. All four were clean at 53725c6,
+with least spacings of 3.70 um in HINV_1, 4.28 um in HINV_2, 3.31 um in
+HNAND2_1 and 4.56 um in HNOR2_1 (in pairs), so the QA is not what keeps them
+from the library.
 
 The planted fault guard_ring_pulled_in (`tests/faults/guard_ring_pulled_in.patch`)
 moves the left side segment of HINV_1's ptap ring to 0.24 um from the
