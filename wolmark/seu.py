@@ -253,6 +253,23 @@ class Measure:
     stop: float
 
 
+def struck_targets(cell, series):
+    """Every node of the struck gate x2 in each sense its diffusion allows."""
+    found = []
+    for net in ["POUT", "NOUT"] + series:
+        node = f"g2_{net.lower()}" if net in cell.port_names else f"x2.{net.lower()}"
+        found += [Target(net, node, sense) for sense in senses(cell, net)]
+    return found
+
+
+def output_loads(cell, loads):
+    """Farads on each output of the struck gate in a loaded case."""
+    found = dict(loads) if loads else {}
+    if found and sorted(found) != ["NOUT", "POUT"]:
+        raise StrikeError(f"{cell.name}: a load is needed on POUT and NOUT, not on {', '.join(sorted(found))}")
+    return found
+
+
 class Chain:
     """The chain of gates with its drivers, strike sources and clamps, for one cell."""
 
@@ -266,14 +283,8 @@ class Chain:
         self.side = non_controlling(cell)
         self.states = list(itertools.product((0, 1), repeat=len(self.groups)))
         self.series = series_nodes(cell)
-        self.targets = []
-        for net in ["POUT", "NOUT"] + self.series:
-            node = f"g2_{net.lower()}" if net in cell.port_names else f"x2.{net.lower()}"
-            self.targets += [Target(net, node, sense) for sense in senses(cell, net)]
-        # farads on each output of the middle gate in a loaded case
-        self.loads = dict(loads) if loads else {}
-        if self.loads and sorted(self.loads) != ["NOUT", "POUT"]:
-            raise StrikeError(f"{cell.name}: a load is needed on POUT and NOUT, not on {', '.join(sorted(self.loads))}")
+        self.targets = struck_targets(cell, self.series)
+        self.loads = output_loads(cell, loads)
 
     @staticmethod
     def outputs(stage):
@@ -320,10 +331,12 @@ class Chain:
         lines.append(self.instance("x2", [self.outputs(1)] + middle_side, self.outputs(2)))
         lines.append(self.instance("x3", [self.outputs(2)] + held_side, self.outputs(3)))
         lines.append(self.instance("x4", [self.outputs(3)] + held_side, self.outputs(4)))
-        for net in ("POUT", "NOUT"):
-            lines.append(f"cload_{net.lower()} g2_{net.lower()} 0 0")
+        return lines + self.strike_lines()
 
-        # a strike source of each kind on every struck node, off until a case sets it
+    def strike_lines(self):
+        """The middle gate's load capacitors, and a strike source of each kind with its clamp on
+        every struck node, all off until a case sets them."""
+        lines = [f"cload_{net.lower()} g2_{net.lower()} 0 0" for net in ("POUT", "NOUT")]
         for target in self.targets:
             key = target.key
             into, out_of = ("vdd", target.node) if target.sense == "up" else (target.node, "vss")
@@ -441,13 +454,8 @@ class SplitChain(Chain):
         self.states = [(0,), (1,)]
         self.series = series_nodes(cell)
         self.follower_series = series_nodes(follower)
-        self.targets = []
-        for net in ["POUT", "NOUT"] + self.series:
-            node = f"g2_{net.lower()}" if net in cell.port_names else f"x2.{net.lower()}"
-            self.targets += [Target(net, node, sense) for sense in senses(cell, net)]
-        self.loads = dict(loads) if loads else {}
-        if self.loads and sorted(self.loads) != ["NOUT", "POUT"]:
-            raise StrikeError(f"{cell.name}: a load is needed on POUT and NOUT, not on {', '.join(sorted(self.loads))}")
+        self.targets = struck_targets(cell, self.series)
+        self.loads = output_loads(cell, loads)
 
     def stages(self):
         return ((2, self.cell, self.series), (3, self.follower, self.follower_series),
@@ -473,17 +481,7 @@ class SplitChain(Chain):
         nets = {self.input: "a", "POUT": "g2_pout", "NOUT": "g2_nout", "VDD": "vdd", "VSS": "vss"}
         lines.append(f"x2 {' '.join(nets[port] for port in self.cell.port_names)} {self.cell.name}")
         lines += [self.follower_line(stage) for stage in (3, 4, 5)]
-        for net in ("POUT", "NOUT"):
-            lines.append(f"cload_{net.lower()} g2_{net.lower()} 0 0")
-        for target in self.targets:
-            key = target.key
-            into, out_of = ("vdd", target.node) if target.sense == "up" else (target.node, "vss")
-            lines.append(f"iexp_{key} {into} {out_of} exp({exp_values(0)})")
-            lines.append(f"iflat_{key} {into} {out_of} pulse({flat_values(0)})")
-            anode, cathode = (target.node, "vdd") if target.sense == "up" else ("vss", target.node)
-            lines.append(f"dclamp_{key} {anode} {cathode} dclamp_{key} temp={CLAMP_TEMP}")
-            lines.append(f".model dclamp_{key} {CLAMP_MODEL}")
-        return lines
+        return lines + self.strike_lines()
 
     def expected(self, bits):
         found = {}
