@@ -461,12 +461,14 @@ class SplitChain(Chain):
         return ((2, self.cell, self.series), (3, self.follower, self.follower_series),
                 (4, self.follower, self.follower_series))
 
+    def stage_nodes(self):
+        """(node, net, cell) of every judged node."""
+        for stage, cell, series in self.stages():
+            yield from ((f"g{stage}_{net.lower()}", net, cell) for net in ("POUT", "NOUT"))
+            yield from ((f"x{stage}.{net.lower()}", net, cell) for net in series)
+
     def judged(self):
-        found = []
-        for stage, _, series in self.stages():
-            found += [(f"g{stage}_{net.lower()}", net) for net in ("POUT", "NOUT")]
-            found += [(f"x{stage}.{net.lower()}", net) for net in series]
-        return found
+        return [(name, net) for name, net, _ in self.stage_nodes()]
 
     def follower_line(self, stage):
         nets = {self.follower.pairs[0][0]: f"g{stage - 1}_pout", self.follower.pairs[0][1]: f"g{stage - 1}_nout",
@@ -495,12 +497,7 @@ class SplitChain(Chain):
         return found
 
     def bands(self, rails):
-        cells = {stage: cell for stage, cell, _ in self.stages()}
-        found = {}
-        for name, net in self.judged():
-            stage = int(name[1:name.index("_" if name.startswith("g") else ".")])
-            found[name] = rails[node_rail(cells[stage], net)]
-        return found
+        return {name: rails[node_rail(cell, net)] for name, net, cell in self.stage_nodes()}
 
     def drive_lines(self, bits, vdd):
         # the driver inverts
