@@ -285,20 +285,22 @@ Budget
      - 4.3 s of OpenROAD (the ``decode:`` line of the build log) in the
        two-core ``.ci/run`` below at b3c15f5, and 63 s for signoff's routed
        check in the same run, beside the other checks
-   * - ``signoff run`` with four cells, their Liberty, the decode block
-       and the strike benches
+   * - ``signoff run`` with six cells (HINV_2 and HSPLIT_1 added), their
+       Liberty, the decode block and the strike benches
      - 15 min with the rest
-     - 171 s wall on 2 cores, the ``signoff run:`` line of the two-core
-       ``.ci/run`` below at 2508305. Its spec check, which runs the six
-       strike benches (504 strikes and 13 bisection runs) and the hardening
-       QA at both corners, took 155 s of that beside the other checks, and
-       its faults check 15 s for two faults
+     - 164 s wall on 2 cores, the ``signoff run:`` line of the two-core
+       ``.ci/run`` below at 53725c6. Its spec check, which runs the ten
+       strike benches (648 strikes and 2 bisection runs) and the hardening
+       QA at both corners, took 142 s of that beside the other checks, and
+       its faults check 18 s for two faults. At 2508305, with four cells,
+       the run took 171 s
    * - ``.ci/run`` on a clean clone, characterisation, reference tests, the
        decode block and the strike benches included
      - 51 min in all
-     - 380 s wall on 2 cores (``taskset -c 0,1``) at 2508305, the wall
-       time that ``.ci/run`` prints, with the datasheet check after
-       ``signoff run``
+     - 425 s wall on 2 cores (``taskset -c 0,1``) at 53725c6 with HINV_2
+       and HSPLIT_1, the wall time that ``.ci/run`` prints, with the
+       datasheet check after ``signoff run``. At 2508305, with four cells,
+       it took 380 s
    * - Strike benches, HINV_1, HNAND2_1 and HNOR2_1, both corners
      - 14 min for about 1,050 strikes a corner over eight hardened cells
      - 157 CPU seconds for 504 strikes, the loaded repeats included, and
