@@ -337,8 +337,26 @@ def inverter(**changes):
 def test_receiver_is_declared_and_follows_the_rule():
     assert inverter().receiver
     assert inverter(receiver=False, not_receiver="a test of the reason").not_receiver
-    assert [schematic.load(name).receiver for name in ("HINV_1", "HNAND2_1", "HNOR2_1", "HTAP_1")] == [
-        True, True, True, False]
+    assert [schematic.load(name).receiver for name in ("HINV_1", "HINV_2", "HNAND2_1", "HNOR2_1", "HTAP_1")] == [
+        True, True, True, True, False]
+    # A is full-swing and drives both networks
+    with pytest.raises(ValueError, match="every input of a receiver is in a pair"):
+        dataclasses.replace(schematic.load("HSPLIT_1"), receiver=True, not_receiver="")
+
+
+@pytest.mark.parametrize("drive_of, refused", [
+    (("HINV_1", 2), False),
+    (("HINV_1", 1), True),
+    (("HINV_1", 2.0), True),
+    ((2, "HINV_1"), True),
+    (("HINV_1",), True),
+])
+def test_drive_of_names_a_cell_and_a_whole_drive_above_one(drive_of, refused):
+    if refused:
+        with pytest.raises(ValueError, match="drive_of is a cell name and a whole drive"):
+            inverter(drive_of=drive_of)
+    else:
+        assert inverter(drive_of=drive_of).drive_of == ("HINV_1", 2)
 
 
 @pytest.mark.parametrize("changes, reason", [
