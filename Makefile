@@ -59,6 +59,10 @@ build/gds/%.gds: cells/%.py tech/fallback.py tech/postpass.py $(TEMPLATE) | $(RE
 build/cdl/%.cdl: cells/%.py wolmark/views/cdl.py $(TEMPLATE) | $(REQUIREMENTS)
 	$(PYTHON) -m wolmark.views.cdl $* --out build/cdl
 
+# HINV_2 and HSPLIT_1 take their devices from HINV_1's schematic
+FROM_HINV_1 := HINV_2 HSPLIT_1
+$(FROM_HINV_1:%=build/gds/%.gds) $(FROM_HINV_1:%=build/cdl/%.cdl) $(FROM_HINV_1:%=build/verilog/%.v): cells/HINV_1.py
+
 build/lef/%.lef: build/gds/%.gds cells/%.py wolmark/views/lef.py $(TEMPLATE)
 	$(PYTHON) -m wolmark.views.lef $* --gds build/gds --out build/lef
 

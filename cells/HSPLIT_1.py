@@ -1,11 +1,14 @@
 """HSPLIT_1: enters a dual-rail path from one full-swing input (four devices)."""
 
-from wolmark import template
-from wolmark.schematic import Cell, Device
+import dataclasses
+
+from wolmark import schematic
+from wolmark.schematic import Cell
 
 # HINV_1's devices, with both strong devices on A
-P_PAIR = template.pair_for(template.BETA_P)
-N_PAIR = template.pair_for(template.BETA_N)
+BASE = schematic.load("HINV_1")
+DEVICES = [dataclasses.replace(device, gate="A") if device.gate in ("PIN", "NIN") else device
+           for device in BASE.devices]
 
 CELL = Cell(
     name="HSPLIT_1",
@@ -16,16 +19,7 @@ CELL = Cell(
         ("VDD", "power"),
         ("VSS", "ground"),
     ],
-    devices=[
-        Device("M1", "pmos", drain="POUT", gate="A", source="VDD", body="VDD",
-               width=P_PAIR.strong_width, length=P_PAIR.strong_length, role="strong"),
-        Device("M2", "pmos", drain="VSS", gate="NOUT", source="POUT", body="VDD",
-               width=P_PAIR.weak_width, length=P_PAIR.weak_length, role="weak"),
-        Device("M3", "nmos", drain="VDD", gate="POUT", source="NOUT", body="VSS",
-               width=N_PAIR.weak_width, length=N_PAIR.weak_length, role="weak"),
-        Device("M4", "nmos", drain="NOUT", gate="A", source="VSS", body="VSS",
-               width=N_PAIR.strong_width, length=N_PAIR.strong_length, role="strong"),
-    ],
+    devices=DEVICES,
     functions={"POUT": "!A", "NOUT": "!A"},
     rails={"POUT": "P", "NOUT": "N"},
     note=("A is a full-swing input. It is driven by plain logic or a block port, never by a POUT or NOUT, "
