@@ -1,6 +1,6 @@
 """HNAND2_1: dual-rail hardened two-input NAND (six devices)."""
 
-from wolmark import template
+from wolmark import schematic, template
 from wolmark.schematic import Cell, Device
 
 # Strong over weak at beta_P and beta_N. The n-stack is twice as wide as a single strong
@@ -45,9 +45,7 @@ CELL = Cell(
     # Up to 40 fF, the largest load of the delay tables, in steps of 1 fF, a load on both outputs adds
     # no upset to the loaded strikes at slow_3p00V_125C (make study-max-load at 949978f).
     max_capacitance=0.04,
-    max_capacitance_reason=("the largest load of the delay tables: up to it, in steps of 1 fF, the loaded strikes "
-                            "upset nothing that they do not upset with no load, judged against the library band "
-                            "at slow_3p00V_125C"),
+    max_capacitance_reason=schematic.TABLE_LOAD_REASON,
     # the band of build/lib/wolmark_slow_3p00V_125C.lib in make study-max-load at 949978f
     max_capacitance_band={"P": (1.771, 2.5965), "N": (0.50424, 1.4872)},
 )

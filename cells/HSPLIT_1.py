@@ -30,9 +30,7 @@ CELL = Cell(
     # Up to 40 fF, the largest load of the delay tables, in steps of 1 fF, a load on both outputs adds
     # no upset to the loaded strikes at slow_3p00V_125C (benches/studies/max_load.py at 8941e10).
     max_capacitance=0.04,
-    max_capacitance_reason=("the largest load of the delay tables: up to it, in steps of 1 fF, the loaded strikes "
-                            "upset nothing that they do not upset with no load, judged against the library band "
-                            "at slow_3p00V_125C"),
+    max_capacitance_reason=schematic.TABLE_LOAD_REASON,
     # the band of build/lib/wolmark_slow_3p00V_125C.lib in that run
     max_capacitance_band={"P": (1.771, 2.5965), "N": (0.50424, 1.4872)},
     # lclayout stops on this netlist: its minimum-area repair is unsatisfiable with the meta, flat

@@ -5,6 +5,10 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 MODELS = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
+# max_capacitance_reason of a cell whose load search reached the tables' largest load
+TABLE_LOAD_REASON = ("the largest load of the delay tables: up to it, in steps of 1 fF, the loaded strikes "
+                     "upset nothing that they do not upset with no load, judged against the library band "
+                     "at slow_3p00V_125C")
 DIRECTIONS = ("input", "output", "inout", "power", "ground")
 ROLES = ("strong", "weak", "plain")
 RAILS = ("P", "N")
