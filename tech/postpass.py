@@ -87,6 +87,63 @@ def draw_rings(cell, layout, width, rows=tp.ROWS):
     return ptap, ntap
 
 
+def untied(width, rows=tp.ROWS):
+    """Part of each inner ring segment, as (low, high) in x, that the contacts under the rails
+    leave out of reach, or None. The reach is walked up the side segment and along the inner
+    one, so it is no longer than the kit's own measure."""
+    rise = rows.ptap_inner_bottom - tp.CONT_SIZE / 2
+    if abs(rise - (rows.height - tp.CONT_SIZE / 2 - rows.ntap_inner_top)) > 1e-9:
+        raise RingError("the two inner ring segments stand at different distances from the rails")
+    reach = tp.site_centre(0) + tp.CONT_SIZE / 2 + tp.TIE_REACH - rise
+    if reach >= width - reach:
+        return None
+    return reach, width - reach
+
+
+def inner_segments(rows=tp.ROWS):
+    return {"ptap": (rows.ptap_inner_bottom, rows.ptap_inner_top), "ntap": (rows.ntap_inner_bottom, rows.ntap_inner_top)}
+
+
+TIE_PAD_WIDTH = 0.26
+
+
+def draw_inner_ties(cell, layout, width, rows=tp.ROWS):
+    """A contact on each inner ring segment that the rails' contacts leave out of reach.
+
+    Each goes where its Metal1 pad keeps clear of the core's Metal1, as near the middle
+    of the untied part as that allows. Returns the x of each tie by segment."""
+    gap = untied(width, rows)
+    if gap is None:
+        return {}
+    low, high = gap
+    # a tie reaches along its own segment, less the segment's height to be safe
+    reach = tp.TIE_REACH + tp.CONT_SIZE / 2 - tp.RING_WIDTH
+    metal = region(cell, layout, "Metal1").merged()
+    half = TIE_PAD_WIDTH / 2
+    left = tp.RING_WIDTH / 2 + tp.RING_SIDE_GAP + half
+    steps = int(round((width - 2 * left) / tp.GRID))
+    middle = (low + high) / 2
+    found = {}
+    for name, (bottom, top) in inner_segments(rows).items():
+        candidates = sorted((tp.on_grid(left + step * tp.GRID) for step in range(steps + 1)),
+                            key=lambda x: (abs(x - middle), x))
+        for x in candidates:
+            if x - reach > low or x + reach < high:
+                continue
+            pad = box(x - half, bottom, x + half, top)
+            if metal.interacting(kdb.Region(pad).sized(dbu(tp.METAL1_SPACE) - 1)).is_empty():
+                break
+        else:
+            raise RingError(f"{cell.name}: no room on the {name} ring's inner segment for a tie "
+                            f"between {low:.3f} and {high:.3f} um")
+        y = (bottom + top) / 2
+        cell.shapes(layer(layout, "Cont")).insert(box(x - tp.CONT_SIZE / 2, y - tp.CONT_SIZE / 2,
+                                                      x + tp.CONT_SIZE / 2, y + tp.CONT_SIZE / 2))
+        cell.shapes(layer(layout, "Metal1")).insert(pad)
+        found[name] = x
+    return found
+
+
 def draw_rails(cell, layout, width, rows=tp.ROWS):
     metal = layer(layout, "Metal1")
     half = tp.RAIL_WIDTH / 2
@@ -136,6 +193,7 @@ def finish(cell, layout, width, pins, rows=tp.ROWS, points=None, internal=None):
         box(0, rows.nwell_bottom, width, rows.height))).is_empty()
 
     ptap, _ = draw_rings(cell, layout, width, rows)
+    draw_inner_ties(cell, layout, width, rows)
     all_pins = dict(pins)
     all_pins.update(draw_rails(cell, layout, width, rows))
     draw_wells(cell, layout, width, ptap, has_p_devices, rows)

@@ -143,3 +143,53 @@ def test_pin_without_shapes_is_refused():
     cell, layout = core()
     with pytest.raises(ValueError, match="without shapes"):
         postpass.finish(cell, layout, WIDTH, {"A": []})
+
+
+# inner ring ties
+
+def test_untied_part_by_hand():
+    # the corner contact's inner edge at 0.24 + 0.08 um, 4.19 - 0.08 um up the side segment,
+    # leaves 6.0 - 4.11 = 1.89 um along the inner segment
+    assert postpass.untied(8 * tp.SITE_WIDTH) is None
+    low, high = postpass.untied(10 * tp.SITE_WIDTH)
+    assert low == pytest.approx(2.21)
+    assert high == pytest.approx(4.80 - 2.21)
+
+
+@pytest.mark.parametrize("sites, ties", [(8, 0), (10, 2), (12, 2)])
+def test_ring_cell_gets_a_tie_on_each_inner_segment_past_the_reach(sites, ties):
+    cell, layout = core()
+    postpass.finish(cell, layout, sites * tp.SITE_WIDTH, {})
+    contacts = postpass.region(cell, layout, "Cont")
+    inner = [contact for contact in contacts.each()
+             if tp.ROWS.ptap_inner_bottom * 1000 < contact.bbox().center().y < tp.ROWS.ntap_inner_top * 1000]
+    assert len(inner) == ties
+    metal = postpass.region(cell, layout, "Metal1")
+    activ = postpass.region(cell, layout, "Activ")
+    for contact in inner:
+        assert (kdb.Region(contact) - metal).is_empty()
+        assert (kdb.Region(contact) - activ).is_empty()
+
+
+def test_tie_keeps_clear_of_core_metal_and_covers_the_untied_part():
+    width = 12 * tp.SITE_WIDTH
+    low, high = postpass.untied(width)
+    y = (tp.ROWS.ptap_inner_bottom + tp.ROWS.ptap_inner_top) / 2
+    # a wire over the middle of the ptap segment pushes the tie aside
+    cell, layout = core()
+    cell.shapes(postpass.layer(layout, "Metal1")).insert(postpass.box(2.0, y - 0.13, 4.0, y + 0.13))
+    found = postpass.draw_inner_ties(cell, layout, width)
+    assert found["ntap"] == pytest.approx(width / 2)
+    # the nearest free place to the middle (2.88 um) is left of the wire: 2.0 - 0.18 - 0.13 um
+    x = found["ptap"]
+    assert x == pytest.approx(1.69)
+    reach = tp.TIE_REACH + tp.CONT_SIZE / 2 - tp.RING_WIDTH
+    assert x - reach <= low and x + reach >= high
+
+
+def test_segment_with_no_room_for_a_tie_is_refused():
+    cell, layout = core()
+    y = (tp.ROWS.ntap_inner_bottom + tp.ROWS.ntap_inner_top) / 2
+    cell.shapes(postpass.layer(layout, "Metal1")).insert(postpass.box(0.0, y - 0.13, 12 * tp.SITE_WIDTH, y + 0.13))
+    with pytest.raises(postpass.RingError, match="no room on the ntap ring"):
+        postpass.finish(cell, layout, 12 * tp.SITE_WIDTH, {})

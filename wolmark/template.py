@@ -41,6 +41,8 @@ RING_WIDTH = 0.36
 RING_GATE_END_GAP = 0.50
 RING_SIDE_GAP = 0.30
 RING_TO_RING = 1.40
+# LU.d and LU.d1: no tie Activ farther than this from a contact
+TIE_REACH = 6.0
 SENSITIVE_SPACING = 2.0
 
 # Implants and wells
