@@ -5,6 +5,7 @@ import pytest
 
 from wolmark import characterise as ch
 from wolmark import corners, schematic, spice, template
+from wolmark.views import liberty
 from wolmark.schematic import Cell, Device
 
 TYPICAL = corners.CORNERS["typ_3p30V_25C"]
@@ -371,11 +372,16 @@ def test_a_receiver_that_breaks_the_rule_is_refused(changes, reason):
         inverter(**changes)
 
 
-def test_an_input_that_drives_the_other_device_kind_is_no_receiver():
+def test_an_input_that_drives_the_other_device_kind_is_no_receiver(tmp_path):
     merge = inverter()
     crossed = [dataclasses.replace(device, gate="PA") if device.name == "M4" else device for device in merge.devices]
-    with pytest.raises(ValueError, match="P-rail input PA drives nmos M4"):
-        inverter(devices=crossed)
+    assert inverter().crossed_inputs() == []
+    assert inverter(devices=crossed).crossed_inputs() == ["P-rail input PA drives nmos M4"]
+    with pytest.raises(ch.CharacterisationError, match="no receiver: P-rail input PA drives nmos M4"):
+        ch.run_transfers(inverter(devices=crossed), tmp_path / "none.spice", tmp_path / "none.spice",
+                         corners.CORNERS["typ_3p30V_25C"], tmp_path)
+    with pytest.raises(liberty.LibertyError, match="no receiver: P-rail input PA drives nmos M4"):
+        liberty.receivers([inverter(devices=crossed)], {"TINV": {"transfers": [{"pair": ["PA", "NA"]}]}})
     assert not inverter(devices=crossed, receiver=False, not_receiver="PA also drives an n-device").receiver
 
 

@@ -596,6 +596,8 @@ def run_transfers(cell, netlist, driver_netlist, corner, folder):
     """VIL and VIH of each rail for every input pair of a receiver."""
     if not cell.receiver:
         raise CharacterisationError(f"{cell.name} is no receiver ({cell.not_receiver or 'no rails'})")
+    if crossed := cell.crossed_inputs():
+        raise CharacterisationError(f"{cell.name} is no receiver: {'; '.join(crossed)}")
     netlist = spice.check_netlist(cell, netlist)
     driver_netlist = spice.check_netlist(schematic.load(DRIVER), driver_netlist)
     deck, names, copies = transfer_deck(cell, netlist, driver_netlist, corner)

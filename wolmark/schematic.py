@@ -121,6 +121,9 @@ class Cell:
             raise ValueError(f"{self.name}: a receiver gives no reason for being left out")
         if self.rails and not self.receiver and not self.not_receiver:
             raise ValueError(f"{self.name}: a dual-rail cell says whether it is a receiver, and if not, why")
+        # The device kinds of a receiver are checked where its transfer joins the band
+        # (crossed_inputs), not here, so a cell with a crossed pair still builds and meets
+        # signoff's logic check.
         if self.receiver:
             self.check_receiver()
 
@@ -129,12 +132,16 @@ class Cell:
             raise ValueError(f"{self.name}: a receiver has a P-rail POUT and an N-rail NOUT")
         if any(len(group) != 2 for group in self.groups()):
             raise ValueError(f"{self.name}: every input of a receiver is in a pair")
+
+    def crossed_inputs(self):
+        """Each device whose gate is a rail input of the other kind's network, as a sentence."""
         kinds = {"P": "pmos", "N": "nmos"}
+        found = []
         for device in self.devices:
             rail = self.rails.get(device.gate)
-            if device.gate in self.inputs and device.kind != kinds[rail]:
-                raise ValueError(f"{self.name}: {rail}-rail input {device.gate} drives {device.kind} "
-                                 f"{device.name}, so the cell is no receiver")
+            if device.gate in self.inputs and rail and device.kind != kinds[rail]:
+                found.append(f"{rail}-rail input {device.gate} drives {device.kind} {device.name}")
+        return found
 
     @property
     def port_names(self):

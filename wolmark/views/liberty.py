@@ -143,6 +143,8 @@ def receivers(cells, results):
     for cell in cells:
         if not cell.receiver:
             continue
+        if crossed := cell.crossed_inputs():
+            raise LibertyError(f"{cell.name} is no receiver: {'; '.join(crossed)}")
         transfers = results[cell.name].get("transfers")
         if not transfers:
             raise LibertyError(f"{cell.name}: the characterisation has no transfer of its input pairs")
