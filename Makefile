@@ -4,7 +4,7 @@ export PYTHONPATH := $(CURDIR)
 
 PYTHON ?= python3
 LCLAYOUT_VENV ?= build/lclayout-venv
-CELLS := HINV_1 HINV_2 HNAND2_1 HNOR2_1 HSPLIT_1 HTAP_1
+CELLS := HINV_1 HINV_2 HNAND2_1 HNOR2_1 HOAI21_1 HAOI21_1 HSPLIT_1 HTAP_1
 CORNERS := typ_3p30V_25C slow_3p00V_125C
 CONFIG := signoff/wolmark.toml
 JOBS ?= $(shell nproc)
@@ -15,14 +15,14 @@ LEF := $(CELLS:%=build/lef/%.lef) build/lef/wolmark_site.lef
 VERILOG := $(CELLS:%=build/verilog/%.v)
 LIB := $(CORNERS:%=build/lib/wolmark_%.lib)
 TYPICAL_LIB := build/lib/wolmark_typ_3p30V_25C.lib
-DATASHEET_CELLS := HINV_1 HINV_2 HNAND2_1 HNOR2_1 HSPLIT_1 HTAP_1
-STATIC_CELLS := HINV_1 HINV_2 HNAND2_1 HNOR2_1 HSPLIT_1
+DATASHEET_CELLS := HINV_1 HINV_2 HNAND2_1 HNOR2_1 HOAI21_1 HAOI21_1 HSPLIT_1 HTAP_1
+STATIC_CELLS := HINV_1 HINV_2 HNAND2_1 HNOR2_1 HOAI21_1 HAOI21_1 HSPLIT_1
 STATIC := $(STATIC_CELLS:%=build/char/static/%.json)
 SIGNOFF_RUN := build/signoff/wolmark
 TEMPLATE := wolmark/template.py wolmark/schematic.py
 CHARACTERISER := wolmark/characterise.py wolmark/bands.py wolmark/corners.py wolmark/views/verilog.py $(TEMPLATE)
 
-TRIAL := HINV_1 HINV_2 HNAND2_1 HNOR2_1
+TRIAL := HINV_1 HINV_2 HNAND2_1 HNOR2_1 HOAI21_1 HAOI21_1
 REQUIREMENTS := build/requirements.done
 BLOCK_CELLS := HINV_1 HINV_2 HNAND2_1 HNOR2_1 HSPLIT_1
 BLOCK_MODELS := $(BLOCK_CELLS:%=verilog/%.v)

@@ -218,8 +218,17 @@ def hardened_splitter(cell, layout, devices, rows=tp.ROWS):
 INPUT_PIECE_GAP = 0.20
 
 
+# Activ to Activ (kit rule Act.b) between the islands of one network
+ACTIV_SPACE = 0.21
+
+
 @dataclass(frozen=True)
 class GatePlan:
+    """Device order of each network, left to right, as one strip or as islands of diffusion.
+
+    An island may start with the net of its first column, where a lone device could face
+    either way."""
+
     p_order: tuple
     n_order: tuple
     anchor: str
@@ -228,10 +237,19 @@ class GatePlan:
     tracks: tuple
 
 
-def column_nets(devices):
+def islands(order):
+    """The islands of one network: a plain order is one strip."""
+    if all(isinstance(item, str) for item in order):
+        return [tuple(order)]
+    return [tuple(island) for island in order]
+
+
+def column_nets(devices, start=None):
     """Net of each diffusion column of a strip, left to right."""
     found = []
     for first in (devices[0].drain, devices[0].source):
+        if start is not None and first != start:
+            continue
         nets = [first]
         for device in devices:
             ends = [device.drain, device.source]
@@ -247,17 +265,61 @@ def column_nets(devices):
     return found[0]
 
 
+def network(devices, order, first, inner, facing):
+    """Strips of one network from its first column, and the net of each column."""
+    strips, nets = [], []
+    column = first
+    for island in islands(order):
+        start = None
+        if island[0] not in devices:
+            start, island = island[0], island[1:]
+        members = [devices[name] for name in island]
+        strip = Strip(members, column, inner, facing)
+        strips.append(strip)
+        nets.append(column_nets(members, start))
+        column = strip.columns[-1] + 2 * SD_END + ACTIV_SPACE
+    return strips, nets
+
+
+def strap(cell, net, columns, strips, own, rows, side):
+    """Join the columns of a series node on the rail side of its strips.
+
+    Between the joined columns only nets that leave towards the channel may stand, so
+    the strap crosses no wire."""
+    xs = [strip.columns[index] for strip, index in columns]
+    low, high = min(xs), max(xs)
+    reach = []
+    for strip, nets in strips:
+        for index, (x, column_net) in enumerate(zip(strip.columns, nets)):
+            if not low - tp.METAL1_SPACE - tp.METAL1_WIDTH <= x <= high + tp.METAL1_SPACE + tp.METAL1_WIDTH:
+                continue
+            if column_net == own and low < x < high:
+                raise ValueError(f"{cell.name}: a {own} column stands between the columns of {net}")
+            span = strip.contact_span(index)
+            reach.append(span[1] if side > 0 else span[0])
+    y = (max(reach) if side > 0 else min(reach)) + side * (tp.METAL1_SPACE + WIRE_WIDTH / 2)
+    rail_edge = rows.height - tp.RAIL_WIDTH / 2 if side > 0 else tp.RAIL_WIDTH / 2
+    if side * (rail_edge - y) < WIRE_WIDTH / 2 + tp.METAL1_SPACE:
+        raise ValueError(f"{cell.name}: no room for the strap of {net} beside the {own} rail")
+
+    shapes = [horizontal(low - tp.METAL1_WIDTH / 2, high + tp.METAL1_WIDTH / 2, y, WIRE_WIDTH)]
+    for strip, index in columns:
+        span = strip.contact_span(index)
+        shapes.append(vertical(strip.columns[index], span[1] if side > 0 else span[0], y, tp.METAL1_WIDTH))
+    return shapes
+
+
 def dual_rail_gate(cell, layout, devices, rows, plan, ports, width):
-    """Gates with one p-strip and one n-strip, wired across the channel between them."""
-    p_devices = [devices[name] for name in plan.p_order]
-    n_devices = [devices[name] for name in plan.n_order]
-    probe = Strip(p_devices, 0.0, rows.p_active_bottom, +1)
-    anchor = plan.p_order.index(plan.anchor)
-    first = tp.site_centre(plan.anchor_site) - probe.gates[anchor]
-    p = Strip(p_devices, first, rows.p_active_bottom, +1)
-    n = Strip(n_devices, first + plan.n_shift, rows.n_active_top, -1)
-    p.draw(cell, layout)
-    n.draw(cell, layout)
+    """Gates with a p-network and an n-network, each one strip or a row of islands, wired
+    across the channel between them."""
+    probe, _ = network(devices, plan.p_order, 0.0, rows.p_active_bottom, +1)
+    anchor = next(strip.gates[index] for strip in probe
+                  for index, device in enumerate(strip.devices) if device.name == plan.anchor)
+    first = tp.site_centre(plan.anchor_site) - anchor
+    p_strips, p_nets = network(devices, plan.p_order, first, rows.p_active_bottom, +1)
+    n_strips, n_nets = network(devices, plan.n_order, first + plan.n_shift, rows.n_active_top, -1)
+    for strip in p_strips + n_strips:
+        strip.draw(cell, layout)
 
     tracks = dict(plan.tracks)
 
@@ -274,36 +336,44 @@ def dual_rail_gate(cell, layout, devices, rows, plan, ports, width):
     reached = {net: [] for net in tracks}
     inputs = []
 
-    for strip, side in ((p, +1), (n, -1)):
+    for strips, nets, side in ((p_strips, p_nets, +1), (n_strips, n_nets, -1)):
         own, other = ("VDD", "VSS") if side > 0 else ("VSS", "VDD")
         rail_y, other_y = (rows.height, 0.0) if side > 0 else (0.0, rows.height)
-        for index, (x, net) in enumerate(zip(strip.columns, column_nets(strip.devices))):
-            low, high = strip.contact_span(index)
-            inner, outer = (low, high) if side > 0 else (high, low)
-            if net == own:
-                wires.append(vertical(x, inner, rail_y, stripe))
-            elif net == other:
-                wires.append(vertical(x, outer, other_y, stripe))
-            elif net in tracks:
-                wires.append(vertical(x, inner, channel_end(net, side), stripe))
-                reached[net].append(x)
-            elif net not in ports:
-                internal[net] = point(x, (low + high) / 2)
-            else:
-                raise ValueError(f"{cell.name}: column net {net} is a port with no track")
+        series = {}
+        for strip, island_nets in zip(strips, nets):
+            for index, (x, net) in enumerate(zip(strip.columns, island_nets)):
+                low, high = strip.contact_span(index)
+                inner, outer = (low, high) if side > 0 else (high, low)
+                if net == own:
+                    wires.append(vertical(x, inner, rail_y, stripe))
+                elif net == other:
+                    wires.append(vertical(x, outer, other_y, stripe))
+                elif net in tracks:
+                    wires.append(vertical(x, inner, channel_end(net, side), stripe))
+                    reached[net].append(x)
+                elif net not in ports:
+                    series.setdefault(net, []).append((strip, index))
+                else:
+                    raise ValueError(f"{cell.name}: column net {net} is a port with no track")
 
-        gate_y = strip.gate_contact_y()
-        # the piece keeps clear of the neighbouring gate pads
-        piece_y = gate_y - side * (PAD_HALF + INPUT_PIECE_GAP + half_pin)
-        for device, x in zip(strip.devices, strip.gates):
-            net = device.gate
-            if net in tracks:
-                wires.append(vertical(x, gate_y, channel_end(net, side), stripe))
-                reached[net].append(x)
-            elif net in ports:
-                inputs.append((net, x, gate_y, piece_y))
-            else:
-                raise ValueError(f"{cell.name}: gate net {net} is neither a port nor routed")
+            gate_y = strip.gate_contact_y()
+            # the piece keeps clear of the neighbouring gate pads
+            piece_y = gate_y - side * (PAD_HALF + INPUT_PIECE_GAP + half_pin)
+            for device, x in zip(strip.devices, strip.gates):
+                net = device.gate
+                if net in tracks:
+                    wires.append(vertical(x, gate_y, channel_end(net, side), stripe))
+                    reached[net].append(x)
+                elif net in ports:
+                    inputs.append((net, x, gate_y, piece_y))
+                else:
+                    raise ValueError(f"{cell.name}: gate net {net} is neither a port nor routed")
+
+        for net, columns in series.items():
+            strip, index = columns[0]
+            internal[net] = point(strip.columns[index], sum(strip.contact_span(index)) / 2)
+            if len(columns) > 1:
+                wires += strap(cell, net, columns, list(zip(strips, nets)), own, rows, side)
 
     for net, xs in reached.items():
         y = metal1_track(tracks[net])
@@ -350,6 +420,14 @@ GATE_PLANS = {
     # p: VDD M1 PMID M2 POUT M3 VSS, n: VDD M4 NOUT M5 VSS M6 NOUT
     "HNOR2_1": GatePlan(("M1", "M2", "M3"), ("M4", "M5", "M6"), "M2", 5, -0.35,
                         (("NOUT", 11), ("POUT", 13))),
+    # p: VSS M4 POUT M2 PMID M1 VDD M3 POUT, n: VSS M8 NMID M6 NOUT M7 NMID | NOUT M5 VDD,
+    # the VSS columns of both networks on one line
+    "HOAI21_1": GatePlan(("M4", "M2", "M1", "M3"), (("M8", "M6", "M7"), ("NOUT", "M5")), "M2", 4, 0.0,
+                         (("NOUT", 11), ("POUT", 13))),
+    # p: VSS M4 POUT M1 PMID M2 POUT | PMID M3 VDD, n: NOUT M8 VSS M7 NMID M6 NOUT M5 VDD,
+    # the VDD columns of both networks on one line
+    "HAOI21_1": GatePlan((("M4", "M1", "M2"), ("PMID", "M3")), ("M8", "M7", "M6", "M5"), "M1", 4, 0.48,
+                         (("NOUT", 11), ("POUT", 13))),
 }
 
 FLOORPLANS = {
@@ -358,6 +436,8 @@ FLOORPLANS = {
     "HSPLIT_1": (8, hardened_splitter),
     "HNAND2_1": (10, GATE_PLANS["HNAND2_1"]),
     "HNOR2_1": (10, GATE_PLANS["HNOR2_1"]),
+    "HOAI21_1": (12, GATE_PLANS["HOAI21_1"]),
+    "HAOI21_1": (12, GATE_PLANS["HAOI21_1"]),
     "HTAP_1": (2, None),
 }
 

@@ -11,7 +11,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tech"))
 import fallback  # noqa: E402
 import postpass  # noqa: E402
 
-SERIES_NODES = {"HNAND2_1": "NMID", "HNOR2_1": "PMID"}
+SERIES_NODES = {"HNAND2_1": ("NMID",), "HNOR2_1": ("PMID",), "HOAI21_1": ("PMID", "NMID"),
+                "HAOI21_1": ("PMID", "NMID")}
+# devices on each series node, counted in the schematic
+SERIES_DEVICES = {("HNAND2_1", "NMID"): 2, ("HNOR2_1", "PMID"): 2, ("HOAI21_1", "PMID"): 2, ("HOAI21_1", "NMID"): 3,
+                  ("HAOI21_1", "PMID"): 3, ("HAOI21_1", "NMID"): 2}
 
 
 def device(name, drain, source, kind="nmos"):
@@ -47,12 +51,11 @@ def test_strip_that_chains_two_ways_is_refused():
         fallback.column_nets([device("MA", "A", "B"), device("MB", "A", "B")])
 
 
-@pytest.mark.parametrize("name", sorted(SERIES_NODES))
-def test_series_node_is_labelled_without_a_pin(name):
+@pytest.mark.parametrize("name, node", [(name, node) for name in sorted(SERIES_NODES) for node in SERIES_NODES[name]])
+def test_series_node_is_labelled_without_a_pin(name, node):
     layout = fallback.build(name)
     cell = layout.cell(name)
     found = labels(layout, cell)
-    node = SERIES_NODES[name]
     assert node in found
     metal = postpass.region(cell, layout, "Metal1").merged()
     under = metal.interacting(kdb.Region(kdb.Box(found[node], found[node]).enlarged(1, 1)))
@@ -62,20 +65,55 @@ def test_series_node_is_labelled_without_a_pin(name):
     assert (postpass.region(cell, layout, "Metal1.pin") & under).is_empty()
 
 
+@pytest.mark.parametrize("name, node, columns", [("HOAI21_1", "NMID", 2), ("HAOI21_1", "PMID", 2), ("HOAI21_1", "PMID", 1)])
+def test_series_node_columns_are_joined_on_the_rail_side(name, node, columns):
+    layout = fallback.build(name)
+    cell = layout.cell(name)
+    point = labels(layout, cell)[node]
+    metal = postpass.region(cell, layout, "Metal1").merged()
+    under = metal.interacting(kdb.Region(kdb.Box(point, point).enlarged(1, 1)))
+    activ = postpass.region(cell, layout, "Activ")
+    contacts = postpass.region(cell, layout, "Cont").interacting(under) & activ
+    xs = {contact.bbox().center().x for contact in contacts.each()}
+    assert len(xs) == columns
+
+
+def test_strap_between_columns_refuses_a_rail_column_between_them():
+    cell = schematic.load("HAOI21_1")
+    devices = {item.name: item for item in cell.devices}
+    # p: VSS M4 POUT M1 PMID M2 POUT M3 ... with M3 turned round, a VDD column would stand between
+    plan = fallback.GatePlan((("M4", "M1", "M2"), ("VDD", "M3")), ("M8", "M7", "M6", "M5"), "M1", 4, 0.48,
+                             (("NOUT", 11), ("POUT", 13)))
+    layout = kdb.Layout()
+    layout.dbu = tp.DBU
+    target = layout.create_cell("HAOI21_1")
+    with pytest.raises(ValueError, match="a VDD column stands between the columns of PMID"):
+        fallback.dual_rail_gate(target, layout, devices, tp.ROWS, plan, cell.port_names, 12 * tp.SITE_WIDTH)
+
+
+def test_islands_of_one_network_keep_the_activ_space():
+    cell = schematic.load("HOAI21_1")
+    devices = {item.name: item for item in cell.devices}
+    strips, nets = fallback.network(devices, (("M8", "M6", "M7"), ("NOUT", "M5")), 0.0, tp.ROWS.n_active_top, -1)
+    assert nets == [["VSS", "NMID", "NOUT", "NMID"], ["NOUT", "VDD"]]
+    gap = (strips[1].columns[0] - fallback.SD_END) - (strips[0].columns[-1] + fallback.SD_END)
+    assert gap == pytest.approx(0.21)
+
+
 @pytest.mark.parametrize("name", sorted(SERIES_NODES))
 def test_pins_are_on_site_centres(name):
     layout = fallback.build(name)
     cell = layout.cell(name)
     found = labels(layout, cell)
-    ports = schematic.load(name).port_names
-    assert set(found) == set(ports) | {SERIES_NODES[name]}
+    cell_schematic = schematic.load(name)
+    assert set(found) == set(cell_schematic.port_names) | set(SERIES_NODES[name])
     width = tp.check_width(cell.bbox_per_layer(postpass.layer(layout, "prBoundary")).width() * tp.DBU)
     centres = {round(tp.site_centre(index), 3) for index in range(width)}
-    for port in ("PA", "NA", "PB", "NB", "POUT", "NOUT"):
+    for port in cell_schematic.inputs + cell_schematic.outputs:
         assert round(found[port].x * tp.DBU, 3) in centres, port
 
 
-@pytest.mark.parametrize("name", ["HINV_1", "HNAND2_1", "HNOR2_1"])
+@pytest.mark.parametrize("name", ["HINV_1", "HNAND2_1", "HNOR2_1", "HOAI21_1", "HAOI21_1"])
 def test_every_device_is_one_unfolded_gate(name):
     layout = fallback.build(name)
     cell = layout.cell(name)
@@ -86,11 +124,9 @@ def test_every_device_is_one_unfolded_gate(name):
     assert drawn == wanted
 
 
-
-@pytest.mark.parametrize("name", sorted(SERIES_NODES))
-def test_extracted_netlist_keeps_the_series_node(name):
+@pytest.mark.parametrize("name, node", sorted(SERIES_DEVICES))
+def test_extracted_netlist_keeps_the_series_node(name, node):
     path = Path(__file__).resolve().parent.parent / "build" / "extracted" / f"{name}.spice"
     assert path.is_file(), f"{path} is missing: run make all first"
-    node = SERIES_NODES[name].lower()
     devices = [line.split() for line in path.read_text().lower().splitlines() if line.startswith("x")]
-    assert sum(node in fields[1:5] for fields in devices) == 2
+    assert sum(node.lower() in fields[1:5] for fields in devices) == SERIES_DEVICES[name, node]

@@ -7,7 +7,7 @@ from pathlib import Path
 from wolmark import corners, schematic, seu, template
 
 MODULE = "wolmark.views.config"
-CELLS = ("HINV_1", "HINV_2", "HNAND2_1", "HNOR2_1", "HSPLIT_1", "HTAP_1")
+CELLS = ("HINV_1", "HINV_2", "HNAND2_1", "HNOR2_1", "HOAI21_1", "HAOI21_1", "HSPLIT_1", "HTAP_1")
 TAP = "HTAP_1"
 BLOCK = "build/block/decode"
 STRIKE_COMMAND = ("python3 benches/seu.py {cell} --header $SIGNOFF_HEADER --netlist $SIGNOFF_NETLIST --out $SIGNOFF_DIR "
@@ -27,6 +27,9 @@ FAULTS = (
     {"name": "guard_ring_pulled_in", "patch": "tests/faults/guard_ring_pulled_in.patch",
      "build": "python3 tech/fallback.py HINV_1 --out build/gds",
      "fails": "spec:hardening_qa_violations"},
+    {"name": "hoai21_1_pin_nin_swap", "patch": "tests/faults/hoai21_1_pin_nin_swap.patch",
+     "build": "python3 tech/fallback.py HOAI21_1 --out build/gds && python3 -m wolmark.views.cdl HOAI21_1 --out build/cdl",
+     "fails": "logic:HOAI21_1"},
 )
 
 
