@@ -25,13 +25,12 @@ CELL = Cell(
         ("VSS", "ground"),
     ],
     devices=[
-        # p-network: B1 from VDD, in series with A1 beside A2. With B1 on the supply side the
-        # series node has one column between the two A devices in the layout.
-        Device("M1", "pmos", drain="POUT", gate="PA1", source="PMID", body="VDD",
+        # p-network: A1 beside A2 from VDD, in series with B1
+        Device("M1", "pmos", drain="PMID", gate="PA1", source="VDD", body="VDD",
                width=P_STACK, length=P_PAIR.strong_length, role="strong"),
-        Device("M2", "pmos", drain="POUT", gate="PA2", source="PMID", body="VDD",
+        Device("M2", "pmos", drain="PMID", gate="PA2", source="VDD", body="VDD",
                width=P_STACK, length=P_PAIR.strong_length, role="strong"),
-        Device("M3", "pmos", drain="PMID", gate="PB1", source="VDD", body="VDD",
+        Device("M3", "pmos", drain="POUT", gate="PB1", source="PMID", body="VDD",
                width=P_STACK, length=P_PAIR.strong_length, role="strong"),
         Device("M4", "pmos", drain="VSS", gate="NOUT", source="POUT", body="VDD",
                width=P_PAIR.weak_width, length=P_PAIR.weak_length, role="weak"),

@@ -282,30 +282,38 @@ def network(devices, order, first, inner, facing):
 
 
 def strap(cell, net, columns, strips, own, rows, side):
-    """Join the columns of a series node on the rail side of its strips.
+    """Join the columns of a series node on the rail side of its strips, by layer.
 
-    Between the joined columns only nets that leave towards the channel may stand, so
-    the strap crosses no wire."""
+    A Metal1 strap crosses only columns that leave towards the channel. Where a rail column
+    stands between, a Metal2 jumper on Via1 pads passes over it."""
     xs = [strip.columns[index] for strip, index in columns]
     low, high = min(xs), max(xs)
-    reach = []
+    reach, crossed = [], False
     for strip, nets in strips:
         for index, (x, column_net) in enumerate(zip(strip.columns, nets)):
             if not low - tp.METAL1_SPACE - tp.METAL1_WIDTH <= x <= high + tp.METAL1_SPACE + tp.METAL1_WIDTH:
                 continue
-            if column_net == own and low < x < high:
-                raise ValueError(f"{cell.name}: a {own} column stands between the columns of {net}")
+            crossed |= column_net == own and low < x < high
             span = strip.contact_span(index)
             reach.append(span[1] if side > 0 else span[0])
-    y = (max(reach) if side > 0 else min(reach)) + side * (tp.METAL1_SPACE + WIRE_WIDTH / 2)
+    half = VIA1_SIZE / 2 + VIA1_ENDCAP if crossed else WIRE_WIDTH / 2
+    y = (max(reach) if side > 0 else min(reach)) + side * (tp.METAL1_SPACE + half)
     rail_edge = rows.height - tp.RAIL_WIDTH / 2 if side > 0 else tp.RAIL_WIDTH / 2
-    if side * (rail_edge - y) < WIRE_WIDTH / 2 + tp.METAL1_SPACE:
+    if side * (rail_edge - y) < half + tp.METAL1_SPACE:
         raise ValueError(f"{cell.name}: no room for the strap of {net} beside the {own} rail")
 
-    shapes = [horizontal(low - tp.METAL1_WIDTH / 2, high + tp.METAL1_WIDTH / 2, y, WIRE_WIDTH)]
+    shapes = {"Metal1": [], "Via1": [], "Metal2": []}
     for strip, index in columns:
         span = strip.contact_span(index)
-        shapes.append(vertical(strip.columns[index], span[1] if side > 0 else span[0], y, tp.METAL1_WIDTH))
+        shapes["Metal1"].append(vertical(strip.columns[index], span[1] if side > 0 else span[0], y, tp.METAL1_WIDTH))
+    if not crossed:
+        shapes["Metal1"].append(horizontal(low - tp.METAL1_WIDTH / 2, high + tp.METAL1_WIDTH / 2, y, WIRE_WIDTH))
+        return shapes
+    via = VIA1_SIZE / 2
+    for x in xs:
+        shapes["Metal1"].append(box(x - half, y - half, x + half, y + half))
+        shapes["Via1"].append(box(x - via, y - via, x + via, y + via))
+    shapes["Metal2"].append(horizontal(low - via - VIA1_ENDCAP, high + via + VIA1_ENDCAP, y, JUMPER_WIDTH))
     return shapes
 
 
@@ -373,7 +381,11 @@ def dual_rail_gate(cell, layout, devices, rows, plan, ports, width):
             strip, index = columns[0]
             internal[net] = point(strip.columns[index], sum(strip.contact_span(index)) / 2)
             if len(columns) > 1:
-                wires += strap(cell, net, columns, list(zip(strips, nets)), own, rows, side)
+                joined = strap(cell, net, columns, list(zip(strips, nets)), own, rows, side)
+                wires += joined.pop("Metal1")
+                for name, shapes in joined.items():
+                    for shape in shapes:
+                        cell.shapes(layer(layout, name)).insert(shape)
 
     for net, xs in reached.items():
         y = metal1_track(tracks[net])
@@ -424,9 +436,9 @@ GATE_PLANS = {
     # the VSS columns of both networks on one line
     "HOAI21_1": GatePlan(("M4", "M2", "M1", "M3"), (("M8", "M6", "M7"), ("NOUT", "M5")), "M2", 4, 0.0,
                          (("NOUT", 11), ("POUT", 13))),
-    # p: VSS M4 POUT M1 PMID M2 POUT | PMID M3 VDD, n: NOUT M8 VSS M7 NMID M6 NOUT M5 VDD,
-    # the VDD columns of both networks on one line
-    "HAOI21_1": GatePlan((("M4", "M1", "M2"), ("PMID", "M3")), ("M8", "M7", "M6", "M5"), "M1", 4, 0.48,
+    # p: VSS M4 POUT M3 PMID M1 VDD M2 PMID, n: NOUT M8 VSS M7 NMID M6 NOUT M5 VDD, the n-strip's
+    # VDD column just past the p-strip, and PMID joined over the p-strip's VDD column in Metal2
+    "HAOI21_1": GatePlan(("M4", "M3", "M1", "M2"), ("M8", "M7", "M6", "M5"), "M3", 4, 0.39,
                          (("NOUT", 11), ("POUT", 13))),
 }
 

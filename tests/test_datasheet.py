@@ -383,3 +383,36 @@ def test_drive_ratio_of_a_hand_made_library():
     garbled.one("cell", "HINV_1").all("pin")[0].all("timing")[0].all("cell_fall")[0].attributes["values"] = ["1, x"]
     with pytest.raises(datasheet.DatasheetError, match="no delays"):
         datasheet.drive_ratios(garbled, schematic.load("HINV_2"), 1, 2)
+
+
+# series nodes
+
+def series_record(corner, margins):
+    return {"series_levels": [{"net": net, "node": f"x2.{net.lower()}", "state": 1, "margin_v": margin,
+                               "smallest_v": 1.0, "largest_v": 1.1, "case": f"x2 {net} pulled up, A1=0 A2=1 B1=1, 10fC"}
+                              for net, margin in margins.items()]}
+
+
+def test_each_series_node_gets_its_least_margin_at_each_corner():
+    cell = schematic.load("HOAI21_1")
+    names = list(corners.CORNERS)
+    results = {names[0]: series_record(names[0], {"PMID": -0.021, "NMID": 0.3}),
+               names[1]: series_record(names[1], {"PMID": 0.05, "NMID": 0.25})}
+    lines = datasheet.series_lines(cell, names, results)
+    rows = {line.split()[0]: line for line in lines if line.startswith(("PMID", "NMID"))}
+    assert "-0.021 (x2.pmid" in rows["PMID"] and "0.050 (x2.pmid" in rows["PMID"]
+    assert rows["PMID"].index("-0.021") < rows["PMID"].index("0.050")
+    assert "0.300 (x2.nmid" in rows["NMID"] and "0.250 (x2.nmid" in rows["NMID"]
+
+
+@pytest.mark.parametrize("margins", [{"PMID": -0.021}, {"PMID": None, "NMID": 0.3}])
+def test_a_series_node_without_its_margin_fails(margins):
+    cell = schematic.load("HOAI21_1")
+    names = list(corners.CORNERS)
+    results = {name: series_record(name, margins) for name in names}
+    with pytest.raises(datasheet.DatasheetError, match="gives no least margin"):
+        datasheet.series_lines(cell, names, results)
+
+
+def test_a_cell_without_series_nodes_gets_no_series_section():
+    assert datasheet.series_lines(schematic.load("HINV_1"), list(corners.CORNERS), {}) == []

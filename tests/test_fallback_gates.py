@@ -65,30 +65,36 @@ def test_series_node_is_labelled_without_a_pin(name, node):
     assert (postpass.region(cell, layout, "Metal1.pin") & under).is_empty()
 
 
-@pytest.mark.parametrize("name, node, columns", [("HOAI21_1", "NMID", 2), ("HAOI21_1", "PMID", 2), ("HOAI21_1", "PMID", 1)])
-def test_series_node_columns_are_joined_on_the_rail_side(name, node, columns):
+def joined_columns(name, node):
+    """Diffusion columns of a series node that its Metal1, Via1 and Metal2 join, as x in dbu."""
     layout = fallback.build(name)
     cell = layout.cell(name)
     point = labels(layout, cell)[node]
-    metal = postpass.region(cell, layout, "Metal1").merged()
-    under = metal.interacting(kdb.Region(kdb.Box(point, point).enlarged(1, 1)))
-    activ = postpass.region(cell, layout, "Activ")
-    contacts = postpass.region(cell, layout, "Cont").interacting(under) & activ
-    xs = {contact.bbox().center().x for contact in contacts.each()}
-    assert len(xs) == columns
+    metal1 = postpass.region(cell, layout, "Metal1").merged()
+    metal2 = postpass.region(cell, layout, "Metal2").merged()
+    vias = postpass.region(cell, layout, "Via1")
+    reached = metal1.interacting(kdb.Region(kdb.Box(point, point).enlarged(1, 1)))
+    for _ in range(4):
+        bridges = metal2.interacting(vias.interacting(reached))
+        reached = metal1.interacting(vias.interacting(bridges)) + reached
+    contacts = postpass.region(cell, layout, "Cont").interacting(reached) & postpass.region(cell, layout, "Activ")
+    return {contact.bbox().center().x for contact in contacts.each()}
 
 
-def test_strap_between_columns_refuses_a_rail_column_between_them():
-    cell = schematic.load("HAOI21_1")
-    devices = {item.name: item for item in cell.devices}
-    # p: VSS M4 POUT M1 PMID M2 POUT M3 ... with M3 turned round, a VDD column would stand between
-    plan = fallback.GatePlan((("M4", "M1", "M2"), ("VDD", "M3")), ("M8", "M7", "M6", "M5"), "M1", 4, 0.48,
-                             (("NOUT", 11), ("POUT", 13)))
-    layout = kdb.Layout()
-    layout.dbu = tp.DBU
-    target = layout.create_cell("HAOI21_1")
-    with pytest.raises(ValueError, match="a VDD column stands between the columns of PMID"):
-        fallback.dual_rail_gate(target, layout, devices, tp.ROWS, plan, cell.port_names, 12 * tp.SITE_WIDTH)
+@pytest.mark.parametrize("name, node, columns", [("HOAI21_1", "NMID", 2), ("HOAI21_1", "PMID", 1),
+                                                 ("HAOI21_1", "PMID", 2), ("HAOI21_1", "NMID", 1)])
+def test_series_node_columns_are_joined_on_the_rail_side(name, node, columns):
+    assert len(joined_columns(name, node)) == columns
+
+
+def test_rail_column_between_series_columns_is_crossed_in_metal2():
+    # HAOI21_1's PMID has a column on each side of the p-strip's VDD column
+    layout = fallback.build("HAOI21_1")
+    cell = layout.cell("HAOI21_1")
+    assert postpass.region(cell, layout, "Metal2").count() == 1
+    assert postpass.region(cell, layout, "Via1").count() == 2
+    layout = fallback.build("HOAI21_1")
+    assert postpass.region(layout.cell("HOAI21_1"), layout, "Metal2").is_empty()
 
 
 def test_islands_of_one_network_keep_the_activ_space():

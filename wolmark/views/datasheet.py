@@ -451,7 +451,28 @@ def strike_lines(cell, strikes):
         lines += [f"Listed miss: at {name} {nodes_text} {'upsets' if len(found) == 1 else 'upset'} below "
                   "10 pC, which a hardened cell must not. The README lists it, and the failing spec rows "
                   "stay open in signoff/pending.", ""]
-    return lines
+    return lines + series_lines(cell, names, results)
+
+
+def series_lines(cell, names, results):
+    """Each series node's least margin to its band from 20 ns after a strike, at each corner."""
+    series = seu.series_nodes(cell)
+    if not series or seu.full_swing_input(cell):
+        return []
+    rows = []
+    for net in series:
+        row = [net]
+        for name in names:
+            found = [entry for entry in results[name].get("series_levels") or [] if entry.get("net") == net]
+            if len(found) != 1 or not isinstance(found[0].get("margin_v"), (int, float)):
+                raise DatasheetError(f"{cell.name}: the bench result at {name} gives no least margin of {net}")
+            row.append(f"{volts(found[0]['margin_v'])} ({found[0]['node']}, {found[0]['case']})")
+        rows.append(row)
+    return (["Series nodes", "~~~~~~~~~~~~", "",
+             "Each series node's least margin to the band of its state from 20 ns after a strike, over the "
+             "three judged gates of the chain and every strike, with the node and the strike that set it. "
+             "A negative margin is the distance out of the band. Run: the same signoff run.", ""]
+            + table(["Node"] + [corners.CORNERS[name].describe() for name in names], rows) + [""])
 
 
 def miss_lines(cell, name, record):
