@@ -96,8 +96,10 @@ marked "planned, not yet run" belongs to a later build stage.
      - Signoff drc and abutment, run in CI on HINV_1, HNAND2_1, HNOR2_1 and
        HTAP_1, and the height budget in doc/template.rst. HNOR2_1's and
        HNAND2_1's 2.0 um stacks are drawn unfolded, which
-       ``tests/test_fallback_gates.py`` checks gate by gate. HOAI21_1,
-       HAOI21_1 and HINV_2 are not drawn yet.
+       ``tests/test_fallback_gates.py`` checks gate by gate. At the chosen
+       7/4 ratio the stacks of HNOR2_1, HOAI21_1 and HAOI21_1 are 2.70 um
+       (p) and those of HNAND2_1, HOAI21_1 and HAOI21_1 1.54 um (n), and
+       HINV_2's devices 2.70 and 1.54 um, all unfolded in the same test.
    * - 6
      - lclayout cannot draw a weak gate longer than 0.71 um. Gates sit on a
        0.96 um column pitch, so a shared drain is 0.96 - 0.225 - L/2 wide,

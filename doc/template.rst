@@ -213,11 +213,11 @@ ThickGateOx, boundary and pin labels, then snaps to the 5 nm grid. The post-pass
 refuses a core whose device Activ comes closer to a ring than the gaps above,
 or whose GatPoly reaches a ring, because the ring could not then close.
 
-The two-input gates are drawn from a short plan in ``tech/fallback.py``: the
-device order of the p-strip and the n-strip, the site under one input gate,
-the offset of the n-strip, and a channel track for each output. The strips
-share diffusion where neighbouring devices share a net, and each diffusion
-column is wired by its net:
+The two- and three-input gates are drawn from a short plan in
+``tech/fallback.py``: the device order of the p-strip and the n-strip, the
+site under one input gate, the offset of the n-strip, and a channel track for
+each output. The strips share diffusion where neighbouring devices share a
+net, and each diffusion column is wired by its net:
 
 * a column on its own network's rail (VDD in the p-strip, VSS in the
   n-strip) runs straight to that rail;
@@ -230,6 +230,9 @@ column is wired by its net:
 * a series node between two gates (NMID in HNAND2_1, PMID in HNOR2_1) is
   contacted and labelled without a pin, so the extracted netlist keeps its
   name for the strike benches;
+* a series node with two columns is joined on the rail side of its strip,
+  by a Metal1 strap where only channel nets stand between its columns, and
+  by a Metal2 jumper on two Via1 pads where a rail column stands between;
 * an input pin runs from its gate contact into the channel and ends on a
   0.26 um piece that reaches the nearest site centre with 0.18 um to spare.
 
@@ -237,6 +240,34 @@ Because the weak devices' rail columns pass the ends of the strips, both
 gates are ten sites wide (4.80 um), one more than their strips alone need.
 Every device is a single unfolded gate, since the stacks of 2.0 um fit the
 3.01 um of Activ height of each network.
+
+A network whose devices can't share one strip is drawn as islands of
+diffusion 0.21 um apart (Act.b). HOAI21_1's n-network has four nets with an
+odd number of device ends (VDD, NOUT, NMID, VSS), so no single strip holds
+it: its A1, A2 and B1 devices form one island (VSS, NMID, NOUT, NMID) and the
+weak device a second (NOUT, VDD), and the two NMID columns are joined by a
+Metal1 strap under the island, past the NOUT column between them.
+HAOI21_1's p-network chains as one strip (VSS, POUT, PMID, VDD, PMID), so its
+PMID columns stand on either side of the VDD column and a Metal2 jumper near
+the VDD rail joins them. Both cells are twelve sites wide (5.76 um), with the
+VSS columns of both networks on one line in HOAI21_1, and the n-strip's VDD
+column just past the p-strip in HAOI21_1.
+
+The rings are contacted under the rails at every site centre. Walking up a
+side segment and along an inner segment, those contacts reach 2.21 um into
+an inner segment from each side within the kit's 6 um (LU.d, LU.d1), so
+from ten sites on the middle of each inner segment is out of reach. The
+post-pass therefore puts one more contact on each inner segment of such a
+cell, on a 0.26 by 0.36 um Metal1 pad where that pad keeps 0.18 um from the
+core's Metal1, as near the middle of the unreached part as that allows. A
+ring-only cell of ten sites fails both rules without it in the kit's deck
+(sg13g2_maximal.drc run alone). HNAND2_1 and HNOR2_1 had passed at ten sites
+only because the deck grows its tie reach from every Cont, and their gate
+contacts sit 0.20 um from the ptap segment, within one 0.21 um step of the
+growth. Deleting the gate contacts from the twelve-site HOAI21_1 made the
+deck report both rules on the middle 1.2 um of both inner segments, and with
+the inner contacts it reports neither. Since the post-pass also finishes
+lclayout's cells, the same contacts are added to its wider trial cells.
 
 The lclayout technology file is ``tech/lclayout_sg13_hv.py``. lclayout puts
 gate k at a multiple of its unit cell width, and every diffusion is at least

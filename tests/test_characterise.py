@@ -338,8 +338,9 @@ def inverter(**changes):
 def test_receiver_is_declared_and_follows_the_rule():
     assert inverter().receiver
     assert inverter(receiver=False, not_receiver="a test of the reason").not_receiver
-    assert [schematic.load(name).receiver for name in ("HINV_1", "HINV_2", "HNAND2_1", "HNOR2_1", "HTAP_1")] == [
-        True, True, True, True, False]
+    names = ("HINV_1", "HINV_2", "HNAND2_1", "HNOR2_1", "HOAI21_1", "HAOI21_1", "HTAP_1")
+    assert [schematic.load(name).receiver for name in names] == [True] * 6 + [False]
+    assert all(schematic.load(name).crossed_inputs() == [] for name in names)
     # A is full-swing and drives both networks
     with pytest.raises(ValueError, match="every input of a receiver is in a pair"):
         dataclasses.replace(schematic.load("HSPLIT_1"), receiver=True, not_receiver="")

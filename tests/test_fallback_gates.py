@@ -119,7 +119,7 @@ def test_pins_are_on_site_centres(name):
         assert round(found[port].x * tp.DBU, 3) in centres, port
 
 
-@pytest.mark.parametrize("name", ["HINV_1", "HNAND2_1", "HNOR2_1", "HOAI21_1", "HAOI21_1"])
+@pytest.mark.parametrize("name", ["HINV_1", "HINV_2", "HNAND2_1", "HNOR2_1", "HOAI21_1", "HAOI21_1"])
 def test_every_device_is_one_unfolded_gate(name):
     layout = fallback.build(name)
     cell = layout.cell(name)
