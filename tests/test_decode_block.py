@@ -10,7 +10,8 @@ from wolmark.views import liberty
 
 ROOT = Path(__file__).resolve().parent.parent
 DECODE = ROOT / "block" / "decode"
-MODELS = [ROOT / "verilog" / f"{name}.v" for name in ("HINV_1", "HINV_2", "HNAND2_1", "HNOR2_1", "HSPLIT_1")]
+MODELS = [ROOT / "verilog" / f"{name}.v"
+          for name in ("HINV_1", "HINV_2", "HNAND2_1", "HNOR2_1", "HOAI21_1", "HAOI21_1", "HSPLIT_1")]
 CASES = ROOT / "tests" / "cases"
 FAULTS = ROOT / "tests" / "faults"
 
@@ -32,7 +33,7 @@ def simulate(netlist, folder, bench=DECODE / "decode_tb.v", defines=()):
 
 
 def split_case(netlist, folder, pair, sense):
-    """The directed split testbench for one input's HSPLIT_1 pair (EN, FAULT, SEL[0..2]) and one sense."""
+    """The directed split testbench for one input's HSPLIT_1 pair (EN, FAULT, FMASK, SEL[0..2]) and one sense."""
     return simulate(netlist, folder, CASES / "decode_split_tb.v", (f"PAIR={pair}", f"SENSE={sense}"))
 
 
@@ -45,12 +46,12 @@ def check(netlist, top="decode", models=MODELS):
 def test_decode_matches_reference(tmp_path):
     passed, lines = simulate(DECODE / "decode.v", tmp_path)
     assert passed, "\n".join(lines[:20])
-    assert "decode: 2272 checks, 0 misses" in lines
+    assert "decode: 5440 checks, 0 misses" in lines
 
 
 def test_decode_rails(capsys):
     assert check(DECODE / "decode.v") == 0
-    assert "0 violations in 25 instances" in capsys.readouterr().out
+    assert "0 violations in 30 instances" in capsys.readouterr().out
 
 
 def readme_depths():
@@ -70,20 +71,23 @@ def readme_depths():
 
 def test_decode_depths_match_the_readme_and_a_hand_count():
     depths = block.read(DECODE / "decode.v", MODELS, "decode").depths()
-    # counted by hand: EN passes u_en_b, u_go0 or u_go1, u_low_b* and u_on*, FAULT adds u_fault_b and
-    # u_fault ahead of u_go*, and a SEL bit passes its split, its inverter or not, a NAND and u_on*
-    assert depths == {"EN": (4, 4), "FAULT": (5, 5), "SEL[0]": (3, 4), "SEL[1]": (3, 4), "SEL[2]": (3, 4)}
+    # counted by hand: EN passes u_en_b, then u_go* and u_low_b* to u_on*, or u_en and u_run_b to u_run.
+    # FAULT passes u_fault_b and u_fault ahead of u_go*, or u_fault_b straight into u_run_b. FMASK passes
+    # u_fmask_b into u_go*, or u_fmask_b and u_fmask into u_run_b. A SEL bit passes its split, its
+    # inverter or not, a NAND and u_on*.
+    assert depths == {"EN": (4, 4), "FAULT": (3, 5), "FMASK": (4, 4), "SEL[0]": (3, 4), "SEL[1]": (3, 4),
+                      "SEL[2]": (3, 4)}
     assert readme_depths() == depths
     # the split, then two gates to hold a split of its pair
     assert min(fewest for fewest, _ in depths.values()) >= 3
 
 
 @pytest.mark.parametrize("sense", [0, 1], ids=["P_high", "N_high"])
-@pytest.mark.parametrize("pair", [0, 1, 2, 3, 4], ids=["EN", "FAULT", "SEL0", "SEL1", "SEL2"])
+@pytest.mark.parametrize("pair", [0, 1, 2, 3, 4, 5], ids=["EN", "FAULT", "FMASK", "SEL0", "SEL1", "SEL2"])
 def test_split_is_held_by_the_second_gate(tmp_path, pair, sense):
     passed, lines = split_case(DECODE / "decode.v", tmp_path, pair, sense)
     assert passed, "\n".join(lines[:20])
-    assert "decode_split: 96 checks, 0 misses" in lines
+    assert "decode_split: 192 checks, 0 misses" in lines
 
 
 # planted bugs
@@ -119,12 +123,12 @@ def test_inner_crossed_pair_fails_testbench(tmp_path):
 
 @pytest.mark.parametrize("sense", [0, 1], ids=["P_high", "N_high"])
 def test_inner_crossed_pair_fails_split_case(tmp_path, sense):
-    passed, lines = split_case(patched(tmp_path, "decode_crossed_pair_inner"), tmp_path / "sim", 4, sense)
+    passed, lines = split_case(patched(tmp_path, "decode_crossed_pair_inner"), tmp_path / "sim", 5, sense)
     assert not passed
     # u_high_b0 takes the split the wrong way round where its other input, sel_b[1], does not control
-    # it, which is with SEL[1] low, whatever EN and FAULT
+    # it, which is with SEL[1] low, whatever EN, FAULT and FMASK
     misses = [line for line in lines if line.startswith("MISS split")]
-    assert len(misses) == 16
+    assert len(misses) == 32
     assert {line.split(" SEL ")[1][:3] for line in misses} == {"000", "001", "100", "101"}
 
 
@@ -132,7 +136,7 @@ def test_pout_on_split_fails_rail_check(tmp_path, capsys):
     assert check(patched(tmp_path, "decode_pout_on_split")) == 1
     out = capsys.readouterr().out
     assert "sel_b_p[0]: u_sel_b0.POUT (P) drives u_sel0.A (full-swing)" in out
-    assert "rail check of decode: 1 violation in 25 instances" in out
+    assert "rail check of decode: 1 violation in 30 instances" in out
 
 
 # depth count on small cases
@@ -165,7 +169,7 @@ def test_depth_command_prints_the_table(capsys):
     lines = capsys.readouterr().out.splitlines()
     assert lines[0].split() == ["input", "fewest", "most"]
     assert lines[1].split() == ["EN", "4", "4"]
-    assert len(lines) == 6
+    assert len(lines) == 7
 
 
 # rail check on small cases
@@ -222,7 +226,7 @@ def test_unknown_cell(tmp_path, capsys):
 
 # GDS merge of the routed block
 
-BLOCK_CELLS = ("HINV_1", "HINV_2", "HNAND2_1", "HNOR2_1", "HSPLIT_1")
+BLOCK_CELLS = ("HINV_1", "HINV_2", "HNAND2_1", "HNOR2_1", "HOAI21_1", "HAOI21_1", "HSPLIT_1")
 
 
 def merge(tmp_path, cells, definition=ROOT / "build" / "block" / "decode.def"):
@@ -242,8 +246,8 @@ def test_merge_places_our_cells(tmp_path):
     counts = {}
     for instance in layout.top_cell().each_inst():
         counts[instance.cell.name] = counts.get(instance.cell.name, 0) + 1
-    assert {name: counts[name] for name in BLOCK_CELLS} == {"HINV_1": 3, "HINV_2": 1, "HNAND2_1": 6, "HNOR2_1": 10,
-                                                          "HSPLIT_1": 5}
+    assert {name: counts[name] for name in BLOCK_CELLS} == {"HINV_1": 6, "HINV_2": 1, "HNAND2_1": 6, "HNOR2_1": 8,
+                                                          "HOAI21_1": 1, "HAOI21_1": 2, "HSPLIT_1": 6}
     assert counts["HTAP_1"] > 0
 
 

@@ -266,6 +266,13 @@ def strike_include(block, source):
         if port is not None:
             lines.append(f"    {index}: struck_output = {port.partition('[')[2].rstrip(']') or 0};")
     lines += ["    default: struck_output = -1;", "  endcase", "endfunction", "",
+              "// the P output port that a struck output gate drives, without its index",
+              "function [8*32:1] struck_port(input integer site);",
+              "  case (site)"]
+    for index, (_, _, _, port) in enumerate(sites):
+        if port is not None:
+            lines.append(f'    {index}: struck_port = "{port.partition("[")[0]}";')
+    lines += ['    default: struck_port = "";', "  endcase", "endfunction", "",
               "function [8*32:1] strike_name(input integer site);",
               "  case (site)"]
     for index, (instance, _, _, _) in enumerate(sites):

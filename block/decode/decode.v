@@ -1,44 +1,61 @@
-// Enable decode with fault shutdown: ON[i] = EN & !FAULT & (SEL == i), on dual-rail pairs.
+// Enable decode with fault shutdown and mask: ON[i] = EN & (!FAULT | FMASK) & (SEL == i), on dual-rail pairs,
+// and RUN = EN & (!FAULT | FMASK) beside it.
 // Each full-swing input enters through an HSPLIT_1, whose POUT/NOUT pair is its complement, and an
 // inverter after the split makes the true pair where one is needed. A split pair with P high and N low
 // turns off both strong networks of the next gate, which holds. One with P low and N high turns both on,
 // so with the other inputs non-controlling that gate gives POUT high and NOUT low, and the gate after it
 // holds, which is why every output is at least two gates from every split.
 module decode (
-  EN, FAULT, SEL, ON_P, ON_N
+  EN, FAULT, FMASK, SEL, ON_P, ON_N, RUN_P, RUN_N
 );
-  input EN, FAULT;
+  input EN, FAULT, FMASK;
   input [2:0] SEL;
   output [7:0] ON_P, ON_N;
+  output RUN_P, RUN_N;
 
   wire en_b_p, en_b_n;
+  wire en_p, en_n;
   wire fault_b_p, fault_b_n;
   wire fault_p, fault_n;
+  wire fmask_b_p, fmask_b_n;
+  wire fmask_p, fmask_n;
   wire [2:0] sel_b_p, sel_b_n;
   wire [2:0] sel_p, sel_n;
   wire [1:0] go_p, go_n;
+  wire run_b_p, run_b_n;
   wire [3:0] high_b_p, high_b_n;
   wire [1:0] low_b_p, low_b_n;
 
   // inputs
   HSPLIT_1 u_en_b (.A(EN), .POUT(en_b_p), .NOUT(en_b_n));
   HSPLIT_1 u_fault_b (.A(FAULT), .POUT(fault_b_p), .NOUT(fault_b_n));
+  HSPLIT_1 u_fmask_b (.A(FMASK), .POUT(fmask_b_p), .NOUT(fmask_b_n));
   HSPLIT_1 u_sel_b0 (.A(SEL[0]), .POUT(sel_b_p[0]), .NOUT(sel_b_n[0]));
   HSPLIT_1 u_sel_b1 (.A(SEL[1]), .POUT(sel_b_p[1]), .NOUT(sel_b_n[1]));
   HSPLIT_1 u_sel_b2 (.A(SEL[2]), .POUT(sel_b_p[2]), .NOUT(sel_b_n[2]));
 
   // true pairs
+  HINV_1 u_en (.PIN(en_b_p), .NIN(en_b_n), .POUT(en_p), .NOUT(en_n));
   // HINV_2 drives the FAULT pair because it feeds both go copies on the shutdown path.
   HINV_2 u_fault (.PIN(fault_b_p), .NIN(fault_b_n), .POUT(fault_p), .NOUT(fault_n));
+  HINV_1 u_fmask (.PIN(fmask_b_p), .NIN(fmask_b_n), .POUT(fmask_p), .NOUT(fmask_n));
   HINV_1 u_sel0 (.PIN(sel_b_p[0]), .NIN(sel_b_n[0]), .POUT(sel_p[0]), .NOUT(sel_n[0]));
   HINV_1 u_sel1 (.PIN(sel_b_p[1]), .NIN(sel_b_n[1]), .POUT(sel_p[1]), .NOUT(sel_n[1]));
   HINV_1 u_sel2 (.PIN(sel_b_p[2]), .NIN(sel_b_n[2]), .POUT(sel_p[2]), .NOUT(sel_n[2]));
 
-  // go = EN & !FAULT
-  // One copy for each NAND it feeds: a single HNOR2_1 driving the NA inputs of both NAND gates carried
-  // about 11 fF routed, past its max_capacitance.
-  HNOR2_1 u_go0 (.PA(en_b_p), .NA(en_b_n), .PB(fault_p), .NB(fault_n), .POUT(go_p[0]), .NOUT(go_n[0]));
-  HNOR2_1 u_go1 (.PA(en_b_p), .NA(en_b_n), .PB(fault_p), .NB(fault_n), .POUT(go_p[1]), .NOUT(go_n[1]));
+  // go = !((FAULT & !FMASK) | !EN)
+  // One copy for each NAND it feeds. A single go gate (then an HNOR2_1) driving the NA inputs of both
+  // NAND gates carried about 11 fF routed, past its max_capacitance.
+  HAOI21_1 u_go0 (.PA1(fault_p), .NA1(fault_n), .PA2(fmask_b_p), .NA2(fmask_b_n), .PB1(en_b_p), .NB1(en_b_n),
+                  .POUT(go_p[0]), .NOUT(go_n[0]));
+  HAOI21_1 u_go1 (.PA1(fault_p), .NA1(fault_n), .PA2(fmask_b_p), .NA2(fmask_b_n), .PB1(en_b_p), .NB1(en_b_n),
+                  .POUT(go_p[1]), .NOUT(go_n[1]));
+
+  // RUN = EN & (!FAULT | FMASK)
+  // fault_b comes straight from its split, so u_run keeps RUN a second gate away from it.
+  HOAI21_1 u_run_b (.PA1(fault_b_p), .NA1(fault_b_n), .PA2(fmask_p), .NA2(fmask_n), .PB1(en_p), .NB1(en_n),
+                    .POUT(run_b_p), .NOUT(run_b_n));
+  HINV_1 u_run (.PIN(run_b_p), .NIN(run_b_n), .POUT(RUN_P), .NOUT(RUN_N));
 
   // high_b[j] = !(SEL[2:1] == j)
   HNAND2_1 u_high_b0 (.PA(sel_b_p[2]), .NA(sel_b_n[2]), .PB(sel_b_p[1]), .NB(sel_b_n[1]),

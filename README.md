@@ -145,36 +145,49 @@ technology file.
 ## Decode block
 
 `block/decode/decode.v` is the first decode block of the sequencer's enable
-path: ON[i] = EN & !FAULT & (SEL == i). Its inputs are full-swing single
-ports. Its outputs stay dual-rail until HMERGE_1, BUF_2 and the plain cells
-join the block.
+path: ON[i] = EN & (!FAULT | FMASK) & (SEL == i). FAULT shuts every output
+down unless FMASK is high, which masks it. The block also gives the status
+RUN = EN & (!FAULT | FMASK), which shows whether the decode is enabled. Its
+inputs are full-swing single ports. Its outputs stay dual-rail until
+HMERGE_1, BUF_2 and the plain cells join the block.
 
 | port | direction | rail |
 |---|---|---|
-| EN, FAULT, SEL[2:0] | input | full-swing |
+| EN, FAULT, FMASK, SEL[2:0] | input | full-swing |
 | ON_P[7:0] | output | P (POUT of u_on0 to u_on7) |
 | ON_N[7:0] | output | N (NOUT of u_on0 to u_on7) |
+| RUN_P | output | P (POUT of u_run) |
+| RUN_N | output | N (NOUT of u_run) |
 
 Each input enters the hardened logic through its own HSPLIT_1, whose POUT
-and NOUT give the input's complement as a pair (en_b, fault_b, sel_b).
-Where the true pair is needed, an inverter after the split makes it. The
-SEL bits use HINV_1, and FAULT uses HINV_2 because its pair feeds both go
-copies on the shutdown path. The block has 25 gates.
+and NOUT give the input's complement as a pair (en_b, fault_b, fmask_b,
+sel_b). Where the true pair is needed, an inverter after the split makes
+it. EN, FMASK and the SEL bits use HINV_1, and FAULT uses HINV_2 because its
+pair feeds both go copies on the shutdown path. The block has 30 gates.
 
 | cell | gates | instances |
 |---|---|---|
-| HSPLIT_1 | 5 | u_en_b, u_fault_b, u_sel_b0 to u_sel_b2 |
-| HINV_1 | 3 | u_sel0 to u_sel2 |
+| HSPLIT_1 | 6 | u_en_b, u_fault_b, u_fmask_b, u_sel_b0 to u_sel_b2 |
+| HINV_1 | 6 | u_en, u_fmask, u_sel0 to u_sel2, u_run |
 | HINV_2 | 1 | u_fault |
 | HNAND2_1 | 6 | u_high_b0 to u_high_b3, u_low_b0, u_low_b1 |
-| HNOR2_1 | 10 | u_go0, u_go1, u_on0 to u_on7 |
+| HNOR2_1 | 8 | u_on0 to u_on7 |
+| HAOI21_1 | 2 | u_go0, u_go1 |
+| HOAI21_1 | 1 | u_run_b |
 
-go = EN & !FAULT is made twice, by u_go0 for u_low_b0 and by u_go1 for
-u_low_b1, because a single u_go feeding both NAND gates carried 11 fF of
-routed load on its NOUT, past HNOR2_1's max_capacitance of 10 fF. In every
-cell PIN-type inputs drive the strong p-devices that pull POUT up and
-NIN-type inputs the strong n-devices that pull NOUT down. A split with PIN
-high and NIN low turns both off, so the first gate it reaches holds its
+go = !((fault & fmask_b) | en_b), which is EN & (!FAULT | FMASK), is made
+twice by HAOI21_1 gates, u_go0 for u_low_b0 and u_go1 for u_low_b1. The two
+copies date from when go was an HNOR2_1 of en_b and fault: a single u_go
+feeding both NAND gates carried 11 fF of routed load on its NOUT, past
+HNOR2_1's max_capacitance of 10 fF. HAOI21_1 has no load search of its own
+yet, so we keep both. RUN comes from the HOAI21_1 u_run_b =
+!((fault_b | fmask) & en) and the HINV_1 u_run after it. u_run_b takes
+fault_b straight from its split, and u_run keeps RUN a second gate away
+from that pair, which the rule below needs.
+
+In every cell PIN-type inputs drive the strong p-devices that pull POUT up
+and NIN-type inputs the strong n-devices that pull NOUT down. A split with
+PIN high and NIN low turns both off, so the first gate it reaches holds its
 outputs on its weak devices. A split with PIN low and NIN high turns both
 on, so when the gate's other inputs are non-controlling it leaves that gate
 as a split of the other sense (POUT high, NOUT low), and the second gate
@@ -184,7 +197,8 @@ pair, and three from every input port, counting its HSPLIT_1.
 | input | fewest gates | most gates |
 |---|---|---|
 | EN | 4 | 4 |
-| FAULT | 5 | 5 |
+| FAULT | 3 | 5 |
+| FMASK | 4 | 4 |
 | SEL[0] | 3 | 4 |
 | SEL[1] | 3 | 4 |
 | SEL[2] | 3 | 4 |
@@ -192,12 +206,15 @@ pair, and three from every input port, counting its HSPLIT_1.
 The depths are counted from the netlist as yosys reads it by
 `python3 -m wolmark.block depths`, which follows every path from each input
 port through the gates to the output ports, and `make decode-check` prints
-them. A full-swing input is reported by its own name, and a pair of _P and
-_N ports by the name they share. EN passes u_en_b, u_go0 or u_go1, u_low_b0
-or u_low_b1 and an output gate, and FAULT passes u_fault_b and u_fault
-before the go gates. Each SEL bit reaches a NAND straight from its split and
-again through its inverter. `tests/test_decode_block.py` compares the table
-with the command.
+them. A full-swing input is reported by
+its own name, and a pair of _P and _N ports by the name they share. EN
+passes u_en_b, then u_go0 or u_go1, u_low_b0 or u_low_b1 and an output
+gate, or u_en, u_run_b and u_run. FAULT passes u_fault_b and u_fault before
+the go gates, and its shortest path is u_fault_b, u_run_b and u_run. FMASK
+passes u_fmask_b before the go gates, or u_fmask_b and u_fmask before
+u_run_b. Each SEL bit reaches a NAND straight from its split and again
+through its inverter. `tests/test_decode_block.py` compares the table with
+the command.
 
 `make block` places and routes it with OpenROAD
 (`block/decode/decode.tcl`), fills the rows with HTAP_1 and merges our cell
@@ -207,18 +224,13 @@ file `lef/wolmark_tracks.info` and the filler procedure for other blocks.
 `block/decode/loads.tcl` then extracts the routed wires with the kit's OpenRCX
 rules and reports every net's load into `build/block/decode.loads.rpt`, which
 `tests/test_decode_block.py` holds to the max_capacitance of the slow Liberty
-(and checks its worst pin against OpenSTA's own). The outputs ON carry only
-their wires, since the block sets no port load.
+(and checks its worst pin against OpenSTA's own). The outputs ON and RUN
+carry only their wires, since the block sets no port load.
 
-The core has four rows of 104 sites, so the 232 sites of the 25 gates fill
+The core has four rows of 124 sites, so the 280 sites of the 30 gates fill
 56 % of it, under the target density of 0.6 that global placement keeps.
-In `make all` at b14b6c8 every net is within its driver's limit. The least
-slack is on u_go1.NOUT (HNOR2_1), 8.1 fF against 10 fF, and the largest load
-is on u_low_b0.POUT (HNAND2_1), 23.1 fF against 40 fF. The heaviest HSPLIT_1
-output is u_sel_b2.NOUT at 14.1 fF and the HINV_2 carries 9.5 fF on
-u_fault.POUT, both against 40 fF. `signoff run signoff/wolmark.toml --only
-routed` on that build passes, with 132 devices matched in LVS and no DRC
-violation.
+The HAOI21_1 and HOAI21_1 outputs are held to the tables' 40 fF that
+their Liberty gives until their load search sets a limit.
 
 `make decode-check` runs the rail check (`python3 -m wolmark.block check`),
 which holds every POUT to PIN-type inputs and every NOUT to NIN-type inputs,
@@ -237,12 +249,13 @@ HSPLIT_1 may turn a full-swing signal into a pair.
 `make decode-check` then runs the testbench `block/decode/decode_tb.v`
 against the behavioural `block/decode/decode_ref.v`
 (`python3 -m wolmark.block simulate`, which writes the strike tasks from the
-netlist into the run folder). The testbench drives all 32 vectors of the
-five inputs and, from each, splits the output pair of every HSPLIT_1 in both
+netlist into the run folder). The testbench drives all 64 vectors of the
+six inputs and, from each, splits the output pair of every HSPLIT_1 in both
 senses and strikes each gate's outputs, and compares both rails of every
-output with the reference. A split or a struck gate must leave every output
-as it was, except a struck output gate, which shows its POUT high and its
-NOUT low. It prints `decode: 2272 checks, 0 misses`.
+output, ON and RUN, with the reference. A split or a struck gate must leave
+every output as it was, except a struck output gate (u_on0 to u_on7 and
+u_run), which shows its POUT high and its NOUT low. It prints
+`decode: 5440 checks, 0 misses`.
 `tests/test_decode_block.py` plants four bugs (`tests/faults/`) in copies of
 the netlist: a crossed pair at an output gate, a swapped select bit, a
 crossed pair just after a split and a POUT driving an HSPLIT_1. Each patch
@@ -254,7 +267,7 @@ only lift POUT and pull NOUT down. The testbenches force each HSPLIT_1's
 outputs that way and also the other way round (P low, N high), which turns
 on both strong networks of the gates after the split and so is the harder
 case. `tests/cases/decode_split_tb.v` runs one split pair in one sense on all
-32 vectors (96 checks), and `tests/test_decode_block.py` runs it as ten
+64 vectors (192 checks), and `tests/test_decode_block.py` runs it as twelve
 cases. Besides the outputs it checks which pairs between the gates are split.
 After a split with P high and N low only the forced pair may be. After one
 with P low and N high, the outputs of exactly those first gates whose other
@@ -263,16 +276,19 @@ low:
 
 | split pair | pairs split after P low and N high |
 |---|---|
-| en_b (u_en_b) | go[0] and go[1] with FAULT low |
-| fault_b (u_fault_b) | fault |
-| sel_b[0] (u_sel_b0) | sel[0], and low_b[0] with EN high and FAULT low |
+| en_b (u_en_b) | en, and go[0] and go[1] with FAULT low or FMASK high |
+| fault_b (u_fault_b) | fault, and run_b with EN high and FMASK low |
+| fmask_b (u_fmask_b) | fmask, and go[0] and go[1] with EN and FAULT high |
+| sel_b[0] (u_sel_b0) | sel[0], and low_b[0] with go high (EN high, and FAULT low or FMASK high) |
 | sel_b[1] (u_sel_b1) | sel[1], and high_b[0] with SEL[2] low or high_b[2] with SEL[2] high |
 | sel_b[2] (u_sel_b2) | sel[2], and high_b[0] with SEL[1] low or high_b[1] with SEL[1] high |
 
 These cases run on the cells' Verilog models.
 `tests/cases/split_chain.sp` repeats the two-gate case in ngspice on the
 extracted HNAND2_1 and HNOR2_1 at typ_3p30V_25C, and `tests/test_seu.py`
-holds its readings to what the models give.
+holds its readings to what the models give. It has no HAOI21_1 or HOAI21_1
+stage yet, so the splits through u_go0, u_go1 and u_run_b are checked on the
+models only.
 
 ## Strike benches
 
