@@ -177,10 +177,10 @@ pair feeds both go copies on the shutdown path. The block has 30 gates.
 
 go = !((fault & fmask_b) | en_b), which is EN & (!FAULT | FMASK), is made
 twice by HAOI21_1 gates, u_go0 for u_low_b0 and u_go1 for u_low_b1. The two
-copies date from when go was an HNOR2_1 of en_b and fault: a single u_go
-feeding both NAND gates carried 11 fF of routed load on its NOUT, past
-HNOR2_1's max_capacitance of 10 fF. HAOI21_1 has no load search of its own
-yet, so we keep both. RUN comes from the HOAI21_1 u_run_b =
+copies date from when go was an HNOR2_1 of en_b and fault, because a single
+u_go feeding both NAND gates then carried 11 fF of routed load on its NOUT,
+past HNOR2_1's max_capacitance of 10 fF. HAOI21_1 has no load search of its
+own yet, so we keep both. RUN comes from the HOAI21_1 u_run_b =
 !((fault_b | fmask) & en) and the HINV_1 u_run after it. u_run_b takes
 fault_b straight from its split, and u_run keeps RUN a second gate away
 from that pair, which the rule below needs.
@@ -206,8 +206,8 @@ pair, and three from every input port, counting its HSPLIT_1.
 The depths are counted from the netlist as yosys reads it by
 `python3 -m wolmark.block depths`, which follows every path from each input
 port through the gates to the output ports, and `make decode-check` prints
-them. A full-swing input is reported by
-its own name, and a pair of _P and _N ports by the name they share. EN
+them (the table is its output at 3073225). A full-swing input is reported
+by its own name, and a pair of _P and _N ports by the name they share. EN
 passes u_en_b, then u_go0 or u_go1, u_low_b0 or u_low_b1 and an output
 gate, or u_en, u_run_b and u_run. FAULT passes u_fault_b and u_fault before
 the go gates, and its shortest path is u_fault_b, u_run_b and u_run. FMASK
@@ -229,8 +229,24 @@ carry only their wires, since the block sets no port load.
 
 The core has four rows of 124 sites, so the 280 sites of the 30 gates fill
 56 % of it, under the target density of 0.6 that global placement keeps.
-The HAOI21_1 and HOAI21_1 outputs are held to the tables' 40 fF that
-their Liberty gives until their load search sets a limit.
+In `make all` at 3073225 every net is within its driver's limit. The least
+slack is on u_on1.NOUT (HNOR2_1), 6.2 fF against 10 fF, and the largest
+load is on u_low_b0.POUT (HNAND2_1), 23.3 fF against 40 fF. The heaviest
+HSPLIT_1 outputs are u_en_b.POUT, u_fmask_b.POUT and u_sel_b2.NOUT at
+15.6 fF, and the HINV_2 carries 11.0 fF on u_fault.POUT, both against
+40 fF. The HAOI21_1 and HOAI21_1 outputs are held to the tables' 40 fF that
+their Liberty gives until their load search sets a limit, and carry the
+loads below in the same build.
+
+| driver | cell | POUT | NOUT |
+|---|---|---|---|
+| u_go0 | HAOI21_1 | 7.3 fF | 7.5 fF |
+| u_go1 | HAOI21_1 | 6.3 fF | 6.0 fF |
+| u_run_b | HOAI21_1 | 8.9 fF | 9.5 fF |
+
+`signoff run signoff/wolmark.toml --only routed` on that build passes,
+with every row cell of the library used, 160 devices matched in LVS and no
+DRC violation.
 
 `make decode-check` runs the rail check (`python3 -m wolmark.block check`),
 which holds every POUT to PIN-type inputs and every NOUT to NIN-type inputs,
@@ -254,7 +270,7 @@ six inputs and, from each, splits the output pair of every HSPLIT_1 in both
 senses and strikes each gate's outputs, and compares both rails of every
 output, ON and RUN, with the reference. A split or a struck gate must leave
 every output as it was, except a struck output gate (u_on0 to u_on7 and
-u_run), which shows its POUT high and its NOUT low. It prints
+u_run), which shows its POUT high and its NOUT low. At 3073225 it prints
 `decode: 5440 checks, 0 misses`.
 `tests/test_decode_block.py` plants four bugs (`tests/faults/`) in copies of
 the netlist: a crossed pair at an output gate, a swapped select bit, a
@@ -267,8 +283,8 @@ only lift POUT and pull NOUT down. The testbenches force each HSPLIT_1's
 outputs that way and also the other way round (P low, N high), which turns
 on both strong networks of the gates after the split and so is the harder
 case. `tests/cases/decode_split_tb.v` runs one split pair in one sense on all
-64 vectors (192 checks), and `tests/test_decode_block.py` runs it as twelve
-cases. Besides the outputs it checks which pairs between the gates are split.
+64 vectors (192 checks in each case of `tests/test_decode_block.py` at
+3073225), and the test runs it as twelve cases. Besides the outputs it checks which pairs between the gates are split.
 After a split with P high and N low only the forced pair may be. After one
 with P low and N high, the outputs of exactly those first gates whose other
 inputs are non-controlling must be split too, each with POUT high and NOUT
