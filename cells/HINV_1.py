@@ -35,11 +35,11 @@ CELL = Cell(
     pairs=[("PIN", "NIN")],
     receiver=True,
     # Up to 40 fF, the largest load of the delay tables, in steps of 1 fF, a load on both outputs adds
-    # no upset to the loaded strikes at slow_3p00V_125C (make study-max-load at 949978f).
+    # no upset to the loaded strikes at slow_3p00V_125C (make study-max-load at 2600699).
     max_capacitance=0.04,
     max_capacitance_reason=schematic.TABLE_LOAD_REASON,
-    # the band of build/lib/wolmark_slow_3p00V_125C.lib in make study-max-load at 949978f
-    max_capacitance_band={"P": (1.771, 2.5965), "N": (0.50424, 1.4872)},
+    # the band of build/lib/wolmark_slow_3p00V_125C.lib in make study-max-load at 2600699
+    max_capacitance_band={"P": (1.771, 2.5971), "N": (0.50381, 1.4872)},
     # lclayout's HINV_1 passes the kit's DRC and LVS after the post-pass, but it is nine
     # sites wide against eight and puts the PIN and NIN pads between the Metal2 tracks.
     generator="fallback",

@@ -14,10 +14,10 @@ CELL = dataclasses.replace(
     devices=[dataclasses.replace(device, width=DRIVE * device.width) for device in BASE.devices],
     drive_of=(BASE.name, DRIVE),
     # Up to 40 fF, the largest load of the delay tables, in steps of 1 fF, a load on both outputs adds
-    # no upset to the loaded strikes at slow_3p00V_125C (benches/studies/max_load.py at 8941e10).
+    # no upset to the loaded strikes at slow_3p00V_125C (make study-max-load at 2600699).
     max_capacitance=0.04,
     # the band of build/lib/wolmark_slow_3p00V_125C.lib in that run
-    max_capacitance_band={"P": (1.771, 2.5965), "N": (0.50424, 1.4872)},
+    max_capacitance_band={"P": (1.771, 2.5971), "N": (0.50381, 1.4872)},
     # lclayout's HINV_2 passes the kit's DRC and LVS after the post-pass, but it is nine sites
     # wide against eight.
     generator="fallback",

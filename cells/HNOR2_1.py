@@ -43,11 +43,11 @@ CELL = Cell(
     pairs=[("PA", "NA"), ("PB", "NB")],
     receiver=True,
     # At slow_3p00V_125C a load of 11 fF on both outputs leaves PMID out of the library band
-    # 20 ns after 100 fC on PMID (PA=0 PB=1), which no load does not (make study-max-load at 949978f).
+    # 20 ns after 100 fC on PMID (PA=0 PB=1), which no load does not (make study-max-load at 2600699).
     max_capacitance=0.010,
     max_capacitance_reason=("the largest load, in steps of 1 fF, under which the loaded strikes upset nothing "
                             "that they do not upset with no load, judged against the library band at "
                             "slow_3p00V_125C: at 11 fF 100 fC on PMID (PA=0 PB=1) leaves PMID out of its band "
                             "20 ns later"),
-    # the band of build/lib/wolmark_slow_3p00V_125C.lib in make study-max-load at 949978f
-    max_capacitance_band={"P": (1.771, 2.5965), "N": (0.50424, 1.4872)})
+    # the band of build/lib/wolmark_slow_3p00V_125C.lib in make study-max-load at 2600699
+    max_capacitance_band={"P": (1.771, 2.5971), "N": (0.50381, 1.4872)})

@@ -1,6 +1,6 @@
 """HOAI21_1: dual-rail hardened OR-NAND, !((A1 | A2) & B1) (eight devices)."""
 
-from wolmark import template
+from wolmark import schematic, template
 from wolmark.schematic import Cell, Device
 
 # Strong over weak at beta_P and beta_N. Every device of a two-high path is twice as wide as
@@ -52,4 +52,10 @@ CELL = Cell(
     rails={"PA1": "P", "NA1": "N", "PA2": "P", "NA2": "N", "PB1": "P", "NB1": "N", "POUT": "P", "NOUT": "N"},
     pairs=[("PA1", "NA1"), ("PA2", "NA2"), ("PB1", "NB1")],
     receiver=True,
+    # Up to 40 fF, the largest load of the delay tables, in steps of 1 fF, a load on both outputs adds
+    # no upset to the loaded strikes at slow_3p00V_125C (make study-max-load at 2600699).
+    max_capacitance=0.04,
+    max_capacitance_reason=schematic.TABLE_LOAD_REASON,
+    # the band of build/lib/wolmark_slow_3p00V_125C.lib in make study-max-load at 2600699
+    max_capacitance_band={"P": (1.771, 2.5971), "N": (0.50381, 1.4872)},
 )

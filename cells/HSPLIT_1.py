@@ -28,11 +28,11 @@ CELL = Cell(
     # rail's low level M4 would not turn off and on the N rail's high level M1 would not either.
     not_receiver="its input A is full-swing and drives both networks",
     # Up to 40 fF, the largest load of the delay tables, in steps of 1 fF, a load on both outputs adds
-    # no upset to the loaded strikes at slow_3p00V_125C (benches/studies/max_load.py at 8941e10).
+    # no upset to the loaded strikes at slow_3p00V_125C (make study-max-load at 2600699).
     max_capacitance=0.04,
     max_capacitance_reason=schematic.TABLE_LOAD_REASON,
     # the band of build/lib/wolmark_slow_3p00V_125C.lib in that run
-    max_capacitance_band={"P": (1.771, 2.5965), "N": (0.50424, 1.4872)},
+    max_capacitance_band={"P": (1.771, 2.5971), "N": (0.50381, 1.4872)},
     # lclayout stops on this netlist: its minimum-area repair is unsatisfiable with the meta, flat
     # and hierarchical placers.
     generator="fallback",
