@@ -282,16 +282,21 @@ and HNOR2_1 are twelve sites wide (5.76 um) against ten from the fallback.
 After the post-pass their LVS and LEF passed in a ``signoff run`` on a scratch
 copy, but at the first sizes the kit's DRC failed LU.d and LU.d1 in each: at
 that width the middle of an inner ring segment lies too far from the ring
-contacts, which sit only under the rails. At the drawn ratios (beta_P = 7,
-beta_N = 4, a scratch ``signoff run --only drc,lvs,lef,abutment`` at
-949978f) HNAND2_1 passes DRC and HNOR2_1 still fails LU.d1. lclayout's
-HINV_2 is nine sites wide like its HINV_1 and passes the same run at
-f7b2704, and lclayout draws no HSPLIT_1, whose minimum-area repair it finds
-unsatisfiable (README, Cells). ``make`` still builds lclayout's HINV_1,
-HINV_2, HNAND2_1 and HNOR2_1 through the post-pass into ``build/trial``
-(7.8 s, 20.0 s and 17.5 s of lclayout on one core each for HINV_1, HNAND2_1
-and HNOR2_1, plus about 40 s to make the venv the first time), so the
-technology file stays in use.
+contacts under the rails. With the inner ties above, a scratch ``signoff run
+--only drc,lvs,lef,abutment`` at 2600699 passes all of lclayout's cells:
+HINV_1 and HINV_2 at nine sites, HNAND2_1 and HNOR2_1 at twelve, HAOI21_1 at
+fifteen and HOAI21_1 at eighteen, against eight, ten and twelve from the
+fallback. lclayout draws no HSPLIT_1, whose minimum-area repair it finds
+unsatisfiable (README, Cells). For HOAI21_1 the placement differs from run
+to run on the same netlist, even with a fixed hash seed and with the flat
+placer, and the minimum-area repair failed in 3 of 12 runs with the meta
+placer (the hierarchical placer failed in 3 of 3). ``make`` therefore builds
+lclayout's HINV_1, HINV_2, HNAND2_1, HNOR2_1 and HAOI21_1 through the
+post-pass into ``build/trial``, which keeps the technology file in use, and
+HOAI21_1 is tried by hand. lclayout took 6.3 s, 6.3 s, 11.5 s, 9.4 s and
+13.2 s on one core each for those five (the wall seconds that
+``build/lclayout/*.log`` gave for the sources of 2600699), plus about 40 s
+to make the venv the first time.
 
 Budget
 ------

@@ -23,19 +23,23 @@ their specify delays from the typical Liberty. Nothing generated from layout
 | HINV_1 | PIN NIN POUT NOUT | POUT = NOUT = !A on legal inputs (PIN = NIN = A) | 4 | klayout.db fallback generator | lclayout's cell passes DRC, LVS and LEF after the post-pass, but it is nine sites wide against eight |
 | HINV_2 | PIN NIN POUT NOUT | as HINV_1, at twice its drive | 4 | klayout.db fallback generator | lclayout's cell passes DRC, LVS, LEF and abutment after the post-pass, but it is nine sites wide against eight |
 | HNAND2_1 | PA NA PB NB POUT NOUT | POUT = NOUT = !(A & B) on legal inputs (PA = NA = A, PB = NB = B) | 6 | klayout.db fallback generator | lclayout's cell (`make trial`) passes DRC, LVS and LEF after the post-pass in a `signoff run --only drc,lvs,lef,abutment` on a scratch copy, but it is twelve sites wide against ten |
-| HNOR2_1 | PA NA PB NB POUT NOUT | POUT = NOUT = !(A \| B) on legal inputs | 6 | klayout.db fallback generator | lclayout's cell is twelve sites wide against ten, and after the post-pass it fails the kit's LU.d1 (ring tie Activ too far from a contact) in the same run, where its LVS and LEF pass |
+| HNOR2_1 | PA NA PB NB POUT NOUT | POUT = NOUT = !(A \| B) on legal inputs | 6 | klayout.db fallback generator | lclayout's cell passes DRC, LVS, LEF and abutment after the post-pass, but it is twelve sites wide against ten |
+| HOAI21_1 | PA1 NA1 PA2 NA2 PB1 NB1 POUT NOUT | POUT = NOUT = !((A1 \| A2) & B1) on legal inputs | 8 | klayout.db fallback generator | lclayout's cell passes DRC, LVS, LEF and abutment after the post-pass, but it is eighteen sites wide against twelve |
+| HAOI21_1 | PA1 NA1 PA2 NA2 PB1 NB1 POUT NOUT | POUT = NOUT = !((A1 & A2) \| B1) on legal inputs | 8 | klayout.db fallback generator | lclayout's cell passes DRC, LVS, LEF and abutment after the post-pass, but it is fifteen sites wide against twelve |
 | HSPLIT_1 | A POUT NOUT | POUT = NOUT = !A, A full-swing | 4 | klayout.db fallback generator | lclayout stops on this netlist: its minimum-area repair finds the constraints unsatisfiable with each of the meta, flat and hierarchical placers, and with the Steiner signal router in place of Dijkstra |
 | HTAP_1 | VDD VSS | ntap and ptap rings only | 0 | klayout.db fallback generator | no devices, so the post-pass draws all of it |
 
 At the chosen strong/weak ratios (beta_P = 7, beta_N = 4) we ran the lclayout
 trials (`make trial`) through a `signoff run --only drc,lvs,lef,abutment` on
-a copy of the tree at 949978f, with the trial GDS in place of the fallback's:
-every trial cell passes LVS and LEF, HINV_1 (45.36 um2 against the fallback's
-40.32 um2) and HNAND2_1 (60.48 against 50.40 um2) pass DRC, and HNOR2_1
-(60.48 um2) fails LU.d1 once in the cell and 8 times in the abutment rows. At
-the earlier 5/5 (f11624d) HNAND2_1 failed LU.d as well. The same run on a
-copy at f7b2704 with lclayout's HINV_2 passes DRC, LVS, LEF and abutment, at
-45.36 um2 against the fallback's 40.32 um2. lclayout draws no HSPLIT_1
+a copy of the tree at 2600699, with the trial GDS of HINV_1, HINV_2,
+HNAND2_1, HNOR2_1, HOAI21_1 and HAOI21_1 in place of the fallback's. Every
+trial cell passes all four checks, and every one is wider than the
+fallback's: HINV_1 and HINV_2 45.36 um2 against 40.32 um2, HNAND2_1 and
+HNOR2_1 60.48 against 50.40 um2, HOAI21_1 90.72 and HAOI21_1 75.60 against
+60.48 um2. Before the post-pass put a tie on the inner ring segments of wide
+cells (`doc/template.rst`, Generators), the same run at 949978f failed
+HNOR2_1 on LU.d1, once in the cell and 8 times in the abutment rows, and at
+the earlier 5/5 (f11624d) HNAND2_1 on LU.d as well. lclayout draws no HSPLIT_1
 (`python3 tech/run_lclayout.py HSPLIT_1 --venv build/lclayout-venv --out
 build/lclayout` logs "Minimum area fixing failed"), so it is left out of
 `make trial`.
@@ -53,11 +57,32 @@ floorplan of HINV_1, whose two input bars sit at opposite corners of the
 channel with the POUT and NOUT wires between them, so a Metal2 jumper joins
 them, which the LEF gives as an obstruction beside the Metal1 pin.
 
+HOAI21_1 and HAOI21_1 are the paper's OrNand and AndNor, eight devices each.
+HOAI21_1's p-network has A1 and A2 in series (A1's device at VDD, PMID
+between them) beside B1, and its n-network A1 beside A2 in series with B1
+(NMID between the pair and B1's device at VSS). HAOI21_1 is the dual: A1
+beside A2 from VDD to PMID, then B1's device to POUT, and in the n-network
+A1 and A2 in series (NMID between them) beside B1. A p-side series node
+rests about a threshold above the P rail's low level where it meets a low
+POUT through a device whose gate sits at that level, as HNOR2_1's PMID does.
+This happens in one legal state of each cell: HOAI21_1's PMID with A1 = 1,
+A2 = 0 and B1 = 1, and HAOI21_1's PMID with A1 = A2 = 1 and B1 = 0. We put
+HAOI21_1's A pair on the VDD side for that reason. With B1's device at VDD,
+PMID would meet a low POUT in the three states with B1 = 1 and A1 & A2 = 0,
+and in the `signoff run` at e1cd320, drawn that way, 12 strikes at
+typ_3p30V_25C and 37 at slow_3p00V_125C left it out of band (see Listed
+misses for the order drawn). The fallback draws both cells in twelve sites,
+HOAI21_1's n-network as two islands and both with one series node on two
+columns (`doc/template.rst`, Generators).
+
 The hardened cells are drawn at the strong/weak ratios of the ratio study
 below: strong p-devices 1.35/0.45 um, strong n-devices 0.77/0.45 um and weak
-devices 0.30/0.70 um. HNOR2_1's p-stack (2.70 um) and HNAND2_1's n-stack
-(1.54 um) are twice as wide as a single strong device, so they keep the
-ratio, and their series nodes (NMID and PMID)
+devices 0.30/0.70 um. Every device on a two-high path is twice as wide as a
+single strong device (2.70 um p-devices in HNOR2_1, HOAI21_1 and HAOI21_1,
+1.54 um n-devices in HNAND2_1, HOAI21_1 and HAOI21_1), so each path pulls as
+HINV_1's strong device does and keeps the ratio. A device with no partner in
+series (B1 in HOAI21_1's p-network and in HAOI21_1's n-network) has the
+single strong width. The series nodes (NMID and PMID)
 are labelled in the layout, so the extracted netlists keep the names. In Liberty
 a dual-rail gate with CMOS function F has POUT = F(P inputs) | F(N inputs) and
 NOUT = F(P inputs) & F(N inputs), which equal F on every legal state and make
@@ -179,8 +204,9 @@ go = !((fault & fmask_b) | en_b), which is EN & (!FAULT | FMASK), is made
 twice by HAOI21_1 gates, u_go0 for u_low_b0 and u_go1 for u_low_b1. The two
 copies date from when go was an HNOR2_1 of en_b and fault, because a single
 u_go feeding both NAND gates then carried 11 fF of routed load on its NOUT,
-past HNOR2_1's max_capacitance of 10 fF. HAOI21_1 has no load search of its
-own yet, so we keep both. RUN comes from the HOAI21_1 u_run_b =
+past HNOR2_1's max_capacitance of 10 fF. HAOI21_1's own limit is 40 fF, so
+load no longer asks for two, and we keep both until the block is next laid
+out again. RUN comes from the HOAI21_1 u_run_b =
 !((fault_b | fmask) & en) and the HINV_1 u_run after it. u_run_b takes
 fault_b straight from its split, and u_run keeps RUN a second gate away
 from that pair, which the rule below needs.
@@ -206,7 +232,7 @@ pair, and three from every input port, counting its HSPLIT_1.
 The depths are counted from the netlist as yosys reads it by
 `python3 -m wolmark.block depths`, which follows every path from each input
 port through the gates to the output ports, and `make decode-check` prints
-them (the table is its output at 3073225). A full-swing input is reported
+them (the table is its output at 8668d1a). A full-swing input is reported
 by its own name, and a pair of _P and _N ports by the name they share. EN
 passes u_en_b, then u_go0 or u_go1, u_low_b0 or u_low_b1 and an output
 gate, or u_en, u_run_b and u_run. FAULT passes u_fault_b and u_fault before
@@ -229,24 +255,22 @@ carry only their wires, since the block sets no port load.
 
 The core has four rows of 124 sites, so the 280 sites of the 30 gates fill
 56 % of it, under the target density of 0.6 that global placement keeps.
-In `make all` at 3073225 every net is within its driver's limit. The least
-slack is on u_on1.NOUT (HNOR2_1), 6.2 fF against 10 fF, and the largest
-load is on u_low_b0.POUT (HNAND2_1), 23.3 fF against 40 fF. The heaviest
-HSPLIT_1 outputs are u_en_b.POUT, u_fmask_b.POUT and u_sel_b2.NOUT at
-15.6 fF, and the HINV_2 carries 11.0 fF on u_fault.POUT, both against
-40 fF. The HAOI21_1 and HOAI21_1 outputs are held to the tables' 40 fF that
-their Liberty gives until their load search sets a limit, and carry the
-loads below in the same build.
+In `make all` at 8668d1a every net is within its driver's limit. The least
+slack is on u_on1.NOUT (HNOR2_1), 5.3 fF against 10 fF, and the largest
+load is on u_low_b0.POUT (HNAND2_1), 23.5 fF against 40 fF. The heaviest
+HSPLIT_1 output is u_sel_b2.NOUT at 16.1 fF, and the HINV_2 carries
+10.3 fF on u_fault.POUT, both against 40 fF. The HAOI21_1 and HOAI21_1
+outputs carry the loads below in the same build, against their own limit of
+40 fF.
 
 | driver | cell | POUT | NOUT |
 |---|---|---|---|
-| u_go0 | HAOI21_1 | 7.3 fF | 7.5 fF |
-| u_go1 | HAOI21_1 | 6.3 fF | 6.0 fF |
-| u_run_b | HOAI21_1 | 8.9 fF | 9.5 fF |
+| u_go0 | HAOI21_1 | 6.2 fF | 7.5 fF |
+| u_go1 | HAOI21_1 | 5.0 fF | 7.8 fF |
+| u_run_b | HOAI21_1 | 7.0 fF | 8.7 fF |
 
-`signoff run signoff/wolmark.toml --only routed` on that build passes,
-with every row cell of the library used, 160 devices matched in LVS and no
-DRC violation.
+The routed check of the full `signoff run` at 8668d1a passes, with every row
+cell of the library used, 160 devices matched in LVS and no DRC violation.
 
 `make decode-check` runs the rail check (`python3 -m wolmark.block check`),
 which holds every POUT to PIN-type inputs and every NOUT to NIN-type inputs,
@@ -270,7 +294,7 @@ six inputs and, from each, splits the output pair of every HSPLIT_1 in both
 senses and strikes each gate's outputs, and compares both rails of every
 output, ON and RUN, with the reference. A split or a struck gate must leave
 every output as it was, except a struck output gate (u_on0 to u_on7 and
-u_run), which shows its POUT high and its NOUT low. At 3073225 it prints
+u_run), which shows its POUT high and its NOUT low. At 8668d1a it prints
 `decode: 5440 checks, 0 misses`.
 `tests/test_decode_block.py` plants four bugs (`tests/faults/`) in copies of
 the netlist: a crossed pair at an output gate, a swapped select bit, a
@@ -284,7 +308,7 @@ outputs that way and also the other way round (P low, N high), which turns
 on both strong networks of the gates after the split and so is the harder
 case. `tests/cases/decode_split_tb.v` runs one split pair in one sense on all
 64 vectors (192 checks in each case of `tests/test_decode_block.py` at
-3073225), and the test runs it as twelve cases. Besides the outputs it checks which pairs between the gates are split.
+8668d1a), and the test runs it as twelve cases. Besides the outputs it checks which pairs between the gates are split.
 After a split with P high and N low only the forced pair may be. After one
 with P low and N high, the outputs of exactly those first gates whose other
 inputs are non-controlling must be split too, each with POUT high and NOUT
@@ -310,8 +334,8 @@ models only.
 
 `benches/seu.py` (code in `wolmark/seu.py`) is the hardening bench of every
 dual-rail gate. signoff runs it at each CI corner as the `[[bench]]` entries
-seu_hinv_1, seu_hinv_2, seu_hnand2_1, seu_hnor2_1 and seu_hsplit_1, on the
-netlist that it extracted
+seu_hinv_1, seu_hinv_2, seu_hnand2_1, seu_hnor2_1, seu_hoai21_1,
+seu_haoi21_1 and seu_hsplit_1, on the netlist that it extracted
 itself (`--netlist $SIGNOFF_NETLIST`) with its own model header
 (`--header $SIGNOFF_HEADER`). One ngspice process runs every case of a cell at
 a corner, changing sources between cases with `alter`, so the models load once.
@@ -321,9 +345,11 @@ is driven at full swing. The side inputs of a multi-input gate come from more
 copies of the gate, so they carry the levels a real gate makes. The middle
 gate's side inputs follow the state under test, and those of the other gates
 are held where the output follows the first pair (B = 1 for HNAND2_1, B = 0 for
-HNOR2_1). Every node of the middle gate is struck in each legal state: POUT
-pulled up, NOUT pulled down, and the series node in the sense of its diffusion
-(NMID down, PMID up).
+HNOR2_1, A2 = 0 and B1 = 1 for HOAI21_1, A2 = 1 and B1 = 0 for HAOI21_1).
+Every node of the middle gate is struck in each legal state (four for the
+two-input gates, eight for HOAI21_1 and HAOI21_1): POUT pulled up, NOUT
+pulled down, and each series node in the sense of its diffusion (NMID down,
+PMID up).
 
 HSPLIT_1 has a chain of its own, because its input is full-swing and must not
 come from a copy of itself. A plain hv inverter (2.0/1.0 um at L 0.45 um,
@@ -347,12 +373,17 @@ minimum load of one gate. Every hardened cell's max_capacitance is set by
 these strikes: the load search (`make study-max-load`) runs the cell's strike
 bench at slow_3p00V_125C with loads from 1 fF up in 1 fF steps, and the limit
 is the largest load under which the loaded strikes upset nothing that they do
-not upset with no load, at most the tables' 40 fF. At 949978f that gave 40 fF
-for HINV_1 and HNAND2_1, which no load up to 40 fF upsets, and 10 fF for
-HNOR2_1: at 11 fF, 100 fC on PMID (PA=0 PB=1) leaves PMID out of its band
-20 ns later, which it does not with no load. The same search at 8941e10
-(`benches/studies/max_load.py` with 4 loads at once) gave 40 fF for HINV_2
-and HSPLIT_1, which no load up to 40 fF upsets either.
+not upset with no load, at most the tables' 40 fF. HOAI21_1 and HAOI21_1
+moved the band when they joined the receivers (VIL_N at slow_3p00V_125C from
+0.50424 to 0.50381 V, set by HAOI21_1's A1 pair), so the search ran again
+for every cell, in `make study-max-load` at 2600699 with 8 loads at once
+(43 minutes on 8 cores, 17 of them for HOAI21_1 and 17 for HAOI21_1). It
+gave 40 fF for HINV_1, HINV_2, HNAND2_1, HOAI21_1, HAOI21_1 and HSPLIT_1,
+which no load up to 40 fF upsets beyond what the unloaded strikes upset,
+and 10 fF for HNOR2_1: at 11 fF, 100 fC on PMID (PA=0 PB=1) leaves PMID out
+of its band 20 ns later, which it does not with no load. HOAI21_1's and
+HAOI21_1's unloaded strikes already upset their PMID, and the same seven
+strikes upset it at every load.
 
 A limit found by the search holds only for the band it was judged against.
 Each cell's schematic therefore records, beside its max_capacitance, the
@@ -391,9 +422,11 @@ receiver.
 A receiver is a hardened cell whose P inputs drive only p-devices and whose N
 inputs drive only n-devices, with a POUT and a NOUT. Each schematic says
 whether its cell is one (`receiver=True`), and a dual-rail cell that is not
-gives the reason (`not_receiver`). The schematic loader refuses a receiver
-whose devices break the rule. Today HINV_1, HINV_2, HNAND2_1 and HNOR2_1 are
-receivers, and HOAI21_1 and HAOI21_1 will be. HSPLIT_1 is left out because
+gives the reason (`not_receiver`). The characteriser and the Liberty writer
+refuse a receiver whose devices break the rule, where its transfer would join
+the band. The schematic itself still loads, so that a crossed pair can be
+built and signoff's logic check can catch it (see Planted faults). HINV_1,
+HINV_2, HNAND2_1, HNOR2_1, HOAI21_1 and HAOI21_1 are receivers. HSPLIT_1 is left out because
 its input A is full-swing and carries no rail, and HMERGE_1 will be because
 its PIN also drives an n-device and its Y is a single full-swing output. A cell that is left out gets no transfer and leaves the band where it
 is (`tests/test_views_liberty.py`).
@@ -404,30 +437,48 @@ state that the conducting devices give it. A series node that no device connects
 low) must sit in one band before the strike and in the same band afterwards.
 
 Each cell's own points and the library band, in V, from `make all` at
-ba6788b (beta_P = 7, beta_N = 4):
+8668d1a (beta_P = 7, beta_N = 4):
 
 | corner | receiver | VIL_P | VIH_P | VIL_N | VIH_N |
 |---|---|---|---|---|---|
-| typ_3p30V_25C | library band | 1.922 | 2.815 | 0.518 | 1.560 |
+| typ_3p30V_25C | library band | 1.922 | 2.815 | 0.518 | 1.563 |
 | typ_3p30V_25C | HINV_1 PIN/NIN | 1.923 | 2.786 | 0.555 | 1.560 |
 | typ_3p30V_25C | HINV_2 PIN/NIN | 1.937 | 2.784 | 0.541 | 1.539 |
 | typ_3p30V_25C | HNAND2_1 PA/NA | 1.922 | 2.785 | 0.518 | 1.380 |
 | typ_3p30V_25C | HNAND2_1 PB/NB | 1.922 | 2.785 | 0.527 | 1.286 |
 | typ_3p30V_25C | HNOR2_1 PA/NA | 2.025 | 2.815 | 0.554 | 1.556 |
 | typ_3p30V_25C | HNOR2_1 PB/NB | 2.111 | 2.813 | 0.554 | 1.555 |
-| slow_3p00V_125C | library band | 1.771 | 2.596 | 0.504 | 1.487 |
+| typ_3p30V_25C | HOAI21_1 PA1/NA1 | 2.108 | 2.812 | 0.518 | 1.379 |
+| typ_3p30V_25C | HOAI21_1 PA2/NA2 | 2.021 | 2.814 | 0.518 | 1.379 |
+| typ_3p30V_25C | HOAI21_1 PB1/NB1 | 1.922 | 2.785 | 0.527 | 1.286 |
+| typ_3p30V_25C | HAOI21_1 PA1/NA1 | 2.108 | 2.812 | 0.518 | 1.379 |
+| typ_3p30V_25C | HAOI21_1 PA2/NA2 | 2.108 | 2.812 | 0.526 | 1.285 |
+| typ_3p30V_25C | HAOI21_1 PB1/NB1 | 2.054 | 2.815 | 0.556 | 1.563 |
+| slow_3p00V_125C | library band | 1.771 | 2.597 | 0.504 | 1.487 |
 | slow_3p00V_125C | HINV_1 PIN/NIN | 1.773 | 2.554 | 0.553 | 1.487 |
 | slow_3p00V_125C | HINV_2 PIN/NIN | 1.774 | 2.550 | 0.537 | 1.455 |
 | slow_3p00V_125C | HNAND2_1 PA/NA | 1.771 | 2.553 | 0.504 | 1.340 |
 | slow_3p00V_125C | HNAND2_1 PB/NB | 1.772 | 2.553 | 0.511 | 1.252 |
 | slow_3p00V_125C | HNOR2_1 PA/NA | 1.869 | 2.596 | 0.552 | 1.481 |
 | slow_3p00V_125C | HNOR2_1 PB/NB | 1.944 | 2.595 | 0.552 | 1.479 |
+| slow_3p00V_125C | HOAI21_1 PA1/NA1 | 1.941 | 2.594 | 0.504 | 1.338 |
+| slow_3p00V_125C | HOAI21_1 PA2/NA2 | 1.865 | 2.596 | 0.504 | 1.339 |
+| slow_3p00V_125C | HOAI21_1 PB1/NB1 | 1.772 | 2.553 | 0.511 | 1.252 |
+| slow_3p00V_125C | HAOI21_1 PA1/NA1 | 1.941 | 2.594 | 0.504 | 1.338 |
+| slow_3p00V_125C | HAOI21_1 PA2/NA2 | 1.941 | 2.594 | 0.511 | 1.251 |
+| slow_3p00V_125C | HAOI21_1 PB1/NB1 | 1.895 | 2.597 | 0.555 | 1.487 |
 
-HINV_2's points lie inside the band at both corners, so joining the receivers
-moved nothing. HNAND2_1's A pair sets VIL_P (1 to 2 mV below HINV_1's) and VIL_N, HNOR2_1's
-A pair sets VIH_P and HINV_1 sets VIH_N. HNOR2_1's own VIL_P lies about 0.1 V
-above the library's at both corners, so its P-rail nodes are judged about
-0.1 V tighter than by its own gate. `tests/test_bands.py` compares the transfer points of HNAND2_1's B pair
+HNAND2_1's A pair sets VIL_P (1 to 2 mV below HINV_1's) at both corners.
+HOAI21_1 and HAOI21_1 moved the rest when they joined. HAOI21_1's A1 pair
+sets VIL_N (0.3 mV below HNAND2_1's A pair at typ_3p30V_25C and 0.4 mV at
+slow_3p00V_125C; HOAI21_1's A pairs give the same figure to 0.1 mV) and its
+B1 pair VIH_P (0.3 and 0.7 mV above HNOR2_1's A pair), and at
+typ_3p30V_25C also VIH_N (1.563 against HINV_1's 1.560 V). HINV_1 still sets
+VIH_N at slow_3p00V_125C. HINV_2's points lie inside the band at both
+corners. The VIL_P of HNOR2_1's pairs, of HOAI21_1's and HAOI21_1's A
+pairs and of HAOI21_1's B1 pair lies 0.1 to 0.2 V above the library's at
+both corners, so the P-rail nodes of those cells are judged 0.1 to 0.2 V
+tighter than by their own gates. `tests/test_bands.py` compares the transfer points of HNAND2_1's B pair
 with a hand deck (`tests/cases/hnand2_1_pair_b_transfer.sp`, ngspice's own
 slope on a 1 mV sweep). They agreed within 0.1 mV in the test run at 91bcd93,
 against a bar of 5 mV.
@@ -454,7 +505,7 @@ number. The bisection assumes that the upset flips once in its interval, which
 is why it stops at the least upsetting charge of the four: on HNOR2_1 at
 slow_3p00V_125C 10 fC upsets PMID where 100 fC does not.
 
-The results of the local `signoff run` at ba6788b, behind the committed
+The results of the local `signoff run` at 8668d1a, behind the committed
 datasheets, with the library band that judged each bench and the first gate's
 own points beside it (in V), its strikes (of them loaded in brackets), its
 least margins (in mV, the distance of the closest judged window inside its
@@ -463,20 +514,29 @@ and its least critical charge:
 
 | cell | corner | P band (own) | N band (own) | strikes | unrecovered | propagated | recovery margin | propagation margin | flat pulse margin | critical charge |
 |---|---|---|---|---|---|---|---|---|---|---|
-| HINV_1 | typ_3p30V_25C | 1.922 to 2.815 (1.923 to 2.786) | 0.518 to 1.560 (0.555 to 1.560) | 36 (16) | 0 | 0 | 398 | 95 | -29 | no upset |
-| HINV_1 | slow_3p00V_125C | 1.771 to 2.596 (1.773 to 2.554) | 0.504 to 1.487 (0.553 to 1.487) | 36 (16) | 0 | 0 | 252 | 74 | -64 | no upset |
-| HINV_2 | typ_3p30V_25C | 1.922 to 2.815 (1.937 to 2.784) | 0.518 to 1.560 (0.541 to 1.539) | 36 (16) | 0 | 0 | 469 | 85 | -44 | no upset |
-| HINV_2 | slow_3p00V_125C | 1.771 to 2.596 (1.774 to 2.550) | 0.504 to 1.487 (0.537 to 1.455) | 36 (16) | 0 | 0 | 363 | 80 | -67 | no upset |
-| HNAND2_1 | typ_3p30V_25C | 1.922 to 2.815 (1.922 to 2.785) | 0.518 to 1.560 (0.518 to 1.380) | 108 (48) | 0 | 0 | 243 | 117 | -5 | no upset |
-| HNAND2_1 | slow_3p00V_125C | 1.771 to 2.596 (1.771 to 2.553) | 0.504 to 1.487 (0.504 to 1.341) | 108 (48) | 0 | 0 | 90 | 101 | -39 | no upset |
-| HNOR2_1 | typ_3p30V_25C | 1.922 to 2.815 (2.025 to 2.815) | 0.518 to 1.560 (0.554 to 1.556) | 108 (48) | 2 | 0 | -23 | 149 | 44 | below 1 fC (PMID) |
-| HNOR2_1 | slow_3p00V_125C | 1.771 to 2.596 (1.868 to 2.596) | 0.504 to 1.487 (0.552 to 1.481) | 108 (48) | 2 | 0 | -54 | 127 | -2 | below 1 fC (PMID) |
-| HSPLIT_1 | typ_3p30V_25C | 1.922 to 2.815 (none) | 0.518 to 1.560 (none) | 36 (16) | 0 | 0 | 404 | 95 | -27 | no upset |
-| HSPLIT_1 | slow_3p00V_125C | 1.771 to 2.596 (none) | 0.504 to 1.487 (none) | 36 (16) | 0 | 0 | 262 | 77 | -65 | no upset |
+| HINV_1 | typ_3p30V_25C | 1.922 to 2.815 (1.923 to 2.786) | 0.518 to 1.563 (0.555 to 1.560) | 36 (16) | 0 | 0 | 398 | 95 | -29 | no upset |
+| HINV_1 | slow_3p00V_125C | 1.771 to 2.597 (1.773 to 2.554) | 0.504 to 1.487 (0.553 to 1.487) | 36 (16) | 0 | 0 | 252 | 74 | -65 | no upset |
+| HINV_2 | typ_3p30V_25C | 1.922 to 2.815 (1.937 to 2.784) | 0.518 to 1.563 (0.541 to 1.539) | 36 (16) | 0 | 0 | 469 | 85 | -44 | no upset |
+| HINV_2 | slow_3p00V_125C | 1.771 to 2.597 (1.774 to 2.550) | 0.504 to 1.487 (0.537 to 1.455) | 36 (16) | 0 | 0 | 363 | 80 | -68 | no upset |
+| HNAND2_1 | typ_3p30V_25C | 1.922 to 2.815 (1.922 to 2.785) | 0.518 to 1.563 (0.518 to 1.380) | 108 (48) | 0 | 0 | 243 | 117 | -5 | no upset |
+| HNAND2_1 | slow_3p00V_125C | 1.771 to 2.597 (1.771 to 2.553) | 0.504 to 1.487 (0.504 to 1.341) | 108 (48) | 0 | 0 | 90 | 101 | -39 | no upset |
+| HNOR2_1 | typ_3p30V_25C | 1.922 to 2.815 (2.025 to 2.815) | 0.518 to 1.563 (0.554 to 1.556) | 108 (48) | 2 | 0 | -23 | 149 | 44 | below 1 fC (PMID) |
+| HNOR2_1 | slow_3p00V_125C | 1.771 to 2.597 (1.868 to 2.596) | 0.504 to 1.487 (0.552 to 1.481) | 108 (48) | 2 | 0 | -54 | 126 | -3 | below 1 fC (PMID) |
+| HOAI21_1 | typ_3p30V_25C | 1.922 to 2.815 (2.108 to 2.812) | 0.518 to 1.563 (0.518 to 1.379) | 288 (128) | 4 | 0 | -25 | 140 | 23 | below 1 fC (PMID) |
+| HOAI21_1 | slow_3p00V_125C | 1.771 to 2.597 (1.942 to 2.594) | 0.504 to 1.487 (0.504 to 1.339) | 288 (128) | 14 | 0 | -65 | 111 | -24 | below 1 fC (PMID) |
+| HAOI21_1 | typ_3p30V_25C | 1.922 to 2.815 (2.108 to 2.812) | 0.518 to 1.563 (0.518 to 1.379) | 288 (128) | 3 | 0 | -57 | 140 | 24 | below 1 fC (PMID) |
+| HAOI21_1 | slow_3p00V_125C | 1.771 to 2.597 (1.942 to 2.594) | 0.504 to 1.487 (0.504 to 1.339) | 288 (128) | 14 | 0 | -97 | 110 | -25 | below 1 fC (PMID) |
+| HSPLIT_1 | typ_3p30V_25C | 1.922 to 2.815 (none) | 0.518 to 1.563 (none) | 36 (16) | 0 | 0 | 404 | 95 | -28 | no upset |
+| HSPLIT_1 | slow_3p00V_125C | 1.771 to 2.597 (none) | 0.504 to 1.487 (none) | 36 (16) | 0 | 0 | 262 | 76 | -66 | no upset |
 
 "No upset" means no node upsets at 10 fC, 100 fC, 1 pC or 10 pC.
 HNOR2_1's two recovery misses at each corner are on its series node PMID in
-state PA=0 PB=1 (see Listed misses). At the sizes drawn before (5/5, the run
+state PA=0 PB=1, and every recovery miss of HOAI21_1 (A1=1 A2=0 B1=1) and
+HAOI21_1 (A1=1 A2=1 B1=0) is on its PMID in one state too (see Listed
+misses). No output of any chain leaves its band in them. A critical charge
+on POUT of those two cells (55.2 and 57.7 fC at typ_3p30V_25C with 40 fF,
+11.2 and 10.8 fC at slow_3p00V_125C without) is the least charge on POUT
+after which PMID stays out of band, not a flipped output. At the sizes drawn before (5/5, the run
 at 91bcd93) HNOR2_1 missed 5 and 13 strikes, by up to 102 and 129 mV, and POUT
 pulled up upset it at 9.73 and 7.15 fC. The flat pulse, which is not judged
 for propagation, takes an output of the third gate up to 64 mV out of its band
@@ -488,10 +548,11 @@ slow_3p00V_125C 180 mV, and HNOR2_1 had 1 and 3 unrecovered strikes (margins
 -3 and -33 mV) and propagation margins of 182 and 171 mV. The other recovery
 and propagation margins moved by 1 mV or less, and the flat pulse margins of
 HINV_1 and HNOR2_1 moved with VIL_N.
-Bench times in the run at ba6788b (8 cores, every bench at once) were 5 to
-7 s for HINV_1, HINV_2 and HSPLIT_1, 37 to 38 s for HNAND2_1 and 42 to 48 s
-for HNOR2_1 at each corner, the one bisection run of HNOR2_1 at each corner
-included.
+Bench times in the run at 8668d1a (8 cores, every bench at once, the
+`ngspice time` lines) were 2.7 to 3.2 s for HINV_1, HINV_2 and HSPLIT_1,
+15.5 to 19.2 s for HNAND2_1, 18.3 to 22.0 s for HNOR2_1 with its one
+bisection run, and 195 to 233 s for HOAI21_1 and HAOI21_1 with their 13
+bisection runs, at each corner.
 
 A transient's step limit is set per case. A strike that pushes its node away
 from its level gets 0.1 ns (double exponential) or 0.3 ns (flat), and one that
@@ -501,8 +562,9 @@ every case at 2 ps the largest difference in any judged window was 14 mV
 review). A transient that stops on
 "timestep too small" is run again alone at a 10 ps limit and then at 1 ps,
 and the bench names it; one that stops at 1 ps fails the bench. In the run
-above one case of HNOR2_1 (case 106 at typ_3p30V_25C) was run again at
-10 ps, and none needed 1 ps. The second step is there for a case where both clamps of a
+above 15 cases were run again at 10 ps (one of HNOR2_1 and three of HOAI21_1
+at typ_3p30V_25C, and two of HAOI21_1 at typ_3p30V_25C and nine at
+slow_3p00V_125C), and none needed 1 ps. The second step is there for a case where both clamps of a
 floating stack conduct at once, which the run behind b3c15f5 met on HNOR2_1's
 PMID (10 pC with PA=1 PB=1 and the outputs loaded, at slow_3p00V_125C).
 
@@ -544,7 +606,7 @@ The rules and their limits are those of the template (`doc/template.rst`):
 The check runs over each cell alone, over every ordered pair of cells side by
 side in each of the four flip pairs (R0 or MY for each), with the right-hand
 cell also placed in the flipped rows that share the VDD and the VSS rail, and
-over the routed decode block. With the six cells that is 151 layouts. The
+over the routed decode block. With the eight cells that is 265 layouts. The
 flipped rows are placed at the same x as the cell below them and not at every
 offset. They face the row across a shared rail with the network of that
 rail's type (P beside P across VDD, N beside N across VSS), so an offset
@@ -570,28 +632,31 @@ were clean, and the least figures were these (um):
 | HINV_2 | 3.120 | 0.500 | 0.455 |
 | HNAND2_1 | 3.120 | 0.500 | 0.305 |
 | HNOR2_1 | 3.120 | 0.500 | 0.305 |
+| HOAI21_1 | 3.120 | 0.500 | 0.305 |
+| HAOI21_1 | 3.120 | 0.500 | 0.305 |
 | HSPLIT_1 | 3.120 | 0.500 | 0.455 |
 | decode block | 3.120 | 0.500 | 0.305 |
 
 Rings are 0.36 um wide and 1.40 um apart everywhere. In every cell the
 spacing is the 3.12 um between the p-strip's bottom edge (6.81 um) and the
 n-strip's top edge (3.69 um), where the POUT and NOUT drains sit one above the
-other. In the run at ba6788b the check took 0.1 to 0.3 s for the six cells,
-0.6 to 1.0 s for the 144 pair layouts and 0.4 to 0.9 s for the block at each
-corner (the times in `qa.json` in the bench's folder).
+other. In the run at 8668d1a the check took 0.3 s for the eight cells,
+0.8 s for the 256 pair layouts and 0.9 s for the block at each corner (the
+times in `qa.json` in the bench's folder).
 
 `make qa-trial` runs the same check on the lclayout trial cells of
-`build/trial` with the fallback's HTAP_1. All four were clean at 53725c6,
+`build/trial` with the fallback's HTAP_1. All five were clean at 8668d1a,
 with least spacings of 3.70 um in HINV_1, 4.28 um in HINV_2, 3.31 um in
-HNAND2_1 and 4.56 um in HNOR2_1 (in pairs), so the QA is not what keeps them
-from the library.
+HNAND2_1, 4.56 um in HNOR2_1 and 3.84 um in HAOI21_1 (in pairs), and so was
+lclayout's HOAI21_1 (4.28 um) in the same check at 2600699, so the QA is not
+what keeps them from the library.
 
 The planted fault guard_ring_pulled_in (`tests/faults/guard_ring_pulled_in.patch`)
 moves the left side segment of HINV_1's ptap ring to 0.24 um from the
 n-strip. The kit's DRC passes the patched cell (`signoff run --only drc` on a
-scratch copy at 2508305), and the QA counts 97 violations in signoff's faults
-check in the run at ba6788b, every one of them that gap (0.240 um against
-0.30 um) in HINV_1 alone, in its pairs and flips.
+scratch copy at 2508305), and the QA counts 129 violations in signoff's
+faults check in the run at 8668d1a, every one of them that gap (0.240 um
+against 0.30 um) in HINV_1 alone, in its pairs and flips.
 
 ## Sign-off
 
@@ -606,6 +671,36 @@ are met (or added with a reason starting with 'tool:').
 CI runs `.ci/run`, which installs what it uses, runs `make test` and prints the
 pending list.
 
+### Planted faults
+
+signoff's faults check plants each `[[fault]]` of `signoff/wolmark.toml` in a
+copy of the project, rebuilds what the patch touches, and requires the named
+check to fail where it passes without the patch.
+
+| fault | patch | must fail | why |
+|---|---|---|---|
+| weak_feedback_deleted | removes M2, HINV_1's weak p-device, from its schematic and fallback layout | spec row hinv_1_recovery | nothing pulls POUT down once M1 is off, so the chain sits outside its band before any strike |
+| guard_ring_pulled_in | moves the left side segment of HINV_1's ptap ring to 0.24 um from the n-strip | spec row hardening_qa_violations | the kit's DRC passes the gap and the QA's ring_side_gap rule (0.30 um) does not (see Hardening QA) |
+| hoai21_1_pin_nin_swap | swaps the gates of HOAI21_1's M1 and M6, so PA1 drives the n-device of A1 and NA1 the p-device | logic of HOAI21_1 | the driver's P levels reach an n-gate (below) |
+
+The swap is planted in the schematic, from which the fallback also draws the
+layout, so the CDL and the GDS change together and LVS still matches. The
+pins keep their rails, so signoff's logic check drives PA1 with the P rail's
+levels and NA1 with the N rail's. With A1 = A2 = 0 and B1 = 1, PA1's low
+level (0.99 V) turns the swapped n-device partly on, and NOUT's high level
+falls below the lowest 1 of the level table (VDD - 1.2 V).
+`tests/test_faults.py` applies the patch to a copy of `cells/`, checks that
+exactly the two gate connections change, and runs that state on the
+schematic cells at both CI corners. NOUT stands at 2.58 V clean and 1.27 V
+swapped at typ_3p30V_25C, and at 2.28 and 1.08 V at slow_3p00V_125C, against
+lowest 1 levels of 2.1 and 1.8 V. The characteriser would refuse the swapped
+cell as a receiver too, but the fault's build stops before characterisation.
+In the `signoff run` at 8668d1a the faults check caught all three. At
+typ_3p30V_25C the logic check read NOUT at 1.268 V where the model says 1
+(at least 2.1 V), and with A1 = 1, A2 = 0 and B1 = 1 the swapped p-device,
+its gate at NA1's high level of 2.61 V, held POUT at 1.694 V where the model
+says 0 (at most 1.6 V).
+
 ## Listed misses
 
 These test cases fail and stay in, so CI does not fail on them: the pytest
@@ -617,8 +712,10 @@ cases are marked as expected failures, and a signoff row keeps its row in
 | `tests/test_static_current.py`, Liberty leakage of HINV_1 against the driven cell, inputs low, at both corners | 0.1187 uA from Liberty against 0.1274 uA with an HINV_1 driver at typ_3p30V_25C (6.9 %, bar 5 %), and 0.1488 against 0.1572 uA at slow_3p00V_125C (5.3 %) | the driver leaves NIN at 9.6 mV (typ) and 10.9 mV (slow) where the level table says 0 V, and M4's subthreshold current follows it |
 | `tests/test_sta_chain.py`, inputs falling at 4 ns slew | STA 1.880 ns against 1.632 ns simulated at the fourth stage's POUT (+15.2 %, bar 10 %) | every arc is characterised with both pins of a pair moving together, but further down the chain the pair arrives skewed, and the later pin finds the other strong device already off |
 | `tests/test_sta_chain.py`, a chain whose last edge came one settle window earlier, inputs falling | STA 1.424 ns against 1.271 ns simulated at the fourth stage's POUT (+12.0 %); with the inputs rising the same chain is within the bar (+9.5 % at NOUT) | the chain starts from the levels that 200 ns leaves, which swing less than the DC drive levels of the tables |
-| `tests/test_decode_block.py`, decode testbench on a pair crossed between u_sel_b2 and u_high_b0 | no output differs on any legal, split or struck vector | u_sel_b2 is the HSPLIT_1 of SEL[2], and a strike only ever leaves its pair with POUT high and NOUT low. Crossed, that reaches u_high_b0 with PA low and NA high, which turns on both strong networks there, and u_on0 and u_on1 hold the split that u_high_b0 then gives. The crossing moves the hold one gate later, and no output moves. The rail check fails on the same copy, and so does the directed split case of u_sel_b2's pair in both senses (16 misses each, with SEL[1] low) |
-| signoff spec row hnor2_1_recovery (bench seu_hnor2_1) | judged against the library band, 2 of 108 strikes unrecovered at each corner, both in state PA=0 PB=1: 10 fC on PMID, with and without 10 fF on both outputs. From 20 ns after the strike PMID stands up to 23 mV above the library's VIL_P at typ_3p30V_25C (1.929 to 1.945 V against 1.922 V, set by HNAND2_1's A pair) and up to 54 mV at slow_3p00V_125C (1.804 to 1.825 V against 1.771 V). No output of the chain leaves its band in these strikes, and none propagates. Critical charge: PMID below 1 fC at both corners; POUT and NOUT upset at no charge | PMID is joined to POUT through the strong device of PA, whose gate sits at the P rail's low level, so PMID rests about a threshold above it and follows POUT's slow subthreshold return after a strike. Against HNOR2_1's own band (VIL_P 2.025 V at typ, 1.868 V at slow) PMID would be inside. The library band is tighter because PMID's value matters to every gate that POUT drives, and HINV_1 and HNAND2_1 read it in the decode block. No point of the ratio study's grid (beta_P 5 to 8, beta_N 2 to 5) clears PMID; the chosen 7/4 leaves the fewest unrecovered strikes once extracted, against 5 and 13 (by up to 102 and 129 mV) at the 5/5 drawn before (doc/ratio_study.rst). Figures from the `signoff run` at ba6788b behind the committed datasheets; the row stays in `signoff/pending` |
+| `tests/test_decode_block.py`, decode testbench on a pair crossed between u_sel_b2 and u_high_b0 | no output differs on any legal, split or struck vector | u_sel_b2 is the HSPLIT_1 of SEL[2], and a strike only ever leaves its pair with POUT high and NOUT low. Crossed, that reaches u_high_b0 with PA low and NA high, which turns on both strong networks there, and u_on0 and u_on1 hold the split that u_high_b0 then gives. The crossing moves the hold one gate later, and no output moves. The rail check fails on the same copy, and so does the directed split case of u_sel_b2's pair in both senses (32 misses each of the 64 vectors, with SEL[1] low) |
+| signoff spec row hnor2_1_recovery (bench seu_hnor2_1) | judged against the library band, 2 of 108 strikes unrecovered at each corner, both in state PA=0 PB=1: 10 fC on PMID, with and without 10 fF on both outputs. From 20 ns after the strike PMID stands up to 23 mV above the library's VIL_P at typ_3p30V_25C (1.929 to 1.945 V against 1.922 V, set by HNAND2_1's A pair) and up to 54 mV at slow_3p00V_125C (1.804 to 1.825 V against 1.771 V). No output of the chain leaves its band in these strikes, and none propagates. Critical charge: PMID below 1 fC at both corners; POUT and NOUT upset at no charge | PMID is joined to POUT through the strong device of PA, whose gate sits at the P rail's low level, so PMID rests about a threshold above it and follows POUT's slow subthreshold return after a strike. Against HNOR2_1's own band (VIL_P 2.025 V at typ, 1.868 V at slow) PMID would be inside. The library band is tighter because PMID's value matters to every gate that POUT drives, and HINV_1 and HNAND2_1 read it in the decode block. No point of the ratio study's grid (beta_P 5 to 8, beta_N 2 to 5) clears PMID; the chosen 7/4 leaves the fewest unrecovered strikes once extracted, against 5 and 13 (by up to 102 and 129 mV) at the 5/5 drawn before (doc/ratio_study.rst). Figures from the `signoff run` at 8668d1a behind the committed datasheets; the row stays in `signoff/pending` |
+| signoff spec row hoai21_1_recovery (bench seu_hoai21_1) | judged against the library band, 4 of 288 strikes unrecovered at typ_3p30V_25C and 14 of 288 at slow_3p00V_125C, all in state A1=1 A2=0 B1=1. At typ_3p30V_25C they are 10 fC on PMID, and with 40 fF on both outputs 10 and 100 fC on PMID and 100 fC on POUT. At slow_3p00V_125C they are every charge from 10 fC on PMID and from 100 fC on POUT, with and without 40 fF. From 20 ns after the strike PMID stands up to 25 mV above VIL_P at typ_3p30V_25C (1.915 to 1.946 V against 1.922 V) and up to 65 mV at slow_3p00V_125C (1.777 to 1.836 V against 1.771 V). No output of the chain leaves its band, and none propagates. Critical charge: PMID below 1 fC at both corners, POUT 55.2 fC (typ_3p30V_25C, 40 fF) and 11.2 fC (slow_3p00V_125C, no load); NOUT and NMID upset at no charge | A1's device, between VDD and PMID, is off, and PMID joins the low POUT through A2's device, whose gate sits at the P rail's low level. So PMID rests about a threshold above that level and follows POUT's slow return after a strike, as HNOR2_1's PMID does. Against HOAI21_1's own band (VIL_P 2.108 V at typ_3p30V_25C, 1.942 V at slow_3p00V_125C) PMID would be inside. Figures from the `signoff run` at 8668d1a behind the committed datasheets; the row stays in `signoff/pending` |
+| signoff spec row haoi21_1_recovery (bench seu_haoi21_1) | judged against the library band, 3 of 288 strikes unrecovered at typ_3p30V_25C and 14 of 288 at slow_3p00V_125C, all in state A1=1 A2=1 B1=0. At typ_3p30V_25C they are 10 fC on PMID with and without 40 fF on both outputs, and 100 fC on POUT with 40 fF. At slow_3p00V_125C they are every charge from 10 fC on PMID and from 100 fC on POUT, with and without 40 fF. From 20 ns after the strike PMID stands up to 57 mV above VIL_P at typ_3p30V_25C (1.910 to 1.979 V against 1.922 V) and up to 97 mV at slow_3p00V_125C (1.804 to 1.868 V against 1.771 V). No output of the chain leaves its band, and none propagates. Critical charge: PMID below 1 fC at both corners, POUT 57.7 fC (typ_3p30V_25C, 40 fF) and 10.8 fC (slow_3p00V_125C, no load); NOUT and NMID upset at no charge | both A devices, between VDD and PMID, are off, and PMID joins the low POUT through B1's device, whose gate sits at the P rail's low level, as in HOAI21_1. Against HAOI21_1's own band (VIL_P 2.108 V at typ_3p30V_25C, 1.942 V at slow_3p00V_125C) PMID would be inside. With B1's device at VDD instead (the `signoff run` at e1cd320) three states had this node, and 12 and 37 strikes missed. Figures from the `signoff run` at 8668d1a behind the committed datasheets; the row stays in `signoff/pending` |
 | `tests/test_static_current.py`, static current of HNAND2_1 at mos_ff 3.6 V -40 C with the states run in the opposite order | inputs all low 0.185 against 0.827 uA, PB and NB high 0.284 against 0.824 uA, PA and NA high 0.267 against 0.861 uA; inputs all high agree (16.3 uA) (bar 5 %) | each op starts from the last solution, and a reduced-swing low level sits where currents of a few fA balance, far below ngspice's abstol of 1 pA, so it can stay where the state before left it. The datasheets therefore give the supply current 10 us and 1 ms after a driven edge, from a transient with abstol at 1 fA, which `tests/test_static_current.py` compares with a second simulation (`tests/cases/hnand2_1_static.sp`) |
 | `tests/test_static_current.py`, HNAND2_1's static current 1 ms after the edge at mos_ff 3.6 V -40 C, inputs all high, against a second simulation | 1.135 uA from the characteriser against 12.8 uA from `tests/cases/hnand2_1_static.sp`; at 10 us the two agree (16.28 against 16.43 uA) | by 1 ms POUT has crept to 0.714 V in the characteriser's run, where M4 is nearly off, and stays at 1.12 V in the hand deck. The creep runs on currents of a few fA, so either run can land on either side. The ratio study therefore chooses on the 10 us figure, and the datasheet's 1 ms figure for this state is not a bound |
 
