@@ -240,8 +240,9 @@ from the plan's strike set and its measured 0.85 to 2.8 s a transient.
      - holds for the count; built in the strike benches, which load the
        models once a cell and corner, end every run 10 ns past the 20 ns
        window and set the step limit per case (see below and the budget in
-       doc/template.rst); HOAI21_1 is not drawn yet, so the times are
-       measured on HNAND2_1 and HNOR2_1
+       doc/template.rst). The extracted HOAI21_1 and HAOI21_1 take 195 to
+       233 s a corner for 288 strikes and 13 bisection runs each, in the
+       ``signoff run`` at 8668d1a
 
 Load study
 ~~~~~~~~~~
