@@ -312,31 +312,33 @@ Budget
      - 5 min for 26 cells
      - 6.4 s wall (``make -j1`` of every GDS, CDL and LEF from an empty
        build folder)
-   * - lclayout trials of HINV_1, HNAND2_1 and HNOR2_1 with the venv
+   * - lclayout trials of HINV_1, HINV_2, HNAND2_1, HNOR2_1 and HAOI21_1
+       with the venv
      - part of the 5 min above
-     - 45 s of lclayout on one core (7.8 s, 20.0 s and 17.5 s, from the
-       logs in ``build/lclayout``), plus about 40 s for the venv
+     - 50 s of lclayout on one core (5.2 s, 6.0 s, 11.6 s, 8.8 s and
+       18.8 s, from the logs in ``build/lclayout`` of the two-core
+       ``.ci/run`` at 4738933), plus about 40 s for the venv
    * - Decode block, OpenROAD and GDS merge
      - 5 min
      - 4.3 s of OpenROAD (the ``decode:`` line of the build log) in the
        two-core ``.ci/run`` below at b3c15f5, and 63 s for signoff's routed
        check in the same run, beside the other checks
-   * - ``signoff run`` with six cells (HINV_2 and HSPLIT_1 added), their
+   * - ``signoff run`` with eight cells (HOAI21_1 and HAOI21_1 added), their
        Liberty, the decode block and the strike benches
      - 15 min with the rest
-     - 164 s wall on 2 cores, the ``signoff run:`` line of the two-core
-       ``.ci/run`` below at 53725c6. Its spec check, which runs the ten
-       strike benches (648 strikes and 2 bisection runs) and the hardening
-       QA at both corners, took 142 s of that beside the other checks, and
-       its faults check 18 s for two faults. At 2508305, with four cells,
-       the run took 171 s
+     - 574 s wall on 2 cores, the ``signoff run:`` line of the two-core
+       ``.ci/run`` below at 4738933. Its spec check, which runs the fourteen
+       strike benches (1,800 strikes and 54 bisection runs) and the
+       hardening QA at both corners, took 546 s of that beside the other
+       checks, and its faults check 18 s for three faults. At 53725c6, with
+       six cells, the run took 164 s
    * - ``.ci/run`` on a clean clone, characterisation, reference tests, the
        decode block and the strike benches included
      - 51 min in all
-     - 425 s wall on 2 cores (``taskset -c 0,1``) at 53725c6 with HINV_2
-       and HSPLIT_1, the wall time that ``.ci/run`` prints, with the
-       datasheet check after ``signoff run``. At 2508305, with four cells,
-       it took 380 s
+     - 936 s wall on 2 cores (``taskset -c 0,1``) at 4738933 with HOAI21_1
+       and HAOI21_1, the wall time that ``.ci/run`` prints, with the
+       datasheet check after ``signoff run``. At 53725c6, with six cells,
+       it took 425 s
    * - Strike benches, HINV_1, HNAND2_1 and HNOR2_1, both corners
      - 14 min for about 1,050 strikes a corner over eight hardened cells
      - 157 CPU seconds for 504 strikes, the loaded repeats included, and
@@ -345,15 +347,17 @@ Budget
        each run on a core of its own, at b3c15f5. The largest chains,
        HNAND2_1 and HNOR2_1, take 0.30 to 0.33 s a strike, and HNOR2_1's
        13 bisection runs at slow_3p00V_125C about 6 s, so 2,100 strikes take
-       about 12 CPU minutes, 6 minutes on 2 cores. HOAI21_1 and HAOI21_1 are
-       not drawn yet. Their chains hold 64 devices against 36, and if every
-       strike took twice as long the 2,100 would take about 24 CPU minutes,
-       12 minutes on 2 cores.
-   * - Hardening QA, four cells alone, 64 pair layouts and the decode block
+       about 12 CPU minutes, 6 minutes on 2 cores. The chains of HOAI21_1
+       and HAOI21_1 hold 64 devices against 36, and each of their benches
+       took 195 to 233 s a corner for 288 strikes and 13 bisection runs in
+       the ``signoff run`` at 8668d1a (8 cores, every bench at once), about
+       0.7 s a strike with the bisection runs included.
+   * - Hardening QA, eight cells alone, 256 pair layouts and the decode
+       block
      - part of the signoff run
-     - 0.4 s for the cells, 0.4 s for the pairs and 0.6 to 0.9 s for the
-       block at each corner, from ``qa.json`` of the bench in the two-core
-       ``.ci/run`` at 2508305
+     - 0.6 to 0.7 s for the cells, 1.2 s for the pairs and 1.2 to 1.3 s for
+       the block at each corner, from ``qa.json`` of the bench in the
+       two-core ``.ci/run`` at 4738933
    * - Characterisation, 5 x 5 grid, two corners
      - 35 CPU minutes for the library
      - HINV_1 12.1 CPU seconds (5.9 s typical, 6.2 s slow), HNAND2_1 62.2 s
