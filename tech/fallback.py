@@ -241,6 +241,8 @@ def islands(order):
     """The islands of one network: a plain order is one strip."""
     if all(isinstance(item, str) for item in order):
         return [tuple(order)]
+    if not all(isinstance(item, tuple) for item in order):
+        raise ValueError(f"order {order} mixes devices and islands")
     return [tuple(island) for island in order]
 
 

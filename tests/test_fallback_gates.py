@@ -136,3 +136,10 @@ def test_extracted_netlist_keeps_the_series_node(name, node):
     assert path.is_file(), f"{path} is missing: run make all first"
     devices = [line.split() for line in path.read_text().lower().splitlines() if line.startswith("x")]
     assert sum(node.lower() in fields[1:5] for fields in devices) == SERIES_DEVICES[name, node]
+
+
+def test_order_that_mixes_devices_and_islands_is_refused():
+    assert fallback.islands(("M1", "M2")) == [("M1", "M2")]
+    assert fallback.islands((("M1",), ("NOUT", "M2"))) == [("M1",), ("NOUT", "M2")]
+    with pytest.raises(ValueError, match="mixes devices and islands"):
+        fallback.islands(("M1", ("NOUT", "M2")))

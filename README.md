@@ -24,7 +24,7 @@ their specify delays from the typical Liberty. Nothing generated from layout
 | HINV_2 | PIN NIN POUT NOUT | as HINV_1, at twice its drive | 4 | klayout.db fallback generator | lclayout's cell passes DRC, LVS, LEF and abutment after the post-pass, but it is nine sites wide against eight |
 | HNAND2_1 | PA NA PB NB POUT NOUT | POUT = NOUT = !(A & B) on legal inputs (PA = NA = A, PB = NB = B) | 6 | klayout.db fallback generator | lclayout's cell (`make trial`) passes DRC, LVS and LEF after the post-pass in a `signoff run --only drc,lvs,lef,abutment` on a scratch copy, but it is twelve sites wide against ten |
 | HNOR2_1 | PA NA PB NB POUT NOUT | POUT = NOUT = !(A \| B) on legal inputs | 6 | klayout.db fallback generator | lclayout's cell passes DRC, LVS, LEF and abutment after the post-pass, but it is twelve sites wide against ten |
-| HOAI21_1 | PA1 NA1 PA2 NA2 PB1 NB1 POUT NOUT | POUT = NOUT = !((A1 \| A2) & B1) on legal inputs | 8 | klayout.db fallback generator | lclayout's cell passes DRC, LVS, LEF and abutment after the post-pass, but it is eighteen sites wide against twelve |
+| HOAI21_1 | PA1 NA1 PA2 NA2 PB1 NB1 POUT NOUT | POUT = NOUT = !((A1 \| A2) & B1) on legal inputs | 8 | klayout.db fallback generator | lclayout's cell passes DRC, LVS, LEF and abutment after the post-pass where its minimum-area repair succeeds (9 of 12 runs), but it is eighteen sites wide against twelve |
 | HAOI21_1 | PA1 NA1 PA2 NA2 PB1 NB1 POUT NOUT | POUT = NOUT = !((A1 & A2) \| B1) on legal inputs | 8 | klayout.db fallback generator | lclayout's cell passes DRC, LVS, LEF and abutment after the post-pass, but it is fifteen sites wide against twelve |
 | HSPLIT_1 | A POUT NOUT | POUT = NOUT = !A, A full-swing | 4 | klayout.db fallback generator | lclayout stops on this netlist: its minimum-area repair finds the constraints unsatisfiable with each of the meta, flat and hierarchical placers, and with the Steiner signal router in place of Dijkstra |
 | HTAP_1 | VDD VSS | ntap and ptap rings only | 0 | klayout.db fallback generator | no devices, so the post-pass draws all of it |
@@ -42,7 +42,9 @@ HNOR2_1 on LU.d1, once in the cell and 8 times in the abutment rows, and at
 the earlier 5/5 (f11624d) HNAND2_1 on LU.d as well. lclayout draws no HSPLIT_1
 (`python3 tech/run_lclayout.py HSPLIT_1 --venv build/lclayout-venv --out
 build/lclayout` logs "Minimum area fixing failed"), so it is left out of
-`make trial`.
+`make trial`. HOAI21_1 is left out too and tried by hand: lclayout places it
+differently from run to run on the same netlist, and its minimum-area repair
+failed in 3 of 12 runs (`doc/template.rst`, Generators).
 
 HINV_2 is HINV_1 with every device twice as wide, so its ratios are
 HINV_1's and its delay at twice the load is HINV_1's within 10 % (its
