@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from wolmark import corners, schematic, spice, template
+from wolmark import corners, ratio, schematic, spice, template
 
 ROOT = Path(__file__).resolve().parent.parent
 SWAP = ROOT / "tests" / "faults" / "hoai21_1_pin_nin_swap.patch"
@@ -50,10 +50,8 @@ def schematic_deck(cell, corner):
     highs = {pin: template.level_pair(cell.rails[pin], "input", vdd)[1] for pin in ("PB1", "NB1")}
     for pin, volts in (lows | highs).items():
         lines.append(f"v{pin.lower()} {pin.lower()} 0 {volts:g}")
-    nets = {net: net.lower() for net in cell.nets()}
-    for device in cell.devices:
-        pins = " ".join(nets[net] for net in (device.drain, device.gate, device.source, device.body))
-        lines.append(f"x{device.name.lower()} {pins} {device.model} w={device.width:g}u l={device.length:g}u")
+    lines += ratio.subckt_lines(cell)
+    lines.append(f"xcell {' '.join(port.lower() for port in cell.port_names)} {cell.name}")
     lines += [".control", "set num_threads=1", "op", "print v(nout) v(pout)", "quit", ".endc", ".end"]
     return lines
 
