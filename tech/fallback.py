@@ -184,6 +184,46 @@ def hardened_inverter(cell, layout, devices, rows=tp.ROWS):
     return pins
 
 
+def hz_inverter(cell, layout, devices, rows=tp.ROWS):
+    """HMERGE_1: M1 over M4 and M2 over M3, each input's two gates on one column and joined
+    straight across the channel, with Y's two drains on a third."""
+    trial = Strip([devices["M1"], devices["M2"]], 0.0, rows.p_active_bottom, +1)
+    first = tp.site_centre(2) - trial.gates[0]
+    p = Strip([devices["M1"], devices["M2"]], first, rows.p_active_bottom, +1)
+    n = Strip([devices["M4"], devices["M3"]], first, rows.n_active_top, -1)
+    p.draw(cell, layout)
+    n.draw(cell, layout)
+
+    p_gate_y = p.gate_contact_y()
+    n_gate_y = n.gate_contact_y()
+    nin_site, y_site = tp.site_centre(3), tp.site_centre(5)
+    nin_y, out_y = metal1_track(11), metal1_track(13)
+    half_pin = PIN_WIDTH / 2
+    stripe = tp.METAL1_WIDTH
+    pins = {
+        # the gates of M1 and M4, on a site centre
+        "PIN": [vertical(p.gates[0], n_gate_y - PAD_HALF, p_gate_y + PAD_HALF, PIN_WIDTH)],
+        # the gates of M2 and M3, with a piece to the next site centre on the left
+        "NIN": [vertical(p.gates[1], n_gate_y - PAD_HALF, p_gate_y + PAD_HALF, PIN_WIDTH),
+                horizontal(nin_site - half_pin, p.gates[1], nin_y, PIN_WIDTH)],
+        # the drains of M2 and M3, with a piece to the next site centre on the right
+        "Y": [vertical(p.columns[2], n.contact_span(2)[1], p.contact_span(2)[0], stripe),
+              horizontal(p.columns[2] - stripe / 2, y_site + half_pin, out_y, PIN_WIDTH)],
+    }
+    points = {"PIN": point(p.gates[0], (nin_y + out_y) / 2), "NIN": point(nin_site, nin_y),
+              "Y": point(y_site, out_y)}
+    wires = [
+        vertical(p.columns[0], p.contact_span(0)[1], rows.height, stripe),
+        vertical(n.columns[0], 0.0, n.contact_span(0)[0], stripe),
+    ]
+    metal = layer(layout, "Metal1")
+    for shape in wires + [shape for shapes in pins.values() for shape in shapes]:
+        cell.shapes(metal).insert(shape)
+    internal = {"PMID": point(p.columns[1], sum(p.contact_span(1)) / 2),
+                "NMID": point(n.columns[1], sum(n.contact_span(1)) / 2)}
+    return pins, points, internal
+
+
 # Via1 and its Metal2 jumper (kit rules V1.a, V1.c1, M2.c1)
 VIA1_SIZE = 0.19
 VIA1_ENDCAP = 0.05
@@ -452,6 +492,7 @@ FLOORPLANS = {
     "HNOR2_1": (10, GATE_PLANS["HNOR2_1"]),
     "HOAI21_1": (12, GATE_PLANS["HOAI21_1"]),
     "HAOI21_1": (12, GATE_PLANS["HAOI21_1"]),
+    "HMERGE_1": (8, hz_inverter),
     "HTAP_1": (2, None),
 }
 
@@ -471,6 +512,8 @@ def build(name, rows=tp.ROWS):
     if isinstance(floorplan, GatePlan):
         pins, points, internal = dual_rail_gate(cell, layout, devices, rows, floorplan,
                                                 cell_schematic.port_names, width)
+    elif floorplan is hz_inverter:
+        pins, points, internal = floorplan(cell, layout, devices, rows)
     elif floorplan is not None:
         pins = floorplan(cell, layout, devices, rows)
 

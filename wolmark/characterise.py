@@ -140,7 +140,8 @@ def check_window(timings, settle_ns):
     Sign-off holds each vector for that long or for step_ns, whichever is more, so a longer
     arc would be re-simulated with a later end level than ours."""
     for arc in timings:
-        for column, (delay, slew) in enumerate(zip(arc["delay_ns"][0], arc["slew_ns"][0])):
+        slews = arc["slew_ns"][0] if arc["slew_ns"] else [0.0] * len(arc["delay_ns"][0])
+        for column, (delay, slew) in enumerate(zip(arc["delay_ns"][0], slews)):
             needed = 4 * delay + 5 * slew
             if needed >= settle_ns:
                 raise CharacterisationError(
@@ -297,12 +298,231 @@ def run_arc(cell, netlist, corner, arc, folder, slews=SLEWS_NS, loads=LOADS_FF):
 
 # Three-state outputs
 
+# A disable arc is timed from the input's 50 % point until the output has moved a tenth of
+# vdd from the level it was driven to, with a resistor to the other rail beside the table's
+# load; the resistor is large enough that the output starts within a few mV of its rail.
+PULL_OHMS = 100e3
+DISABLE_SHARE = 0.1
+THREE_STATE_KINDS = ("three_state_enable", "three_state_disable")
+
+
+def pin_states(cell):
+    """Every legal input state, as bits over the cell's inputs one by one."""
+    legal = cell.legal()
+    return [bits for bits in itertools.product((0, 1), repeat=len(cell.inputs))
+            if legal is None or evaluate(cell, legal, dict(zip(cell.inputs, bits)))]
+
+
+def driven(cell, output, bits):
+    """An output's value at a state over the inputs, or None where it is off."""
+    state = dict(zip(cell.inputs, bits))
+    if output in cell.three_state and evaluate(cell, cell.three_state[output], state):
+        return None
+    return evaluate(cell, cell.functions[output], state)
+
+
+def flipped(bits, index):
+    return bits[:index] + (1 - bits[index],) + bits[index + 1:]
+
+
+@dataclass(frozen=True)
+class PinArc:
+    """One input moving alone from one legal state to another, as sign-off times a cell
+    whose legal states let its pins move apart. level is the output's driven level: after
+    the edge for an enable or combinational arc, before it for a disable arc."""
+
+    output: str
+    pin: str
+    edge: int
+    before: tuple
+    after: tuple
+    kind: str
+    level: int
+
+    @property
+    def table(self):
+        """Liberty's table edge: an enable arc's rise is Z to 1, a disable arc's rise is 0 to Z."""
+        if self.kind == "three_state_disable":
+            return "fall" if self.level else "rise"
+        return "rise" if self.level else "fall"
+
+    def name(self):
+        return f"{self.output}_{self.pin}_{'rise' if self.edge else 'fall'}_{''.join(map(str, self.before))}"
+
+
+def pin_arcs(cell):
+    """Every arc of a cell with three-state outputs, one moving input at a time."""
+    legal = set(pin_states(cell))
+    found = []
+    for before in sorted(legal):
+        for index, pin in enumerate(cell.inputs):
+            after = flipped(before, index)
+            if after not in legal:
+                continue
+            for output in cell.outputs:
+                old, new = driven(cell, output, before), driven(cell, output, after)
+                if old == new:
+                    continue
+                if old is None:
+                    kind, level = "three_state_enable", new
+                elif new is None:
+                    kind, level = "three_state_disable", old
+                else:
+                    kind, level = "combinational", new
+                found.append(PinArc(output, pin, after[index], before, after, kind, level))
+    return found
+
+
+def approach(cell, arc):
+    """The fewest legal states, one input moving at a time, from every input low to the
+    arc's state before its edge with the output last driven to the other rail (enable) or
+    driven there (disable, combinational), then the state after the edge."""
+    legal = set(pin_states(cell))
+    start = tuple(0 for _ in cell.inputs)
+    if start not in legal or driven(cell, arc.output, start) is None:
+        raise CharacterisationError(f"{cell.name}: the state with every input low must be legal and drive {arc.output}")
+    wanted = 1 - arc.level if arc.kind == "three_state_enable" else None
+    first = (start, driven(cell, arc.output, start))
+    paths = {first: (start,)}
+    frontier = [first]
+    while frontier:
+        bits, held = frontier.pop(0)
+        if bits == arc.before and wanted in (None, held):
+            return list(paths[bits, held]) + [arc.after]
+        for index in range(len(cell.inputs)):
+            following = flipped(bits, index)
+            if following not in legal:
+                continue
+            value = driven(cell, arc.output, following)
+            key = (following, held if value is None else value)
+            if key not in paths:
+                paths[key] = paths[bits, held] + (following,)
+                frontier.append(key)
+    raise CharacterisationError(f"{cell.name}: no legal sequence reaches {arc.name()} with {arc.output} "
+                                f"at {wanted}")
+
+
+def pin_sense(cell, output, pin):
+    """timing_sense of an output against one input. For three-state arcs it is the sense of
+    the enable (the three-state condition's negation), as Liberty's enable arcs are read."""
+    index = cell.inputs.index(pin)
+    legal = set(pin_states(cell))
+    moves = set()
+    for bits in legal:
+        after = flipped(bits, index)
+        if bits[index] or after not in legal:
+            continue
+        old, new = driven(cell, output, bits), driven(cell, output, after)
+        if old is None or new is None:
+            moves.add((old is None) - (new is None))
+        elif old != new:
+            moves.add(new - old)
+    moves.discard(0)
+    if moves == {1}:
+        return "positive_unate"
+    if moves == {-1}:
+        return "negative_unate"
+    return "non_unate"
+
+
+def pin_pwl(cell, pin, states, when, vdd):
+    low, high = pin_levels(cell, pin, vdd)
+    level = {0: low, 1: high}
+    index = cell.inputs.index(pin)
+    points = [(0.0, level[states[0][index]])]
+    for at, (edge, ramp) in enumerate(zip(when.edges, when.ramps)):
+        old, new = states[at][index], states[at + 1][index]
+        if old != new:
+            points += [(edge - ramp / 2, level[old]), (edge + ramp / 2, level[new])]
+    return points
+
+
+def measure_disable(times, values, when, level, vdd, what):
+    """Delay until an output driven to level has moved DISABLE_SHARE of vdd towards the other rail."""
+    start = spice.at_time(times, values, when.start)
+    target = start - DISABLE_SHARE * vdd if level else start + DISABLE_SHARE * vdd
+    found = spice.crossing(times, values, target, not level, when.start)
+    if found is None:
+        raise CharacterisationError(f"{what}: never moves {DISABLE_SHARE * vdd:.3g} V from {start:.4g} V")
+    return found - when.measured
+
+
+def run_pin_arc(cell, netlist, corner, arc, folder, slews=SLEWS_NS, loads=LOADS_FF):
+    """One ngspice process over the slew and load grid of one arc of a three-state cell."""
+    states = approach(cell, arc)
+    vectors = [f"v({node(arc.output)})"] + [f"i(v{node(pin)})" for pin in cell.inputs]
+    first = timing(len(states) - 1, slews[0])
+    deck = [f"* {cell.name} {arc.name()} at {corner.name}"] + circuit(cell, netlist, corner)
+    deck += [f"v{node(pin)} {node(pin)} 0 pwl({pwl_text(pin_pwl(cell, pin, states, first, corner.vdd))})"
+             for pin in cell.inputs]
+    deck += [f"c{node(pin)} {node(pin)} 0 {loads[0]:g}f" for pin in cell.outputs]
+    disable = arc.kind == "three_state_disable"
+    if disable:
+        deck.append(f"rpull {node(arc.output)} {'vss' if arc.level else 'vdd'} {PULL_OHMS:g}")
+    deck += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    points = list(itertools.product(range(len(slews)), range(len(loads))))
+    windows = {}
+    for row, column in points:
+        when = timing(len(states) - 1, slews[row])
+        windows[row, column] = when
+        deck += [f"alter @v{node(pin)}[pwl] = [ {pwl_text(pin_pwl(cell, pin, states, when, corner.vdd))} ]"
+                 for pin in cell.inputs]
+        deck += [f"alter c{node(pin)} = {loads[column] * 1e-15:.6g}" for pin in cell.outputs]
+        begin = max(0.0, when.start - when.ramps[-1])
+        deck += [f"tran {MAX_STEP_NS / 50:g}n {when.end:.6g}n {begin:.6g}n {MAX_STEP_NS:g}n",
+                 f"wrdata point_{row}_{column}.txt {' '.join(vectors)}", "destroy all"]
+    deck += ["quit", ".endc", ".end"]
+    spice.run(deck, folder, "arc")
+
+    found = {"delay": [[0.0] * len(loads) for _ in slews],
+             "slew": None if disable else [[0.0] * len(loads) for _ in slews]}
+    charge_f = None
+    for row, column in points:
+        when = windows[row, column]
+        times, waves = spice.read_waves(folder / f"point_{row}_{column}.txt", vectors, when.end)
+        what = (f"{cell.name} {arc.output} for {arc.name()} at {corner.name}, slew {slews[row]:g} ns, "
+                f"load {loads[column]:g} fF")
+        values = waves[f"v({node(arc.output)})"]
+        if disable:
+            found["delay"][row][column] = measure_disable(times, values, when, arc.level, corner.vdd, what)
+        else:
+            edge = measure(times, values, when, bool(arc.level), pin_levels(cell, arc.output, corner.vdd), what)
+            found["delay"][row][column] = edge["delay"]
+            found["slew"][row][column] = edge["slew"]
+        if (row, column) == (0, 0):
+            low, high = pin_levels(cell, arc.pin, corner.vdd)
+            charge_f = abs(charge(times, waves[f"i(v{node(arc.pin)})"], when.start)) / (high - low)
+    return found, charge_f
+
+
+def pin_timings(cell, netlist, corner, folder):
+    """Timing entries of a three-state cell, the slowest side state of each table, and the
+    input capacitance by direction."""
+    tables, capacitance = {}, {}
+    for arc in pin_arcs(cell):
+        found, farads = run_pin_arc(cell, netlist, corner, arc, folder / arc.name())
+        tables.setdefault((arc.output, arc.pin, arc.kind, arc.table), []).append(found)
+        direction = "rise" if arc.edge else "fall"
+        capacitance.setdefault(arc.pin, {}).setdefault(direction, []).append(farads)
+    timings = []
+    for (output, pin, kind, edge), results in sorted(tables.items()):
+        if kind == "three_state_disable":
+            padded = [{"delay": result["delay"], "slew": result["delay"]} for result in results]
+            picked = {"delay": slowest(padded)["delay"], "slew": None}
+        else:
+            picked = slowest(results)
+        timings.append({"pin": output, "related": pin, "edge": edge, "type": kind,
+                        "sense": pin_sense(cell, output, pin), "delay_ns": picked["delay"],
+                        "slew_ns": picked["slew"]})
+    return timings, capacitance
+
+
 def off_state(cell, pin):
-    """The first input state that turns a three-state output off.
+    """The first legal input state that turns a three-state output off.
 
     Every input is searched alone, not pair by pair, because a dual-rail cell such as
     HMERGE_1 is off only while a strike holds its pair apart."""
-    for bits in itertools.product((0, 1), repeat=len(cell.inputs)):
+    for bits in pin_states(cell):
         state = dict(zip(cell.inputs, bits))
         if evaluate(cell, cell.three_state[pin], state):
             return state
@@ -623,7 +843,7 @@ def characterise(cell, netlist, corner, folder, driver_netlist=None):
     folder = Path(folder)
     started = time.time()
     tables, capacitance = {}, {}
-    for arc in arcs(cell) if cell.functions else []:
+    for arc in arcs(cell) if cell.functions and not cell.three_state else []:
         figures, charges = run_arc(cell, netlist, corner, arc, folder / arc.name())
         for pin, found in figures.items():
             edge = "rise" if outputs_at(cell, arc.after)[pin] else "fall"
@@ -636,8 +856,14 @@ def characterise(cell, netlist, corner, folder, driver_netlist=None):
     for (pin, group, edge), results in sorted(tables.items()):
         picked = slowest(results)
         for related in group:
-            timings.append({"pin": pin, "related": related, "edge": edge, "sense": sense(cell, pin, group),
-                            "delay_ns": picked["delay"], "slew_ns": picked["slew"]})
+            timings.append({"pin": pin, "related": related, "edge": edge, "type": "combinational",
+                            "sense": sense(cell, pin, group), "delay_ns": picked["delay"], "slew_ns": picked["slew"]})
+    if cell.three_state:
+        found, farads = pin_timings(cell, netlist, corner, folder)
+        timings += found
+        for pin, directions in farads.items():
+            for direction, values in directions.items():
+                capacitance.setdefault(pin, {}).setdefault(direction, []).extend(values)
 
     check_window(timings, template.SETTLE_NS)
 

@@ -51,6 +51,12 @@ class Cell:
     pairs: list = field(default_factory=list)
     three_state: dict = field(default_factory=dict)
     held: dict = field(default_factory=dict)
+    # The legal input states as a Liberty expression, where they are not every pair agreeing,
+    # with the reason for each state it leaves out
+    legal_inputs: str = ""
+    legal_reason: str = ""
+    # Full-swing outputs of a dual-rail cell, which carry both diffusions and no rail
+    plain_outputs: list = field(default_factory=list)
     # pF on every output where the loaded strikes hold less than the delay tables reach, with the
     # reason and the library band at slow_3p00V_125C that the load search judged against, by rail
     max_capacitance: float = 0.0
@@ -96,6 +102,13 @@ class Cell:
         for output in self.three_state:
             if output not in self.functions:
                 raise ValueError(f"{self.name}: three-state condition given for {output}, which has no function")
+        if bool(self.legal_inputs) != bool(self.legal_reason):
+            raise ValueError(f"{self.name}: a legal expression of its own needs the reason for what it leaves out")
+        if self.legal_inputs and not self.pairs:
+            raise ValueError(f"{self.name}: a legal expression of its own belongs to a cell with input pairs")
+        for output in self.plain_outputs:
+            if output not in self.outputs or output in self.rails:
+                raise ValueError(f"{self.name}: plain output {output} is not an output without a rail")
 
         if self.drive_of and (len(self.drive_of) != 2 or not isinstance(self.drive_of[0], str)
                               or not isinstance(self.drive_of[1], int) or self.drive_of[1] < 2):
@@ -164,6 +177,8 @@ class Cell:
 
     def legal(self):
         """The legal input states as a Liberty expression, or None where every state is legal."""
+        if self.legal_inputs:
+            return self.legal_inputs
         if not self.pairs:
             return None
         return " & ".join(f"!({p} ^ {n})" for p, n in self.pairs)

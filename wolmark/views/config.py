@@ -7,7 +7,7 @@ from pathlib import Path
 from wolmark import corners, schematic, seu, template
 
 MODULE = "wolmark.views.config"
-CELLS = ("HINV_1", "HINV_2", "HNAND2_1", "HNOR2_1", "HOAI21_1", "HAOI21_1", "HSPLIT_1", "HTAP_1")
+CELLS = ("HINV_1", "HINV_2", "HNAND2_1", "HNOR2_1", "HOAI21_1", "HAOI21_1", "HSPLIT_1", "HMERGE_1", "HTAP_1")
 TAP = "HTAP_1"
 BLOCK = "build/block/decode"
 STRIKE_COMMAND = ("python3 benches/seu.py {cell} --header $SIGNOFF_HEADER --netlist $SIGNOFF_NETLIST --out $SIGNOFF_DIR "

@@ -94,7 +94,8 @@ def cell_lines(cell, result, area, grid):
     # pins
     timings = {}
     for arc in result["timing"]:
-        timings.setdefault(arc["pin"], {}).setdefault(arc["related"], {})[arc["edge"]] = arc
+        kind = arc.get("type", "combinational")
+        timings.setdefault(arc["pin"], {}).setdefault(arc["related"], {}).setdefault(kind, {})[arc["edge"]] = arc
     for name, direction in cell.ports:
         if direction not in ("input", "output"):
             continue
@@ -121,19 +122,39 @@ def cell_lines(cell, result, area, grid):
                           f"      rise_capacitance : {number(found['rise_pf'])} ;",
                           f"      fall_capacitance : {number(found['fall_pf'])} ;"]
             for related in cell.inputs:
-                edges = timings.get(name, {}).get(related)
-                if not edges:
-                    continue
-                if set(edges) != {"rise", "fall"}:
-                    raise LibertyError(f"{cell.name}: arc {related} to {name} has only a {' '.join(edges)} edge")
-                lines += ["      timing () {", f'        related_pin : "{related}" ;',
-                          f"        timing_sense : {edges['rise']['sense']} ;", "        timing_type : combinational ;"]
-                for edge in ("rise", "fall"):
-                    for kind, key in ((f"cell_{edge}", "delay_ns"), (f"{edge}_transition", "slew_ns")):
-                        lines += [f"        {kind} ({grid}) {{", values_lines(edges[edge][key], "          "), "        }"]
-                lines.append("      }")
+                for kind, edges in sorted(timings.get(name, {}).get(related, {}).items()):
+                    lines += timing_lines(cell, name, related, kind, edges, grid)
         lines.append("    }")
     lines.append("  }")
+    return lines
+
+
+def timing_lines(cell, pin, related, kind, edges, grid):
+    """One timing group. A combinational arc has both edges; an enable or disable arc has
+    the edges its pin makes. A disable arc's transition is a scalar 0: its output goes off,
+    so no driver shapes an edge after it."""
+    if kind not in ("combinational", "three_state_enable", "three_state_disable"):
+        raise LibertyError(f"{cell.name}: arc {related} to {pin} has timing type {kind!r}")
+    if kind == "combinational" and set(edges) != {"rise", "fall"}:
+        raise LibertyError(f"{cell.name}: arc {related} to {pin} has only a {' '.join(edges)} edge")
+    senses = {arc["sense"] for arc in edges.values()}
+    if len(senses) != 1:
+        raise LibertyError(f"{cell.name}: the {kind} arc {related} to {pin} has senses {' and '.join(sorted(senses))}")
+    lines = ["      timing () {", f'        related_pin : "{related}" ;',
+             f"        timing_sense : {senses.pop()} ;", f"        timing_type : {kind} ;"]
+    for edge in ("rise", "fall"):
+        if edge not in edges:
+            continue
+        tables = [(f"cell_{edge}", "delay_ns")]
+        if kind != "three_state_disable":
+            tables.append((f"{edge}_transition", "slew_ns"))
+        for table_name, key in tables:
+            if not edges[edge].get(key):
+                raise LibertyError(f"{cell.name}: the {kind} arc {related} to {pin} has no {key} for {edge}")
+            lines += [f"        {table_name} ({grid}) {{", values_lines(edges[edge][key], "          "), "        }"]
+        if kind == "three_state_disable":
+            lines += [f"        {edge}_transition (scalar) {{", '          values ("0") ;', "        }"]
+    lines.append("      }")
     return lines
 
 

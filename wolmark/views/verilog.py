@@ -106,6 +106,9 @@ def function_lines(cell):
             text = Expression(cell.held[name], inputs | set(cell.outputs)).translate()
         else:
             text = Expression(cell.functions[name], inputs).translate()
+        if name in cell.three_state:
+            # a three-state output floats while its condition holds
+            text = f"({Expression(cell.three_state[name], inputs).translate()}) ? 1'bz : {text}"
         lines.append(f"  assign {name} = {text};")
     return lines
 
@@ -142,19 +145,30 @@ def check_held(cell):
 
 
 def specify_lines(cell, library):
-    """(related => pin) = (rise, fall) for every timing arc of the cell in the library."""
+    """(related => pin) = (rise, fall) for every related pin of each output in the library.
+
+    A three-state output's pin has an enable and a disable arc, each with one edge. With two
+    delays Verilog takes the rise for 0 to 1, 0 to z and z to 1, and the fall for the others,
+    which are the rise and fall tables of those arcs (a disable arc's rise is 0 to z)."""
     group = library.one("cell", cell.name)
     row, column = SPECIFY_POINT
     lines = []
     for pin in group.all("pin"):
+        related_pins = []
+        tables = {}
         for arc in pin.all("timing"):
             related = arc.attributes.get("related_pin")
+            if related not in related_pins:
+                related_pins.append(related)
+            for kind in ("cell_rise", "cell_fall"):
+                tables.setdefault(related, {}).setdefault(kind, []).extend(arc.all(kind))
+        for related in related_pins:
             delays = []
             for kind in ("cell_rise", "cell_fall"):
-                tables = arc.all(kind)
-                if len(tables) != 1:
-                    raise ValueError(f"{cell.name}: arc {related} to {pin.arguments[0]} has {len(tables)} {kind} tables")
-                values = liberty.table(tables[0])
+                found = tables[related][kind]
+                if len(found) != 1:
+                    raise ValueError(f"{cell.name}: arc {related} to {pin.arguments[0]} has {len(found)} {kind} tables")
+                values = liberty.table(found[0])
                 try:
                     delays.append(values[row][column])
                 except IndexError:
