@@ -11,7 +11,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from wolmark import schematic, spice
-from wolmark.bands import RAILS, Band, rail_bands
+from wolmark.bands import RAILS, Band, rail_bands, slope_points
 from wolmark.characterise import CharacterisationError, evaluate, side_bits
 from wolmark.spice import NUMBER
 from wolmark.views import liberty
@@ -101,8 +101,9 @@ def flat_values(current, width_s=FLAT_S):
 # Logic of the chain
 
 def output_value(cell, pins):
-    # POUT and NOUT equal F on every legal state
-    return evaluate(cell, cell.functions["POUT"], pins)
+    # POUT and NOUT equal F on every legal state; a merge has one output
+    output = "POUT" if "POUT" in cell.functions else cell.outputs[0]
+    return evaluate(cell, cell.functions[output], pins)
 
 
 def pins_of(cell, bits):
@@ -289,6 +290,10 @@ class Chain:
     @staticmethod
     def outputs(stage):
         return f"g{stage}_pout", f"g{stage}_nout"
+
+    @staticmethod
+    def place(target):
+        return f"x2 {target.net}"
 
     def judged(self):
         """(node, net) of every judged node: outputs and series nodes of gates 1 to 3."""
@@ -504,10 +509,160 @@ class SplitChain(Chain):
         return [f"alter vlead = {vdd * (1 - bits[0]):g}"]
 
 
+# HMERGE_1's chain
+
+# Until INV_1 is drawn, this schematic inverter at its sizes stands in for the plain receiver
+# whose transfer gives the plain band that judges a full-swing node.
+PLAIN_STAND_IN = Path(__file__).resolve().parent.parent / "tests" / "cases" / "plain_inverter_stand_in.sp"
+PLAIN_STAND_IN_CELL = "plain_inverter_stand_in"
+MERGE_LOAD_F = 10e-15
+
+
+def merge_output(cell):
+    """The plain output of a cell that merges one input pair into one full-swing signal, or None."""
+    if len(cell.pairs) != 1 or len(cell.inputs) != 2 or cell.plain_outputs != cell.outputs or len(cell.outputs) != 1:
+        return None
+    return cell.outputs[0]
+
+
+def plain_band(sweep, outputs):
+    points = slope_points(sweep, outputs)
+    if points is None:
+        raise StrikeError("the plain inverter's transfer never reaches slope -1 twice, so no plain band holds")
+    return Band(*points)
+
+
+class MergeChain(Chain):
+    """HMERGE_1 after two HINV_1, with a fixed load on its output Y.
+
+    x1 and x2 are the drivers and x3 the merge. The state bit is the merge's input pair, so
+    Y is its complement. Every node of x2 and of x3 is struck. x1 and x2 are judged against
+    the library band and Y against the plain band. The merge's inner nodes sit in the stack
+    that is off and drive no gate, so they are struck but not judged."""
+
+    def __init__(self, cell, driver, load=MERGE_LOAD_F):
+        self.output = merge_output(cell)
+        if self.output is None or cell.rails.get(self.output):
+            raise StrikeError(f"{cell.name} does not merge one input pair into one plain output")
+        if not driver.receiver or len(driver.pairs) != 1 or len(driver.inputs) != 2:
+            raise StrikeError(f"{driver.name} is no one-pair receiver to drive {cell.name}")
+        self.cell = cell
+        self.driver = driver
+        self.groups = cell.groups()
+        self.side = ()
+        self.states = [(0,), (1,)]
+        self.series = series_nodes(cell)
+        self.driver_series = series_nodes(driver)
+        self.load = load
+        self.loads = {}
+        self.targets = [Target(net, f"g2_{net.lower()}" if net in driver.port_names else f"x2.{net.lower()}", sense)
+                        for net in ["POUT", "NOUT"] + self.driver_series for sense in senses(driver, net)]
+        self.targets += [Target(net, self.node(net), sense)
+                         for net in [self.output] + self.series for sense in senses(cell, net)]
+
+    def node(self, net):
+        return f"g3_{net.lower()}" if net == self.output else f"x3.{net.lower()}"
+
+    def place(self, target):
+        return f"x2 {target.net}" if self.driven_by(target) else f"x3 {target.net}"
+
+    def outputs(self, stage):
+        if stage == 3:
+            return (self.node(self.output),)
+        return f"g{stage}_pout", f"g{stage}_nout"
+
+    def driven_by(self, target):
+        """Whether a struck node belongs to the driving gate."""
+        return target.node.startswith(("g2_", "x2."))
+
+    def judged(self):
+        found = []
+        for stage in (1, 2):
+            found += [(f"g{stage}_{net.lower()}", net) for net in ("POUT", "NOUT")]
+            found += [(f"x{stage}.{net.lower()}", net) for net in self.driver_series]
+        return found + [(self.node(self.output), self.output)]
+
+    def driver_line(self, name, inputs, outputs):
+        nets = {self.driver.pairs[0][0]: inputs[0], self.driver.pairs[0][1]: inputs[1],
+                "POUT": outputs[0], "NOUT": outputs[1], "VDD": "vdd", "VSS": "vss"}
+        return f"{name} {' '.join(nets[port] for port in self.driver.port_names)} {self.driver.name}"
+
+    def circuit(self, header, netlist, vdd, driver_netlist=None):
+        netlists = [netlist] + ([driver_netlist] if driver_netlist and driver_netlist != netlist else [])
+        lines = [f"* strikes on {self.cell.name} after two {self.driver.name}",
+                 *spice.header([f'.include "{header}"'], netlists + [PLAIN_STAND_IN], OPTIONS),
+                 f"vvdd vdd 0 {vdd:g}", "vvss vss 0 0", "vlead lead 0 0", "vplain plain_in 0 0",
+                 f"xplain plain_in plain_out vdd vss {PLAIN_STAND_IN_CELL}",
+                 self.driver_line("x1", ("lead", "lead"), self.outputs(1)),
+                 self.driver_line("x2", self.outputs(1), self.outputs(2))]
+        pair = self.cell.pairs[0]
+        nets = {pair[0]: "g2_pout", pair[1]: "g2_nout", self.output: self.node(self.output), "VDD": "vdd", "VSS": "vss"}
+        lines.append(f"x3 {' '.join(nets[port] for port in self.cell.port_names)} {self.cell.name}")
+        lines.append(f"cload_{self.output.lower()} {self.node(self.output)} 0 {self.load:g}")
+        return lines + self.strike_lines()
+
+    def expected(self, bits):
+        found = {}
+        for stage, value in ((1, 1 - bits[0]), (2, bits[0])):
+            found[f"g{stage}_pout"] = found[f"g{stage}_nout"] = value
+            for net in self.driver_series:
+                found[f"x{stage}.{net.lower()}"] = series_state(self.driver, net, pins_of(self.driver, (1 - value,)))
+        found[self.node(self.output)] = 1 - bits[0]
+        return found
+
+    def pushes(self, bits, target):
+        if target.net in self.series:
+            pins = pins_of(self.cell, bits)
+            state = series_state(self.cell, target.net, pins)
+        else:
+            state = self.expected(bits)[target.node]
+        return state is None or state == (1 if target.sense == "down" else 0)
+
+    def bands(self, rails):
+        found = {name: rails[node_rail(self.driver, net)] for name, net in self.judged() if net != self.output}
+        found[self.node(self.output)] = rails["plain"]
+        return found
+
+    def drive_lines(self, bits, vdd):
+        # x1 and x2 each invert, so the lead takes the merge's input level
+        return [f"alter vlead = {vdd * bits[0]:g}"]
+
+    def case_lines(self, number, case, step_ns, vdd):
+        lines = self.drive_lines(case.bits, vdd)
+        for other in self.targets:
+            struck = other == case.target
+            charge = case.strike.charge if struck and case.strike.kind == "exp" else 0
+            current = FLAT_A if struck and case.strike.kind == "flat" else 0
+            lines.append(f"alter @iexp_{other.key}[exp] = [ {exp_values(charge)} ]")
+            lines.append(f"alter @iflat_{other.key}[pulse] = [ {flat_values(current)} ]")
+        lines += [f"echo start {number}", f"tran {step_ns:g}n {case.strike.stop_ns:g}n", f"echo case {number}"]
+        lines += [f"meas tran {measure.name} {measure.kind} v({measure.node}) "
+                  f"from={measure.start:g}n to={measure.stop:g}n" for measure in self.measures(case.strike)]
+        return lines
+
+    def strike_lines(self):
+        lines = []
+        for target in self.targets:
+            key = target.key
+            into, out_of = ("vdd", target.node) if target.sense == "up" else (target.node, "vss")
+            lines.append(f"iexp_{key} {into} {out_of} exp({exp_values(0)})")
+            lines.append(f"iflat_{key} {into} {out_of} pulse({flat_values(0)})")
+            anode, cathode = (target.node, "vdd") if target.sense == "up" else ("vss", target.node)
+            lines.append(f"dclamp_{key} {anode} {cathode} dclamp_{key} temp={CLAMP_TEMP}")
+            lines.append(f".model dclamp_{key} {CLAMP_MODEL}")
+        return lines
+
+    def output_upsets(self, outcomes):
+        """Strikes on the driving gate, of any kind, under which Y left its band during the run."""
+        return [outcome for outcome in outcomes if self.driven_by(outcome.case.target) and failures(outcome.spread)]
+
+
 def chain_for(cell, loads=None, folder=None):
-    """The strike chain of a cell: three copies and a load, or HSPLIT_1's own."""
+    """The strike chain of a cell: three copies and a load, or HSPLIT_1's or HMERGE_1's own."""
     if full_swing_input(cell):
         return SplitChain(cell, schematic.load(FOLLOWER, folder or schematic.CELL_DIR), loads)
+    if merge_output(cell):
+        return MergeChain(cell, schematic.load(FOLLOWER, folder or schematic.CELL_DIR))
     return Chain(cell, loads)
 
 
@@ -745,9 +900,10 @@ def run(cell, header, netlist, folder, band, loads=None, bisection=True, followe
     chain = chain_for(cell, loads, cells)
     cases = chain.cases()
     vdd = supply(header)
-    if isinstance(chain, SplitChain):
+    if isinstance(chain, (SplitChain, MergeChain)):
+        other = chain.follower if isinstance(chain, SplitChain) else chain.driver
         try:
-            follower_netlist = spice.check_netlist(chain.follower, follower_netlist or netlist)
+            follower_netlist = spice.check_netlist(other, follower_netlist or netlist)
         except spice.SpiceError as error:
             raise StrikeError(str(error)) from None
         circuit = chain.circuit(header.resolve(), netlist, vdd, follower_netlist)
@@ -759,17 +915,23 @@ def run(cell, header, netlist, folder, band, loads=None, bisection=True, followe
     # the first gate's own transfer goes first, in the same process as the strikes; HSPLIT_1's
     # chain has no first gate of its own kind, so it gets none
     deck = circuit + [".control", "set num_threads=1"]
-    if not isinstance(chain, SplitChain):
+    if isinstance(chain, MergeChain):
+        deck += ["set wr_singlescale", "set wr_vecnames", f"dc vplain 0 {vdd:g} {SWEEP_STEP_V:g}",
+                 "wrdata plain.txt v(plain_out)"]
+    elif not isinstance(chain, SplitChain):
         deck += ["set wr_singlescale", "set wr_vecnames", f"dc vlead 0 {vdd:g} {SWEEP_STEP_V:g}",
                  f"wrdata transfer.txt {' '.join(TRANSFER)}"]
     for number, case in enumerate(cases):
         deck += chain.case_lines(number, case, step_for(case.strike, chain.pushes(case.bits, case.target)), vdd)
     values, retried = finish(chain, circuit, deck, cases, folder, "strikes", vdd)
-    own = {}
-    if not isinstance(chain, SplitChain):
+    own, rails = {}, dict(band)
+    if isinstance(chain, MergeChain):
+        sweep, columns = spice.read_columns(folder / "plain.txt", "v-sweep", ["v(plain_out)"])
+        rails["plain"] = plain_band(sweep, columns["v(plain_out)"])
+    elif not isinstance(chain, SplitChain):
         sweep, columns = spice.read_columns(folder / "transfer.txt", "v-sweep", TRANSFER)
         own = rail_bands(sweep, *(columns[name] for name in TRANSFER))
-    bands = chain.bands(band)
+    bands = chain.bands(rails)
     outcomes = assess(chain, cases, values, bands)
 
     groups = upset_groups(outcomes)
@@ -786,7 +948,8 @@ def run(cell, header, netlist, folder, band, loads=None, bisection=True, followe
         return {key for key, outcome in zip(keys, judged) if outcome.upset}
 
     bisections = bisect(upsets, groups) if groups and bisection else {}
-    return {"rails": dict(band), "own": own, "outcomes": outcomes, "seconds": time.monotonic() - started,
+    return {"rails": dict(band), "plain": rails.get("plain"), "own": own, "outcomes": outcomes,
+            "seconds": time.monotonic() - started,
             "retried": retried, "loads": chain.loads,
             "groups": groups, "bisections": bisections,
             "charges": node_charges(chain, groups, bisections) if bisection else None,
@@ -823,6 +986,8 @@ def liberty_loads(path, cell):
 # Report
 
 def load_text(chain, loaded):
+    if isinstance(chain, MergeChain):
+        return f"{chain.load * 1e15:g} fF on {chain.output}"
     if not loaded:
         return "no load"
     return " and ".join(f"{chain.loads[net] * 1e15:g} fF on {net}" for net in ("POUT", "NOUT"))
@@ -833,7 +998,7 @@ def state_text(cell, bits):
 
 
 def describe(chain, case):
-    text = f"x2 {case.target.net} pulled {case.target.sense}, {state_text(chain.cell, case.bits)}, {case.strike.label}"
+    text = f"{chain.place(case.target)} pulled {case.target.sense}, {state_text(chain.cell, case.bits)}, {case.strike.label}"
     return text + (f", {load_text(chain, True)}" if case.loaded else "")
 
 
@@ -887,6 +1052,9 @@ def report_lines(chain, result):
             continue
         lines.append(f"vil_{rail.lower()}_v = {band.low:.4f}")
         lines.append(f"vih_{rail.lower()}_v = {band.high:.4f}")
+    if result.get("plain"):
+        lines.append(f"vil_plain_v = {result['plain'].low:.4f}")
+        lines.append(f"vih_plain_v = {result['plain'].high:.4f}")
     for rail, band in result.get("own", {}).items():
         if band is None:
             lines.append(f"no own {rail} band: the first gate's {rail}OUT transfer never reaches slope -1 twice")
@@ -921,7 +1089,8 @@ def report_lines(chain, result):
     # critical charge
     for group, bisection in result.get("bisections", {}).items():
         case = Case(group[0], group[1], exp_strike(result["groups"][group]), group[2])
-        where = f"x2 {case.target.net} pulled {case.target.sense}, {state_text(cell, case.bits)}, {load_text(chain, case.loaded)}"
+        where = (f"{chain.place(case.target)} pulled {case.target.sense}, {state_text(cell, case.bits)}, "
+                 f"{load_text(chain, case.loaded)}")
         if bisection.low is None:
             lines.append(f"critical charge: {where}: upsets at {charge_label(LOWEST_C)}, the lowest charge tried")
         else:
@@ -931,12 +1100,20 @@ def report_lines(chain, result):
     for target in chain.targets if result.get("charges") is not None else []:
         found = result["charges"][target.key]
         if found is None:
-            lines.append(f"no upset: x2 {target.net} pulled {target.sense} at 10 fC, 100 fC, 1 pC or 10 pC")
+            lines.append(f"no upset: {chain.place(target)} pulled {target.sense} at 10 fC, 100 fC, 1 pC or 10 pC")
         elif result["bisections"][found[1]].low is None:
             lines.append(f"qcrit_{target.key}_fc below {LOWEST_C * 1e15:g}, the lowest charge tried")
         else:
             lines.append(f"qcrit_{target.key}_fc = {found[0] * 1e15:.4g}")
 
+    if isinstance(chain, MergeChain):
+        for outcome in chain.output_upsets(outcomes):
+            lines.append(f"output upset: case {outcome.number}, {describe(chain, outcome.case)}: "
+                         f"{verdict_text(outcome.spread[0], 'during the run')}")
+        lines.append(f"output_upsets = {len(chain.output_upsets(outcomes))}")
+        found = output_charge(chain, result)
+        if found is not None:
+            lines.append(f"y_qcrit_fc = {found * 1e15:.4g}")
     lines.append(f"ngspice time: {result['seconds']:.1f} s for {len(outcomes)} strikes and "
                  f"{result.get('bisection_runs', 0)} bisection runs")
     lines.append(f"strikes = {len(outcomes)}")
@@ -944,6 +1121,14 @@ def report_lines(chain, result):
     lines.append(f"unrecovered = {sum(not outcome.recovered for outcome in outcomes)}")
     lines.append(f"propagated = {sum(outcome.propagated for outcome in outcomes)}")
     return lines
+
+
+def output_charge(chain, result):
+    """Least critical charge over the strikes on a merge's own output, in C, or None where none
+    of them upsets it up to the largest charge. Below the lowest charge tried it is that charge."""
+    found = [result["charges"][target.key] for target in chain.targets
+             if target.net == chain.output and result.get("charges") and result["charges"][target.key]]
+    return min(charge for charge, _ in found) if found else None
 
 
 def miss_record(chain, outcome):
@@ -991,7 +1176,16 @@ def record(chain, result, corner):
         "nodes": nodes,
         "misses": [miss_record(chain, outcome) for outcome in outcomes if not outcome.recovered],
         "series_levels": series_records(chain, outcomes),
-    }
+    } | (merge_record(chain, result) if isinstance(chain, MergeChain) else {})
+
+
+def merge_record(chain, result):
+    """The figures of HMERGE_1's bench: the plain band, Y's upsets from the driver and Y's critical charge."""
+    return {"plain_band_v": [result["plain"].low, result["plain"].high],
+            "load_f": chain.load,
+            "output_upsets": len(chain.output_upsets(result["outcomes"])),
+            "output_upset_cases": [describe(chain, outcome.case) for outcome in chain.output_upsets(result["outcomes"])],
+            "output_critical_charge_c": output_charge(chain, result)}
 
 
 def main(argv=None):
@@ -1009,7 +1203,7 @@ def main(argv=None):
     try:
         cell = schematic.load(args.cell, args.folder)
         library = args.liberty or Path("lib") / f"wolmark_{args.corner}.lib"
-        loads = liberty_loads(library, cell)
+        loads = None if merge_output(cell) else liberty_loads(library, cell)
         band = liberty_band(library)
         folder = args.out / args.cell
         result = run(cell, args.header, args.netlist, folder, band, loads, cells=args.folder)

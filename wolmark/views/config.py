@@ -96,7 +96,11 @@ def write_config(cells):
     for name in corners.CORNERS:
         lines += ["[[corner]]", f'name = "{name}"', f'lib = ["lib/wolmark_{name}.lib"]', ""]
     for cell in cells:
-        if cell.pairs:
+        if seu.merge_output(cell):
+            # HMERGE_1 follows two HINV_1, so the bench's netlist holds both cells
+            lines += ["[[bench]]", f'name = "seu_{cell.name.lower()}"', f'cell = ["{cell.name}", "{seu.FOLLOWER}"]',
+                      f'command = "{STRIKE_COMMAND.format(cell=cell.name)}"', ""]
+        elif cell.pairs:
             lines += ["[[bench]]", f'name = "seu_{cell.name.lower()}"', f'cell = "{cell.name}"',
                       f'command = "{STRIKE_COMMAND.format(cell=cell.name)}"', ""]
         elif seu.full_swing_input(cell):
