@@ -1,3 +1,4 @@
+import shutil
 import sys
 from pathlib import Path
 
@@ -197,6 +198,33 @@ def test_one_net_on_both_rails():
     assert len(rules(sketch.check(), "net_both_rails")) == 1
 
 
+def plain_sketch(plain):
+    sketch = Sketch("HMERGE_1")
+    sketch.device("n", 0.0, 0.0, ("VSS", "Y"))
+    sketch.device("p", 0.0, 4.0, ("VDD", "Y"))
+    x = DEVICE[0] - 0.2
+    sketch.add("Metal1", box(x - 0.13, 0.5, x + 0.13, 4.5))
+    # an NOUT drain 1.0 um beside the p-device, well inside the sensitive spacing
+    sketch.device("n", DEVICE[0] + 1.0, 4.0, ("VSS", "NOUT"))
+    return qa.check(qa.units_of(sketch.layout, {"HMERGE_1": plain}), "sketch")
+
+
+def test_a_plain_output_may_carry_both_drains_and_pairs_with_nothing():
+    plain = plain_sketch({"Y"})
+    assert rules(plain, "net_both_rails") == [] and rules(plain, "sensitive_spacing") == []
+    named = plain_sketch(set())
+    assert len(rules(named, "net_both_rails")) == 1
+    assert len(rules(named, "sensitive_spacing")) == 1
+
+
+def test_a_plain_output_of_another_cell_is_not_plain_here():
+    result = plain_sketch(set())
+    assert rules(result, "net_both_rails")
+    sketch = Sketch("HMERGE_1")
+    sketch.device("n", 0.0, 0.0, ("VSS", "Y"))
+    assert qa.units_of(sketch.layout, {"OTHER": {"Y"}})[0].unit.drains[0].rail == "N"
+
+
 def test_two_labels_on_one_net():
     sketch = Sketch()
     sketch.device("n", 0.0, 0.0, ("VSS", "NOUT"))
@@ -316,7 +344,7 @@ def test_missing_pin_label(tmp_path):
 @pytest.fixture(scope="module")
 def drawn(tmp_path_factory):
     folder = tmp_path_factory.mktemp("gds")
-    for name in ("HINV_1", "HTAP_1"):
+    for name in ("HINV_1", "HTAP_1", "HMERGE_1"):
         fallback.build(name).write(str(folder / f"{name}.gds"))
     return folder
 
@@ -420,3 +448,19 @@ def test_missing_or_garbled_netlist_fails(drawn, tmp_path):
     path.write_text(HINV_1_NETLIST.replace("HINV_1", "HBUF_9"))
     with pytest.raises(qa.QAError, match="HBUF_9 is not among the cells"):
         qa.run(["HINV_1"], drawn, netlist=path)
+
+
+def test_hmerge_1_y_is_plain_and_its_inner_nodes_keep_their_rails(drawn):
+    unit = qa.cell_unit(drawn / "HMERGE_1.gds", "HMERGE_1", {"Y"})
+    assert sorted((drain.net, drain.rail) for drain in unit.drains) == [("NMID", "N"), ("PMID", "P")]
+    assert unit.findings == []
+    bare = qa.cell_unit(drawn / "HMERGE_1.gds", "HMERGE_1")
+    assert [rule for rule, _, _ in bare.findings] == ["net_both_rails"]
+    found = qa.run(["HMERGE_1", "HINV_1"], drawn)
+    assert found.violations == []
+
+
+def test_a_cell_without_a_schematic_fails(drawn, tmp_path):
+    shutil.copy(drawn / "HINV_1.gds", tmp_path / "HINV_1.gds")
+    with pytest.raises(qa.QAError, match="NOSUCH: no schematic"):
+        qa.run(["HINV_1", "NOSUCH"], tmp_path)

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from wolmark import template as tp
+from wolmark import schematic, template as tp
 
 MODULE = "wolmark.qa"
 SUPPLIES = {"ptap": "VSS", "ntap": "VDD"}
@@ -135,8 +135,11 @@ def source_layer(layout, name):
     return layout.layer(number, datatype)
 
 
-def unit_from_cell(layout, cell):
-    """Classify a cell's diffusion by the nets that its own connectivity and labels give."""
+def unit_from_cell(layout, cell, plain=()):
+    """Classify a cell's diffusion by the nets that its own connectivity and labels give.
+
+    A net in plain is a full-swing output that its schematic names as such (HMERGE_1's Y).
+    It carries no rail, so its drains pair with nothing and may be of both kinds."""
     l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
 
     def make(name):
@@ -202,6 +205,8 @@ def unit_from_cell(layout, cell):
 
         if set(names) & set(SUPPLIES.values()):
             continue
+        if names and set(names) <= set(plain):
+            continue
         if not shapes["P"].is_empty() and not shapes["N"].is_empty():
             unit.findings.append(("net_both_rails", diffusion.bbox(),
                                   f"{names[0] if names else 'net'} has both p+ and n+ drains"))
@@ -234,8 +239,9 @@ def has_devices_or_rings(layout, cell):
     return not cell.shapes(source_layer(layout, "Activ")).is_empty()
 
 
-def units_of(layout):
-    """Every cell that holds Activ of its own, with where each sits under the top cell."""
+def units_of(layout, plain=None):
+    """Every cell that holds Activ of its own, with where each sits under the top cell.
+    plain maps a cell name to the plain outputs of its schematic."""
     top = layout.top_cells()[0]
     units = {}
     for cell in layout.each_cell():
@@ -244,7 +250,7 @@ def units_of(layout):
         for child in cell.each_child_cell():
             if not kdb.Region(layout.cell(child).begin_shapes_rec(source_layer(layout, "Activ"))).is_empty():
                 raise QAError(f"{cell.name}: Activ both in the cell and in its child {layout.cell(child).name}")
-        units[cell.cell_index()] = unit_from_cell(layout, cell)
+        units[cell.cell_index()] = unit_from_cell(layout, cell, (plain or {}).get(cell.name, ()))
 
     placements = []
     if top.cell_index() in units:
@@ -449,12 +455,23 @@ def compare_netlist(unit, rails):
 
 
 # Layouts to check
-def cell_unit(path, name):
+def plain_outputs(names, folder=schematic.CELL_DIR):
+    """The plain outputs of each cell's schematic, by cell name."""
+    found = {}
+    for name in names:
+        try:
+            found[name] = set(schematic.load(name, folder).plain_outputs)
+        except (FileNotFoundError, ValueError) as error:
+            raise QAError(f"{name}: no schematic to take its plain outputs from ({error})") from None
+    return found
+
+
+def cell_unit(path, name, plain=()):
     layout = read_layout(path)
     top = layout.top_cells()[0]
     if top.name != name:
         raise QAError(f"{path}: top cell {top.name}, not {name}")
-    placements = units_of(layout)
+    placements = units_of(layout, {name: plain})
     if len(placements) != 1:
         raise QAError(f"{path}: {len(placements)} cells with Activ, not one")
     return placements[0].unit
@@ -496,10 +513,11 @@ class Run:
         return min(values)
 
 
-def run(cells, gds_folder, block=None, netlist=None):
+def run(cells, gds_folder, block=None, netlist=None, folder=schematic.CELL_DIR):
     found = Run()
     start = time.perf_counter()
-    units = [cell_unit(Path(gds_folder) / f"{name}.gds", name) for name in cells]
+    plain = plain_outputs(cells, folder)
+    units = [cell_unit(Path(gds_folder) / f"{name}.gds", name, plain[name]) for name in cells]
     if netlist is not None:
         name, rails = netlist_rails(netlist)
         matching = [unit for unit in units if unit.name == name]
@@ -518,7 +536,7 @@ def run(cells, gds_folder, block=None, netlist=None):
     if block is not None:
         start = time.perf_counter()
         layout = read_layout(block)
-        found.results.append(check(units_of(layout), f"block {layout.top_cells()[0].name}"))
+        found.results.append(check(units_of(layout, plain), f"block {layout.top_cells()[0].name}"))
         found.seconds["block"] = time.perf_counter() - start
     return found
 
