@@ -15,8 +15,10 @@ LEF := $(CELLS:%=build/lef/%.lef) build/lef/wolmark_site.lef
 VERILOG := $(CELLS:%=build/verilog/%.v)
 LIB := $(CORNERS:%=build/lib/wolmark_%.lib)
 TYPICAL_LIB := build/lib/wolmark_typ_3p30V_25C.lib
-DATASHEET_CELLS := HINV_1 HINV_2 HNAND2_1 HNOR2_1 HOAI21_1 HAOI21_1 HSPLIT_1 HTAP_1
-STATIC_CELLS := HINV_1 HINV_2 HNAND2_1 HNOR2_1 HOAI21_1 HAOI21_1 HSPLIT_1
+DATASHEET_CELLS := HINV_1 HINV_2 HNAND2_1 HNOR2_1 HOAI21_1 HAOI21_1 HSPLIT_1 HMERGE_1 HTAP_1
+STATIC_CELLS := HINV_1 HINV_2 HNAND2_1 HNOR2_1 HOAI21_1 HAOI21_1 HSPLIT_1 HMERGE_1
+# the cells whose loaded strikes set their max_capacitance
+MAX_LOAD_CELLS := HINV_1 HINV_2 HNAND2_1 HNOR2_1 HOAI21_1 HAOI21_1 HSPLIT_1
 STATIC := $(STATIC_CELLS:%=build/char/static/%.json)
 SIGNOFF_RUN := build/signoff/wolmark
 TEMPLATE := wolmark/template.py wolmark/schematic.py
@@ -187,8 +189,8 @@ qa-trial: trial build/gds/HTAP_1.gds
 # largest load on each hardened cell's outputs, in 1 fF steps up to the tables' 40 fF, under which
 # the loaded strikes upset nothing new (its max_capacitance)
 MAX_LOADS := $(shell seq 1 40)
-study-max-load: $(STATIC_CELLS:%=build/extracted/%.spice) build/lib/wolmark_slow_3p00V_125C.lib
-	$(foreach cell,$(STATIC_CELLS),$(PYTHON) benches/studies/max_load.py $(cell) --corner slow_3p00V_125C \
+study-max-load: $(MAX_LOAD_CELLS:%=build/extracted/%.spice) build/lib/wolmark_slow_3p00V_125C.lib
+	$(foreach cell,$(MAX_LOAD_CELLS),$(PYTHON) benches/studies/max_load.py $(cell) --corner slow_3p00V_125C \
 		--loads $(MAX_LOADS) --jobs $(JOBS) &&) true
 
 # strong/weak ratio study on schematic HINV_1 chains, written to doc/ratio_study_table.rst

@@ -7,7 +7,7 @@ import re
 import sys
 from pathlib import Path
 
-from wolmark import corners, schematic, seu, template
+from wolmark import characterise, corners, schematic, seu, template
 from wolmark.views import liberty, verilog
 
 MODULE = "wolmark.views.datasheet"
@@ -67,7 +67,11 @@ def write_datasheet(cell, area, static, typical, strikes=None, hardening=None, t
     rows = [[name, direction, cell.rails.get(name, "full swing" if direction in ("input", "output") else ""),
              functions.get(name, "")] for name, direction in cell.ports]
     lines += ["Ports", "-----", ""] + table(["Port", "Direction", "Rail", "Function"], rows) + [""]
-    if cell.legal():
+    if cell.legal_inputs:
+        lines += [f"Legal input states: ``{cell.legal()}``. {cell.legal_reason[0].upper()}{cell.legal_reason[1:]}.", ""]
+        for pin, condition in cell.three_state.items():
+            lines += [f"{pin} is off (three-state) while ``{condition}``, the split a strike leaves.", ""]
+    elif cell.legal():
         lines += [f"Legal input states: ``{cell.legal()}``. Both pins of a pair switch together.", ""]
 
     # area and layout
@@ -84,13 +88,18 @@ def write_datasheet(cell, area, static, typical, strikes=None, hardening=None, t
         times = static["points"][0]["after_edge"][0]["after_s"]
         driven = (f"each pair driven by an {static['driver']}" if cell.pairs
                   else "each input driven by a 1 ns full-swing edge")
+        if seu.merge_output(cell):
+            kind = ("In each state one stack is off, with one device at a rail level and the other only partly "
+                    "off, so this is the current through that stack, which the fully-off device sets.")
+        else:
+            kind = ("The family draws current in every state, so this is not a leakage "
+                    "figure. A reduced-swing low level keeps creeping for milliseconds, so the current "
+                    "falls with time and no DC solution stands for it. It is largest at fast devices, high "
+                    "supply and low temperature.")
         lines += ["Static current", "--------------", "",
                   "Supply current of the cell alone, in uA, a fixed time after every input pair has "
-                  f"switched into the state from its complement, {driven}. "
-                  "The family draws current in every state, so this is not a leakage "
-                  "figure. A reduced-swing low level keeps creeping for milliseconds, so the current "
-                  "falls with time and no DC solution stands for it. It is largest at fast devices, high "
-                  f"supply and low temperature. Run: ``make all`` (``python3 -m wolmark.characterise "
+                  f"switched into the state from its complement, {driven}. {kind} "
+                  f"Run: ``make all`` (``python3 -m wolmark.characterise "
                   f"{cell.name} --static`` on the netlist that ``signoff extract`` writes).", ""]
         for index, after in enumerate(times):
             rows = []
@@ -105,6 +114,8 @@ def write_datasheet(cell, area, static, typical, strikes=None, hardening=None, t
             label = f"{after * 1e3:g} ms" if after >= 1e-3 else f"{after * 1e6:g} us"
             lines += [f"{label} after the edge:", ""]
             lines += table(["State"] + [corners.POINTS[name].describe() for name in corners.POINTS], rows) + [""]
+        if seu.merge_output(cell):
+            lines += level_lines(cell, states, by_point, times)
 
     # delays
     if typical:
@@ -119,9 +130,17 @@ def write_datasheet(cell, area, static, typical, strikes=None, hardening=None, t
         rows = []
         for pin in group.all("pin"):
             for arc in pin.all("timing"):
-                figures = [liberty.table(arc.all(kind)[0])[row][column]
-                           for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")]
-                rows.append([f"{arc.attributes['related_pin']} to {pin.arguments[0]}"] + [f"{value:.3f}" for value in figures])
+                kind = arc.attributes.get("timing_type", "combinational")
+                figures = []
+                for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                    found = arc.all(name)
+                    if kind == "three_state_disable" and name.endswith("transition"):
+                        found = []
+                    figures.append(f"{liberty.table(found[0])[row][column]:.3f}" if found else "--")
+                label = f"{arc.attributes['related_pin']} to {pin.arguments[0]}"
+                if kind != "combinational":
+                    label += f" ({THREE_STATE_LABELS[kind]})"
+                rows.append([label] + figures)
         lines += ["Timing", "------", "",
                   f"Typical corner ({corners.CORNERS[corners.TYPICAL].describe()}), input slew "
                   f"{index_1[row]:g} ns and {index_2[column] * 1000:g} fF on each output, in ns, from "
@@ -129,6 +148,12 @@ def write_datasheet(cell, area, static, typical, strikes=None, hardening=None, t
                   "output's, and slews are 20 to 80 %, both of the swing the output makes within "
                   "the settle window.", ""]
         lines += table(["Arc", "Rise delay", "Rise slew", "Fall delay", "Fall slew"], rows) + [""]
+        if cell.three_state:
+            lines += ["An enable arc's rise runs from off to 1 and its fall from off to 0, with the output starting "
+                      "at the other rail. A disable arc's rise runs from 0 to off and its fall from 1 to off. It is "
+                      f"timed until the output has moved {characterise.DISABLE_SHARE:.0%} of the supply from its "
+                      f"driven level with {characterise.PULL_OHMS / 1e3:g} kohm to the other rail beside the "
+                      "load, and it has no slew.", ""]
         lines += load_lines(cell, group, strikes)
         lines += drive_lines(cell, typical)
 
@@ -204,6 +229,11 @@ def drive_lines(cell, typical):
 
 
 def ratio_lines(cell):
+    if cell.devices and not any(device.role == "weak" for device in cell.devices):
+        rows = [[device.name, schematic.MODELS[device.kind], device.gate, device.drain, device.source,
+                 f"{device.width:g}", f"{device.length:g}"] for device in cell.devices]
+        return ["Devices", "-------", ""] + table(["Device", "Model", "Gate", "Drain", "Source", "W (um)", "L (um)"],
+                                                   rows) + [""]
     lines = ["Strong/weak ratio", "-----------------", "",
              f"The hardened gates are drawn at beta_P = {template.BETA_P:g} (a strong p-device's W/L over the weak "
              f"p-device's) and beta_N = {template.BETA_N:g} (a strong n-device's over the weak n-device's), "
@@ -251,7 +281,16 @@ def qa_lines(cell, hardening):
         table(["Rule", "Limit"] + [label for _, label in places], table_rows) + \
         ["", f"Violations that involve {cell.name}: {entry['violations']}. Over the whole library and block "
          f"the run found {record['violations']} violations and a least sensitive spacing of "
-         f"{record['sensitive_spacing_um']:.3f} um ({statuses}).", ""]
+         f"{record['sensitive_spacing_um']:.3f} um ({statuses}).", ""] + plain_lines(cell)
+
+
+def plain_lines(cell):
+    if not cell.plain_outputs:
+        return []
+    names = " and ".join(cell.plain_outputs)
+    return [f"The schematic names {names} a plain output, so its p+ and n+ drains carry no rail, pair with no "
+            "drain in the sensitive-spacing rule and may share one net. Every other net keeps the rail of its "
+            "diffusion, and a net with both kinds of drain is still a violation.", ""]
 
 
 def read_qa(folder, rows):
@@ -301,7 +340,7 @@ def load_lines(cell, group, strikes):
         text = f"{said}, {cell.max_capacitance_reason} (``make study-max-load``)."
     else:
         text = f"{said}, the largest load of the delay tables."
-    if strikes and struck(cell):
+    if strikes and struck(cell) and not seu.merge_output(cell):
         for corner, record in strikes["results"].items():
             for pin in ("POUT", "NOUT"):
                 if abs(record["loads_f"][pin] * 1e12 - loads[pin]) > 1e-9:
@@ -358,6 +397,8 @@ def band_point(cell, record, rail, end):
 
 
 def strike_lines(cell, strikes):
+    if seu.merge_output(cell):
+        return merge_strike_lines(cell, strikes)
     prefix = cell.name.lower()
     names = list(corners.CORNERS)
     results, rows = strikes["results"], strikes["rows"]
@@ -452,6 +493,120 @@ def strike_lines(cell, strikes):
                   "10 pC, which a hardened cell must not. The README lists it, and the failing spec rows "
                   "stay open in signoff/pending.", ""]
     return lines + series_lines(cell, names, results)
+
+
+THREE_STATE_LABELS = {"three_state_enable": "enable", "three_state_disable": "disable"}
+
+
+def level_lines(cell, states, by_point, times):
+    """A merge's output level in each state, at the last time of the static run."""
+    output = seu.merge_output(cell)
+    index = len(times) - 1
+    rows = []
+    for when in states:
+        row = [f"``{when}``"]
+        for name in corners.POINTS:
+            state = next(state for state in by_point[name] if state["when"] == when)
+            row.append(f"{state['outputs_v'][index][output]:.4f}")
+        rows.append(row)
+    after = times[index]
+    label = f"{after * 1e3:g} ms" if after >= 1e-3 else f"{after * 1e6:g} us"
+    return [f"{output} in V, {label} after the edge, in the same runs:", ""] + \
+        table(["State"] + [corners.POINTS[name].describe() for name in corners.POINTS], rows) + [""]
+
+
+def merge_strike_lines(cell, strikes):
+    """The strike results of a merge: its driver's nodes, then its own."""
+    prefix = cell.name.lower()
+    names = list(corners.CORNERS)
+    results, rows = strikes["results"], strikes["rows"]
+    checks = (("output", "output_upsets", 1), ("strikes", "strikes", 1),
+              ("y_critical_charge", "output_critical_charge_c", 1e15))
+    for name in names:
+        record = results[name]
+        for row, key, scale in checks:
+            value = rows.get(f"{prefix}_{row}", {}).get("values", {}).get(name)
+            if value is None or record.get(key) is None:
+                raise DatasheetError(f"{cell.name}: no {prefix}_{row} value at {name} in the signoff run or the bench")
+            if abs(value - record[key] * scale) > 1e-3 * max(1.0, abs(value)):
+                raise DatasheetError(f"{cell.name}: {prefix}_{row} is {value:g} at {name} in the signoff run but "
+                                     f"the bench result says {record[key] * scale:g}; the run folder is stale")
+
+    output = seu.merge_output(cell)
+    load = results[names[0]]["load_f"]
+    lines = ["Upset hardness", "--------------", "",
+             f"{cell.name} is struck where it stands, after two {seu.FOLLOWER} with {load * 1e15:g} fF on {output}. "
+             f"Every node of the second {seu.FOLLOWER} (the driver) and every node of {cell.name} is struck in both "
+             "states of the pair with double-exponential pulses of 10 fC, 100 fC, 1 pC and 10 pC (5 ps rise, "
+             "200 ps fall) and a flat pulse of 10 mA for 10 ns, each struck node carrying an ideal clamp diode. "
+             f"The drivers are judged against the library band, before the strike and from 20 ns after it. {output} "
+             "is a full-swing node, so it is judged against the plain band, the least VIL and greatest VIH of a "
+             "plain hv inverter's transfer. Until INV_1 is drawn, that inverter is a schematic stand-in at "
+             f"2.0/1.0 um (tests/cases/plain_inverter_stand_in.sp). An output upset is a strike on the driver "
+             f"under which {output} leaves its band at any time in the run. {cell.name}'s inner nodes sit in the "
+             f"stack that is off and drive no gate, so they are struck and not judged. Run: ``{SIGNOFF_RUN}``, "
+             f"bench seu_{prefix} at each corner.", ""]
+    header = ["Figure"] + [corners.CORNERS[name].describe() for name in names]
+    figures = [("Strikes", lambda record: str(record["strikes"])),
+               ("Unrecovered", lambda record: str(record["unrecovered"])),
+               (f"Output upsets (driver struck, {output} out of band)", lambda record: str(record["output_upsets"])),
+               (f"{output} critical charge", lambda record: charge_text(record["output_critical_charge_c"])),
+               ("Plain band VIL, V", lambda record: volts(record["plain_band_v"][0])),
+               ("Plain band VIH, V", lambda record: volts(record["plain_band_v"][1])),
+               ("Least recovery margin, V", lambda record: volts(record["recovery_margin_v"]))]
+    lines += table(header, [[label] + [shown(results[name]) for name in names] for label, shown in figures]) + [""]
+    for name in names:
+        lines += miss_lines(cell, name, results[name])
+        if results[name]["output_upsets"]:
+            lines += [f"Output upsets at {name}: {'; '.join(results[name]['output_upset_cases'])}.", ""]
+
+    said = []
+    for row in ("output", "strikes", "y_critical_charge"):
+        item = rows[f"{prefix}_{row}"]
+        if item.get("status") == "pass":
+            said.append(f"{prefix}_{row} passes")
+        elif item.get("pending"):
+            said.append(f"{prefix}_{row} fails and is open in signoff/pending")
+        else:
+            said.append(f"{prefix}_{row} is {item.get('status') or 'not judged'}")
+    lines += [f"In that run {', '.join(said[:-1])} and {said[-1]}.", ""]
+
+    lines += ["Critical charge", "~~~~~~~~~~~~~~~", "",
+              f"A node that one of the four charges upsets gets its critical charge by {seu.BISECTION_STEPS} "
+              f"bisection steps on a log scale, from {charge_text(seu.LOWEST_C)} to the least of the four charges "
+              f"that upset it. For the driver's nodes an upset is a miss of the library band or of {output}'s, and "
+              f"for {cell.name}'s own nodes it is {output} leaving the plain band. Run: the same signoff run.", ""]
+    by_node = {}
+    for name in names:
+        for node in results[name]["nodes"]:
+            by_node.setdefault((node["net"], node["sense"]), {})[name] = node
+    drivers = {net for net in ("POUT", "NOUT")}
+    table_rows = []
+    for (net, sense), by_corner in by_node.items():
+        owner = f"driver {net}" if net in drivers else f"{cell.name} {net}"
+        row = [f"{owner} pulled {sense}"]
+        for name in names:
+            node = by_corner.get(name)
+            if node is None:
+                raise DatasheetError(f"{cell.name}: the bench at {name} did not strike {net} {sense}")
+            if node.get("critical_charge_c") is None:
+                if node["upsets"]:
+                    raise DatasheetError(f"{cell.name}: {net} {sense} upsets at {name} but has no critical charge")
+                row.append("no upset at 10 fC, 100 fC, 1 pC or 10 pC")
+            elif node.get("not_upset_c") is None:
+                row.append(f"below {charge_text(seu.LOWEST_C)} ({node['state']})")
+            else:
+                row.append(f"{charge_text(node['critical_charge_c'])} ({node['state']})")
+        table_rows.append(row)
+    lines += table(["Node"] + [corners.CORNERS[name].describe() for name in names], table_rows) + [""]
+    least = {name: results[name]["output_critical_charge_c"] for name in names}
+    if any(charge < 10e-12 for charge in least.values()):
+        lines += [f"Listed miss: {output} is a plain output with a p+ and an n+ drain, as soft as a plain gate, "
+                  f"and its critical charge with {load * 1e15:g} fF is "
+                  + " and ".join(f"{charge_text(charge)} at {name}" for name, charge in least.items())
+                  + ", against the 10 pC of the hardened bar. The README lists it with the sizings tried, and "
+                  f"{prefix}_y_critical_charge stays open in signoff/pending.", ""]
+    return lines
 
 
 def series_lines(cell, names, results):
