@@ -11,7 +11,7 @@ from wolmark.views import liberty
 ROOT = Path(__file__).resolve().parent.parent
 DECODE = ROOT / "block" / "decode"
 MODELS = [ROOT / "verilog" / f"{name}.v"
-          for name in ("HINV_1", "HINV_2", "HNAND2_1", "HNOR2_1", "HOAI21_1", "HAOI21_1", "HSPLIT_1")]
+          for name in ("HINV_1", "HINV_2", "HNAND2_1", "HNOR2_1", "HOAI21_1", "HAOI21_1", "HSPLIT_1", "HMERGE_1")]
 CASES = ROOT / "tests" / "cases"
 FAULTS = ROOT / "tests" / "faults"
 
@@ -145,6 +145,8 @@ def test_pout_on_split_fails_rail_check(tmp_path, capsys):
     ("rails.v", "chain_ok", (2, 2)),
     ("rails.v", "crossed_output", (1, 1)),
     ("rails.v", "split_ok", (2, 2)),
+    ("rails.v", "merge_ok", (2, 2)),
+    ("rails.v", "merge_then_split", (3, 3)),
     ("depths.v", "short_first", (1, 2)),
     ("depths.v", "short_last", (1, 2)),
     ("depths.v", "short_p", (1, 2)),
@@ -197,6 +199,41 @@ def test_rail_cases(top, found):
 ])
 def test_full_swing_rail_cases(top, found):
     assert block.read(CASES / "rails.v", MODELS, top).violations() == found
+
+
+# HMERGE_1 takes a P source on PIN and an N source on NIN, both from one instance, and its Y is a
+# full-swing source
+@pytest.mark.parametrize("top, found", [
+    ("merge_ok", []),
+    ("merge_then_split", []),
+    ("merge_nin_on_pout", ["b_p: u1.POUT (P) drives u2.NIN (N)"]),
+    ("merge_pin_on_nout", ["b_n: u1.NOUT (N) drives u2.PIN (P)"]),
+    ("merge_mixed_pair", ["u3: pair PIN/NIN is fed by u1.POUT (P) and u2.NOUT (N)"]),
+    ("merge_on_rail_port", ["Y_P: u2.Y (full-swing) drives port Y_P (P)"]),
+    ("merge_on_pin", ["c: u2.Y (full-swing) drives u3.PIN (P)",
+                      "u3: pair PIN/NIN is fed by u2.Y (full-swing) and u1.NOUT (N)"]),
+    ("merge_from_port", ["A: port A (full-swing) drives u1.NIN (N)", "A: port A (full-swing) drives u1.PIN (P)",
+                         "u1: pair PIN/NIN is fed by port A (full-swing) and port A (full-swing)"]),
+    ("merge_missing_nin", ["u2.NIN (N) is not connected"]),
+    ("merge_empty_nin", ["u2.NIN (N) is not connected"]),
+])
+def test_merge_rail_cases(top, found):
+    assert block.read(CASES / "rails.v", MODELS, top).violations() == found
+
+
+def test_merge_with_a_pin_it_lacks_fails(capsys):
+    assert check(CASES / "rails_bad_pin.v", "merge_bad_pin") == 2
+    assert "does not have a port named 'NINN'" in capsys.readouterr().err
+
+
+# a strike site names the port on its POUT, or the one that a merge cell drives from its pair
+@pytest.mark.parametrize("top, sites", [
+    ("chain_ok", [("u1", "POUT", "NOUT", None), ("u2", "POUT", "NOUT", "Y_P")]),
+    ("merge_ok", [("u1", "POUT", "NOUT", "Y")]),
+    ("merge_then_split", [("u1", "POUT", "NOUT", None), ("u3", "POUT", "NOUT", "Y_P")]),
+])
+def test_strike_sites(top, sites):
+    assert block.read(CASES / "rails.v", MODELS, top).strike_sites() == sites
 
 
 def test_rail_check_refuses_a_constant():
@@ -287,7 +324,7 @@ def test_runner_fails_without_one_summary(tmp_path, body):
 
 LOADS = ROOT / "build" / "block" / "decode.loads.rpt"
 SLOW_LIB = ROOT / "build" / "lib" / "wolmark_slow_3p00V_125C.lib"
-LIMITS = {("HNOR2_1", "NOUT"): 0.012, ("HNAND2_1", "POUT"): 0.04}
+LIMITS = {("HNOR2_1", "NOUT"): 0.012, ("HNAND2_1", "POUT"): 0.04, ("HMERGE_1", "Y"): 0.04}
 GO_N = """Net go_n
  Pin capacitance: 0.0091-0.0092
  Wire capacitance: 0.0037
@@ -304,6 +341,15 @@ LOW_B = """Net low_b_p[0]
 
 Driver pins
  u_low_b0/POUT output (HNAND2_1) (27, 47)
+
+"""
+ON_6 = """Net ON[6]
+ Pin capacitance: 0.0065-0.0065
+ Wire capacitance: 0.0084
+ Total capacitance: 0.0149-0.0149
+
+Driver pins
+ u_on6/Y tristate (HMERGE_1) 0.0065-0.0065 (63, 16)
 
 """
 EN_N = """Net EN_N
@@ -374,3 +420,14 @@ def test_missing_or_garbled_load_report_fails(tmp_path):
     path.write_text(GO_N + WORST)
     with pytest.raises(block.NetlistError, match="no max_capacitance for HNOR2_1 pin NOUT"):
         block.read_loads(path, {})
+
+
+def test_load_report_reads_a_three_state_driver(tmp_path):
+    path = tmp_path / "loads.rpt"
+    path.write_text(ON_6 + GO_N + WORST)
+    loads, _ = block.read_loads(path, LIMITS)
+    assert [(load.pin, load.cell, load.load_pf, load.limit_pf) for load in loads] == [
+        ("u_go/NOUT", "HNOR2_1", 0.0128, 0.012), ("u_on6/Y", "HMERGE_1", 0.0149, 0.04)]
+    path.write_text(ON_6.replace("tristate", "bidirect") + WORST)
+    with pytest.raises(block.NetlistError, match=r"net ON\[6\] has no total capacitance or driver"):
+        block.read_loads(path, LIMITS)

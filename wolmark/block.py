@@ -72,8 +72,10 @@ class Block:
             if kind not in cells:
                 raise NetlistError(f"{instance}: no schematic for cell {kind}")
             cell = cells[kind]
-            self.instances[instance] = (cell, body["connections"])
-            for pin, bits in body["connections"].items():
+            # an empty connection, as in .NIN(), is an unconnected pin
+            connections = {pin: bits for pin, bits in body["connections"].items() if bits}
+            self.instances[instance] = (cell, connections)
+            for pin, bits in connections.items():
                 direction = cell.direction(pin)
                 if direction in ("power", "ground"):
                     continue
@@ -101,13 +103,15 @@ class Block:
         self.loads.setdefault(bit, []).append(pin)
 
     def source(self, instance, pin):
-        bit = self.instances[instance][1][pin][0]
-        return self.drivers.get(bit)
+        bits = self.instances[instance][1].get(pin)
+        return self.drivers.get(bits[0]) if bits else None
 
     def violations(self):
-        """Every load on another rail than its driver's, every undriven load and every broken pair.
+        """Every load on another rail than its driver's, every undriven load or unconnected input,
+        and every broken pair.
 
         A full-swing load takes only a full-swing source, and a P or N load only a source on its own rail.
+        A merge cell's output (HMERGE_1's Y) has no rail in its schematic, so it is a full-swing source.
         """
         found = []
         for bit, loads in sorted(self.loads.items(), key=lambda item: self.net(item[0])):
@@ -118,7 +122,10 @@ class Block:
                 elif driver.rail != pin.rail:
                     found.append(f"{self.net(bit)}: {driver} drives {pin}")
 
-        for instance, (cell, _) in sorted(self.instances.items()):
+        for instance, (cell, connections) in sorted(self.instances.items()):
+            for pin in cell.inputs:
+                if pin not in connections:
+                    found.append(f"{instance}.{pin} ({cell.rails.get(pin, FULL_SWING)}) is not connected")
             for p_pin, n_pin in cell.pairs:
                 pair = (self.source(instance, p_pin), self.source(instance, n_pin))
                 if None not in pair and not same_pair(*pair):
@@ -177,16 +184,36 @@ class Block:
         return {pair: span(depths) for pair, depths in pairs.items()}
 
     def strike_sites(self):
-        """Each instance with both rail outputs, and the block output index that it drives, if any."""
+        """Each instance with both rail outputs, and the block output that it drives, if any.
+
+        The output is a port on its POUT, or the full-swing port of a merge cell (HMERGE_1) whose
+        input pair it drives.
+        """
         sites = []
         for instance, (cell, connections) in sorted(self.instances.items()):
             outputs = {cell.rails[pin]: pin for pin in cell.outputs if pin in cell.rails}
-            if set(outputs) != {"P", "N"}:
+            if set(outputs) != {"P", "N"} or not all(pin in connections for pin in outputs.values()):
                 continue
             bit = connections[outputs["P"]][0]
-            ports = [pin.name for pin in self.loads.get(bit, []) if pin.instance is None]
+            ports = []
+            for load in self.loads.get(bit, []):
+                if load.instance is None:
+                    ports.append(load.name)
+                else:
+                    ports += self.merged_ports(load)
             sites.append((instance, outputs["P"], outputs["N"], ports[0] if ports else None))
         return sites
+
+    def merged_ports(self, load):
+        """The ports on the full-swing outputs of a merge cell, where load is a pin of its input pair."""
+        cell, connections = self.instances[load.instance]
+        if not any(load.name in pair for pair in cell.pairs):
+            return []
+        ports = []
+        for output in cell.plain_outputs:
+            for bit in connections.get(output, []):
+                ports += [pin.name for pin in self.loads.get(bit, []) if pin.instance is None]
+        return ports
 
 
 def port_rail(name):
@@ -266,7 +293,8 @@ def strike_include(block, source):
         if port is not None:
             lines.append(f"    {index}: struck_output = {port.partition('[')[2].rstrip(']') or 0};")
     lines += ["    default: struck_output = -1;", "  endcase", "endfunction", "",
-              "// the P output port that a struck output gate drives, without its index",
+              "// the output port that a struck gate drives from its POUT, or through a merge cell's",
+              "// full-swing output, without its index",
               "function [8*32:1] struck_port(input integer site);",
               "  case (site)"]
     for index, (_, _, _, port) in enumerate(sites):
@@ -332,7 +360,8 @@ def read_loads(path, limits):
     found = []
     for name, body in zip(nets[1::2], nets[2::2]):
         total = re.search(rf"(?m)^ Total capacitance: ({FIGURE})(?:-({FIGURE}))?$", body)
-        driver = re.search(r"(?m)^Driver pins\n (\S+) (output|input) (port|\((\w+)\))", body)
+        # OpenSTA calls a three-state output (HMERGE_1's Y) tristate
+        driver = re.search(r"(?m)^Driver pins\n (\S+) (output|tristate|input) (port|\((\w+)\))", body)
         if not total or not driver:
             raise NetlistError(f"{path}: net {name} has no total capacitance or driver")
         if driver.group(3) == "port":
