@@ -46,12 +46,12 @@ def check(netlist, top="decode", models=MODELS):
 def test_decode_matches_reference(tmp_path):
     passed, lines = simulate(DECODE / "decode.v", tmp_path)
     assert passed, "\n".join(lines[:20])
-    assert "decode: 5440 checks, 0 misses" in lines
+    assert "decode: 5824 checks, 0 misses" in lines
 
 
 def test_decode_rails(capsys):
     assert check(DECODE / "decode.v") == 0
-    assert "0 violations in 30 instances" in capsys.readouterr().out
+    assert "0 violations in 42 instances" in capsys.readouterr().out
 
 
 def readme_depths():
@@ -71,12 +71,13 @@ def readme_depths():
 
 def test_decode_depths_match_the_readme_and_a_hand_count():
     depths = block.read(DECODE / "decode.v", MODELS, "decode").depths()
-    # counted by hand: EN passes u_en_b, then u_go* and u_low_b* to u_on*, or u_en and u_run_b to u_run.
-    # FAULT passes u_fault_b and u_fault ahead of u_go*, or u_fault_b straight into u_run_b. FMASK passes
-    # u_fmask_b into u_go*, or u_fmask_b and u_fmask into u_run_b. A SEL bit passes its split, its
-    # inverter or not, a NAND and u_on*.
-    assert depths == {"EN": (4, 4), "FAULT": (3, 5), "FMASK": (4, 4), "SEL[0]": (3, 4), "SEL[1]": (3, 4),
-                      "SEL[2]": (3, 4)}
+    # counted by hand: EN passes u_en_b and u_en, then u_run_b and u_run, or u_en_low_b*, u_low*, u_on_b*
+    # and u_on*. FAULT passes u_fault_b and u_fault ahead of u_low*, or u_fault_b straight into u_run_b.
+    # FMASK passes u_fmask_b into u_low*, or u_fmask_b and u_fmask into u_run_b. SEL[0] passes its split,
+    # its inverter or not, u_en_low_b*, u_low*, u_on_b* and u_on*. SEL[1] and SEL[2] pass their split,
+    # their inverter or not, u_high*, u_on_b* and u_on*.
+    assert depths == {"EN": (4, 6), "FAULT": (3, 5), "FMASK": (4, 4), "SEL[0]": (5, 6), "SEL[1]": (4, 5),
+                      "SEL[2]": (4, 5)}
     assert readme_depths() == depths
     # the split, then two gates to hold a split of its pair
     assert min(fewest for fewest, _ in depths.values()) >= 3
@@ -96,11 +97,20 @@ def test_crossed_pair_fails_both(tmp_path, capsys):
     netlist = patched(tmp_path, "decode_crossed_pair")
     passed, lines = simulate(netlist, tmp_path)
     assert not passed
-    assert any(line.startswith("MISS u_high_b3") for line in lines)
+    # a strike on u_high6 reaches u_on_b6 as P low and N high, which floats ON[6] where low[0] is high
+    assert any(line.startswith("MISS u_high6") for line in lines)
     assert check(netlist) == 1
     out = capsys.readouterr().out
-    assert "u_high_b3.POUT (P) drives u_on6.NA (N)" in out
-    assert "u_high_b3.NOUT (N) drives u_on6.PA (P)" in out
+    assert "u_high6.POUT (P) drives u_on_b6.NB (N)" in out
+    assert "u_high6.NOUT (N) drives u_on_b6.PB (P)" in out
+
+
+def test_crossed_merge_fails_rail_check(tmp_path, capsys):
+    assert check(patched(tmp_path, "decode_crossed_merge")) == 1
+    out = capsys.readouterr().out
+    assert "u_on_b6.POUT (P) drives u_on6.NIN (N)" in out
+    assert "u_on_b6.NOUT (N) drives u_on6.PIN (P)" in out
+    assert "rail check of decode: 2 violations in 42 instances" in out
 
 
 def test_swapped_select_fails_testbench(tmp_path):
@@ -111,11 +121,11 @@ def test_swapped_select_fails_testbench(tmp_path):
 
 def test_inner_crossed_pair_fails_rail_check(tmp_path, capsys):
     assert check(patched(tmp_path, "decode_crossed_pair_inner")) == 1
-    assert "u_sel_b2.POUT (P) drives u_high_b0.NA (N)" in capsys.readouterr().out
+    assert "u_sel_b2.POUT (P) drives u_high4.NA (N)" in capsys.readouterr().out
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: the crossing only moves the hold of a split of sel_b[2] from "
-                                       "u_high_b0 to u_on0 and u_on1, so no output moves; the rail check sees it")
+                                       "u_high4 to u_on_b4, so no output moves; the rail check sees it")
 def test_inner_crossed_pair_fails_testbench(tmp_path):
     passed, _ = simulate(patched(tmp_path, "decode_crossed_pair_inner"), tmp_path)
     assert not passed
@@ -125,7 +135,7 @@ def test_inner_crossed_pair_fails_testbench(tmp_path):
 def test_inner_crossed_pair_fails_split_case(tmp_path, sense):
     passed, lines = split_case(patched(tmp_path, "decode_crossed_pair_inner"), tmp_path / "sim", 5, sense)
     assert not passed
-    # u_high_b0 takes the split the wrong way round where its other input, sel_b[1], does not control
+    # u_high4 takes the split the wrong way round where its other input, sel[1], does not control
     # it, which is with SEL[1] low, whatever EN, FAULT and FMASK
     misses = [line for line in lines if line.startswith("MISS split")]
     assert len(misses) == 32
@@ -136,7 +146,7 @@ def test_pout_on_split_fails_rail_check(tmp_path, capsys):
     assert check(patched(tmp_path, "decode_pout_on_split")) == 1
     out = capsys.readouterr().out
     assert "sel_b_p[0]: u_sel_b0.POUT (P) drives u_sel0.A (full-swing)" in out
-    assert "rail check of decode: 1 violation in 30 instances" in out
+    assert "rail check of decode: 1 violation in 42 instances" in out
 
 
 # depth count on small cases
@@ -170,7 +180,7 @@ def test_depth_command_prints_the_table(capsys):
     assert block.main(["depths", str(DECODE / "decode.v"), "--top", "decode", "--models", *map(str, MODELS)]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert lines[0].split() == ["input", "fewest", "most"]
-    assert lines[1].split() == ["EN", "4", "4"]
+    assert lines[1].split() == ["EN", "4", "6"]
     assert len(lines) == 7
 
 
@@ -236,6 +246,13 @@ def test_strike_sites(top, sites):
     assert block.read(CASES / "rails.v", MODELS, top).strike_sites() == sites
 
 
+def test_decode_strikes_reach_every_output():
+    sites = block.read(DECODE / "decode.v", MODELS, "decode").strike_sites()
+    assert len(sites) == 33
+    reached = {(instance, port) for instance, _, _, port in sites if port}
+    assert reached == {(f"u_on_b{index}", f"ON[{index}]") for index in range(8)} | {("u_run_b", "RUN")}
+
+
 def test_rail_check_refuses_a_constant():
     with pytest.raises(block.NetlistError, match="tied to the constant 0"):
         block.read(CASES / "rails.v", MODELS, "tied")
@@ -263,7 +280,7 @@ def test_unknown_cell(tmp_path, capsys):
 
 # GDS merge of the routed block
 
-BLOCK_CELLS = ("HINV_1", "HINV_2", "HNAND2_1", "HNOR2_1", "HOAI21_1", "HAOI21_1", "HSPLIT_1")
+BLOCK_CELLS = ("HINV_1", "HINV_2", "HNAND2_1", "HNOR2_1", "HOAI21_1", "HAOI21_1", "HSPLIT_1", "HMERGE_1")
 
 
 def merge(tmp_path, cells, definition=ROOT / "build" / "block" / "decode.def"):
@@ -283,8 +300,9 @@ def test_merge_places_our_cells(tmp_path):
     counts = {}
     for instance in layout.top_cell().each_inst():
         counts[instance.cell.name] = counts.get(instance.cell.name, 0) + 1
-    assert {name: counts[name] for name in BLOCK_CELLS} == {"HINV_1": 6, "HINV_2": 1, "HNAND2_1": 6, "HNOR2_1": 8,
-                                                          "HOAI21_1": 1, "HAOI21_1": 2, "HSPLIT_1": 6}
+    assert {name: counts[name] for name in BLOCK_CELLS} == {"HINV_1": 5, "HINV_2": 1, "HNAND2_1": 10, "HNOR2_1": 8,
+                                                          "HOAI21_1": 1, "HAOI21_1": 2, "HSPLIT_1": 6,
+                                                          "HMERGE_1": 9}
     assert counts["HTAP_1"] > 0
 
 

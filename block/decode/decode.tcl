@@ -27,13 +27,13 @@ link_design decode
 
 # floorplan
 # initialize_floorplan snaps the core origin to a multiple of the row height, so the margins are
-# whole rows in y and whole sites in x. Four rows of 124 sites hold the 280 sites of logic at 56 %.
+# whole rows in y and whole sites in x. Five rows of 136 sites hold the 384 sites of logic at 56 %.
 set site_width 0.48
 set row_height 10.50
 set core_x [expr {10 * $site_width}]
 set core_y $row_height
-set core_width [expr {124 * $site_width}]
-set core_height [expr {4 * $row_height}]
+set core_width [expr {136 * $site_width}]
+set core_height [expr {5 * $row_height}]
 initialize_floorplan -site WolmarkHV \
   -die_area [list 0 0 [expr {2 * $core_x + $core_width}] [expr {2 * $core_y + $core_height}]] \
   -core_area [list $core_x $core_y [expr {$core_x + $core_width}] [expr {$core_y + $core_height}]]

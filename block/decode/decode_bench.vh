@@ -1,11 +1,10 @@
 // Shared by the decode testbenches: the netlist and its reference on one set of inputs
   reg en, fault, fmask;
   reg [2:0] sel;
-  wire [7:0] on_p, on_n, on_ref;
-  wire run_p, run_n, run_ref;
+  wire [7:0] on, on_ref;
+  wire run, run_ref;
 
-  decode dut (.EN(en), .FAULT(fault), .FMASK(fmask), .SEL(sel), .ON_P(on_p), .ON_N(on_n), .RUN_P(run_p),
-              .RUN_N(run_n));
+  decode dut (.EN(en), .FAULT(fault), .FMASK(fmask), .SEL(sel), .ON(on), .RUN(run));
   decode_ref reference (.EN(en), .FAULT(fault), .FMASK(fmask), .SEL(sel), .ON(on_ref), .RUN(run_ref));
 
   // the inputs reach the gates legally again

@@ -1,31 +1,39 @@
 // Testbench of the decode netlist on the cells' Verilog models against decode_ref
 `timescale 1ns/1ps
 module decode_tb;
-  reg [7:0] expect_p, expect_n;
-  reg expect_run_p, expect_run_n;
+  reg [7:0] expect_on, float_on;
+  reg expect_run, float_run;
   integer vector, pair, sense, site, checks, misses;
 
   `include "decode_bench.vh"
   `include "decode_strikes.vh"
 
+  // an output bit passes at its expected level, or at z where float allows it
+  function [8:0] wrong(input [8:0] got, input [8:0] expected, input [8:0] float);
+    integer index;
+    begin
+      for (index = 0; index < 9; index = index + 1)
+        wrong[index] = got[index] !== expected[index] && !(float[index] && got[index] === 1'bz);
+    end
+  endfunction
+
   task check(input [8*24:1] what);
     begin
       checks = checks + 1;
-      if (on_p !== expect_p || on_n !== expect_n || run_p !== expect_run_p || run_n !== expect_run_n) begin
+      if (wrong({run, on}, {expect_run, expect_on}, {float_run, float_on}) !== 9'b0) begin
         misses = misses + 1;
-        $display("MISS %0s: EN %b FAULT %b FMASK %b SEL %b gives ON_P %b ON_N %b RUN_P %b RUN_N %b, expected %b %b %b %b",
-                 what, en, fault, fmask, sel, on_p, on_n, run_p, run_n, expect_p, expect_n, expect_run_p,
-                 expect_run_n);
+        $display("MISS %0s: EN %b FAULT %b FMASK %b SEL %b gives ON %b RUN %b, expected %b %b",
+                 what, en, fault, fmask, sel, on, run, expect_on, expect_run);
       end
     end
   endtask
 
   task expect_reference;
     begin
-      expect_p = on_ref;
-      expect_n = on_ref;
-      expect_run_p = run_ref;
-      expect_run_n = run_ref;
+      expect_on = on_ref;
+      expect_run = run_ref;
+      float_on = 8'b0;
+      float_run = 1'b0;
     end
   endtask
 
@@ -39,26 +47,26 @@ module decode_tb;
       expect_reference;
       check("legal");
 
-      // a split HSPLIT_1 pair is held by the first or the second gate after it, so every output keeps both rails
+      // A split HSPLIT_1 pair is held by the first or the second gate after it. Where the second is an
+      // HMERGE_1, its Y floats and the wire keeps its level, so z passes, and a driven wrong level is a miss.
       for (pair = 0; pair < 6; pair = pair + 1)
         for (sense = 0; sense < 2; sense = sense + 1) begin
           split(pair, sense);
+          float_on = 8'hff;
+          float_run = 1'b1;
           #10 check(sense ? "split N high" : "split P high");
           drive_legal;
+          expect_reference;
           #10 check("after split");
         end
 
-      // a struck gate holds the next one; a struck output gate shows P high and N low
+      // a struck gate holds the next one, and the HMERGE_1 after a struck gate floats its output
       for (site = 0; site < STRIKES; site = site + 1) begin
         strike(site, 1);
-        if (struck_port(site) == "ON_P") begin
-          expect_p[struck_output(site)] = 1'b1;
-          expect_n[struck_output(site)] = 1'b0;
-        end
-        if (struck_port(site) == "RUN_P") begin
-          expect_run_p = 1'b1;
-          expect_run_n = 1'b0;
-        end
+        if (struck_port(site) == "ON")
+          expect_on[struck_output(site)] = 1'bz;
+        if (struck_port(site) == "RUN")
+          expect_run = 1'bz;
         #10 check(strike_name(site));
         strike(site, 0);
         expect_reference;

@@ -224,12 +224,12 @@ pair, and three from every input port, counting its HSPLIT_1.
 
 | input | fewest gates | most gates |
 |---|---|---|
-| EN | 4 | 4 |
+| EN | 4 | 6 |
 | FAULT | 3 | 5 |
 | FMASK | 4 | 4 |
-| SEL[0] | 3 | 4 |
-| SEL[1] | 3 | 4 |
-| SEL[2] | 3 | 4 |
+| SEL[0] | 5 | 6 |
+| SEL[1] | 4 | 5 |
+| SEL[2] | 4 | 5 |
 
 The depths are counted from the netlist as yosys reads it by
 `python3 -m wolmark.block depths`, which follows every path from each input
