@@ -4,7 +4,8 @@ Placing the cells
 Wolmark cells sit in rows of the ``WolmarkHV`` site, 0.48 um wide and
 10.50 um tall, defined in ``lef/wolmark_site.lef``. Every cell is a whole
 number of sites wide, and every cell width is an even number of sites
-(HINV_1 8, HNAND2_1 and HNOR2_1 10, HOAI21_1 and HAOI21_1 12, HTAP_1 2).
+(HINV_1, HINV_2, HSPLIT_1 and HMERGE_1 8, HNAND2_1 and HNOR2_1 10, HOAI21_1
+and HAOI21_1 12, HTAP_1 2).
 Rows alternate between N and FS, so each rail is shared by two rows. Each
 cell carries its own guard rings and well ties, so a row needs no tap cells
 and no endcaps. HTAP_1 is the filler.
@@ -25,8 +26,8 @@ tracks. Give the core area with:
 - its left edge at a multiple of 0.48 um,
 - a width of an even number of sites.
 
-The decode block has a core of four rows of 124 sites (59.52 by 42.00 um),
-starting at (4.80, 10.50) um, in a die of 69.12 by 63.00 um.
+The decode block has a core of five rows of 136 sites (65.28 by 52.50 um),
+starting at (4.80, 10.50) um, in a die of 74.88 by 73.50 um.
 
 Tracks
 ------
@@ -68,9 +69,10 @@ Pins of the block
 
 The decode block's inputs are full-swing ports (``EN``, ``FAULT``,
 ``FMASK``, ``SEL[2:0]``), each of which enters through its own HSPLIT_1.
-Its outputs are dual-rail pairs named with ``_P`` and ``_N`` (``ON_P[7:0]``
-and ``ON_N[7:0]``, ``RUN_P`` and ``RUN_N``). POUTs drive only PIN-type
-inputs and NOUTs only NIN-type inputs. ``python3 -m wolmark.block check``
-holds a netlist to that rule, and to each input pair coming from the two
-rails of one signal, because a crossed pair simulates the same as a correct
-one on legal vectors.
+Its outputs are full-swing ports too (``ON[7:0]``, ``RUN``), each driven
+by the Y of its own HMERGE_1. A port named with ``_P`` or ``_N`` would be
+one rail of a dual-rail pair. POUTs drive only PIN-type inputs and NOUTs
+only NIN-type inputs, HMERGE_1's included. ``python3 -m wolmark.block
+check`` holds a netlist to that rule, and to each input pair coming from the
+two rails of one signal, because a crossed pair simulates the same as a
+correct one on legal vectors.

@@ -175,52 +175,62 @@ technology file.
 path: ON[i] = EN & (!FAULT | FMASK) & (SEL == i). FAULT shuts every output
 down unless FMASK is high, which masks it. The block also gives the status
 RUN = EN & (!FAULT | FMASK), which shows whether the decode is enabled. Its
-inputs are full-swing single ports. Its outputs stay dual-rail until
-HMERGE_1, BUF_2 and the plain cells join the block.
+inputs and outputs are full-swing single ports. The logic between them is
+dual-rail, and each output leaves it through an HMERGE_1.
 
 | port | direction | rail |
 |---|---|---|
-| EN, FAULT, FMASK, SEL[2:0] | input | full-swing |
-| ON_P[7:0] | output | P (POUT of u_on0 to u_on7) |
-| ON_N[7:0] | output | N (NOUT of u_on0 to u_on7) |
-| RUN_P | output | P (POUT of u_run) |
-| RUN_N | output | N (NOUT of u_run) |
+| EN, FAULT, FMASK, SEL[2:0] | input | full-swing (A of u_en_b, u_fault_b, u_fmask_b, u_sel_b0 to u_sel_b2) |
+| ON[7:0] | output | full-swing (Y of u_on0 to u_on7) |
+| RUN | output | full-swing (Y of u_run) |
 
 Each input enters the hardened logic through its own HSPLIT_1, whose POUT
 and NOUT give the input's complement as a pair (en_b, fault_b, fmask_b,
 sel_b). Where the true pair is needed, an inverter after the split makes
 it. EN, FMASK and the SEL bits use HINV_1, and FAULT uses HINV_2 because its
-pair feeds both go copies on the shutdown path. The block has 30 gates.
+pair feeds both low gates on the shutdown path. The block has 42 gates.
 
 | cell | gates | instances |
 |---|---|---|
 | HSPLIT_1 | 6 | u_en_b, u_fault_b, u_fmask_b, u_sel_b0 to u_sel_b2 |
-| HINV_1 | 6 | u_en, u_fmask, u_sel0 to u_sel2, u_run |
+| HINV_1 | 5 | u_en, u_fmask, u_sel0 to u_sel2 |
 | HINV_2 | 1 | u_fault |
-| HNAND2_1 | 6 | u_high_b0 to u_high_b3, u_low_b0, u_low_b1 |
-| HNOR2_1 | 8 | u_on0 to u_on7 |
-| HAOI21_1 | 2 | u_go0, u_go1 |
+| HNAND2_1 | 10 | u_en_low_b0, u_en_low_b1, u_on_b0 to u_on_b7 |
+| HNOR2_1 | 8 | u_high0 to u_high7 |
+| HAOI21_1 | 2 | u_low0, u_low1 |
 | HOAI21_1 | 1 | u_run_b |
+| HMERGE_1 | 9 | u_on0 to u_on7, u_run |
 
-go = !((fault & fmask_b) | en_b), which is EN & (!FAULT | FMASK), is made
-twice by HAOI21_1 gates, u_go0 for u_low_b0 and u_go1 for u_low_b1. The two
-copies date from when go was an HNOR2_1 of en_b and fault, because a single
-u_go feeding both NAND gates then carried 11 fF of routed load on its NOUT,
-past HNOR2_1's max_capacitance of 10 fF. HAOI21_1's own limit is 40 fF, so
-load no longer asks for two, and we keep both until the block is next laid
-out again. RUN comes from the HOAI21_1 u_run_b =
-!((fault_b | fmask) & en) and the HINV_1 u_run after it. u_run_b takes
-fault_b straight from its split, and u_run keeps RUN a second gate away
-from that pair, which the rule below needs.
+HMERGE_1 drives Y to !PIN while its pair agrees and floats Y while the pair
+is split with PIN high and NIN low, so the output wire keeps its level. It
+inverts, so the gates ahead of it make the complements of the outputs. For
+output i the HNAND2_1 u_on_b<i> gives on_b[i] = !(low[i & 1] & high[i]),
+where
 
-In every cell PIN-type inputs drive the strong p-devices that pull POUT up
-and NIN-type inputs the strong n-devices that pull NOUT down. A split with
-PIN high and NIN low turns both off, so the first gate it reaches holds its
-outputs on its weak devices. A split with PIN low and NIN high turns both
-on, so when the gate's other inputs are non-controlling it leaves that gate
-as a split of the other sense (POUT high, NOUT low), and the second gate
-holds it. Every output is therefore at least two gates from every split
-pair, and three from every input port, counting its HSPLIT_1.
+- high[i] = (SEL[2:1] == i >> 1) is the HNOR2_1 u_high<i> of the two select
+  pairs,
+- low[k] = EN & (!FAULT | FMASK) & (SEL[0] == k) is the HAOI21_1
+  u_low<k> = !((fault & fmask_b) | en_low_b[k]),
+- en_low_b[k] = !(EN & (SEL[0] == k)) is the HNAND2_1 u_en_low_b<k>.
+
+Each output has its own HNOR2_1 because HNOR2_1 may carry only 10 fF, and
+the NIN-type inputs of two HNAND2_1 alone take 7 fF of that at
+slow_3p00V_125C. No HNOR2_1 drives an HMERGE_1, whose PIN and NIN take 7.5
+and 9.4 fF. RUN comes from the HOAI21_1 u_run_b = !((fault_b | fmask) & en)
+and the HMERGE_1 u_run after it. u_run_b takes fault_b straight from its
+split, and u_run keeps RUN a second gate away from that pair, which the
+rule below needs.
+
+In every dual-rail cell PIN-type inputs drive the strong p-devices that pull
+POUT up and NIN-type inputs the strong n-devices that pull NOUT down. A
+split with PIN high and NIN low turns both off, so the first gate it
+reaches holds its outputs on its weak devices. A split with PIN low and NIN
+high turns both on, so when the gate's other inputs are non-controlling it
+leaves that gate as a split of the other sense (POUT high, NOUT low), and
+the second gate holds it. Where the second gate is an HMERGE_1, it holds by
+floating its output. Every output is therefore at least two gates from
+every split pair, and three from every input port, counting its HSPLIT_1
+and the HMERGE_1.
 
 | input | fewest gates | most gates |
 |---|---|---|
@@ -234,14 +244,15 @@ pair, and three from every input port, counting its HSPLIT_1.
 The depths are counted from the netlist as yosys reads it by
 `python3 -m wolmark.block depths`, which follows every path from each input
 port through the gates to the output ports, and `make decode-check` prints
-them (the table is its output at 8668d1a). A full-swing input is reported
+them (the table is its output at 98d036b). A full-swing input is reported
 by its own name, and a pair of _P and _N ports by the name they share. EN
-passes u_en_b, then u_go0 or u_go1, u_low_b0 or u_low_b1 and an output
-gate, or u_en, u_run_b and u_run. FAULT passes u_fault_b and u_fault before
-the go gates, and its shortest path is u_fault_b, u_run_b and u_run. FMASK
-passes u_fmask_b before the go gates, or u_fmask_b and u_fmask before
-u_run_b. Each SEL bit reaches a NAND straight from its split and again
-through its inverter. `tests/test_decode_block.py` compares the table with
+passes u_en_b and u_en, then u_run_b and u_run, or u_en_low_b0 or
+u_en_low_b1, a low gate, an on_b gate and an output. FAULT passes u_fault_b
+and u_fault before the low gates, and its shortest path is u_fault_b,
+u_run_b and u_run. FMASK passes u_fmask_b before the low gates, or u_fmask_b
+and u_fmask before u_run_b. SEL[0] reaches an en_low_b gate straight from
+its split and again through its inverter. SEL[1] and SEL[2] reach the high
+gates the same way. `tests/test_decode_block.py` compares the table with
 the command.
 
 `make block` places and routes it with OpenROAD
@@ -253,84 +264,103 @@ file `lef/wolmark_tracks.info` and the filler procedure for other blocks.
 rules and reports every net's load into `build/block/decode.loads.rpt`, which
 `tests/test_decode_block.py` holds to the max_capacitance of the slow Liberty
 (and checks its worst pin against OpenSTA's own). The outputs ON and RUN
-carry only their wires, since the block sets no port load.
+carry only their wires, since the block sets no port load. OpenSTA counts
+HMERGE_1's own Y capacitance (6.5 fF) in the load of each output, because Y
+is a three-state pin.
 
-The core has four rows of 124 sites, so the 280 sites of the 30 gates fill
-56 % of it, under the target density of 0.6 that global placement keeps.
-In `make all` at 8668d1a every net is within its driver's limit. The least
-slack is on u_on1.NOUT (HNOR2_1), 5.3 fF against 10 fF, and the largest
-load is on u_low_b0.POUT (HNAND2_1), 23.5 fF against 40 fF. The heaviest
-HSPLIT_1 output is u_sel_b2.NOUT at 16.1 fF, and the HINV_2 carries
-10.3 fF on u_fault.POUT, both against 40 fF. The HAOI21_1 and HOAI21_1
-outputs carry the loads below in the same build, against their own limit of
-40 fF.
+The core has five rows of 136 sites (65.28 by 52.50 um), so the 384 sites
+of the 42 gates fill 56.5 % of it, under the target density of 0.6 that
+global placement keeps. In `make all` at 98d036b every net is within its
+driver's limit, and a second `make block` on the same tree gave the same
+DEF and loads. The least slack is on u_high5.NOUT (HNOR2_1), 8.2 fF against
+10 fF. The largest load is on u_sel_b1.POUT (HSPLIT_1), 34.0 fF against
+40 fF, which drives four high gates and u_sel1. The HINV_2 carries 11.5 fF
+on u_fault.POUT. The outputs and the gates ahead of them carry the loads
+below in the same build, each against a limit of 40 fF.
 
-| driver | cell | POUT | NOUT |
-|---|---|---|---|
-| u_go0 | HAOI21_1 | 6.2 fF | 7.5 fF |
-| u_go1 | HAOI21_1 | 5.0 fF | 7.8 fF |
-| u_run_b | HOAI21_1 | 7.0 fF | 8.7 fF |
+| driver | cell | POUT | NOUT | Y |
+|---|---|---|---|---|
+| u_low0 | HAOI21_1 | 19.5 fF | 26.8 fF | |
+| u_low1 | HAOI21_1 | 18.7 fF | 24.0 fF | |
+| u_run_b | HOAI21_1 | 7.9 fF | 9.9 fF | |
+| u_on_b0 to u_on_b7 | HNAND2_1 | 8.2 to 9.6 fF | 10.5 to 11.5 fF | |
+| u_on0 to u_on7 | HMERGE_1 | | | 8.1 to 14.9 fF |
+| u_run | HMERGE_1 | | | 15.3 fF |
 
-The routed check of the full `signoff run` at 8668d1a passes, with every row
-cell of the library used, 160 devices matched in LVS and no DRC violation.
+`signoff run signoff/wolmark.toml --only routed,drc` at 98d036b passes both
+checks, with every row cell of the library used (190 instances with the
+HTAP_1 fillers), 216 devices matched in LVS and no DRC violation in the
+block or in any cell. The other checks of signoff were not run on this
+tree.
 
 `make decode-check` runs the rail check (`python3 -m wolmark.block check`),
 which holds every POUT to PIN-type inputs and every NOUT to NIN-type inputs,
-and the two inputs of each pair to the POUT and NOUT of one instance. A cell
-pin with no rail in its schematic (HSPLIT_1's A) is a full-swing load, and
-so is an output port without a _P or _N suffix. A full-swing load must be
-driven by a full-swing source, which is an input port without a _P or _N
-suffix and, once the plain cells are in, a plain cell's output. A POUT or
-NOUT on a full-swing pin is a violation, because the P rail's low level
-would not turn off HSPLIT_1's strong n-device and the N rail's high level
-would not turn off its p-device. The check prints it as, for example,
-`sel_b_p[0]: u_sel_b0.POUT (P) drives u_sel0.A (full-swing)`. A full-swing
-source on a PIN-type or NIN-type input is a violation too, since only an
-HSPLIT_1 may turn a full-swing signal into a pair.
+and the two inputs of each pair to the POUT and NOUT of one instance. This
+covers HMERGE_1's PIN and NIN as it covers a gate's, and an input left
+unconnected is a violation too (`u_on0.NIN (N) is not connected`). A cell
+pin with no rail in its schematic (HSPLIT_1's A, HMERGE_1's Y) is
+full-swing, and so is a port without a _P or _N suffix. A full-swing load
+must be driven by a full-swing source, which is an input port without a
+suffix or HMERGE_1's Y (and a plain cell's output once the plain cells are
+in). A POUT or NOUT on a full-swing pin is a violation, because the P
+rail's low level would not turn off HSPLIT_1's strong n-device and the N
+rail's high level would not turn off its p-device. The check prints it as,
+for example, `sel_b_p[0]: u_sel_b0.POUT (P) drives u_sel0.A (full-swing)`.
+A full-swing source on a PIN-type or NIN-type input is a violation too,
+since only an HSPLIT_1 may turn a full-swing signal into a pair, and so is
+HMERGE_1's Y on a _P or _N port.
 
 `make decode-check` then runs the testbench `block/decode/decode_tb.v`
 against the behavioural `block/decode/decode_ref.v`
 (`python3 -m wolmark.block simulate`, which writes the strike tasks from the
 netlist into the run folder). The testbench drives all 64 vectors of the
 six inputs and, from each, splits the output pair of every HSPLIT_1 in both
-senses and strikes each gate's outputs, and compares both rails of every
-output, ON and RUN, with the reference. A split or a struck gate must leave
-every output as it was, except a struck output gate (u_on0 to u_on7 and
-u_run), which shows its POUT high and its NOUT low. At 8668d1a it prints
-`decode: 5440 checks, 0 misses`.
-`tests/test_decode_block.py` plants four bugs (`tests/faults/`) in copies of
-the netlist: a crossed pair at an output gate, a swapped select bit, a
-crossed pair just after a split and a POUT driving an HSPLIT_1. Each patch
-names the checks that must fail on it, and the test expects them to.
+senses and strikes each gate's outputs, and compares every output, ON and
+RUN, with the reference. A struck gate must leave every output as it was,
+except a gate that feeds an HMERGE_1 (u_on_b0 to u_on_b7 and u_run_b),
+whose struck pair always shows POUT high and NOUT low, so that output must
+be z. After a split an output may be z as well as the reference's level,
+because an HMERGE_1 that floats holds the wire's level. A driven level
+other than the reference's is a miss. At 98d036b it prints
+`decode: 5824 checks, 0 misses`.
+`tests/test_decode_block.py` plants five bugs (`tests/faults/`) in copies of
+the netlist: a crossed pair into the gate ahead of an output, a swapped
+select bit, a crossed pair just after a split, a POUT driving an HSPLIT_1
+and a crossed pair into an output's HMERGE_1. Each patch names the checks
+that must fail on it, and the test expects them to.
 
-Since the inputs are full-swing, a split now means an HSPLIT_1's output
-pair disagreeing. A strike leaves it with P high and N low, because it can
-only lift POUT and pull NOUT down. The testbenches force each HSPLIT_1's
-outputs that way and also the other way round (P low, N high), which turns
-on both strong networks of the gates after the split and so is the harder
-case. `tests/cases/decode_split_tb.v` runs one split pair in one sense on all
-64 vectors (192 checks in each case of `tests/test_decode_block.py` at
-8668d1a), and the test runs it as twelve cases. Besides the outputs it checks which pairs between the gates are split.
-After a split with P high and N low only the forced pair may be. After one
-with P low and N high, the outputs of exactly those first gates whose other
-inputs are non-controlling must be split too, each with POUT high and NOUT
-low:
+Since the inputs are full-swing, a split means an HSPLIT_1's output pair
+disagreeing. A strike leaves it with P high and N low, because it can only
+lift POUT and pull NOUT down. The testbenches force each HSPLIT_1's outputs
+that way and also the other way round (P low, N high), which turns on both
+strong networks of the gates after the split and so is the harder case.
+`tests/cases/decode_split_tb.v` runs one split pair in one sense on all 64
+vectors (192 checks in each case of `tests/test_decode_block.py` at
+98d036b), and the test runs it as twelve cases. Besides the outputs it
+checks which pairs between the gates are split. After a split with P high
+and N low only the forced pair may be. After one with P low and N high, the
+outputs of exactly those first gates whose other inputs are non-controlling
+must be split too, each with POUT high and NOUT low. An output must be z
+exactly where such a pair feeds its HMERGE_1, which only happens to RUN.
 
 | split pair | pairs split after P low and N high |
 |---|---|
-| en_b (u_en_b) | en, and go[0] and go[1] with FAULT low or FMASK high |
-| fault_b (u_fault_b) | fault, and run_b with EN high and FMASK low |
-| fmask_b (u_fmask_b) | fmask, and go[0] and go[1] with EN and FAULT high |
-| sel_b[0] (u_sel_b0) | sel[0], and low_b[0] with go high (EN high, and FAULT low or FMASK high) |
-| sel_b[1] (u_sel_b1) | sel[1], and high_b[0] with SEL[2] low or high_b[2] with SEL[2] high |
-| sel_b[2] (u_sel_b2) | sel[2], and high_b[0] with SEL[1] low or high_b[1] with SEL[1] high |
+| en_b (u_en_b) | en |
+| fault_b (u_fault_b) | fault, and run_b with EN high and FMASK low, so RUN is z |
+| fmask_b (u_fmask_b) | fmask, and low[SEL[0]] with EN and FAULT high |
+| sel_b[0] (u_sel_b0) | sel[0], and en_low_b[0] with EN high |
+| sel_b[1] (u_sel_b1) | sel[1], and high[2] and high[3] with SEL[2] low or high[6] and high[7] with SEL[2] high |
+| sel_b[2] (u_sel_b2) | sel[2], and high[4] and high[5] with SEL[1] low or high[6] and high[7] with SEL[1] high |
 
 These cases run on the cells' Verilog models.
 `tests/cases/split_chain.sp` repeats the two-gate case in ngspice on the
 extracted HNAND2_1 and HNOR2_1 at typ_3p30V_25C, and `tests/test_seu.py`
-holds its readings to what the models give. It has no HAOI21_1 or HOAI21_1
-stage yet, so the splits through u_go0, u_go1 and u_run_b are checked on the
-models only.
+holds its readings to what the models give. It has no HAOI21_1, HOAI21_1 or
+HMERGE_1 stage yet, so the splits through u_low0, u_low1 and u_run_b, and
+RUN floating at u_run, are checked on the models only. HMERGE_1's model
+drives Y low for PIN low with NIN high, a state that needs two strikes and
+in which the cell floats Y. No legal, split or struck vector of the decode
+testbenches reaches an HMERGE_1 in that state.
 
 ## Strike benches
 
@@ -715,7 +745,7 @@ we can't change, with what we do about it.
 | `tests/test_static_current.py`, Liberty leakage of HINV_1 against the driven cell, inputs low, at both corners | 0.1187 uA from Liberty against 0.1274 uA with an HINV_1 driver at typ_3p30V_25C (6.9 %, bar 5 %), and 0.1488 against 0.1572 uA at slow_3p00V_125C (5.3 %) | the driver leaves NIN at 9.6 mV (typ) and 10.9 mV (slow) where the level table says 0 V, and M4's subthreshold current follows it |
 | `tests/test_sta_chain.py`, inputs falling at 4 ns slew | STA 1.880 ns against 1.632 ns simulated at the fourth stage's POUT (+15.2 %, bar 10 %) | every arc is characterised with both pins of a pair moving together, but further down the chain the pair arrives skewed, and the later pin finds the other strong device already off |
 | `tests/test_sta_chain.py`, a chain whose last edge came one settle window earlier, inputs falling | STA 1.424 ns against 1.271 ns simulated at the fourth stage's POUT (+12.0 %); with the inputs rising the same chain is within the bar (+9.5 % at NOUT) | the chain starts from the levels that 200 ns leaves, which swing less than the DC drive levels of the tables |
-| `tests/test_decode_block.py`, decode testbench on a pair crossed between u_sel_b2 and u_high_b0 | no output differs on any legal, split or struck vector | u_sel_b2 is the HSPLIT_1 of SEL[2], and a strike only ever leaves its pair with POUT high and NOUT low. Crossed, that reaches u_high_b0 with PA low and NA high, which turns on both strong networks there, and u_on0 and u_on1 hold the split that u_high_b0 then gives. The crossing moves the hold one gate later, and no output moves. The rail check fails on the same copy, and so does the directed split case of u_sel_b2's pair in both senses (32 misses each of the 64 vectors, with SEL[1] low) |
+| `tests/test_decode_block.py`, decode testbench on a pair crossed between u_sel_b2 and u_high4 | no output differs on any legal, split or struck vector | u_sel_b2 is the HSPLIT_1 of SEL[2], and a strike only ever leaves its pair with POUT high and NOUT low. Crossed, that reaches u_high4 with PA low and NA high, which turns on both strong networks there, and u_on_b4 holds the split that u_high4 then gives. The crossing moves the hold one gate later, and no output moves. The rail check fails on the same copy, and so does the directed split case of u_sel_b2's pair in both senses (32 misses each of the 64 vectors, with SEL[1] low) |
 | signoff spec row hnor2_1_recovery (bench seu_hnor2_1) | judged against the library band, 2 of 108 strikes unrecovered at each corner, both in state PA=0 PB=1: 10 fC on PMID, with and without 10 fF on both outputs. From 20 ns after the strike PMID stands up to 23 mV above the library's VIL_P at typ_3p30V_25C (1.929 to 1.945 V against 1.922 V, set by HNAND2_1's A pair) and up to 54 mV at slow_3p00V_125C (1.804 to 1.825 V against 1.771 V). No output of the chain leaves its band in these strikes, and none propagates. Critical charge: PMID below 1 fC at both corners; POUT and NOUT upset at no charge | PMID is joined to POUT through the strong device of PA, whose gate sits at the P rail's low level, so PMID rests about a threshold above it and follows POUT's slow subthreshold return after a strike. Against HNOR2_1's own band (VIL_P 2.025 V at typ, 1.868 V at slow) PMID would be inside. The library band is tighter because PMID's value matters to every gate that POUT drives, and HINV_1 and HNAND2_1 read it in the decode block. No point of the ratio study's grid (beta_P 5 to 8, beta_N 2 to 5) clears PMID; the chosen 7/4 leaves the fewest unrecovered strikes once extracted, against 5 and 13 (by up to 102 and 129 mV) at the 5/5 drawn before (doc/ratio_study.rst). Figures from the `signoff run` at 8668d1a behind the committed datasheets; the row stays in `signoff/pending` |
 | signoff spec row hoai21_1_recovery (bench seu_hoai21_1) | judged against the library band, 4 of 288 strikes unrecovered at typ_3p30V_25C and 14 of 288 at slow_3p00V_125C, all in state A1=1 A2=0 B1=1. At typ_3p30V_25C they are 10 fC on PMID, and with 40 fF on both outputs 10 and 100 fC on PMID and 100 fC on POUT. At slow_3p00V_125C they are every charge from 10 fC on PMID and from 100 fC on POUT, with and without 40 fF. From 20 ns after the strike PMID stands up to 25 mV above VIL_P at typ_3p30V_25C (1.915 to 1.946 V against 1.922 V) and up to 65 mV at slow_3p00V_125C (1.777 to 1.836 V against 1.771 V). No output of the chain leaves its band, and none propagates. Critical charge: PMID below 1 fC at both corners, POUT 55.2 fC (typ_3p30V_25C, 40 fF) and 11.2 fC (slow_3p00V_125C, no load); NOUT and NMID upset at no charge | A1's device, between VDD and PMID, is off, and PMID joins the low POUT through A2's device, whose gate sits at the P rail's low level. So PMID rests about a threshold above that level and follows POUT's slow return after a strike, as HNOR2_1's PMID does. Against HOAI21_1's own band (VIL_P 2.108 V at typ_3p30V_25C, 1.942 V at slow_3p00V_125C) PMID would be inside. Figures from the `signoff run` at 8668d1a behind the committed datasheets; the row stays in `signoff/pending` |
 | signoff spec row haoi21_1_recovery (bench seu_haoi21_1) | judged against the library band, 3 of 288 strikes unrecovered at typ_3p30V_25C and 14 of 288 at slow_3p00V_125C, all in state A1=1 A2=1 B1=0. At typ_3p30V_25C they are 10 fC on PMID with and without 40 fF on both outputs, and 100 fC on POUT with 40 fF. At slow_3p00V_125C they are every charge from 10 fC on PMID and from 100 fC on POUT, with and without 40 fF. From 20 ns after the strike PMID stands up to 57 mV above VIL_P at typ_3p30V_25C (1.910 to 1.979 V against 1.922 V) and up to 97 mV at slow_3p00V_125C (1.804 to 1.868 V against 1.771 V). No output of the chain leaves its band, and none propagates. Critical charge: PMID below 1 fC at both corners, POUT 57.7 fC (typ_3p30V_25C, 40 fF) and 10.8 fC (slow_3p00V_125C, no load); NOUT and NMID upset at no charge | both A devices, between VDD and PMID, are off, and PMID joins the low POUT through B1's device, whose gate sits at the P rail's low level, as in HOAI21_1. Against HAOI21_1's own band (VIL_P 2.108 V at typ_3p30V_25C, 1.942 V at slow_3p00V_125C) PMID would be inside. With B1's device at VDD instead (the `signoff run` at e1cd320) three states had this node, and 12 and 37 strikes missed. Figures from the `signoff run` at 8668d1a behind the committed datasheets; the row stays in `signoff/pending` |
