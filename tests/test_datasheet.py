@@ -416,3 +416,71 @@ def test_a_series_node_without_its_margin_fails(margins):
 
 def test_a_cell_without_series_nodes_gets_no_series_section():
     assert datasheet.series_lines(schematic.load("HINV_1"), list(corners.CORNERS), {}) == []
+
+
+# HMERGE_1
+
+def merge_record(corner, charge=93.8e-15, upsets=0):
+    nodes = [{"net": "POUT", "sense": "up", "upsets": 0}, {"net": "NOUT", "sense": "down", "upsets": 0},
+             {"net": "Y", "sense": "down", "upsets": 3, "critical_charge_c": charge, "not_upset_c": charge * 0.999,
+              "state": "PIN=0", "loaded": False}]
+    return {"misses": [], "cell": "HMERGE_1", "corner": corner, "loads_f": {}, "strikes": 60, "loaded_strikes": 0,
+            "loaded_upsets": 0, "unrecovered": 0, "propagated": 3, "recovery_margin_v": 0.4,
+            "propagation_margin_v": -2.0, "flat_glitch_margin_v": -2.0, "nodes": nodes,
+            "plain_band_v": [1.2, 1.69], "load_f": 1e-14, "output_upsets": upsets,
+            "output_upset_cases": ["x2 NOUT pulled down, PIN=0, 1pC"] * upsets, "output_critical_charge_c": charge}
+
+
+def merge_strikes(charge=93.8e-15, upsets=0, row_charge=None):
+    rows = {"hmerge_1_output": {"values": {corner: float(upsets) for corner in corners.CORNERS}, "status": "pass"},
+            "hmerge_1_strikes": {"values": {corner: 60.0 for corner in corners.CORNERS}, "status": "pass"},
+            "hmerge_1_y_critical_charge": {"values": {corner: (row_charge or charge) * 1e15
+                                                      for corner in corners.CORNERS},
+                                           "status": "fail", "pending": "a listed miss"}}
+    return {"rows": rows, "results": {corner: merge_record(corner, charge, upsets) for corner in corners.CORNERS}}
+
+
+def test_merge_strikes_give_the_driver_and_y_with_a_listed_miss_below_10_pc():
+    lines = datasheet.merge_strike_lines(schematic.load("HMERGE_1"), merge_strikes())
+    text = "\n".join(lines)
+    assert "Y critical charge                             93.8 fC" in text
+    assert "driver NOUT pulled down" in text and "HMERGE_1 Y pulled down" in text
+    assert "Listed miss: Y is a plain output" in text
+    assert "hmerge_1_y_critical_charge fails and is open in signoff/pending" in text
+
+
+def test_merge_at_the_bar_gets_no_listed_miss_and_an_output_upset_is_named():
+    text = "\n".join(datasheet.merge_strike_lines(schematic.load("HMERGE_1"), merge_strikes(10e-12, upsets=1)))
+    assert "Listed miss" not in text
+    assert "Output upsets at typ_3p30V_25C: x2 NOUT pulled down, PIN=0, 1pC." in text
+
+
+def test_merge_bench_that_disagrees_with_its_spec_row_fails():
+    with pytest.raises(datasheet.DatasheetError, match="hmerge_1_y_critical_charge is 120 at"):
+        datasheet.merge_strike_lines(schematic.load("HMERGE_1"), merge_strikes(93.8e-15, row_charge=120e-15))
+    strikes = merge_strikes()
+    del strikes["results"]["slow_3p00V_125C"]["output_upsets"]
+    with pytest.raises(datasheet.DatasheetError, match="no hmerge_1_output value at slow_3p00V_125C"):
+        datasheet.merge_strike_lines(schematic.load("HMERGE_1"), strikes)
+
+
+def test_merge_timing_rows_name_enable_and_disable_arcs():
+    typical = liberty.read_liberty(TYPICAL_LIB.read_text())
+    cell = schematic.load("HMERGE_1")
+    static = {"cell": "HMERGE_1", "driver": "HINV_1", "points": [
+        {"name": name, "after_edge": [{"when": when, "after_s": [1e-5, 1e-3], "supply_a": [1e-11, 2e-11],
+                                       "outputs_v": [{"Y": level}, {"Y": level}]}
+                                      for when, level in (("!PIN & !NIN", 3.3), ("PIN & NIN", 0.0))]}
+        for name in corners.POINTS]}
+    text = datasheet.write_datasheet(cell, AREA, static, typical, merge_strikes(), hardening_for("HMERGE_1"))
+    assert re.search(r"(?m)^PIN to Y \(enable\)\s+\d\.\d{3}\s+\d\.\d{3}\s+--\s+--$", text)
+    assert re.search(r"(?m)^NIN to Y \(disable\)\s+\d\.\d{3}\s+--\s+--\s+--$", text)
+    assert "Supply current of the cell alone, in pA" in text
+    assert re.search(r"(?m)^``PIN & NIN``\s+0\.0000\s+0\.0000\s+0\.0000$", text)
+    assert "The schematic names Y a plain output" in text
+
+
+def hardening_for(name):
+    record = qa_record()
+    record["cells"][name] = {"alone": QA_FIGURES, "pairs": QA_FIGURES, "violations": 0}
+    return {"record": record, "rows": {}}

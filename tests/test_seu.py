@@ -142,6 +142,126 @@ def test_split_chain_holds_its_levels_before_the_strike(tmp_path):
         assert not seu.failures(outcome.after), outcome.after
 
 
+# HMERGE_1's chain
+
+def test_merge_chain_strikes_the_driver_and_the_merge():
+    chain = seu.chain_for(schematic.load("HMERGE_1"))
+    assert isinstance(chain, seu.MergeChain) and chain.driver.name == "HINV_1"
+    assert [(target.node, target.sense) for target in chain.targets] == [
+        ("g2_pout", "up"), ("g2_nout", "down"), ("g3_y", "down"), ("g3_y", "up"), ("x3.pmid", "up"),
+        ("x3.nmid", "down")]
+    assert [chain.place(target) for target in chain.targets] == ["x2 POUT", "x2 NOUT", "x3 Y", "x3 Y", "x3 PMID",
+                                                                 "x3 NMID"]
+    # no loaded repeats: the load on Y is fixed
+    assert len(chain.cases()) == 2 * 6 * len(seu.STRIKES)
+
+
+def test_merge_chain_expects_y_as_the_complement_of_its_pair():
+    chain = seu.chain_for(schematic.load("HMERGE_1"))
+    assert chain.expected((1,)) == {"g1_pout": 0, "g1_nout": 0, "g2_pout": 1, "g2_nout": 1, "g3_y": 0}
+    assert chain.expected((0,))["g3_y"] == 1
+    assert chain.drive_lines((1,), 3.3) == ["alter vlead = 3.3"]
+    bands = chain.bands({**BAND_TYP, "plain": BAND})
+    assert bands["g3_y"] is BAND and bands["g2_pout"] is BAND_TYP["P"] and bands["g1_nout"] is BAND_TYP["N"]
+    runs = {measure.node for measure in chain.measures(seu.STRIKES[0]) if measure.window == "run"}
+    assert runs == {"g3_y"}
+
+
+def test_merge_chain_pushes_follow_each_node_state():
+    chain = seu.chain_for(schematic.load("HMERGE_1"))
+    pout, nout, y_down, y_up, pmid, nmid = chain.targets
+    # Y high with the pair low, so pulling it down pushes it
+    assert chain.pushes((0,), y_down) and not chain.pushes((0,), y_up)
+    assert chain.pushes((1,), y_up) and not chain.pushes((1,), y_down)
+    # PMID sits at VDD with the pair low, and floats with the pair high
+    assert not chain.pushes((0,), pmid) and chain.pushes((1,), pmid)
+    assert not chain.pushes((1,), nmid) and chain.pushes((0,), nmid)
+
+
+def test_merge_chain_deck_loads_y_and_sweeps_the_plain_stand_in():
+    chain = seu.chain_for(schematic.load("HMERGE_1"))
+    lines = chain.circuit("header.spice", "cells.spice", 3.3)
+    assert "x1 lead lead g1_pout g1_nout vdd vss HINV_1" in lines
+    assert "x2 g1_pout g1_nout g2_pout g2_nout vdd vss HINV_1" in lines
+    assert "x3 g2_pout g2_nout g3_y vdd vss HMERGE_1" in lines
+    assert "cload_y g3_y 0 1e-14" in lines
+    assert f"xplain plain_in plain_out vdd vss {seu.PLAIN_STAND_IN_CELL}" in lines
+    assert any(str(seu.PLAIN_STAND_IN) in line for line in lines)
+
+
+def test_only_a_pair_into_one_plain_output_makes_a_merge_chain():
+    assert seu.merge_output(schematic.load("HMERGE_1")) == "Y"
+    assert seu.merge_output(schematic.load("HINV_1")) is None
+    assert seu.merge_output(schematic.load("HSPLIT_1")) is None
+    with pytest.raises(seu.StrikeError, match="does not merge one input pair"):
+        seu.MergeChain(schematic.load("HINV_1"), schematic.load("HINV_1"))
+    with pytest.raises(seu.StrikeError, match="no one-pair receiver"):
+        seu.MergeChain(schematic.load("HMERGE_1"), schematic.load("HNAND2_1"))
+
+
+def merge_levels(bit):
+    high, low = {"g1_pout": 1.0, "g1_nout": 0.0}, {"g2_pout": 3.3, "g2_nout": 2.6}
+    return {**high, **low, "g3_y": 0.0} if bit else {**high, **low, "g3_y": 3.3}
+
+
+@pytest.mark.parametrize("dip, upset", [(1.402, False), (1.398, True)])
+def test_an_output_upset_is_y_just_past_the_plain_band_under_a_driver_strike(dip, upset):
+    chain = seu.chain_for(schematic.load("HMERGE_1"))
+    case = next(case for case in chain.cases() if case.bits == (0,) and case.target.node == "g2_nout")
+    values = {}
+    for measure in chain.measures(case.strike):
+        level = {"g1_pout": 3.3, "g1_nout": 2.6, "g2_pout": 1.0, "g2_nout": 0.0, "g3_y": 3.3}[measure.node]
+        if measure.node == "g3_y" and measure.window == "run" and measure.kind == "min":
+            level = dip
+        values[measure.name] = level
+    outcomes = seu.assess(chain, [case], [values], chain.bands({**BAND_TYP, "plain": BAND}))
+    assert [outcome.number for outcome in chain.output_upsets(outcomes)] == ([0] if upset else [])
+    # a strike on the merge's own output is no output upset, whatever it does to Y
+    own = seu.Case(case.bits, chain.targets[3], case.strike)
+    outcomes = seu.assess(chain, [own], [values], chain.bands({**BAND_TYP, "plain": BAND}))
+    assert chain.output_upsets(outcomes) == []
+    assert outcomes[0].propagated == upset
+
+
+def test_plain_band_of_a_transfer_without_gain_fails():
+    sweep = [0.1 * step for step in range(34)]
+    with pytest.raises(seu.StrikeError, match="plain inverter"):
+        seu.plain_band(sweep, [3.3 - 0.5 * value for value in sweep])
+    band = seu.plain_band(sweep, [3.3 if value < 1.4 else 0.0 if value > 1.8 else 3.3 - 8.25 * (value - 1.4)
+                                  for value in sweep])
+    assert 1.3 < band.low < band.high < 1.9
+
+
+def test_the_output_charge_is_the_least_over_y_in_either_order():
+    chain = seu.chain_for(schematic.load("HMERGE_1"))
+    keys = {target.key: target for target in chain.targets}
+    for first, second in ((90e-15, 120e-15), (120e-15, 90e-15)):
+        charges = {key: None for key in keys}
+        charges["y_down"], charges["y_up"] = (first, "a"), (second, "b")
+        charges["pmid_up"] = (10e-15, "c")
+        assert seu.output_charge(chain, {"charges": charges}) == 90e-15
+    assert seu.output_charge(chain, {"charges": {key: None for key in keys}}) is None
+
+
+def test_merge_bench_against_a_second_reading_of_y(tmp_path):
+    # Y's strike on the extracted cell, read once by the bench and once by a deck's own measure
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(built(EXTRACTED / "HMERGE_1.spice").read_text() + built(EXTRACTED / "HINV_1.spice").read_text())
+    corner = "typ_3p30V_25C"
+    chain = seu.chain_for(schematic.load("HMERGE_1"))
+    target = next(target for target in chain.targets if target.key == "y_down")
+    case = seu.Case((0,), target, seu.exp_strike(100e-15))
+    circuit = chain.circuit(header(tmp_path, corner), netlist, 3.3)
+    values, _ = seu.simulate_cases(chain, circuit, [case], tmp_path, "merge", 3.3)
+    lowest = values[0][seu.measure_name("g3_y", "run", "min")]
+    deck = "\n".join(circuit + [".control", "set num_threads=1"] + chain.case_lines(0, case, 0.1, 3.3)[:-len(
+        chain.measures(case.strike))] + ["meas tran dip min v(g3_y) from=2n to=4n", "quit", ".endc", ".end"]) + "\n"
+    log = simulate(tmp_path, deck)
+    assert printed(log, "dip") == pytest.approx(lowest, abs=0.01)
+    # 100 fC on 10 fF and Y's own capacitance, less what the p-stack returns, moves Y about 1.5 to 3 V
+    assert 0.3 < lowest < 1.8
+
+
 # Judge
 
 BAND = seu.Band(0.53, 1.40)

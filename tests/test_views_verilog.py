@@ -101,3 +101,62 @@ def test_held_model_names_a_missing_pin():
 def test_held_function_needs_a_function():
     with pytest.raises(ValueError, match="held function given for Y"):
         Cell(name="TGATE", ports=[("A", "input"), ("Y", "output")], held={"Y": "A"})
+
+
+# three-state outputs
+
+MERGE_LIBRARY = """library (test) {
+  cell (HMERGE_1) {
+    pin (Y) {
+      timing () { related_pin : "PIN" ; timing_type : three_state_disable ;
+        cell_fall (t) { values ("0.1, 0.2", "0.3, 0.4") ; } }
+      timing () { related_pin : "PIN" ; timing_type : three_state_enable ;
+        cell_rise (t) { values ("0.5, 0.6", "0.7, 0.8") ; } }
+      timing () { related_pin : "NIN" ; timing_type : three_state_disable ;
+        cell_rise (t) { values ("1.1, 1.2", "1.3, 1.4") ; } }
+      timing () { related_pin : "NIN" ; timing_type : three_state_enable ;
+        cell_fall (t) { values ("1.5, 1.6", "1.7, 1.8") ; } }
+    }
+  }
+}
+"""
+
+
+def test_three_state_output_floats_on_its_condition():
+    text = verilog.write_verilog(schematic.load("HMERGE_1"))
+    assert "assign Y = (PIN & ~NIN) ? 1'bz : ~(PIN | NIN);" in text
+
+
+def test_specify_takes_each_pin_rise_and_fall_from_its_enable_and_disable_arcs(monkeypatch):
+    monkeypatch.setattr(verilog, "SPECIFY_POINT", (1, 1))
+    library = verilog.liberty.read_liberty(MERGE_LIBRARY)
+    lines = verilog.specify_lines(schematic.load("HMERGE_1"), library)
+    # PIN: z to 1 is the enable's rise, 1 to z the disable's fall; NIN the other way round
+    assert lines == ["    (PIN => Y) = (0.8, 0.4);", "    (NIN => Y) = (1.4, 1.8);"]
+
+
+def test_specify_with_two_rise_tables_for_one_pin_fails():
+    library = verilog.liberty.read_liberty(MERGE_LIBRARY.replace("cell_fall (t) { values (\"0.1", "cell_rise (t) { values (\"0.1"))
+    with pytest.raises(ValueError, match="arc PIN to Y has 2 cell_rise tables"):
+        verilog.specify_lines(schematic.load("HMERGE_1"), library)
+
+
+def test_three_state_model_simulates_z_on_the_split(tmp_path):
+    if not shutil.which("iverilog"):
+        pytest.fail("iverilog is not on PATH")
+    model = tmp_path / "HMERGE_1.v"
+    model.write_text(verilog.write_verilog(schematic.load("HMERGE_1")))
+    bench = tmp_path / "bench.v"
+    bench.write_text("""module bench;
+  reg pin, nin; wire y;
+  HMERGE_1 dut (.PIN(pin), .NIN(nin), .Y(y));
+  initial begin
+    pin = 0; nin = 0; #1 $display("00 %b", y);
+    pin = 1; nin = 1; #1 $display("11 %b", y);
+    pin = 1; nin = 0; #1 $display("10 %b", y);
+  end
+endmodule
+""")
+    subprocess.run(["iverilog", "-o", str(tmp_path / "sim"), str(model), str(bench)], check=True)
+    output = subprocess.run(["vvp", str(tmp_path / "sim")], capture_output=True, text=True, check=True).stdout
+    assert output.split("\n")[:3] == ["00 1", "11 0", "10 z"]

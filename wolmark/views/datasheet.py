@@ -88,7 +88,9 @@ def write_datasheet(cell, area, static, typical, strikes=None, hardening=None, t
         times = static["points"][0]["after_edge"][0]["after_s"]
         driven = (f"each pair driven by an {static['driver']}" if cell.pairs
                   else "each input driven by a 1 ns full-swing edge")
+        unit, scale, shown = "uA", 1e6, "{:.3f}"
         if seu.merge_output(cell):
+            unit, scale, shown = "pA", 1e12, "{:.3g}"
             kind = ("In each state one stack is off, with one device at a rail level and the other only partly "
                     "off, so this is the current through that stack, which the fully-off device sets.")
         else:
@@ -97,7 +99,7 @@ def write_datasheet(cell, area, static, typical, strikes=None, hardening=None, t
                     "falls with time and no DC solution stands for it. It is largest at fast devices, high "
                     "supply and low temperature.")
         lines += ["Static current", "--------------", "",
-                  "Supply current of the cell alone, in uA, a fixed time after every input pair has "
+                  f"Supply current of the cell alone, in {unit}, a fixed time after every input pair has "
                   f"switched into the state from its complement, {driven}. {kind} "
                   f"Run: ``make all`` (``python3 -m wolmark.characterise "
                   f"{cell.name} --static`` on the netlist that ``signoff extract`` writes).", ""]
@@ -108,9 +110,10 @@ def write_datasheet(cell, area, static, typical, strikes=None, hardening=None, t
                          for name in corners.POINTS}
                 if any(abs(state["after_s"][index] - after) > 1e-12 for state in found.values()):
                     raise DatasheetError(f"{cell.name}: static current at different times after the edge")
-                rows.append([f"``{when}``"] + [f"{found[name]['supply_a'][index] * 1e6:.3f}" for name in corners.POINTS])
-            rows.append(["mean"] + [f"{sum(state['supply_a'][index] for state in by_point[name]) / len(states) * 1e6:.3f}"
-                                    for name in corners.POINTS])
+                rows.append([f"``{when}``"] + [shown.format(found[name]['supply_a'][index] * scale)
+                                               for name in corners.POINTS])
+            rows.append(["mean"] + [shown.format(sum(state['supply_a'][index] for state in by_point[name]) / len(states)
+                                                 * scale) for name in corners.POINTS])
             label = f"{after * 1e3:g} ms" if after >= 1e-3 else f"{after * 1e6:g} us"
             lines += [f"{label} after the edge:", ""]
             lines += table(["State"] + [corners.POINTS[name].describe() for name in corners.POINTS], rows) + [""]
@@ -124,7 +127,7 @@ def write_datasheet(cell, area, static, typical, strikes=None, hardening=None, t
         arcs = [arc for pin in group.all("pin") for arc in pin.all("timing")]
         if not arcs:
             raise DatasheetError(f"{cell.name}: the typical Liberty has no timing arc")
-        grid = typical.one("lu_table_template", arcs[0].all("cell_rise")[0].arguments[0]).attributes
+        grid = typical.one("lu_table_template", arc_template(group)).attributes
         index_1 = [float(value) for value in grid["index_1"][0].split(",")]
         index_2 = [float(value) for value in grid["index_2"][0].split(",")]
         rows = []
@@ -205,7 +208,7 @@ def drive_ratios(typical, cell, row, column):
 def arc_template(group):
     for pin in group.all("pin"):
         for arc in pin.all("timing"):
-            return arc.all("cell_rise")[0].arguments[0]
+            return (arc.all("cell_rise") + arc.all("cell_fall"))[0].arguments[0]
     raise DatasheetError(f"{group.arguments[0]}: no timing arc")
 
 
