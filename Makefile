@@ -26,7 +26,7 @@ CHARACTERISER := wolmark/characterise.py wolmark/bands.py wolmark/corners.py wol
 
 # HOAI21_1's placement differs from run to run on the same netlist, and in 3 of 12 runs its
 # minimum-area repair failed, so it is tried by hand and left out here
-TRIAL := HINV_1 HINV_2 HNAND2_1 HNOR2_1 HAOI21_1
+TRIAL := HINV_1 HINV_2 HNAND2_1 HNOR2_1 HAOI21_1 HMERGE_1
 REQUIREMENTS := build/requirements.done
 BLOCK_CELLS := HINV_1 HINV_2 HNAND2_1 HNOR2_1 HOAI21_1 HAOI21_1 HSPLIT_1 HMERGE_1
 BLOCK_MODELS := $(BLOCK_CELLS:%=verilog/%.v)
