@@ -27,6 +27,7 @@ their specify delays from the typical Liberty. Nothing generated from layout
 | HOAI21_1 | PA1 NA1 PA2 NA2 PB1 NB1 POUT NOUT | POUT = NOUT = !((A1 \| A2) & B1) on legal inputs | 8 | klayout.db fallback generator | lclayout's cell passes DRC, LVS, LEF and abutment after the post-pass where its minimum-area repair succeeds (9 of 12 runs), but it is eighteen sites wide against twelve |
 | HAOI21_1 | PA1 NA1 PA2 NA2 PB1 NB1 POUT NOUT | POUT = NOUT = !((A1 & A2) \| B1) on legal inputs | 8 | klayout.db fallback generator | lclayout's cell passes DRC, LVS, LEF and abutment after the post-pass, but it is fifteen sites wide against twelve |
 | HSPLIT_1 | A POUT NOUT | POUT = NOUT = !A, A full-swing | 4 | klayout.db fallback generator | lclayout stops on this netlist: its minimum-area repair finds the constraints unsatisfiable with each of the meta, flat and hierarchical placers, and with the Steiner signal router in place of Dijkstra |
+| HMERGE_1 | PIN NIN Y | Y = !PIN while PIN = NIN, off while PIN is high and NIN low | 4 | klayout.db fallback generator | lclayout's cell passes DRC, LVS, LEF and abutment after the post-pass, but it is nine sites wide against eight |
 | HTAP_1 | VDD VSS | ntap and ptap rings only | 0 | klayout.db fallback generator | no devices, so the post-pass draws all of it |
 
 At the chosen strong/weak ratios (beta_P = 7, beta_N = 4) we ran the lclayout
@@ -42,7 +43,9 @@ HNOR2_1 on LU.d1, once in the cell and 8 times in the abutment rows, and at
 the earlier 5/5 (f11624d) HNAND2_1 on LU.d as well. lclayout draws no HSPLIT_1
 (`python3 tech/run_lclayout.py HSPLIT_1 --venv build/lclayout-venv --out
 build/lclayout` logs "Minimum area fixing failed"), so it is left out of
-`make trial`. HOAI21_1 is left out too and tried by hand: lclayout places it
+`make trial`. HMERGE_1 joined `make trial` later, and the same four checks
+on its trial GDS passed at 842974b (45.36 um2, nine sites, against the
+fallback's 40.32 um2). HOAI21_1 is left out and tried by hand: lclayout places it
 differently from run to run on the same netlist, and its minimum-area repair
 failed in 3 of 12 runs (`doc/template.rst`, Generators).
 
@@ -58,6 +61,33 @@ library band, because its input is full-swing. Its fallback layout has the
 floorplan of HINV_1, whose two input bars sit at opposite corners of the
 channel with the POUT and NOUT wires between them, so a Metal2 jumper joins
 them, which the LEF gives as an obstruction beside the Metal1 pin.
+
+HMERGE_1 is the second paper's HZ inverter, which turns a dual-rail pair back
+into one full-swing signal at the edge of a hardened block. Two p-devices in
+series (gates PIN, then NIN) pull Y up and two n-devices in series (gates NIN,
+then PIN) pull it down, each device as wide as a two-high path of the gates
+(2.70 and 1.54 um). With the pair agreeing, one device of the stack that is off
+sits at a rail level (PIN at VDD, or NIN at 0 V) and the other only partly off
+(NIN at its high level of about VDD - 0.7 V, or PIN at its low level of about
+1 V), so the fully-off device sets the current, a few pA (its datasheet). A
+strike only pulls a P net up or an N net down, so it can only split the pair
+with PIN high and NIN low, which turns both stacks off and leaves Y floating
+on its load. PIN low with NIN high needs two strikes and is left out of the
+cell's `legal` expression (`PIN | !NIN`), with that reason in its schematic.
+In Liberty Y has the function `!(PIN | NIN)`, which equals !PIN on every state
+it drives, `three_state : "PIN & !NIN"`, and its capacitance with the driver
+off. Y rises only after PIN falls and falls only after NIN rises, so each pin
+has a three-state enable arc (PIN's Z to 1, NIN's Z to 0) and a disable arc,
+and static timing takes the later pin (finding 23 of the design review, covered
+by `tests/test_sta_chain.py`). An enable arc is timed with Y starting at the
+other rail, as signoff's arcs check re-simulates it. Signoff does not simulate
+a disable arc, so ours is our own definition: from the input's 50 % point
+until Y has moved a tenth of the supply from its driven level with 100 kohm
+to the other rail beside the load. Liberty's sense of an enable arc is that
+of the enable, so PIN's arcs are negative_unate and NIN's positive_unate. The
+Verilog model gives Y as z on the split. HMERGE_1 is no receiver of the
+library band, because its PIN also drives an n-device. Its own output is
+judged against the plain band of a plain inverter (see Strike benches).
 
 HOAI21_1 and HAOI21_1 are the paper's OrNand and AndNor, eight devices each.
 HOAI21_1's p-network has A1 and A2 in series (A1's device at VDD, PMID
@@ -367,7 +397,7 @@ testbenches reaches an HMERGE_1 in that state.
 `benches/seu.py` (code in `wolmark/seu.py`) is the hardening bench of every
 dual-rail gate. signoff runs it at each CI corner as the `[[bench]]` entries
 seu_hinv_1, seu_hinv_2, seu_hnand2_1, seu_hnor2_1, seu_hoai21_1,
-seu_haoi21_1 and seu_hsplit_1, on the netlist that it extracted
+seu_haoi21_1, seu_hsplit_1 and seu_hmerge_1, on the netlist that it extracted
 itself (`--netlist $SIGNOFF_NETLIST`) with its own model header
 (`--header $SIGNOFF_HEADER`). One ngspice process runs every case of a cell at
 a corner, changing sources between cases with `alter`, so the models load once.
@@ -392,6 +422,30 @@ HSPLIT_1 drives, one stage on as in every chain (finding 25 of the design
 review). The bench's `[[bench]]` entry names both cells, so its netlist holds
 the extracted HSPLIT_1 and HINV_1. The driver has no band until INV_1 is
 drawn, so A is not judged, and the chain prints no band of its own.
+
+HMERGE_1 is struck where it stands, after two HINV_1 with 10 fF on Y. The
+second HINV_1 drives it, and every node of that driver and of HMERGE_1 (Y in
+both senses, PMID up and NMID down) is struck in both states of the pair with
+the strikes below, 60 a corner. The drivers are judged against the library
+band as in every chain. Y is a full-swing node, so it is judged against the
+plain band, the least VIL and greatest VIH of a plain hv inverter's transfer,
+which the bench sweeps in the same ngspice process. Until INV_1 is drawn that
+inverter is a schematic stand-in at 2.0/1.0 um
+(`tests/cases/plain_inverter_stand_in.sp`). A strike on the driver under which
+Y leaves the plain band at any time is an output upset (`output_upsets`, spec
+row hmerge_1_output). Y's critical charge with 10 fF is the least over its
+strikes (`y_qcrit_fc`, spec row hmerge_1_y_critical_charge). HMERGE_1's inner
+nodes sit in the stack that is off and drive no gate, so they are struck and
+not judged. In the `signoff run` at RUNREF:
+
+| corner | plain band | strikes | unrecovered | output upsets | Y critical charge | least recovery margin |
+|---|---|---|---|---|---|---|
+| typ_3p30V_25C | 1.205 to 1.693 | 60 | 0 | 0 | 93.8 fC (Y pulled down, Y high); 124 fC pulled up | 479 mV |
+| slow_3p00V_125C | 1.166 to 1.598 | 60 | 0 | 0 | 65.5 fC (Y pulled down, Y high); 85.0 fC pulled up | 396 mV |
+
+No strike on the driver moves Y out of its band, and no charge up to 10 pC on
+PMID or NMID does either. Y itself upsets at about 0.1 pC, as a plain gate's
+output does (see Listed misses).
 
 | strike | shape | charge |
 |---|---|---|
@@ -459,7 +513,7 @@ refuse a receiver whose devices break the rule, where its transfer would join
 the band. The schematic itself still loads, so that a crossed pair can be
 built and signoff's logic check can catch it (see Planted faults). HINV_1,
 HINV_2, HNAND2_1, HNOR2_1, HOAI21_1 and HAOI21_1 are receivers. HSPLIT_1 is left out because
-its input A is full-swing and carries no rail, and HMERGE_1 will be because
+its input A is full-swing and carries no rail, and HMERGE_1 because
 its PIN also drives an n-device and its Y is a single full-swing output. A cell that is left out gets no transfer and leaves the band where it
 is (`tests/test_views_liberty.py`).
 
@@ -618,7 +672,14 @@ implant and well:
 A sensitive drain is a source or drain piece on a net other than VDD and VSS,
 so a p+ drain lies on POUT or a p-side internal node (PMID) and an n+ drain on
 NOUT or an n-side internal node (NMID). A net that reaches both is a
-violation, as is a net with two labels. An internal node without a label is
+violation, as is a net with two labels. The one exception is a net that its
+cell's schematic names a plain output (`plain_outputs`), which is HMERGE_1's
+Y. Y is a full-swing output and is meant to carry a p+ and an n+ drain, so it
+belongs to neither rail: its drains pair with no drain in the spacing rule and
+may share one net. Every other net keeps the rail of its diffusion in every
+cell, HMERGE_1's PMID and NMID included, and a dual-rail net with both kinds
+is still a violation. The QA reads the plain outputs from the schematics of
+the cells it checks and stops with an error for a cell that has none. An internal node without a label is
 named by where it lies, but a Metal1 pin without a label stops the check with
 an error, as do a missing or unreadable GDS.
 
@@ -667,6 +728,7 @@ were clean, and the least figures were these (um):
 | HOAI21_1 | 3.120 | 0.500 | 0.305 |
 | HAOI21_1 | 3.120 | 0.500 | 0.305 |
 | HSPLIT_1 | 3.120 | 0.500 | 0.455 |
+| HMERGE_1 | 3.120 | 0.500 | 0.455 |
 | decode block | 3.120 | 0.500 | 0.305 |
 
 Rings are 0.36 um wide and 1.40 um apart everywhere. In every cell the
@@ -750,6 +812,8 @@ we can't change, with what we do about it.
 | signoff spec row hoai21_1_recovery (bench seu_hoai21_1) | judged against the library band, 4 of 288 strikes unrecovered at typ_3p30V_25C and 14 of 288 at slow_3p00V_125C, all in state A1=1 A2=0 B1=1. At typ_3p30V_25C they are 10 fC on PMID, and with 40 fF on both outputs 10 and 100 fC on PMID and 100 fC on POUT. At slow_3p00V_125C they are every charge from 10 fC on PMID and from 100 fC on POUT, with and without 40 fF. From 20 ns after the strike PMID stands up to 25 mV above VIL_P at typ_3p30V_25C (1.915 to 1.946 V against 1.922 V) and up to 65 mV at slow_3p00V_125C (1.777 to 1.836 V against 1.771 V). No output of the chain leaves its band, and none propagates. Critical charge: PMID below 1 fC at both corners, POUT 55.2 fC (typ_3p30V_25C, 40 fF) and 11.2 fC (slow_3p00V_125C, no load); NOUT and NMID upset at no charge | A1's device, between VDD and PMID, is off, and PMID joins the low POUT through A2's device, whose gate sits at the P rail's low level. So PMID rests about a threshold above that level and follows POUT's slow return after a strike, as HNOR2_1's PMID does. Against HOAI21_1's own band (VIL_P 2.108 V at typ_3p30V_25C, 1.942 V at slow_3p00V_125C) PMID would be inside. Figures from the `signoff run` at 8668d1a behind the committed datasheets; the row stays in `signoff/pending` |
 | signoff spec row haoi21_1_recovery (bench seu_haoi21_1) | judged against the library band, 3 of 288 strikes unrecovered at typ_3p30V_25C and 14 of 288 at slow_3p00V_125C, all in state A1=1 A2=1 B1=0. At typ_3p30V_25C they are 10 fC on PMID with and without 40 fF on both outputs, and 100 fC on POUT with 40 fF. At slow_3p00V_125C they are every charge from 10 fC on PMID and from 100 fC on POUT, with and without 40 fF. From 20 ns after the strike PMID stands up to 57 mV above VIL_P at typ_3p30V_25C (1.910 to 1.979 V against 1.922 V) and up to 97 mV at slow_3p00V_125C (1.804 to 1.868 V against 1.771 V). No output of the chain leaves its band, and none propagates. Critical charge: PMID below 1 fC at both corners, POUT 57.7 fC (typ_3p30V_25C, 40 fF) and 10.8 fC (slow_3p00V_125C, no load); NOUT and NMID upset at no charge | both A devices, between VDD and PMID, are off, and PMID joins the low POUT through B1's device, whose gate sits at the P rail's low level, as in HOAI21_1. Against HAOI21_1's own band (VIL_P 2.108 V at typ_3p30V_25C, 1.942 V at slow_3p00V_125C) PMID would be inside. With B1's device at VDD instead (the `signoff run` at e1cd320) three states had this node, and 12 and 37 strikes missed. Figures from the `signoff run` at 8668d1a behind the committed datasheets; the row stays in `signoff/pending` |
 | the kit's LU.d and LU.d1 (`sg13g2_maximal.drc` under PDK_ROOT, run by signoff's drc), a file we can't change | a cell whose inner ring segments are out of reach of every tie contact passes when its gate contacts sit within 0.21 um of a ring: HOAI21_1 drawn without the inner ties passes both rules, and fails both on the middle 1.2 um of each inner segment once its gate contacts are deleted (the deck run alone on copies of the fallback's GDS drawn before the post-pass added the inner ties) | the deck grows the tie reach from every Cont in 0.21 um steps inside Activ, gate contacts included, and a gate contact 0.20 um from the ptap segment seeds it. We don't rely on it: the post-pass ties every inner segment that the rail contacts leave out of reach (`doc/template.rst`, Generators) |
+| signoff spec row hmerge_1_y_critical_charge (bench seu_hmerge_1) | with 10 fF on Y, Y pulled down with Y high upsets at 93.8 fC at typ_3p30V_25C and 65.5 fC at slow_3p00V_125C, and pulled up with Y low at 124 and 85.0 fC, against the 10 pC bar. Figures from the `signoff run` at RUNREF; the row stays in `signoff/pending` | Y is HMERGE_1's plain output, with a p+ and an n+ drain and nothing to hold it but its own stack, so it is as soft as a plain gate's output. The sizings tried and what reaching 10 pC would take are in `doc/merge_sizing.rst` |
+| HMERGE_1's Verilog model in the state PIN low with NIN high | the model drives Y low there, and the transistors leave Y floating, since each stack then has one device off | the state is not legal (it needs two strikes), so signoff's logic check does not run it, and Liberty's three_state, like the model, names only the split that one strike leaves (PIN high, NIN low). A netlist that crosses a pair into HMERGE_1 is caught by the decode block's rail check (`tests/faults/decode_crossed_merge.patch`). The testbench flags it too, but only because the model drives Y in this state |
 | `tests/test_static_current.py`, static current of HNAND2_1 at mos_ff 3.6 V -40 C with the states run in the opposite order | inputs all low 0.185 against 0.827 uA, PB and NB high 0.284 against 0.824 uA, PA and NA high 0.267 against 0.861 uA; inputs all high agree (16.3 uA) (bar 5 %) | each op starts from the last solution, and a reduced-swing low level sits where currents of a few fA balance, far below ngspice's abstol of 1 pA, so it can stay where the state before left it. The datasheets therefore give the supply current 10 us and 1 ms after a driven edge, from a transient with abstol at 1 fA, which `tests/test_static_current.py` compares with a second simulation (`tests/cases/hnand2_1_static.sp`) |
 | `tests/test_static_current.py`, HNAND2_1's static current 1 ms after the edge at mos_ff 3.6 V -40 C, inputs all high, against a second simulation | 1.135 uA from the characteriser against 12.8 uA from `tests/cases/hnand2_1_static.sp`; at 10 us the two agree (16.28 against 16.43 uA) | by 1 ms POUT has crept to 0.714 V in the characteriser's run, where M4 is nearly off, and stays at 1.12 V in the hand deck. The creep runs on currents of a few fA, so either run can land on either side. The ratio study therefore chooses on the 10 us figure, and the datasheet's 1 ms figure for this state is not a bound |
 
