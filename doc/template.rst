@@ -253,6 +253,15 @@ the VDD rail joins them. Both cells are twelve sites wide (5.76 um), with the
 VSS columns of both networks on one line in HOAI21_1, and the n-strip's VDD
 column just past the p-strip in HAOI21_1.
 
+HMERGE_1 has no weak devices and no channel tracks. Its p-strip (M1, M2) and
+n-strip (M4, M3) start on the same column, so the two gates of each input
+(PIN on M1 and M4, NIN on M2 and M3) and the two Y drains line up, and each is
+joined by one straight Metal1 bar across the channel. The PIN bar sits on a
+site centre, and the NIN and Y bars each end on a 0.26 um piece on track 11
+or 13 that reaches the next site centre. PMID and NMID are contacted and
+labelled as the series nodes of the other gates. The cell is eight sites
+wide (3.84 um), as HINV_1 is.
+
 The rings are contacted under the rails at every site centre. Walking up a
 side segment and along an inner segment, those contacts reach 2.21 um into
 an inner segment from each side within the kit's 6 um (LU.d, LU.d1), so
@@ -286,12 +295,14 @@ contacts under the rails. With the inner ties above, a scratch ``signoff run
 --only drc,lvs,lef,abutment`` at 2600699 passes all of lclayout's cells:
 HINV_1 and HINV_2 at nine sites, HNAND2_1 and HNOR2_1 at twelve, HAOI21_1 at
 fifteen and HOAI21_1 at eighteen, against eight, ten and twelve from the
-fallback. lclayout draws no HSPLIT_1, whose minimum-area repair it finds
+fallback. lclayout's HMERGE_1 passes the same checks at 842974b at nine
+sites against eight. lclayout draws no HSPLIT_1, whose minimum-area repair it finds
 unsatisfiable (README, Cells). For HOAI21_1 the placement differs from run
 to run on the same netlist, even with a fixed hash seed and with the flat
 placer, and the minimum-area repair failed in 3 of 12 runs with the meta
-placer (the hierarchical placer failed in 3 of 3). ``make`` therefore builds
-lclayout's HINV_1, HINV_2, HNAND2_1, HNOR2_1 and HAOI21_1 through the
+placer (the hierarchical placer failed in 3 of 3). HMERGE_1's placement
+also changed in one of four runs on its netlist, but each run finished. ``make``
+therefore builds lclayout's HINV_1, HINV_2, HNAND2_1, HNOR2_1, HAOI21_1 and HMERGE_1 through the
 post-pass into ``build/trial``, which keeps the technology file in use, and
 HOAI21_1 is tried by hand. lclayout took 6.3 s, 6.3 s, 11.5 s, 9.4 s and
 13.2 s on one core each for those five (the wall seconds that
