@@ -108,17 +108,7 @@ def simulate(folder, edge, slew_ns, history):
              ".option method=gear reltol=1e-4", f"vvdd vdd 0 {CORNER.vdd:g}", "vvss vss 0 0",
              "xchain pin nin pout nout vdd vss hinv_1_chain4"]
 
-    # Both runs start from the DC operating point of the old state. That is the fully
-    # restored level, a little wider than the one left a settle window after an edge.
-    for pin, rail in (("pin", "P"), ("nin", "N")):
-        low, high = template.level_pair(rail, "input", CORNER.vdd)
-        old, new = (low, high) if rising else (high, low)
-        points = f"{start:.6g}n {old:g} {start + ramp:.6g}n {new:g}"
-        if history:
-            points = f"{EDGE_NS - 0.5:g}n {new:g} {EDGE_NS + 0.5:g}n {old:g} " + points
-            deck.append(f"v{pin} {pin} 0 pwl(0 {new:g} {points})")
-        else:
-            deck.append(f"v{pin} {pin} 0 pwl(0 {old:g} {points})")
+    deck += input_sources(rising, start, ramp, CORNER.vdd, history)
 
     vectors = [f"v({output.lower()})" for output in OUTPUTS]
     deck += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
@@ -127,15 +117,33 @@ def simulate(folder, edge, slew_ns, history):
     spice.run(deck, folder, "chain")
 
     times, waves = spice.read_waves(folder / "chain.txt", vectors, end)
-    return {output: delay(times, waves[vector], start, measured, rising, output)
+    return {output: delay(times, waves[vector], start, measured, rising,
+                          template.level_pair(OUTPUTS[output], "output", CORNER.vdd), output)
             for output, vector in zip(OUTPUTS, vectors)}
 
 
-def delay(times, values, start, measured, rising, output):
+def input_sources(rising, start, ramp, vdd, history=False):
+    """PIN and NIN moving together at the rail levels of the template."""
+    # Both runs start from the DC operating point of the old state. That is the fully
+    # restored level, a little wider than the one left a settle window after an edge.
+    lines = []
+    for pin, rail in (("pin", "P"), ("nin", "N")):
+        low, high = template.level_pair(rail, "input", vdd)
+        old, new = (low, high) if rising else (high, low)
+        points = f"{start:.6g}n {old:g} {start + ramp:.6g}n {new:g}"
+        if history:
+            points = f"{EDGE_NS - 0.5:g}n {new:g} {EDGE_NS + 0.5:g}n {old:g} " + points
+            lines.append(f"v{pin} {pin} 0 pwl(0 {new:g} {points})")
+        else:
+            lines.append(f"v{pin} {pin} 0 pwl(0 {old:g} {points})")
+    return lines
+
+
+def delay(times, values, start, measured, rising, bounds, output):
     """Input 50 % to the output's 50 % of the swing it makes."""
     before = [value for time, value in zip(times, values) if time <= start][-1]
     after = values[-1]
-    highest_zero, lowest_one = template.level_pair(OUTPUTS[output], "output", CORNER.vdd)
+    highest_zero, lowest_one = bounds
     low, high = (before, after) if rising else (after, before)
     if low > highest_zero or high < lowest_one:
         pytest.fail(f"{output} runs from {before:.4g} V to {after:.4g} V, which does not pass "
