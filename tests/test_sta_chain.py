@@ -306,3 +306,65 @@ def test_merge_delay_matches_simulation(corner, edge, tmp_path):
             f"{load_ff:.1f} fF): STA {timed:.4f} ns, ngspice {simulated:.4f} ns ({error:+.1%})")
     print(line)
     assert abs(error) <= TOLERANCE, f"STA is more than {TOLERANCE:.0%} off the simulation:\n{line}"
+
+
+# Planted faults in a copy of the Liberty
+
+def closing(text, opening):
+    """Index just past the brace that closes the one at opening."""
+    depth = 0
+    for index in range(opening, len(text)):
+        if text[index] == "{":
+            depth += 1
+        elif text[index] == "}":
+            depth -= 1
+            if depth == 0:
+                return index + 1
+    pytest.fail(f"unbalanced braces from offset {opening}", pytrace=False)
+
+
+def patched_merge(liberty, folder, change):
+    """A copy of the Liberty with every timing group of HMERGE_1 passed through change."""
+    text = built(liberty).read_text()
+    cell = re.search(r"cell \(HMERGE_1\) \{", text)
+    if not cell:
+        pytest.fail(f"{liberty}: no cell HMERGE_1", pytrace=False)
+    cell_end = closing(text, cell.end() - 1)
+    body = text[cell.start():cell_end]
+
+    pieces, last = [], 0
+    for timing in re.finditer(r"timing \(\) \{", body):
+        end = closing(body, timing.end() - 1)
+        pieces += [body[last:timing.start()], change(body[timing.start():end])]
+        last = end
+    pieces.append(body[last:])
+    changed = "".join(pieces)
+    if changed == body:
+        pytest.fail(f"{liberty}: the patch leaves HMERGE_1 as it was", pytrace=False)
+
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / liberty.name
+    path.write_text(text[:cell.start()] + changed + text[cell_end:])
+    return path
+
+
+def without_pin(pin):
+    return lambda group: "" if f'related_pin : "{pin}"' in group else group
+
+
+def pins_swapped(group):
+    other = {"PIN": "NIN", "NIN": "PIN"}
+    return re.sub(r'related_pin : "(PIN|NIN)"', lambda found: f'related_pin : "{other[found[1]]}"', group)
+
+
+@pytest.mark.parametrize("corner", MERGE_CORNERS)
+@pytest.mark.parametrize("edge, change, message", [
+    ("rise", without_pin("NIN"), r"no path|not the later merge/NIN"),
+    ("fall", without_pin("PIN"), r"no path|not the later merge/PIN"),
+    ("rise", pins_swapped, r"not the later merge/NIN"),
+    ("fall", pins_swapped, r"not the later merge/PIN"),
+], ids=["rise-no-NIN-arcs", "fall-no-PIN-arcs", "rise-pins-swapped", "fall-pins-swapped"])
+def test_merge_path_check_fails_on_one_rail(corner, edge, change, message, tmp_path):
+    liberty = patched_merge(liberty_for(corner), tmp_path / "lib", change)
+    with pytest.raises(pytest.fail.Exception, match=message):
+        sta_merge_arrival(tmp_path / "sta", liberty, edge, MERGE_SLEW_NS)
