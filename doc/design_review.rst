@@ -528,8 +528,9 @@ Series nodes and the library band
 
 A fourth reading covered series-node rest, max_capacitance and the cells still
 to come, with a few ngspice decks of the reviewer's own. Its first fault
-changed what judges every strike. Finding 25 was a question that the
-reviewer left open, and it was settled when HSPLIT_1's bench was written.
+changed what judges every strike. Finding 23 was mended with HMERGE_1's
+arcs. Finding 25 was a question that the reviewer left open, and it was
+settled when HSPLIT_1's bench was written.
 
 .. list-table::
    :header-rows: 1
@@ -565,6 +566,31 @@ reviewer left open, and it was settled when HSPLIT_1's bench was written.
        hnor2_1_recovery and hnor2_1_propagation, judged against the library
        band at both corners in CI. hnor2_1_recovery fails and stays in
        ``signoff/pending`` (README, Listed misses).
+   * - 23
+     - HMERGE_1's timing followed one rail. Y falls only once both
+       n-devices conduct, so its fall follows NIN's rise, which is the
+       driver's weak M3 edge. After two extracted HINV_1 with 10 fF on Y,
+       Y's fall timed from PIN alone came out 0.42 ns early at tt and
+       0.81 ns early at slow_3p00V_125C (0.25 against 1.07 ns).
+     - The last stage of every block output understated by up to four
+       times.
+     - Y has an arc from each of PIN and NIN, a function over both pins
+       that equals !PIN on every state it drives, and three_state on the
+       split (PIN high with NIN low). Y rises on the enable arc from PIN
+       and falls on the enable arc from NIN, so STA takes the later pin.
+     - ``tests/test_sta_chain.py``, where two extracted HINV_1 drive
+       HMERGE_1 with 10 fF on Y. For both input edges at 0.25 ns slew, at
+       typ_3p30V_25C and slow_3p00V_125C, OpenSTA's arrival at Y must be
+       within 10 % of ngspice, and the path must run through the merge's
+       NIN for Y's fall and its PIN for Y's rise. At 8b3583f STA read 0.4
+       to 9.1 % early (Y's fall 1.169 against 1.287 ns at tt and 2.009
+       against 2.156 ns at slow, Y's rise 1.314 against 1.432 ns and 2.351
+       against 2.359 ns). Note that OpenSTA adds Y's own Liberty capacitance
+       (6.5 fF) to the 10 fF. An STA run on the same Liberty with the set
+       load cut to 3.5 fF, so that Y sees 10 fF in all, read 12 to 19 %
+       early against the same simulations. Liberty copies with NIN's or
+       PIN's arcs removed, or with the two pins swapped, fail the path
+       check in the same test.
    * - 25
      - HSPLIT_1's chain would have judged propagation two stages after the
        struck gate. HSPLIT_1 heads its chain, so the chain's third gate is
