@@ -582,7 +582,7 @@ settled when HSPLIT_1's bench was written.
        HMERGE_1 with 10 fF on Y. For both input edges at 0.25 ns slew, at
        typ_3p30V_25C and slow_3p00V_125C, OpenSTA's arrival at Y must be
        within 10 % of ngspice, and the path must run through the merge's
-       NIN for Y's fall and its PIN for Y's rise. At 8b3583f STA read 0.4
+       NIN for Y's fall and its PIN for Y's rise. At c3d0c40 STA read 0.4
        to 9.1 % early (Y's fall 1.169 against 1.287 ns at tt and 2.009
        against 2.156 ns at slow, Y's rise 1.314 against 1.432 ns and 2.351
        against 2.359 ns). Note that OpenSTA adds Y's own Liberty capacitance

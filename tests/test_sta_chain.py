@@ -218,7 +218,7 @@ def liberty_for(corner):
     return ROOT / "build" / "lib" / f"wolmark_{corner}.lib"
 
 
-def sta_merge_arrival(folder, liberty, edge, slew_ns):
+def sta_merge_arrival(folder, liberty, edge, slew_ns, set_load_ff=LOAD_FF):
     """Arrival at Y for one input edge in ns, checked to run through the later merge pin,
     and the load that STA puts on Y in fF."""
     liberty = built(liberty)
@@ -229,7 +229,7 @@ def sta_merge_arrival(folder, liberty, edge, slew_ns):
     output_edge = "fall" if edge == "rise" else "rise"
     script = [f"read_liberty {liberty}", f"read_verilog {CASES / 'hinv_1_merge.v'}", "link_design hinv_1_merge",
               f"set_input_transition {slew_ns:g} [get_ports {{PIN NIN}}]",
-              f"set_load {LOAD_FF / 1000:g} [get_ports Y]", "report_units",
+              f"set_load {set_load_ff / 1000:g} [get_ports Y]", "report_units",
               f"report_checks -unconstrained -{edge}_from [get_ports {{PIN NIN}}] -{output_edge}_to [get_ports Y] "
               f"-fields {{input_pins capacitance}} -digits 4 > merge.rpt"]
     folder.mkdir(parents=True, exist_ok=True)
@@ -304,6 +304,38 @@ def test_merge_delay_matches_simulation(corner, edge, tmp_path):
     error = timed / simulated - 1
     line = (f"{corner}, input {edge} at {MERGE_SLEW_NS:g} ns, Y with {LOAD_FF:g} fF (STA loads it with "
             f"{load_ff:.1f} fF): STA {timed:.4f} ns, ngspice {simulated:.4f} ns ({error:+.1%})")
+    print(line)
+    assert abs(error) <= TOLERANCE, f"STA is more than {TOLERANCE:.0%} off the simulation:\n{line}"
+
+
+def y_capacitance_ff(liberty):
+    text = built(liberty).read_text()
+    cell = text[text.index("cell (HMERGE_1)"):]
+    found = re.search(r"pin \(Y\) \{[^}]*?\bcapacitance : (" + NUMBER + ") ;", cell)
+    if not found:
+        pytest.fail(f"{liberty}: HMERGE_1's Y has no capacitance", pytrace=False)
+    return float(found.group(1)) * 1000
+
+
+# With Y's own capacitance taken off the set load, STA sees the 10 fF that the simulation
+# carries, and the Y stage alone reads early: the driver's weak edge has a slow tail that a
+# straight ramp of the same 20 to 80 % slew does not have.
+OWN_LOAD_MISS = pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+    "listed miss: with Y's own 6.5 fF taken off the set load, STA reads 12 to 19 % early "
+    "(typ_3p30V_25C -14.1 % and -19.1 %, slow_3p00V_125C -12.0 % and -12.5 %, at c3d0c40)"))
+
+
+@OWN_LOAD_MISS
+@pytest.mark.parametrize("corner", MERGE_CORNERS)
+@pytest.mark.parametrize("edge", EDGES)
+def test_merge_delay_with_y_own_capacitance_off_the_load(corner, edge, tmp_path):
+    own = y_capacitance_ff(liberty_for(corner))
+    timed, load_ff = sta_merge_arrival(tmp_path / "sta", liberty_for(corner), edge, MERGE_SLEW_NS, LOAD_FF - own)
+    assert load_ff == pytest.approx(LOAD_FF, abs=0.1)
+    simulated = simulate_merge(tmp_path / "ngspice", corners.CORNERS[corner], edge, MERGE_SLEW_NS)
+    error = timed / simulated - 1
+    line = (f"{corner}, input {edge}, Y with {LOAD_FF:g} fF in all: STA {timed:.4f} ns, ngspice {simulated:.4f} ns "
+            f"({error:+.1%})")
     print(line)
     assert abs(error) <= TOLERANCE, f"STA is more than {TOLERANCE:.0%} off the simulation:\n{line}"
 

@@ -274,7 +274,7 @@ and the HMERGE_1.
 The depths are counted from the netlist as yosys reads it by
 `python3 -m wolmark.block depths`, which follows every path from each input
 port through the gates to the output ports, and `make decode-check` prints
-them (the table is its output at 98d036b). A full-swing input is reported
+them (the table is its output at f152069). A full-swing input is reported
 by its own name, and a pair of _P and _N ports by the name they share. EN
 passes u_en_b and u_en, then u_run_b and u_run, or u_en_low_b0 or
 u_en_low_b1, a low gate, an on_b gate and an output. FAULT passes u_fault_b
@@ -300,7 +300,7 @@ is a three-state pin.
 
 The core has five rows of 136 sites (65.28 by 52.50 um), so the 384 sites
 of the 42 gates fill 56.5 % of it, under the target density of 0.6 that
-global placement keeps. In `make all` at 98d036b every net is within its
+global placement keeps. In `make all` at f152069 every net is within its
 driver's limit, and a second `make block` on the same tree gave the same
 DEF and loads. The least slack is on u_high5.NOUT (HNOR2_1), 8.2 fF against
 10 fF. The largest load is on u_sel_b1.POUT (HSPLIT_1), 34.0 fF against
@@ -317,7 +317,7 @@ below in the same build, each against a limit of 40 fF.
 | u_on0 to u_on7 | HMERGE_1 | | | 8.1 to 14.9 fF |
 | u_run | HMERGE_1 | | | 15.3 fF |
 
-`signoff run signoff/wolmark.toml --only routed,drc` at 98d036b passes both
+`signoff run signoff/wolmark.toml --only routed,drc` at f152069 passes both
 checks, with every row cell of the library used (190 instances with the
 HTAP_1 fillers), 216 devices matched in LVS and no DRC violation in the
 block or in any cell. The other checks of signoff were not run on this
@@ -351,7 +351,7 @@ except a gate that feeds an HMERGE_1 (u_on_b0 to u_on_b7 and u_run_b),
 whose struck pair always shows POUT high and NOUT low, so that output must
 be z. After a split an output may be z as well as the reference's level,
 because an HMERGE_1 that floats holds the wire's level. A driven level
-other than the reference's is a miss. At 98d036b it prints
+other than the reference's is a miss. At f152069 it prints
 `decode: 5824 checks, 0 misses`.
 `tests/test_decode_block.py` plants five bugs (`tests/faults/`) in copies of
 the netlist: a crossed pair into the gate ahead of an output, a swapped
@@ -366,7 +366,7 @@ that way and also the other way round (P low, N high), which turns on both
 strong networks of the gates after the split and so is the harder case.
 `tests/cases/decode_split_tb.v` runs one split pair in one sense on all 64
 vectors (192 checks in each case of `tests/test_decode_block.py` at
-98d036b), and the test runs it as twelve cases. Besides the outputs it
+f152069), and the test runs it as twelve cases. Besides the outputs it
 checks which pairs between the gates are split. After a split with P high
 and N low only the forced pair may be. After one with P low and N high, the
 outputs of exactly those first gates whose other inputs are non-controlling
