@@ -402,9 +402,11 @@ def approach(cell, arc):
                                 f"at {wanted}")
 
 
-def pin_sense(cell, output, pin):
-    """timing_sense of an output against one input. For three-state arcs it is the sense of
-    the enable (the three-state condition's negation), as Liberty's enable arcs are read."""
+def pin_sense(cell, output, pin, kind="combinational"):
+    """timing_sense of an output against one input. An enable arc takes the sense of the
+    enable (the three-state condition's negation) and a disable arc that of the condition
+    itself, as Liberty's three-state arcs are read: the sense names the input edge that
+    turns the output on, or off."""
     index = cell.inputs.index(pin)
     legal = set(pin_states(cell))
     moves = set()
@@ -413,9 +415,11 @@ def pin_sense(cell, output, pin):
         if bits[index] or after not in legal:
             continue
         old, new = driven(cell, output, bits), driven(cell, output, after)
-        if old is None or new is None:
-            moves.add((old is None) - (new is None))
-        elif old != new:
+        if kind == "three_state_enable":
+            moves.add((new is not None) - (old is not None))
+        elif kind == "three_state_disable":
+            moves.add((new is None) - (old is None))
+        elif old is not None and new is not None:
             moves.add(new - old)
     moves.discard(0)
     if moves == {1}:
@@ -512,7 +516,7 @@ def pin_timings(cell, netlist, corner, folder):
         else:
             picked = slowest(results)
         timings.append({"pin": output, "related": pin, "edge": edge, "type": kind,
-                        "sense": pin_sense(cell, output, pin), "delay_ns": picked["delay"],
+                        "sense": pin_sense(cell, output, pin, kind), "delay_ns": picked["delay"],
                         "slew_ns": picked["slew"]})
     return timings, capacitance
 

@@ -83,8 +83,10 @@ by `tests/test_sta_chain.py`). An enable arc is timed with Y starting at the
 other rail, as signoff's arcs check re-simulates it. Signoff does not simulate
 a disable arc, so ours is our own definition: from the input's 50 % point
 until Y has moved a tenth of the supply from its driven level with 100 kohm
-to the other rail beside the load. Liberty's sense of an enable arc is that
-of the enable, so PIN's arcs are negative_unate and NIN's positive_unate. The
+to the other rail beside the load. A three-state arc's sense names the input
+edge that turns Y on (enable) or off (disable), so PIN's enable arc is
+negative_unate and its disable arc positive_unate, and NIN's the other way
+round. The
 Verilog model gives Y as z on the split. HMERGE_1 is no receiver of the
 library band, because its PIN also drives an n-device. Its own output is
 judged against the plain band of a plain inverter (see Strike benches).
