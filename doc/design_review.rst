@@ -588,9 +588,11 @@ settled when HSPLIT_1's bench was written.
        against 2.359 ns). Note that OpenSTA adds Y's own Liberty capacitance
        (6.5 fF) to the 10 fF. An STA run on the same Liberty with the set
        load cut to 3.5 fF, so that Y sees 10 fF in all, read 12 to 19 %
-       early against the same simulations. Liberty copies with NIN's or
-       PIN's arcs removed, or with the two pins swapped, fail the path
-       check in the same test.
+       early against the same simulations, which the test keeps as a
+       listed miss. Liberty copies with NIN's or PIN's arcs removed fail
+       the path check in the same test. A copy with the two pins' arcs
+       swapped does not, because OpenSTA then times Y through the later
+       pin's disable arc, and that case is a listed miss too.
    * - 25
      - HSPLIT_1's chain would have judged propagation two stages after the
        struck gate. HSPLIT_1 heads its chain, so the chain's third gate is

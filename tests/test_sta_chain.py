@@ -389,12 +389,20 @@ def pins_swapped(group):
     return re.sub(r'related_pin : "(PIN|NIN)"', lambda found: f'related_pin : "{other[found[1]]}"', group)
 
 
+# OpenSTA also times Y through a disable arc, whose sense names the edge that turns Y off. With
+# the pins' arcs swapped, the later pin's disable arc stands in for its enable arc, the path
+# still runs through the later pin, and the report does not say which arc it took.
+SWAP_MISS = pytest.mark.xfail(strict=True, raises=pytest.fail.Exception, reason=(
+    "listed miss: a Liberty with PIN's and NIN's arcs swapped still times Y through the later pin, by the "
+    "other pin's disable arc, so the path check does not see the swap"))
+
+
 @pytest.mark.parametrize("corner", MERGE_CORNERS)
 @pytest.mark.parametrize("edge, change, message", [
     ("rise", without_pin("NIN"), r"no path|not the later merge/NIN"),
     ("fall", without_pin("PIN"), r"no path|not the later merge/PIN"),
-    ("rise", pins_swapped, r"not the later merge/NIN"),
-    ("fall", pins_swapped, r"not the later merge/PIN"),
+    pytest.param("rise", pins_swapped, r"not the later merge/NIN", marks=SWAP_MISS),
+    pytest.param("fall", pins_swapped, r"not the later merge/PIN", marks=SWAP_MISS),
 ], ids=["rise-no-NIN-arcs", "fall-no-PIN-arcs", "rise-pins-swapped", "fall-pins-swapped"])
 def test_merge_path_check_fails_on_one_rail(corner, edge, change, message, tmp_path):
     liberty = patched_merge(liberty_for(corner), tmp_path / "lib", change)

@@ -809,6 +809,8 @@ we can't change, with what we do about it.
 | `tests/test_static_current.py`, Liberty leakage of HINV_1 against the driven cell, inputs low, at both corners | 0.1187 uA from Liberty against 0.1274 uA with an HINV_1 driver at typ_3p30V_25C (6.9 %, bar 5 %), and 0.1488 against 0.1572 uA at slow_3p00V_125C (5.3 %) | the driver leaves NIN at 9.6 mV (typ) and 10.9 mV (slow) where the level table says 0 V, and M4's subthreshold current follows it |
 | `tests/test_sta_chain.py`, inputs falling at 4 ns slew | STA 1.880 ns against 1.632 ns simulated at the fourth stage's POUT (+15.2 %, bar 10 %) | every arc is characterised with both pins of a pair moving together, but further down the chain the pair arrives skewed, and the later pin finds the other strong device already off |
 | `tests/test_sta_chain.py`, a chain whose last edge came one settle window earlier, inputs falling | STA 1.424 ns against 1.271 ns simulated at the fourth stage's POUT (+12.0 %); with the inputs rising the same chain is within the bar (+9.5 % at NOUT) | the chain starts from the levels that 200 ns leaves, which swing less than the DC drive levels of the tables |
+| `tests/test_sta_chain.py`, two HINV_1 into HMERGE_1 with Y's own capacitance taken off the set load | STA reads 12 to 19 % early at Y (typ_3p30V_25C -14.1 % and -19.1 %, slow_3p00V_125C -12.0 % and -12.5 %, bar 10 %). With the load set to 10 fF, to which OpenSTA adds Y's own 6.5 fF, every case is within the bar (0.4 to 9.1 % early) | OpenSTA counts a three-state output's Liberty capacitance, which Liberty must give, as load on its own net, although the extracted drains on Y are already in the tables. Without that extra load the Y stage reads early, because the driver's weak edge has a slow tail that a straight ramp of the same 20 to 80 % slew lacks. Here STA errs on the fast side |
+| `tests/test_sta_chain.py`, the merge path check on a Liberty copy with PIN's and NIN's arcs swapped | the path to Y still runs through the later pin, so the check passes the copy | OpenSTA times Y through disable arcs too, and in the copy the later pin's disable arc stands where its enable arc was. The report names the pins of a path, not the arcs. Copies with either pin's arcs removed do fail the check |
 | `tests/test_decode_block.py`, decode testbench on a pair crossed between u_sel_b2 and u_high4 | no output differs on any legal, split or struck vector | u_sel_b2 is the HSPLIT_1 of SEL[2], and a strike only ever leaves its pair with POUT high and NOUT low. Crossed, that reaches u_high4 with PA low and NA high, which turns on both strong networks there, and u_on_b4 holds the split that u_high4 then gives. The crossing moves the hold one gate later, and no output moves. The rail check fails on the same copy, and so does the directed split case of u_sel_b2's pair in both senses (32 misses each of the 64 vectors, with SEL[1] low) |
 | signoff spec row hnor2_1_recovery (bench seu_hnor2_1) | judged against the library band, 2 of 108 strikes unrecovered at each corner, both in state PA=0 PB=1: 10 fC on PMID, with and without 10 fF on both outputs. From 20 ns after the strike PMID stands up to 23 mV above the library's VIL_P at typ_3p30V_25C (1.929 to 1.945 V against 1.922 V, set by HNAND2_1's A pair) and up to 54 mV at slow_3p00V_125C (1.804 to 1.825 V against 1.771 V). No output of the chain leaves its band in these strikes, and none propagates. Critical charge: PMID below 1 fC at both corners; POUT and NOUT upset at no charge | PMID is joined to POUT through the strong device of PA, whose gate sits at the P rail's low level, so PMID rests about a threshold above it and follows POUT's slow subthreshold return after a strike. Against HNOR2_1's own band (VIL_P 2.025 V at typ, 1.868 V at slow) PMID would be inside. The library band is tighter because PMID's value matters to every gate that POUT drives, and HINV_1 and HNAND2_1 read it in the decode block. No point of the ratio study's grid (beta_P 5 to 8, beta_N 2 to 5) clears PMID; the chosen 7/4 leaves the fewest unrecovered strikes once extracted, against 5 and 13 (by up to 102 and 129 mV) at the 5/5 drawn before (doc/ratio_study.rst). Figures from the `signoff run` at 8668d1a behind the committed datasheets; the row stays in `signoff/pending` |
 | signoff spec row hoai21_1_recovery (bench seu_hoai21_1) | judged against the library band, 4 of 288 strikes unrecovered at typ_3p30V_25C and 14 of 288 at slow_3p00V_125C, all in state A1=1 A2=0 B1=1. At typ_3p30V_25C they are 10 fC on PMID, and with 40 fF on both outputs 10 and 100 fC on PMID and 100 fC on POUT. At slow_3p00V_125C they are every charge from 10 fC on PMID and from 100 fC on POUT, with and without 40 fF. From 20 ns after the strike PMID stands up to 25 mV above VIL_P at typ_3p30V_25C (1.915 to 1.946 V against 1.922 V) and up to 65 mV at slow_3p00V_125C (1.777 to 1.836 V against 1.771 V). No output of the chain leaves its band, and none propagates. Critical charge: PMID below 1 fC at both corners, POUT 55.2 fC (typ_3p30V_25C, 40 fF) and 11.2 fC (slow_3p00V_125C, no load); NOUT and NMID upset at no charge | A1's device, between VDD and PMID, is off, and PMID joins the low POUT through A2's device, whose gate sits at the P rail's low level. So PMID rests about a threshold above that level and follows POUT's slow return after a strike, as HNOR2_1's PMID does. Against HOAI21_1's own band (VIL_P 2.108 V at typ_3p30V_25C, 1.942 V at slow_3p00V_125C) PMID would be inside. Figures from the `signoff run` at 8668d1a behind the committed datasheets; the row stays in `signoff/pending` |
@@ -819,8 +821,10 @@ we can't change, with what we do about it.
 | `tests/test_static_current.py`, static current of HNAND2_1 at mos_ff 3.6 V -40 C with the states run in the opposite order | inputs all low 0.185 against 0.827 uA, PB and NB high 0.284 against 0.824 uA, PA and NA high 0.267 against 0.861 uA; inputs all high agree (16.3 uA) (bar 5 %) | each op starts from the last solution, and a reduced-swing low level sits where currents of a few fA balance, far below ngspice's abstol of 1 pA, so it can stay where the state before left it. The datasheets therefore give the supply current 10 us and 1 ms after a driven edge, from a transient with abstol at 1 fA, which `tests/test_static_current.py` compares with a second simulation (`tests/cases/hnand2_1_static.sp`) |
 | `tests/test_static_current.py`, HNAND2_1's static current 1 ms after the edge at mos_ff 3.6 V -40 C, inputs all high, against a second simulation | 1.135 uA from the characteriser against 12.8 uA from `tests/cases/hnand2_1_static.sp`; at 10 us the two agree (16.28 against 16.43 uA) | by 1 ms POUT has crept to 0.714 V in the characteriser's run, where M4 is nearly off, and stays at 1.12 V in the hand deck. The creep runs on currents of a few fA, so either run can land on either side. The ratio study therefore chooses on the 10 us figure, and the datasheet's 1 ms figure for this state is not a bound |
 
-In every listed STA miss STA is slower than the circuit, so timing signed off
-with the Liberty errs on the safe side.
+In the listed STA misses of the HINV_1 chain STA is slower than the circuit,
+so timing signed off with the Liberty errs on the safe side there. HMERGE_1's
+Y stage is the exception when its own capacitance is kept off the load, and
+with it on, as OpenSTA reads the Liberty, the chain is within 10 %.
 
 ## Layout
 
