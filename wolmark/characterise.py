@@ -208,8 +208,8 @@ def node(port):
     return port.lower()
 
 
-def circuit(cell, netlist, corner):
-    lines = spice.header(corners.model_lines(corner), [netlist], SIMULATOR_OPTIONS) + [
+def circuit(cell, netlist, corner, options=SIMULATOR_OPTIONS):
+    lines = spice.header(corners.model_lines(corner), [netlist], options) + [
         f"vvdd vdd 0 {corner.vdd:g}",
         "vvss vss 0 0",
         f"xdut {' '.join(node(port) for port in cell.port_names)} {cell.name}",
@@ -742,6 +742,144 @@ def static_transient(cell, netlist, driver_netlist, point, folder, states=None):
     return results
 
 
+# Hold of a three-state output
+
+# A split pair leaves a three-state output floating at the level it was driven to. The hold run
+# splits it with one input edge, follows it for two HOLD_NS windows and takes the furthest it
+# strays in the first as its step and the change in the HOLD_NS after that as its droop. The
+# droop bound comes from no transient: the largest DC current into the output between its rail
+# and the level it stepped to, over HOLD_NS and the smaller off capacitance with the load.
+HOLD_NS = 10.0
+HOLD_LOAD_FF = 10.0
+HOLD_EDGE_NS = 1.0
+HOLD_MAX_STEP_NS = 0.01
+HOLD_SWEEP_POINTS = 21
+# The edge stands for a strike, which moves its node in a few ps. At the tables' fastest slew
+# HMERGE_1's Y stepped to -0.28 V at typ_3p30V_25C against -0.53 V on a 1.7 ps ramp, because the
+# charge its PMID shares with Y catches up during a slower edge.
+HOLD_SLEW_NS = 0.001
+# The droop after the edge is tens of microvolts at the high rail, so the node tolerance sits
+# well below it.
+HOLD_OPTIONS = f"method=gear reltol=1e-6 abstol={STATIC_ABSTOL_A:g} vntol=1e-7 trtol=1"
+
+
+def hold_ways(cell):
+    """Every edge of one input that turns an output off from a legal state that drives it."""
+    return [arc for arc in pin_arcs(cell) if arc.kind == "three_state_disable"]
+
+
+def hold_timing():
+    return Timing((HOLD_EDGE_NS,), (ramp_ns(HOLD_SLEW_NS),), HOLD_NS)
+
+
+def hold_figures(times, values, when, window_ns=HOLD_NS):
+    """The output's level before the edge, the furthest it strays from that level by window_ns
+    after the edge (its step, with the time after the input's 50 % point), and its change over
+    window_ns from there, in V and ns."""
+    finished = when.measured + when.ramps[-1] / 2
+    before = spice.at_time(times, values, when.start)
+    inside = [(at, value - before) for at, value in zip(times, values) if when.start <= at <= finished + window_ns]
+    if not inside:
+        raise CharacterisationError(f"the hold run has no point between {when.start:.4g} and "
+                                    f"{finished + window_ns:.4g} ns")
+    peak, step = max(inside, key=lambda point: abs(point[1]))
+    end = peak + window_ns
+    if times[-1] < end * 0.9999:
+        raise CharacterisationError(f"the hold run stops at {times[-1]:.4g} ns, before {end:.4g} ns")
+    return {"before_v": before, "step_v": step, "step_after_ns": peak - when.measured,
+            "change_v": spice.at_time(times, values, end) - (before + step)}
+
+
+def hold_sweep(rail, figures, count=HOLD_SWEEP_POINTS):
+    """Output levels from its held rail to the level it stepped to, in order of level."""
+    low, high = sorted((rail, figures["before_v"] + figures["step_v"]))
+    return [low + (high - low) * at / (count - 1) for at in range(count)]
+
+
+def droop_bound(currents, levels, capacitance_pf, load_ff=HOLD_LOAD_FF, window_ns=HOLD_NS):
+    """The most an output can move in window_ns on the largest of the currents into it, with
+    that current and the level it was found at."""
+    if not currents or len(currents) != len(levels):
+        raise CharacterisationError(f"{len(currents)} currents for {len(levels)} output levels")
+    farads = capacitance_pf * 1e-12 + load_ff * 1e-15
+    if farads <= 0:
+        raise CharacterisationError(f"an off capacitance of {capacitance_pf:g} pF and {load_ff:g} fF holds nothing")
+    current, level = max(zip(currents, levels), key=lambda pair: abs(pair[0]))
+    return {"droop_bound_v": abs(current) * window_ns * 1e-9 / farads, "largest_current_a": current,
+            "current_at_v": level}
+
+
+def pin_when(cell, bits):
+    return " & ".join(pin if bit else f"!{pin}" for pin, bit in zip(cell.inputs, bits))
+
+
+def run_hold(cell, netlist, point, folder):
+    """Each edge that turns a three-state output off, with HOLD_LOAD_FF on every output: the
+    output's level, step and change after the edge, and the droop bound."""
+    ways = hold_ways(cell)
+    if not ways:
+        raise CharacterisationError(f"{cell.name}: no input edge from a legal state turns an output off")
+    folder = Path(folder)
+    when = hold_timing()
+    end = when.measured + when.ramps[-1] / 2 + 2 * HOLD_NS
+
+    # split transients
+    deck = [f"* {cell.name} outputs after the edges that turn them off, at {point.name}"]
+    deck += circuit(cell, netlist, point, HOLD_OPTIONS)
+    states = [ways[0].before, ways[0].after]
+    deck += [f"v{node(pin)} {node(pin)} 0 pwl({pwl_text(pin_pwl(cell, pin, states, when, point.vdd))})"
+             for pin in cell.inputs]
+    deck += [f"c{node(pin)} {node(pin)} 0 {HOLD_LOAD_FF:g}f" for pin in cell.outputs]
+    deck += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    for number, way in enumerate(ways):
+        states = [way.before, way.after]
+        deck += [f"alter @v{node(pin)}[pwl] = [ {pwl_text(pin_pwl(cell, pin, states, when, point.vdd))} ]"
+                 for pin in cell.inputs]
+        deck += [f"tran {HOLD_MAX_STEP_NS / 10:g}n {end:.6g}n 0 {HOLD_MAX_STEP_NS:g}n",
+                 f"wrdata hold_{number}.txt v({node(way.output)})", "destroy all"]
+    deck += ["quit", ".endc", ".end"]
+    spice.run(deck, folder, "hold")
+    found = []
+    for number, way in enumerate(ways):
+        vector = f"v({node(way.output)})"
+        times, waves = spice.read_waves(folder / f"hold_{number}.txt", [vector], end)
+        found.append(hold_figures(times, waves[vector], when))
+
+    # DC current into each output with its pair split
+    deck = [f"* {cell.name} current into each output with the inputs after an edge that turns it off, at {point.name}"]
+    deck += circuit(cell, netlist, point, HOLD_OPTIONS)
+    deck += [f"v{node(pin)} {node(pin)} 0 0" for pin in cell.inputs]
+    deck += [f"vhold_{node(pin)} {node(pin)} 0 0" for pin in cell.outputs]
+    deck += [".control", "set num_threads=1"]
+    sweeps, count = [], 0
+    for way, figures in zip(ways, found):
+        sweeps.append(hold_sweep(point.vdd if way.level else 0.0, figures))
+        after = dict(zip(cell.inputs, way.after))
+        deck += [f"alter v{node(pin)} = {pin_levels(cell, pin, point.vdd)[after[pin]]:.6g}" for pin in cell.inputs]
+        for volts in sweeps[-1]:
+            deck += [f"alter vhold_{node(way.output)} = {volts:.9g}", "op", f"echo state {count}"]
+            deck += [f"print i(vhold_{node(pin)})" for pin in cell.outputs]
+            count += 1
+    deck += ["quit", ".endc", ".end"]
+    log = spice.run(deck, folder, "hold_current")
+    currents = operating_points(log, folder / "hold_current.log", count,
+                                [f"i(vhold_{node(pin)})" for pin in cell.outputs])
+
+    # droop bound over the off capacitance at this point
+    off = {pin: run_off_capacitance(cell, netlist, point, pin, folder / f"off_{pin}") for pin in cell.three_state}
+    results, taken = [], 0
+    for way, figures, levels in zip(ways, found, sweeps):
+        into = [values[f"i(vhold_{node(way.output)})"] for values in currents[taken:taken + len(levels)]]
+        taken += len(levels)
+        capacitance = min(off[way.output]["rise_pf"], off[way.output]["fall_pf"])
+        results.append({"output": way.output, "pin": way.pin, "edge": "rise" if way.edge else "fall",
+                        "from": pin_when(cell, way.before), "held": way.level, "slew_ns": HOLD_SLEW_NS,
+                        "load_pf": HOLD_LOAD_FF / 1000, "window_ns": HOLD_NS, **figures,
+                        "swept_v": [levels[0], levels[-1]], "off_capacitance_pf": capacitance,
+                        **droop_bound(into, levels, capacitance)})
+    return results
+
+
 def static_points(cell, netlist, driver_netlist, folder):
     netlist = spice.check_netlist(cell, netlist)
     driver_netlist = spice.check_netlist(schematic.load(DRIVER), driver_netlist)
@@ -752,7 +890,9 @@ def static_points(cell, netlist, driver_netlist, folder):
         "points": [{"name": point.name, "models": point.section, "vdd": point.vdd, "temp": point.temp,
                     "states": run_static_driven(cell, netlist, driver_netlist, point, Path(folder) / point.name),
                     "after_edge": run_static_transient(cell, netlist, driver_netlist, point,
-                                                       Path(folder) / point.name / "transient")}
+                                                       Path(folder) / point.name / "transient"),
+                    **({"hold": run_hold(cell, netlist, point, Path(folder) / point.name / "hold")}
+                       if cell.three_state else {})}
                    for point in corners.POINTS.values()],
     }
 
