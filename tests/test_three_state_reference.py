@@ -1,3 +1,4 @@
+import json
 import math
 import os
 import re
@@ -14,6 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 BUILD = ROOT / "build"
 CELL = "HMERGE_1"
+STATIC = BUILD / "char" / "static" / f"{CELL}.json"
 CI_CORNERS = sorted(corners.CORNERS)
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "": 1.0}
@@ -82,6 +84,33 @@ def disable_entry(corner, related, table, slew_ns, load_ff):
     return values[rows[0]][columns[0]], timings[0].attributes.get("timing_sense"), timings[0]
 
 
+HOLD_FIGURES = ("before_v", "step_v", "step_after_ns", "change_v", "droop_bound_v", "largest_current_a",
+                "off_capacitance_pf", "window_ns", "load_pf")
+
+
+def hold_record(corner, pin, edge, path=STATIC):
+    """The static run's hold figures of one way into Y's off state at one point."""
+    path = built(path)
+    try:
+        found = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        pytest.fail(f"{path}: unreadable ({error})", pytrace=False)
+    points = [point for point in found.get("points", []) if point.get("name") == corner]
+    if len(points) != 1:
+        pytest.fail(f"{path}: {len(points)} points named {corner}", pytrace=False)
+    ways = [way for way in points[0].get("hold", [])
+            if way.get("output") == "Y" and way.get("pin") == pin and way.get("edge") == edge]
+    if len(ways) != 1:
+        pytest.fail(f"{path}: {len(ways)} hold records of Y for {pin} {edge} at {corner}", pytrace=False)
+    record = {key: figure(ways[0].get(key), f"{path} {corner} {pin} {edge} {key}") for key in HOLD_FIGURES}
+    if ways[0].get("held") not in (0, 1) or isinstance(ways[0].get("held"), bool):
+        pytest.fail(f"{path}: {corner} {pin} {edge} holds Y at {ways[0].get('held')!r}, not 0 or 1", pytrace=False)
+    swept = ways[0].get("swept_v")
+    if not isinstance(swept, list) or len(swept) != 2:
+        pytest.fail(f"{path}: {corner} {pin} {edge} has no swept range", pytrace=False)
+    return record | {"held": ways[0]["held"], "swept_v": [figure(value, f"{path} swept_v") for value in swept]}
+
+
 # ngspice
 
 def spice_number(text):
@@ -121,6 +150,32 @@ def printed(log, names, where):
     if missing:
         pytest.fail(f"{where}: no value for {', '.join(missing)}", pytrace=False)
     return [float(found[name]) for name in names]
+
+
+def read_waves(path, names):
+    if not path.is_file():
+        pytest.fail(f"{path}: ngspice wrote no data", pytrace=False)
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines or lines[0] != ["time", *names]:
+        pytest.fail(f"{path}: header is not time {' '.join(names)}", pytrace=False)
+    columns = [[] for _ in range(len(names) + 1)]
+    for number, words in enumerate(lines[1:], start=2):
+        if len(words) != len(columns) or not all(re.fullmatch(NUMBER, word) for word in words):
+            pytest.fail(f"{path}: line {number} is garbled", pytrace=False)
+        for column, word in zip(columns, words):
+            column.append(float(word))
+    times = [value * 1e9 for value in columns[0]]
+    if len(times) < 2 or any(later <= earlier for earlier, later in zip(times, times[1:])):
+        pytest.fail(f"{path}: time does not rise", pytrace=False)
+    return times, dict(zip(names, columns[1:]))
+
+
+def level_at(times, values, when):
+    for index in range(1, len(times)):
+        if times[index] >= when:
+            share = (when - times[index - 1]) / (times[index] - times[index - 1])
+            return values[index - 1] + share * (values[index] - values[index - 1])
+    pytest.fail(f"the run ends at {times[-1]:.4g} ns, before {when:.4g} ns", pytrace=False)
 
 
 # Y's capacitance with the driver off, from its admittance
@@ -201,7 +256,151 @@ def test_disable_delay_against_second_simulation(tmp_path):
     assert abs(second - characterised) < abs(second - other)
 
 
+# Hold of Y while a strike on its driver splits the pair
+
+# flat 10 mA from 2 ns, 50 ps edges, 12 ns at full current
+STRIKE_NS = 2.0
+STRIKE_HELD_NS = (2.05, 14.05)
+WINDOW_NS = 10.0
+HOLD_VECTORS = ["v(y_low)", "v(n_low)", "v(p_low)", "v(y_high)", "v(p_high)", "v(n_high)"]
+# (pin, edge) of the record, Y's vector, the struck input's vector and the rail that holds it
+WAYS = {
+    "low": ("NIN", "fall", "v(y_low)", "v(n_low)", "vss"),
+    "high": ("PIN", "rise", "v(y_high)", "v(p_high)", "vdd"),
+}
+
+
+@pytest.fixture(scope="module")
+def strike_runs(tmp_path_factory):
+    runs = {}
+
+    def run(corner):
+        if corner not in runs:
+            deck = (CASES / "hmerge_1_hold.sp").read_text()
+            for line in ("istrike_low n_low vss pulse(0 10m 2n 50p 50p 12n 1)",
+                         "istrike_high vdd p_high pulse(0 10m 2n 50p 50p 12n 1)", "cy_low y_low 0 10f",
+                         "cy_high y_high 0 10f", "tran 1p 14n 0 5p"):
+                if f"\n{line}\n" not in deck:
+                    pytest.fail(f"hmerge_1_hold.sp must hold the line {line!r}", pytrace=False)
+            folder = tmp_path_factory.mktemp(f"hold_{corner}")
+            run_deck("hmerge_1_hold.sp", corner, folder, ["HINV_1", CELL])
+            runs[corner] = read_waves(folder / "hold.txt", HOLD_VECTORS)
+        return runs[corner]
+
+    return run
+
+
+def strike_hold(strike_runs, corner, way):
+    """Y's level before the strike, its furthest step within WINDOW_NS, the largest distance from
+    its level before until WINDOW_NS after the step, and its change over that time."""
+    times, waves = strike_runs(corner)
+    _, _, output, struck, rail = WAYS[way]
+    values = waves[output]
+    before = level_at(times, values, STRIKE_NS)
+    inside = [(at, value - before) for at, value in zip(times, values) if STRIKE_NS <= at <= STRIKE_NS + WINDOW_NS]
+    peak, step = max(inside, key=lambda point: abs(point[1]))
+    end = peak + WINDOW_NS
+    if end > STRIKE_HELD_NS[1]:
+        pytest.fail(f"Y's step at {peak:.4g} ns leaves the strike too short to hold it for {WINDOW_NS:g} ns",
+                    pytrace=False)
+    vdd = corners.CORNERS[corner].vdd
+    target = vdd if rail == "vdd" else 0.0
+    held = [value for at, value in zip(times, waves[struck]) if STRIKE_HELD_NS[0] + 0.1 <= at <= end]
+    return {"before": before, "step": step, "peak_ns": peak,
+            "furthest": max(abs(value - before) for at, value in zip(times, values) if STRIKE_NS <= at <= end),
+            "droop": level_at(times, values, end) - (before + step),
+            "struck_off": max(abs(value - target) for value in held)}
+
+
+def hold_case(corner, way, misses):
+    marks = [pytest.mark.xfail(strict=True, reason=misses[corner, way])] if (corner, way) in misses else []
+    return pytest.param(corner, way, marks=marks, id=f"{corner}-{way}")
+
+
+# Behind an HINV_1, the strike on POUT lets the driver's weak n-device lift NOUT, and with it
+# HMERGE_1's NIN, where the hold run keeps NIN at 0 V.
+HIGH_WAY = ("the strike on the driver's POUT lifts its NOUT (HMERGE_1's NIN) by about 0.2 V through the driver's "
+            "weak n-device, where the hold run keeps NIN at 0 V, so Y steps further and M3 pulls it down")
+STEP_MISSES = {
+    ("typ_3p30V_25C", "high"): "listed miss: Y strays 197.2 mV against a step of 166.3 mV and a bound of 36 uV; "
+                               + HIGH_WAY,
+    ("slow_3p00V_125C", "high"): "listed miss: Y strays 167.9 mV against a step of 132.2 mV and a bound of 0.67 mV; "
+                                 + HIGH_WAY,
+}
+DROOP_MISSES = {
+    ("typ_3p30V_25C", "high"): "listed miss: Y droops 13.06 mV in 10 ns against a bound of 36 uV; " + HIGH_WAY,
+    ("slow_3p00V_125C", "high"): "listed miss: Y droops 9.03 mV in 10 ns against a bound of 0.67 mV; " + HIGH_WAY,
+}
+HOLD_CASES = [(corner, way) for corner in CI_CORNERS for way in WAYS]
+
+
+@pytest.mark.parametrize("corner, way", [hold_case(corner, way, {}) for corner, way in HOLD_CASES])
+def test_strike_splits_the_pair_the_way_the_record_says(strike_runs, corner, way):
+    pin, edge, *_ = WAYS[way]
+    record = hold_record(corner, pin, edge)
+    found = strike_hold(strike_runs, corner, way)
+    print(f"{corner} {way}: Y from {found['before']:.6f} V, step {found['step'] * 1e3:.3f} mV at "
+          f"{found['peak_ns']:.4f} ns, droop {found['droop'] * 1e6:.2f} uV; struck input within "
+          f"{found['struck_off'] * 1e3:.2f} mV of its rail")
+    assert found["struck_off"] < 0.05
+    assert found["before"] == pytest.approx(record["before_v"], abs=0.01)
+    assert record["held"] == (1 if way == "high" else 0)
+    assert math.copysign(1, found["step"]) == math.copysign(1, record["step_v"])
+
+
+@pytest.mark.parametrize("corner, way", [hold_case(corner, way, STEP_MISSES) for corner, way in HOLD_CASES])
+def test_y_stays_within_its_step_and_droop_bound(strike_runs, corner, way):
+    pin, edge, *_ = WAYS[way]
+    record = hold_record(corner, pin, edge)
+    found = strike_hold(strike_runs, corner, way)
+    allowed = abs(record["step_v"]) + record["droop_bound_v"]
+    print(f"{corner} {way}: Y strays {found['furthest'] * 1e3:.3f} mV against a step of "
+          f"{record['step_v'] * 1e3:.3f} mV and a bound of {record['droop_bound_v'] * 1e3:.4f} mV")
+    assert found["furthest"] <= allowed
+
+
+@pytest.mark.parametrize("corner, way", [hold_case(corner, way, DROOP_MISSES) for corner, way in HOLD_CASES])
+def test_y_droops_within_its_bound(strike_runs, corner, way):
+    pin, edge, *_ = WAYS[way]
+    record = hold_record(corner, pin, edge)
+    found = strike_hold(strike_runs, corner, way)
+    print(f"{corner} {way}: Y droops {found['droop'] * 1e3:.4f} mV in {WINDOW_NS:g} ns against "
+          f"{record['droop_bound_v'] * 1e3:.4f} mV (the hold run's own change {record['change_v'] * 1e3:.4f} mV)")
+    assert abs(found["droop"]) <= record["droop_bound_v"]
+
+
+def test_hold_record_covers_every_point_and_way():
+    for point in corners.POINTS:
+        for pin, edge, *_ in WAYS.values():
+            record = hold_record(point, pin, edge)
+            rail = corners.POINTS[point].vdd if record["held"] else 0.0
+            assert record["window_ns"] == 10.0 and record["load_pf"] == 0.01
+            assert record["swept_v"] == pytest.approx(sorted((rail, record["before_v"] + record["step_v"])), abs=1e-6)
+            # the largest current pulls Y back towards the rail it held
+            assert math.copysign(1, record["largest_current_a"]) == -math.copysign(1, record["step_v"])
+            farads = record["off_capacitance_pf"] * 1e-12 + record["load_pf"] * 1e-12
+            assert record["droop_bound_v"] == pytest.approx(abs(record["largest_current_a"]) * 10e-9 / farads)
+
+
 # Readers of the build products
+
+def test_missing_hold_record_fails(tmp_path):
+    with pytest.raises(pytest.fail.Exception, match="is missing"):
+        hold_record("typ_3p30V_25C", "PIN", "rise", tmp_path / "HMERGE_1.json")
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text[:-20], "unreadable"),
+    (lambda text: re.sub(rf'"step_v": {NUMBER}', '"step_v": "-0.5 V"', text), "not a number"),
+    (lambda text: re.sub(rf'"droop_bound_v": {NUMBER}', '"droop_bound_v": NaN', text), "not a finite number"),
+    (lambda text: text.replace('"hold"', '"held_out"'), "0 hold records"),
+])
+def test_garbled_hold_record_fails(tmp_path, change, message):
+    path = tmp_path / "HMERGE_1.json"
+    path.write_text(change(built(STATIC).read_text()))
+    with pytest.raises(pytest.fail.Exception, match=message):
+        hold_record("typ_3p30V_25C", "PIN", "rise", path)
+
 
 def test_missing_or_garbled_liberty_capacitance_fails(tmp_path):
     with pytest.raises(pytest.fail.Exception, match="is missing"):
