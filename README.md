@@ -109,6 +109,42 @@ misses for the order drawn). The fallback draws both cells in twelve sites,
 HOAI21_1's n-network as two islands and both with one series node on two
 columns (`doc/template.rst`, Generators).
 
+HMERGE_1 turns a hardened pair into one full-swing, three-state output Y.
+Y = !PIN while PIN and NIN agree, and Y is off while PIN is high and NIN is
+low, which is the split a strike on either input leaves. Signoff re-simulates
+its enable arcs, pin capacitances and leakage, but not its disable arcs or
+Y's capacitance with the driver off, so `tests/test_three_state_reference.py`
+compares those with hand decks in `tests/cases/`. An AC analysis of Y's
+admittance at 21 biases gives 6.489 fF against Liberty's 6.482 fF at
+typ_3p30V_25C and 6.502 against 6.484 fF at slow_3p00V_125C, and the disable
+arc of PIN rising at 1 ns and 10 fF takes 0.2940 ns against Liberty's 0.2935 ns
+at typ_3p30V_25C.
+
+The static run (`build/char/static/HMERGE_1.json`) also gives Y's hold. For
+each edge that splits the pair, with 10 fF on Y, it records Y's step (the
+furthest Y strays in the 10 ns after the edge) and Y's change in the 10 ns
+after that step. The droop bound beside them takes the largest DC current
+into Y with the pair split, anywhere between Y's rail and its stepped level,
+over 10 ns and Y's off capacitance with the load. The edge takes 1.7 ps, as a
+strike's does. At the tables' fastest slew Y steps about half as far, because
+PMID shares its charge with Y during the edge.
+
+| point | edge | Y held | step | change in 10 ns | droop bound |
+|---|---|---|---|---|---|
+| typ_3p30V_25C | PIN rises | high | +166.3 mV | -31.2 uV | 36.1 uV |
+| typ_3p30V_25C | NIN falls | low | -526.6 mV | +225.1 mV | 1689 mV |
+| slow_3p00V_125C | PIN rises | high | +132.1 mV | -534.5 uV | 667.5 uV |
+| slow_3p00V_125C | NIN falls | low | -441.5 mV | +220.5 mV | 436.0 mV |
+| fast_3p60V_m40C | PIN rises | high | +204.8 mV | -11.5 uV | 11.8 uV |
+| fast_3p60V_m40C | NIN falls | low | -586.6 mV | +212.5 mV | 7944 mV |
+
+When NIN falls, Y's change comes from PMID, which rests near 2.8 V while PIN
+and NIN are high and empties into Y once M2 turns on. The DC bound does not
+see that charge. It covers the change only because the current at the
+stepped level is large (2.8 uA at typ_3p30V_25C), so for this edge it says
+little. Behind an HINV_1, a strike on the driver's POUT does not leave Y
+within its figures (see Listed misses).
+
 The hardened cells are drawn at the strong/weak ratios of the ratio study
 below: strong p-devices 1.35/0.45 um, strong n-devices 0.77/0.45 um and weak
 devices 0.30/0.70 um. Every device on a two-high path is twice as wide as a
@@ -815,6 +851,7 @@ we can't change, with what we do about it.
 | signoff spec row hnor2_1_recovery (bench seu_hnor2_1) | judged against the library band, 2 of 108 strikes unrecovered at each corner, both in state PA=0 PB=1: 10 fC on PMID, with and without 10 fF on both outputs. From 20 ns after the strike PMID stands up to 23 mV above the library's VIL_P at typ_3p30V_25C (1.929 to 1.945 V against 1.922 V, set by HNAND2_1's A pair) and up to 54 mV at slow_3p00V_125C (1.804 to 1.825 V against 1.771 V). No output of the chain leaves its band in these strikes, and none propagates. Critical charge: PMID below 1 fC at both corners; POUT and NOUT upset at no charge | PMID is joined to POUT through the strong device of PA, whose gate sits at the P rail's low level, so PMID rests about a threshold above it and follows POUT's slow subthreshold return after a strike. Against HNOR2_1's own band (VIL_P 2.025 V at typ, 1.868 V at slow) PMID would be inside. The library band is tighter because PMID's value matters to every gate that POUT drives, and HINV_1 and HNAND2_1 read it in the decode block. No point of the ratio study's grid (beta_P 5 to 8, beta_N 2 to 5) clears PMID; the chosen 7/4 leaves the fewest unrecovered strikes once extracted, against 5 and 13 (by up to 102 and 129 mV) at the 5/5 drawn before (doc/ratio_study.rst). Figures from the `signoff run` at 8668d1a behind the committed datasheets; the row stays in `signoff/pending` |
 | signoff spec row hoai21_1_recovery (bench seu_hoai21_1) | judged against the library band, 4 of 288 strikes unrecovered at typ_3p30V_25C and 14 of 288 at slow_3p00V_125C, all in state A1=1 A2=0 B1=1. At typ_3p30V_25C they are 10 fC on PMID, and with 40 fF on both outputs 10 and 100 fC on PMID and 100 fC on POUT. At slow_3p00V_125C they are every charge from 10 fC on PMID and from 100 fC on POUT, with and without 40 fF. From 20 ns after the strike PMID stands up to 25 mV above VIL_P at typ_3p30V_25C (1.915 to 1.946 V against 1.922 V) and up to 65 mV at slow_3p00V_125C (1.777 to 1.836 V against 1.771 V). No output of the chain leaves its band, and none propagates. Critical charge: PMID below 1 fC at both corners, POUT 55.2 fC (typ_3p30V_25C, 40 fF) and 11.2 fC (slow_3p00V_125C, no load); NOUT and NMID upset at no charge | A1's device, between VDD and PMID, is off, and PMID joins the low POUT through A2's device, whose gate sits at the P rail's low level. So PMID rests about a threshold above that level and follows POUT's slow return after a strike, as HNOR2_1's PMID does. Against HOAI21_1's own band (VIL_P 2.108 V at typ_3p30V_25C, 1.942 V at slow_3p00V_125C) PMID would be inside. Figures from the `signoff run` at 8668d1a behind the committed datasheets; the row stays in `signoff/pending` |
 | signoff spec row haoi21_1_recovery (bench seu_haoi21_1) | judged against the library band, 3 of 288 strikes unrecovered at typ_3p30V_25C and 14 of 288 at slow_3p00V_125C, all in state A1=1 A2=1 B1=0. At typ_3p30V_25C they are 10 fC on PMID with and without 40 fF on both outputs, and 100 fC on POUT with 40 fF. At slow_3p00V_125C they are every charge from 10 fC on PMID and from 100 fC on POUT, with and without 40 fF. From 20 ns after the strike PMID stands up to 57 mV above VIL_P at typ_3p30V_25C (1.910 to 1.979 V against 1.922 V) and up to 97 mV at slow_3p00V_125C (1.804 to 1.868 V against 1.771 V). No output of the chain leaves its band, and none propagates. Critical charge: PMID below 1 fC at both corners, POUT 57.7 fC (typ_3p30V_25C, 40 fF) and 10.8 fC (slow_3p00V_125C, no load); NOUT and NMID upset at no charge | both A devices, between VDD and PMID, are off, and PMID joins the low POUT through B1's device, whose gate sits at the P rail's low level, as in HOAI21_1. Against HAOI21_1's own band (VIL_P 2.108 V at typ_3p30V_25C, 1.942 V at slow_3p00V_125C) PMID would be inside. With B1's device at VDD instead (the `signoff run` at e1cd320) three states had this node, and 12 and 37 strikes missed. Figures from the `signoff run` at 8668d1a behind the committed datasheets; the row stays in `signoff/pending` |
+| `tests/test_three_state_reference.py`, HMERGE_1's Y held high while a strike on its HINV_1 driver's POUT splits the pair, at both corners | at typ_3p30V_25C Y strays 197.2 mV against a step of 166.3 mV and a bound of 36 uV, and droops 13.06 mV in 10 ns against the same bound. At slow_3p00V_125C it strays 167.9 mV against 132.1 mV and 0.67 mV, and droops 9.03 mV against 0.67 mV | the static run splits the pair with NIN at 0 V. Behind an HINV_1 the strike on POUT turns on the driver's weak n-device, which lifts its NOUT, HMERGE_1's NIN, to 0.21 V (typ_3p30V_25C) and 0.19 V (slow_3p00V_125C). NIN's rise couples Y further up, and M3 then pulls Y down. The same deck run once with HMERGE_1's NIN tied to VSS gave a step of 143.0 mV and a droop of 8.6 uV at typ_3p30V_25C, inside both figures |
 | the kit's LU.d and LU.d1 (`sg13g2_maximal.drc` under PDK_ROOT, run by signoff's drc), a file we can't change | a cell whose inner ring segments are out of reach of every tie contact passes when its gate contacts sit within 0.21 um of a ring: HOAI21_1 drawn without the inner ties passes both rules, and fails both on the middle 1.2 um of each inner segment once its gate contacts are deleted (the deck run alone on copies of the fallback's GDS drawn before the post-pass added the inner ties) | the deck grows the tie reach from every Cont in 0.21 um steps inside Activ, gate contacts included, and a gate contact 0.20 um from the ptap segment seeds it. We don't rely on it: the post-pass ties every inner segment that the rail contacts leave out of reach (`doc/template.rst`, Generators) |
 | signoff spec row hmerge_1_y_critical_charge (bench seu_hmerge_1) | with 10 fF on Y, Y pulled down with Y high upsets at 93.8 fC at typ_3p30V_25C and 65.5 fC at slow_3p00V_125C, and pulled up with Y low at 124 and 85.0 fC, against the 10 pC bar. Figures from the `signoff run` at RUNREF; the row stays in `signoff/pending` | Y is HMERGE_1's plain output, with a p+ and an n+ drain and nothing to hold it but its own stack, so it is as soft as a plain gate's output. The sizings tried and what reaching 10 pC would take are in `doc/merge_sizing.rst` |
 | HMERGE_1's Verilog model in the state PIN low with NIN high | the model drives Y low there, and the transistors leave Y floating, since each stack then has one device off | the state is not legal (it needs two strikes), so signoff's logic check does not run it, and Liberty's three_state, like the model, names only the split that one strike leaves (PIN high, NIN low). A netlist that crosses a pair into HMERGE_1 is caught by the decode block's rail check (`tests/faults/decode_crossed_merge.patch`). The testbench flags it too, but only because the model drives Y in this state |
