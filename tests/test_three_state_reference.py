@@ -324,7 +324,7 @@ HIGH_WAY = ("the strike on the driver's POUT lifts its NOUT (HMERGE_1's NIN) by 
 STEP_MISSES = {
     ("typ_3p30V_25C", "high"): "listed miss: Y strays 197.2 mV against a step of 166.3 mV and a bound of 36 uV; "
                                + HIGH_WAY,
-    ("slow_3p00V_125C", "high"): "listed miss: Y strays 167.9 mV against a step of 132.2 mV and a bound of 0.67 mV; "
+    ("slow_3p00V_125C", "high"): "listed miss: Y strays 167.9 mV against a step of 132.1 mV and a bound of 0.67 mV; "
                                  + HIGH_WAY,
 }
 DROOP_MISSES = {
