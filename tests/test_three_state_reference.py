@@ -317,8 +317,6 @@ def hold_case(corner, way, misses):
     return pytest.param(corner, way, marks=marks, id=f"{corner}-{way}")
 
 
-# Behind an HINV_1, the strike on POUT lets the driver's weak n-device lift NOUT, and with it
-# HMERGE_1's NIN, where the hold run keeps NIN at 0 V.
 HIGH_WAY = ("the strike on the driver's POUT lifts its NOUT (HMERGE_1's NIN) by about 0.2 V through the driver's "
             "weak n-device, where the hold run keeps NIN at 0 V, so Y steps further and M3 pulls it down")
 STEP_MISSES = {
