@@ -467,11 +467,7 @@ def test_merge_bench_that_disagrees_with_its_spec_row_fails():
 def test_merge_timing_rows_name_enable_and_disable_arcs():
     typical = liberty.read_liberty(TYPICAL_LIB.read_text())
     cell = schematic.load("HMERGE_1")
-    static = {"cell": "HMERGE_1", "driver": "HINV_1", "points": [
-        {"name": name, "after_edge": [{"when": when, "after_s": [1e-5, 1e-3], "supply_a": [1e-11, 2e-11],
-                                       "outputs_v": [{"Y": level}, {"Y": level}]}
-                                      for when, level in (("!PIN & !NIN", 3.3), ("PIN & NIN", 0.0))]}
-        for name in corners.POINTS]}
+    static = merge_static()
     text = datasheet.write_datasheet(cell, AREA, static, typical, merge_strikes(), hardening_for("HMERGE_1"))
     assert re.search(r"(?m)^PIN to Y \(enable\)\s+\d\.\d{3}\s+\d\.\d{3}\s+--\s+--$", text)
     assert re.search(r"(?m)^NIN to Y \(disable\)\s+\d\.\d{3}\s+--\s+--\s+--$", text)
@@ -484,3 +480,30 @@ def hardening_for(name):
     record = qa_record()
     record["cells"][name] = {"alone": QA_FIGURES, "pairs": QA_FIGURES, "violations": 0}
     return {"record": record, "rows": {}}
+
+
+HOLD = [{"output": "Y", "pin": "PIN", "edge": "rise", "held": 1, "window_ns": 10.0, "load_pf": 0.01,
+         "step_v": 0.1663, "change_v": -3.12e-05, "droop_bound_v": 3.61e-05},
+        {"output": "Y", "pin": "NIN", "edge": "fall", "held": 0, "window_ns": 10.0, "load_pf": 0.01,
+         "step_v": -0.5266, "change_v": 0.2251, "droop_bound_v": 1.689}]
+
+
+def merge_static(hold=HOLD):
+    return {"cell": "HMERGE_1", "driver": "HINV_1", "points": [
+        {"name": name, "hold": hold,
+         "after_edge": [{"when": when, "after_s": [1e-5, 1e-3], "supply_a": [1e-11, 2e-11],
+                         "outputs_v": [{"Y": level}, {"Y": level}]}
+                        for when, level in (("!PIN & !NIN", 3.3), ("PIN & NIN", 0.0))]}
+        for name in corners.POINTS]}
+
+
+def test_hold_rows_give_step_change_and_bound_in_their_own_units():
+    text = "\n".join(datasheet.hold_lines(schematic.load("HMERGE_1"), merge_static()))
+    assert re.search(r"(?m)^mos_tt, 3.3 V, 25 C\s+PIN rises\s+high\s+\+166.3 mV\s+-31.2 uV\s+36.1 uV$", text)
+    assert re.search(r"(?m)^mos_tt, 3.3 V, 25 C\s+NIN falls\s+low\s+-526.6 mV\s+\+225.1 mV\s+1689 mV$", text)
+
+
+@pytest.mark.parametrize("hold", [[], [{"pin": "PIN"}]])
+def test_missing_or_garbled_hold_figures_fail(hold):
+    with pytest.raises(datasheet.DatasheetError, match="hold figures"):
+        datasheet.hold_lines(schematic.load("HMERGE_1"), merge_static(hold))

@@ -129,20 +129,26 @@ def test_approach_fails_where_no_sequence_reaches_the_level():
 # sense
 
 def test_hmerge_senses():
+    # an enable arc's sense names the edge that turns Y on, a disable arc's the edge that turns it off
     cell = schematic.load("HMERGE_1")
-    assert ch.pin_sense(cell, "Y", "PIN") == "negative_unate"
-    assert ch.pin_sense(cell, "Y", "NIN") == "positive_unate"
+    assert ch.pin_sense(cell, "Y", "PIN", "three_state_enable") == "negative_unate"
+    assert ch.pin_sense(cell, "Y", "NIN", "three_state_enable") == "positive_unate"
+    assert ch.pin_sense(cell, "Y", "PIN", "three_state_disable") == "positive_unate"
+    assert ch.pin_sense(cell, "Y", "NIN", "three_state_disable") == "negative_unate"
 
 
-@pytest.mark.parametrize("function, condition", [("A ^ B", ""), ("A", "!B & A")])
-def test_an_input_that_moves_the_output_both_ways_is_non_unate(function, condition):
-    # with "!B & A" off, A rising turns Y off where B is low and drives it high where B is high
-    assert ch.pin_sense(plain_cell(["A", "B"], function, condition), "Y", "A") == "non_unate"
+@pytest.mark.parametrize("function, condition, kind", [("A ^ B", "", "combinational"),
+                                                       ("A", "A ^ B", "three_state_enable"),
+                                                       ("A", "A ^ B", "three_state_disable")])
+def test_an_input_that_moves_the_output_both_ways_is_non_unate(function, condition, kind):
+    # with "A ^ B" off, A rising turns Y off where B is low and on where B is high
+    assert ch.pin_sense(plain_cell(["A", "B"], function, condition), "Y", "A", kind) == "non_unate"
 
 
 def test_enable_input_of_a_plain_three_state_inverter():
     cell = plain_cell(["A", "EN"], "!A", "!EN")
-    assert ch.pin_sense(cell, "Y", "EN") == "positive_unate"
+    assert ch.pin_sense(cell, "Y", "EN", "three_state_enable") == "positive_unate"
+    assert ch.pin_sense(cell, "Y", "EN", "three_state_disable") == "negative_unate"
     assert ch.pin_sense(cell, "Y", "A") == "negative_unate"
 
 
@@ -256,7 +262,8 @@ def test_pin_timings_pick_the_slowest_and_leave_disable_slews_out(monkeypatch, t
     assert found["PIN", "three_state_disable"]["slew_ns"] is None
     assert found["PIN", "three_state_disable"]["delay_ns"] == [[pytest.approx(0.41)]]
     assert found["NIN", "three_state_enable"]["slew_ns"] == [[0.05]]
-    assert {entry["sense"] for key, entry in found.items() if key[0] == "PIN"} == {"negative_unate"}
+    assert found["PIN", "three_state_enable"]["sense"] == "negative_unate"
+    assert found["PIN", "three_state_disable"]["sense"] == "positive_unate"
     assert capacitance["PIN"] == {"rise": [pytest.approx(3e-15)], "fall": [pytest.approx(2e-15)]}
 
 

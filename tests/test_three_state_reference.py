@@ -250,7 +250,8 @@ def test_disable_delay_against_second_simulation(tmp_path):
     other, _, _ = disable_entry(DISABLE_CORNER, "NIN", "cell_rise", DISABLE_SLEW_NS, DISABLE_LOAD_FF)
     print(f"Y from {y_start:.4f} V: second simulation {second:.4f} ns, PIN cell_fall {characterised:.4f} ns, "
           f"NIN cell_rise {other:.4f} ns")
-    assert sense == "negative_unate"
+    # PIN rising turns Y off
+    assert sense == "positive_unate"
     assert not group.all("cell_rise")
     assert second == pytest.approx(characterised, rel=0.05)
     assert abs(second - characterised) < abs(second - other)

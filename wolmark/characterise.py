@@ -299,8 +299,8 @@ def run_arc(cell, netlist, corner, arc, folder, slews=SLEWS_NS, loads=LOADS_FF):
 # Three-state outputs
 
 # A disable arc is timed from the input's 50 % point until the output has moved a tenth of
-# vdd from the level it was driven to, with a resistor to the other rail beside the table's
-# load; the resistor is large enough that the output starts within a few mV of its rail.
+# vdd from the level it starts at, with a resistor to the other rail beside the table's load.
+# Against the driving stack the resistor leaves the output 0.07 to 0.15 V off its rail.
 PULL_OHMS = 100e3
 DISABLE_SHARE = 0.1
 THREE_STATE_KINDS = ("three_state_enable", "three_state_disable")

@@ -119,6 +119,7 @@ def write_datasheet(cell, area, static, typical, strikes=None, hardening=None, t
             lines += table(["State"] + [corners.POINTS[name].describe() for name in corners.POINTS], rows) + [""]
         if seu.merge_output(cell):
             lines += level_lines(cell, states, by_point, times)
+            lines += hold_lines(cell, static)
 
     # delays
     if typical:
@@ -516,6 +517,42 @@ def level_lines(cell, states, by_point, times):
     label = f"{after * 1e3:g} ms" if after >= 1e-3 else f"{after * 1e6:g} us"
     return [f"{output} in V, {label} after the edge, in the same runs:", ""] + \
         table(["State"] + [corners.POINTS[name].describe() for name in corners.POINTS], rows) + [""]
+
+
+def small_volts(value):
+    """A voltage in mV, or in uV below a millivolt, with its sign."""
+    if abs(value) < 1e-3:
+        return f"{value * 1e6:+.3g} uV"
+    return f"{value * 1e3:+.4g} mV"
+
+
+def hold_lines(cell, static):
+    """Each split's step and droop on the output, at every point of the static run."""
+    rows = []
+    for point in static["points"]:
+        records = point.get("hold")
+        if not records:
+            raise DatasheetError(f"{cell.name}: the static run at {point['name']} gives no hold figures")
+        for record in records:
+            try:
+                rows.append([corners.POINTS[point["name"]].describe(),
+                             f"{record['pin']} {'rises' if record['edge'] == 'rise' else 'falls'}",
+                             "high" if record["held"] else "low", small_volts(record["step_v"]),
+                             small_volts(record["change_v"]), small_volts(record["droop_bound_v"]).lstrip("+")])
+                window, load = record["window_ns"], record["load_pf"]
+            except (KeyError, TypeError):
+                raise DatasheetError(f"{cell.name}: garbled hold figures at {point['name']}") from None
+    output = seu.merge_output(cell)
+    return ["Holding on a split", "------------------", "",
+            f"A strike splits the pair and leaves {output} floating on its load. With {load * 1000:g} fF on "
+            f"{output} and the splitting edge as fast as a strike's, the step is the furthest {output} strays in "
+            f"the {window:g} ns after the edge and the change is its move in the {window:g} ns after that. The "
+            f"droop bound is the largest DC current into {output} with the pair split, anywhere between its rail "
+            f"and its stepped level, over {window:g} ns and its off capacitance with the load. The step and the "
+            f"change after NIN falls come from charge, not leakage: {output} steps down through the gate "
+            f"capacitance of M2 and M3, then takes charge from PMID as M2 turns on, which the DC bound does not "
+            "see. Run: ``make all`` (the static run).", ""] + \
+        table(["Point", "Edge", f"{output} held", "Step", f"Change in {window:g} ns", "Droop bound"], rows) + [""]
 
 
 def merge_strike_lines(cell, strikes):

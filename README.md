@@ -86,10 +86,43 @@ until Y has moved a tenth of the supply from its driven level with 100 kohm
 to the other rail beside the load. A three-state arc's sense names the input
 edge that turns Y on (enable) or off (disable), so PIN's enable arc is
 negative_unate and its disable arc positive_unate, and NIN's the other way
-round. The
-Verilog model gives Y as z on the split. HMERGE_1 is no receiver of the
+round. The Verilog model gives Y as z on the split. HMERGE_1 is no receiver of the
 library band, because its PIN also drives an n-device. Its own output is
 judged against the plain band of a plain inverter (see Strike benches).
+
+Signoff re-simulates HMERGE_1's enable arcs, pin capacitances and leakage,
+but not its disable arcs or Y's capacitance with the driver off, so
+`tests/test_three_state_reference.py` compares those with hand decks in
+`tests/cases/`. An AC analysis of Y's admittance at 21 biases gives 6.489 fF against Liberty's 6.482 fF at
+typ_3p30V_25C and 6.502 against 6.484 fF at slow_3p00V_125C, and the disable
+arc of PIN rising at 1 ns and 10 fF takes 0.2940 ns against Liberty's 0.2935 ns
+at typ_3p30V_25C, in the test run at be65266.
+
+The static run (`build/char/static/HMERGE_1.json`) also gives Y's hold. For
+each edge that splits the pair, with 10 fF on Y, it records Y's step (the
+furthest Y strays in the 10 ns after the edge) and Y's change in the 10 ns
+after that step. The droop bound beside them takes the largest DC current
+into Y with the pair split, anywhere between Y's rail and its stepped level,
+over 10 ns and Y's off capacitance with the load. The edge takes 1.7 ps, as a
+strike's does. At the tables' fastest slew Y steps about half as far, because
+PMID shares its charge with Y during the edge. The figures are those of
+`make all` at be65266, and HMERGE_1's datasheet gives them too.
+
+| point | edge | Y held | step | change in 10 ns | droop bound |
+|---|---|---|---|---|---|
+| typ_3p30V_25C | PIN rises | high | +166.3 mV | -31.2 uV | 36.1 uV |
+| typ_3p30V_25C | NIN falls | low | -526.6 mV | +225.1 mV | 1689 mV |
+| slow_3p00V_125C | PIN rises | high | +132.1 mV | -534.5 uV | 667.5 uV |
+| slow_3p00V_125C | NIN falls | low | -441.5 mV | +220.5 mV | 436.0 mV |
+| fast_3p60V_m40C | PIN rises | high | +204.8 mV | -11.5 uV | 11.8 uV |
+| fast_3p60V_m40C | NIN falls | low | -586.6 mV | +212.5 mV | 7944 mV |
+
+When NIN falls, Y's change comes from PMID, which rests near 2.8 V while PIN
+and NIN are high and empties into Y once M2 turns on. The DC bound does not
+see that charge. It covers the change only because the current at the
+stepped level is large (2.8 uA at typ_3p30V_25C), so for this edge it says
+little. Behind an HINV_1, a strike on the driver's POUT does not leave Y
+within its figures (see Listed misses).
 
 HOAI21_1 and HAOI21_1 are the paper's OrNand and AndNor, eight devices each.
 HOAI21_1's p-network has A1 and A2 in series (A1's device at VDD, PMID
@@ -108,42 +141,6 @@ typ_3p30V_25C and 37 at slow_3p00V_125C left it out of band (see Listed
 misses for the order drawn). The fallback draws both cells in twelve sites,
 HOAI21_1's n-network as two islands and both with one series node on two
 columns (`doc/template.rst`, Generators).
-
-HMERGE_1 turns a hardened pair into one full-swing, three-state output Y.
-Y = !PIN while PIN and NIN agree, and Y is off while PIN is high and NIN is
-low, which is the split a strike on either input leaves. Signoff re-simulates
-its enable arcs, pin capacitances and leakage, but not its disable arcs or
-Y's capacitance with the driver off, so `tests/test_three_state_reference.py`
-compares those with hand decks in `tests/cases/`. An AC analysis of Y's
-admittance at 21 biases gives 6.489 fF against Liberty's 6.482 fF at
-typ_3p30V_25C and 6.502 against 6.484 fF at slow_3p00V_125C, and the disable
-arc of PIN rising at 1 ns and 10 fF takes 0.2940 ns against Liberty's 0.2935 ns
-at typ_3p30V_25C.
-
-The static run (`build/char/static/HMERGE_1.json`) also gives Y's hold. For
-each edge that splits the pair, with 10 fF on Y, it records Y's step (the
-furthest Y strays in the 10 ns after the edge) and Y's change in the 10 ns
-after that step. The droop bound beside them takes the largest DC current
-into Y with the pair split, anywhere between Y's rail and its stepped level,
-over 10 ns and Y's off capacitance with the load. The edge takes 1.7 ps, as a
-strike's does. At the tables' fastest slew Y steps about half as far, because
-PMID shares its charge with Y during the edge.
-
-| point | edge | Y held | step | change in 10 ns | droop bound |
-|---|---|---|---|---|---|
-| typ_3p30V_25C | PIN rises | high | +166.3 mV | -31.2 uV | 36.1 uV |
-| typ_3p30V_25C | NIN falls | low | -526.6 mV | +225.1 mV | 1689 mV |
-| slow_3p00V_125C | PIN rises | high | +132.1 mV | -534.5 uV | 667.5 uV |
-| slow_3p00V_125C | NIN falls | low | -441.5 mV | +220.5 mV | 436.0 mV |
-| fast_3p60V_m40C | PIN rises | high | +204.8 mV | -11.5 uV | 11.8 uV |
-| fast_3p60V_m40C | NIN falls | low | -586.6 mV | +212.5 mV | 7944 mV |
-
-When NIN falls, Y's change comes from PMID, which rests near 2.8 V while PIN
-and NIN are high and empties into Y once M2 turns on. The DC bound does not
-see that charge. It covers the change only because the current at the
-stepped level is large (2.8 uA at typ_3p30V_25C), so for this edge it says
-little. Behind an HINV_1, a strike on the driver's POUT does not leave Y
-within its figures (see Listed misses).
 
 The hardened cells are drawn at the strong/weak ratios of the ratio study
 below: strong p-devices 1.35/0.45 um, strong n-devices 0.77/0.45 um and weak
