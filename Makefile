@@ -33,7 +33,7 @@ BLOCK_MODELS := $(BLOCK_CELLS:%=verilog/%.v)
 BLOCK_LEF := build/lef/wolmark_site.lef $(CELLS:%=build/lef/%.lef)
 TRACKS := build/lef/wolmark_tracks.info
 
-.PHONY: all views config datasheets datasheet-check trial test pytest signoff decode-check block clean study-load-strike study-levels study-strike-steps study-max-load study-ratio qa-trial
+.PHONY: all views config datasheets datasheet-check trial test pytest signoff decode-check block clean study-load-strike study-levels study-strike-steps study-max-load study-ratio study-merge-sizing qa-trial
 # keep extracted netlists and characterisation results, which make would take for intermediates
 .SECONDARY:
 all: $(GDS) $(CDL) $(LEF) $(LIB) $(VERILOG) $(STATIC) trial block
@@ -196,3 +196,8 @@ study-max-load: $(MAX_LOAD_CELLS:%=build/extracted/%.spice) build/lib/wolmark_sl
 # strong/weak ratio study on schematic HINV_1 chains, written to doc/ratio_study_table.rst
 study-ratio: | $(REQUIREMENTS)
 	$(PYTHON) benches/studies/ratio.py --out build/study/ratio --jobs $(JOBS)
+
+# HMERGE_1's Y against drive and extra capacitance on schematics, beside the extracted cell,
+# written to doc/merge_sizing_table.rst
+study-merge-sizing: build/extracted/HMERGE_1.spice build/extracted/HINV_1.spice $(LIB) | $(REQUIREMENTS)
+	$(PYTHON) benches/studies/merge_sizing.py --out build/studies/merge_sizing --jobs $(JOBS)
