@@ -216,7 +216,9 @@ or at 40 fF; 6 minutes on 8 cores at 949978f). `make study-ratio` runs the
 ratio study, extracts its tied points and writes its tables to
 `doc/ratio_study_table.rst` (in the run with the code of 1717253, 13 minutes
 on 8 cores for the schematic part and about 6 minutes for each of the four
-extracted points).
+extracted points). `make study-merge-sizing` runs the sizing study of
+HMERGE_1's output Y and writes its tables to `doc/merge_sizing_table.rst`
+(109 s with two points at once at 50eab21).
 
 `make views` copies the freshly built LEF, Liberty and Verilog over the
 committed files in `lef/`, `lib/` and `verilog/`, which sign-off holds equal to
@@ -869,7 +871,7 @@ with it on, as OpenSTA reads the Liberty, the chain is within 10 %.
 | tech/ | lclayout technology file, post-pass, fallback generator |
 | lef/, lib/, verilog/ | committed generated views |
 | block/decode/ | decode block: netlist, reference, testbench, OpenROAD scripts (place and route, routed loads), GDS merge |
-| benches/ | strike and ratio bench entry points, and in studies/ the study decks and scripts (load strike, output levels, strike step limits, max load, the ratio study and the extraction of its tied points) |
+| benches/ | strike and ratio bench entry points, and in studies/ the study decks and scripts (load strike, output levels, strike step limits, max load, the ratio study and the extraction of its tied points, the merge sizing study) |
 | signoff/ | sign-off configuration, locked limits and pending list |
-| doc/ | template, placement, ratio study, design review, datasheets |
+| doc/ | template, placement, ratio study, merge sizing study, design review, datasheets |
 | tests/ | pytest; tests/cases/ our own inputs, tests/fixtures/ files from elsewhere, tests/faults/ planted-fault patches |
