@@ -111,8 +111,9 @@ capacitance is 18 % higher on PIN and 10 % on NIN, because the kit's
 pre-layout estimates add more at the gates than the extraction's wiring
 does. A run by hand of the same netlist with ``pre_layout=0`` gave 6.90 fF on
 PIN and 7.56 fF on NIN at typ_3p30V_25C, below the extracted 7.87 and
-9.75 fF, which carry the wiring. The schematic points are thus representative of the critical charge
-and the delay, and overstate the input capacitance somewhat.
+9.75 fF, which carry the wiring. The schematic points are thus
+representative of the critical charge and the delay, and overstate the input
+capacitance somewhat.
 
 Results
 -------
