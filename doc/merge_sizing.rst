@@ -182,7 +182,7 @@ Run
 ---
 
 The tables are written by ``make study-merge-sizing``
-(``benches/studies/merge_sizing.py``) at 50eab21. The run took 109 s with two
+(``benches/studies/merge_sizing.py``) at 773ef40. The run took 109 s with two
 points at once on an 8-core machine, and writes its folders, netlists and
 strip layouts to ``build/studies/merge_sizing``. The check points are chosen
 by the run from the fitted lines, so a change that moves the lines also moves

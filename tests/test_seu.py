@@ -243,6 +243,20 @@ def test_the_output_charge_is_the_least_over_y_in_either_order():
     assert seu.output_charge(chain, {"charges": {key: None for key in keys}}) is None
 
 
+def test_a_y_that_no_strike_upsets_prints_the_largest_charge_as_a_lower_bound():
+    chain = seu.chain_for(schematic.load("HMERGE_1"))
+    result = {"rails": {}, "outcomes": [], "seconds": 1.0, "bisections": {},
+              "charges": {target.key: None for target in chain.targets}}
+    lines = seu.report_lines(chain, result)
+    assert "y_qcrit_fc = 1e+04" in lines
+    assert any(line.startswith("no upset of Y up to 1e+04fC") for line in lines)
+    target = next(target for target in chain.targets if target.key == "y_up")
+    group = ((1,), target, False)
+    result |= {"groups": {group: 100e-15}, "bisections": {group: seu.Bisection(84.9e-15, 85e-15)}}
+    result["charges"]["y_up"] = (85e-15, group)
+    assert "y_qcrit_fc = 85" in seu.report_lines(chain, result)
+
+
 def test_merge_bench_against_a_second_reading_of_y(tmp_path):
     # Y's strike on the extracted cell, read once by the bench and once by a deck's own measure
     netlist = tmp_path / "cells.spice"

@@ -1114,6 +1114,12 @@ def report_lines(chain, result):
         found = output_charge(chain, result)
         if found is not None:
             lines.append(f"y_qcrit_fc = {found * 1e15:.4g}")
+        elif result.get("charges") is not None:
+            # no strike on the output upsets it, so its critical charge lies above the largest one
+            largest = max(charge for _, charge in CHARGES)
+            lines.append(f"no upset of {chain.output} up to {charge_label(largest)}: its critical charge is given "
+                         "as that charge, a lower bound")
+            lines.append(f"y_qcrit_fc = {largest * 1e15:.4g}")
     lines.append(f"ngspice time: {result['seconds']:.1f} s for {len(outcomes)} strikes and "
                  f"{result.get('bisection_runs', 0)} bisection runs")
     lines.append(f"strikes = {len(outcomes)}")

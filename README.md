@@ -218,7 +218,7 @@ ratio study, extracts its tied points and writes its tables to
 on 8 cores for the schematic part and about 6 minutes for each of the four
 extracted points). `make study-merge-sizing` runs the sizing study of
 HMERGE_1's output Y and writes its tables to `doc/merge_sizing_table.rst`
-(109 s with two points at once at 50eab21).
+(109 s with two points at once at 773ef40).
 
 `make views` copies the freshly built LEF, Liberty and Verilog over the
 committed files in `lef/`, `lib/` and `verilog/`, which sign-off holds equal to
