@@ -473,7 +473,7 @@ Y leaves the plain band at any time is an output upset (`output_upsets`, spec
 row hmerge_1_output). Y's critical charge with 10 fF is the least over its
 strikes (`y_qcrit_fc`, spec row hmerge_1_y_critical_charge). HMERGE_1's inner
 nodes sit in the stack that is off and drive no gate, so they are struck and
-not judged. In the `signoff run` at RUNREF:
+not judged. In the `signoff run` at 6e1e067:
 
 | corner | plain band | strikes | unrecovered | output upsets | Y critical charge | least recovery margin |
 |---|---|---|---|---|---|---|
@@ -628,8 +628,8 @@ number. The bisection assumes that the upset flips once in its interval, which
 is why it stops at the least upsetting charge of the four: on HNOR2_1 at
 slow_3p00V_125C 10 fC upsets PMID where 100 fC does not.
 
-The results of the local `signoff run` at 8668d1a, behind the committed
-datasheets, with the library band that judged each bench and the first gate's
+The results of the local `signoff run` at 8668d1a, which the run at 6e1e067
+behind the committed datasheets repeated to the figure, with the library band that judged each bench and the first gate's
 own points beside it (in V), its strikes (of them loaded in brackets), its
 least margins (in mV, the distance of the closest judged window inside its
 band, and for the flat pulse the third gate's outputs, which are not judged)
@@ -675,7 +675,8 @@ Bench times in the run at 8668d1a (8 cores, every bench at once, the
 `ngspice time` lines) were 2.7 to 3.2 s for HINV_1, HINV_2 and HSPLIT_1,
 15.5 to 19.2 s for HNAND2_1, 18.3 to 22.0 s for HNOR2_1 with its one
 bisection run, and 195 to 233 s for HOAI21_1 and HAOI21_1 with their 13
-bisection runs, at each corner.
+bisection runs, at each corner. HMERGE_1's bench took 8.5 and 9.6 s for its 60
+strikes and 13 bisection runs in the run at 6e1e067.
 
 A transient's step limit is set per case. A strike that pushes its node away
 from its level gets 0.1 ns (double exponential) or 0.3 ns (flat), and one that
@@ -736,7 +737,7 @@ The rules and their limits are those of the template (`doc/template.rst`):
 The check runs over each cell alone, over every ordered pair of cells side by
 side in each of the four flip pairs (R0 or MY for each), with the right-hand
 cell also placed in the flipped rows that share the VDD and the VSS rail, and
-over the routed decode block. With the eight cells that is 265 layouts. The
+over the routed decode block. With the nine cells that is 334 layouts. The
 flipped rows are placed at the same x as the cell below them and not at every
 offset. They face the row across a shared rail with the network of that
 rail's type (P beside P across VDD, N beside N across VSS), so an offset
@@ -771,8 +772,8 @@ were clean, and the least figures were these (um):
 Rings are 0.36 um wide and 1.40 um apart everywhere. In every cell the
 spacing is the 3.12 um between the p-strip's bottom edge (6.81 um) and the
 n-strip's top edge (3.69 um), where the POUT and NOUT drains sit one above the
-other. In the run at 8668d1a the check took 0.3 s for the eight cells,
-0.8 s for the 256 pair layouts and 0.9 s for the block at each corner (the
+other. In the run at 6e1e067 the check took 0.4 to 0.7 s for the nine cells,
+1.1 s for the 324 pair layouts and 0.6 to 0.9 s for the block at each corner (the
 times in `qa.json` in the bench's folder).
 
 `make qa-trial` runs the same check on the lclayout trial cells of
@@ -847,12 +848,12 @@ we can't change, with what we do about it.
 | `tests/test_sta_chain.py`, two HINV_1 into HMERGE_1 with Y's own capacitance taken off the set load | STA reads 12 to 19 % early at Y (typ_3p30V_25C -14.1 % and -19.1 %, slow_3p00V_125C -12.0 % and -12.5 %, bar 10 %). With the load set to 10 fF, to which OpenSTA adds Y's own 6.5 fF, every case is within the bar (0.4 to 9.1 % early) | OpenSTA counts a three-state output's Liberty capacitance, which Liberty must give, as load on its own net, although the extracted drains on Y are already in the tables. Without that extra load the Y stage reads early, because the driver's weak edge has a slow tail that a straight ramp of the same 20 to 80 % slew lacks. Here STA errs on the fast side |
 | `tests/test_sta_chain.py`, the merge path check on a Liberty copy with PIN's and NIN's arcs swapped | the path to Y still runs through the later pin, so the check passes the copy | OpenSTA times Y through disable arcs too, and in the copy the later pin's disable arc stands where its enable arc was. The report names the pins of a path, not the arcs. Copies with either pin's arcs removed do fail the check |
 | `tests/test_decode_block.py`, decode testbench on a pair crossed between u_sel_b2 and u_high4 | no output differs on any legal, split or struck vector | u_sel_b2 is the HSPLIT_1 of SEL[2], and a strike only ever leaves its pair with POUT high and NOUT low. Crossed, that reaches u_high4 with PA low and NA high, which turns on both strong networks there, and u_on_b4 holds the split that u_high4 then gives. The crossing moves the hold one gate later, and no output moves. The rail check fails on the same copy, and so does the directed split case of u_sel_b2's pair in both senses (32 misses each of the 64 vectors, with SEL[1] low) |
-| signoff spec row hnor2_1_recovery (bench seu_hnor2_1) | judged against the library band, 2 of 108 strikes unrecovered at each corner, both in state PA=0 PB=1: 10 fC on PMID, with and without 10 fF on both outputs. From 20 ns after the strike PMID stands up to 23 mV above the library's VIL_P at typ_3p30V_25C (1.929 to 1.945 V against 1.922 V, set by HNAND2_1's A pair) and up to 54 mV at slow_3p00V_125C (1.804 to 1.825 V against 1.771 V). No output of the chain leaves its band in these strikes, and none propagates. Critical charge: PMID below 1 fC at both corners; POUT and NOUT upset at no charge | PMID is joined to POUT through the strong device of PA, whose gate sits at the P rail's low level, so PMID rests about a threshold above it and follows POUT's slow subthreshold return after a strike. Against HNOR2_1's own band (VIL_P 2.025 V at typ, 1.868 V at slow) PMID would be inside. The library band is tighter because PMID's value matters to every gate that POUT drives, and HINV_1 and HNAND2_1 read it in the decode block. No point of the ratio study's grid (beta_P 5 to 8, beta_N 2 to 5) clears PMID; the chosen 7/4 leaves the fewest unrecovered strikes once extracted, against 5 and 13 (by up to 102 and 129 mV) at the 5/5 drawn before (doc/ratio_study.rst). Figures from the `signoff run` at 8668d1a behind the committed datasheets; the row stays in `signoff/pending` |
-| signoff spec row hoai21_1_recovery (bench seu_hoai21_1) | judged against the library band, 4 of 288 strikes unrecovered at typ_3p30V_25C and 14 of 288 at slow_3p00V_125C, all in state A1=1 A2=0 B1=1. At typ_3p30V_25C they are 10 fC on PMID, and with 40 fF on both outputs 10 and 100 fC on PMID and 100 fC on POUT. At slow_3p00V_125C they are every charge from 10 fC on PMID and from 100 fC on POUT, with and without 40 fF. From 20 ns after the strike PMID stands up to 25 mV above VIL_P at typ_3p30V_25C (1.915 to 1.946 V against 1.922 V) and up to 65 mV at slow_3p00V_125C (1.777 to 1.836 V against 1.771 V). No output of the chain leaves its band, and none propagates. Critical charge: PMID below 1 fC at both corners, POUT 55.2 fC (typ_3p30V_25C, 40 fF) and 11.2 fC (slow_3p00V_125C, no load); NOUT and NMID upset at no charge | A1's device, between VDD and PMID, is off, and PMID joins the low POUT through A2's device, whose gate sits at the P rail's low level. So PMID rests about a threshold above that level and follows POUT's slow return after a strike, as HNOR2_1's PMID does. Against HOAI21_1's own band (VIL_P 2.108 V at typ_3p30V_25C, 1.942 V at slow_3p00V_125C) PMID would be inside. Figures from the `signoff run` at 8668d1a behind the committed datasheets; the row stays in `signoff/pending` |
-| signoff spec row haoi21_1_recovery (bench seu_haoi21_1) | judged against the library band, 3 of 288 strikes unrecovered at typ_3p30V_25C and 14 of 288 at slow_3p00V_125C, all in state A1=1 A2=1 B1=0. At typ_3p30V_25C they are 10 fC on PMID with and without 40 fF on both outputs, and 100 fC on POUT with 40 fF. At slow_3p00V_125C they are every charge from 10 fC on PMID and from 100 fC on POUT, with and without 40 fF. From 20 ns after the strike PMID stands up to 57 mV above VIL_P at typ_3p30V_25C (1.910 to 1.979 V against 1.922 V) and up to 97 mV at slow_3p00V_125C (1.804 to 1.868 V against 1.771 V). No output of the chain leaves its band, and none propagates. Critical charge: PMID below 1 fC at both corners, POUT 57.7 fC (typ_3p30V_25C, 40 fF) and 10.8 fC (slow_3p00V_125C, no load); NOUT and NMID upset at no charge | both A devices, between VDD and PMID, are off, and PMID joins the low POUT through B1's device, whose gate sits at the P rail's low level, as in HOAI21_1. Against HAOI21_1's own band (VIL_P 2.108 V at typ_3p30V_25C, 1.942 V at slow_3p00V_125C) PMID would be inside. With B1's device at VDD instead (the `signoff run` at e1cd320) three states had this node, and 12 and 37 strikes missed. Figures from the `signoff run` at 8668d1a behind the committed datasheets; the row stays in `signoff/pending` |
+| signoff spec row hnor2_1_recovery (bench seu_hnor2_1) | judged against the library band, 2 of 108 strikes unrecovered at each corner, both in state PA=0 PB=1: 10 fC on PMID, with and without 10 fF on both outputs. From 20 ns after the strike PMID stands up to 23 mV above the library's VIL_P at typ_3p30V_25C (1.929 to 1.945 V against 1.922 V, set by HNAND2_1's A pair) and up to 54 mV at slow_3p00V_125C (1.804 to 1.825 V against 1.771 V). No output of the chain leaves its band in these strikes, and none propagates. Critical charge: PMID below 1 fC at both corners; POUT and NOUT upset at no charge | PMID is joined to POUT through the strong device of PA, whose gate sits at the P rail's low level, so PMID rests about a threshold above it and follows POUT's slow subthreshold return after a strike. Against HNOR2_1's own band (VIL_P 2.025 V at typ, 1.868 V at slow) PMID would be inside. The library band is tighter because PMID's value matters to every gate that POUT drives, and HINV_1 and HNAND2_1 read it in the decode block. No point of the ratio study's grid (beta_P 5 to 8, beta_N 2 to 5) clears PMID; the chosen 7/4 leaves the fewest unrecovered strikes once extracted, against 5 and 13 (by up to 102 and 129 mV) at the 5/5 drawn before (doc/ratio_study.rst). Figures from the `signoff run` at 8668d1a, repeated in the run at 6e1e067 behind the committed datasheets; the row stays in `signoff/pending` |
+| signoff spec row hoai21_1_recovery (bench seu_hoai21_1) | judged against the library band, 4 of 288 strikes unrecovered at typ_3p30V_25C and 14 of 288 at slow_3p00V_125C, all in state A1=1 A2=0 B1=1. At typ_3p30V_25C they are 10 fC on PMID, and with 40 fF on both outputs 10 and 100 fC on PMID and 100 fC on POUT. At slow_3p00V_125C they are every charge from 10 fC on PMID and from 100 fC on POUT, with and without 40 fF. From 20 ns after the strike PMID stands up to 25 mV above VIL_P at typ_3p30V_25C (1.915 to 1.946 V against 1.922 V) and up to 65 mV at slow_3p00V_125C (1.777 to 1.836 V against 1.771 V). No output of the chain leaves its band, and none propagates. Critical charge: PMID below 1 fC at both corners, POUT 55.2 fC (typ_3p30V_25C, 40 fF) and 11.2 fC (slow_3p00V_125C, no load); NOUT and NMID upset at no charge | A1's device, between VDD and PMID, is off, and PMID joins the low POUT through A2's device, whose gate sits at the P rail's low level. So PMID rests about a threshold above that level and follows POUT's slow return after a strike, as HNOR2_1's PMID does. Against HOAI21_1's own band (VIL_P 2.108 V at typ_3p30V_25C, 1.942 V at slow_3p00V_125C) PMID would be inside. Figures from the `signoff run` at 8668d1a, repeated in the run at 6e1e067 behind the committed datasheets; the row stays in `signoff/pending` |
+| signoff spec row haoi21_1_recovery (bench seu_haoi21_1) | judged against the library band, 3 of 288 strikes unrecovered at typ_3p30V_25C and 14 of 288 at slow_3p00V_125C, all in state A1=1 A2=1 B1=0. At typ_3p30V_25C they are 10 fC on PMID with and without 40 fF on both outputs, and 100 fC on POUT with 40 fF. At slow_3p00V_125C they are every charge from 10 fC on PMID and from 100 fC on POUT, with and without 40 fF. From 20 ns after the strike PMID stands up to 57 mV above VIL_P at typ_3p30V_25C (1.910 to 1.979 V against 1.922 V) and up to 97 mV at slow_3p00V_125C (1.804 to 1.868 V against 1.771 V). No output of the chain leaves its band, and none propagates. Critical charge: PMID below 1 fC at both corners, POUT 57.7 fC (typ_3p30V_25C, 40 fF) and 10.8 fC (slow_3p00V_125C, no load); NOUT and NMID upset at no charge | both A devices, between VDD and PMID, are off, and PMID joins the low POUT through B1's device, whose gate sits at the P rail's low level, as in HOAI21_1. Against HAOI21_1's own band (VIL_P 2.108 V at typ_3p30V_25C, 1.942 V at slow_3p00V_125C) PMID would be inside. With B1's device at VDD instead (the `signoff run` at e1cd320) three states had this node, and 12 and 37 strikes missed. Figures from the `signoff run` at 8668d1a, repeated in the run at 6e1e067 behind the committed datasheets; the row stays in `signoff/pending` |
 | `tests/test_three_state_reference.py`, HMERGE_1's Y held high while a strike on its HINV_1 driver's POUT splits the pair, at both corners | at typ_3p30V_25C Y strays 197.2 mV against a step of 166.3 mV and a bound of 36 uV, and droops 13.06 mV in 10 ns against the same bound. At slow_3p00V_125C it strays 167.9 mV against 132.1 mV and 0.67 mV, and droops 9.03 mV against 0.67 mV | the static run splits the pair with NIN at 0 V. Behind an HINV_1 the strike on POUT turns on the driver's weak n-device, which lifts its NOUT, HMERGE_1's NIN, to 0.21 V (typ_3p30V_25C) and 0.19 V (slow_3p00V_125C). NIN's rise couples Y further up, and M3 then pulls Y down. The same deck run once with HMERGE_1's NIN tied to VSS gave a step of 143.0 mV and a droop of 8.6 uV at typ_3p30V_25C, inside both figures |
 | the kit's LU.d and LU.d1 (`sg13g2_maximal.drc` under PDK_ROOT, run by signoff's drc), a file we can't change | a cell whose inner ring segments are out of reach of every tie contact passes when its gate contacts sit within 0.21 um of a ring: HOAI21_1 drawn without the inner ties passes both rules, and fails both on the middle 1.2 um of each inner segment once its gate contacts are deleted (the deck run alone on copies of the fallback's GDS drawn before the post-pass added the inner ties) | the deck grows the tie reach from every Cont in 0.21 um steps inside Activ, gate contacts included, and a gate contact 0.20 um from the ptap segment seeds it. We don't rely on it: the post-pass ties every inner segment that the rail contacts leave out of reach (`doc/template.rst`, Generators) |
-| signoff spec row hmerge_1_y_critical_charge (bench seu_hmerge_1) | with 10 fF on Y, Y pulled down with Y high upsets at 93.8 fC at typ_3p30V_25C and 65.5 fC at slow_3p00V_125C, and pulled up with Y low at 124 and 85.0 fC, against the 10 pC bar. Figures from the `signoff run` at RUNREF; the row stays in `signoff/pending` | Y is HMERGE_1's plain output, with a p+ and an n+ drain and nothing to hold it but its own stack, so it is as soft as a plain gate's output. The sizings tried and what reaching 10 pC would take are in `doc/merge_sizing.rst` |
+| signoff spec row hmerge_1_y_critical_charge (bench seu_hmerge_1) | with 10 fF on Y, Y pulled down with Y high upsets at 93.8 fC at typ_3p30V_25C and 65.5 fC at slow_3p00V_125C, and pulled up with Y low at 124 and 85.0 fC, against the 10 pC bar. Figures from the `signoff run` at 6e1e067; the row stays in `signoff/pending` | Y is HMERGE_1's plain output, with a p+ and an n+ drain and nothing to hold it but its own stack, so it is as soft as a plain gate's output. The sizings tried and what reaching 10 pC would take are in `doc/merge_sizing.rst` |
 | HMERGE_1's Verilog model in the state PIN low with NIN high | the model drives Y low there, and the transistors leave Y floating, since each stack then has one device off | the state is not legal (it needs two strikes), so signoff's logic check does not run it, and Liberty's three_state, like the model, names only the split that one strike leaves (PIN high, NIN low). A netlist that crosses a pair into HMERGE_1 is caught by the decode block's rail check (`tests/faults/decode_crossed_merge.patch`). The testbench flags it too, but only because the model drives Y in this state |
 | `tests/test_static_current.py`, static current of HNAND2_1 at mos_ff 3.6 V -40 C with the states run in the opposite order | inputs all low 0.185 against 0.827 uA, PB and NB high 0.284 against 0.824 uA, PA and NA high 0.267 against 0.861 uA; inputs all high agree (16.3 uA) (bar 5 %) | each op starts from the last solution, and a reduced-swing low level sits where currents of a few fA balance, far below ngspice's abstol of 1 pA, so it can stay where the state before left it. The datasheets therefore give the supply current 10 us and 1 ms after a driven edge, from a transient with abstol at 1 fA, which `tests/test_static_current.py` compares with a second simulation (`tests/cases/hnand2_1_static.sp`) |
 | `tests/test_static_current.py`, HNAND2_1's static current 1 ms after the edge at mos_ff 3.6 V -40 C, inputs all high, against a second simulation | 1.135 uA from the characteriser against 12.8 uA from `tests/cases/hnand2_1_static.sp`; at 10 us the two agree (16.28 against 16.43 uA) | by 1 ms POUT has crept to 0.714 V in the characteriser's run, where M4 is nearly off, and stays at 1.12 V in the hand deck. The creep runs on currents of a few fA, so either run can land on either side. The ratio study therefore chooses on the 10 us figure, and the datasheet's 1 ms figure for this state is not a bound |
