@@ -186,10 +186,15 @@ def timing(transitions, slew_ns, settle_ns=template.SETTLE_NS):
     return Timing(tuple(earlier) + (watch + ramp,), (quick,) * len(earlier) + (ramp,), settle_ns)
 
 
-def pwl(cell, pin, states, when, vdd):
+def pwl(cell, pin, states, when, vdd, by_pin=False):
+    """An input's source through the states, which hold a bit for each input group, or for
+    each input where by_pin."""
     low, high = pin_levels(cell, pin, vdd)
     level = {0: low, 1: high}
-    index = next(at for at, group in enumerate(cell.groups()) if pin in group)
+    if by_pin:
+        index = cell.inputs.index(pin)
+    else:
+        index = next(at for at, group in enumerate(cell.groups()) if pin in group)
     points = [(0.0, level[states[0][index]])]
     for at, (edge, ramp) in enumerate(zip(when.edges, when.ramps)):
         old, new = states[at][index], states[at + 1][index]
@@ -429,18 +434,6 @@ def pin_sense(cell, output, pin, kind="combinational"):
     return "non_unate"
 
 
-def pin_pwl(cell, pin, states, when, vdd):
-    low, high = pin_levels(cell, pin, vdd)
-    level = {0: low, 1: high}
-    index = cell.inputs.index(pin)
-    points = [(0.0, level[states[0][index]])]
-    for at, (edge, ramp) in enumerate(zip(when.edges, when.ramps)):
-        old, new = states[at][index], states[at + 1][index]
-        if old != new:
-            points += [(edge - ramp / 2, level[old]), (edge + ramp / 2, level[new])]
-    return points
-
-
 def measure_disable(times, values, when, level, vdd, what):
     """Delay until an output driven to level has moved DISABLE_SHARE of vdd towards the other rail."""
     start = spice.at_time(times, values, when.start)
@@ -457,7 +450,7 @@ def run_pin_arc(cell, netlist, corner, arc, folder, slews=SLEWS_NS, loads=LOADS_
     vectors = [f"v({node(arc.output)})"] + [f"i(v{node(pin)})" for pin in cell.inputs]
     first = timing(len(states) - 1, slews[0])
     deck = [f"* {cell.name} {arc.name()} at {corner.name}"] + circuit(cell, netlist, corner)
-    deck += [f"v{node(pin)} {node(pin)} 0 pwl({pwl_text(pin_pwl(cell, pin, states, first, corner.vdd))})"
+    deck += [f"v{node(pin)} {node(pin)} 0 pwl({pwl_text(pwl(cell, pin, states, first, corner.vdd, True))})"
              for pin in cell.inputs]
     deck += [f"c{node(pin)} {node(pin)} 0 {loads[0]:g}f" for pin in cell.outputs]
     disable = arc.kind == "three_state_disable"
@@ -469,7 +462,7 @@ def run_pin_arc(cell, netlist, corner, arc, folder, slews=SLEWS_NS, loads=LOADS_
     for row, column in points:
         when = timing(len(states) - 1, slews[row])
         windows[row, column] = when
-        deck += [f"alter @v{node(pin)}[pwl] = [ {pwl_text(pin_pwl(cell, pin, states, when, corner.vdd))} ]"
+        deck += [f"alter @v{node(pin)}[pwl] = [ {pwl_text(pwl(cell, pin, states, when, corner.vdd, True))} ]"
                  for pin in cell.inputs]
         deck += [f"alter c{node(pin)} = {loads[column] * 1e-15:.6g}" for pin in cell.outputs]
         begin = max(0.0, when.start - when.ramps[-1])
@@ -827,13 +820,13 @@ def run_hold(cell, netlist, point, folder):
     deck = [f"* {cell.name} outputs after the edges that turn them off, at {point.name}"]
     deck += circuit(cell, netlist, point, HOLD_OPTIONS)
     states = [ways[0].before, ways[0].after]
-    deck += [f"v{node(pin)} {node(pin)} 0 pwl({pwl_text(pin_pwl(cell, pin, states, when, point.vdd))})"
+    deck += [f"v{node(pin)} {node(pin)} 0 pwl({pwl_text(pwl(cell, pin, states, when, point.vdd, True))})"
              for pin in cell.inputs]
     deck += [f"c{node(pin)} {node(pin)} 0 {HOLD_LOAD_FF:g}f" for pin in cell.outputs]
     deck += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     for number, way in enumerate(ways):
         states = [way.before, way.after]
-        deck += [f"alter @v{node(pin)}[pwl] = [ {pwl_text(pin_pwl(cell, pin, states, when, point.vdd))} ]"
+        deck += [f"alter @v{node(pin)}[pwl] = [ {pwl_text(pwl(cell, pin, states, when, point.vdd, True))} ]"
                  for pin in cell.inputs]
         deck += [f"tran {HOLD_MAX_STEP_NS / 10:g}n {end:.6g}n 0 {HOLD_MAX_STEP_NS:g}n",
                  f"wrdata hold_{number}.txt v({node(way.output)})", "destroy all"]

@@ -341,7 +341,7 @@ class Chain:
     def strike_lines(self):
         """The middle gate's load capacitors, and a strike source of each kind with its clamp on
         every struck node, all off until a case sets them."""
-        lines = [f"cload_{net.lower()} g2_{net.lower()} 0 0" for net in ("POUT", "NOUT")]
+        lines = self.load_lines()
         for target in self.targets:
             key = target.key
             into, out_of = ("vdd", target.node) if target.sense == "up" else (target.node, "vss")
@@ -351,6 +351,9 @@ class Chain:
             lines.append(f"dclamp_{key} {anode} {cathode} dclamp_{key} temp={CLAMP_TEMP}")
             lines.append(f".model dclamp_{key} {CLAMP_MODEL}")
         return lines
+
+    def load_lines(self):
+        return [f"cload_{net.lower()} g2_{net.lower()} 0 0" for net in ("POUT", "NOUT")]
 
     def expected(self, bits):
         """State of every judged node with the middle gate in state bits."""
@@ -403,13 +406,14 @@ class Chain:
             lines.append(f"alter vside{index} = {vdd * lead_for(self.cell, bits[index], self.side):g}")
         return lines
 
-    def case_lines(self, number, case, step_ns, vdd):
-        bits, strike = case.bits, case.strike
+    def load_alters(self, case):
         if case.loaded and not self.loads:
             raise StrikeError(f"{self.cell.name}: a loaded case needs the loads from Liberty")
-        lines = self.drive_lines(bits, vdd)
-        for net in ("POUT", "NOUT"):
-            lines.append(f"alter cload_{net.lower()} = {self.loads[net] if case.loaded else 0:g}")
+        return [f"alter cload_{net.lower()} = {self.loads[net] if case.loaded else 0:g}" for net in ("POUT", "NOUT")]
+
+    def case_lines(self, number, case, step_ns, vdd):
+        bits, strike = case.bits, case.strike
+        lines = self.drive_lines(bits, vdd) + self.load_alters(case)
         for other in self.targets:
             struck = other == case.target
             charge = strike.charge if struck and strike.kind == "exp" else 0
@@ -627,30 +631,12 @@ class MergeChain(Chain):
         # x1 and x2 each invert, so the lead takes the merge's input level
         return [f"alter vlead = {vdd * bits[0]:g}"]
 
-    def case_lines(self, number, case, step_ns, vdd):
-        lines = self.drive_lines(case.bits, vdd)
-        for other in self.targets:
-            struck = other == case.target
-            charge = case.strike.charge if struck and case.strike.kind == "exp" else 0
-            current = FLAT_A if struck and case.strike.kind == "flat" else 0
-            lines.append(f"alter @iexp_{other.key}[exp] = [ {exp_values(charge)} ]")
-            lines.append(f"alter @iflat_{other.key}[pulse] = [ {flat_values(current)} ]")
-        lines += [f"echo start {number}", f"tran {step_ns:g}n {case.strike.stop_ns:g}n", f"echo case {number}"]
-        lines += [f"meas tran {measure.name} {measure.kind} v({measure.node}) "
-                  f"from={measure.start:g}n to={measure.stop:g}n" for measure in self.measures(case.strike)]
-        return lines
+    # the load on the output is part of the circuit and every case keeps it
+    def load_lines(self):
+        return []
 
-    def strike_lines(self):
-        lines = []
-        for target in self.targets:
-            key = target.key
-            into, out_of = ("vdd", target.node) if target.sense == "up" else (target.node, "vss")
-            lines.append(f"iexp_{key} {into} {out_of} exp({exp_values(0)})")
-            lines.append(f"iflat_{key} {into} {out_of} pulse({flat_values(0)})")
-            anode, cathode = (target.node, "vdd") if target.sense == "up" else ("vss", target.node)
-            lines.append(f"dclamp_{key} {anode} {cathode} dclamp_{key} temp={CLAMP_TEMP}")
-            lines.append(f".model dclamp_{key} {CLAMP_MODEL}")
-        return lines
+    def load_alters(self, case):
+        return []
 
     def output_upsets(self, outcomes):
         """Strikes on the driving gate, of any kind, under which Y left its band during the run."""

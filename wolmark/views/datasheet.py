@@ -466,30 +466,8 @@ def strike_lines(cell, strikes):
               "charges that upset it, in every state and load where it upsets. The figure is the least "
               "charge found to upset, with the state and load where it was found. Run: the same signoff "
               "run.", ""]
-    nodes = {}
-    for name in names:
-        for node in results[name]["nodes"]:
-            nodes.setdefault((node["net"], node["sense"]), {})[name] = node
-    rows_out, upset = [], {}
-    for (net, sense), by_corner in nodes.items():
-        row = [f"{net} pulled {sense}"]
-        for name in names:
-            node = by_corner.get(name)
-            if node is None:
-                raise DatasheetError(f"{cell.name}: the bench at {name} did not strike {net} {sense}")
-            if node.get("critical_charge_c") is None:
-                if node["upsets"]:
-                    raise DatasheetError(f"{cell.name}: {net} {sense} upsets at {name} but has no critical charge")
-                row.append("no upset at 10 fC, 100 fC, 1 pC or 10 pC")
-                continue
-            load = "max_capacitance" if node["loaded"] else "no load"
-            where = f"{node['state']}, {load}"
-            if node.get("not_upset_c") is None:
-                row.append(f"below {charge_text(seu.LOWEST_C)} ({where})")
-            else:
-                row.append(f"{charge_text(node['critical_charge_c'])} ({where})")
-            upset.setdefault(name, []).append(f"{net} pulled {sense}")
-        rows_out.append(row)
+    rows_out, upset = charge_rows(cell, names, results, lambda net: net,
+                                  lambda node: f"{node['state']}, {'max_capacitance' if node['loaded'] else 'no load'}")
     lines += table(["Node"] + [corners.CORNERS[name].describe() for name in names], rows_out) + [""]
     for name, found in upset.items():
         nodes_text = found[0] if len(found) == 1 else f"{', '.join(found[:-1])} and {found[-1]}"
@@ -616,28 +594,10 @@ def merge_strike_lines(cell, strikes):
               f"bisection steps on a log scale, from {charge_text(seu.LOWEST_C)} to the least of the four charges "
               f"that upset it. For the driver's nodes an upset is a miss of the library band or of {output}'s, and "
               f"for {cell.name}'s own nodes it is {output} leaving the plain band. Run: the same signoff run.", ""]
-    by_node = {}
-    for name in names:
-        for node in results[name]["nodes"]:
-            by_node.setdefault((node["net"], node["sense"]), {})[name] = node
-    drivers = {net for net in ("POUT", "NOUT")}
-    table_rows = []
-    for (net, sense), by_corner in by_node.items():
-        owner = f"driver {net}" if net in drivers else f"{cell.name} {net}"
-        row = [f"{owner} pulled {sense}"]
-        for name in names:
-            node = by_corner.get(name)
-            if node is None:
-                raise DatasheetError(f"{cell.name}: the bench at {name} did not strike {net} {sense}")
-            if node.get("critical_charge_c") is None:
-                if node["upsets"]:
-                    raise DatasheetError(f"{cell.name}: {net} {sense} upsets at {name} but has no critical charge")
-                row.append("no upset at 10 fC, 100 fC, 1 pC or 10 pC")
-            elif node.get("not_upset_c") is None:
-                row.append(f"below {charge_text(seu.LOWEST_C)} ({node['state']})")
-            else:
-                row.append(f"{charge_text(node['critical_charge_c'])} ({node['state']})")
-        table_rows.append(row)
+    drivers = ("POUT", "NOUT")
+    table_rows, _ = charge_rows(cell, names, results,
+                                lambda net: f"driver {net}" if net in drivers else f"{cell.name} {net}",
+                                lambda node: node["state"])
     lines += table(["Node"] + [corners.CORNERS[name].describe() for name in names], table_rows) + [""]
     least = {name: results[name]["output_critical_charge_c"] for name in names}
     if any(charge < 10e-12 for charge in least.values()):
@@ -647,6 +607,34 @@ def merge_strike_lines(cell, strikes):
                   + ", against the 10 pC of the hardened bar. The README lists it with the sizings tried, and "
                   f"{prefix}_y_critical_charge stays open in signoff/pending.", ""]
     return lines
+
+
+def charge_rows(cell, names, results, label, where):
+    """A row for every struck node and sense with its critical charge at each corner, and the
+    nodes that upset at each corner. label names a net's row and where the case of a charge."""
+    nodes = {}
+    for name in names:
+        for node in results[name]["nodes"]:
+            nodes.setdefault((node["net"], node["sense"]), {})[name] = node
+    rows, upset = [], {}
+    for (net, sense), by_corner in nodes.items():
+        row = [f"{label(net)} pulled {sense}"]
+        for name in names:
+            node = by_corner.get(name)
+            if node is None:
+                raise DatasheetError(f"{cell.name}: the bench at {name} did not strike {net} {sense}")
+            if node.get("critical_charge_c") is None:
+                if node["upsets"]:
+                    raise DatasheetError(f"{cell.name}: {net} {sense} upsets at {name} but has no critical charge")
+                row.append("no upset at 10 fC, 100 fC, 1 pC or 10 pC")
+                continue
+            if node.get("not_upset_c") is None:
+                row.append(f"below {charge_text(seu.LOWEST_C)} ({where(node)})")
+            else:
+                row.append(f"{charge_text(node['critical_charge_c'])} ({where(node)})")
+            upset.setdefault(name, []).append(f"{net} pulled {sense}")
+        rows.append(row)
+    return rows, upset
 
 
 def series_lines(cell, names, results):
