@@ -242,7 +242,10 @@ from the plan's strike set and its measured 0.85 to 2.8 s a transient.
        window and set the step limit per case (see below and the budget in
        doc/template.rst). The extracted HOAI21_1 and HAOI21_1 take 195 to
        233 s a corner for 288 strikes and 13 bisection runs each, in the
-       ``signoff run`` at 8668d1a
+       ``signoff run`` at 8668d1a. HMERGE_1's bench strikes its driver 20
+       times and its own nodes 40 times a corner and took 8.1 and 9.5 s
+       with its 13 bisection runs in the two-core ``.ci/run`` at 38902e6,
+       which ended in 864 s
 
 Load study
 ~~~~~~~~~~

@@ -323,33 +323,33 @@ Budget
      - 5 min for 26 cells
      - 6.4 s wall (``make -j1`` of every GDS, CDL and LEF from an empty
        build folder)
-   * - lclayout trials of HINV_1, HINV_2, HNAND2_1, HNOR2_1 and HAOI21_1
-       with the venv
+   * - lclayout trials of HINV_1, HINV_2, HNAND2_1, HNOR2_1, HAOI21_1 and
+       HMERGE_1 with the venv
      - part of the 5 min above
-     - 50 s of lclayout on one core (5.2 s, 6.0 s, 11.6 s, 8.8 s and
-       18.8 s, from the logs in ``build/lclayout`` of the two-core
-       ``.ci/run`` at 4738933), plus about 40 s for the venv
+     - 39 s of lclayout on one core (4.6 s, 4.4 s, 9.0 s, 5.8 s, 12.1 s and
+       3.2 s, from the logs in ``build/lclayout`` of the two-core
+       ``.ci/run`` at 38902e6), plus about 40 s for the venv
    * - Decode block, OpenROAD and GDS merge
      - 5 min
-     - 4.3 s of OpenROAD (the ``decode:`` line of the build log) in the
-       two-core ``.ci/run`` below at b3c15f5, and 63 s for signoff's routed
-       check in the same run, beside the other checks
-   * - ``signoff run`` with eight cells (HOAI21_1 and HAOI21_1 added), their
-       Liberty, the decode block and the strike benches
+     - 5.4 s of OpenROAD for 42 cells (the ``decode:`` line of the build
+       log) in the two-core ``.ci/run`` below at 38902e6, and 31 s for
+       signoff's routed check in the same run, beside the other checks
+   * - ``signoff run`` with nine cells (HMERGE_1 added), their Liberty, the
+       decode block and the strike benches
      - 15 min with the rest
-     - 574 s wall on 2 cores, the ``signoff run:`` line of the two-core
-       ``.ci/run`` below at 4738933. Its spec check, which runs the fourteen
-       strike benches (1,800 strikes and 54 bisection runs) and the
-       hardening QA at both corners, took 546 s of that beside the other
-       checks, and its faults check 18 s for three faults. At 53725c6, with
-       six cells, the run took 164 s
+     - 543 s wall on 2 cores, the ``signoff run:`` line of the two-core
+       ``.ci/run`` below at 38902e6. Its spec check, which runs the sixteen
+       strike benches (1,920 strikes and 80 bisection runs) and the
+       hardening QA at both corners, took 528 s of that beside the other
+       checks, and its faults check 14 s for three faults. At 4738933, with
+       eight cells, the run took 574 s, and at 53725c6, with six, 164 s
    * - ``.ci/run`` on a clean clone, characterisation, reference tests, the
        decode block and the strike benches included
      - 51 min in all
-     - 936 s wall on 2 cores (``taskset -c 0,1``) at 4738933 with HOAI21_1
-       and HAOI21_1, the wall time that ``.ci/run`` prints, with the
-       datasheet check after ``signoff run``. At 53725c6, with six cells,
-       it took 425 s
+     - 864 s wall on 2 cores (``taskset -c 0,1``) at 38902e6 with HMERGE_1,
+       the wall time that ``.ci/run`` prints, with the datasheet check
+       after ``signoff run``. At 4738933, with eight cells, it took 936 s,
+       and at 53725c6, with six, 425 s
    * - Strike benches, HINV_1, HNAND2_1 and HNOR2_1, both corners
      - 14 min for about 1,050 strikes a corner over eight hardened cells
      - 157 CPU seconds for 504 strikes, the loaded repeats included, and
@@ -363,12 +363,12 @@ Budget
        took 195 to 233 s a corner for 288 strikes and 13 bisection runs in
        the ``signoff run`` at 8668d1a (8 cores, every bench at once), about
        0.7 s a strike with the bisection runs included.
-   * - Hardening QA, eight cells alone, 256 pair layouts and the decode
+   * - Hardening QA, nine cells alone, 324 pair layouts and the decode
        block
      - part of the signoff run
-     - 0.6 to 0.7 s for the cells, 1.2 s for the pairs and 1.2 to 1.3 s for
-       the block at each corner, from ``qa.json`` of the bench in the
-       two-core ``.ci/run`` at 4738933
+     - 0.5 to 0.8 s for the cells, 1.0 to 1.2 s for the pairs and 1.4 to
+       1.5 s for the block at each corner, from ``qa.json`` of the bench in
+       the two-core ``.ci/run`` at 38902e6
    * - Characterisation, 5 x 5 grid, two corners
      - 35 CPU minutes for the library
      - HINV_1 12.1 CPU seconds (5.9 s typical, 6.2 s slow), HNAND2_1 62.2 s
