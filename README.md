@@ -69,7 +69,8 @@ then PIN) pull it down, each device as wide as a two-high path of the gates
 (2.70 and 1.54 um). With the pair agreeing, one device of the stack that is off
 sits at a rail level (PIN at VDD, or NIN at 0 V) and the other only partly off
 (NIN at its high level of about VDD - 0.7 V, or PIN at its low level of about
-1 V), so the fully-off device sets the current, a few pA (its datasheet). A
+1 V), so the fully-off device sets the current, under 50 pA at every point
+of the static run (its datasheet, from `make all` at be65266). A
 strike only pulls a P net up or an N net down, so it can only split the pair
 with PIN high and NIN low, which turns both stacks off and leaves Y floating
 on its load. PIN low with NIN high needs two strikes and is left out of the
