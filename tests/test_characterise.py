@@ -390,22 +390,3 @@ def test_pairs_give_the_legal_expression():
     assert hnand2().legal() == "!(PA ^ NA) & !(PB ^ NB)"
     assert hnand2().groups() == [("PA", "NA"), ("PB", "NB")]
     assert tristate().legal() is None
-
-
-def merge_cell(**changes):
-    fields = dict(name="TMERGE", ports=[("PIN", "input"), ("NIN", "input"), ("Y", "output")],
-                  functions={"Y": "!(PIN | NIN)"}, three_state={"Y": "PIN & !NIN"},
-                  legal_inputs="PIN | !NIN", legal_reason="two strikes", rails={"PIN": "P", "NIN": "N"},
-                  pairs=[("PIN", "NIN")], plain_outputs=["Y"], not_receiver="a single full-swing output")
-    fields.update(changes)
-    return Cell(**fields)
-
-
-def test_off_state_of_a_dual_rail_output_is_a_split_pair():
-    assert ch.off_state(merge_cell(), "Y") == {"PIN": 1, "NIN": 0}
-
-
-def test_a_three_state_output_that_no_legal_state_turns_off_is_refused():
-    # with only the agreeing states legal, nothing turns Y off
-    with pytest.raises(ch.CharacterisationError, match="no input state turns Y off"):
-        ch.off_state(merge_cell(legal_inputs="", legal_reason=""), "Y")

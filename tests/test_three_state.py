@@ -369,3 +369,15 @@ def test_hold_run_needs_an_edge_that_turns_an_output_off(tmp_path):
 def test_hold_edge_is_far_faster_than_the_tables():
     assert ch.hold_timing().ramps[-1] == pytest.approx(ch.HOLD_SLEW_NS / 0.6)
     assert ch.HOLD_SLEW_NS * 10 < min(ch.SLEWS_NS)
+
+
+# the off state
+
+def test_off_state_of_a_dual_rail_output_is_a_split_pair():
+    assert ch.off_state(merge_cell(), "Y") == {"PIN": 1, "NIN": 0}
+
+
+def test_a_three_state_output_that_no_legal_state_turns_off_is_refused():
+    # with only the agreeing states legal, nothing turns Y off
+    with pytest.raises(ch.CharacterisationError, match="no input state turns Y off"):
+        ch.off_state(merge_cell(legal_inputs="", legal_reason=""), "Y")

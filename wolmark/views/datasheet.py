@@ -448,16 +448,7 @@ def strike_lines(cell, strikes):
     for name in names:
         lines += miss_lines(cell, name, results[name])
 
-    said = []
-    for row in ("recovery", "propagation", "strikes"):
-        item = rows[f"{prefix}_{row}"]
-        if item.get("status") == "pass":
-            said.append(f"{prefix}_{row} passes")
-        elif item.get("pending"):
-            said.append(f"{prefix}_{row} fails and is open in signoff/pending")
-        else:
-            said.append(f"{prefix}_{row} is {item.get('status') or 'not judged'}")
-    lines += [f"In that run {', '.join(said[:-1])} and {said[-1]}.", ""]
+    lines += row_statuses(rows, [f"{prefix}_{row}" for row in ("recovery", "propagation", "strikes")])
 
     # critical charge
     lines += ["Critical charge", "~~~~~~~~~~~~~~~", "",
@@ -578,16 +569,7 @@ def merge_strike_lines(cell, strikes):
         if results[name]["output_upsets"]:
             lines += [f"Output upsets at {name}: {'; '.join(results[name]['output_upset_cases'])}.", ""]
 
-    said = []
-    for row in ("output", "strikes", "y_critical_charge"):
-        item = rows[f"{prefix}_{row}"]
-        if item.get("status") == "pass":
-            said.append(f"{prefix}_{row} passes")
-        elif item.get("pending"):
-            said.append(f"{prefix}_{row} fails and is open in signoff/pending")
-        else:
-            said.append(f"{prefix}_{row} is {item.get('status') or 'not judged'}")
-    lines += [f"In that run {', '.join(said[:-1])} and {said[-1]}.", ""]
+    lines += row_statuses(rows, [f"{prefix}_{row}" for row in ("output", "strikes", "y_critical_charge")])
 
     lines += ["Critical charge", "~~~~~~~~~~~~~~~", "",
               f"A node that one of the four charges upsets gets its critical charge by {seu.BISECTION_STEPS} "
@@ -607,6 +589,20 @@ def merge_strike_lines(cell, strikes):
                   + ", against the 10 pC of the hardened bar. The README lists it with the sizings tried, and "
                   f"{prefix}_y_critical_charge stays open in signoff/pending.", ""]
     return lines
+
+
+def row_statuses(rows, names):
+    """A sentence giving each spec row's status in the signoff run."""
+    said = []
+    for name in names:
+        item = rows[name]
+        if item.get("status") == "pass":
+            said.append(f"{name} passes")
+        elif item.get("pending"):
+            said.append(f"{name} fails and is open in signoff/pending")
+        else:
+            said.append(f"{name} is {item.get('status') or 'not judged'}")
+    return [f"In that run {', '.join(said[:-1])} and {said[-1]}.", ""]
 
 
 def charge_rows(cell, names, results, label, where):
