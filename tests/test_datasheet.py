@@ -121,6 +121,32 @@ def test_tap_cell_needs_no_static_or_strike_figures(tmp_path):
     assert "Upset hardness" not in text and "Static current" not in text and "Hardening QA" in text
 
 
+HNOR2_1_STATES = ["!PA & !NA & !PB & !NB", "!PA & !NA & PB & NB", "PA & NA & !PB & !NB", "PA & NA & PB & NB"]
+
+
+def test_listed_static_figures_name_the_state_run_before_them():
+    text = "\n".join(datasheet.history_lines(schematic.load("HNOR2_1"), HNOR2_1_STATES, 0, [1e-5, 1e-3]))
+    assert "mos_ff, 3.6 V, -40 C column" in text
+    assert "``!PA & !NA & PB & NB`` follows ``!PA & !NA & !PB & !NB`` held for 1 ms" in text
+    assert "``PA & NA & !PB & !NB`` follows its complement held for 1 ms" in text
+    assert not datasheet.history_lines(schematic.load("HNOR2_1"), HNOR2_1_STATES, 1, [1e-5, 1e-3])
+    assert not datasheet.history_lines(schematic.load("HNAND2_1"), HNOR2_1_STATES, 0, [1e-5, 1e-3])
+
+
+@pytest.mark.parametrize("states", [HNOR2_1_STATES[2:], HNOR2_1_STATES[1:]])
+def test_a_listed_static_figure_missing_or_first_in_its_table_fails(states):
+    with pytest.raises(datasheet.DatasheetError, match="not in the table after another state"):
+        datasheet.history_lines(schematic.load("HNOR2_1"), states, 0, [1e-5, 1e-3])
+
+
+def test_strike_section_says_what_is_known_under_a_deeper_clamp(tmp_path):
+    text = written(tmp_path)
+    assert "within about 15 mV of its rail. The figures hold under that clamp only." in text
+    assert "a strike of several pC on NOUT passes a glitch beyond the next gate's band" in text
+    assert "HNAND2_1's margin to a clamp" in datasheet.clamp_margin(schematic.load("HNAND2_1"))
+    assert "has not been measured" in datasheet.clamp_margin(schematic.load("HNAND2_1"))
+
+
 # Logic bands
 
 def test_bands_give_the_library_band_beside_the_cell_own_points(tmp_path):

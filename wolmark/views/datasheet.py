@@ -18,6 +18,28 @@ GENERATORS = {"fallback": "the klayout.db fallback generator (tech/fallback.py)"
               "lclayout": "lclayout with our technology file, then the post-pass"}
 
 
+# the benches' clamp, n = 0.02 held at 27 C, stops a 10 mA strike at about 15 mV past the rail
+CLAMP = ("Each struck node carries an ideal clamp diode. It holds the struck node within about 15 mV of its "
+         "rail. The figures hold under that clamp only.")
+DEEP_CLAMP = "a clamp that lets the node pass its rail by a junction's forward drop"
+# what is known of each cell under a clamp as deep as a junction's forward drop
+DEEP_CLAMP_FAILS = ("With {clamp}, a strike of several pC on NOUT passes a glitch beyond the next gate's band at "
+                    "typ_3p30V_25C, which fails.")
+DEEP_CLAMP_MARGINS = {
+    "HINV_1": DEEP_CLAMP_FAILS,
+    "HINV_2": DEEP_CLAMP_FAILS,
+    "HSPLIT_1": DEEP_CLAMP_FAILS,
+    "HNOR2_1": ("HNOR2_1's margin to {clamp} has been measured in one case only, in the Design review of the Wolmark "
+                "architecture (Sixth round: the clamp): 10 pC on NOUT with the node at -1.05 V left the next "
+                "gate's NOUT at 0.44 V, inside its band at typ_3p30V_25C."),
+}
+
+
+# Static figures far below a run of the same state alone in its own deck, by cell: the point,
+# the index of the time after the edge, and the states
+STATIC_HISTORY = {"HNOR2_1": ("fast_3p60V_m40C", 0, ("!PA & !NA & PB & NB", "PA & NA & !PB & !NB"))}
+
+
 class DatasheetError(ValueError):
     pass
 
@@ -100,7 +122,9 @@ def write_datasheet(cell, area, static, typical, strikes=None, hardening=None, t
                     "supply and low temperature.")
         lines += ["Static current", "--------------", "",
                   f"Supply current of the cell alone, in {unit}, a fixed time after every input pair has "
-                  f"switched into the state from its complement, {driven}. {kind} "
+                  f"switched into the state from its complement, {driven}. {kind} Each state starts from where "
+                  "the state before it in this table left the cell, so a figure depends on that history, and "
+                  "neither table is a bound. "
                   f"Run: ``make all`` (``python3 -m wolmark.characterise "
                   f"{cell.name} --static`` on the netlist that ``signoff extract`` writes).", ""]
         for index, after in enumerate(times):
@@ -114,9 +138,9 @@ def write_datasheet(cell, area, static, typical, strikes=None, hardening=None, t
                                                for name in corners.POINTS])
             rows.append(["mean"] + [shown.format(sum(state['supply_a'][index] for state in by_point[name]) / len(states)
                                                  * scale) for name in corners.POINTS])
-            label = f"{after * 1e3:g} ms" if after >= 1e-3 else f"{after * 1e6:g} us"
-            lines += [f"{label} after the edge:", ""]
+            lines += [f"{time_label(after)} after the edge:", ""]
             lines += table(["State"] + [corners.POINTS[name].describe() for name in corners.POINTS], rows) + [""]
+            lines += history_lines(cell, states, index, times)
         if seu.merge_output(cell):
             lines += level_lines(cell, states, by_point, times)
             lines += hold_lines(cell, static)
@@ -169,6 +193,38 @@ def write_datasheet(cell, area, static, typical, strikes=None, hardening=None, t
         lines += strike_lines(cell, strikes)
     lines += qa_lines(cell, hardening)
     return "\n".join(lines).rstrip("\n") + "\n"
+
+
+def complement(when):
+    return " & ".join(term[1:] if term.startswith("!") else f"!{term}" for term in when.split(" & "))
+
+
+def time_label(after):
+    return f"{after * 1e3:g} ms" if after >= 1e-3 else f"{after * 1e6:g} us"
+
+
+def history_lines(cell, states, index, times):
+    """What the run before a listed static figure left the cell in, under the table of that time."""
+    if cell.name not in STATIC_HISTORY:
+        return []
+    name, at, listed = STATIC_HISTORY[cell.name]
+    if at != index:
+        return []
+    said = []
+    for when in listed:
+        if when not in states[1:]:
+            raise DatasheetError(f"{cell.name}: static state {when} is not in the table after another state")
+        before = states[states.index(when) - 1]
+        held = "its complement" if before == complement(when) else f"``{before}``"
+        said.append(f"``{when}`` follows {held} held for {time_label(times[-1])}")
+    return [f"In the {corners.POINTS[name].describe()} column, {' and '.join(said)}, so these figures read far "
+            "below a run of the state on its own.", ""]
+
+
+def clamp_margin(cell):
+    """What is known of the cell's strike figures under a clamp as deep as a junction's forward drop."""
+    text = DEEP_CLAMP_MARGINS.get(cell.name, f"{cell.name}'s margin to {{clamp}} has not been measured.")
+    return text.format(clamp=DEEP_CLAMP)
 
 
 def struck(cell):
@@ -429,8 +485,8 @@ def strike_lines(cell, strikes):
     lines = ["Upset hardness", "--------------", "",
              f"{chain} with double-exponential pulses of 10 fC, 100 fC, 1 pC and 10 pC (5 ps "
              "rise, 200 ps fall) and a flat pulse of 10 mA for 10 ns. The double exponentials are "
-             "repeated with both outputs of the struck gate at max_capacitance. Each struck node carries "
-             "an ideal clamp diode. Every node of the chain is judged against the library band of its "
+             f"repeated with both outputs of the struck gate at max_capacitance. {CLAMP} {clamp_margin(cell)} "
+             "Every node of the chain is judged against the library band of its "
              "logic state at that corner (see Logic bands), before the strike and from 20 ns after it. The flat pulse is judged for recovery only. "
              f"Run: ``{SIGNOFF_RUN}``, bench seu_{prefix} at each corner.", ""]
     header = ["Figure"] + [corners.CORNERS[name].describe() for name in names]
@@ -483,8 +539,7 @@ def level_lines(cell, states, by_point, times):
             row.append(f"{state['outputs_v'][index][output]:.4f}")
         rows.append(row)
     after = times[index]
-    label = f"{after * 1e3:g} ms" if after >= 1e-3 else f"{after * 1e6:g} us"
-    return [f"{output} in V, {label} after the edge, in the same runs:", ""] + \
+    return [f"{output} in V, {time_label(after)} after the edge, in the same runs:", ""] + \
         table(["State"] + [corners.POINTS[name].describe() for name in corners.POINTS], rows) + [""]
 
 
@@ -547,7 +602,7 @@ def merge_strike_lines(cell, strikes):
              f"{cell.name} is struck where it stands, after two {seu.FOLLOWER} with {load * 1e15:g} fF on {output}. "
              f"Every node of the second {seu.FOLLOWER} (the driver) and every node of {cell.name} is struck in both "
              "states of the pair with double-exponential pulses of 10 fC, 100 fC, 1 pC and 10 pC (5 ps rise, "
-             "200 ps fall) and a flat pulse of 10 mA for 10 ns, each struck node carrying an ideal clamp diode. "
+             f"200 ps fall) and a flat pulse of 10 mA for 10 ns. {CLAMP} {clamp_margin(cell)} "
              f"The drivers are judged against the library band, before the strike and from 20 ns after it. {output} "
              "is a full-swing node, so it is judged against the plain band, the least VIL and greatest VIH of a "
              "plain hv inverter's transfer. Until INV_1 is drawn, that inverter is a schematic stand-in at "

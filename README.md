@@ -525,6 +525,16 @@ model does not clamp a strike: without the diode a 10 mA strike holds the
 middle gate's NOUT at -13.5 V at slow_3p00V_125C, against -0.015 V with it
 (`tests/test_seu.py`).
 
+The diode holds the struck node within about 15 mV of its rail, and the
+strike figures hold under that clamp only. With a clamp that lets the node
+pass its rail by a junction's forward drop, a strike of several pC on NOUT
+passes a glitch beyond the next gate's band at typ_3p30V_25C, which fails.
+That is so for HINV_1, HINV_2 and HSPLIT_1. HNOR2_1 has one such case
+measured, in the Design review of the Wolmark architecture (Sixth round: the
+clamp), which stays inside its band, and the other cells have none. The
+benches keep the ideal diode as the judge, because the specification asks
+for the first paper's test, which uses it.
+
 Every node is judged against the library band of its logic state. A P-rail
 node is a 0 below VIL_P and a 1 above VIH_P, the input voltages at which a
 receiving gate's POUT transfer first and last has a slope of -1, and the N rail
@@ -859,10 +869,13 @@ we can't change, with what we do about it.
 | `tests/test_static_current.py`, static current of HNAND2_1 at mos_ff 3.6 V -40 C with the states run in the opposite order | inputs all low 0.185 against 0.827 uA, PB and NB high 0.284 against 0.824 uA, PA and NA high 0.267 against 0.861 uA; inputs all high agree (16.3 uA) (bar 5 %) | each op starts from the last solution, and a reduced-swing low level sits where currents of a few fA balance, far below ngspice's abstol of 1 pA, so it can stay where the state before left it. The datasheets therefore give the supply current 10 us and 1 ms after a driven edge, from a transient with abstol at 1 fA, which `tests/test_static_current.py` compares with a second simulation (`tests/cases/hnand2_1_static.sp`) |
 | `tests/test_static_current.py`, HNAND2_1's static current 1 ms after the edge at mos_ff 3.6 V -40 C, inputs all high, against a second simulation | 1.135 uA from the characteriser against 12.8 uA from `tests/cases/hnand2_1_static.sp`; at 10 us the two agree (16.28 against 16.43 uA) | by 1 ms POUT has crept to 0.714 V in the characteriser's run, where M4 is nearly off, and stays at 1.12 V in the hand deck. The creep runs on currents of a few fA, so either run can land on either side. The ratio study therefore chooses on the 10 us figure, and the datasheet's 1 ms figure for this state is not a bound |
 
-In the listed STA misses of the HINV_1 chain STA is slower than the circuit,
-so timing signed off with the Liberty errs on the safe side there. HMERGE_1's
-Y stage is the exception when its own capacitance is kept off the load, and
-with it on, as OpenSTA reads the Liberty, the chain is within 10 %.
+STA is no bound in a real chain. It reads late where a chain starts from the
+levels that the window leaves, as in the misses above. It reads early where
+a stage's P input falls only to the level that a driving gate's POUT reaches
+within the window, above the tables' 0.99 V. A path through the decode block
+can read early too. HMERGE_1's Y stage is the exception when its own
+capacitance is kept off the load, and with it on, as OpenSTA reads the
+Liberty, the chain is within 10 %.
 
 ## Layout
 
