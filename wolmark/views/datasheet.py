@@ -18,9 +18,10 @@ GENERATORS = {"fallback": "the klayout.db fallback generator (tech/fallback.py)"
               "lclayout": "lclayout with our technology file, then the post-pass"}
 
 
-# the benches' clamp, n = 0.02 held at 27 C, stops a 10 mA strike at about 15 mV past the rail
+# the benches' clamp is n = 0.02 held at 27 C
 CLAMP = ("Each struck node carries an ideal clamp diode. It holds the struck node within about 15 mV of its "
-         "rail. The figures hold under that clamp only.")
+         "rail. The figures hold under that clamp only. The 15 mV is HINV_1's struck NOUT under the 10 mA "
+         "flat pulse at slow_3p00V_125C (-0.015 V, ``tests/test_seu.py``).")
 DEEP_CLAMP = "a clamp that lets the node pass its rail by a junction's forward drop"
 # what is known of each cell under a clamp as deep as a junction's forward drop
 DEEP_CLAMP_FAILS = ("With {clamp}, a strike of several pC on NOUT passes a glitch beyond the next gate's band at "
